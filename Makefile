@@ -1,0 +1,76 @@
+# ============================================================================
+# Makefile    Netlists, RTL builds and tests of the Ovesta PLL
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells behavioural test check plots clean
+
+all: cells
+
+include rtl.mk
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+
+cells: $(NETLISTS)
+
+# xschem comments out the top-level .subckt line and its continuations, and
+# writes bus ports with commas, which ngspice would take as one node. Both are
+# undone here. Its own folder must exist, or runs that start together can exit
+# without a netlist.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o build/cells/xschem -N $*.spice $<
+	awk '/^\*\*\.subckt / { sub(/^\*\*/, ""); header = 1; gsub(/,/, " "); print; next } \
+	     header && /^\*\+/  { sub(/^\*/, ""); gsub(/,/, " "); print; next } \
+	     { header = 0 } \
+	     /^\*\*\.ends/      { sub(/^\*\*/, "") } \
+	     /^\.end$$/          { next } \
+	     { print }' build/cells/xschem/$*.spice > $@
+
+# ----------------------------------------------------------------------------
+# Closed loop on behavioural blocks
+# ----------------------------------------------------------------------------
+
+build/rtl/integral_cosim_behavioural.vvp: rtl/integral_path.sv bench/cosim/integral_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -P integral_cosim.PRESET_CODE=512 -P integral_cosim.GAIN_K=5 \
+	    -s integral_cosim -o $@ $^
+
+behavioural: build/rtl/integral_cosim_behavioural.vvp
+	@mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../bench/loop_behavioural.spice > loop_behavioural.log 2>&1
+	cd bench && python3 lock_report.py ../build/behavioural/loop_behavioural.txt \
+	    --csv ../build/behavioural/loop_behavioural.csv
+
+# ----------------------------------------------------------------------------
+# Plots for the documents, from the last loop bench run at tt
+# ----------------------------------------------------------------------------
+
+LOOP_RUN := build/signoff/ovesta.sim.loop/spec/loop/tt
+
+plots:
+	python3 doc/plot_lock.py $(LOOP_RUN) \
+	    --label "the loop bench at tt (signoff sim signoff/ovesta.toml loop --corner tt)"
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: rtl-test rtl-cosim-check
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+check: all test
+	signoff run signoff/ovesta.toml
+
+clean:
+	rm -rf build

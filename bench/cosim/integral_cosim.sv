@@ -1,0 +1,58 @@
+// ============================================================================
+// integral_cosim.sv    Integral path wrapper for ngspice d_cosim
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module integral_cosim #(
+    parameter int PRESET_CODE = 512,
+    parameter int GAIN_K      = 5
+) (
+    input  logic        clk,
+    input  logic        early,
+    output logic [14:0] msb,
+    output logic [5:0]  lsb
+);
+
+    localparam logic [9:0] PRESET = 10'(PRESET_CODE);
+
+    integral_path core (
+        .clk       (clk),
+        .rst_n     (1'b1),
+        .early     (early),
+        .gain_k    (4'(GAIN_K)),
+        .load      (1'b0),
+        .load_code (10'd0),
+        .code      (),
+        .msb       (msb),
+        .lsb       (lsb)
+    );
+
+    // ------------------------------------------------------------------------
+    // Preset at time 0
+    // ------------------------------------------------------------------------
+
+    // The core's registers are forced and released at time 0, which is legal
+    // for always_ff variables, so the lines carry the preset before the first
+    // clock edge without a reset pulse.
+    initial begin
+        if (PRESET_CODE < 0 || PRESET_CODE > 1023 || GAIN_K < 2 || GAIN_K > 8)
+            $fatal(1, "integral_cosim: PRESET_CODE %0d or GAIN_K %0d out of range",
+                   PRESET_CODE, GAIN_K);
+
+        force core.early_retimed = 1'b0;
+        force core.accumulator   = {PRESET, 8'd0};
+        force core.error         = 8'd0;
+        force core.code          = PRESET;
+        force core.msb           = 15'((16'd1 << PRESET[9:6]) - 16'd1);
+        force core.lsb           = PRESET[5:0];
+        #0;
+        release core.early_retimed;
+        release core.accumulator;
+        release core.error;
+        release core.code;
+        release core.msb;
+        release core.lsb;
+    end
+
+endmodule

@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loop.py    Ring preset and closed transistor loop at one corner
+# ============================================================================
+
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from lock_report import analyse, write_cycles
+from netlist import device_count
+from waveform import MeasurementError, average_power, frequency, read_wrdata, rising_edges
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+REFERENCE_HZ  = 125e6
+RATIO         = 8
+GAIN_K        = 5
+LAG           = 1e-9
+LOOP_CYCLES   = 128
+STEP          = 20e-12
+BAND_BITS     = 5
+PRESET_CODES  = (256, 512, 768)
+RING_STOP     = 30e-9
+RING_SETTLE   = 12e-9
+FIRST_EDGE_BY = 12e-9
+LOCK_WINDOW   = 32
+
+CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner and run folder
+# ----------------------------------------------------------------------------
+
+def corner():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {' '.join(missing)}")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def kit():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+
+def stdcell_netlist():
+    return os.path.join(kit(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def write_spiceinit(directory):
+    osdi = os.path.join(kit(), "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {os.path.join(osdi, name)}"
+              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def ngspice(deck, name, directory):
+    """Run one deck in the run folder; any simulator error fails the bench."""
+    path = os.path.join(directory, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(directory, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    faults = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
+    if status != 0 or faults:
+        raise BenchError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def control_levels(code):
+    """Levels of the DAC's control lines for a code, as the logic's register
+    drives them: a thermometer of the top four bits and the six low bits."""
+    if not 0 <= code <= 1023:
+        raise BenchError(f"DAC code {code} is out of range")
+    top = code >> 6
+    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
+    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
+    return levels
+
+
+def band_levels(band):
+    if not 0 <= band < 2 ** BAND_BITS:
+        raise BenchError(f"band {band} is out of range")
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+
+
+def ratio_levels():
+    ratio = RATIO - 6
+    return {"ratio1": (ratio >> 1) & 1, "ratio0": ratio & 1}
+
+
+def static_sources(levels):
+    return "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}"
+                     for name, level in levels.items())
+
+
+def deck_head(place, title):
+    return "\n".join([
+        title,
+        f".include {place['header']}",
+        f".include {place['netlist']}",
+        f".include {stdcell_netlist()}",
+        f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Venable enable 0 {vdd}",
+        "",
+    ])
+
+
+def ring_deck(place, band, code, tail):
+    """The oscillator with the pump idle, at a fixed band and code, with tail
+    and the pump's dump node starting at the given running level."""
+    nodes = ["vdd", "0", "enable", "0", "vdd", "0", "vdd"] + BAND_LINES + CONTROL_LINES \
+        + ["ratio1", "ratio0", "clk_out", "div_raw"]
+    return "\n".join([
+        deck_head(place, f"Ovesta ring at band {band} and code {code}"),
+        static_sources(band_levels(band)),
+        static_sources(control_levels(code)),
+        static_sources(ratio_levels()),
+        "xosc " + " ".join(nodes) + " pll_oscillator",
+        "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+        "Cload clk_out 0 200f",
+        ring_kick("xosc"),
+        tail_start("xosc", tail),
+        ".option method=trap",
+        ".control",
+        "save v(clk_out) v(xosc.tail)",
+        f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
+        "wrdata ring.txt v(clk_out) v(xosc.tail)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
+    """The whole core on transistors with the integral path's RTL in d_cosim."""
+    period = 1 / REFERENCE_HZ
+    nodes = ["vdd", "0", "ref_in", "enable", "pump_enable"] + BAND_LINES + CONTROL_LINES \
+        + ["ratio1", "ratio0", "clk_out", "early"]
+    analog = " ".join(CONTROL_LINES)
+    return "\n".join([
+        deck_head(place, f"Ovesta closed loop at band {band} and preset code {code}"),
+        static_sources(band_levels(band)),
+        static_sources(ratio_levels()),
+        "Vpump_enable pump_enable 0 {vdd}",
+        "* reference through a 100 Ohm source with 50 ps edges",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        "Rref ref_source ref_in 100",
+        "",
+        "xcore " + " ".join(nodes) + " pll_core",
+        "Cload clk_out 0 200f",
+        "",
+        logic_lines(code, vvp),
+        "",
+        ring_kick("xcore.xosc"),
+        tail_start("xcore.xosc", tail),
+        divider_start("xcore.xosc.xdivider", "xcore.div_raw"),
+        pfd_start("xcore.xpfd"),
+        ".option method=trap",
+        ".control",
+        "save v(xcore.ref) v(xcore.div) i(vdd) v(xcore.xosc.tail) " + analog,
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        "wrdata loop.txt v(xcore.ref) v(xcore.div) i(vdd) v(xcore.xosc.tail)",
+        "wrdata code.txt " + analog,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def logic_lines(code, vvp):
+    """The integral path's RTL in d_cosim, clocked by the reference, with its
+    lines through the bridges into the DAC.
+
+    d_cosim drives its outputs low at the operating point and runs Icarus only
+    after the first step, so each line passes a latch that holds the preset
+    until hold rises at 50 ps.
+    """
+    levels = control_levels(code)
+    digital = " ".join(f"d{name}" for name in CONTROL_LINES)
+    raw = " ".join(f"r{name}" for name in CONTROL_LINES)
+    lines = [
+        ".model tobit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
+        ".model toline dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f".model integral d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=20p",
+        ".model hold0 d_dlatch(ic=0 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
+        " rise_delay=1p fall_delay=1p)",
+        ".model hold1 d_dlatch(ic=1 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
+        " rise_delay=1p fall_delay=1p)",
+        "Vhold hold 0 pwl(0 0 40p 0 50p {vdd})",
+        "Alogic_in [ref_in early hold] [dclock dearly dhold] tobit",
+        f"Alogic [dclock dearly] [{raw}] integral",
+    ]
+    lines += [f"Ahold_{name} r{name} dhold null null d{name} null hold{levels[name]}"
+              for name in CONTROL_LINES]
+    lines.append(f"Alines [{digital}] [{' '.join(CONTROL_LINES)}] toline")
+    return "\n".join(lines)
+
+
+def ring_kick(path):
+    """Initial conditions that start the ring in its differential mode, which
+    a symmetric operating point would never leave in simulation."""
+    ring = f"{path}.xring"
+    return (f".ic v({ring}.ap)=0.6 v({ring}.an)=0 v({ring}.bp)=0 v({ring}.bn)=0.6"
+            f" v({path}.outp)=0.6 v({path}.outn)=0")
+
+
+def tail_start(path, tail):
+    """tail and the pump's dump node at the running ring's mean. From the
+    operating point of a ring that is not yet running, tail would step by
+    tens of millivolts, and the base source's gate-drain capacitance would
+    carry that step onto the filtered pbias line, which takes microseconds to
+    recover."""
+    return f".ic v({path}.tail)={tail:.5f} v({path}.xpump.dump)={tail:.5f}"
+
+
+def pfd_start(path):
+    """Both PFD flip-flops clear. Their internal nodes hold a level on their own
+    capacitance, so the operating point could leave one set and turn a 1 ns
+    lag into a 7 ns lead."""
+    return f".ic v({path}.br)={{vdd}} v({path}.bd)={{vdd}}"
+
+
+DIVIDER_HIGH = ("count_a", "a_stage1", "b_stage2", "toggle_stage2")
+DIVIDER_LOW  = ("count_b", "count_a_n", "toggle", "a_stage2", "b_stage1", "toggle_stage1")
+
+
+def divider_start(path, output):
+    """The divider's state just after div rises, so that its first rising
+    edge comes N clock cycles into the run."""
+    levels = [f"v({path}.{node})={{vdd}}" for node in DIVIDER_HIGH]
+    levels += [f"v({path}.{node})=0" for node in DIVIDER_LOW]
+    levels.append(f"v({output})={{vdd}}")
+    return "\n".join(f".ic {level}" for level in levels)
+
+
+# ----------------------------------------------------------------------------
+# Preset: band by bisection, code by interpolation
+# ----------------------------------------------------------------------------
+
+TAIL_GUESS = 0.71
+
+
+def ring_run(place, band, code, runs):
+    """Frequency and mean tail voltage of the ring at a band and code. Each run
+    starts tail at the level that the previous run found."""
+    key = (band, code)
+    if key not in runs:
+        tail = runs[list(runs)[-1]][1] if runs else TAIL_GUESS
+        name = f"ring_b{band}_c{code}"
+        ngspice(ring_deck(place, band, code, tail), name, place["dir"])
+        columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
+        edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
+        edges = edges[edges > RING_SETTLE]
+        inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
+        level = np.trapezoid(columns["tail"][inside], columns["time"][inside]) / (edges[-1] - edges[0])
+        runs[key] = (frequency(edges), level)
+        print(f"ring band {band} code {code}: {runs[key][0] / 1e6:.3f} MHz, "
+              f"tail {level:.4f} V", file=sys.stderr)
+    return runs[key]
+
+
+def choose_band(measure, target):
+    """Bisect the bank at mid-code (a larger band is slower), then take the
+    nearer of the last band and its slower neighbour."""
+    band = 0
+    for bit in range(BAND_BITS - 1, -1, -1):
+        trial = band | (1 << bit)
+        if measure(trial, 512) >= target:
+            band = trial
+    candidates = [band] + ([band + 1] if band + 1 < 2 ** BAND_BITS else [])
+    return min(candidates, key=lambda candidate: abs(measure(candidate, 512) - target))
+
+
+def interpolate_code(codes, frequencies, target):
+    """DAC code that gives the target, from a quadratic through the runs."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not (np.all(np.diff(frequencies) > 0) and frequencies[0] <= target <= frequencies[-1]):
+        raise BenchError(f"{target / 1e6:.1f} MHz is outside the band's runs "
+                         f"({frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz)")
+    fit = np.polyfit(codes, frequencies - target, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9
+             and codes[0] <= root.real <= codes[-1]]
+    if len(roots) != 1:
+        raise BenchError("the band's fit has no single code for the target")
+    return int(round(roots[0]))
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def compile_logic(place, code):
+    vvp = os.path.join(place["dir"], "integral_cosim.vvp")
+    command = ["iverilog", "-g2012", "-s", "integral_cosim",
+               "-P", f"integral_cosim.PRESET_CODE={code}", "-P", f"integral_cosim.GAIN_K={GAIN_K}",
+               "-o", vvp, os.path.join(ROOT, "rtl", "integral_path.sv"),
+               os.path.join(ROOT, "bench", "cosim", "integral_cosim.sv")]
+    if subprocess.run(command).returncode != 0:
+        raise BenchError("the integral path's RTL did not compile")
+    return vvp
+
+
+def first_divided_edge(place, band, code, tail, vvp):
+    """First rising edge of div with the reference held low, so that the
+    loop is still open up to it."""
+    ngspice(loop_deck(place, band, code, tail, 1.0, FIRST_EDGE_BY, vvp), "first_edge", place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), ["ref", "div", "idd", "tail"])
+    edges = rising_edges(columns["time"], columns["div"], place["vdd"] / 2)
+    if len(edges) == 0:
+        raise BenchError(f"div did not rise within {FIRST_EDGE_BY * 1e9:.0f} ns")
+    return edges[0]
+
+
+def count_devices(place):
+    texts = []
+    for path in (place["netlist"], os.path.join(ROOT, "spice", "pll_core.spice"), stdcell_netlist()):
+        with open(path) as handle:
+            texts.append(handle.read())
+    return device_count("\n".join(texts), "pll_core")
+
+
+def main():
+    place = corner()
+    write_spiceinit(place["dir"])
+    target = RATIO * REFERENCE_HZ
+    started = time.time()
+
+    runs = {}
+    band = choose_band(lambda band, code: ring_run(place, band, code, runs)[0], target)
+    measured = [ring_run(place, band, code, runs) for code in PRESET_CODES]
+    code = interpolate_code(PRESET_CODES, [run[0] for run in measured], target)
+    tail = float(np.interp(code, PRESET_CODES, [run[1] for run in measured]))
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"ring_runs = {len(runs)}")
+    print(f"preset_tail_v = {tail:.4f}")
+
+    vvp = compile_logic(place, code)
+    first = first_divided_edge(place, band, code, tail, vvp)
+    ref_delay = first - LAG
+    if ref_delay < 1e-9:
+        raise BenchError(f"first divided edge at {first * 1e9:.2f} ns leaves no room for the lag")
+
+    stop = ref_delay + LOOP_CYCLES / REFERENCE_HZ
+    loop_started = time.time()
+    ngspice(loop_deck(place, band, code, tail, ref_delay, stop, vvp), "loop", place["dir"])
+    loop_seconds = time.time() - loop_started
+
+    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), ["ref", "div", "idd", "tail"])
+    result = analyse(columns, 1 / REFERENCE_HZ, place["vdd"] / 2)
+    write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
+    window_start = result["times"][-LOCK_WINDOW]
+    power = average_power(columns["time"], columns["idd"], place["vdd"], window_start, columns["time"][-1])
+
+    print(f"locked = {int(result['locked'])}")
+    print(f"phase_error_ps = {result['mean'] * 1e12:.3f}")
+    print(f"deviation_ps = {result['deviation'] * 1e12:.3f}")
+    print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
+    cycle = result["lock_cycle"]
+    print(f"lock_cycle = {cycle if cycle is not None else -1}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"devices = {count_devices(place)}")
+    print(f"loop_seconds = {loop_seconds:.0f}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,104 @@
+// ============================================================================
+// integral_path.sv    Integral accumulator, delta-sigma and DAC register
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module integral_path (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic [3:0]  gain_k,
+    input  logic        load,
+    input  logic [9:0]  load_code,
+    output logic [9:0]  code,
+    output logic [14:0] msb,
+    output logic [5:0]  lsb
+);
+
+    localparam logic [17:0] FULL_SCALE  = {10'd1023, 8'd0};
+    localparam logic [17:0] RESET_VALUE = {10'd512, 8'd0};
+    localparam logic [9:0]  RESET_CODE  = 10'd512;
+
+    logic        early_retimed;
+    logic [17:0] accumulator;
+    logic [7:0]  error;
+
+    logic [3:0]  gain;
+    logic [6:0]  step;
+    logic [18:0] raised;
+    logic [18:0] lowered;
+    logic [17:0] up_next;
+    logic [17:0] down_next;
+    logic [17:0] accumulator_next;
+    logic [8:0]  error_sum;
+    logic [10:0] code_sum;
+    logic [9:0]  code_next;
+    logic [14:0] msb_next;
+
+    // ------------------------------------------------------------------------
+    // Step size
+    // ------------------------------------------------------------------------
+
+    // Gains outside 2 to 8 are clamped to the nearest legal one.
+    always_comb begin
+        if (gain_k < 4'd2)
+            gain = 4'd2;
+        else if (gain_k > 4'd8)
+            gain = 4'd8;
+        else
+            gain = gain_k;
+        step = 7'd1 << (4'd8 - gain);
+    end
+
+    // ------------------------------------------------------------------------
+    // Saturating accumulator
+    // ------------------------------------------------------------------------
+
+    // The top is 1023 with a zero fraction, never 1023 + 255/256, so that the
+    // delta-sigma can never carry out of full scale.
+    assign raised    = {1'b0, accumulator} + 19'(step);
+    assign lowered   = {1'b0, accumulator} - 19'(step);
+    assign up_next   = (raised > 19'(FULL_SCALE)) ? FULL_SCALE : raised[17:0];
+    assign down_next = lowered[18] ? 18'd0 : lowered[17:0];
+
+    assign accumulator_next = load          ? {load_code, 8'd0} :
+                              early_retimed ? down_next         : up_next;
+
+    // ------------------------------------------------------------------------
+    // First-order delta-sigma and output clamp
+    // ------------------------------------------------------------------------
+
+    assign error_sum = {1'b0, error} + {1'b0, accumulator_next[7:0]};
+    assign code_sum  = {1'b0, accumulator_next[17:8]} + 11'(error_sum[8]);
+    assign code_next = (code_sum > 11'd1023) ? 10'd1023 : code_sum[9:0];
+
+    for (genvar j = 0; j < 15; j++) begin : thermometer
+        assign msb_next[j] = (code_next[9:6] > 4'(j));
+    end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    // The decision is retimed once, then the accumulator, the delta-sigma and
+    // the DAC lines update on the following edge, two edges after the sampler.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            early_retimed <= 1'b0;
+            accumulator   <= RESET_VALUE;
+            error         <= 8'd0;
+            code          <= RESET_CODE;
+            msb           <= 15'h00ff;
+            lsb           <= 6'd0;
+        end else begin
+            early_retimed <= early;
+            accumulator   <= accumulator_next;
+            error         <= error_sum[7:0];
+            code          <= code_next;
+            msb           <= msb_next;
+            lsb           <= code_next[5:0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,195 @@
+# ============================================================================
+# test_waveform.py    Tests of the loop bench's measurements
+# ============================================================================
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+
+from waveform import (MeasurementError, average_power, first_lock_cycle, frequency,  # noqa: E402
+                      lock_verdict, phase_errors, read_wrdata, rising_edges)
+from netlist import NetlistError, device_count  # noqa: E402
+
+PERIOD = 8e-9
+
+
+def square(time, edges, width):
+    """0/1.2 V clock with 20 ps linear edges rising at the given times."""
+    voltage = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / 20e-12 + 0.5, 0, 1)
+        fall = np.clip((time - edge - width) / 20e-12 + 0.5, 0, 1)
+        voltage += 1.2 * (rise - fall)
+    return voltage
+
+
+class Edges(unittest.TestCase):
+
+    def test_rising_edges_are_placed_exactly(self):
+        time = np.arange(0, 40e-9, 7e-12)
+        edges = np.array([3.1e-9, 11.1e-9, 19.2e-9, 27.25e-9])
+        found = rising_edges(time, square(time, edges, 4e-9), 0.6)
+        self.assertEqual(len(found), 4)
+        np.testing.assert_allclose(found, edges, atol=0.05e-12)
+
+    def test_falling_edges_are_not_taken(self):
+        time = np.arange(0, 20e-9, 5e-12)
+        found = rising_edges(time, square(time, [2e-9], 6e-9), 0.6)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 2e-9, delta=0.05e-12)
+
+    def test_frequency(self):
+        edges = 1e-9 * np.arange(20) + 0.3e-9
+        self.assertAlmostEqual(frequency(edges, skip=2) / 1e9, 1.0, places=9)
+        with self.assertRaises(MeasurementError):
+            frequency(edges[:2])
+
+
+class PhaseError(unittest.TestCase):
+
+    def test_lag_is_positive(self):
+        ref = PERIOD * np.arange(10)
+        _, errors = phase_errors(ref, ref + 1e-9, PERIOD)
+        np.testing.assert_allclose(errors, 1e-9)
+
+    def test_lead_is_negative(self):
+        ref = PERIOD * np.arange(10)
+        _, errors = phase_errors(ref, ref[1:] - 0.3e-9, PERIOD)
+        np.testing.assert_allclose(errors, -0.3e-9)
+
+    def test_unpairable_edge_fails(self):
+        ref = PERIOD * np.arange(10)
+        div = ref[2:8] + 0.5 * PERIOD
+        with self.assertRaises(MeasurementError):
+            phase_errors(ref, div, PERIOD)
+
+    def test_no_edges_fails(self):
+        with self.assertRaises(MeasurementError):
+            phase_errors([], [1e-9], PERIOD)
+
+
+class Lock(unittest.TestCase):
+
+    def test_steady_offset_within_mean_limit_is_locked(self):
+        locked, mean, deviation = lock_verdict(np.full(40, 12e-12))
+        self.assertTrue(locked)
+        self.assertAlmostEqual(mean, 12e-12, delta=1e-18)
+        self.assertAlmostEqual(deviation, 0, delta=1e-18)
+
+    def test_mean_beyond_limit_is_not_locked(self):
+        locked, mean, _ = lock_verdict(np.full(40, -30e-12))
+        self.assertFalse(locked)
+        self.assertAlmostEqual(mean, -30e-12, delta=1e-18)
+
+    def test_deviation_limit_catches_a_factor_of_two(self):
+        wobble = np.tile([1.0, -1.0], 20)
+        self.assertTrue(lock_verdict(6e-12 * wobble)[0])
+        self.assertFalse(lock_verdict(12e-12 * wobble)[0])
+
+    def test_worst_deviation_is_found_in_either_order(self):
+        errors = np.zeros(32)
+        errors[0] = 15e-12
+        first = lock_verdict(errors)
+        second = lock_verdict(errors[::-1])
+        self.assertFalse(first[0])
+        self.assertFalse(second[0])
+        self.assertAlmostEqual(first[2], second[2], delta=1e-18)
+        self.assertAlmostEqual(first[2], 15e-12 * 31 / 32, delta=1e-18)
+
+    def test_only_the_last_window_counts(self):
+        errors = np.concatenate([np.full(50, 900e-12), np.full(32, 3e-12)])
+        self.assertTrue(lock_verdict(errors)[0])
+        self.assertEqual(first_lock_cycle(errors), 50)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(MeasurementError):
+            lock_verdict(np.zeros(31))
+
+
+class Power(unittest.TestCase):
+
+    def test_constant_current(self):
+        time = np.linspace(0, 1e-6, 1001)
+        current = np.full_like(time, -2.5e-3)
+        self.assertAlmostEqual(average_power(time, current, 1.2, 0.2e-6, 0.8e-6), 3e-3, delta=1e-12)
+
+    def test_window_picks_its_own_part(self):
+        time = np.linspace(0, 1e-6, 1001)
+        current = np.where(time < 0.5e-6, -1e-3, -4e-3)
+        self.assertAlmostEqual(average_power(time, current, 1.0, 0.6e-6, 0.9e-6), 4e-3, delta=1e-9)
+        self.assertAlmostEqual(average_power(time, current, 1.0, 0.1e-6, 0.4e-6), 1e-3, delta=1e-9)
+
+    def test_window_outside_run_fails(self):
+        time = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(MeasurementError):
+            average_power(time, np.zeros(11), 1.2, 0.5e-6, 2e-6)
+
+
+class Files(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_good_file(self):
+        path = self.write("0 0.1 0 -1e-3\n1e-9 0.2 1e-9 -2e-3\n")
+        columns = read_wrdata(path, ["ref", "idd"])
+        np.testing.assert_allclose(columns["ref"], [0.1, 0.2])
+        np.testing.assert_allclose(columns["idd"], [-1e-3, -2e-3])
+
+    def test_missing_column_fails(self):
+        path = self.write("0 0.1 0\n1e-9 0.2 1e-9\n")
+        with self.assertRaises(MeasurementError):
+            read_wrdata(path, ["ref", "idd"])
+
+    def test_garbled_number_fails(self):
+        path = self.write("0 0.1\n1e-9 nonsense\n")
+        with self.assertRaises(MeasurementError):
+            read_wrdata(path, ["ref"])
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(MeasurementError):
+            read_wrdata(self.write(""), ["ref"])
+
+
+class Devices(unittest.TestCase):
+
+    NETLIST = """
+* two levels
+.subckt leaf a b vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+XC1 a vss cap_cmim w=5u l=5u m=1
+XW1 a vss cparasitic c=2f
+.ends
+.subckt top a b vss
+X1 a b vss leaf
+X2 b a vss
++ leaf
+R1 a b 1k
+V1 a vss 0
+.ends top
+"""
+
+    def test_nested_count(self):
+        self.assertEqual(device_count(self.NETLIST, "top"), 5)
+        self.assertEqual(device_count(self.NETLIST, "leaf"), 2)
+
+    def test_unknown_top_fails(self):
+        with self.assertRaises(NetlistError):
+            device_count(self.NETLIST, "nothing")
+
+    def test_unclosed_subcircuit_fails(self):
+        with self.assertRaises(NetlistError):
+            device_count(".subckt open a\nR1 a 0 1k\n", "open")
+
+
+if __name__ == "__main__":
+    unittest.main()
