@@ -1,6 +1,6 @@
 current_dac testbench
 * ============================================================================
-* current_dac.spice    Transfer, carries, settling and glitch of the DAC
+* current_dac.spice    Transfer, settling and glitch charge of the DAC
 * ============================================================================
 
 .option method=trap reltol=1e-4
@@ -16,7 +16,7 @@ Vdd    vdd    0 {vdd}
 Vdac   vdac   0 {vdd}
 
 * the bias cell, enabled, with the other pbias and nbias loads (pump, buffers)
-Xbias  vdd 0 vdd pbias nbias nbuffer bias
+Xbias  vdd 0 vdd pbias nbias pbuffer bias
 Vdp    drain_p 0 {vdd-0.6}
 Vdn    drain_n 0 0.6
 XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=16
@@ -32,45 +32,42 @@ Vtail  tail 0 dc 0.7 ac 1
 * Control lines
 * ----------------------------------------------------------------------------
 
-* In op, dc and ac (mode = 1) every line follows the code on Vcode. In the
-* transient (mode = 0) the lines follow the 0 to 1 waveforms below, whose
-* 50 ps ramps stand in for the dac_bridge edges.
-Vmode  mode 0 dc 1 pwl(0 0)
+* Every line follows the code on Vcode in op, dc and ac. In the transient,
+* Vramp moves each line that differs from Vcode to Vnext at 2 ns and back at
+* 22 ns, with the 50 ps edges of the dac_bridges in the loop. Vramp is 0 at
+* the operating point, so the transient starts settled at Vcode.
 Vcode  code 0 dc 0
-
-* code 448, then 512 at 5 ns (segment on), 513 at 25 (LSB on), 512 at 45
-* (LSB off), 448 at 65 (segment off), 511 at 85, 512 at 105 (carry up) and
-* 511 at 125 (carry down)
-Vseg7  seg7  0 dc 0 pwl(0 0 5n 0 5.05n 1 65n 1 65.05n 0 105n 0 105.05n 1 125n 1 125.05n 0)
-Vbit0  bit0  0 dc 0 pwl(0 0 25n 0 25.05n 1 45n 1 45.05n 0 85n 0 85.05n 1 105n 1 105.05n 0 125n 0 125.05n 1)
-Vbits  bits  0 dc 0 pwl(0 0 85n 0 85.05n 1 105n 1 105.05n 0 125n 0 125.05n 1)
+Vnext  next 0 dc 0
+Vramp  ramp 0 dc 0 pwl(0 0 2n 0 2.05n 1 22n 1 22.05n 0)
 
 .func on(x, t)  {x > t - 0.5 ? 1 : 0}
 .func bit(x, k) {floor((x + 0.5)/pow(2, k)) - 2*floor((x + 0.5)/pow(2, k + 1))}
+.func seg(t)    {on(v(code), t) + (on(v(next), t) - on(v(code), t))*v(ramp)}
+.func lsb(k)    {bit(v(code), k) + (bit(v(next), k) - bit(v(code), k))*v(ramp)}
 
-Bm14   m14 0 V={vdd}*v(mode)*on(v(code), 960)
-Bm13   m13 0 V={vdd}*v(mode)*on(v(code), 896)
-Bm12   m12 0 V={vdd}*v(mode)*on(v(code), 832)
-Bm11   m11 0 V={vdd}*v(mode)*on(v(code), 768)
-Bm10   m10 0 V={vdd}*v(mode)*on(v(code), 704)
-Bm9    m9  0 V={vdd}*v(mode)*on(v(code), 640)
-Bm8    m8  0 V={vdd}*v(mode)*on(v(code), 576)
-Bm7    m7  0 V={vdd}*(v(mode)*on(v(code), 512) + (1 - v(mode))*v(seg7))
-Bm6    m6  0 V={vdd}*(v(mode)*on(v(code), 448) + 1 - v(mode))
-Bm5    m5  0 V={vdd}*(v(mode)*on(v(code), 384) + 1 - v(mode))
-Bm4    m4  0 V={vdd}*(v(mode)*on(v(code), 320) + 1 - v(mode))
-Bm3    m3  0 V={vdd}*(v(mode)*on(v(code), 256) + 1 - v(mode))
-Bm2    m2  0 V={vdd}*(v(mode)*on(v(code), 192) + 1 - v(mode))
-Bm1    m1  0 V={vdd}*(v(mode)*on(v(code), 128) + 1 - v(mode))
-Bm0    m0  0 V={vdd}*(v(mode)*on(v(code), 64)  + 1 - v(mode))
-Bl5    l5  0 V={vdd}*(v(mode)*bit(v(code), 5) + (1 - v(mode))*v(bits))
-Bl4    l4  0 V={vdd}*(v(mode)*bit(v(code), 4) + (1 - v(mode))*v(bits))
-Bl3    l3  0 V={vdd}*(v(mode)*bit(v(code), 3) + (1 - v(mode))*v(bits))
-Bl2    l2  0 V={vdd}*(v(mode)*bit(v(code), 2) + (1 - v(mode))*v(bits))
-Bl1    l1  0 V={vdd}*(v(mode)*bit(v(code), 1) + (1 - v(mode))*v(bits))
-Bl0    l0  0 V={vdd}*(v(mode)*bit(v(code), 0) + (1 - v(mode))*v(bit0))
+Bm14   m14 0 V={vdd}*seg(960)
+Bm13   m13 0 V={vdd}*seg(896)
+Bm12   m12 0 V={vdd}*seg(832)
+Bm11   m11 0 V={vdd}*seg(768)
+Bm10   m10 0 V={vdd}*seg(704)
+Bm9    m9  0 V={vdd}*seg(640)
+Bm8    m8  0 V={vdd}*seg(576)
+Bm7    m7  0 V={vdd}*seg(512)
+Bm6    m6  0 V={vdd}*seg(448)
+Bm5    m5  0 V={vdd}*seg(384)
+Bm4    m4  0 V={vdd}*seg(320)
+Bm3    m3  0 V={vdd}*seg(256)
+Bm2    m2  0 V={vdd}*seg(192)
+Bm1    m1  0 V={vdd}*seg(128)
+Bm0    m0  0 V={vdd}*seg(64)
+Bl5    l5  0 V={vdd}*lsb(5)
+Bl4    l4  0 V={vdd}*lsb(4)
+Bl3    l3  0 V={vdd}*lsb(3)
+Bl2    l2  0 V={vdd}*lsb(2)
+Bl1    l1  0 V={vdd}*lsb(1)
+Bl0    l0  0 V={vdd}*lsb(0)
 
-* source impedance of the bridges
+* source impedance of the bridges, and 100 um of line from the logic (10 fF)
 Rm14   m14 msb14 1k
 Rm13   m13 msb13 1k
 Rm12   m12 msb12 1k
@@ -92,6 +89,28 @@ Rl3    l3  lsb3  1k
 Rl2    l2  lsb2  1k
 Rl1    l1  lsb1  1k
 Rl0    l0  lsb0  1k
+
+Cm14   msb14 0 10f
+Cm13   msb13 0 10f
+Cm12   msb12 0 10f
+Cm11   msb11 0 10f
+Cm10   msb10 0 10f
+Cm9    msb9  0 10f
+Cm8    msb8  0 10f
+Cm7    msb7  0 10f
+Cm6    msb6  0 10f
+Cm5    msb5  0 10f
+Cm4    msb4  0 10f
+Cm3    msb3  0 10f
+Cm2    msb2  0 10f
+Cm1    msb1  0 10f
+Cm0    msb0  0 10f
+Cl5    lsb5  0 10f
+Cl4    lsb4  0 10f
+Cl3    lsb3  0 10f
+Cl2    lsb2  0 10f
+Cl1    lsb1  0 10f
+Cl0    lsb0  0 10f
 
 * ----------------------------------------------------------------------------
 * Block under test
@@ -149,44 +168,66 @@ foreach code 0 512 1023
 end
 
 * ----------------------------------------------------------------------------
-* Steps, settling and glitch
+* Settling and glitch charge of single steps
 * ----------------------------------------------------------------------------
 
-tran 2p 145n 0 5p
-let it = i(vtail)*1e6
+* Each pair steps from the code to the next one at 2 ns and back at 22 ns.
+* The ideal current steps at mid-edge from the settled value before the edge
+* to the value 19.5 ns after it. The glitch charge is the area between the
+* output and that ideal step over the 8 ns after the edge. Settling ends at
+* the last sample more than 1/2 LSB from the final value, counted from
+* mid-edge. Every pair runs in its own plot, so a failed meas leaves its
+* figure undefined rather than stale.
 let half_lsb = $lsb_reference/2
-let pbias_start = v(pbias)[0]
-let pbias_kick_uv = vecmax(abs(v(pbias) - pbias_start))*1e6
-let line_kick_mv  = vecmax(abs(v(xdac.segment_line) - v(xdac.segment_line)[0]))*1e3
-print pbias_kick_uv line_kick_mv
+set half_lsb = "$&half_lsb"
+set pbias_kick_uv = 0
+set line_kick_mv = 0
 
-* Each step is judged from the start of its edge to 19.5 ns later.
-* Settling ends at the last sample more than 1/2 LSB from the final value,
-* counted from the middle of the 50 ps edge. The glitch peak is the largest
-* excursion outside the band between the start and final values, and the
-* glitch charge is the area between the output and an ideal step at mid-edge.
-compose edge_ns values 5 25 45 65 105 125
-let n = 0
-foreach name segment_on lsb_on lsb_off segment_off carry_up carry_down
-  let t0 = edge_ns[n]*1e-9
-  let t1 = t0 + 19.5e-9
-  meas tran start_ua find it at=$&t0
-  meas tran final_ua find it at=$&t1
-  meas tran area integ it from=$&t0 to=$&t1
-  meas tran top max it from=$&t0 to=$&t1
-  meas tran bottom min it from=$&t0 to=$&t1
-  let late = time*(time gt t0)*(time lt t1)*(abs(it - final_ua) gt half_lsb)
-  let settle_ns_$name = (vecmax(late) - t0 - 25e-12)*1e9
-  let step_lsb_$name  = (final_ua - start_ua)/$lsb_reference
-  let high  = (start_ua + final_ua + abs(start_ua - final_ua))/2
-  let low   = (start_ua + final_ua - abs(start_ua - final_ua))/2
-  let over  = (top - high + abs(top - high))/2
-  let under = (low - bottom + abs(low - bottom))/2
-  let glitch_peak_ua_$name = (over + under + abs(over - under))/2
-  let glitch_fc_$name = (area - start_ua*25e-12 - final_ua*(t1 - t0 - 25e-12))*1e9
-  print step_lsb_$name settle_ns_$name glitch_peak_ua_$name glitch_fc_$name
-  let n = n + 1
+* the 64-LSB segment step first, then the one-LSB steps at every carry type
+foreach from 448 0 1 3 7 15 31 63 487 511 959
+  if $from = 448
+    let to = 512
+  else
+    let to = $from + 1
+  end
+  set to = "$&to"
+  alter vcode dc = $from
+  alter vnext dc = $to
+  tran 2p 42n 0 5p
+  let it = i(vtail)*1e6
+
+  let pbias_kick = vecmax(abs(v(pbias) - v(pbias)[0]))*1e6
+  let line_kick = vecmax(abs(v(xdac.gate_line) - v(xdac.gate_line)[0]))*1e3
+  if pbias_kick > $pbias_kick_uv
+    set pbias_kick_uv = "$&pbias_kick"
+  end
+  if line_kick > $line_kick_mv
+    set line_kick_mv = "$&line_kick"
+  end
+
+  foreach edge 2 22
+    if $edge = 2
+      set name = "{$from}_{$to}"
+    else
+      set name = "{$to}_{$from}"
+    end
+    let t0 = $edge*1e-9
+    let t1 = t0 + 8e-9
+    let t2 = t0 + 19.5e-9
+    meas tran start_ua find it at=$&t0
+    meas tran final_ua find it at=$&t2
+    meas tran area integ it from=$&t0 to=$&t1
+    let late = time*(time gt t0)*(time lt t2)*(abs(it - final_ua) gt $half_lsb)
+    let late_ns = (vecmax(late) - t0 - 25e-12)*1e9
+    let settle_ns_$name = (late_ns + abs(late_ns))/2
+    let step_lsb_$name  = (final_ua - start_ua)/$lsb_reference
+    let glitch_fc_$name = (area - start_ua*25e-12 - final_ua*(t1 - t0 - 25e-12))*1e9
+    print step_lsb_$name settle_ns_$name glitch_fc_$name
+  end
 end
+
+echo "pbias_kick_uv = $pbias_kick_uv"
+echo "line_kick_mv = $line_kick_mv"
 
 .endc
 

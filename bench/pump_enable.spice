@@ -3,8 +3,8 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 * pump_enable.spice    Ring pull with the pump enabled and disabled
 * ============================================================================
 *
-* Band 20 at mid-code runs near 850 MHz, so with N = 8 the divided clock is
-* 15% slow. The ring is measured three times: reference held low (open loop),
+* Band 0 at mid-code runs at 1.4 to 1.6 GHz over the corners, so with N = 8
+* the divided clock is at least 40% fast everywhere. The ring is measured three times: reference held low (open loop),
 * reference running with pump_enable low, and reference running with it high.
 
 .include sg13g2_stdcell.spice
@@ -21,10 +21,10 @@ Vpump   pump_enable 0 {pump_on * vdd}
 Vref ref_source 0 pulse(0 {ref_on * vdd} 2n 50p 50p 3.95n 8n)
 Rref ref_source ref_in 100
 
-* band 20, code 512, N = 8
-Vb4 band4 0 {vdd}
+* band 0, code 512, N = 8
+Vb4 band4 0 0
 Vb3 band3 0 0
-Vb2 band2 0 {vdd}
+Vb2 band2 0 0
 Vb1 band1 0 0
 Vb0 band0 0 0
 Vm14 msb14 0 0
@@ -98,7 +98,7 @@ meas tran pulled_stop  when v(clk_out)=0.6 rise=45
 let pulled_mhz = 30e-6 / (pulled_stop - pulled_start)
 
 let disabled_pull_pct = 100 * abs($held_value - $open_value) / $open_value
-let enabled_pull_pct  = 100 * (pulled_mhz - $open_value) / $open_value
+let enabled_pull_pct  = 100 * abs(pulled_mhz - $open_value) / $open_value
 print pulled_mhz disabled_pull_pct enabled_pull_pct
 .endc
 

@@ -193,9 +193,12 @@ yet carries the rule that it must meet, and the case has a row in
      - fixed
      - ``pfd`` has an ``enable`` port (third) that holds ``rst`` high, so both
        flip-flops stay clear; ``pll_core`` brings it out as ``pump_enable``.
-       The ``pump_enable`` bench runs the core at band 20 (about 850 MHz
-       against a 1000 MHz target) with the reference running, and prints the
-       ring's pull with the pump disabled and enabled. The sequencer that
+       The ``pump_enable`` bench runs the core at band 0 (1048 to 1762 MHz
+       over the corners against a 1000 MHz target) with the reference
+       running. With the pump disabled the ring kept its open-loop frequency
+       to the printed digits at tt, ss and ff, and enabled it was pulled by
+       4.3 to 12.2% (schematic). The rows ``pump_disabled_pull`` and
+       ``pump_enabled_pull`` of ``signoff/ovesta.toml`` hold both. The sequencer that
        drives ``pump_enable`` low during band search is part of
        ``pll_control``, not built yet.
    * - R2-2

@@ -35,21 +35,21 @@ The table gives the specification's rows.
 
 | Row | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Lock on transistors, typical | locked | locked from cycle 22 of 128, mean phase error -9.9 ps, deviation 4.9 ps over the last 32 cycles | `loop` at tt | schematic |
-| Power, typical | at most 20 mW | 2.19 mW | `loop` at tt | schematic |
+| Lock on transistors, typical | locked | locked from cycle 18 of 128, mean phase error -9.7 ps, deviation 3.1 ps over the last 32 cycles | `loop` at tt | schematic |
+| Power, typical | at most 20 mW | 2.22 mW | `loop` at tt | schematic |
 | Lock on transistors, every corner | locked | not brought to lock at ss and ff yet | `loop` at ss, ff | schematic |
 | Output range and band overlap | 750 to 1000 MHz, 5% | the row's ring bench is not built; the block bench gives 669 to 1506 MHz at tt, 614 to 1427 MHz at ss and 735 to 1573 MHz at ff, least overlap 17.0% (ss) | `ring_tune` at each corner | schematic, not extracted |
 | Static phase error | at most 25 ps | the detector bench is not built; the sampler alone is at -0.25 ps at tt and within 2.8 ps over 10 mismatch samples | `sampler` at tt | schematic |
 | Jitter, phase margin, bandwidth, lock time, model agreement, reference spur | | not built yet (the loop model and the spur measurement) | | |
 | Logic bench, reset test, flow slack | | not built yet (only the integral path of the logic exists) | | |
 
-The loop bench also prints the numbers that set its cost: 305 devices, 734 s
-for the closed loop of 1.02 us (2.3 ms a device and simulated nanosecond at a
-20 ps step) and 838 s for the whole bench at tt, against the 20 minutes
-allowed. Its preset was band 12 and DAC code 475, from seven ring runs. The lock
+The loop bench also prints the numbers that set its cost: 305 devices, 757 s
+for the closed loop of 1.02 us (2.4 ms a device and simulated nanosecond at a
+20 ps step) and 871 s for the whole bench at tt, against the 20 minutes
+allowed. Its preset was band 12 and DAC code 481, from seven ring runs. The lock
 transient is in `doc/lock_transient.png`: the 1 ns lag decays by about 0.8 a
 cycle through the proportional path, which puts beta near 0.23, then the
-integral path moves the code from 475 to 472 in gear 5. At the end of the run
+integral path moves the code from 481 to 478 in gear 5. At the end of the run
 the code is still stepping down by a fraction of an LSB a cycle, so the mean
 sits 10 ps from the sampler's threshold; a longer run would bring it closer.
 
@@ -58,7 +58,7 @@ The second table gives the blocks at tt, each from its own bench.
 | Block | Devices (budget) | Figures at tt |
 |---|---|---|
 | `bias` | 16 (16) | unit 9.99 uA, spread 4.0% over -40 to 125 C, filter corner 55.9 kHz, settles in 20.0 us after `enable` |
-| `current_dac` | 70 (70) | 396.5 uA base, LSB 0.125 uA, every step positive at tail 0.5, 0.7 and 0.85 V |
+| `current_dac` | 70 (70) | 396.5 uA base, LSB 0.124 uA, every step positive at tail 0.5, 0.7 and 0.85 V, switching glitch within 0.35 fC on the carry steps |
 | `charge_pump` | 20 (24) | 138.5 uA up and 138.0 uA down at tail 0.7 V, mismatch within 2.5% over 0.5 to 0.85 V |
 | `pfd` | 34 (40) | reset pulse 136 ps, no dead zone, enable holds both flip-flops clear |
 | `sampler` | 24 (24) | offset -0.25 ps, no hysteresis |
@@ -67,10 +67,10 @@ The second table gives the blocks at tt, each from its own bench.
 | `output_buffer` | 13 (16) | duty 49.1 to 50.4% from 750 to 1350 MHz, 0.64 mW into 200 fF at 1 GHz |
 
 The runs are `signoff sim signoff/ovesta.toml BLOCK --corner tt`, with
-`ring_tune` for the ring. With the pump disabled, a ring at band 20 (869.5 MHz
-open loop) keeps its frequency exactly while the reference runs, and with it
-enabled it is pulled by 10.2% (`signoff sim signoff/ovesta.toml pump_enable
---corner tt`). The same loop on behavioural blocks with the RTL integral path
+`ring_tune` for the ring. With the pump disabled, a ring at band 0 (1309.6 MHz
+open loop at tt) keeps its frequency exactly while the reference runs, and with
+it enabled it is pulled by 4.3% (`signoff sim signoff/ovesta.toml pump_enable
+--corner tt`; 6.1% at ss and 12.2% at ff). The same loop on behavioural blocks with the RTL integral path
 (`make behavioural`) locks from cycle 17.
 
 What is not yet built or met is listed, with its reason, in `signoff/pending`,
