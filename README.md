@@ -37,7 +37,7 @@ The table gives the specification's rows.
 |---|---|---|---|---|
 | Lock on transistors, typical | locked | locked from cycle 18 of 128, mean phase error -9.7 ps, deviation 3.1 ps over the last 32 cycles | `loop` at tt | schematic |
 | Power, typical | at most 20 mW | 2.22 mW | `loop` at tt | schematic |
-| Lock on transistors, every corner | locked | not brought to lock at ss and ff yet | `loop` at ss, ff | schematic |
+| Lock on transistors, every corner | locked | ff locks (mean +0.06 ps, deviation 4.3 ps, preset band 31); ss ends at a mean of -47 ps with the integral path still slewing (preset band 2) | `loop` at ss and ff in `signoff run` | schematic |
 | Output range and band overlap | 750 to 1000 MHz, 5% | the row's ring bench is not built; the block bench gives 669 to 1506 MHz at tt, 614 to 1427 MHz at ss and 735 to 1573 MHz at ff, least overlap 17.0% (ss) | `ring_tune` at each corner | schematic, not extracted |
 | Static phase error | at most 25 ps | the detector bench is not built; the sampler alone is at -0.25 ps at tt and within 2.8 ps over 10 mismatch samples | `sampler` at tt | schematic |
 | Jitter, phase margin, bandwidth, lock time, model agreement, reference spur | | not built yet (the loop model and the spur measurement) | | |

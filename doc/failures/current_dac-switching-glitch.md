@@ -38,6 +38,6 @@ The table gives the current schematic at tt from `signoff sim signoff/ovesta.tom
 | 511 to 512 | -0.10 | 2.8 | 512 to 511 | -0.35 | 3.3 |
 | 959 to 960 | -0.10 | 3.0 | 960 to 959 | -0.61 | 3.5 |
 
-The same glitch section, run at tt on this schematic for 24 more steps between 383 and 1023, gave at most 0.63 fC (1020 to 1019) and at most 3.5 ns of settling. The line loop still leaves a part of the charge that the LSBs dump, so a step down that turns LSBs on loses about 0.04 fC more for every segment already on.
+A copy of the glitch section, run once at tt on this schematic outside the testbench for 24 more steps between 383 and 1023, gave at most 0.63 fC (1020 to 1019) and at most 3.5 ns of settling; those steps are not in the testbench. The line loop still leaves a part of the charge that the LSBs dump, so a step down that turns LSBs on loses about 0.04 fC more for every segment already on.
 
 The balance rests on the timing of NMOS pull-downs against PMOS pull-ups, which does not track across corners. The same command at ss and at ff (`--corner ss`, `--corner ff`) gives up to +2.8 fC at the carries at ss, where the step from 960 to 959 settles in 4.9 ns, and down to -4.3 fC at ff. The transfer stays monotonic at all three corners and tail voltages, with the smallest step 0.96 LSB at tt, 0.80 LSB at ss and 0.59 LSB at ff. Bits 0 to 2 are trimmed low, so the step into a code with bit 3 set is 1.2 LSB at tt. The loop costs 176 uA from `vdd` besides the DAC current, against 150 uA before. With this schematic the closed loop at tt locked with a deviation of 3.1 ps over its last 32 cycles, against 4.9 ps with the previous one (loop bench at tt, schematic).
