@@ -41,12 +41,8 @@ build/cells/%.spice: cells/%.sch
 # Closed loop on behavioural blocks
 # ----------------------------------------------------------------------------
 
-build/rtl/integral_cosim_behavioural.vvp: rtl/integral_path.sv bench/cosim/integral_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -P integral_cosim.PRESET_CODE=512 -P integral_cosim.GAIN_K=5 \
-	    -s integral_cosim -o $@ $^
-
-behavioural: build/rtl/integral_cosim_behavioural.vvp
+# The behavioural deck's hold latches carry code 512, rtl-cosim's default.
+behavioural: rtl-cosim
 	@mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../bench/loop_behavioural.spice > loop_behavioural.log 2>&1
 	cd bench && python3 lock_report.py ../build/behavioural/loop_behavioural.txt \

@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from lock_report import analyse, write_cycles
+from lock_report import analyse, print_figures, write_cycles
 from netlist import device_count
 from waveform import MeasurementError, average_power, frequency, read_wrdata, rising_edges
 
@@ -382,12 +382,8 @@ def main():
     window_start = result["times"][-LOCK_WINDOW]
     power = average_power(columns["time"], columns["idd"], place["vdd"], window_start, columns["time"][-1])
 
-    print(f"locked = {int(result['locked'])}")
-    print(f"phase_error_ps = {result['mean'] * 1e12:.3f}")
-    print(f"deviation_ps = {result['deviation'] * 1e12:.3f}")
+    print_figures(result)
     print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
-    cycle = result["lock_cycle"]
-    print(f"lock_cycle = {cycle if cycle is not None else -1}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"devices = {count_devices(place)}")
     print(f"loop_seconds = {loop_seconds:.0f}")

@@ -65,7 +65,7 @@ Asample ddiv dref null null dearly null flop
 * d_cosim drives its outputs low at the operating point and runs Icarus only
 * after the first step, so each line passes a latch that holds the preset
 * (code 512: msb7 to msb0 high) until hold rises at 50 ps.
-.model integral d_cosim simulation="ivlng" sim_args=["../rtl/integral_cosim_behavioural.vvp"] delay=20p
+.model integral d_cosim simulation="ivlng" sim_args=["../rtl/integral_cosim.vvp"] delay=20p
 .model low      d_dlatch(ic=0 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model high     d_dlatch(ic=1 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 

@@ -3,9 +3,10 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 * pump_enable.spice    Ring pull with the pump enabled and disabled
 * ============================================================================
 *
-* Band 0 at mid-code runs at 1.4 to 1.6 GHz over the corners, so with N = 8
-* the divided clock is at least 40% fast everywhere. The ring is measured three times: reference held low (open loop),
-* reference running with pump_enable low, and reference running with it high.
+* Band 0 at mid-code runs at 1048 MHz (ss) to 1762 MHz (ff), so with N = 8 the
+* divided clock is fast at every corner. The ring is measured three times:
+* reference held low (open loop), reference running with pump_enable low, and
+* reference running with it high.
 
 .include sg13g2_stdcell.spice
 .include spice/pll_core.spice

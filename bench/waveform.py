@@ -2,8 +2,6 @@
 # waveform.py    Edge, phase-error, lock and power measurements
 # ============================================================================
 
-import math
-
 import numpy as np
 
 
@@ -154,8 +152,3 @@ def frequency(edges, skip=0):
         raise MeasurementError(f"{len(edges)} edges, too few for a frequency")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
-
-def format_figure(name, value):
-    if value is None or (isinstance(value, float) and not math.isfinite(value)):
-        raise MeasurementError(f"figure {name} has no value")
-    return f"{name} = {value:.6g}"

@@ -61,6 +61,7 @@ C {lab_pin.sym} 620 130 0 1 {name=l32 lab=vss}
 T {static and off the fast path. toggle moves two clk periods before mode_four is sampled} -20 400 0 0 0.2 0.2 {}
 
 T {flop A, count_a <= ~(count_b & (mode_four | count_a))} 980 -820 0 0 0.25 0.25 {}
+T {1.2 um pull-ups and 0.8 um pull-downs: with these sizes and no wire loads the divider still divided at 3.1 GHz at ss and failed at 3.5 GHz, above the 2.5 GHz needed} 980 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=M9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -500 0 0 {name=l33 lab=count_b}
 C {lab_pin.sym} 1020 -530 0 1 {name=l34 lab=vdd}
