@@ -13,7 +13,8 @@ module integral_path (
     input  logic [9:0]  load_code,
     output logic [9:0]  code,
     output logic [14:0] msb,
-    output logic [5:0]  lsb
+    output logic [5:0]  lsb,
+    output logic        saturated
 );
 
     localparam logic [17:0] FULL_SCALE  = {10'd1023, 8'd0};
@@ -73,6 +74,8 @@ module integral_path (
     assign code_sum  = {1'b0, accumulator_next[17:8]} + 11'(error_sum[8]);
     assign code_next = (code_sum > 11'd1023) ? 10'd1023 : code_sum[9:0];
 
+    assign saturated = (accumulator == FULL_SCALE) || (accumulator == 18'd0);
+
     for (genvar j = 0; j < 15; j++) begin : thermometer
         assign msb_next[j] = (code_next[9:6] > 4'(j));
     end
@@ -94,7 +97,7 @@ module integral_path (
         end else begin
             early_retimed <= early;
             accumulator   <= accumulator_next;
-            error         <= error_sum[7:0];
+            error         <= load ? 8'd0 : error_sum[7:0];
             code          <= code_next;
             msb           <= msb_next;
             lsb           <= code_next[5:0];

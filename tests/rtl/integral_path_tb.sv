@@ -18,6 +18,7 @@ module integral_path_tb;
     logic [9:0]  code;
     logic [14:0] msb;
     logic [5:0]  lsb;
+    logic        saturated;
 
     int          failures    = 0;
     int          line_errors = 0;

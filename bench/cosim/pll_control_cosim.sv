@@ -1,0 +1,143 @@
+// ============================================================================
+// pll_control_cosim.sv    Control logic wrapper for ngspice d_cosim
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// inputs, from bit 2 down:   clk early div
+// outputs, from bit 29 down: msb14..msb0 lsb5..lsb0 pump_enable band4..band0
+//                            range1 range0 locked
+// msb and lsb are the DAC lines of integral_cosim, in the same order. The
+// deck ties div low if it has no divided clock, which only keeps locked low.
+module pll_control_cosim #(
+    parameter int PRESET_RANGE = 2,
+    parameter int PRESET_BAND  = 16,
+    parameter int PRESET_CODE  = 512,
+    parameter int GEAR_K       = 5,
+    parameter int RATIO        = 8
+) (
+    input  logic [2:0]  inputs,
+    output logic [29:0] outputs
+);
+
+    localparam logic [1:0] RANGE_VALUE = 2'(PRESET_RANGE);
+    localparam logic [4:0] BAND_VALUE  = 5'(PRESET_BAND);
+    localparam logic [9:0] CODE_VALUE  = 10'(PRESET_CODE);
+    localparam logic [3:0] GEAR_VALUE  = 4'(GEAR_K);
+    localparam logic [1:0] RATIO_VALUE = 2'(RATIO - 6);
+
+    logic        rst_n = 1'b1;
+    logic [1:0]  range;
+    logic [4:0]  band;
+    logic [9:0]  dac;
+    logic        pump_enable;
+    logic        locked;
+    logic [14:0] msb;
+
+    pll_control core (
+        .clk         (inputs[2]),
+        .rst_n       (rst_n),
+        .psel        (1'b0),
+        .penable     (1'b0),
+        .pwrite      (1'b0),
+        .paddr       (8'd0),
+        .pwdata      (16'd0),
+        .prdata      (),
+        .pready      (),
+        .pslverr     (),
+        .early       (inputs[1]),
+        .div         (inputs[0]),
+        .range       (range),
+        .band        (band),
+        .dac         (dac),
+        .ratio       (),
+        .enable      (),
+        .pump_enable (pump_enable),
+        .locked      (locked)
+    );
+
+    // ------------------------------------------------------------------------
+    // Output lines
+    // ------------------------------------------------------------------------
+
+    for (genvar j = 0; j < 15; j++) begin : thermometer
+        assign msb[j] = dac[9:6] > 4'(j);
+    end
+
+    assign outputs = {msb, dac[5:0], pump_enable, band, range, locked};
+
+    // ------------------------------------------------------------------------
+    // Tracking-state entry at time 0
+    // ------------------------------------------------------------------------
+
+    // A reset at 1 ps clears every register, then the register fields that a
+    // bring-up would write and the state that closing the loop leaves are
+    // forced at 2 ps and released. The gear is held at GEAR_K through the
+    // gear register's hold field. Nothing here is reachable from the product's
+    // own ports.
+    initial begin
+        if (PRESET_RANGE < 0 || PRESET_RANGE > 3 || PRESET_BAND < 0 || PRESET_BAND > 31
+            || PRESET_CODE < 0 || PRESET_CODE > 1023 || GEAR_K < 2 || GEAR_K > 8
+            || RATIO < 6 || RATIO > 8)
+            $fatal(1, "pll_control_cosim: preset out of range (range %0d band %0d code %0d gear %0d ratio %0d)",
+                   PRESET_RANGE, PRESET_BAND, PRESET_CODE, GEAR_K, RATIO);
+
+        #0.001 rst_n = 1'b0;
+        #0.001;
+
+        // Register fields
+        force core.control_enable         = 1'b1;
+        force core.control_ratio          = RATIO_VALUE;
+        force core.control_manual         = 1'b1;
+        force core.gear_hold              = 1'b1;
+        force core.hold_gear              = GEAR_VALUE;
+        force core.preset_code            = CODE_VALUE;
+        force core.preset_band            = BAND_VALUE;
+        force core.preset_range           = RANGE_VALUE;
+
+        // Sequencer after closing the loop
+        force core.state                  = core.S_TRACK;
+        force core.phase                  = core.P_MANUAL;
+        force core.ratio                  = RATIO_VALUE;
+        force core.range                  = RANGE_VALUE;
+        force core.band                   = BAND_VALUE;
+        force core.chosen_range           = RANGE_VALUE;
+        force core.chosen_band            = BAND_VALUE;
+        force core.calibration_code       = CODE_VALUE;
+        force core.calibration_done       = 1'b1;
+        force core.pump_enable            = 1'b1;
+
+        // Integral path at the preset with a zero fraction
+        force core.integral.early_retimed = 1'b0;
+        force core.integral.accumulator   = {CODE_VALUE, 8'd0};
+        force core.integral.error         = 8'd0;
+        force core.integral.code          = CODE_VALUE;
+
+        rst_n = 1'b1;
+        #0;
+
+        release core.control_enable;
+        release core.control_ratio;
+        release core.control_manual;
+        release core.gear_hold;
+        release core.hold_gear;
+        release core.preset_code;
+        release core.preset_band;
+        release core.preset_range;
+        release core.state;
+        release core.phase;
+        release core.ratio;
+        release core.range;
+        release core.band;
+        release core.chosen_range;
+        release core.chosen_band;
+        release core.calibration_code;
+        release core.calibration_done;
+        release core.pump_enable;
+        release core.integral.early_retimed;
+        release core.integral.accumulator;
+        release core.integral.error;
+        release core.integral.code;
+    end
+
+endmodule
