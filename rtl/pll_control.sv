@@ -131,7 +131,8 @@ module pll_control (
     logic [9:0]  lock_count;
     logic        count_ok;
     logic [7:0]  reversal_age [4];
-    logic        lock_ok;
+    logic        lock_set;
+    logic        lock_lost;
 
     // ------------------------------------------------------------------------
     // Divided clock crossing
@@ -203,7 +204,7 @@ module pll_control (
                     next_step  = 1'b0;
                 end else begin
                     action     = A_CLOSE;
-                    close_code = {next_value[3:0], 6'd32};
+                    close_code = {4'(next_value), 6'd32};
                 end
             end
 
@@ -217,7 +218,7 @@ module pll_control (
                 end else begin
                     if (phase == P_RANGE_PICK) begin
                         next_chosen_range = (pick_step && distance_now < distance_first)
-                                          ? 2'(search_value + 5'd1) : search_value[1:0];
+                                          ? 2'(search_value + 5'd1) : 2'(search_value);
                         next_phase        = P_BAND_SEARCH;
                         next_bit          = 3'd4;
                     end else begin
@@ -243,10 +244,7 @@ module pll_control (
                 end
             end
 
-            default: begin
-                action     = A_CLOSE;
-                close_code = preset_code;
-            end
+            default: ;
         endcase
     end
 
@@ -278,13 +276,9 @@ module pll_control (
                 point_code  = next_step ? 10'd1023 : 10'd0;
             end
             P_CODE_SEARCH: begin
-                point_code  = {next_value[3:0] | 4'(5'd1 << next_bit), 6'd0};
+                point_code  = {4'(next_value | (5'd1 << next_bit)), 6'd0};
             end
-            default: begin
-                point_range = preset_range;
-                point_band  = preset_band;
-                point_code  = preset_code;
-            end
+            default: ;
         endcase
     end
 
@@ -536,25 +530,33 @@ module pll_control (
         end
     end
 
-    assign lock_ok = state == S_TRACK && count_ok && !saturated
-                  && reversal_age[3] < REVERSAL_WINDOW;
+    // Lock needs four reversals in the last 128 cycles, but once asserted it
+    // is held until no reversal at all is seen for 128 cycles, because a
+    // noiseless locked loop can hold early for 13 to 18 cycles.
+    assign lock_set  = state == S_TRACK && count_ok && !saturated
+                    && reversal_age[3] < REVERSAL_WINDOW;
+    assign lock_lost = state != S_TRACK || !count_ok || saturated
+                    || reversal_age[0] >= REVERSAL_WINDOW;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             locked <= 1'b0;
         else
-            locked <= lock_ok;
+            locked <= locked ? !lock_lost : lock_set;
     end
 
     // ------------------------------------------------------------------------
     // APB registers
     // ------------------------------------------------------------------------
 
-    logic access;
-    logic mapped;
-    logic writable;
-    logic legal_value;
-    logic bus_error;
+    logic       access;
+    logic       mapped;
+    logic       writable;
+    logic       legal_value;
+    logic [1:0] ratio_field;
+    logic [3:0] locked_field;
+    logic [3:0] hold_field;
+    logic       bus_error;
 
     always_comb begin
         mapped   = 1'b1;
@@ -568,15 +570,16 @@ module pll_control (
                 writable = 1'b0;
             end
         endcase
-
-        // Ratio code 3 and gears outside 2 to 8 have no meaning.
-        case (paddr)
-            ADDR_CONTROL: legal_value = pwdata[2:1] != 2'd3;
-            ADDR_GEAR:    legal_value = pwdata[3:0] >= 4'd2 && pwdata[3:0] <= 4'd8
-                                     && pwdata[11:8] >= 4'd2 && pwdata[11:8] <= 4'd8;
-            default:      legal_value = 1'b1;
-        endcase
     end
+
+    // Ratio code 3 and gears outside 2 to 8 have no meaning.
+    assign ratio_field  = pwdata[2:1];
+    assign locked_field = pwdata[3:0];
+    assign hold_field   = pwdata[11:8];
+    assign legal_value  = (paddr == ADDR_CONTROL) ? ratio_field != 2'd3 :
+                          (paddr == ADDR_GEAR)    ? locked_field >= 4'd2 && locked_field <= 4'd8
+                                                 && hold_field >= 4'd2 && hold_field <= 4'd8 :
+                          1'b1;
 
     assign access    = psel && penable;
     assign bus_error = !mapped || (pwrite && (!writable || !legal_value));

@@ -1,0 +1,102 @@
+# Ovesta control logic registers
+
+## 1. Design
+
+`pll_control` runs on the reference clock and holds the start-up sequencer,
+the calibration search, the integral path with its gear schedule, the lock
+detector and the register block. The registers sit on an APB slave with a
+16-bit data bus and byte addresses. Every transfer completes without wait
+states (`pready` is tied high).
+
+Setting `enable` starts the bias and, after the bias wait, calibration with
+the loop open (`pump_enable` low). The wait is repeated after every change of
+`range`. Calibration first bisects the two range bits at band 16 and DAC code
+512, and keeps whichever of the result and its faster neighbour counts nearer
+128. It then bisects the five band bits with the DAC at
+code 512 and compares the result with its slower neighbour. It measures the
+chosen band at DAC codes 0 and 1023, and finally bisects the top four DAC
+bits. Each measurement counts divided clocks over 128 reference cycles, which
+gives 128 at lock for every ratio. The loop is then closed at the middle of
+the last DAC step (low six bits 32) and runs the gears k = 2, 4, 5, 6 and the
+locked gear, moving on after four sign reversals of `early` in each. The
+integral step is 2^-k DAC LSB a cycle, and a decision made at reference edge
+n moves the DAC code at edge n + 2.
+
+Calibration fails, and the loop stays open with the DAC at code 512, when the
+counts at codes 0 and 1023 do not bracket 128 with one count to spare (at
+most 127 at code 0 and at least 129 at code 1023). It stays failed until
+`enable` is cleared or the ratio is changed.
+
+`locked` is asserted when the last count window gave 127 to 129, `early`
+reversed at least four times in the last 128 cycles, and the accumulator is
+not at either rail. It is cleared on the next cycle when a count window fails,
+when the accumulator reaches a rail, or when `early` has not reversed for 128
+cycles. A count window that passes 129 before its end fails at once.
+
+## 2. Register map
+
+The table lists every register. Addresses not listed, and addresses that are
+not a multiple of 4, are unmapped. Reserved bits read as 0 and are ignored on
+a write.
+
+| Address | Register | Field | Bits | Reset | Access | Description |
+|---|---|---|---|---|---|---|
+| 0x00 | CONTROL | enable | 0 | 0 | RW | Bias enable and start of the sequence; clearing it opens the loop and stops the sequencer |
+| 0x00 | CONTROL | ratio | 2:1 | 2 | RW | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8); a change while enabled opens the loop and runs calibration again |
+| 0x00 | CONTROL | manual | 3 | 0 | RW | Skip calibration and close the loop at the preset range, band and code after the bias wait |
+| 0x04 | SETTLE | cycles | 15:0 | 5000 | RW | Bias wait after `enable` and after each range change, in reference cycles (5000 is 40 us) |
+| 0x08 | GEAR | locked_gear | 3:0 | 8 | RW | k of the last gear of the schedule, 2 to 8 |
+| 0x08 | GEAR | hold | 4 | 0 | RW | Hold the integral gain at hold_gear instead of running the schedule |
+| 0x08 | GEAR | hold_gear | 11:8 | 5 | RW | k used while hold is set, 2 to 8 |
+| 0x0C | PRESET_CODE | code | 9:0 | 512 | RW | DAC code used in manual mode |
+| 0x10 | PRESET_BAND | band | 4:0 | 16 | RW | Band used in manual mode |
+| 0x10 | PRESET_BAND | range | 9:8 | 2 | RW | Range used in manual mode |
+| 0x20 | STATUS | locked | 0 | 0 | RO | Copy of the `locked` output |
+| 0x20 | STATUS | failed | 1 | 0 | RO | Calibration failed |
+| 0x20 | STATUS | done | 2 | 0 | RO | Calibration finished and the loop is closed |
+| 0x20 | STATUS | pump_enable | 3 | 0 | RO | Copy of the `pump_enable` output |
+| 0x20 | STATUS | saturated | 4 | 0 | RO | Accumulator at 0 or at 1023 with a zero fraction |
+| 0x20 | STATUS | gear | 11:8 | 2 | RO | Integral gain k in use |
+| 0x20 | STATUS | state | 15:12 | 0 | RO | Sequencer state (section 4) |
+| 0x24 | CODE | dac | 9:0 | 512 | RO | DAC code driven now |
+| 0x28 | BAND | band | 4:0 | 16 | RO | Band driven now |
+| 0x28 | BAND | range | 9:8 | 2 | RO | Range driven now |
+| 0x2C | COUNT | count | 9:0 | 0 | RO | Last count of divided clocks over 128 cycles (calibration or lock window) |
+| 0x30 | COUNT_LOW | count | 9:0 | 0 | RO | Count at DAC code 0 in the chosen band |
+| 0x34 | COUNT_HIGH | count | 9:0 | 0 | RO | Count at DAC code 1023 in the chosen band |
+
+## 3. Bus errors
+
+A transfer answers `pslverr` and changes no register in these cases:
+
+- a read or write of an unmapped address;
+- a write to a read-only register (0x20 to 0x34);
+- a write of ratio 3 to CONTROL;
+- a write of locked_gear or hold_gear outside 2 to 8 to GEAR.
+
+## 4. Sequencer states
+
+The table gives the values of STATUS.state.
+
+| Value | State | Meaning |
+|---|---|---|
+| 0 | OFF | `enable` is low |
+| 1 | WAIT | Bias wait after `enable` or a range change |
+| 2 | GUARD | Eight cycles for the synchroniser and the DAC before a count |
+| 3 | COUNT | Counting divided clocks over 128 cycles |
+| 4 | DECIDE | Next search step |
+| 5 | CLOSE | Loading the final code and closing the loop |
+| 6 | TRACK | Loop closed, gear schedule and lock detection running |
+| 7 | FAILED | Calibration failed, loop open |
+| 8 | RESTART | Loop opened for a ratio change |
+
+## 5. Notes
+
+The SETTLE reset value covers the 29.3 us that the first-cut bias took to
+settle to 0.2% at ss, -40 C and 1.14 V, with 37% margin. The wait must be
+raised if a later bias bench measures more.
+
+The divided clock reaches the logic through a 10-bit Gray-coded counter
+clocked by `div` and a two-flop synchroniser, its one clock-domain crossing.
+The ratio is changed only with the loop open: a write of a new ratio first
+clears `pump_enable`, and the `ratio` output follows on the next cycle.
