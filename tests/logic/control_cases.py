@@ -397,6 +397,11 @@ async def registers(dut):
         bench.check(error == 0 and value == expected, f"write and read back {address:#04x}",
                     f"wrote {written:#06x}, read {value:#06x}, pslverr {error}")
 
+    error = await bench.write(plant, CONTROL, control_word(0, 7, manual=1))
+    value, _ = await bench.read(plant, CONTROL)
+    bench.check(error == 0 and value == 0x000A, "write and read back 0x00", f"read {value:#06x}")
+    await bench.write(plant, CONTROL, control_word(0, 8))
+
     before = await bench.read_all(plant)
     for address in (0x14, 0x18, 0x1C, 0x38, 0x3C, 0x80, 0xFC, 0x01, 0x06, 0x23):
         error = await bench.write(plant, address, 0xFFFF)
@@ -437,6 +442,14 @@ async def calibration_case(dut, corner, ratio):
     calibration_checks(bench, plant, ratio, trace)
     status, _ = await bench.read(plant, STATUS)
     bench.check(status & 0x6 == 0x4, "status: calibration done, not failed", f"status {status:#06x}")
+
+    # Counts through the Gray-coded crossing against the plant's own
+    range_code, band = bench.trace[-1]["range"], bench.trace[-1]["band"]
+    for address, code in ((COUNT_LOW, 0), (COUNT_HIGH, 1023)):
+        count, _ = await bench.read(plant, address)
+        expected = count_of(plant, range_code, band, code, ratio)
+        bench.check(abs(count - expected) < 1.0, f"count at code {code} within one of the plant's",
+                    f"read {count}, plant {expected:.2f}")
     await hold_lock(bench, plant, 4000, 512)
 
 

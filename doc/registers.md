@@ -92,9 +92,10 @@ The table gives the values of STATUS.state.
 
 ## 5. Notes
 
-The SETTLE reset value covers the 29.3 us that the first-cut bias took to
-settle to 0.2% at ss, -40 C and 1.14 V, with 37% margin. The wait must be
-raised if a later bias bench measures more.
+The SETTLE reset value covers, with 37% margin, the 29.3 us that the
+first-cut bias schematic took to settle to 0.2% in the `bias` bench at its
+worst crossing (ss, -40 C, 1.14 V). The wait must be raised if a later bias
+run measures more.
 
 The divided clock reaches the logic through a 10-bit Gray-coded counter
 clocked by `div` and a two-flop synchroniser, its one clock-domain crossing.
