@@ -47,7 +47,6 @@ RESET_VALUES = {
     COUNT_LOW:   0,
     COUNT_HIGH:  0,
 }
-WRITABLE  = (CONTROL, SETTLE, GEAR, PRESET_CODE, PRESET_BAND)
 READ_ONLY = (STATUS, CODE, BAND, COUNT, COUNT_LOW, COUNT_HIGH)
 
 S_TRACK  = 6
@@ -486,8 +485,8 @@ async def calibration_fails_slow_ring(dut):
 
 @cocotb.test()
 async def calibration_fails_narrow_span(dut):
-    """A DAC span of a fifth of the usual leaves the target between two
-    bands, so the counts at codes 0 and 1023 of either band miss 128."""
+    """A DAC span cut to a quarter of the band step leaves the target between
+    two bands, so the counts at codes 0 and 1023 of either band miss 128."""
     bench = Bench(dut, "calibration_fails_narrow_span")
     plant = make_plant("tt", seed=4)
     ratio = 8
