@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    Block measurements and the loop model at one corner
+# ============================================================================
+
+import importlib
+import os
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import loop, measure, rtl  # noqa: E402
+
+
+def print_parameters(params, preset):
+    rows = [
+        ("preset_range",         preset["range"],                      "{:d}"),
+        ("preset_band",          preset["band"],                       "{:d}"),
+        ("lock_code",            preset["lock_code"],                  "{:.2f}"),
+        ("ring_runs",            preset["ring_runs"],                  "{:d}"),
+        ("tail_v",               preset["tail_v"],                     "{:.4f}"),
+        ("tail_ua",              params["tail_a"] * 1e6,               "{:.2f}"),
+        ("alpha",                params["alpha"],                      "{:.4f}"),
+        ("kvco_mhz_per_ua",      params["kvco_hz_per_a"] * 1e-12,      "{:.4f}"),
+        ("icp_up_ua",            params["icp_up_a"] * 1e6,             "{:.2f}"),
+        ("icp_dn_ua",            params["icp_dn_a"] * 1e6,             "{:.2f}"),
+        ("beta_up",              params["beta_up"],                    "{:.4f}"),
+        ("beta_dn",              params["beta_dn"],                    "{:.4f}"),
+        ("dac_lsb_ua",           params["dac_lsb_a"] * 1e6,            "{:.4f}"),
+        ("dac_lsb_khz",          params["dac_lsb_hz"] * 1e-3,          "{:.2f}"),
+        ("gear_k",               params["gear_k"],                     "{:d}"),
+        ("latency_cycles",       params["latency_cycles"],             "{:d}"),
+        ("sampler_offset_ps",    params["sampler_offset_s"] * 1e12,    "{:.2f}"),
+        ("reset_delay_ps",       params["reset_delay_s"] * 1e12,       "{:.1f}"),
+    ]
+    for name, value, form in rows:
+        print(f"{name} = {form.format(value)}")
+
+
+def jitter_estimate(place, params):
+    """The jitter estimate's total, or None when its module is not present."""
+    try:
+        jitter = importlib.import_module("model.jitter")
+    except ModuleNotFoundError as error:
+        if error.name != "model.jitter":
+            raise
+        return None
+    transfers = loop.noise_transfers(params)
+    result = jitter.estimate(params, place["dir"], place["header"], place["netlist"],
+                             place["vdd"], transfers)
+    return result
+
+
+def main():
+    started = time.time()
+    place = measure.corner_from_environment()
+
+    latency = rtl.integral_latency(place["dir"])
+    params, preset = measure.loop_parameters(place, latency)
+    measured = time.time()
+    print_parameters(params, preset)
+
+    # linearised loop at the noiseless limit cycle
+    sigma = loop.noiseless_sigma_s(params)
+    print(f"noiseless_sigma_ps = {sigma * 1e12:.3f}")
+    print(f"pm_deg = {loop.phase_margin_deg(params, sigma):.2f}")
+    print(f"bandwidth_mhz = {loop.bandwidth_hz(params, sigma) / 1e6:.3f}")
+
+    # lock through the gear schedule
+    cases = loop.lock_cases(params)
+    for name, value in cases.items():
+        if value is not None:
+            print(f"lock_{name}_us = {value * 1e6:.3f}")
+    unlocked = [name for name, value in cases.items() if value is None]
+    if unlocked:
+        print(f"model: no lock within {loop.LOCK_RUN_CYCLES} cycles from {', '.join(unlocked)}, "
+              "so lock_us is not printed", file=sys.stderr)
+    else:
+        print(f"lock_us = {max(cases.values()) * 1e6:.3f}")
+
+    estimate = jitter_estimate(place, params)
+    if estimate is None:
+        print("model: model/jitter.py is not present, so jitter_ps is not printed", file=sys.stderr)
+    else:
+        print(f"jitter_ps = {estimate['total_ps']:.3f}")
+        for name, value in estimate.get("sources", {}).items():
+            print(f"jitter_{name}_ps = {value:.3f}")
+
+    print("model: the sampler offset is taken as zero until the detector bench measures it",
+          file=sys.stderr)
+    print(f"measure_seconds = {measured - started:.0f}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, loop.ModelError, rtl.LatencyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,464 @@
+# ============================================================================
+# measure.py    Block measurements that set the loop parameters
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+REFERENCE_HZ  = 125e6
+RATIO         = 8
+LOCKED_GEAR   = 8
+BAND_BITS     = 5
+MIDDLE_BAND   = 16
+PRESET_CODES  = (256, 512, 768)
+SLOPE_CODES   = 32
+RING_STOP     = 30e-9
+RING_SETTLE   = 12e-9
+RING_PERIODS  = 9
+STEP          = 20e-12
+TAIL_GUESS    = 0.71
+PFD_STOP      = 26e-9
+PFD_STEP      = 5e-12
+REF_EDGE      = 50e-12
+REF_SOURCE    = 100
+
+CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
+FIGURE        = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner, kit and simulator
+# ----------------------------------------------------------------------------
+
+def corner_from_environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {' '.join(missing)}")
+    place = {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+    try:
+        place["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    for key in ("header", "netlist"):
+        if not os.path.isfile(place[key]):
+            raise MeasureError(f"{place[key]} does not exist")
+    return place
+
+
+def kit():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+
+def stdcell_netlist():
+    return os.path.join(kit(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def write_spiceinit(directory):
+    osdi = os.path.join(kit(), "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {os.path.join(osdi, name)}"
+              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def ngspice(deck, name, directory, wanted):
+    """Run one deck in the run folder and return the wanted figures that it
+    printed as name = value. A simulator error or a missing figure fails."""
+    path = os.path.join(directory, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(directory, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    faults = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
+    if status != 0 or faults:
+        raise MeasureError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
+    figures = parse_figures(text)
+    missing = [key for key in wanted if key not in figures or not np.isfinite(figures[key])]
+    if missing:
+        raise MeasureError(f"{name}: no {' '.join(missing)} in {log}")
+    return {key: figures[key] for key in wanted}
+
+
+# ----------------------------------------------------------------------------
+# Ports and levels
+# ----------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, brackets dropped (msb[3] becomes msb3)."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [re.sub(r"\[(\d+)\]", r"\1", port) for port in ports if "=" not in port]
+    raise MeasureError(f"no subcircuit {name} in {path}")
+
+
+def code_levels(code):
+    """The DAC lines for a code: a thermometer of the top four bits and the
+    six low bits, as the logic's register drives them."""
+    if not 0 <= code <= 1023:
+        raise MeasureError(f"DAC code {code} is out of range")
+    top = code >> 6
+    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
+    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
+    return levels
+
+
+def band_levels(band):
+    if not 0 <= band < 2 ** BAND_BITS:
+        raise MeasureError(f"band {band} is out of range")
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+
+
+def range_levels(setting):
+    return {} if setting is None else {"range1": (setting >> 1) & 1, "range0": setting & 1}
+
+
+def ratio_levels():
+    ratio = RATIO - 6
+    return {"ratio1": (ratio >> 1) & 1, "ratio0": ratio & 1}
+
+
+def pump_levels(state):
+    up = state == "up"
+    dn = state == "dn"
+    return {"up": int(up), "upb": int(not up), "dn": int(dn), "dnb": int(not dn)}
+
+
+def static_sources(levels, vdd):
+    return "\n".join(f"V{name} {name} 0 dc {vdd if level else 0}" for name, level in levels.items())
+
+
+def instance(name, subckt, ports, nodes):
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise MeasureError(f"{subckt} has ports that the deck does not drive: {' '.join(unknown)}")
+    return f"{name} " + " ".join(nodes[port] for port in ports) + f" {subckt}"
+
+
+def deck_head(place, title):
+    return "\n".join([
+        title,
+        f".include {place['header']}",
+        f".include {place['netlist']}",
+        f".include {stdcell_netlist()}",
+        f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
+        "",
+        f"Vdd vdd 0 dc {place['vdd']}",
+        f"Venable enable 0 dc {place['vdd']}",
+        "",
+    ])
+
+
+def has_range(place):
+    return "range1" in subckt_ports(place["netlist"], "bias")
+
+
+# ----------------------------------------------------------------------------
+# Ring with the real bias, DAC and idle pump
+# ----------------------------------------------------------------------------
+
+def ring_deck(place, setting, band, code, tail):
+    ports = subckt_ports(os.path.join(ROOT, "spice", "pll_core.spice"), "pll_oscillator")
+    levels = {**range_levels(setting), **band_levels(band), **code_levels(code),
+              **ratio_levels(), **pump_levels("idle")}
+    nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "clk_out": "clk_out", "div_raw": "div_raw"}
+    nodes.update({name: name for name in levels})
+    periods = RING_PERIODS
+    threshold = place["vdd"] / 2
+    return "\n".join([
+        deck_head(place, f"Ovesta ring at band {band} and code {code}"),
+        static_sources(levels, place["vdd"]),
+        instance("xosc", "pll_oscillator", ports, nodes),
+        "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+        "Cload clk_out 0 200f",
+        "",
+        "* start in the differential mode, tail and dump at the running level",
+        ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"
+        " v(xosc.outp)=0.6 v(xosc.outn)=0",
+        f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
+        ".option method=trap",
+        ".control",
+        "save v(clk_out) v(xosc.tail)",
+        f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
+        f"meas tran first_edge when v(clk_out)={threshold:g} rise=1 td={RING_SETTLE:g}",
+        f"meas tran last_edge when v(clk_out)={threshold:g} rise={periods + 1} td={RING_SETTLE:g}",
+        "meas tran tail_mean avg v(xosc.tail) from=first_edge to=last_edge",
+        f"let frequency = {periods} / (last_edge - first_edge)",
+        "echo \"frequency_hz = $&frequency\"",
+        "echo \"tail_v = $&tail_mean\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+class Ring:
+    """Ring runs at one corner, kept so that no setting runs twice. Each run
+    starts tail at the level of the last one."""
+
+    def __init__(self, place, setting=None):
+        self.place = place
+        self.setting = setting
+        self.runs = {}
+        self.tail = TAIL_GUESS
+
+    def __call__(self, band, code, setting=None):
+        setting = self.setting if setting is None else setting
+        key = (setting, band, code)
+        if key not in self.runs:
+            tag = "" if setting is None else f"r{setting}_"
+            figures = ngspice(ring_deck(self.place, setting, band, code, self.tail),
+                              f"ring_{tag}b{band}_c{code}", self.place["dir"],
+                              ["frequency_hz", "tail_v"])
+            self.tail = figures["tail_v"]
+            self.runs[key] = (figures["frequency_hz"], figures["tail_v"])
+            print(f"ring range {setting} band {band} code {code}: "
+                  f"{figures['frequency_hz'] / 1e6:.3f} MHz, tail {figures['tail_v']:.4f} V",
+                  file=sys.stderr)
+        return self.runs[key]
+
+
+def choose_range(ring, target):
+    """The range whose middle band at mid-code is nearest the target, or None
+    when the bias has no range input."""
+    if not has_range(ring.place):
+        return None
+    return min(range(4), key=lambda setting: abs(ring(MIDDLE_BAND, 512, setting)[0] - target))
+
+
+def choose_band(ring, target):
+    """Bisect the bank at mid-code (a larger band is slower), then take the
+    nearer of that band and its slower neighbour."""
+    band = 0
+    for bit in range(BAND_BITS - 1, -1, -1):
+        trial = band | (1 << bit)
+        if ring(trial, 512)[0] >= target:
+            band = trial
+    candidates = [band] + ([band + 1] if band + 1 < 2 ** BAND_BITS else [])
+    return min(candidates, key=lambda candidate: abs(ring(candidate, 512)[0] - target))
+
+
+def interpolate_code(codes, frequencies, target):
+    """DAC code that gives the target, from a quadratic through the runs."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.diff(frequencies) > 0):
+        raise MeasureError("the ring's frequency does not rise with the DAC code")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(f"{target / 1e6:.1f} MHz is outside the band's runs "
+                           f"({frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz)")
+    fit = np.polyfit(codes, frequencies - target, 2)
+    roots = [root.real for root in np.roots(fit)
+             if abs(root.imag) < 1e-9 and codes[0] <= root.real <= codes[-1]]
+    if len(roots) != 1:
+        raise MeasureError("the band's fit has no single code for the target")
+    return float(roots[0])
+
+
+# ----------------------------------------------------------------------------
+# Tail currents: base and DAC, and each pump half, on the bias block's lines
+# ----------------------------------------------------------------------------
+
+def current_deck(place, setting, cases):
+    """Operating points of bias, DAC and pump with tail held by a source.
+    cases maps a name to (code, pump state, tail voltage)."""
+    netlist = place["netlist"]
+    vdd = place["vdd"]
+    first_code, first_state, first_tail = next(iter(cases.values()))
+    levels = {**range_levels(setting), **code_levels(first_code), **pump_levels(first_state)}
+    nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
+             "nbuffer": "nbuffer", "tail": "tail"}
+    nodes.update({name: name for name in levels})
+    lines = [
+        deck_head(place, "Ovesta tail currents of the DAC and the pump"),
+        static_sources(levels, vdd),
+        instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
+        instance("xdac", "current_dac", subckt_ports(netlist, "current_dac"), nodes),
+        instance("xpump", "charge_pump", subckt_ports(netlist, "charge_pump"), nodes),
+        "Cbuffer nbuffer 0 10f",
+        f"Vtail tail 0 dc {first_tail:.5f}",
+        ".control",
+    ]
+    for name, (code, state, tail) in cases.items():
+        for line, level in {**code_levels(code), **pump_levels(state)}.items():
+            lines.append(f"alter V{line} dc={vdd if level else 0}")
+        lines.append(f"alter Vtail dc={tail:.5f}")
+        lines.append("op")
+        lines.append(f"let {name} = i(Vtail)")
+        lines.append(f"echo \"{name} = $&{name}\"")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# PFD reset pulse, loaded by the pump
+# ----------------------------------------------------------------------------
+
+def pfd_deck(place, setting, tail):
+    """Reference and divided clock aligned through the kit buffers; with no
+    phase error both outputs carry only the reset pulse."""
+    netlist = place["netlist"]
+    vdd = place["vdd"]
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - REF_EDGE
+    nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
+             "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
+             "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
+    levels = range_levels(setting)
+    nodes.update({name: name for name in levels})
+    threshold = vdd / 2
+    return "\n".join([
+        deck_head(place, "Ovesta PFD reset pulse"),
+        static_sources(levels, vdd),
+        f"Vref ref_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
+        f"Vdiv div_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
+        f"Rref ref_source ref_in {REF_SOURCE}",
+        f"Rdiv div_source div_in {REF_SOURCE}",
+        "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
+        "xdivbuf div div_in vdd 0 sg13g2_buf_2",
+        instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
+        instance("xpfd", "pfd", subckt_ports(netlist, "pfd"), nodes),
+        instance("xpump", "charge_pump", subckt_ports(netlist, "charge_pump"), nodes),
+        "Cbuffer nbuffer 0 10f",
+        f"Vtail tail 0 dc {tail:.5f}",
+        "",
+        "* both flip-flops clear, or the operating point may leave one set",
+        f".ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}",
+        ".option method=trap",
+        ".control",
+        "save v(up) v(dn)",
+        f"tran {PFD_STEP:g} {PFD_STOP:g} 0 {PFD_STEP:g}",
+        f"meas tran up_width trig v(up) val={threshold:g} rise=3 targ v(up) val={threshold:g} fall=3",
+        f"meas tran dn_width trig v(dn) val={threshold:g} rise=3 targ v(dn) val={threshold:g} fall=3",
+        "echo \"up_width_s = $&up_width\"",
+        "echo \"dn_width_s = $&dn_width\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+
+# ----------------------------------------------------------------------------
+# Loop parameters
+# ----------------------------------------------------------------------------
+
+def loop_parameters(place, latency_cycles):
+    """Measure the blocks at this corner and return the loop's parameter dict
+    and the preset that it was measured at."""
+    write_spiceinit(place["dir"])
+    target = RATIO * REFERENCE_HZ
+    ring = Ring(place)
+
+    # range, band and lock code
+    ring.setting = choose_range(ring, target)
+    band = choose_band(ring, target)
+    preset = [ring(band, code) for code in PRESET_CODES]
+    lock_code = interpolate_code(PRESET_CODES, [run[0] for run in preset], target)
+    code = int(round(lock_code))
+    if not SLOPE_CODES <= code <= 1023 - SLOPE_CODES:
+        raise MeasureError(f"lock code {lock_code:.1f} leaves no room for the slope runs")
+
+    # frequency and tail voltage around the lock code
+    codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
+    runs = {value: ring(band, value) for value in codes}
+    tail = runs[code][1]
+
+    # tail currents at the same tail voltages
+    cases = {
+        "low":  (codes[0], "idle", runs[codes[0]][1]),
+        "lock": (code, "idle", tail),
+        "high": (codes[2], "idle", runs[codes[2]][1]),
+        "up":   (code, "up", tail),
+        "dn":   (code, "dn", tail),
+    }
+    currents = ngspice(current_deck(place, ring.setting, cases), "currents", place["dir"], list(cases))
+    if not currents["high"] > currents["lock"] > currents["low"] > 0:
+        raise MeasureError("the tail current does not rise with the DAC code: "
+                           f"{currents['low']:.4e}, {currents['lock']:.4e}, {currents['high']:.4e} A")
+    icp_up = currents["up"] - currents["lock"]
+    icp_dn = currents["lock"] - currents["dn"]
+    if not (icp_up > 0 and icp_dn > 0):
+        raise MeasureError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
+
+    # reset pulse
+    widths = ngspice(pfd_deck(place, ring.setting, tail), "pfd", place["dir"], ["up_width_s", "dn_width_s"])
+    reset_delay = (widths["up_width_s"] + widths["dn_width_s"]) / 2
+
+    # derived gains
+    frequency_span = runs[codes[2]][0] - runs[codes[0]][0]
+    current_span = currents["high"] - currents["low"]
+    kvco = frequency_span / current_span
+    frequency = runs[code][0]
+    params = {
+        "f_ref_hz":         REFERENCE_HZ,
+        "ratio":            RATIO,
+        "f_out_hz":         target,
+        "alpha":            kvco * currents["lock"] / frequency,
+        "tail_a":           currents["lock"],
+        "kvco_hz_per_a":    kvco,
+        "icp_up_a":         icp_up,
+        "icp_dn_a":         icp_dn,
+        "beta_up":          kvco * icp_up / target,
+        "beta_dn":          kvco * icp_dn / target,
+        "dac_lsb_a":        current_span / (2 * SLOPE_CODES),
+        "dac_lsb_hz":       frequency_span / (2 * SLOPE_CODES),
+        "gear_k":           LOCKED_GEAR,
+        "latency_cycles":   latency_cycles,
+        "sampler_offset_s": 0.0,
+        "reset_delay_s":    reset_delay,
+    }
+    preset_figures = {
+        "range": -1 if ring.setting is None else ring.setting,
+        "band": band,
+        "lock_code": lock_code,
+        "frequency_at_code_hz": frequency,
+        "tail_v": tail,
+        "ring_runs": len(ring.runs),
+        "up_width_s": widths["up_width_s"],
+        "dn_width_s": widths["dn_width_s"],
+    }
+    return params, preset_figures
