@@ -69,7 +69,7 @@ def main():
     print(f"bandwidth_mhz = {loop.bandwidth_hz(params, sigma) / 1e6:.3f}")
 
     # lock through the gear schedule
-    cases = loop.lock_cases(params)
+    cases = loop.lock_cases(params, lock_code=preset["lock_code"])
     for name, value in cases.items():
         if value is not None:
             print(f"lock_{name}_us = {value * 1e6:.3f}")

@@ -14,18 +14,19 @@ PARAMETER_KEYS = (
     "gear_k", "latency_cycles", "sampler_offset_s", "reset_delay_s",
 )
 
-FRACTION_BITS      = 8
-CODE_MAX           = 1023
-FULL_SCALE         = CODE_MAX << FRACTION_BITS
-GEAR_SCHEDULE      = (2, 4, 5, 6)
-REVERSALS_PER_GEAR = 4
-LOCK_WINDOW        = 128
-LOCK_REVERSALS     = 4
-PRESET_ERROR       = 1e-9
-PRESET_CODE_ERROR  = 1.0
-CALIBRATION_ERROR  = 0.02
-LOCK_RUN_CYCLES    = 2048
-NOISELESS_CYCLES   = 1536
+FRACTION_BITS       = 8
+CODE_MAX            = 1023
+FULL_SCALE          = CODE_MAX << FRACTION_BITS
+GEAR_SCHEDULE       = (2, 4, 5, 6)
+REVERSALS_PER_GEAR  = 4
+LOCK_WINDOW         = 128
+LOCK_REVERSALS      = 4
+PRESET_ERROR        = 1e-9
+PRESET_CODE_ERROR   = 1
+LOCK_CODE           = 512.5
+CALIBRATION_ERROR   = 0.02
+LOCK_RUN_CYCLES     = 2048
+NOISELESS_CYCLES    = 1536
 NOISELESS_FRACTIONS = 16
 
 
@@ -234,33 +235,41 @@ def lock_cycle(params, run, locked_gear):
     return int(unlocked[-1]) + 1
 
 
-def lock_cases(params, preset_error_s=PRESET_ERROR, preset_code_error=PRESET_CODE_ERROR,
-               calibration_error=CALIBRATION_ERROR, cycles=LOCK_RUN_CYCLES):
+def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
+               preset_code_error=PRESET_CODE_ERROR, calibration_error=CALIBRATION_ERROR,
+               cycles=LOCK_RUN_CYCLES):
     """Lock time in seconds, or None when the run never locks, of each start:
-    the preset code within preset_code_error LSB with a phase step of either
-    sign, and calibration's residual frequency error of either sign. Every
-    case runs the whole gear schedule into the locked gear."""
+    the code nearest the lock code moved by preset_code_error LSB either way
+    with a phase step of either sign, and calibration's residual frequency
+    error of either sign. Every case runs the whole gear schedule into the
+    locked gear.
+
+    The lock code's fraction sets the delta-sigma's pattern, and a noiseless
+    loop at an exact integer code can hold early for longer than the lock
+    window allows, so the measured lock code is passed in.
+    """
     check_parameters(params)
     period = 1 / params["f_ref_hz"]
     locked_gear = int(params["gear_k"])
     schedule = list(GEAR_SCHEDULE) + [locked_gear]
     residual = calibration_error * params["f_out_hz"] / params["dac_lsb_hz"]
+    nearest = int(round(lock_code))
 
     starts = {}
     for error_sign, error_tag in ((1, "lag"), (-1, "lead")):
         for code_sign, code_tag in ((1, "fast"), (-1, "slow")):
             starts[f"preset_{error_tag}_{code_tag}"] = (error_sign * preset_error_s,
-                                                        code_sign * preset_code_error)
-    starts["calibration_fast"] = (0.0, residual)
-    starts["calibration_slow"] = (0.0, -residual)
+                                                        nearest + code_sign * int(preset_code_error))
+    starts["calibration_fast"] = (0.0, int(round(lock_code + residual)))
+    starts["calibration_slow"] = (0.0, int(round(lock_code - residual)))
 
     times = {}
-    for name, (error, fraction) in starts.items():
-        try:
-            run = simulate(params, error, cycles, schedule, start_code_fraction=fraction)
-        except ModelError:
+    for name, (error, code) in starts.items():
+        if not 0 <= code <= CODE_MAX:
             times[name] = None
             continue
+        run = simulate(params, error, cycles, schedule, start_code=code,
+                       start_code_fraction=code - lock_code)
         cycle = lock_cycle(params, run, locked_gear)
         times[name] = None if cycle is None else cycle * period
     return times

@@ -1,0 +1,321 @@
+# ============================================================================
+# test_model.py    Known-answer tests of the loop model
+# ============================================================================
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+from model import loop, measure, rtl  # noqa: E402
+
+PERIOD = 8e-9
+
+
+def parameters(**changes):
+    """A loop near the typical corner's. The DAC's frequency step is 1 uHz
+    unless changed, so that the integral path has no effect."""
+    params = {
+        "f_ref_hz":         125e6,
+        "ratio":            8,
+        "f_out_hz":         1e9,
+        "alpha":            0.72,
+        "tail_a":           456e-6,
+        "kvco_hz_per_a":    1.56e12,
+        "icp_up_a":         128e-6,
+        "icp_dn_a":         192e-6,
+        "beta_up":          0.2,
+        "beta_dn":          0.3,
+        "dac_lsb_a":        0.122e-6,
+        "dac_lsb_hz":       1e-6,
+        "gear_k":           8,
+        "latency_cycles":   2,
+        "sampler_offset_s": 0.0,
+        "reset_delay_s":    0.0,
+    }
+    params.update(changes)
+    return params
+
+
+def event_reference(beta_up, beta_dn, first_error, cycles, ratio=8, f_out=1e9):
+    """Phase errors of a tri-state PFD and pump driving a ring, event by event.
+
+    The ring's phase grows at f_out (1 + beta_up) while UP is on and at
+    f_out (1 - beta_dn) while DN is on, and div rises at every ratio-th
+    cycle. Reference edges are at multiples of PERIOD. A lagging first edge
+    is placed so that it lands at first_error with the first UP pulse on.
+    """
+    time = 0.0
+    phase = -first_error * f_out * (1 + beta_up if first_error > 0 else 1)
+    up = dn = False
+    reference = 0.0
+    threshold = 0.0
+    errors = []
+    while len(errors) < cycles:
+        rate = f_out * (1 + beta_up * up - beta_dn * dn)
+        div_time = time + (threshold - phase) / rate
+        if reference <= div_time:
+            phase += rate * (reference - time)
+            time = reference
+            up, dn = (False, False) if dn else (True, False)
+            reference += PERIOD
+        else:
+            phase = threshold
+            time = div_time
+            nearest = round(time / PERIOD) * PERIOD
+            errors.append(time - nearest)
+            up, dn = (False, False) if up else (False, True)
+            threshold += ratio
+    return np.array(errors)
+
+
+def closed_form_bandwidth(beta, period=PERIOD):
+    """-3 dB frequency of T(z) = beta / (z - 1 + beta)."""
+    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
+    return math.acos(cosine) / (2 * math.pi * period)
+
+
+def closed_form_margin(beta):
+    """Phase margin of L(z) = beta / (z - 1), in degrees."""
+    crossing = 2 * math.asin(beta / 2)
+    return 90 - math.degrees(crossing) / 2
+
+
+# ----------------------------------------------------------------------------
+# Proportional path
+# ----------------------------------------------------------------------------
+
+class Proportional(unittest.TestCase):
+
+    def test_lagging_step_falls_by_one_over_one_plus_beta_up(self):
+        errors = loop.step_response(parameters(), 1e-9, 12)
+        expected = 1e-9 / 1.2 ** np.arange(12)
+        np.testing.assert_allclose(errors, expected, rtol=1e-9)
+
+    def test_leading_step_falls_by_one_minus_beta_dn(self):
+        errors = loop.step_response(parameters(), -1e-9, 12)
+        expected = -1e-9 * 0.7 ** np.arange(12)
+        np.testing.assert_allclose(errors, expected, rtol=1e-9)
+
+    def test_both_signs_match_the_event_reference(self):
+        for first in (1e-9, -1e-9, 0.3e-9, -2.5e-9):
+            for beta_up, beta_dn in ((0.2, 0.3), (0.35, 0.15)):
+                with self.subTest(first=first, beta_up=beta_up, beta_dn=beta_dn):
+                    model = loop.step_response(parameters(beta_up=beta_up, beta_dn=beta_dn), first, 10)
+                    reference = event_reference(beta_up, beta_dn, first, 10)
+                    np.testing.assert_allclose(model, reference, rtol=1e-6, atol=1e-18)
+
+    def test_fast_ring_pulls_the_code_down(self):
+        params = parameters(dac_lsb_hz=190e3)
+        run = loop.simulate(params, 0.0, 400, 2, start_code_fraction=10)
+        self.assertLessEqual(abs(run["codes"][-1] - 502), 1)
+        run = loop.simulate(params, 0.0, 400, 2, start_code_fraction=-10)
+        self.assertLessEqual(abs(run["codes"][-1] - 522), 1)
+
+
+# ----------------------------------------------------------------------------
+# Integral path
+# ----------------------------------------------------------------------------
+
+class Accumulator(unittest.TestCase):
+
+    def test_saturates_at_full_scale_without_wrapping(self):
+        path = loop.IntegralPath(1023)
+        codes = [path.update(False, 2) for _ in range(64)]
+        self.assertEqual(path.accumulator, loop.FULL_SCALE)
+        self.assertEqual(set(codes), {1023})
+        self.assertTrue(path.saturated)
+
+    def test_saturates_at_zero(self):
+        path = loop.IntegralPath(0)
+        codes = [path.update(True, 2) for _ in range(64)]
+        self.assertEqual(path.accumulator, 0)
+        self.assertEqual(set(codes), {0})
+        self.assertTrue(path.saturated)
+
+    def test_step_is_two_to_minus_k(self):
+        for gear in (2, 5, 8):
+            path = loop.IntegralPath(512)
+            path.update(False, gear)
+            self.assertEqual(path.accumulator - (512 << 8), 256 >> gear)
+            path.update(True, gear)
+            path.update(True, gear)
+            self.assertEqual((512 << 8) - path.accumulator, 256 >> gear)
+
+    def test_delta_sigma_averages_the_fraction(self):
+        path = loop.IntegralPath(511)
+        path.update(False, 2)
+        path.update(False, 2)
+        path.update(False, 2)
+        path.accumulator = (511 << 8) + 64
+        codes = []
+        for _ in range(256):
+            total = path.error + (path.accumulator & 0xFF)
+            path.error = total & 0xFF
+            codes.append((path.accumulator >> 8) + (total >> 8))
+        self.assertAlmostEqual(np.mean(codes), 511.25, places=6)
+
+
+class Latency(unittest.TestCase):
+
+    def test_rtl_latency_is_two(self):
+        self.assertEqual(rtl.integral_latency(), 2)
+
+    def test_a_three_stage_pipeline_counts_three(self):
+        source = """`timescale 1ns / 1ps
+module slow_path (input logic clk, input logic rst_n, input logic early,
+                  output logic [9:0] code);
+    logic first, second;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin first <= 0; second <= 0; code <= 512; end
+        else begin first <= early; second <= first; code <= second ? 10'd511 : 10'd512; end
+endmodule
+"""
+        with tempfile.TemporaryDirectory() as directory:
+            path = os.path.join(directory, "slow_path.sv")
+            with open(path, "w") as handle:
+                handle.write(source)
+            ports = ".clk (clock), .rst_n (reset_n), .early (early), .code (code)"
+            with mock.patch.object(rtl, "RTL_SOURCES", [path]), \
+                    mock.patch.object(rtl, "RTL_TOP", "slow_path"), \
+                    mock.patch.object(rtl, "RTL_PORTS", ports):
+                self.assertEqual(rtl.integral_latency(), 3)
+
+    def test_missing_rtl_fails(self):
+        with mock.patch.object(rtl, "RTL_SOURCES", ["/nonexistent/integral_path.sv"]):
+            with self.assertRaises(rtl.LatencyError):
+                rtl.integral_latency()
+
+
+# ----------------------------------------------------------------------------
+# Linearised loop
+# ----------------------------------------------------------------------------
+
+class BangBang(unittest.TestCase):
+
+    def test_gain_matches_the_gaussian_slope(self):
+        self.assertAlmostEqual(loop.bang_bang_gain(1e-12) / 7.978845608e11, 1, places=8)
+        self.assertAlmostEqual(loop.bang_bang_gain(2e-12) / loop.bang_bang_gain(1e-12), 0.5)
+
+    def test_gain_matches_a_sampled_decision(self):
+        sigma = 1e-12
+        error = 0.01e-12
+        mean = math.erf(error / (sigma * math.sqrt(2)))
+        self.assertAlmostEqual(mean / error / loop.bang_bang_gain(sigma), 1, places=3)
+
+    def test_zero_spread_fails(self):
+        with self.assertRaises(loop.ModelError):
+            loop.bang_bang_gain(0.0)
+
+
+class Linear(unittest.TestCase):
+
+    QUIET = 1.0
+
+    def test_proportional_bandwidth_matches_the_closed_form(self):
+        params = parameters(beta_up=0.4 / 0.6, beta_dn=0.1)
+        self.assertAlmostEqual(loop.bandwidth_hz(params, self.QUIET) / closed_form_bandwidth(0.4), 1, places=4)
+        self.assertAlmostEqual(closed_form_bandwidth(0.4) / 1e6, 10.39, places=2)
+
+    def test_bandwidth_takes_the_wider_sign_in_both_orders(self):
+        wide_up = parameters(beta_up=0.6, beta_dn=0.2)
+        wide_dn = parameters(beta_up=0.25, beta_dn=0.375)
+        expected = closed_form_bandwidth(0.375)
+        self.assertAlmostEqual(loop.bandwidth_hz(wide_up, self.QUIET) / expected, 1, places=4)
+        self.assertAlmostEqual(loop.bandwidth_hz(wide_dn, self.QUIET) / expected, 1, places=4)
+
+    def test_margin_takes_the_worse_sign_in_both_orders(self):
+        expected = closed_form_margin(0.375)
+        for params in (parameters(beta_up=0.6, beta_dn=0.2), parameters(beta_up=0.25, beta_dn=0.375)):
+            self.assertAlmostEqual(loop.phase_margin_deg(params, self.QUIET), expected, places=3)
+
+    def test_integral_path_and_latency_cost_margin(self):
+        params = parameters(dac_lsb_hz=190e3)
+        quiet = loop.phase_margin_deg(params, self.QUIET)
+        loud = loop.phase_margin_deg(params, 0.3e-12)
+        longer = loop.phase_margin_deg(dict(params, latency_cycles=4), 0.3e-12)
+        self.assertLess(loud, quiet - 5)
+        self.assertLess(longer, loud)
+
+    def test_noise_transfers_split_low_and_high(self):
+        transfers = loop.noise_transfers(parameters(dac_lsb_hz=190e3), 1e-12)
+        low = transfers(1e4)
+        high = transfers(60e6)
+        self.assertAlmostEqual(low["reference"], 1, places=2)
+        self.assertLess(low["vco"], 1e-6)
+        self.assertLess(high["reference"], 0.1)
+        self.assertGreater(high["vco"], 0.9)
+        with self.assertRaises(loop.ModelError):
+            transfers(70e6)
+
+
+class LockTime(unittest.TestCase):
+
+    def test_worst_case_is_the_largest(self):
+        params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
+        cases = loop.lock_cases(params)
+        self.assertTrue(all(value is not None for value in cases.values()))
+        self.assertEqual(loop.lock_time_s(params), max(cases.values()))
+        self.assertGreater(cases["calibration_fast"], cases["preset_lag_fast"])
+
+    def test_lock_needs_the_locked_gear(self):
+        params = parameters(dac_lsb_hz=190e3)
+        run = loop.simulate(params, 1e-9, 600, [2, 4, 5, 6, 8])
+        flags = loop.locked_flags(params, run, 8)
+        self.assertFalse(np.any(flags & (run["gears"] != 8)))
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+class Inputs(unittest.TestCase):
+
+    def test_missing_parameter_fails(self):
+        params = parameters()
+        del params["beta_dn"]
+        with self.assertRaises(loop.ModelError):
+            loop.step_response(params, 1e-9, 4)
+
+    def test_garbled_parameters_fail(self):
+        for key, value in (("beta_up", "0.2"), ("dac_lsb_hz", float("nan")), ("ratio", 9),
+                           ("latency_cycles", 1.5), ("f_out_hz", -1e9), ("beta_dn", 1.2)):
+            with self.subTest(key=key):
+                with self.assertRaises(loop.ModelError):
+                    loop.check_parameters(parameters(**{key: value}))
+
+    def test_figures_skip_garbled_lines(self):
+        text = "frequency_hz = 1.0e9\ntail_v = 0.71V\nnoise\nup = -1.5e-4\n"
+        self.assertEqual(measure.parse_figures(text), {"frequency_hz": 1.0e9, "up": -1.5e-4})
+
+    def test_missing_subcircuit_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".spice") as handle:
+            handle.write(".subckt bias vdd vss enable\n+ pbias nbias nbuffer\n.ends\n")
+            handle.flush()
+            self.assertEqual(measure.subckt_ports(handle.name, "bias"),
+                             ["vdd", "vss", "enable", "pbias", "nbias", "nbuffer"])
+            with self.assertRaises(measure.MeasureError):
+                measure.subckt_ports(handle.name, "charge_pump")
+
+    def test_unset_corner_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True):
+            with self.assertRaises(measure.MeasureError):
+                measure.corner_from_environment()
+
+    def test_frequency_must_rise_with_code(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.interpolate_code((256, 512, 768), (1.01e9, 1.0e9, 0.99e9), 1.0e9)
+        with self.assertRaises(measure.MeasureError):
+            measure.interpolate_code((256, 512, 768), (0.95e9, 0.97e9, 0.99e9), 1.0e9)
+        code = measure.interpolate_code((256, 512, 768), (0.95e9, 1.0e9, 1.05e9), 1.01e9)
+        self.assertAlmostEqual(code, 563.2, places=6)
+
+
+if __name__ == "__main__":
+    unittest.main()
