@@ -236,7 +236,13 @@ def ring_deck(place, setting, band, code, tail):
 
 class Ring:
     """Ring runs at one corner, kept so that no setting runs twice. Each run
-    starts tail at the level of the last one."""
+    starts tail at the given level, or else at the level of the last run.
+
+    A tail that starts away from its running level kicks the filtered pbias
+    line through the base source's gate-drain capacitance, and the line takes
+    microseconds to recover, so a start a few millivolts off moves the
+    frequency by about an LSB.
+    """
 
     def __init__(self, place, setting=None):
         self.place = place
@@ -244,12 +250,13 @@ class Ring:
         self.runs = {}
         self.tail = TAIL_GUESS
 
-    def __call__(self, band, code, setting=None):
+    def __call__(self, band, code, setting=None, start=None):
         setting = self.setting if setting is None else setting
         key = (setting, band, code)
         if key not in self.runs:
             tag = "" if setting is None else f"r{setting}_"
-            figures = ngspice(ring_deck(self.place, setting, band, code, self.tail),
+            tail = self.tail if start is None else start
+            figures = ngspice(ring_deck(self.place, setting, band, code, tail),
                               f"ring_{tag}b{band}_c{code}", self.place["dir"],
                               ["frequency_hz", "tail_v"])
             self.tail = figures["tail_v"]
@@ -404,7 +411,8 @@ def loop_parameters(place, latency_cycles):
 
     # frequency and tail voltage around the lock code
     codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
-    runs = {value: ring(band, value) for value in codes}
+    starts = np.interp(codes, PRESET_CODES, [run[1] for run in preset])
+    runs = {value: ring(band, value, start=start) for value, start in zip(codes, starts)}
     tail = runs[code][1]
 
     # tail currents at the same tail voltages
