@@ -3,8 +3,9 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 * pump_enable.spice    Ring pull with the pump enabled and disabled
 * ============================================================================
 *
-* Band 0 at mid-code runs at 1048 MHz (ss) to 1762 MHz (ff), so with N = 8 the
-* divided clock is fast at every corner. The ring is measured three times:
+* Band 0 at mid-code in range 1 runs at 977 MHz (ss), 1234 MHz (tt) and
+* 1684 MHz (ff), so with N = 8 the divided clock is off frequency at every
+* corner. The ring is measured three times:
 * reference held low (open loop), reference running with pump_enable low, and
 * reference running with it high.
 
@@ -22,7 +23,9 @@ Vpump   pump_enable 0 {pump_on * vdd}
 Vref ref_source 0 pulse(0 {ref_on * vdd} 2n 50p 50p 3.95n 8n)
 Rref ref_source ref_in 100
 
-* band 0, code 512, N = 8
+* range 1, band 0, code 512, N = 8
+Vrg1 range1 0 0
+Vrg0 range0 0 {vdd}
 Vb4 band4 0 0
 Vb3 band3 0 0
 Vb2 band2 0 0
@@ -52,7 +55,7 @@ Vl0  lsb0  0 0
 Vr1  ratio1 0 {vdd}
 Vr0  ratio0 0 0
 
-xcore vdd 0 ref_in enable pump_enable band4 band3 band2 band1 band0
+xcore vdd 0 ref_in enable pump_enable range1 range0 band4 band3 band2 band1 band0
 + msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 + lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 ratio1 ratio0 clk_out early pll_core
 Cload clk_out 0 200f

@@ -10,6 +10,8 @@ bias.sch    Beta-multiplier bias with filtered gate lines
 C {iopin.sym} -300 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -350 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p3 lab=enable}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=range1}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=range0}
 C {opin.sym} -250 -250 0 0 {name=p4 lab=pbias}
 C {opin.sym} -250 -200 0 0 {name=p5 lab=nbias}
 C {opin.sym} -250 -150 0 0 {name=p6 lab=nbuffer}
@@ -61,7 +63,7 @@ C {lab_pin.sym} 420 70 0 0 {name=l19 lab=p1}
 C {lab_pin.sym} 380 100 0 0 {name=l20 lab=enable}
 C {lab_pin.sym} 420 100 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 130 0 0 {name=l22 lab=n1}
-T {---- nbias reference ----} 340 -480 0 0 0.3 0.3 {}
+T {---- nbuffer reference ----} 340 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one unit, 10 uA} 440 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -330 0 0 {name=l23 lab=vdd}
@@ -80,21 +82,21 @@ C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R2 w=0.5e-6 l=78e-6 model=rhigh body=
 T {231 kOhm, long enough for the
 corner to stay under 100 kHz at
 ff, 125 C with best-case rhigh} 620 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=p1}
+C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=pranged}
 C {lab_pin.sym} 600 -270 0 0 {name=l32 lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M8 l=10u w=10u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 T {MOS capacitor to vdd, 9.2 pF in inversion.
 With R2 the corner is 75 kHz before the
 load gates lower it. Its gate leakage
 through R2 lifts pbias about 1 mV above
-p1, which the length of R1 absorbs} 840 -380 0 0 0.2 0.2 {}
+pranged, which the length of R1 absorbs} 840 -380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -330 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 820 -300 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l35 lab=pbias}
 C {lab_pin.sym} 820 -270 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 600 -100 0 0 {name=R3 w=0.5e-6 l=98e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {290 kOhm, same reason} 620 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -130 0 0 {name=l37 lab=nbuffer}
+C {lab_pin.sym} 600 -130 0 0 {name=l37 lab=nranged}
 C {lab_pin.sym} 600 -70 0 0 {name=l38 lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M9 l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 T {MOS capacitor to vss, 8.8 pF
@@ -117,10 +119,10 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l48 lab=enable}
 C {lab_pin.sym} 1120 -100 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1120 -70 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Pulls p1, not pbias, to vdd. Held at
-pbias alone, the core can keep running
-through R2 at ss and 125 C. pbias follows
-through R2 and carries no current} 1340 -360 0 0 0.2 0.2 {}
+T {Pulls p1 to vdd, so the core has no state
+but zero. The range legs then carry nothing,
+and pranged and pbias drift up to within a
+subthreshold drop of vdd} 1340 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1320 -300 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1280 -300 0 0 {name=l53 lab=enable}
@@ -153,3 +155,64 @@ C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C5 model=cparasitic C=1.5f spicep
 T {enable_b 15 um} 1010 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 170 0 0 {name=l67 lab=enable_b}
 C {lab_pin.sym} 1000 230 0 0 {name=l68 lab=vss}
+T {---- coarse range ----} -60 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=4u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base leg, 0.7 of the 40 uA in M4} -160 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 470 0 0 {name=l70 lab=pranged}
+C {lab_pin.sym} -20 500 0 0 {name=l71 lab=n1}
+C {lab_pin.sym} 20 500 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 20 530 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=4u w=0.99u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range0 leg, 0.22} 240 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 470 0 0 {name=l74 lab=leg0}
+C {lab_pin.sym} 180 500 0 0 {name=l75 lab=n1}
+C {lab_pin.sym} 220 500 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 220 530 0 0 {name=l77 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=2.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range1 leg, 0.48} 440 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 470 0 0 {name=l78 lab=leg1}
+C {lab_pin.sym} 380 500 0 0 {name=l79 lab=n1}
+C {lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 420 530 0 0 {name=l81 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Switches sit on the drain side, so a leg
+that is off pulls its own drain to vss and
+leaves n1 and pranged undisturbed} 240 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 370 0 0 {name=l82 lab=pranged}
+C {lab_pin.sym} 180 400 0 0 {name=l83 lab=range0}
+C {lab_pin.sym} 220 400 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 220 430 0 0 {name=l85 lab=leg0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l86 lab=pranged}
+C {lab_pin.sym} 380 400 0 0 {name=l87 lab=range1}
+C {lab_pin.sym} 420 400 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 420 430 0 0 {name=l89 lab=leg1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M19 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {Ranged diode, four tail units, so pbias
+is the old unit line at a ranged current.
+Every tail source and the pump copy it} 640 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 370 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 620 400 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 580 400 0 0 {name=l92 lab=pranged}
+C {lab_pin.sym} 620 430 0 0 {name=l93 lab=pranged}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one ranged unit into the nbias diode,
+so UP and DN follow the same range} 840 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 370 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 820 400 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=l96 lab=pranged}
+C {lab_pin.sym} 820 430 0 0 {name=l97 lab=nranged}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M21 l=1u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M7} 1040 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 470 0 0 {name=l98 lab=nranged}
+C {lab_pin.sym} 980 500 0 0 {name=l99 lab=nranged}
+C {lab_pin.sym} 1020 500 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1020 530 0 0 {name=l101 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+T {pranged 30 um} 1110 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 170 0 0 {name=l102 lab=pranged}
+C {lab_pin.sym} 1100 230 0 0 {name=l103 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+T {nranged 20 um} 1210 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 170 0 0 {name=l104 lab=nranged}
+C {lab_pin.sym} 1200 230 0 0 {name=l105 lab=vss}

@@ -4,20 +4,20 @@
 *
 * Wire loads are cap_cpara estimates from the core floorplan (about 200 x 150 um,
 * ring in the middle, DAC and pump on the tail side, divider, PFD and sampler
-* beside the reference input), at 0.1 fF per um of wire. Band and ratio lines
-* are static and carry none.
+* beside the reference input), at 0.1 fF per um of wire. Range, band and ratio
+* lines are static and carry none.
 
 * ----------------------------------------------------------------------------
 * Oscillator: tail sources, ring, buffers and divider
 * ----------------------------------------------------------------------------
 
-.subckt pll_oscillator vdd vss enable up upb dn dnb
+.subckt pll_oscillator vdd vss enable range1 range0 up upb dn dnb
 + band4 band3 band2 band1 band0
 + msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 + lsb5 lsb4 lsb3 lsb2 lsb1 lsb0
 + ratio1 ratio0 clk_out div_raw
 
-xbias     vdd vss enable pbias nbias nbuffer bias
+xbias     vdd vss enable range1 range0 pbias nbias nbuffer bias
 xdac      vdd vss pbias
 +         msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 +         lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 tail current_dac
@@ -71,13 +71,13 @@ xw_lsb0    lsb0    vss cparasitic c=10f
 * Core: oscillator, detectors and the kit buffers on ref and div
 * ----------------------------------------------------------------------------
 
-.subckt pll_core vdd vss ref_in enable pump_enable
+.subckt pll_core vdd vss ref_in enable pump_enable range1 range0
 + band4 band3 band2 band1 band0
 + msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 + lsb5 lsb4 lsb3 lsb2 lsb1 lsb0
 + ratio1 ratio0 clk_out early
 
-xosc      vdd vss enable up upb dn dnb
+xosc      vdd vss enable range1 range0 up upb dn dnb
 +         band4 band3 band2 band1 band0
 +         msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 +         lsb5 lsb4 lsb3 lsb2 lsb1 lsb0
