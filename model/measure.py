@@ -25,12 +25,10 @@ STEP          = 20e-12
 TAIL_GUESS    = 0.71
 PFD_STOP      = 26e-9
 PFD_STEP      = 5e-12
-REF_EDGE      = 50e-12
-REF_SOURCE    = 100
+CLOCK_EDGE    = 50e-12
+SOURCE_OHMS   = 100
 
-CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
-BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
-FIGURE        = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MeasureError(Exception):
@@ -350,7 +348,7 @@ def pfd_deck(place, setting, tail):
     netlist = place["netlist"]
     vdd = place["vdd"]
     period = 1 / REFERENCE_HZ
-    high = period / 2 - REF_EDGE
+    high = period / 2 - CLOCK_EDGE
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
              "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
              "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
@@ -360,10 +358,10 @@ def pfd_deck(place, setting, tail):
     return "\n".join([
         deck_head(place, "Ovesta PFD reset pulse"),
         static_sources(levels, vdd),
-        f"Vref ref_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
-        f"Vdiv div_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
-        f"Rref ref_source ref_in {REF_SOURCE}",
-        f"Rdiv div_source div_in {REF_SOURCE}",
+        f"Vref ref_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
+        f"Vdiv div_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
+        f"Rref ref_source ref_in {SOURCE_OHMS}",
+        f"Rdiv div_source div_in {SOURCE_OHMS}",
         "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
         "xdivbuf div div_in vdd 0 sg13g2_buf_2",
         instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
