@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check plots clean
+.PHONY: all cells behavioural test check crossings plots clean
 
 all: cells
 
@@ -65,8 +65,30 @@ plots:
 test: rtl-test rtl-cosim-check
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
+# Every configuration is signed off, and the last verdict printed is
+# ovesta.toml's. A run that fails still lets the others run.
+CONFIGS := $(filter-out %.limits.toml signoff/ovesta.toml,$(wildcard signoff/*.toml)) signoff/ovesta.toml
+
 check: all test
-	signoff run signoff/ovesta.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := ss_cold_wcs ss_cold_bcs ff_hot_wcs ff_hot_bcs
+CROSSING_BENCHES ?= bias current_dac charge_pump pfd sampler detector divider output_buffer ring
+
+# Each bench runs once at each crossing; its log is kept under build/crossings
+# and any bench that can't run fails the target after the rest have run.
+crossings: all
+	@mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || { status=1; echo "$$bench at $$corner failed"; }; \
+	    grep -E "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || true; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
