@@ -69,6 +69,9 @@ def main():
     print(f"bandwidth_mhz = {loop.bandwidth_hz(params, sigma) / 1e6:.3f}")
 
     # lock through the gear schedule
+    residual = loop.calibration_residual_lsb(params)
+    print(f"calibration_residual_lsb = {residual:.1f}")
+    print(f"calibration_residual_pct = {100 * residual * params['dac_lsb_hz'] / params['f_out_hz']:.3f}")
     cases = loop.lock_cases(params, lock_code=preset["lock_code"])
     for name, value in cases.items():
         if value is not None:

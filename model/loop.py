@@ -24,7 +24,8 @@ LOCK_REVERSALS      = 4
 PRESET_ERROR        = 1e-9
 PRESET_CODE_ERROR   = 1
 LOCK_CODE           = 512.5
-CALIBRATION_ERROR   = 0.02
+SEARCH_STEP_LSB     = 64
+CODE_WINDOW_CYCLES  = 1024
 LOCK_RUN_CYCLES     = 2048
 NOISELESS_CYCLES    = 1536
 NOISELESS_FRACTIONS = 16
@@ -235,14 +236,25 @@ def lock_cycle(params, run, locked_gear):
     return int(unlocked[-1]) + 1
 
 
+def calibration_residual_lsb(params, window_cycles=CODE_WINDOW_CYCLES):
+    """Calibration's worst residual in DAC LSB: half the step of the last
+    search bit, because the loop closes at the middle of that step, plus
+    one count of the DAC stage's window, by which a trial can be misjudged."""
+    check_parameters(params)
+    if not window_cycles >= 1:
+        raise ModelError(f"a count window of {window_cycles} cycles is too short")
+    count_hz = params["f_out_hz"] / window_cycles
+    return SEARCH_STEP_LSB / 2 + count_hz / params["dac_lsb_hz"]
+
+
 def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
-               preset_code_error=PRESET_CODE_ERROR, calibration_error=CALIBRATION_ERROR,
+               preset_code_error=PRESET_CODE_ERROR, window_cycles=CODE_WINDOW_CYCLES,
                cycles=LOCK_RUN_CYCLES):
     """Lock time in seconds, or None when the run never locks, of each start:
     the code nearest the lock code moved by preset_code_error LSB either way
-    with a phase step of either sign, and calibration's residual frequency
-    error of either sign. Every case runs the whole gear schedule into the
-    locked gear.
+    with a phase step of either sign, and calibration's worst residual of
+    either sign. Every case runs the whole gear schedule into the locked
+    gear.
 
     The lock code's fraction sets the delta-sigma's pattern, and a noiseless
     loop at an exact integer code can hold early for longer than the lock
@@ -252,7 +264,7 @@ def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
     period = 1 / params["f_ref_hz"]
     locked_gear = int(params["gear_k"])
     schedule = list(GEAR_SCHEDULE) + [locked_gear]
-    residual = calibration_error * params["f_out_hz"] / params["dac_lsb_hz"]
+    residual = calibration_residual_lsb(params, window_cycles)
     nearest = int(round(lock_code))
 
     starts = {}

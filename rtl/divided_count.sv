@@ -5,31 +5,31 @@
 `timescale 1ns / 1ps
 
 module divided_count (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       div,
-    output logic [9:0] count
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div,
+    output logic [11:0] count
 );
 
-    logic [9:0] div_binary;
-    logic [9:0] div_binary_next;
-    logic [9:0] gray;
-    logic [9:0] gray_meta;
-    logic [9:0] gray_sync;
-    logic [9:0] gray_decoded;
+    logic [11:0] div_binary;
+    logic [11:0] div_binary_next;
+    logic [11:0] gray;
+    logic [11:0] gray_meta;
+    logic [11:0] gray_sync;
+    logic [11:0] gray_decoded;
 
     // ------------------------------------------------------------------------
     // Divided clock domain
     // ------------------------------------------------------------------------
 
-    assign div_binary_next = div_binary + 10'd1;
+    assign div_binary_next = div_binary + 12'd1;
 
     // The Gray code is registered, never decoded from the binary count, so
     // only one bit toggles per divided edge as the reference domain sees it.
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            div_binary <= 10'd0;
-            gray       <= 10'd0;
+            div_binary <= 12'd0;
+            gray       <= 12'd0;
         end else begin
             div_binary <= div_binary_next;
             gray       <= div_binary_next ^ (div_binary_next >> 1);
@@ -40,15 +40,15 @@ module divided_count (
     // Synchroniser and decode
     // ------------------------------------------------------------------------
 
-    for (genvar j = 0; j < 10; j++) begin : decode
-        assign gray_decoded[j] = ^gray_sync[9:j];
+    for (genvar j = 0; j < 12; j++) begin : decode
+        assign gray_decoded[j] = ^gray_sync[11:j];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta <= 10'd0;
-            gray_sync <= 10'd0;
-            count     <= 10'd0;
+            gray_meta <= 12'd0;
+            gray_sync <= 12'd0;
+            count     <= 12'd0;
         end else begin
             gray_meta <= gray;
             gray_sync <= gray_meta;

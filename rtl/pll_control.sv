@@ -37,6 +37,7 @@ module pll_control (
     localparam logic [7:0]  ADDR_GEAR        = 8'h08;
     localparam logic [7:0]  ADDR_PRESET_CODE = 8'h0c;
     localparam logic [7:0]  ADDR_PRESET_BAND = 8'h10;
+    localparam logic [7:0]  ADDR_WINDOW      = 8'h14;
     localparam logic [7:0]  ADDR_STATUS      = 8'h20;
     localparam logic [7:0]  ADDR_CODE        = 8'h24;
     localparam logic [7:0]  ADDR_BAND        = 8'h28;
@@ -48,7 +49,8 @@ module pll_control (
     // 0.2% at ss, -40 C and 1.14 V.
     localparam logic [15:0] SETTLE_RESET     = 16'd5000;
 
-    localparam logic [9:0]  TARGET           = 10'd128;
+    localparam logic [11:0] TARGET           = 12'd128;
+    localparam logic [1:0]  WINDOW_RESET     = 2'd3;
     localparam logic [9:0]  MID_CODE         = 10'd512;
     localparam logic [4:0]  MID_BAND         = 5'd16;
     localparam logic [1:0]  MID_RANGE        = 2'd2;
@@ -97,25 +99,27 @@ module pll_control (
     logic [9:0]  preset_code;
     logic [4:0]  preset_band;
     logic [1:0]  preset_range;
+    logic [1:0]  code_window;
 
     state_t      state;
     phase_t      phase;
     logic [4:0]  search_value;
     logic [2:0]  search_bit;
     logic        pick_step;
-    logic [9:0]  first_count;
+    logic [1:0]  window_shift;
+    logic [11:0] first_count;
     logic [1:0]  chosen_range;
     logic [4:0]  chosen_band;
     logic [9:0]  calibration_code;
     logic [15:0] timer;
-    logic [9:0]  window_start;
-    logic [9:0]  window_count;
-    logic [9:0]  count_low;
-    logic [9:0]  count_high;
+    logic [11:0] window_start;
+    logic [11:0] window_count;
+    logic [11:0] count_low;
+    logic [11:0] count_high;
     logic        calibration_done;
     logic        calibration_failed;
 
-    logic [9:0]  divided;
+    logic [11:0] divided;
 
     logic        early_seen;
     logic        early_last;
@@ -126,9 +130,9 @@ module pll_control (
     logic        saturated;
 
     logic [6:0]  lock_cycle;
-    logic [9:0]  lock_start;
-    logic [9:0]  lock_partial;
-    logic [9:0]  lock_count;
+    logic [11:0] lock_start;
+    logic [11:0] lock_partial;
+    logic [11:0] lock_count;
     logic        count_ok;
     logic [7:0]  reversal_age [4];
     logic        lock_set;
@@ -149,36 +153,40 @@ module pll_control (
     // Calibration decisions
     // ------------------------------------------------------------------------
 
-    logic [4:0] trial_value;
-    logic [4:0] bit_mask;
-    logic [9:0] distance_first;
-    logic [9:0] distance_now;
-    logic       count_slow;
-    logic       count_fast;
+    logic [4:0]  trial_value;
+    logic [4:0]  bit_mask;
+    logic        long_window;
+    logic [11:0] window_target;
+    logic [11:0] distance_first;
+    logic [11:0] distance_now;
+    logic        count_slow;
+    logic        count_fast;
 
-    phase_t     next_phase;
-    logic [4:0] next_value;
-    logic [2:0] next_bit;
-    logic       next_step;
-    logic [1:0] next_chosen_range;
-    logic [4:0] next_chosen_band;
-    logic [9:0] next_first_count;
-    action_t    action;
-    logic [9:0] close_code;
+    phase_t      next_phase;
+    logic [4:0]  next_value;
+    logic [2:0]  next_bit;
+    logic        next_step;
+    logic [1:0]  next_chosen_range;
+    logic [4:0]  next_chosen_band;
+    logic [11:0] next_first_count;
+    action_t     action;
+    logic [9:0]  close_code;
 
-    logic [1:0] point_range;
-    logic [4:0] point_band;
-    logic [9:0] point_code;
+    logic [1:0]  point_range;
+    logic [4:0]  point_band;
+    logic [9:0]  point_code;
 
     assign bit_mask       = 5'd1 << search_bit;
     assign trial_value    = search_value | bit_mask;
-    assign count_slow     = window_count < TARGET;
-    assign count_fast     = window_count > TARGET;
+    assign long_window    = phase == P_BRACKET || phase == P_CODE_SEARCH;
+    assign window_target  = long_window ? TARGET << window_shift : TARGET;
+    assign count_slow     = window_count < window_target;
+    assign count_fast     = window_count > window_target;
     assign distance_first = (first_count > TARGET) ? first_count - TARGET : TARGET - first_count;
     assign distance_now   = (window_count > TARGET) ? window_count - TARGET : TARGET - window_count;
 
     // A higher range or code runs faster and a higher band slower, so a
-    // trial bit is kept while the count stays on the far side of 128.
+    // trial bit is kept while the count stays on the far side of its target.
     always_comb begin
         next_phase        = phase;
         next_value        = search_value;
@@ -234,7 +242,7 @@ module pll_control (
             P_BRACKET: begin
                 next_step = 1'b1;
                 if (pick_step) begin
-                    if (count_low > TARGET - 10'd1 || window_count < TARGET + 10'd1) begin
+                    if (count_low >= window_target || window_count <= window_target) begin
                         action = A_FAIL;
                     end else begin
                         next_phase = P_CODE_SEARCH;
@@ -298,7 +306,8 @@ module pll_control (
             search_value       <= 5'd0;
             search_bit         <= 3'd1;
             pick_step          <= 1'b0;
-            first_count        <= 10'd0;
+            window_shift       <= WINDOW_RESET;
+            first_count        <= 12'd0;
             chosen_range       <= MID_RANGE;
             chosen_band        <= MID_BAND;
             calibration_code   <= MID_CODE;
@@ -307,10 +316,10 @@ module pll_control (
             ratio              <= 2'd2;
             pump_enable        <= 1'b0;
             timer              <= 16'd0;
-            window_start       <= 10'd0;
-            window_count       <= 10'd0;
-            count_low          <= 10'd0;
-            count_high         <= 10'd0;
+            window_start       <= 12'd0;
+            window_count       <= 12'd0;
+            count_low          <= 12'd0;
+            count_high         <= 12'd0;
             calibration_done   <= 1'b0;
             calibration_failed <= 1'b0;
         end else if (!control_enable) begin
@@ -328,6 +337,7 @@ module pll_control (
                     calibration_done   <= 1'b0;
                     calibration_failed <= 1'b0;
                     pick_step          <= 1'b0;
+                    window_shift       <= code_window;
                     chosen_range       <= MID_RANGE;
                     chosen_band        <= MID_BAND;
                     search_value       <= 5'd0;
@@ -363,7 +373,7 @@ module pll_control (
                             state <= S_CLOSE;
                         end else begin
                             state        <= S_COUNT;
-                            timer        <= 16'd127;
+                            timer        <= long_window ? (16'd128 << window_shift) - 16'd1 : 16'd127;
                             window_start <= divided;
                         end
                     end else begin
@@ -497,8 +507,8 @@ module pll_control (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock_cycle <= 7'd0;
-            lock_start <= 10'd0;
-            lock_count <= 10'd0;
+            lock_start <= 12'd0;
+            lock_count <= 12'd0;
             count_ok   <= 1'b0;
             for (int j = 0; j < 4; j++)
                 reversal_age[j] <= 8'hff;
@@ -513,8 +523,8 @@ module pll_control (
             if (lock_cycle == 7'd127) begin
                 lock_start <= divided;
                 lock_count <= lock_partial;
-                count_ok   <= lock_partial >= TARGET - 10'd1 && lock_partial <= TARGET + 10'd1;
-            end else if (lock_partial > TARGET + 10'd1) begin
+                count_ok   <= lock_partial >= TARGET - 12'd1 && lock_partial <= TARGET + 12'd1;
+            end else if (lock_partial > TARGET + 12'd1) begin
                 count_ok <= 1'b0;
             end
 
@@ -562,7 +572,7 @@ module pll_control (
         mapped   = 1'b1;
         writable = 1'b1;
         case (paddr)
-            ADDR_CONTROL, ADDR_SETTLE, ADDR_GEAR, ADDR_PRESET_CODE, ADDR_PRESET_BAND: ;
+            ADDR_CONTROL, ADDR_SETTLE, ADDR_GEAR, ADDR_PRESET_CODE, ADDR_PRESET_BAND, ADDR_WINDOW: ;
             ADDR_STATUS, ADDR_CODE, ADDR_BAND, ADDR_COUNT, ADDR_COUNT_LOW, ADDR_COUNT_HIGH:
                 writable = 1'b0;
             default: begin
@@ -598,6 +608,7 @@ module pll_control (
             preset_code    <= MID_CODE;
             preset_band    <= MID_BAND;
             preset_range   <= MID_RANGE;
+            code_window    <= WINDOW_RESET;
         end else if (access && pwrite && !bus_error) begin
             case (paddr)
                 ADDR_CONTROL: begin
@@ -618,6 +629,8 @@ module pll_control (
                     preset_band  <= pwdata[4:0];
                     preset_range <= pwdata[9:8];
                 end
+                ADDR_WINDOW:
+                    code_window <= pwdata[1:0];
                 default: ;
             endcase
         end
@@ -632,13 +645,14 @@ module pll_control (
                 ADDR_GEAR:        prdata = {4'd0, hold_gear, 3'd0, gear_hold, locked_gear};
                 ADDR_PRESET_CODE: prdata = {6'd0, preset_code};
                 ADDR_PRESET_BAND: prdata = {6'd0, preset_range, 3'd0, preset_band};
+                ADDR_WINDOW:      prdata = {14'd0, code_window};
                 ADDR_STATUS:      prdata = {state, gear_k, 3'd0, saturated, pump_enable,
                                             calibration_done, calibration_failed, locked};
                 ADDR_CODE:        prdata = {6'd0, dac};
                 ADDR_BAND:        prdata = {6'd0, range, 3'd0, band};
-                ADDR_COUNT:       prdata = {6'd0, (state == S_TRACK) ? lock_count : window_count};
-                ADDR_COUNT_LOW:   prdata = {6'd0, count_low};
-                ADDR_COUNT_HIGH:  prdata = {6'd0, count_high};
+                ADDR_COUNT:       prdata = {4'd0, (state == S_TRACK) ? lock_count : window_count};
+                ADDR_COUNT_LOW:   prdata = {4'd0, count_low};
+                ADDR_COUNT_HIGH:  prdata = {4'd0, count_high};
                 default:          prdata = 16'd0;
             endcase
         end

@@ -264,6 +264,27 @@ class LockTime(unittest.TestCase):
         self.assertEqual(loop.lock_time_s(params), max(cases.values()))
         self.assertGreater(cases["calibration_fast"], cases["preset_lag_fast"])
 
+    def test_calibration_residual(self):
+        params = parameters(dac_lsb_hz=200e3)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(params), 36.8828125)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(params, 128), 71.0625)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(dict(params, dac_lsb_hz=100e3)), 41.765625)
+        with self.assertRaises(loop.ModelError):
+            loop.calibration_residual_lsb(params, 0)
+
+    def test_calibration_starts_at_the_residual(self):
+        params = parameters(dac_lsb_hz=200e3)
+        starts = []
+        real = loop.simulate
+
+        def record(params, error, cycles, gears, start_code=512, start_code_fraction=0.0):
+            starts.append(start_code)
+            return real(params, error, 200, gears, start_code, start_code_fraction)
+
+        with mock.patch.object(loop, "simulate", record):
+            loop.lock_cases(params, lock_code=500.0)
+        self.assertEqual(sorted(starts), [463, 499, 499, 501, 501, 537])
+
     def test_lock_needs_the_locked_gear(self):
         params = parameters(dac_lsb_hz=190e3)
         run = loop.simulate(params, 1e-9, 600, [2, 4, 5, 6, 8])

@@ -27,6 +27,7 @@ SETTLE      = 0x04
 GEAR        = 0x08
 PRESET_CODE = 0x0C
 PRESET_BAND = 0x10
+WINDOW      = 0x14
 STATUS      = 0x20
 CODE        = 0x24
 BAND        = 0x28
@@ -40,6 +41,7 @@ RESET_VALUES = {
     GEAR:        0x0508,
     PRESET_CODE: 512,
     PRESET_BAND: 0x0210,
+    WINDOW:      3,
     STATUS:      0x0200,
     CODE:        512,
     BAND:        0x0210,
@@ -51,6 +53,10 @@ READ_ONLY = (STATUS, CODE, BAND, COUNT, COUNT_LOW, COUNT_HIGH)
 
 S_TRACK  = 6
 S_FAILED = 7
+
+# The DAC stage counts over 128 << WINDOW cycles, 1024 after reset.
+CODE_WINDOW = TARGET_COUNT << RESET_VALUES[WINDOW]
+SEARCH_STEP = 64
 
 # The plant's bias settles to 0.2% in 29.3 us at the worst corner.
 BIAS_TAU_S = 29.3e-6 / math.log(500.0)
@@ -229,8 +235,19 @@ class Bench:
 # Expected results from the tuning table
 # ----------------------------------------------------------------------------
 
-def count_of(plant, range_code, band, code, ratio):
-    return plant.settled_hz(range_code, band, code) / ratio * TARGET_COUNT * REFERENCE_S
+def count_of(plant, range_code, band, code, ratio, window=TARGET_COUNT):
+    return plant.settled_hz(range_code, band, code) / ratio * window * REFERENCE_S
+
+
+def residual_bound(plant, range_code, band, code, ratio, window=CODE_WINDOW):
+    """Worst relative residual of a search that closes at code, the middle
+    of its last step: the larger half step in the table's frequency, plus one
+    count of the window by which a trial can be misjudged."""
+    target = ratio * REFERENCE_HZ
+    here = plant.settled_hz(range_code, band, code)
+    above = plant.settled_hz(range_code, band, min(code + SEARCH_STEP // 2, 1023))
+    below = plant.settled_hz(range_code, band, max(code - SEARCH_STEP // 2, 0))
+    return max(above - here, here - below) / target + 1.0 / window
 
 
 def nearest(candidates, count):
@@ -265,7 +282,7 @@ async def calibrate(bench, plant, ratio, settle=FAST_SETTLE, limit=40000):
     return bench.trace[start:]
 
 
-def calibration_checks(bench, plant, ratio, trace, settled=True):
+def calibration_checks(bench, plant, ratio, trace, settled=True, window=CODE_WINDOW):
     last = bench.trace[-1]
     target = ratio * REFERENCE_HZ
     bench.check(last["state"] == S_TRACK, "calibration ends with the loop closed",
@@ -283,8 +300,9 @@ def calibration_checks(bench, plant, ratio, trace, settled=True):
     bench.check(chosen_band in table_bands, "band as the table gives",
                 f"chose {chosen_band}, table {table_bands} at range {chosen_range}")
     residual = plant.settled_hz(chosen_range, chosen_band, code) / target - 1.0
-    bench.check(abs(residual) <= 0.02, "residual frequency within 2%",
-                f"code {code}, residual {100 * residual:+.2f}%")
+    bound = residual_bound(plant, chosen_range, chosen_band, code, ratio, window)
+    bench.check(abs(residual) <= bound, "residual within half a search step and one count",
+                f"code {code}, residual {100 * residual:+.3f}%, bound {100 * bound:.3f}%")
     inside = 2 <= chosen_band <= 29
     bench.note("band inside the bank", f"band {chosen_band} is {'' if inside else 'not '}"
                "at least two bands from the ends (tuning data extrapolated in current)")
@@ -389,7 +407,8 @@ async def registers(dut):
 
     # Writable fields take their values, reserved bits read 0
     patterns = {SETTLE: (0x1234, 0x1234), GEAR: (0xF617, 0x0617),
-                PRESET_CODE: (0xFFFF, 0x03FF), PRESET_BAND: (0xFFFF, 0x031F)}
+                PRESET_CODE: (0xFFFF, 0x03FF), PRESET_BAND: (0xFFFF, 0x031F),
+                WINDOW: (0xFFFE, 0x0002)}
     for address, (written, expected) in patterns.items():
         error = await bench.write(plant, address, written)
         value, _ = await bench.read(plant, address)
@@ -402,7 +421,7 @@ async def registers(dut):
     await bench.write(plant, CONTROL, control_word(0, 8))
 
     before = await bench.read_all(plant)
-    for address in (0x14, 0x18, 0x1C, 0x38, 0x3C, 0x80, 0xFC, 0x01, 0x06, 0x23):
+    for address in (0x18, 0x1C, 0x38, 0x3C, 0x80, 0xFC, 0x01, 0x06, 0x23):
         error = await bench.write(plant, address, 0xFFFF)
         bench.check(error == 1, f"write to unmapped {address:#04x} answers pslverr", f"pslverr {error}")
         _, read_error = await bench.read(plant, address)
@@ -446,7 +465,7 @@ async def calibration_case(dut, corner, ratio):
     range_code, band = bench.trace[-1]["range"], bench.trace[-1]["band"]
     for address, code in ((COUNT_LOW, 0), (COUNT_HIGH, 1023)):
         count, _ = await bench.read(plant, address)
-        expected = count_of(plant, range_code, band, code, ratio)
+        expected = count_of(plant, range_code, band, code, ratio, CODE_WINDOW)
         bench.check(abs(count - expected) < 1.0, f"count at code {code} within one of the plant's",
                     f"read {count}, plant {expected:.2f}")
     await hold_lock(bench, plant, 4000, 512)
@@ -459,6 +478,26 @@ for _corner in ("tt", "ss", "ff"):
         _case.__name__ = f"calibration_{_corner}_n{_ratio}"
         _case.__qualname__ = _case.__name__
         globals()[_case.__name__] = cocotb.test()(_case)
+
+
+@cocotb.test()
+async def calibration_short_window(dut):
+    """WINDOW at 0 counts the DAC stage over 128 cycles, as the band search."""
+    bench = Bench(dut, "calibration_short_window")
+    ratio = 7
+    plant = make_plant("ss", seed=15)
+    await bench.start(plant)
+    error = await bench.write(plant, WINDOW, 0)
+    bench.check(error == 0, "WINDOW takes 0")
+    trace = await calibrate(bench, plant, ratio)
+    calibration_checks(bench, plant, ratio, trace, window=TARGET_COUNT)
+    range_code, band = bench.trace[-1]["range"], bench.trace[-1]["band"]
+    for address, code in ((COUNT_LOW, 0), (COUNT_HIGH, 1023)):
+        count, _ = await bench.read(plant, address)
+        expected = count_of(plant, range_code, band, code, ratio)
+        bench.check(abs(count - expected) < 1.0, f"128-cycle count at code {code} within one of the plant's",
+                    f"read {count}, plant {expected:.2f}")
+    await hold_lock(bench, plant, 4000, 256)
 
 
 async def failing_calibration(bench, plant, ratio):
@@ -553,7 +592,7 @@ async def cold_start(dut, sign):
     ratio = 8
     plant = make_plant("tt", seed=6, beta_up=0.15, beta_dn=0.15)
     range_code, band = preset_for(plant, ratio, 512.0)
-    target = ratio * REFERENCE_HZ * (1 + 0.02 * sign)
+    target = ratio * REFERENCE_HZ * (1 + residual_bound(plant, range_code, band, 512, ratio) * sign)
     code = max(range(1024), key=lambda c: -abs(plant.settled_hz(range_code, band, c) - target))
     residual = plant.settled_hz(range_code, band, code) / (ratio * REFERENCE_HZ) - 1
     bench.note("start", f"range {range_code} band {band} code {code}, residual {100 * residual:+.2f}%")
@@ -567,6 +606,8 @@ async def cold_start(dut, sign):
     wrong = [s for s in trace if abs(s["error"]) > duty * ratio * period * 0.999]
     bench.check(not wrong, "phase error stays inside the sampler's right-sign range",
                 f"largest {max(abs(s['error']) for s in trace) * 1e9:.2f} ns")
+    held = [s["error"] for s in trace[32:128]]
+    bench.note("static error", f"{1e9 * sum(held) / len(held):+.2f} ns held by the pump over cycles 32 to 127")
     # The divided clock's phase at closing is arbitrary, so the first decisions
     # may point the wrong way until the pump has pulled the error to its
     # static value, about ten cycles or 2.5 codes in gear 2.
