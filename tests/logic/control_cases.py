@@ -606,8 +606,8 @@ async def cold_start(dut, sign):
     wrong = [s for s in trace if abs(s["error"]) > duty * ratio * period * 0.999]
     bench.check(not wrong, "phase error stays inside the sampler's right-sign range",
                 f"largest {max(abs(s['error']) for s in trace) * 1e9:.2f} ns")
-    held = [s["error"] for s in trace[32:128]]
-    bench.note("static error", f"{1e9 * sum(held) / len(held):+.2f} ns held by the pump over cycles 32 to 127")
+    held = max((s["error"] for s in trace[16:128]), key=abs)
+    bench.note("static error", f"{1e9 * held:+.2f} ns at most held by the pump over cycles 16 to 127")
     # The divided clock's phase at closing is arbitrary, so the first decisions
     # may point the wrong way until the pump has pulled the error to its
     # static value, about ten cycles or 2.5 codes in gear 2.

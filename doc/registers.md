@@ -15,17 +15,28 @@ the loop open (`pump_enable` low). The wait is repeated after every change of
 128. It then bisects the five band bits with the DAC at
 code 512 and compares the result with its slower neighbour. It measures the
 chosen band at DAC codes 0 and 1023, and finally bisects the top four DAC
-bits. Each measurement counts divided clocks over 128 reference cycles, which
-gives 128 at lock for every ratio. The loop is then closed at the middle of
-the last DAC step (low six bits 32) and runs the gears k = 2, 4, 5, 6 and the
-locked gear, moving on after four sign reversals of `early` in each. The
-integral step is 2^-k DAC LSB a cycle, and a decision made at reference edge
-n moves the DAC code at edge n + 2.
+bits. The range and band measurements count divided clocks over 128 reference
+cycles, which gives 128 at lock for every ratio. The DAC stage (the two
+bracket counts and the four search steps) counts over a longer window of
+128 x 2^WINDOW cycles, 1024 after reset, whose target is the window length
+for every ratio. The loop is then closed at the middle of the last DAC step
+(low six bits 32) and runs the gears k = 2, 4, 5, 6 and the locked gear,
+moving on after four sign reversals of `early` in each. The integral step is
+2^-k DAC LSB a cycle, and a decision made at reference edge n moves the DAC
+code at edge n + 2.
+
+The residual frequency error after calibration is at most half the last
+search step (32 LSB) plus one count of the DAC-stage window, because a trial
+can be misjudged by one count. With the 1024-cycle window one count is 0.1%
+of the output frequency, against 0.78% over 128 cycles. The long window adds
+6 x 896 cycles (43 us) to calibration.
 
 Calibration fails, and the loop stays open with the DAC at code 512, when the
-counts at codes 0 and 1023 do not bracket 128 with one count to spare (at
-most 127 at code 0 and at least 129 at code 1023). It stays failed until
-`enable` is cleared or the ratio is changed.
+counts at codes 0 and 1023 do not bracket the DAC-stage target with one count
+to spare (at most 1023 at code 0 and at least 1025 at code 1023 with the reset
+window). It stays failed until `enable` is cleared or the ratio is changed.
+WINDOW is read when calibration starts, so a write during calibration takes
+effect at the next one.
 
 `locked` is asserted when the last count window gave 127 to 129, `early`
 reversed at least four times in the last 128 cycles, and the accumulator is
@@ -51,6 +62,7 @@ a write.
 | 0x0C | PRESET_CODE | code | 9:0 | 512 | RW | DAC code used in manual mode |
 | 0x10 | PRESET_BAND | band | 4:0 | 16 | RW | Band used in manual mode |
 | 0x10 | PRESET_BAND | range | 9:8 | 2 | RW | Range used in manual mode |
+| 0x14 | WINDOW | code_window | 1:0 | 3 | RW | Count window of the DAC stage, 128 x 2^code_window reference cycles (3 is 1024) |
 | 0x20 | STATUS | locked | 0 | 0 | RO | Copy of the `locked` output |
 | 0x20 | STATUS | failed | 1 | 0 | RO | Calibration failed |
 | 0x20 | STATUS | done | 2 | 0 | RO | Calibration finished and the loop is closed |
@@ -61,9 +73,9 @@ a write.
 | 0x24 | CODE | dac | 9:0 | 512 | RO | DAC code driven now |
 | 0x28 | BAND | band | 4:0 | 16 | RO | Band driven now |
 | 0x28 | BAND | range | 9:8 | 2 | RO | Range driven now |
-| 0x2C | COUNT | count | 9:0 | 0 | RO | Last count of divided clocks over 128 cycles (calibration or lock window) |
-| 0x30 | COUNT_LOW | count | 9:0 | 0 | RO | Count at DAC code 0 in the chosen band |
-| 0x34 | COUNT_HIGH | count | 9:0 | 0 | RO | Count at DAC code 1023 in the chosen band |
+| 0x2C | COUNT | count | 11:0 | 0 | RO | Last count of divided clocks (calibration window, or the 128-cycle lock window while tracking) |
+| 0x30 | COUNT_LOW | count | 11:0 | 0 | RO | Count at DAC code 0 in the chosen band, over the DAC-stage window |
+| 0x34 | COUNT_HIGH | count | 11:0 | 0 | RO | Count at DAC code 1023 in the chosen band, over the DAC-stage window |
 
 ## 3. Bus errors
 
@@ -83,7 +95,7 @@ The table gives the values of STATUS.state.
 | 0 | OFF | `enable` is low |
 | 1 | WAIT | Bias wait after `enable` or a range change |
 | 2 | GUARD | Eight cycles for the synchroniser and the DAC before a count |
-| 3 | COUNT | Counting divided clocks over 128 cycles |
+| 3 | COUNT | Counting divided clocks over 128 cycles, or the DAC-stage window |
 | 4 | DECIDE | Next search step |
 | 5 | CLOSE | Loading the final code and closing the loop |
 | 6 | TRACK | Loop closed, gear schedule and lock detection running |
@@ -97,7 +109,9 @@ first-cut bias schematic took to settle to 0.2% in the `bias` bench at its
 worst crossing (ss, -40 C, 1.14 V). The wait must be raised if a later bias
 run measures more.
 
-The divided clock reaches the logic through a 10-bit Gray-coded counter
+The divided clock reaches the logic through a 12-bit Gray-coded counter
 clocked by `div` and a two-flop synchroniser, its one clock-domain crossing.
+Twelve bits hold a 1024-cycle count of a ring running up to four times its
+target without wrapping.
 The ratio is changed only with the loop open: a write of a new ratio first
 clears `pump_enable`, and the `ratio` output follows on the next cycle.
