@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ============================================================================
+# jitter.py    Jitter estimate at one corner on stand-in transfers
+# ============================================================================
+
+import json
+import os
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.jitter import JitterError, estimate  # noqa: E402
+
+# Block figures of the typical corner (ring, DAC and pump benches, and the
+# loop bench's preset). The model bench passes its own measured set.
+PARAMS = {
+    "f_ref_hz":         125e6,
+    "ratio":            8,
+    "f_out_hz":         1000e6,
+    "alpha":            0.736,
+    "tail_a":           528e-6,
+    "kvco_hz_per_a":    1.58e12,
+    "icp_up_a":         138.5e-6,
+    "icp_dn_a":         138.0e-6,
+    "beta_up":          0.23,
+    "beta_dn":          0.23,
+    "dac_lsb_a":        0.124e-6,
+    "dac_lsb_hz":       0.124e-6 * 1.58e12,
+    "gear_k":           8,
+    "latency_cycles":   2,
+    "sampler_offset_s": -0.25e-12,
+    "reset_delay_s":    136e-12,
+}
+
+STAND_IN_BANDWIDTH = 6e6
+
+
+def stand_in_transfers(params, bandwidth):
+    """First-order loop of the given -3 dB bandwidth, standing in for the
+    loop model's transfers until the model bench passes them."""
+    def transfers(frequencies):
+        ratio_squared = (np.asarray(frequencies) / bandwidth) ** 2
+        low = 1 / (1 + ratio_squared)
+        high = ratio_squared / (1 + ratio_squared)
+        return {
+            "vco":       high,
+            "tail":      (params["kvco_hz_per_a"] / frequencies) ** 2 * high,
+            "detector":  (2 * np.pi * params["f_out_hz"]) ** 2 * low,
+            "reference": params["ratio"] ** 2 * low,
+        }
+    return transfers
+
+
+def corner():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise JitterError(f"not set: {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    place = corner()
+    started = time.time()
+    table = os.path.join(place["SIGNOFF_DIR"], "jitter_table.csv")
+    result = estimate(PARAMS, place["SIGNOFF_DIR"], place["SIGNOFF_HEADER"], place["SIGNOFF_NETLIST"],
+                      float(place["SIGNOFF_VDD"]), stand_in_transfers(PARAMS, STAND_IN_BANDWIDTH),
+                      report=table)
+    with open(os.path.join(place["SIGNOFF_DIR"], "jitter.json")) as handle:
+        details = json.load(handle)["figures"]
+
+    print("note: estimate from simulated sensitivities and device noise on a first-order "
+          f"stand-in loop of {STAND_IN_BANDWIDTH * 1e-6:.0f} MHz; the reference is taken as noiseless")
+    for name, value in result["sources"].items():
+        print(f"jitter_{name}_ps = {value:.3f}")
+    for name, value in details.items():
+        print(f"{name} = {value:.4g}")
+    print(f"jitter_ps = {result['total_ps']:.3f}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (JitterError, OSError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,280 @@
+# ============================================================================
+# test_jitter.py    Tests of the jitter estimate's measurements
+# ============================================================================
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+from model.jitter import (BAND_HZ, JitterError, band_grid, bang_bang_current,  # noqa: E402
+                          check_transfers, combine, delta_sigma_current, device_densities,
+                          edge_steps, fit_white_flicker, isf_statistics, kick_phases,
+                          ports, probe_ring, read_ascii_raw, read_columns, ring_phase_noise)
+
+F_OUT = 1e9
+F_REF = 125e6
+KVCO  = 1.58e12
+
+
+def first_order_stand_in(bandwidth):
+    """Transfers of a first-order loop of the given -3 dB bandwidth, standing
+    in for the loop model."""
+    def transfers(frequencies):
+        ratio_squared = (frequencies / bandwidth) ** 2
+        low = 1 / (1 + ratio_squared)
+        high = ratio_squared / (1 + ratio_squared)
+        return {"vco": high, "tail": (KVCO / frequencies) ** 2 * high,
+                "detector": (2 * np.pi * F_OUT) ** 2 * low, "reference": 64 * low}
+    return transfers
+
+
+def open_loop(frequencies):
+    ones = np.ones_like(frequencies)
+    return {"vco": ones, "tail": ones, "detector": ones, "reference": ones}
+
+
+def jitter_of(inputs, transfers):
+    frequencies = band_grid()
+    gains = check_transfers(frequencies, transfers)
+    return combine(frequencies, inputs, gains, F_OUT)
+
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_n.xring.xm1.nsg13_lv_pmos\tvoltage-density
+\t2\tonoise_n.xring.xm1.nsg13_lv_pmos_flicker\tvoltage-density
+\t3\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e3
+\t3.0e-10
+\t2.9e-10
+\t3.0e-10
+ 1\t1.0e6
+\t2.0e-11
+\t1.0e-11
+\t2.0e-11
+ 2\t1.0e9
+\t1.0e-11
+\t1.0e-13
+\t1.0e-11
+"""
+
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
+class Integration(unittest.TestCase):
+
+    def test_flat_phase_noise(self):
+        density = 1e-14
+        frequencies = band_grid()
+        _, seconds, total = jitter_of({"flat": ("vco", np.full_like(frequencies, density))}, open_loop)
+        expected = np.sqrt(density * (BAND_HZ[1] - BAND_HZ[0])) / (2 * np.pi * F_OUT)
+        self.assertAlmostEqual(seconds["flat"] / expected, 1.0, places=6)
+        self.assertAlmostEqual(total / expected, 1.0, places=6)
+
+    def test_first_order_stand_in(self):
+        level, bandwidth = 1e-2, 6e6
+        frequencies = band_grid()
+        _, seconds, _ = jitter_of({"ring": ("vco", level / frequencies ** 2)},
+                                  first_order_stand_in(bandwidth))
+        variance = level / bandwidth * (np.arctan(BAND_HZ[1] / bandwidth) - np.arctan(BAND_HZ[0] / bandwidth))
+        expected = np.sqrt(variance) / (2 * np.pi * F_OUT)
+        self.assertAlmostEqual(seconds["ring"] / expected, 1.0, places=4)
+
+    def test_twice_the_noise_is_root_two_in_jitter(self):
+        frequencies = band_grid()
+        density = 1e-12 * (1 + 1e5 / frequencies)
+        _, once, _ = jitter_of({"source": ("tail", density)}, first_order_stand_in(6e6))
+        _, twice, _ = jitter_of({"source": ("tail", 2 * density)}, first_order_stand_in(6e6))
+        self.assertAlmostEqual(twice["source"] / once["source"], np.sqrt(2), places=9)
+
+    def test_sources_add_in_power(self):
+        frequencies = band_grid()
+        _, seconds, total = jitter_of({"small": ("vco", np.full_like(frequencies, 1e-15)),
+                                       "large": ("vco", np.full_like(frequencies, 4e-15))}, open_loop)
+        self.assertAlmostEqual(seconds["large"] / seconds["small"], 2.0, places=9)
+        self.assertAlmostEqual(total / seconds["small"], np.sqrt(5), places=9)
+
+    def test_bad_transfers_fail(self):
+        def negative(frequencies):
+            result = open_loop(frequencies)
+            result["tail"] = -result["tail"]
+            return result
+        def missing(frequencies):
+            result = open_loop(frequencies)
+            del result["detector"]
+            return result
+        for transfers in (negative, missing):
+            with self.assertRaises(JitterError):
+                check_transfers(band_grid(), transfers)
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+class Sensitivity(unittest.TestCase):
+
+    def test_sinusoid_has_known_rms_and_no_dc(self):
+        phases = np.arange(24) / 24
+        rms, dc = isf_statistics(phases, np.sin(2 * np.pi * phases))
+        self.assertAlmostEqual(rms, 1 / np.sqrt(2), delta=0.01)
+        self.assertAlmostEqual(dc, 0.0, delta=1e-9)
+
+    def test_offset_gives_its_dc_with_sign(self):
+        phases = np.mod(np.arange(24) * 0.37, 1.0)
+        rms, dc = isf_statistics(phases, 0.5 * np.cos(2 * np.pi * phases) - 0.3)
+        self.assertAlmostEqual(dc, -0.3, delta=0.005)
+        self.assertAlmostEqual(rms, np.sqrt(0.3 ** 2 + 0.125), delta=0.005)
+
+    def test_steps_of_unequal_size_in_both_orders(self):
+        period = 1e-9
+        for values in ((2e-12, -1e-12), (-1e-12, 2e-12)):
+            kicks = np.array([10.3e-9, 20.6e-9])
+            edges = np.arange(32) * period + 0.5e-9
+            for kick, value in zip(kicks, values):
+                edges = edges + np.where(edges > kick, value, 0.0)
+            measured, steps, residual = edge_steps(edges, kicks)
+            self.assertAlmostEqual(measured / period, 1.0, places=6)
+            np.testing.assert_allclose(steps, values, atol=1e-15)
+            self.assertLess(residual, 1e-15)
+
+    def test_kick_phase(self):
+        phases = kick_phases([10.25e-9, 11.9e-9], np.arange(20) * 1e-9, 1e-9)
+        np.testing.assert_allclose(phases, [0.25, 0.9], atol=1e-9)
+
+    def test_kick_before_any_edge_fails(self):
+        with self.assertRaises(JitterError):
+            kick_phases([0.5e-9], np.arange(1, 20) * 1e-9, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Device noise
+# ----------------------------------------------------------------------------
+
+class Noise(unittest.TestCase):
+
+    def test_white_and_flicker_fit(self):
+        frequencies = np.geomspace(1e3, 1e8, 41)
+        white, flicker = fit_white_flicker(frequencies, 2e-23 + 4e-16 / frequencies)
+        self.assertAlmostEqual(white / 2e-23, 1.0, places=6)
+        self.assertAlmostEqual(flicker / 4e-16, 1.0, places=6)
+
+    def test_ring_white_uses_rms_and_flicker_uses_mean(self):
+        frequencies = np.array([1e5, 1e6])
+        phases = np.arange(12) / 12
+        sensitivity = 1e13 * np.sin(2 * np.pi * phases)
+        white, flicker = ring_phase_noise(frequencies, sensitivity, [np.full(12, 1e-23)],
+                                          [np.full(12, 1e-16)], nodes=6)
+        expected = 6 * 0.5e26 * 1e-23 / (2 * np.pi * frequencies) ** 2
+        np.testing.assert_allclose(white, expected, rtol=1e-9)
+        np.testing.assert_allclose(flicker, 0.0, atol=1e-30)
+
+        constant = np.full(12, 1e13)
+        _, flicker = ring_phase_noise(frequencies, constant, [np.zeros(12)], [np.full(12, 1e-16)], nodes=6)
+        expected = 6 * 1e26 * 1e-16 / frequencies / (2 * np.pi * frequencies) ** 2
+        np.testing.assert_allclose(flicker, expected, rtol=1e-9)
+
+    def test_delta_sigma_shape(self):
+        frequency = np.array([1e4])
+        density = delta_sigma_current(frequency, 1e-7, F_REF)
+        expected = 1e-14 / 12 * 2 / F_REF * (2 * np.pi * 1e4 / F_REF) ** 2
+        self.assertAlmostEqual(density[0] / expected, 1.0, places=5)
+
+    def test_bang_bang_gear(self):
+        frequency = np.array([1e4])
+        coarse = bang_bang_current(frequency, 1e-7, 5, F_REF)
+        fine = bang_bang_current(frequency, 1e-7, 6, F_REF)
+        expected = (1e-7 / 32) ** 2 * (1 - 2 / np.pi) * 2 / F_REF / (2 * np.pi * 1e4 / F_REF) ** 2
+        self.assertAlmostEqual(coarse[0] / expected, 1.0, places=5)
+        self.assertAlmostEqual(coarse[0] / fine[0], 4.0, places=9)
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+class Output(unittest.TestCase):
+
+    def write(self, folder, name, text):
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_noise_plot_is_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            frequencies, densities = device_densities(read_ascii_raw(self.write(folder, "a.raw", RAW)))
+        np.testing.assert_allclose(frequencies, [1e3, 1e6, 1e9])
+        self.assertEqual(list(densities), ["n.xring.xm1.nsg13_lv_pmos"])
+        np.testing.assert_allclose(densities["n.xring.xm1.nsg13_lv_pmos"], [9e-20, 4e-22, 1e-22])
+
+    def test_missing_output_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(JitterError):
+                read_ascii_raw(os.path.join(folder, "absent.raw"))
+            with self.assertRaises(JitterError):
+                read_columns(os.path.join(folder, "absent.txt"), 2)
+
+    def test_garbled_output_fails(self):
+        truncated = RAW[:RAW.rindex("\t1.0e-11")]
+        unreadable = RAW.replace("2.0e-11", "2.0e-1x", 1)
+        nan = RAW.replace("2.0e-11", "nan", 1)
+        with tempfile.TemporaryDirectory() as folder:
+            for number, text in enumerate((truncated, unreadable, nan, "garbage\n")):
+                with self.assertRaises(JitterError):
+                    device_densities(read_ascii_raw(self.write(folder, f"{number}.raw", text)))
+            with self.assertRaises(JitterError):
+                read_columns(self.write(folder, "short.txt", "0 1 0\n1e-12 2 1e-12\n"), 2)
+            with self.assertRaises(JitterError):
+                read_columns(self.write(folder, "word.txt", "0 1 0 x\n"), 2)
+
+    def test_contributions_must_add_up(self):
+        broken = RAW.replace("\t3.0e-10\n 1", "\t6.0e-10\n 1", 1)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(JitterError):
+                device_densities(read_ascii_raw(self.write(folder, "a.raw", broken)))
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+RING = """.subckt ring vdd vss tail band[1] band[0] outp outn
+XM1 ap outp tail tail sg13_lv_pmos w=1u l=0.13u
+XM2 bp ap tail tail sg13_lv_pmos w=1u l=0.13u
+XM3 an outn tail tail sg13_lv_pmos w=1u l=0.13u
+XM4 bn an tail tail sg13_lv_pmos w=1u l=0.13u
+.ends
+"""
+
+
+class Netlist(unittest.TestCase):
+
+    def test_probe_ports(self):
+        text = RING + probe_ring(RING)
+        self.assertEqual(ports(text, "ring_probe"),
+                         ["vdd", "vss", "tail", "band[1]", "band[0]", "outp", "outn", "ap", "bp", "an", "bn"])
+
+    def test_ring_without_inner_nodes_fails(self):
+        with self.assertRaises(JitterError):
+            probe_ring(RING.replace("bn", "cn"))
+        with self.assertRaises(JitterError):
+            ports("", "ring")
+
+
+if __name__ == "__main__":
+    unittest.main()
