@@ -15,21 +15,24 @@ sys.path.insert(0, ROOT)
 
 from model.jitter import JitterError, estimate  # noqa: E402
 
-# Block figures of the typical corner (ring, DAC and pump benches, and the
-# loop bench's preset). The model bench passes its own measured set.
+# Typical corner at range 2, band 19 and code 512 (1001 MHz). The ring, tail
+# and DAC figures come from the ring on its own bias and DAC at codes 448 and
+# 576; the pump and detector figures are the block benches' from before the
+# range was added, and the estimate does not use them. The model bench passes
+# its own measured set.
 PARAMS = {
     "f_ref_hz":         125e6,
     "ratio":            8,
     "f_out_hz":         1000e6,
-    "alpha":            0.736,
-    "tail_a":           528e-6,
-    "kvco_hz_per_a":    1.58e12,
+    "alpha":            0.75,
+    "tail_a":           538e-6,
+    "kvco_hz_per_a":    1.40e12,
     "icp_up_a":         138.5e-6,
     "icp_dn_a":         138.0e-6,
     "beta_up":          0.23,
     "beta_dn":          0.23,
-    "dac_lsb_a":        0.124e-6,
-    "dac_lsb_hz":       0.124e-6 * 1.58e12,
+    "dac_lsb_a":        0.1385e-6,
+    "dac_lsb_hz":       193e3,
     "gear_k":           8,
     "latency_cycles":   2,
     "sampler_offset_s": -0.25e-12,
@@ -74,7 +77,8 @@ def main():
         details = json.load(handle)["figures"]
 
     print("note: estimate from simulated sensitivities and device noise on a first-order "
-          f"stand-in loop of {STAND_IN_BANDWIDTH * 1e-6:.0f} MHz; the reference is taken as noiseless")
+          f"stand-in loop of {STAND_IN_BANDWIDTH * 1e-6:.0f} MHz; the reference is taken as noiseless",
+          file=sys.stderr)
     for name, value in result["sources"].items():
         print(f"jitter_{name}_ps = {value:.3f}")
     for name, value in details.items():

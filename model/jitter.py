@@ -56,11 +56,11 @@ PROBE_NODES   = ("ap", "bp", "an", "bn")
 HELD_NODES    = ("ap", "bp", "outp", "an", "bn", "outn", "tail")
 TAIL_GROUPS   = ("bias", "dac", "pump")
 
-# tt operating point of the loop bench's preset for 1000 MHz
-DEFAULT_BAND  = 12
-DEFAULT_CODE  = 481
-DEFAULT_RANGE = 1
-TAIL_GUESS    = 0.72
+# typical corner's operating point for 1000 MHz
+DEFAULT_BAND  = 19
+DEFAULT_CODE  = 512
+DEFAULT_RANGE = 2
+TAIL_GUESS    = 0.737
 
 
 class JitterError(Exception):
@@ -387,7 +387,8 @@ def kick_source(kicks, charge):
 
 def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
     blocks = tail_blocks(text) + [
-        instance(text, "xring", "ring_probe", {"vss": "0"}),
+        instance(text, "xring", "ring_probe", {"vss": "0", "tail": "tail_ring"}),
+        "Vtail_meter tail tail_ring 0",
         instance(text, "xbufout", "output_buffer",
                  {"vss": "0", "nbias": "nbuffer", "inp": "outp", "inn": "outn", "out": "clk_out"}),
         instance(text, "xbufdiv", "output_buffer",
@@ -399,7 +400,7 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
         "xw_divraw  div_raw 0 cparasitic c=1.5f",
         "Cload clk_out 0 200f",
     ]
-    saved = " ".join(f"v({node})" for node in HELD_NODES)
+    saved = " ".join(f"v({node})" for node in HELD_NODES) + " i(vtail_meter)"
     return "\n".join([
         "Ovesta ring impulse sensitivity from charge kicks",
         f".include {header}",
@@ -608,8 +609,8 @@ def measure_isf(header, netlist, text, levels, directory, f_out):
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS),
                 "isf", directory)
-    times, columns = read_columns(os.path.join(directory, "isf.txt"), len(HELD_NODES))
-    waves = dict(zip(HELD_NODES, columns))
+    times, columns = read_columns(os.path.join(directory, "isf.txt"), len(HELD_NODES) + 1)
+    waves = dict(zip(HELD_NODES + ("tail_current",), columns))
 
     settled = times > START_SETTLE
     edges = crossings(times, waves["outp"] - waves["outn"])
@@ -631,10 +632,12 @@ def measure_isf(header, netlist, text, levels, directory, f_out):
     points = [{node: float(np.interp(moment, times, waves[node])) for node in HELD_NODES}
               for moment in grid]
     swing = np.ptp(waves["ap"][settled & (times < kicks[0])])
-    tail = float(np.mean(waves["tail"][(times >= start) & (times <= start + measured)]))
+    cycle = (times >= start) & (times <= start + measured)
+    tail = float(np.trapezoid(waves["tail"][cycle], times[cycle]) / np.ptp(times[cycle]))
+    current = float(np.trapezoid(waves["tail_current"][cycle], times[cycle]) / np.ptp(times[cycle]))
     return {
         "period": measured, "phases": phases, "sensitivity": sensitivity,
-        "residual": residual, "points": points, "swing": swing, "tail": tail,
+        "residual": residual, "points": points, "swing": swing, "tail": tail, "tail_current": current,
         "drift": float(np.ptp(waves["tail"][settled])),
     }
 
@@ -729,6 +732,7 @@ def estimate(params, directory, header, netlist, vdd, transfers,
     isf_rms, isf_dc = isf_statistics(isf["phases"], isf["sensitivity"] * charge_max)
     details = {
         "ring_mhz": 1e-6 / isf["period"], "tail_v": isf["tail"], "tail_drift_v": isf["drift"],
+        "tail_ua": isf["tail_current"] * 1e6,
         "isf_rms": isf_rms, "isf_dc": isf_dc, "charge_max_fc": charge_max * 1e15,
         "fit_residual_ps": isf["residual"] * 1e12,
         "seconds": time.time() - started,
