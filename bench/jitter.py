@@ -3,6 +3,7 @@
 # jitter.py    Jitter estimate at one corner on stand-in transfers
 # ============================================================================
 
+import importlib
 import json
 import os
 import sys
@@ -44,17 +45,13 @@ STAND_IN_BANDWIDTH = 6e6
 
 def stand_in_transfers(params, bandwidth):
     """First-order loop of the given -3 dB bandwidth, standing in for the
-    loop model's transfers until the model bench passes them."""
-    def transfers(frequencies):
-        ratio_squared = (np.asarray(frequencies) / bandwidth) ** 2
+    loop model's transfers to the output timing."""
+    def transfers(frequency):
+        ratio_squared = (frequency / bandwidth) ** 2
         low = 1 / (1 + ratio_squared)
         high = ratio_squared / (1 + ratio_squared)
-        return {
-            "vco":       high,
-            "tail":      (params["kvco_hz_per_a"] / frequencies) ** 2 * high,
-            "detector":  (2 * np.pi * params["f_out_hz"]) ** 2 * low,
-            "reference": params["ratio"] ** 2 * low,
-        }
+        ring = params["kvco_hz_per_a"] / (2 * np.pi * frequency * params["f_out_hz"])
+        return {"vco": high, "tail": ring ** 2 * high, "detector": low, "reference": low}
     return transfers
 
 
@@ -66,19 +63,32 @@ def corner():
     return {name: os.environ[name] for name in names}
 
 
+def loop_transfers(params):
+    """The loop model's transfers and their maker at a given timing error
+    when model/loop.py is present, else the stand-in, with a caption."""
+    try:
+        loop = importlib.import_module("model.loop")
+    except ModuleNotFoundError as error:
+        if error.name != "model.loop":
+            raise
+        return (stand_in_transfers(params, STAND_IN_BANDWIDTH), None,
+                f"a first-order stand-in loop of {STAND_IN_BANDWIDTH * 1e-6:.0f} MHz")
+    return (loop.noise_transfers(params), lambda sigma: loop.noise_transfers(params, sigma),
+            "the loop model's transfers at the bang-bang gain of the estimated jitter")
+
+
 def main():
     place = corner()
     started = time.time()
     table = os.path.join(place["SIGNOFF_DIR"], "jitter_table.csv")
+    transfers, transfers_at, caption = loop_transfers(PARAMS)
     result = estimate(PARAMS, place["SIGNOFF_DIR"], place["SIGNOFF_HEADER"], place["SIGNOFF_NETLIST"],
-                      float(place["SIGNOFF_VDD"]), stand_in_transfers(PARAMS, STAND_IN_BANDWIDTH),
-                      report=table)
+                      float(place["SIGNOFF_VDD"]), transfers, report=table, transfers_at=transfers_at)
     with open(os.path.join(place["SIGNOFF_DIR"], "jitter.json")) as handle:
         details = json.load(handle)["figures"]
 
-    print("note: estimate from simulated sensitivities and device noise on a first-order "
-          f"stand-in loop of {STAND_IN_BANDWIDTH * 1e-6:.0f} MHz; the reference is taken as noiseless",
-          file=sys.stderr)
+    print(f"jitter: estimate from simulated sensitivities and device noise on {caption}; "
+          "the reference is taken as noiseless", file=sys.stderr)
     for name, value in result["sources"].items():
         print(f"jitter_{name}_ps = {value:.3f}")
     for name, value in details.items():

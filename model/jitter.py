@@ -13,19 +13,22 @@ the impulse sensitivity function method (Hajimiri and Lee). The reference is
 taken as noiseless.
 
 The loop enters only through `transfers`, which the model bench passes from
-the loop model. It maps an array of offset frequencies (Hz) to the power
-transfers |H|^2 from each injection point to the output phase (rad):
+the loop model. Called with one offset frequency (Hz) below half the
+reference, it returns the power transfers |H|^2 from each injection point to
+the output's timing (s):
 
-    vco        free-running ring phase (rad) to output phase, high-pass
-    tail       tail current (A) to output phase, through kvco and the loop
-    detector   timing at the detector inputs (s) to output phase, low-pass,
-               so (2 pi f_out)^2 well inside the bandwidth
-    reference  reference phase to output phase
+    vco        free-running ring timing to output timing, high-pass
+    tail       tail current (A) to output timing, through kvco and the loop
+    detector   timing at the detector inputs to output timing, low-pass
+    reference  reference timing to output timing
+    decision   the sampler's +1/-1 output to output timing (optional)
+    dac        DAC code in LSB to output timing (optional)
 
-The sampler's decision and the delta-sigma's fraction reach the loop as DAC
-current, so they use the tail transfer. The reference is noiseless, and the
-timing noise of the PFD, divider and buffers is not yet estimated, so the
-detector and reference transfers are checked but carry no source.
+Without decision and dac, the sampler's quantization and the delta-sigma's
+fraction are turned into DAC current and use the tail transfer. The
+reference is noiseless, and the timing noise of the PFD, divider and buffers
+is not yet estimated, so the detector and reference transfers are checked
+but carry no source.
 """
 
 import json
@@ -49,14 +52,22 @@ STEPS_PER_CYCLE = 200
 PHASE_POINTS    = 12
 RING_NODES      = 6
 FIT_BAND_HZ     = (1e3, 1e8)
+SILENT_DENSITY  = 1e-40
 FREQUENCY_SLACK = 0.10
+POINT_TOLERANCE = 0.01
+SIGMA_TOLERANCE = 0.005
+SIGMA_ROUNDS    = 20
+PROBE_CYCLES    = 12
+PROBE_STEPS     = 50
+PROBE_CODES     = (256, 768)
 
 TRANSFER_KEYS = ("vco", "tail", "detector", "reference")
+OPTIONAL_KEYS = ("decision", "dac")
 PROBE_NODES   = ("ap", "bp", "an", "bn")
 HELD_NODES    = ("ap", "bp", "outp", "an", "bn", "outn", "tail")
 TAIL_GROUPS   = ("bias", "dac", "pump")
 
-# typical corner's operating point for 1000 MHz
+# first operating point tried, 1001 MHz at the typical corner
 DEFAULT_BAND  = 19
 DEFAULT_CODE  = 512
 DEFAULT_RANGE = 2
@@ -72,7 +83,9 @@ class JitterError(Exception):
 # ----------------------------------------------------------------------------
 
 def band_grid(band=BAND_HZ, points=BAND_POINTS):
-    return np.geomspace(band[0], band[1], points)
+    """Offset frequencies of the band. The top point stays a millionth below
+    half the reference, where a sampled loop's transfer is not defined."""
+    return np.geomspace(band[0], band[1] * (1 - 1e-6), points)
 
 
 def integrate(frequencies, density):
@@ -86,13 +99,14 @@ def integrate(frequencies, density):
     return float(np.trapezoid(density, frequencies))
 
 
-def jitter_seconds(frequencies, phase_density, f_out):
-    """rms jitter of an output phase density (rad^2/Hz, one-sided)."""
-    return np.sqrt(integrate(frequencies, phase_density)) / (2 * np.pi * f_out)
+def jitter_seconds(frequencies, timing_density):
+    """rms jitter of an output timing density (s^2/Hz, one-sided)."""
+    return np.sqrt(integrate(frequencies, timing_density))
 
 
-def single_sideband_dbc(phase_density):
-    return 10 * np.log10(np.maximum(np.asarray(phase_density) / 2, 1e-300))
+def single_sideband_dbc(timing_density, f_out):
+    phase = np.asarray(timing_density) * (2 * np.pi * f_out) ** 2
+    return 10 * np.log10(np.maximum(phase / 2, 1e-300))
 
 
 # ----------------------------------------------------------------------------
@@ -210,26 +224,35 @@ def ring_phase_noise(frequencies, sensitivity, white, flicker, nodes=RING_NODES)
 # Quantization
 # ----------------------------------------------------------------------------
 
+def delta_sigma_code(frequencies, f_ref):
+    """Code density (LSB^2/Hz) of a first-order delta-sigma's fraction
+    error, one LSB uniform and shaped by (1 - z^-1)."""
+    x = np.asarray(frequencies, dtype=float) / f_ref
+    return 1 / 12 * 2 / f_ref * (2 * np.sin(np.pi * x)) ** 2
+
+
+def decision_density(frequencies, f_ref):
+    """Density (1/Hz) of the sampler's quantization error. The +1/-1
+    decision is the bang-bang gain times the timing error plus a white error
+    of variance 1 - 2/pi."""
+    return np.full(np.shape(frequencies), (1 - 2 / np.pi) * 2 / f_ref)
+
+
 def delta_sigma_current(frequencies, lsb_a, f_ref):
-    """Current density (A^2/Hz) of a first-order delta-sigma's fraction
-    error at the DAC, one LSB uniform, shaped by (1 - z^-1) and held for a
+    """The delta-sigma's fraction error as DAC current (A^2/Hz), held for a
     reference period."""
     x = np.asarray(frequencies, dtype=float) / f_ref
-    shaped = (2 * np.sin(np.pi * x)) ** 2 * np.sinc(x) ** 2
-    return lsb_a ** 2 / 12 * 2 / f_ref * shaped
+    return lsb_a ** 2 * delta_sigma_code(frequencies, f_ref) * np.sinc(x) ** 2
 
 
 def bang_bang_current(frequencies, lsb_a, gear_k, f_ref):
-    """Current density (A^2/Hz) at the DAC from the sampler's one-bit
-    decision.
-
-    The decision is the bang-bang gain times the timing error plus a white
-    quantization error of variance 1 - 2/pi. The integral path adds 2^-k LSB
-    of it each reference cycle, so the DAC carries it integrated.
-    """
+    """The sampler's quantization error as DAC current (A^2/Hz). The
+    integral path adds 2^-k LSB of it each reference cycle, so the DAC
+    carries it integrated."""
     x = np.asarray(frequencies, dtype=float) / f_ref
     step = 2.0 ** -gear_k * lsb_a
-    return step ** 2 * (1 - 2 / np.pi) * 2 / f_ref * np.sinc(x) ** 2 / (2 * np.sin(np.pi * x)) ** 2
+    return step ** 2 * decision_density(frequencies, f_ref) * np.sinc(x) ** 2 \
+        / (2 * np.sin(np.pi * x)) ** 2
 
 
 # ----------------------------------------------------------------------------
@@ -237,24 +260,44 @@ def bang_bang_current(frequencies, lsb_a, gear_k, f_ref):
 # ----------------------------------------------------------------------------
 
 def check_transfers(frequencies, transfers):
-    result = transfers(frequencies)
-    missing = [key for key in TRANSFER_KEYS if key not in result]
+    """Transfers on the grid, one frequency at a time, so that a loop model
+    evaluated point by point serves as well as a vectorized one."""
+    rows = [transfers(float(frequency)) for frequency in frequencies]
+    missing = [key for key in TRANSFER_KEYS if key not in rows[0]]
     if missing:
         raise JitterError(f"transfers lack {', '.join(missing)}")
     checked = {}
-    for key in TRANSFER_KEYS:
-        values = np.asarray(result[key], dtype=float)
-        if values.shape != frequencies.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
-            raise JitterError(f"transfer {key} is not a finite, non-negative array on the grid")
+    for key in TRANSFER_KEYS + OPTIONAL_KEYS:
+        if key not in rows[0]:
+            continue
+        try:
+            values = np.array([float(row[key]) for row in rows])
+        except (KeyError, TypeError, ValueError):
+            raise JitterError(f"transfer {key} is not one number at every frequency")
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise JitterError(f"transfer {key} is negative or not finite")
         checked[key] = values
     return checked
 
 
-def combine(frequencies, inputs, transfers, f_out):
-    """Output phase densities, and rms jitter (s) by source and in total.
+def quantization_inputs(frequencies, transfers, params):
+    """Injection points and densities of the sampler's quantization and the
+    delta-sigma's fraction: through the loop model's own decision and dac
+    transfers where it gives them, else as DAC current on tail."""
+    f_ref = params["f_ref_hz"]
+    if "decision" in transfers and "dac" in transfers:
+        return {"bang_bang":   ("decision", decision_density(frequencies, f_ref)),
+                "delta_sigma": ("dac", delta_sigma_code(frequencies, f_ref))}
+    return {"bang_bang":   ("tail", bang_bang_current(frequencies, params["dac_lsb_a"],
+                                                      params["gear_k"], f_ref)),
+            "delta_sigma": ("tail", delta_sigma_current(frequencies, params["dac_lsb_a"], f_ref))}
+
+
+def combine(frequencies, inputs, transfers):
+    """Output timing densities, and rms jitter (s) by source and in total.
     inputs maps a source to (injection point, density at that point)."""
     output = {name: inputs[name][1] * transfers[inputs[name][0]] for name in inputs}
-    seconds = {name: jitter_seconds(frequencies, output[name], f_out) for name in output}
+    seconds = {name: jitter_seconds(frequencies, output[name]) for name in output}
     total = float(np.sqrt(np.sum([value ** 2 for value in seconds.values()])))
     return output, seconds, total
 
@@ -410,7 +453,7 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
         sources(levels, used_nets(blocks)),
         *blocks,
         "* kicks into the first stage's output, a bench stimulus only",
-        kick_source(kicks, charge),
+        kick_source(kicks, charge) if len(kicks) else "",
         ".ic v(ap)=0.6 v(an)=0 v(bp)=0 v(bn)=0.6 v(outp)=0.6 v(outn)=0",
         f".ic v(tail)={tail:.4f} v(xpump.dump)={tail:.4f}",
         ".option method=trap",
@@ -650,16 +693,17 @@ def measure_ring_noise(header, netlist, text, levels, directory, points):
             read_ascii_raw(os.path.join(directory, f"noise_{number}.raw")))
         inside = (frequencies >= FIT_BAND_HZ[0]) & (frequencies <= FIT_BAND_HZ[1])
         for device, density in densities.items():
-            if np.max(density) <= 0:
-                continue
             white.setdefault(device, np.zeros(len(points)))
             flicker.setdefault(device, np.zeros(len(points)))
-            white[device][number], flicker[device][number] = \
-                fit_white_flicker(frequencies[inside], density[inside])
+            if np.max(density[inside]) > SILENT_DENSITY:
+                white[device][number], flicker[device][number] = \
+                    fit_white_flicker(frequencies[inside], np.maximum(density[inside], SILENT_DENSITY))
         _, (current,) = read_columns(os.path.join(directory, f"capacitance_{number}.txt"), 1)
         capacitance.append(abs(current[0]) / (2 * np.pi * 1e8))
     for device in white:
-        kind = "pmos" if "pmos" in device else "nmos" if "nmos" in device else "other"
+        kind = "pmos" if "pmos" in device else "nmos" if "nmos" in device else None
+        if kind is None:
+            continue
         group = groups.setdefault(kind, [0.0, 0.0])
         group[0] += float(np.mean(white[device]))
         group[1] += float(np.mean(flicker[device]))
@@ -682,25 +726,73 @@ def measure_tail_noise(header, netlist, text, levels, directory, tail, frequenci
             for group, density in grouped.items()}
 
 
-def estimate(params, directory, header, netlist, vdd, transfers,
-             band=DEFAULT_BAND, code=DEFAULT_CODE, range_code=DEFAULT_RANGE, report=None):
-    """Integrated jitter (ps rms, 10 kHz to 62.5 MHz) by source and in total.
+def ring_frequency(header, netlist, text, directory, params, point, runs):
+    """Frequency of the ring without kicks at (band, code, range)."""
+    if point not in runs:
+        band, code, range_code = point
+        period = 1 / params["f_out_hz"]
+        stop = START_SETTLE + PROBE_CYCLES * period
+        levels = static_levels(band, code, range_code, params["ratio"])
+        deck = isf_deck(header, netlist, text, levels, [], 0.0, stop, period / PROBE_STEPS, TAIL_GUESS)
+        run_ngspice(deck, "probe", directory)
+        times, columns = read_columns(os.path.join(directory, "isf.txt"), len(HELD_NODES) + 1)
+        edges = crossings(times, columns[HELD_NODES.index("outp")] - columns[HELD_NODES.index("outn")])
+        edges = edges[edges > START_SETTLE]
+        if len(edges) < 4:
+            raise JitterError(f"the ring does not run at band {band}, code {code}, range {range_code}")
+        runs[point] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return runs[point]
 
-    band, code and range_code set the ring's operating point at lock; the
-    defaults are the typical corner's preset. report, if given, is a path for
-    the table of output phase noise by source. The ring's frequency, the
-    sensitivity function's rms and dc and the device groups' noise go to
-    jitter.json in the run folder. vdd is the supply that the
-    header's {vdd} parameter carries and is used only to check the run.
+
+def find_operating_point(header, netlist, text, directory, params):
+    """Band, code and range at which the ring runs at the output frequency.
+
+    The typical corner's point is tried first. Otherwise the band is bisected
+    at mid-code (a larger band is slower), the range is stepped when the
+    bank cannot reach the target, and the code is interpolated between two
+    runs in the chosen band.
     """
+    target = params["f_out_hz"]
+    runs = {}
+
+    def measure(band, code, range_code):
+        return ring_frequency(header, netlist, text, directory, params, (band, code, range_code), runs)
+
+    if abs(measure(DEFAULT_BAND, DEFAULT_CODE, DEFAULT_RANGE) / target - 1) < POINT_TOLERANCE:
+        return DEFAULT_BAND, DEFAULT_CODE, DEFAULT_RANGE, len(runs)
+    range_code = DEFAULT_RANGE
+    while True:
+        band = 0
+        for bit in range(4, -1, -1):
+            if measure(band | (1 << bit), 512, range_code) >= target:
+                band |= 1 << bit
+        if band == 0 and measure(0, 512, range_code) < target and range_code < 3:
+            range_code += 1
+        elif band == 31 and range_code > 0:
+            range_code -= 1
+        else:
+            break
+    low, high = (measure(band, code, range_code) for code in PROBE_CODES)
+    if not high > low:
+        raise JitterError(f"the ring does not speed up with the DAC code in band {band}")
+    code = PROBE_CODES[0] + (target - low) / (high - low) * (PROBE_CODES[1] - PROBE_CODES[0])
+    return band, int(np.clip(round(code), 0, 1023)), range_code, len(runs)
+
+
+def source_densities(params, directory, header, netlist, vdd, frequencies,
+                     band=None, code=None, range_code=None):
+    """Each device source's density at its injection point on the grid (s^2/Hz
+    of ring timing, A^2/Hz on tail), with the run's figures and the
+    sensitivity samples. The simulations are here, so a caller can combine
+    the same sources with several sets of transfers."""
     started = time.time()
     os.makedirs(directory, exist_ok=True)
     write_spiceinit(directory)
     f_out = params["f_out_hz"]
-    f_ref = params["f_ref_hz"]
-    frequencies = band_grid()
-    gains = check_transfers(frequencies, transfers)
     text = netlist_text(netlist)
+    probes = 0
+    if None in (band, code, range_code):
+        band, code, range_code, probes = find_operating_point(header, netlist, text, directory, params)
     levels = static_levels(band, code, range_code, params["ratio"])
 
     isf = measure_isf(header, netlist, text, levels, directory, f_out)
@@ -716,36 +808,61 @@ def estimate(params, directory, header, netlist, vdd, transfers,
         frequencies, sensitivity, list(white.values()), list(flicker.values()))
     tail = measure_tail_noise(header, netlist, text, levels, directory, isf["tail"], frequencies)
 
+    to_timing = 1 / (2 * np.pi * f_out) ** 2
     inputs = {
-        "ring_white":   ("vco", ring_white),
-        "ring_flicker": ("vco", ring_flicker),
+        "ring_white":   ("vco", ring_white * to_timing),
+        "ring_flicker": ("vco", ring_flicker * to_timing),
         "tail_bias":    ("tail", tail["bias"]),
         "tail_dac":     ("tail", tail["dac"]),
         "tail_pump":    ("tail", tail["pump"]),
-        "bang_bang":    ("tail", bang_bang_current(frequencies, params["dac_lsb_a"],
-                                                   params["gear_k"], f_ref)),
-        "delta_sigma":  ("tail", delta_sigma_current(frequencies, params["dac_lsb_a"], f_ref)),
     }
-    output, seconds, total = combine(frequencies, inputs, gains, f_out)
 
     charge_max = capacitance * isf["swing"]
     isf_rms, isf_dc = isf_statistics(isf["phases"], isf["sensitivity"] * charge_max)
-    details = {
+    figures = {
         "ring_mhz": 1e-6 / isf["period"], "tail_v": isf["tail"], "tail_drift_v": isf["drift"],
         "tail_ua": isf["tail_current"] * 1e6,
+        "band": band, "code": code, "range": range_code, "ring_probes": probes,
         "isf_rms": isf_rms, "isf_dc": isf_dc, "charge_max_fc": charge_max * 1e15,
         "fit_residual_ps": isf["residual"] * 1e12,
-        "seconds": time.time() - started,
     }
     for kind, (level, coefficient) in groups.items():
-        details[f"{kind}_white_a2hz"] = level
-        details[f"{kind}_corner_hz"] = coefficient / level if level > 0 else 0.0
+        figures[f"{kind}_white_a2hz"] = level
+        figures[f"{kind}_corner_hz"] = coefficient / level if level > 0 else 0.0
+    figures["simulation_seconds"] = time.time() - started
     samples = {"isf_phase": [float(value) for value in isf["phases"][order]],
                "isf": [float(value) for value in isf["sensitivity"][order] * charge_max]}
+    return inputs, figures, samples
+
+
+def estimate(params, directory, header, netlist, vdd, transfers,
+             band=None, code=None, range_code=None, report=None, transfers_at=None):
+    """Integrated jitter (ps rms, 10 kHz to 62.5 MHz) by source and in total.
+
+    band, code and range_code set the ring's operating point at lock, and
+    are found from short ring runs when they are not given. report, if
+    given, is a path for the table of output phase noise by source. The
+    run's figures and the sensitivity samples go to jitter.json in the run
+    folder. vdd is the supply that the header's {vdd} parameter carries and
+    is used only to check the run.
+
+    transfers_at, if given, maps an rms timing error (s) to the transfers at
+    that error's bang-bang gain. The estimate then starts from transfers and
+    repeats with the total it finds until the two agree, because the
+    sampler's gain depends on the loop's own random jitter.
+    """
+    frequencies = band_grid()
+    gains = check_transfers(frequencies, transfers)
+    inputs, figures, samples = source_densities(params, directory, header, netlist, vdd, frequencies,
+                                                band, code, range_code)
+    free_running = inputs["ring_white"][1] + inputs["ring_flicker"][1]
+    output, seconds, total, rounds = settle_sigma(frequencies, inputs, gains, params, transfers_at)
+    figures["sigma_rounds"] = rounds
+
     with open(os.path.join(directory, "jitter.json"), "w") as handle:
-        json.dump({"figures": details, "samples": samples}, handle, indent=1)
+        json.dump({"figures": figures, "samples": samples}, handle, indent=1)
     if report:
-        write_table(report, frequencies, ring_white + ring_flicker, output)
+        write_table(report, frequencies, free_running, output, params["f_out_hz"])
     return {
         "total_ps": total * 1e12,
         "sources": {name: value * 1e12 for name, value in seconds.items()},
@@ -753,13 +870,33 @@ def estimate(params, directory, header, netlist, vdd, transfers,
     }
 
 
-def write_table(path, frequencies, free_running, output):
+def settle_sigma(frequencies, inputs, gains, params, transfers_at=None):
+    """Combine the sources, and with transfers_at repeat at the total's
+    bang-bang gain until the total moves by less than SIGMA_TOLERANCE."""
+    def once(gains):
+        sources = dict(inputs)
+        sources.update(quantization_inputs(frequencies, gains, params))
+        return combine(frequencies, sources, gains)
+
+    output, seconds, total = once(gains)
+    if transfers_at is None:
+        return output, seconds, total, 0
+    for rounds in range(1, SIGMA_ROUNDS + 1):
+        output, seconds, settled = once(check_transfers(frequencies, transfers_at(total)))
+        if abs(settled - total) <= SIGMA_TOLERANCE * settled:
+            return output, seconds, settled, rounds
+        total = settled
+    raise JitterError(f"the total did not settle with the bang-bang gain in {SIGMA_ROUNDS} rounds")
+
+
+def write_table(path, frequencies, free_running, output, f_out):
     """Output phase noise by source as single-sideband dBc/Hz, with the
     free-running ring beside it."""
     names = list(output)
     total = sum(output.values())
-    columns = [frequencies, single_sideband_dbc(free_running)] \
-        + [single_sideband_dbc(output[name]) for name in names] + [single_sideband_dbc(total)]
+    columns = [frequencies, single_sideband_dbc(free_running, f_out)] \
+        + [single_sideband_dbc(output[name], f_out) for name in names] \
+        + [single_sideband_dbc(total, f_out)]
     header = ",".join(["frequency_hz", "free_running_ring"] + names + ["total"])
     np.savetxt(path, np.column_stack(columns)[::20], delimiter=",", header=header,
                comments="", fmt="%.6g")

@@ -11,10 +11,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
+import model.jitter as jitter  # noqa: E402
 from model.jitter import (BAND_HZ, JitterError, band_grid, bang_bang_current,  # noqa: E402
-                          check_transfers, combine, delta_sigma_current, device_densities,
-                          edge_steps, fit_white_flicker, isf_statistics, kick_phases,
-                          ports, probe_ring, read_ascii_raw, read_columns, ring_phase_noise)
+                          check_transfers, combine, delta_sigma_code, delta_sigma_current,
+                          device_densities, edge_steps, fit_white_flicker, isf_statistics,
+                          kick_phases, ports, probe_ring, quantization_inputs, read_ascii_raw,
+                          read_columns, ring_phase_noise, settle_sigma)
 
 F_OUT = 1e9
 F_REF = 125e6
@@ -22,26 +24,25 @@ KVCO  = 1.58e12
 
 
 def first_order_stand_in(bandwidth):
-    """Transfers of a first-order loop of the given -3 dB bandwidth, standing
-    in for the loop model."""
-    def transfers(frequencies):
-        ratio_squared = (frequencies / bandwidth) ** 2
+    """Transfers to the output timing of a first-order loop of the given
+    -3 dB bandwidth, standing in for the loop model."""
+    def transfers(frequency):
+        ratio_squared = (frequency / bandwidth) ** 2
         low = 1 / (1 + ratio_squared)
         high = ratio_squared / (1 + ratio_squared)
-        return {"vco": high, "tail": (KVCO / frequencies) ** 2 * high,
-                "detector": (2 * np.pi * F_OUT) ** 2 * low, "reference": 64 * low}
+        ring = KVCO / (2 * np.pi * frequency * F_OUT)
+        return {"vco": high, "tail": ring ** 2 * high, "detector": low, "reference": low}
     return transfers
 
 
-def open_loop(frequencies):
-    ones = np.ones_like(frequencies)
-    return {"vco": ones, "tail": ones, "detector": ones, "reference": ones}
+def open_loop(frequency):
+    return {"vco": 1.0, "tail": 1.0, "detector": 1.0, "reference": 1.0}
 
 
 def jitter_of(inputs, transfers):
     frequencies = band_grid()
     gains = check_transfers(frequencies, transfers)
-    return combine(frequencies, inputs, gains, F_OUT)
+    return combine(frequencies, inputs, gains)
 
 
 RAW = """Title: test
@@ -81,45 +82,89 @@ class Integration(unittest.TestCase):
         density = 1e-14
         frequencies = band_grid()
         _, seconds, total = jitter_of({"flat": ("vco", np.full_like(frequencies, density))}, open_loop)
-        expected = np.sqrt(density * (BAND_HZ[1] - BAND_HZ[0])) / (2 * np.pi * F_OUT)
-        self.assertAlmostEqual(seconds["flat"] / expected, 1.0, places=6)
-        self.assertAlmostEqual(total / expected, 1.0, places=6)
+        expected = np.sqrt(density * (BAND_HZ[1] - BAND_HZ[0]))
+        self.assertAlmostEqual(seconds["flat"] / expected, 1.0, places=5)
+        self.assertAlmostEqual(total / expected, 1.0, places=5)
 
     def test_first_order_stand_in(self):
-        level, bandwidth = 1e-2, 6e6
+        level, bandwidth = 1e-26, 6e6
         frequencies = band_grid()
         _, seconds, _ = jitter_of({"ring": ("vco", level / frequencies ** 2)},
                                   first_order_stand_in(bandwidth))
         variance = level / bandwidth * (np.arctan(BAND_HZ[1] / bandwidth) - np.arctan(BAND_HZ[0] / bandwidth))
-        expected = np.sqrt(variance) / (2 * np.pi * F_OUT)
+        expected = np.sqrt(variance)
         self.assertAlmostEqual(seconds["ring"] / expected, 1.0, places=4)
 
     def test_twice_the_noise_is_root_two_in_jitter(self):
         frequencies = band_grid()
-        density = 1e-12 * (1 + 1e5 / frequencies)
+        density = 1e-22 * (1 + 1e5 / frequencies)
         _, once, _ = jitter_of({"source": ("tail", density)}, first_order_stand_in(6e6))
         _, twice, _ = jitter_of({"source": ("tail", 2 * density)}, first_order_stand_in(6e6))
         self.assertAlmostEqual(twice["source"] / once["source"], np.sqrt(2), places=9)
 
     def test_sources_add_in_power(self):
         frequencies = band_grid()
-        _, seconds, total = jitter_of({"small": ("vco", np.full_like(frequencies, 1e-15)),
-                                       "large": ("vco", np.full_like(frequencies, 4e-15))}, open_loop)
+        _, seconds, total = jitter_of({"small": ("vco", np.full_like(frequencies, 1e-36)),
+                                       "large": ("vco", np.full_like(frequencies, 4e-36))}, open_loop)
         self.assertAlmostEqual(seconds["large"] / seconds["small"], 2.0, places=9)
         self.assertAlmostEqual(total / seconds["small"], np.sqrt(5), places=9)
 
     def test_bad_transfers_fail(self):
-        def negative(frequencies):
-            result = open_loop(frequencies)
-            result["tail"] = -result["tail"]
-            return result
-        def missing(frequencies):
-            result = open_loop(frequencies)
+        def negative(frequency):
+            return dict(open_loop(frequency), tail=-1.0)
+        def missing(frequency):
+            result = open_loop(frequency)
             del result["detector"]
             return result
-        for transfers in (negative, missing):
+        def not_a_number(frequency):
+            return dict(open_loop(frequency), vco=float("nan"))
+        def vector(frequency):
+            return dict(open_loop(frequency), dac=[1.0, 2.0], decision=1.0)
+        for transfers in (negative, missing, not_a_number, vector):
             with self.assertRaises(JitterError):
-                check_transfers(band_grid(), transfers)
+                check_transfers(band_grid(points=50), transfers)
+
+    def test_band_stays_below_half_the_reference(self):
+        grid = band_grid()
+        self.assertLess(grid[-1], F_REF / 2)
+        self.assertAlmostEqual(grid[-1] / (F_REF / 2), 1.0, places=5)
+        self.assertEqual(grid[0], BAND_HZ[0])
+
+    def test_quantization_uses_the_model_transfers_when_given(self):
+        frequencies = band_grid(points=50)
+        params = {"f_ref_hz": F_REF, "dac_lsb_a": 1e-7, "gear_k": 8}
+        with_model = quantization_inputs(frequencies, {"decision": 1, "dac": 1}, params)
+        without = quantization_inputs(frequencies, {}, params)
+        self.assertEqual({point for point, _ in with_model.values()}, {"decision", "dac"})
+        self.assertEqual({point for point, _ in without.values()}, {"tail"})
+        np.testing.assert_allclose(with_model["bang_bang"][1], (1 - 2 / np.pi) * 2 / F_REF)
+
+
+class BangBangGain(unittest.TestCase):
+    """A made-up loop whose ring transfer grows as a + b sigma^2, so a flat
+    density D over the band B settles at sigma^2 = D B a / (1 - D B b)."""
+
+    def settle(self, level, growth):
+        frequencies = band_grid(points=200)
+        width = frequencies[-1] - frequencies[0]
+        inputs = {"ring": ("vco", np.full_like(frequencies, 1e-24 / width))}
+        params = {"f_ref_hz": F_REF, "dac_lsb_a": 1e-7, "gear_k": 8}
+
+        def transfers_at(sigma):
+            return lambda frequency: dict(open_loop(frequency), vco=level + growth * sigma ** 2,
+                                          decision=0.0, dac=0.0)
+
+        gains = check_transfers(frequencies, transfers_at(0.0))
+        return settle_sigma(frequencies, inputs, gains, params, transfers_at)
+
+    def test_settles_at_the_fixed_point(self):
+        _, _, total, rounds = self.settle(1.0, 0.5e24)
+        self.assertAlmostEqual(total / np.sqrt(2e-24), 1.0, delta=0.01)
+        self.assertGreater(rounds, 1)
+
+    def test_runaway_fails(self):
+        with self.assertRaises(JitterError):
+            self.settle(1.0, 1.5e24)
 
 
 # ----------------------------------------------------------------------------
@@ -194,6 +239,11 @@ class Noise(unittest.TestCase):
         expected = 1e-14 / 12 * 2 / F_REF * (2 * np.pi * 1e4 / F_REF) ** 2
         self.assertAlmostEqual(density[0] / expected, 1.0, places=5)
 
+    def test_delta_sigma_code_total(self):
+        frequencies = np.linspace(0, F_REF / 2, 20001)
+        variance = np.trapezoid(delta_sigma_code(frequencies, F_REF), frequencies)
+        self.assertAlmostEqual(variance / (2 / 12), 1.0, places=6)
+
     def test_bang_bang_gear(self):
         frequency = np.array([1e4])
         coarse = bang_bang_current(frequency, 1e-7, 5, F_REF)
@@ -247,6 +297,43 @@ class Output(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(JitterError):
                 device_densities(read_ascii_raw(self.write(folder, "a.raw", broken)))
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+class OperatingPoint(unittest.TestCase):
+    """A made-up ring: 0.7 to 1.4 over the ranges, 1.2% slower a band and
+    0.2 of its frequency over the DAC."""
+
+    SCALE = (0.7, 0.88, 1.1, 1.4)
+
+    def synthetic(self, base):
+        def frequency(header, netlist, text, directory, params, point, runs):
+            band, code, range_code = point
+            runs[point] = base * self.SCALE[range_code] * (1 - 0.012 * band) * (1 + 0.2 * (code - 512) / 1023)
+            return runs[point]
+        return frequency
+
+    def find(self, base):
+        original = jitter.ring_frequency
+        jitter.ring_frequency = self.synthetic(base)
+        try:
+            point = jitter.find_operating_point("", "", "", "", {"f_out_hz": F_OUT, "ratio": 8})
+        finally:
+            jitter.ring_frequency = original
+        band, code, range_code, _ = point
+        return band, code, range_code, self.synthetic(base)(None, None, None, None, None, point[:3], {})
+
+    def test_slow_and_fast_rings_reach_the_target(self):
+        for base in (0.75e9, 1.1e9, 1.5e9):
+            band, code, range_code, frequency = self.find(base)
+            self.assertAlmostEqual(frequency / F_OUT, 1.0, delta=0.002)
+            self.assertTrue(0 <= band <= 31 and 0 <= code <= 1023 and 0 <= range_code <= 3)
+
+    def test_slow_ring_takes_a_higher_range(self):
+        self.assertGreater(self.find(0.75e9)[2], self.find(1.5e9)[2])
 
 
 # ----------------------------------------------------------------------------
