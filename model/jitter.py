@@ -60,6 +60,7 @@ SIGMA_ROUNDS    = 20
 PROBE_CYCLES    = 12
 PROBE_STEPS     = 50
 PROBE_CODES     = (256, 768)
+RANGE_STEP      = 1.25
 
 TRANSFER_KEYS = ("vco", "tail", "detector", "reference")
 OPTIONAL_KEYS = ("decision", "dac")
@@ -758,10 +759,15 @@ def find_operating_point(header, netlist, text, directory, params):
     def measure(band, code, range_code):
         return ring_frequency(header, netlist, text, directory, params, (band, code, range_code), runs)
 
-    if abs(measure(DEFAULT_BAND, DEFAULT_CODE, DEFAULT_RANGE) / target - 1) < POINT_TOLERANCE:
+    ratio = measure(DEFAULT_BAND, DEFAULT_CODE, DEFAULT_RANGE) / target
+    if abs(ratio - 1) < POINT_TOLERANCE:
         return DEFAULT_BAND, DEFAULT_CODE, DEFAULT_RANGE, len(runs)
-    range_code = DEFAULT_RANGE
+
+    # ranges step the current by about 25%, and the ring follows it closely
+    range_code = int(np.clip(DEFAULT_RANGE - round(np.log(ratio) / np.log(RANGE_STEP)), 0, 3))
+    tried = set()
     while True:
+        tried.add(range_code)
         band = 0
         for bit in range(4, -1, -1):
             if measure(band | (1 << bit), 512, range_code) >= target:
@@ -772,6 +778,8 @@ def find_operating_point(header, netlist, text, directory, params):
             range_code -= 1
         else:
             break
+        if range_code in tried:
+            raise JitterError(f"no range puts {target * 1e-6:.0f} MHz inside the band bank")
     low, high = (measure(band, code, range_code) for code in PROBE_CODES)
     if not high > low:
         raise JitterError(f"the ring does not speed up with the DAC code in band {band}")

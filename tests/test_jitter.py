@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import model.jitter as jitter  # noqa: E402
 from model.jitter import (BAND_HZ, JitterError, band_grid, bang_bang_current,  # noqa: E402
                           check_transfers, combine, delta_sigma_code, delta_sigma_current,
-                          device_densities, edge_steps, fit_white_flicker, isf_statistics,
-                          kick_phases, ports, probe_ring, quantization_inputs, read_ascii_raw,
+                          crossings, device_densities, edge_steps, fit_white_flicker, isf_statistics,
+                          kick_phases, kick_source, ports, probe_ring, quantization_inputs, read_ascii_raw,
                           read_columns, ring_phase_noise, settle_sigma)
 
 F_OUT = 1e9
@@ -201,6 +201,17 @@ class Sensitivity(unittest.TestCase):
         phases = kick_phases([10.25e-9, 11.9e-9], np.arange(20) * 1e-9, 1e-9)
         np.testing.assert_allclose(phases, [0.25, 0.9], atol=1e-9)
 
+    def test_rising_crossings_of_a_sine(self):
+        time = np.linspace(0, 5e-9, 5001)
+        edges = crossings(time, np.sin(2 * np.pi * 1e9 * time - 0.5))
+        np.testing.assert_allclose(edges, (0.5 / (2 * np.pi) + np.arange(5)) * 1e-9, atol=1e-15)
+
+    def test_kick_charge(self):
+        line = kick_source([5e-9, 6.3e-9], 2e-15)
+        values = np.array([float(word) for word in line[line.index("(") + 1:-1].split()]).reshape(-1, 2)
+        self.assertTrue(np.all(np.diff(values[:, 0]) >= 0))
+        self.assertAlmostEqual(np.trapezoid(values[:, 1], values[:, 0]) / 4e-15, 1.0, places=5)
+
     def test_kick_before_any_edge_fails(self):
         with self.assertRaises(JitterError):
             kick_phases([0.5e-9], np.arange(1, 20) * 1e-9, 1e-9)
@@ -309,16 +320,16 @@ class OperatingPoint(unittest.TestCase):
 
     SCALE = (0.7, 0.88, 1.1, 1.4)
 
-    def synthetic(self, base):
+    def synthetic(self, base, scale=SCALE):
         def frequency(header, netlist, text, directory, params, point, runs):
             band, code, range_code = point
-            runs[point] = base * self.SCALE[range_code] * (1 - 0.012 * band) * (1 + 0.2 * (code - 512) / 1023)
+            runs[point] = base * scale[range_code] * (1 - 0.012 * band) * (1 + 0.2 * (code - 512) / 1023)
             return runs[point]
         return frequency
 
-    def find(self, base):
+    def find(self, base, scale=SCALE):
         original = jitter.ring_frequency
-        jitter.ring_frequency = self.synthetic(base)
+        jitter.ring_frequency = self.synthetic(base, scale)
         try:
             point = jitter.find_operating_point("", "", "", "", {"f_out_hz": F_OUT, "ratio": 8})
         finally:
@@ -334,6 +345,10 @@ class OperatingPoint(unittest.TestCase):
 
     def test_slow_ring_takes_a_higher_range(self):
         self.assertGreater(self.find(0.75e9)[2], self.find(1.5e9)[2])
+
+    def test_target_between_ranges_fails(self):
+        with self.assertRaises(JitterError):
+            self.find(1e9 / 0.67, scale=(0.3, 0.6, 1.2, 2.4))
 
 
 # ----------------------------------------------------------------------------
