@@ -61,8 +61,8 @@ noiseless loop's timing error of 0.39 ps, whose gain gave 5.49 ps).
 | Total, rss | 7.46 | 8.34 | 5 (limit 10, stretch 8) |
 
 The operating point was range 2, band 19 and DAC code 512, where the ring ran
-at 1002.7 MHz on 540 µA with `tail` at 0.738 V. The bench run took 107 s on
-one core. The loop parameters were kvco 1.40 MHz/µA and a DAC LSB of
+at 1002.7 MHz on 540 µA with `tail` at 0.738 V. The bench took 107 to 161 s
+on one core over four runs on a shared machine. The loop parameters were kvco 1.40 MHz/µA and a DAC LSB of
 0.1385 µA, from ring runs at codes 448 and 576 at the same point, with β of
 0.23 as read from the first closed loop's lock transient. The figure
 `doc/jitter_by_source.png` shows the output phase noise by source on the
@@ -106,6 +106,7 @@ noise of the PFD, the divider, the output buffers and the kit buffers on
 `ref` and `div`, and the sampler's own input noise. The sensitivity function
 is measured on one node and applied to all six, although the third stage's
 outputs also carry the buffer loads. The estimate runs at one operating
-point. When band, code and range are not given it finds them from short ring
-runs, and it stops if the ring's frequency there is more than 10% from the
-output frequency that the loop parameters name.
+point. When band, code and range are not given it finds them from eight
+short ring runs, which brought the bench at ff to 257 s, and it stops if the
+ring's frequency there is more than 10% from the output frequency that the
+loop parameters name.
