@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# jitter.py    Jitter estimate at one corner on stand-in transfers
+# jitter.py    Jitter estimate at one corner
 # ============================================================================
 
 import importlib
@@ -18,9 +18,9 @@ from model.jitter import JitterError, estimate  # noqa: E402
 
 # Typical corner at range 2, band 19 and code 512 (1001 MHz). The ring, tail
 # and DAC figures come from the ring on its own bias and DAC at codes 448 and
-# 576; the pump and detector figures are the block benches' from before the
-# range was added, and the estimate does not use them. The model bench passes
-# its own measured set.
+# 576. The pump and detector figures are from the block benches and the first
+# closed loop, before the range was added, and only the loop model reads them.
+# The model bench passes its own measured set.
 PARAMS = {
     "f_ref_hz":         125e6,
     "ratio":            8,
