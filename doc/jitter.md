@@ -89,7 +89,10 @@ node.
 
 The kicks are small enough to be linear: the same transient with kicks of
 1 fC and 4 fC, run once outside the bench at the same point, gave an rms and
-a dc sensitivity within 3% of those at 2 fC.
+a dc sensitivity within 3% of those at 2 fC. The sampling is fine enough: a
+run with 48 kicks and 24 held points, also once outside the bench, put the
+ring's white and flicker terms 2.1% and 2.4% higher (1.79 and 3.98 ps on the
+stand-in loop), and halving its held points moved them by less than 0.3%.
 
 The sensitivity is about +1 through the slow rising edge of the starved
 stage and about -0.2 through its fast falling edge, which gives the large dc
