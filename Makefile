@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check plots clean
+.PHONY: all cells behavioural test check plots clean ring-sweep
 
 all: cells
 
@@ -70,3 +70,18 @@ check: all test
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Ring bench over every band at every range, one corner after another
+# ----------------------------------------------------------------------------
+
+SWEEP_CORNERS := tt ss ff
+
+ring-sweep: cells
+	@mkdir -p build/ring_sweep
+	for corner in $(SWEEP_CORNERS); do \
+	    RING_SWEEP=1 signoff sim signoff/ovesta.toml ring --corner $$corner \
+	        > build/ring_sweep/$$corner.log 2>&1 || exit 1; \
+	    cp build/signoff/ovesta.sim.ring/spec/ring/$$corner/ring_table.csv \
+	        build/ring_sweep/$$corner.csv; \
+	done
