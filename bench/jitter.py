@@ -16,24 +16,24 @@ sys.path.insert(0, ROOT)
 
 from model.jitter import JitterError, estimate  # noqa: E402
 
-# Typical corner at range 2, band 19 and code 512 (1001 MHz). The ring, tail
-# and DAC figures come from the ring on its own bias and DAC at codes 448 and
-# 576. The pump and detector figures are from the block benches and the first
+# Typical corner at range 2, band 23 and code 464 (1001 MHz). The ring, tail
+# and DAC figures come from the ring on its own bias and DAC at codes 400 and
+# 528. The pump and detector figures are from the block benches and the first
 # closed loop, before the range was added, and only the loop model reads them.
 # The model bench passes its own measured set.
 PARAMS = {
     "f_ref_hz":         125e6,
     "ratio":            8,
     "f_out_hz":         1000e6,
-    "alpha":            0.75,
-    "tail_a":           538e-6,
-    "kvco_hz_per_a":    1.40e12,
+    "alpha":            0.71,
+    "tail_a":           588e-6,
+    "kvco_hz_per_a":    1.21e12,
     "icp_up_a":         138.5e-6,
     "icp_dn_a":         138.0e-6,
     "beta_up":          0.23,
     "beta_dn":          0.23,
-    "dac_lsb_a":        0.1385e-6,
-    "dac_lsb_hz":       193e3,
+    "dac_lsb_a":        0.1584e-6,
+    "dac_lsb_hz":       191e3,
     "gear_k":           8,
     "latency_cycles":   2,
     "sampler_offset_s": -0.25e-12,

@@ -69,10 +69,10 @@ HELD_NODES    = ("ap", "bp", "outp", "an", "bn", "outn", "tail")
 TAIL_GROUPS   = ("bias", "dac", "pump")
 
 # first operating point tried, 1001 MHz at the typical corner
-DEFAULT_BAND  = 19
-DEFAULT_CODE  = 512
+DEFAULT_BAND  = 23
+DEFAULT_CODE  = 464
 DEFAULT_RANGE = 2
-TAIL_GUESS    = 0.737
+TAIL_GUESS    = 0.75
 
 
 class JitterError(Exception):
