@@ -112,6 +112,5 @@ is measured on one node and applied to all six, although the third stage's
 outputs also carry the buffer loads. The estimate runs at one operating
 point. When band, code and range are not given it finds them from eight
 short ring runs, which brought the bench at ff to 257 s (before the range
-steps were widened), and it stops if the
-ring's frequency there is more than 10% from the output frequency that the
-loop parameters name.
+steps were widened). It stops if the ring's frequency there is more than 10%
+from the output frequency that the loop parameters name.
