@@ -3,7 +3,6 @@
 # model.py    Block measurements and the loop model at one corner
 # ============================================================================
 
-import importlib
 import os
 import sys
 import time
@@ -11,7 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import loop, measure, rtl  # noqa: E402
+from model import jitter, loop, measure, rtl  # noqa: E402
 
 
 def print_parameters(params, preset):
@@ -39,18 +38,13 @@ def print_parameters(params, preset):
         print(f"{name} = {form.format(value)}")
 
 
-def jitter_estimate(place, params):
-    """The jitter estimate's total, or None when its module is not present."""
-    try:
-        jitter = importlib.import_module("model.jitter")
-    except ModuleNotFoundError as error:
-        if error.name != "model.jitter":
-            raise
-        return None
-    transfers = loop.noise_transfers(params)
-    result = jitter.estimate(params, place["dir"], place["header"], place["netlist"],
-                             place["vdd"], transfers)
-    return result
+def jitter_estimate(place, params, preset):
+    """Jitter at the bang-bang gain of its own total, at the preset."""
+    return jitter.estimate(params, place["dir"], place["header"], place["netlist"], place["vdd"],
+                           loop.noise_transfers(params),
+                           band=preset["band"], code=int(round(preset["lock_code"])),
+                           range_code=preset["range"],
+                           transfers_at=lambda sigma: loop.noise_transfers(params, sigma))
 
 
 def main():
@@ -83,13 +77,11 @@ def main():
     else:
         print(f"lock_us = {max(cases.values()) * 1e6:.3f}")
 
-    estimate = jitter_estimate(place, params)
-    if estimate is None:
-        print("model: model/jitter.py is not present, so jitter_ps is not printed", file=sys.stderr)
-    else:
-        print(f"jitter_ps = {estimate['total_ps']:.3f}")
-        for name, value in estimate.get("sources", {}).items():
-            print(f"jitter_{name}_ps = {value:.3f}")
+    # random jitter, an estimate from simulated sensitivities and device noise
+    estimate = jitter_estimate(place, params, preset)
+    print(f"jitter_ps = {estimate['total_ps']:.3f}")
+    for name, value in estimate["sources"].items():
+        print(f"jitter_{name}_ps = {value:.3f}")
 
     print("model: the sampler offset is taken as zero until the detector bench measures it",
           file=sys.stderr)
@@ -100,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, loop.ModelError, rtl.LatencyError, OSError) as error:
+    except (measure.MeasureError, loop.ModelError, rtl.LatencyError, jitter.JitterError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
