@@ -7,7 +7,7 @@ E {}
 T {============================================================} -300 -900 0 0 0.3 0.3 {}
 T {sampler.sch    Sense-amplifier flip-flop for the bang-bang path} -300 -870 0 0 0.3 0.3 {}
 T {============================================================} -300 -840 0 0 0.3 0.3 {}
-T {Floorplan about 20 x 12 um: inverters, latch, then SR latch, left to right} -300 -790 0 0 0.2 0.2 {}
+T {Floorplan about 16 x 12 um: dummies, latch, then SR latch, left to right} -300 -790 0 0 0.2 0.2 {}
 
 C {iopin.sym} -300 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -650 0 1 {name=p2 lab=vss}
@@ -15,30 +15,20 @@ C {ipin.sym} -300 -550 0 0 {name=p3 lab=ref}
 C {ipin.sym} -300 -500 0 0 {name=p4 lab=div}
 C {opin.sym} -300 -450 0 0 {name=p5 lab=early}
 
-T {div inverters} -40 -520 0 0 0.25 0.25 {}
-T {The latch compares div_delayed with div_bar, not a fixed reference. Both input devices switch fully and their gate difference crosses zero at twice the slope of one edge, so 20 mV on one input device moves the threshold by less than 0.25 ps at tt} -40 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=0.29u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=div}
-C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=div_bar}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2 l=0.29u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {div load} -40 -520 0 0 0.25 0.25 {}
+T {The latch compares div with ref itself. The two input devices see the same edge shape from matched buffers, so the threshold sits at equal timing whatever the corner, and no delay has to track the aperture} -40 -495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=div}
-C {lab_pin.sym} 20 -230 0 1 {name=l6 lab=div_bar}
+C {lab_pin.sym} 20 -230 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
-T {long L sets the div path delay equal to the latch aperture at tt. Width brings the div pin load (6.8 fF) close to the ref pin load (7.6 fF), so the two kit buffers match within 0.1 ps} 60 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.27u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=div_bar}
+T {dummy as the tail device, so div carries the load that M5 puts on ref} 60 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l9 lab=div}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l12 lab=div_delayed}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M4 l=0.27u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l13 lab=div_bar}
-C {lab_pin.sym} 20 170 0 1 {name=l14 lab=div_delayed}
-C {lab_pin.sym} 20 200 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 230 0 1 {name=l16 lab=vss}
-T {L trims the offset, 0.02u moves it by about 0.5 ps} 60 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 0 1 {name=l12 lab=vdd}
+T {dummy as the four precharge devices} 60 -30 0 0 0.2 0.2 {}
 
 T {StrongARM latch} 280 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -64,7 +54,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 30 0 1 {name=l32 lab=set_drain}
 T {regeneration pair at half the input width} 360 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 200 0 0 {name=l33 lab=div_delayed}
+C {lab_pin.sym} 280 200 0 0 {name=l33 lab=div}
 C {lab_pin.sym} 320 170 0 1 {name=l34 lab=set_drain}
 C {lab_pin.sym} 320 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 230 0 1 {name=l36 lab=tail}
@@ -91,7 +81,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l50 lab=reset_n}
 C {lab_pin.sym} 620 0 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 30 0 1 {name=l52 lab=reset_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l53 lab=div_bar}
+C {lab_pin.sym} 580 200 0 0 {name=l53 lab=ref}
 C {lab_pin.sym} 620 170 0 1 {name=l54 lab=reset_drain}
 C {lab_pin.sym} 620 200 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 620 230 0 1 {name=l56 lab=tail}
@@ -164,11 +154,3 @@ C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=C2 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 1500 -230 0 1 {name=l95 lab=reset_n}
 C {lab_pin.sym} 1500 -170 0 1 {name=l96 lab=vss}
 T {latch to SR latch, 10 um, 1 fF} 1540 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C3 model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l97 lab=div_bar}
-C {lab_pin.sym} 1500 30 0 1 {name=l98 lab=vss}
-T {inverter to latch input, 6 um, 0.6 fF} 1540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C4 model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 1 {name=l99 lab=div_delayed}
-C {lab_pin.sym} 1500 230 0 1 {name=l100 lab=vss}
-T {inverter to latch input, 6 um, 0.6 fF} 1540 190 0 0 0.2 0.2 {}

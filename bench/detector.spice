@@ -1,0 +1,253 @@
+Ovesta detector testbench
+* ============================================================================
+* detector.spice    Sampler threshold and PFD zero on the core's buffers
+* ============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* lag is the delay of the div source against the ref source. Every timing
+* printed here is the lag of div behind ref, so a positive offset_ps means
+* that the loop settles with div lagging ref.
+.param lag    = 0
+.param period = 8n
+.param edge   = 50p
+.param start  = 0.8n
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+
+vdd  vdd  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Clock sources and the kit buffers on ref and div
+* ----------------------------------------------------------------------------
+
+vref  ref_src  0  pulse(0 {vdd} {start}     {edge} {edge} {period/2-edge} {period})
+vdiv  div_src  0  pulse(0 {vdd} {start+lag} {edge} {edge} {period/2-edge} {period})
+rref  ref_src  ref_in  1k
+rdiv  div_src  div_in  1k
+
+xbuf_ref  ref  ref_in  vdd 0 sg13g2_buf_2
+xbuf_div  div  div_in  vdd 0 sg13g2_buf_2
+
+* ----------------------------------------------------------------------------
+* Detectors
+* ----------------------------------------------------------------------------
+
+xpfd      vdd 0 vdd ref div up upb dn dnb pfd
+xsampler  vdd 0 ref div early sampler
+
+* The PFD outputs are dynamic, so start them in the neutral state.
+.ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}
+
+* ----------------------------------------------------------------------------
+* Wire loads, as in the core
+* ----------------------------------------------------------------------------
+
+xw_ref    ref    0 cparasitic c=6f
+xw_div    div    0 cparasitic c=6f
+xw_refin  ref_in 0 cparasitic c=2f
+xw_up     up     0 cparasitic c=3f
+xw_upb    upb    0 cparasitic c=3f
+xw_dn     dn     0 cparasitic c=3f
+xw_dnb    dnb    0 cparasitic c=3f
+xw_early  early  0 cparasitic c=10f
+
+* ----------------------------------------------------------------------------
+* Next stages: charge pump and a logic input
+* ----------------------------------------------------------------------------
+
+* Pump bias from one unit device of each kind at about 10 uA, set by rhigh.
+xpunit   pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xrpbias  pbias 0 0 rhigh w=0.5e-6 l=24e-6 m=1 b=0
+xnunit   nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xrnbias  vdd nbias 0 rhigh w=0.5e-6 l=26e-6 m=1 b=0
+
+* tail held near 0.7 V as the ring holds it, by a divider and a MIM capacitor
+xrtail_up    vdd  tail 0 rhigh w=0.5e-6 l=10e-6 m=1 b=0
+xrtail_down  tail 0    0 rhigh w=0.5e-6 l=14e-6 m=1 b=0
+xctail       tail 0 cap_cmim w=30e-6 l=30e-6 m=1
+
+xpump  vdd 0 pbias nbias up upb dn dnb tail charge_pump
+
+* early goes to a logic input
+xlogic  early_n early vdd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+* The off-period pulse trains need minbreak, as in the sampler bench.
+.option method=trap minbreak=1e-14
+.tran 1p 3n 0 2p
+
+.control
+set num_threads=1
+* Vectors that must outlive each run are made here, in the constant plot,
+* because a vector first made after a tran belongs to that run's plot alone.
+let half = 0
+let failures = 0
+let pin_lag = 0
+let source_lag = 0
+let pin_low = 0
+let pin_high = 0
+let source_low = 0
+let source_high = 0
+let threshold = 0
+let trials = vector(2)
+let points = vector(2)
+let pfd_trial = 0
+let pfd_pin_lag = 0
+let difference = 0
+let offset_signed = 0
+let offset_source = 0
+let buffer_skew = 0
+let pfd_zero = 0
+let residual = 0
+
+* ============================================================================
+* Sampler threshold: bisection on lag, decision at the first ref edge
+* ============================================================================
+
+let low  = -60e-12
+let high = 60e-12
+let count = 0
+let steps = 11
+let trial = low
+let decision_low  = -1
+let decision_high = -1
+
+while count < steps + 2
+  if count = 0
+    let trial = low
+  end
+  if count = 1
+    let trial = high
+  end
+  if count > 1
+    let trial = (low + high) / 2
+  end
+
+  alterparam lag = $&trial
+  reset
+  tran 1p 3n 0 2p
+  let half = v(vdd)[0] / 2
+
+  meas tran early_level find v(early) at=2.9n
+  meas tran ref_pin  when v(ref)=$&half    rise=1
+  meas tran div_pin  when v(div)=$&half    rise=1
+  meas tran ref_edge when v(ref_in)=$&half rise=1
+  meas tran div_edge when v(div_in)=$&half rise=1
+  let pin_lag    = div_pin - ref_pin
+  let source_lag = div_edge - ref_edge
+
+  * early high means that div led
+  if count = 0
+    let decision_low = early_level
+  end
+  if count = 1
+    let decision_high = early_level
+  end
+  if count > 1
+    if early_level > half
+      let low = trial
+      let pin_low = pin_lag
+      let source_low = source_lag
+    else
+      let high = trial
+      let pin_high = pin_lag
+      let source_high = source_lag
+    end
+  end
+  if count = 0
+    let pin_low = pin_lag
+    let source_low = source_lag
+  end
+  if count = 1
+    let pin_high = pin_lag
+    let source_high = source_lag
+  end
+
+  let count = count + 1
+end
+
+* Both ends must be decided the right way, or there is no threshold between them.
+if decision_low < half or decision_high > half
+  let failures = failures + 1
+  echo "detector_failures = $&failures"
+  quit 1
+end
+
+let offset_signed = 1e12 * (pin_low + pin_high) / 2
+let offset_source = 1e12 * (source_low + source_high) / 2
+let buffer_skew   = offset_signed - offset_source
+let threshold     = (low + high) / 2
+
+* ============================================================================
+* PFD zero: secant on lag for equal UP and DN widths
+* ============================================================================
+
+let trials[0] = threshold - 10e-12
+let trials[1] = threshold + 10e-12
+let count = 0
+let pfd_trial = trials[0]
+
+while count < 5
+  if count < 2
+    let pfd_trial = trials[count]
+  end
+
+  alterparam lag = $&pfd_trial
+  reset
+  tran 1p 3n 0 2p
+  let half = v(vdd)[0] / 2
+
+  meas tran up_rise when v(up)=$&half rise=1
+  meas tran up_fall when v(up)=$&half fall=1
+  meas tran dn_rise when v(dn)=$&half rise=1
+  meas tran dn_fall when v(dn)=$&half fall=1
+  meas tran ref_pin when v(ref)=$&half rise=1
+  meas tran div_pin when v(div)=$&half rise=1
+  let difference = (up_fall - up_rise) - (dn_fall - dn_rise)
+  let pfd_pin_lag = div_pin - ref_pin
+
+  if count < 2
+    let points[count] = difference
+  else
+    let trials[0] = trials[1]
+    let points[0] = points[1]
+    let trials[1] = pfd_trial
+    let points[1] = difference
+  end
+  if count > 0 and points[1] <> points[0]
+    let pfd_trial = trials[1] - points[1] * (trials[1] - trials[0]) / (points[1] - points[0])
+  end
+
+  let count = count + 1
+end
+
+* pin lag at the last secant point, moved by the remaining width difference
+* over the PFD gain of about 1
+let pfd_zero = 1e12 * (pfd_pin_lag - difference)
+let residual = 1e12 * difference
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+* The rows hold the magnitude to their max, so the signed figure is printed
+* under its own name.
+let offset_ps = abs(offset_signed)
+let gap_ps    = offset_signed - pfd_zero
+echo "offset_ps = $&offset_ps"
+echo "offset_signed_ps = $&offset_signed"
+echo "source_offset_ps = $&offset_source"
+echo "buffer_skew_ps = $&buffer_skew"
+echo "pfd_zero_ps = $&pfd_zero"
+echo "pfd_residual_ps = $&residual"
+echo "gap_ps = $&gap_ps"
+echo "detector_failures = $&failures"
+.endc
+
+.end
