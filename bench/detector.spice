@@ -11,7 +11,7 @@ Ovesta detector testbench
 .param lag    = 0
 .param period = 8n
 .param edge   = 50p
-.param start  = 0.8n
+.param start  = 1.2n
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -80,7 +80,7 @@ xlogic  early_n early vdd 0 sg13g2_inv_1
 
 * The off-period pulse trains need minbreak, as in the sampler bench.
 .option method=trap minbreak=1e-14
-.tran 1p 3n 0 2p
+.tran 1p 3.4n 0 2p
 
 .control
 set num_threads=1
@@ -110,31 +110,34 @@ let residual = 0
 * Sampler threshold: bisection on lag, decision at the first ref edge
 * ============================================================================
 
-let low  = -60e-12
-let high = 60e-12
-let count = 0
+* The window opens by four at a time until its ends are decided opposite
+* ways, up to 0.96 ns, which keeps div high at the ref edge for any lead.
+let span  = 60e-12
 let steps = 11
-let trial = low
-let decision_low  = -1
-let decision_high = -1
+let stage = 0
+let count = 0
+let trial = 0
+let low   = 0
+let high  = 0
+let decision_low = 0
 
-while count < steps + 2
-  if count = 0
-    let trial = low
+while count < steps
+  if stage = 0
+    let trial = -span
   end
-  if count = 1
-    let trial = high
+  if stage = 1
+    let trial = span
   end
-  if count > 1
+  if stage = 2
     let trial = (low + high) / 2
   end
 
   alterparam lag = $&trial
   reset
-  tran 1p 3n 0 2p
+  tran 1p 3.4n 0 2p
   let half = v(vdd)[0] / 2
 
-  meas tran early_level find v(early) at=2.9n
+  meas tran early_level find v(early) at=3.3n
   meas tran ref_pin  when v(ref)=$&half    rise=1
   meas tran div_pin  when v(div)=$&half    rise=1
   meas tran ref_edge when v(ref_in)=$&half rise=1
@@ -143,13 +146,7 @@ while count < steps + 2
   let source_lag = div_edge - ref_edge
 
   * early high means that div led
-  if count = 0
-    let decision_low = early_level
-  end
-  if count = 1
-    let decision_high = early_level
-  end
-  if count > 1
+  if stage = 2
     if early_level > half
       let low = trial
       let pin_low = pin_lag
@@ -159,24 +156,35 @@ while count < steps + 2
       let pin_high = pin_lag
       let source_high = source_lag
     end
+    let count = count + 1
   end
-  if count = 0
-    let pin_low = pin_lag
-    let source_low = source_lag
-  end
-  if count = 1
+
+  if stage = 1
+    let high = trial
     let pin_high = pin_lag
     let source_high = source_lag
+    let stage = 2
+    if decision_low < half or early_level > half
+      let span  = 4 * span
+      let steps = steps + 2
+      let stage = 0
+    end
+    if span > 1e-9
+      let failures = failures + 1
+      echo "detector_failures = $&failures"
+      quit 1
+    end
   end
 
-  let count = count + 1
-end
-
-* Both ends must be decided the right way, or there is no threshold between them.
-if decision_low < half or decision_high > half
-  let failures = failures + 1
-  echo "detector_failures = $&failures"
-  quit 1
+  if stage = 0
+    if trial < 0
+      let decision_low = early_level
+      let low = trial
+      let pin_low = pin_lag
+      let source_low = source_lag
+      let stage = 1
+    end
+  end
 end
 
 let offset_signed = 1e12 * (pin_low + pin_high) / 2
@@ -200,7 +208,7 @@ while count < 5
 
   alterparam lag = $&pfd_trial
   reset
-  tran 1p 3n 0 2p
+  tran 1p 3.4n 0 2p
   let half = v(vdd)[0] / 2
 
   meas tran up_rise when v(up)=$&half rise=1

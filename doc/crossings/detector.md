@@ -1,0 +1,84 @@
+# Detector over corners, crossings and mismatch
+
+## 1. Design
+
+The detector is the sampler and the tri-state PFD, both on `ref` and `div`, each of which comes from a kit buffer (`sg13g2_buf_2`). The sampler is a sense-amplifier flip-flop clocked by `ref`, whose two input devices take `div` and `ref` themselves. Its threshold is therefore set by the symmetry of the latch and of the two buffers, and not by a delay that has to track the latch's aperture. Two dummy devices on `div` match the gate load that the latch's clock devices put on `ref`. The sampler has 22 devices (budget 24) and the PFD 34 (budget 40).
+
+The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler bench of the first sampler gave the lead of `div`, the opposite sign. The PFD's zero is the lag at which the UP and DN pulses are equally wide, and the gap is the offset minus that zero.
+
+## 2. Testbench
+
+The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, whose bias comes from one unit device of each kind on an `rhigh` resistor, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The output `early` drives 10 fF of wire and the input of a kit inverter.
+
+Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read 2.1 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run takes about 40 s on a loaded machine. The bench prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| `offset_ps` | magnitude of the offset, read by the rows with a maximum |
+| `offset_signed_ps` | offset at the detector inputs, positive with `div` lagging |
+| `source_offset_ps` | the same at the buffer inputs, so it contains the buffers' skew |
+| `buffer_skew_ps` | `offset_signed_ps` minus `source_offset_ps` |
+| `pfd_zero_ps` | lag at the detector inputs at which UP and DN are equally wide |
+| `gap_ps` | `offset_signed_ps` minus `pfd_zero_ps` |
+
+## 3. Corners and crossings
+
+Every figure in this document comes from the schematic netlists with estimated wire loads, and none from an extracted layout. The table gives the sampler as it is now. The corners come from `signoff sim -j 1 --samples 0 signoff/ovesta.toml detector --corner tt,ss,ff`, which also ran the rows' temperature ends at 1.14 V (named by process and temperature). The crossings come from `signoff sim -j 1 --samples 0 bench/crossings.toml detector` at the four crossings.
+
+| Run | Offset (ps) | At the buffer inputs (ps) | Buffer skew (ps) | PFD zero (ps) | Gap (ps) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | +1.37 | +0.12 | 1.26 | +1.69 | -0.31 |
+| ss, 125 C, 1.14 V | +2.21 | +0.61 | 1.60 | +1.31 | +0.89 |
+| ff, -40 C, 1.26 V | +1.14 | +0.21 | 0.93 | +1.44 | -0.30 |
+| tt, -40 C, 1.14 V | +2.14 | +0.80 | 1.33 | +1.46 | +0.67 |
+| tt, 125 C, 1.14 V | +2.08 | +0.76 | 1.32 | +1.40 | +0.69 |
+| ss, -40 C, 1.14 V | +2.77 | +1.23 | 1.55 | +1.47 | +1.31 |
+| ff, -40 C, 1.14 V | +1.55 | +0.43 | 1.12 | +1.39 | +0.16 |
+| ff, 125 C, 1.14 V | +1.13 | +0.09 | 1.05 | +1.26 | -0.12 |
+| ss_cold_wcs | +2.77 | +1.23 | 1.55 | +1.47 | +1.31 |
+| ss_cold_bcs | +2.80 | +1.16 | 1.64 | +0.93 | +1.87 |
+| ff_hot_wcs | +1.55 | +0.58 | 0.97 | +1.74 | -0.18 |
+| ff_hot_bcs | +1.13 | +0.09 | 1.05 | +1.26 | -0.12 |
+
+The first sampler, which compared `div` through two inverters with `div` through one, gave the figures below in the same crossings run and in the run at tt. Its offset followed the temperature at the low supply, while the PFD's zero did not move.
+
+| Run | Offset (ps) | PFD zero (ps) | Gap (ps) |
+|---|---|---|---|
+| tt | +5.41 | +2.15 | +3.27 |
+| ss_cold_wcs | +24.80 | +2.65 | +22.15 |
+| ss_cold_bcs | +24.33 | +2.09 | +22.24 |
+| ff_hot_wcs | -11.05 | +1.89 | -12.95 |
+| ff_hot_bcs | -11.02 | +1.41 | -12.44 |
+
+## 4. Mismatch
+
+The table gives the ten fixed-seed mismatch samples at tt, from `signoff sim -j 1 --samples 10 signoff/ovesta.toml detector --corner tt`. The draws include the two kit buffers, so the offset at the buffer inputs carries their skew.
+
+| Sample | Offset (ps) | At the buffer inputs (ps) | Buffer skew (ps) | PFD zero (ps) | Gap (ps) |
+|---|---|---|---|---|---|
+| 1 | -3.78 | -7.43 | 3.66 | +0.69 | -4.46 |
+| 2 | +2.23 | +1.80 | 0.43 | +0.05 | +2.18 |
+| 3 | +6.58 | +6.99 | -0.41 | -1.68 | +8.27 |
+| 4 | +3.74 | +2.40 | 1.34 | +4.44 | -0.70 |
+| 5 | -0.52 | -5.69 | 5.18 | -1.83 | +1.31 |
+| 6 | +0.97 | +1.34 | -0.37 | +1.73 | -0.75 |
+| 7 | +1.97 | +1.52 | 0.45 | +6.82 | -4.85 |
+| 8 | +2.24 | -0.77 | 3.01 | +3.42 | -1.19 |
+| 9 | -1.17 | -4.10 | 2.92 | -0.44 | -0.73 |
+| 10 | +1.27 | -2.50 | 3.77 | -1.15 | +2.42 |
+
+Over the ten samples the offset at the detector inputs has a mean of +1.35 ps and a standard deviation of 2.8 ps, and its largest magnitude is 6.58 ps. At the buffer inputs the largest magnitude is 7.43 ps. The buffers' skew has a mean of 2.0 ps and a standard deviation of 2.0 ps, against 1.26 ps without mismatch. The specification's 25 ps holds in every sample. The design target of 5 ps for the sampler with mismatch is missed in sample 3, and the budget of 3 ps for the buffers' skew is missed in four samples. The gap exceeds 5 ps in sample 3, where the sampler and the PFD move apart.
+
+## 5. Rows
+
+The rows below read the bench in CI, the last two at -40 C and 125 C with 1.14 V at every corner, where the first sampler failed.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `static_phase_error` | `detector.offset_ps` | at most 25 ps |
+| `static_phase_error_mismatch` | `detector.offset_ps`, 10 samples | at most 25 ps |
+| `detector_gap` | `detector.gap_ps` | within 5 ps |
+| `detector_offset_temperature_ends` | `detector.offset_ps` | at most 5 ps |
+| `detector_gap_temperature_ends` | `detector.gap_ps` | within 5 ps |
+
+The fault `sampler_device` draws the `div` input device of the latch 0.5 um wide in place of 2 um. It moves the offset to -46.8 ps at tt, -70.9 ps at ss and -32.9 ps at ff, so `static_phase_error` fails at every corner (the same `signoff sim` run on a patched copy).
