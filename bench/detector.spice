@@ -132,6 +132,15 @@ while count < steps
     let trial = (low + high) / 2
   end
 
+  * A measure that fails leaves its name on the constant plot, so -1 there
+  * marks it and ends the run.
+  setplot const
+  let early_level = -1
+  let ref_pin  = -1
+  let div_pin  = -1
+  let ref_edge = -1
+  let div_edge = -1
+
   alterparam lag = $&trial
   reset
   tran 1p 3.4n 0 2p
@@ -142,6 +151,11 @@ while count < steps
   meas tran div_pin  when v(div)=$&half    rise=1
   meas tran ref_edge when v(ref_in)=$&half rise=1
   meas tran div_edge when v(div_in)=$&half rise=1
+  if early_level < 0 or ref_pin < 0 or div_pin < 0 or ref_edge < 0 or div_edge < 0
+    let failures = failures + 1
+    echo "detector_failures = $&failures"
+    quit 1
+  end
   let pin_lag    = div_pin - ref_pin
   let source_lag = div_edge - ref_edge
 
@@ -206,6 +220,14 @@ while count < 5
     let pfd_trial = trials[count]
   end
 
+  setplot const
+  let up_rise = -1
+  let up_fall = -1
+  let dn_rise = -1
+  let dn_fall = -1
+  let ref_pin = -1
+  let div_pin = -1
+
   alterparam lag = $&pfd_trial
   reset
   tran 1p 3.4n 0 2p
@@ -217,6 +239,11 @@ while count < 5
   meas tran dn_fall when v(dn)=$&half fall=1
   meas tran ref_pin when v(ref)=$&half rise=1
   meas tran div_pin when v(div)=$&half rise=1
+  if up_rise < 0 or up_fall < 0 or dn_rise < 0 or dn_fall < 0 or ref_pin < 0 or div_pin < 0
+    let failures = failures + 1
+    echo "detector_failures = $&failures"
+    quit 1
+  end
   let difference = (up_fall - up_rise) - (dn_fall - dn_rise)
   let pfd_pin_lag = div_pin - ref_pin
 
