@@ -10,7 +10,7 @@ The loop settles where the sampler flips, so the sampler's offset is the static 
 
 The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, whose bias comes from one unit device of each kind on an `rhigh` resistor, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The output `early` drives 10 fF of wire and the input of a kit inverter.
 
-Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read 2.1 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run takes about 40 s on a loaded machine. The bench prints the figures below.
+Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read 2.1 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run that loses a measure, or whose window never brackets a threshold, exits with an error. A run takes about 40 s on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that a stuck or missing `early` fails. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
 
 | Figure | Meaning |
 |---|---|
@@ -49,6 +49,8 @@ The first sampler, which compared `div` through two inverters with `div` through
 | ss_cold_bcs | +24.33 | +2.09 | +22.24 |
 | ff_hot_wcs | -11.05 | +1.89 | -12.95 |
 | ff_hot_bcs | -11.02 | +1.41 | -12.44 |
+
+The sampler's own bench, which walks the lead of `div` by 0.5 ps a cycle in both directions with the PFD replaced by its input capacitance, gives the new sampler a threshold with `div` lagging by 0.5 ps, hysteresis within one 0.5 ps step, 268 ps from the `ref` edge to `early` at 20 ps of lead and 477 ps at the threshold, and 2.6 uA from the supply (`signoff sim -j 1 --samples 0 signoff/ovesta.toml sampler --corner tt`).
 
 ## 4. Mismatch
 
