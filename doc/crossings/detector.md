@@ -4,13 +4,13 @@
 
 The detector is the sampler and the tri-state PFD, both on `ref` and `div`, each of which comes from a kit buffer (`sg13g2_buf_2`). The sampler is a sense-amplifier flip-flop clocked by `ref`, whose two input devices take `div` and `ref` themselves. Its threshold is therefore set by the symmetry of the latch and of the two buffers, and not by a delay that has to track the latch's aperture. Two dummy devices on `div` match the gate load that the latch's clock devices put on `ref`. The sampler has 22 devices (budget 24) and the PFD 34 (budget 40).
 
-The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler bench of the first sampler gave the lead of `div`, the opposite sign. The PFD's zero is the lag at which the UP and DN pulses are equally wide, and the gap is the offset minus that zero.
+The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler's own bench prints the lead of `div`, the opposite sign. The PFD's zero is the lag at which the UP and DN pulses are equally wide, and the gap is the offset minus that zero.
 
 ## 2. Testbench
 
-The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, whose bias comes from one unit device of each kind on an `rhigh` resistor, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The output `early` drives 10 fF of wire and the input of a kit inverter.
+The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, whose bias comes from one unit device of each kind on an `rhigh` resistor, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The `bias` block is left out because only the pump's switch inputs load the PFD. The output `early` drives 10 fF of wire and the input of a kit inverter.
 
-Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read 2.1 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run that loses a measure, or whose window never brackets a threshold, exits with an error. A run takes about 40 s on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that a stuck or missing `early` fails. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
+Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read about 2 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run that loses a measure, or whose window never brackets a threshold, exits with an error. A run takes about 40 s on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that a stuck or missing `early` fails. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
 
 | Figure | Meaning |
 |---|---|
