@@ -71,7 +71,7 @@ The table gives the ten fixed-seed mismatch samples at tt, from `signoff sim -j 
 
 Over the ten samples the offset at the detector inputs has a mean of +1.35 ps and a standard deviation of 2.8 ps, and its largest magnitude is 6.58 ps. At the buffer inputs the largest magnitude is 7.43 ps. The buffers' skew has a mean of 2.0 ps and a standard deviation of 2.0 ps, against 1.26 ps without mismatch. The specification's 25 ps holds in every sample. The design target of 5 ps for the sampler with mismatch is missed in sample 3, and the budget of 3 ps for the buffers' skew is missed in four samples. The gap exceeds 5 ps in sample 3, where the sampler and the PFD move apart.
 
-Two changes were tried at tt and not kept. Doubling the widths of the latch's cross-coupled and precharge devices moved the offset to +2.83 ps and sample 3 to +7.34 ps, in a run stopped after three samples. Halving the PMOS dummy (M2) turned the buffers' skew to -1.10 ps but moved the offset at the buffer inputs from +0.12 to +3.81 ps, because the edge at the `div` pin also sets the latch's threshold.
+Three changes were tried at tt and not kept. Doubling the input pair, the tail and M1 to 4 um moved the offset to +2.31 ps and sample 3 to +6.36 ps, and raised the buffers' skew to 2.43 ps, in a run stopped after four samples. Doubling the widths of the latch's cross-coupled and precharge devices moved the offset to +2.83 ps and sample 3 to +7.34 ps, in a run stopped after three samples. Halving the PMOS dummy (M2) turned the buffers' skew to -1.10 ps but moved the offset at the buffer inputs from +0.12 to +3.81 ps, because the edge at the `div` pin also sets the latch's threshold.
 
 ## 5. Rows
 
