@@ -49,14 +49,17 @@ behavioural: rtl-cosim
 	    --csv ../build/behavioural/loop_behavioural.csv
 
 # ----------------------------------------------------------------------------
-# Plots for the documents, from the last loop bench run at tt
+# Lock plots for the documents
 # ----------------------------------------------------------------------------
 
-LOOP_RUN := build/signoff/ovesta.sim.loop/spec/loop/tt
+# The runs are the loop bench's own folders, from signoff sim at tt and at ss.
+LOOP_RUNS ?= build/loop_runs
 
 plots:
-	python3 doc/plot_lock.py $(LOOP_RUN) \
+	python3 doc/plot_lock.py $(LOOP_RUNS)/tt/cycles.csv --out doc/lock_transient.png \
 	    --label "the loop bench at tt (signoff sim signoff/ovesta.toml loop --corner tt)"
+	python3 doc/plot_lock.py $(LOOP_RUNS)/ss/cycles.csv --out doc/lock_transient_ss.png \
+	    --label "the loop bench at ss (signoff sim signoff/ovesta.toml loop --corner ss)"
 
 # ----------------------------------------------------------------------------
 # Tests

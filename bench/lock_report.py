@@ -6,45 +6,72 @@
 import argparse
 import sys
 
+import numpy as np
 
-from waveform import (MeasurementError, first_lock_cycle, lock_verdict, phase_errors,
-                      read_wrdata, rising_edges)
+from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,
+                      read_wrdata, rising_edges, samples)
+
+CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
 
 
-def analyse(columns, period, threshold):
-    """Per-cycle phase error of div against ref, and the lock verdict."""
+def dac_codes(lines, instants, threshold):
+    """DAC code at each instant, from the thermometer and binary control lines."""
+    bits = {name: samples(lines["time"], lines[name], instants, threshold) for name in CONTROL_LINES}
+    thermometer = np.array([bits[f"msb{bit}"] for bit in range(15)])
+    top = thermometer.sum(axis=0)
+    for index, count in enumerate(top):
+        if not np.all(thermometer[:count, index] == 1):
+            raise MeasurementError(f"control lines at {instants[index]:.4e} s are not a thermometer code")
+    low = sum(bits[f"lsb{bit}"] << bit for bit in range(6))
+    return 64 * top + low
+
+
+def analyse(columns, period, threshold, lines=None):
+    """Per-cycle phase error of div against ref, and the lock verdict.
+
+    With the DAC's control lines and early, the verdict is the closed loop's
+    whole rule; without them it is the phase rule alone.
+    """
     ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
     div_edges = rising_edges(columns["time"], columns["div"], threshold)
     times, errors = phase_errors(ref_edges, div_edges, period)
-    locked, mean, deviation = lock_verdict(errors)
-    return {
-        "times": times,
-        "errors": errors,
-        "locked": locked,
-        "mean": mean,
-        "deviation": deviation,
-        "lock_cycle": first_lock_cycle(errors),
-    }
+    result = {"times": times, "errors": errors, "settle_cycle": first_lock_cycle(errors)}
+    if lines is None:
+        locked, mean, deviation = lock_verdict(errors)
+        result.update(locked=locked, mean=mean, deviation=deviation)
+        return result
+    instants = times + period / 2
+    result["early"] = samples(columns["time"], columns["early"], instants, threshold)
+    result["codes"] = dac_codes(lines, instants, threshold)
+    result.update(loop_lock(errors, result["early"], result["codes"]))
+    return result
 
 
 def write_cycles(path, result):
+    names = ["ref_edge_s", "phase_error_s"] + (["early", "code"] if "codes" in result else [])
     with open(path, "w") as handle:
-        handle.write("ref_edge_s,phase_error_s\n")
-        for time, error in zip(result["times"], result["errors"]):
-            handle.write(f"{time:.6e},{error:.6e}\n")
+        handle.write(",".join(names) + "\n")
+        for index, (time, error) in enumerate(zip(result["times"], result["errors"])):
+            fields = [f"{time:.6e}", f"{error:.6e}"]
+            if "codes" in result:
+                fields += [str(result["early"][index]), str(result["codes"][index])]
+            handle.write(",".join(fields) + "\n")
 
 
 def print_figures(result):
     print(f"locked = {int(result['locked'])}")
     print(f"phase_error_ps = {result['mean'] * 1e12:.3f}")
     print(f"deviation_ps = {result['deviation'] * 1e12:.3f}")
+    if "codes" in result:
+        print(f"code_move = {result['code_move']}")
+        print(f"early_reversals = {result['reversals']}")
     print(f"cycles = {len(result['errors'])}")
-    cycle = result["lock_cycle"]
-    print(f"lock_cycle = {cycle if cycle is not None else -1}")
+    cycle = result["settle_cycle"]
+    print(f"settle_cycle = {cycle if cycle is not None else -1}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Phase error and lock of a closed-loop run")
     parser.add_argument("wrdata", help="ngspice wrdata file of v(ref) and v(div)")
     parser.add_argument("--period", type=float, default=8e-9)
     parser.add_argument("--vdd", type=float, default=1.2)
@@ -57,6 +84,7 @@ def main():
         return 1
     if args.csv:
         write_cycles(args.csv, result)
+    print("# phase rule only: early and the DAC code are not in this record")
     print_figures(result)
     return 0
 

@@ -10,11 +10,14 @@ import time
 
 import numpy as np
 
-from lock_report import analyse, print_figures, write_cycles
-from netlist import device_count
-from waveform import MeasurementError, average_power, frequency, read_wrdata, rising_edges
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lock_report import CONTROL_LINES, analyse, print_figures, write_cycles  # noqa: E402
+from netlist import device_count  # noqa: E402
+from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
+                      rising_edges)
+from model.spur import SpurError, spur_dbc  # noqa: E402
 
 REFERENCE_HZ  = 125e6
 RATIO         = 8
@@ -27,9 +30,11 @@ PRESET_CODES  = (256, 512, 768)
 RING_STOP     = 30e-9
 RING_SETTLE   = 12e-9
 FIRST_EDGE_BY = 12e-9
+PROBE_EDGE    = 10.5e-9
+SOURCE_EDGE   = 50e-12
 LOCK_WINDOW   = 32
+FLOOR_CYCLES  = 32
 
-CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
 BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
 
 
@@ -134,12 +139,15 @@ def deck_head(place, title):
     ])
 
 
-def ring_deck(place, band, code, tail):
-    """The oscillator with the pump idle, at a fixed band and code, with tail
-    and the pump's dump node starting at the given running level."""
-    nodes = ["vdd", "0", "enable", "0", "vdd", "0", "vdd"] + BAND_LINES + CONTROL_LINES \
+def ring_deck(place, band, code, tail, detectors=False, step=STEP, stop=RING_STOP):
+    """The oscillator at a fixed band and code, with tail and the pump's dump
+    node starting at the given running level. With detectors, the PFD is fed
+    div on both inputs and drives the pump, so the pump sees the reset pulse
+    of every cycle as it does in lock."""
+    pump = ["up", "upb", "dn", "dnb"] if detectors else ["0", "vdd", "0", "vdd"]
+    nodes = ["vdd", "0", "enable"] + pump + BAND_LINES + CONTROL_LINES \
         + ["ratio1", "ratio0", "clk_out", "div_raw"]
-    return "\n".join([
+    lines = [
         deck_head(place, f"Ovesta ring at band {band} and code {code}"),
         static_sources(band_levels(band)),
         static_sources(control_levels(code)),
@@ -147,17 +155,29 @@ def ring_deck(place, band, code, tail):
         "xosc " + " ".join(nodes) + " pll_oscillator",
         "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
         "Cload clk_out 0 200f",
+    ]
+    if detectors:
+        lines += [
+            "xpfd vdd 0 vdd div div up upb dn dnb pfd",
+            "xw_up up 0 cparasitic c=3f",
+            "xw_upb upb 0 cparasitic c=3f",
+            "xw_dn dn 0 cparasitic c=3f",
+            "xw_dnb dnb 0 cparasitic c=3f",
+            pfd_start("xpfd"),
+        ]
+    lines += [
         ring_kick("xosc"),
         tail_start("xosc", tail),
         ".option method=trap",
         ".control",
         "save v(clk_out) v(xosc.tail)",
-        f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
+        f"tran {step:g} {stop:g} 0 {step:g}",
         "wrdata ring.txt v(clk_out) v(xosc.tail)",
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
@@ -172,7 +192,8 @@ def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
         static_sources(ratio_levels()),
         "Vpump_enable pump_enable 0 {vdd}",
         "* reference through a 100 Ohm source with 50 ps edges",
-        f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g}"
+        f" {period / 2 - SOURCE_EDGE:.6e} {period:.6e})",
         "Rref ref_source ref_in 100",
         "",
         "xcore " + " ".join(nodes) + " pll_core",
@@ -186,14 +207,19 @@ def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
         pfd_start("xcore.xpfd"),
         ".option method=trap",
         ".control",
-        "save v(xcore.ref) v(xcore.div) i(vdd) v(xcore.xosc.tail) " + analog,
+        f"save {' '.join(LOOP_VECTORS)} " + analog,
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
-        "wrdata loop.txt v(xcore.ref) v(xcore.div) i(vdd) v(xcore.xosc.tail)",
+        f"wrdata loop.txt {' '.join(LOOP_VECTORS)}",
         "wrdata code.txt " + analog,
         ".endc",
         ".end",
         "",
     ])
+
+
+LOOP_VECTORS = ["v(xcore.ref)", "v(xcore.div)", "i(vdd)", "v(xcore.xosc.tail)", "v(early)",
+                "v(clk_out)", "v(ref_source)"]
+LOOP_COLUMNS = ["ref", "div", "idd", "tail", "early", "clk", "source"]
 
 
 def logic_lines(code, vvp):
@@ -276,7 +302,7 @@ def ring_run(place, band, code, runs):
     if key not in runs:
         tail = runs[list(runs)[-1]][1] if runs else TAIL_GUESS
         name = f"ring_b{band}_c{code}"
-        ngspice(ring_deck(place, band, code, tail), name, place["dir"])
+        ngspice(ring_deck(place, band, code, tail, detectors=True), name, place["dir"])
         columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
         edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
         edges = edges[edges > RING_SETTLE]
@@ -330,15 +356,24 @@ def compile_logic(place, code):
     return vvp
 
 
-def first_divided_edge(place, band, code, tail, vvp):
-    """First rising edge of div with the reference held low, so that the
-    loop is still open up to it."""
-    ngspice(loop_deck(place, band, code, tail, 1.0, FIRST_EDGE_BY, vvp), "first_edge", place["dir"])
-    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), ["ref", "div", "idd", "tail"])
-    edges = rising_edges(columns["time"], columns["div"], place["vdd"] / 2)
-    if len(edges) == 0:
-        raise BenchError(f"div did not rise within {FIRST_EDGE_BY * 1e9:.0f} ns")
-    return edges[0]
+def open_loop_edges(place, band, code, tail, vvp):
+    """First rising edge of div with the loop still open, and the delay of
+    the reference path from the source to the detectors.
+
+    A single probe edge of the reference comes after the divided edge, so
+    the pump has not yet acted on the ring when div rises.
+    """
+    ngspice(loop_deck(place, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp), "first_edge", place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
+    threshold = place["vdd"] / 2
+    div = rising_edges(columns["time"], columns["div"], threshold)
+    ref = rising_edges(columns["time"], columns["ref"], threshold)
+    source = rising_edges(columns["time"], columns["source"], threshold)
+    if len(div) == 0 or div[0] >= PROBE_EDGE:
+        raise BenchError(f"div did not rise before the probe edge at {PROBE_EDGE * 1e9:.1f} ns")
+    if len(ref) != 1 or len(source) != 1:
+        raise BenchError("the probe edge did not reach the detectors exactly once")
+    return div[0], ref[0] - source[0]
 
 
 def count_devices(place):
@@ -349,12 +384,9 @@ def count_devices(place):
     return device_count("\n".join(texts), "pll_core")
 
 
-def main():
-    place = corner()
-    write_spiceinit(place["dir"])
+def preset(place):
+    """Band and DAC code of lock, from ring runs with the detectors in place."""
     target = RATIO * REFERENCE_HZ
-    started = time.time()
-
     runs = {}
     band = choose_band(lambda band, code: ring_run(place, band, code, runs)[0], target)
     measured = [ring_run(place, band, code, runs) for code in PRESET_CODES]
@@ -364,35 +396,82 @@ def main():
     print(f"preset_code = {code}")
     print(f"ring_runs = {len(runs)}")
     print(f"preset_tail_v = {tail:.4f}")
+    return band, code, tail
+
+
+def spur_floor(place):
+    """Spur measurement of a free-running ring at the loop's step, which shows
+    the floor set by the simulation alone."""
+    started = time.time()
+    band, code, tail = preset(place)
+    stop = RING_SETTLE + (FLOOR_CYCLES * RATIO + 4) / (RATIO * REFERENCE_HZ)
+    ngspice(ring_deck(place, band, code, tail, stop=stop), "floor", place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
+    edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
+    level, harmonic = spur_dbc(edges[edges > RING_SETTLE], RATIO, FLOOR_CYCLES)
+    print(f"spur_floor_dbc = {level:.2f}")
+    print(f"spur_floor_harmonic = {harmonic}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
+
+
+def closed_loop(place):
+    started = time.time()
+    band, code, tail = preset(place)
 
     vvp = compile_logic(place, code)
-    first = first_divided_edge(place, band, code, tail, vvp)
-    ref_delay = first - LAG
+    open_div, ref_path = open_loop_edges(place, band, code, tail, vvp)
+    ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
-        raise BenchError(f"first divided edge at {first * 1e9:.2f} ns leaves no room for the lag")
+        raise BenchError(f"first divided edge at {open_div * 1e9:.2f} ns leaves no room for the lag")
+    print(f"ref_path_ps = {ref_path * 1e12:.1f}")
 
     stop = ref_delay + LOOP_CYCLES / REFERENCE_HZ
     loop_started = time.time()
     ngspice(loop_deck(place, band, code, tail, ref_delay, stop, vvp), "loop", place["dir"])
     loop_seconds = time.time() - loop_started
 
-    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), ["ref", "div", "idd", "tail"])
-    result = analyse(columns, 1 / REFERENCE_HZ, place["vdd"] / 2)
+    period = 1 / REFERENCE_HZ
+    threshold = place["vdd"] / 2
+    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
+    lines = read_wrdata(os.path.join(place["dir"], "code.txt"), CONTROL_LINES)
+    result = analyse(columns, period, threshold, lines)
     write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
     window_start = result["times"][-LOCK_WINDOW]
     power = average_power(columns["time"], columns["idd"], place["vdd"], window_start, columns["time"][-1])
 
+    clock = rising_edges(columns["time"], columns["clk"], threshold)
+    record = clock[-(LOCK_WINDOW * RATIO + 1):]
+    if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
+        raise BenchError("the spur record reaches back before the lock window")
+    spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
+
+    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
     print_figures(result)
+    print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
     print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
+    print(f"final_code = {result['codes'][-1]}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_harmonic = {harmonic}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"devices = {count_devices(place)}")
     print(f"loop_seconds = {loop_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 
+def main():
+    place = corner()
+    write_spiceinit(place["dir"])
+    if sys.argv[1:] == ["--floor"]:
+        spur_floor(place)
+    elif sys.argv[1:]:
+        raise BenchError(f"unknown arguments: {' '.join(sys.argv[1:])}")
+    else:
+        closed_loop(place)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError, OSError) as error:
+    except (BenchError, MeasurementError, SpurError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

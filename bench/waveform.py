@@ -122,6 +122,48 @@ def first_lock_cycle(errors, window=32, max_deviation=10e-12, max_mean=25e-12):
     return first
 
 
+def samples(time, voltage, instants, threshold):
+    """Logic level (0 or 1) of a waveform at each instant."""
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError("a sampling instant is outside the run")
+    return (np.interp(instants, time, np.asarray(voltage, dtype=float)) > threshold).astype(int)
+
+
+def reversals(levels):
+    levels = np.asarray(levels, dtype=int)
+    return int(np.count_nonzero(np.diff(levels)))
+
+
+def loop_lock(errors, early, codes, window=32, max_deviation=10e-12, max_mean=25e-12,
+              max_code_move=1):
+    """Lock of the closed loop over the last window cycles: the phase rule of
+    lock_verdict, early seen at both levels, and the DAC code's net move
+    (last cycle minus first) within max_code_move.
+
+    early and codes hold one sample per cycle, aligned with errors.
+    """
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=int)
+    codes = np.asarray(codes, dtype=int)
+    if not len(errors) == len(early) == len(codes):
+        raise MeasurementError(f"{len(errors)} errors, {len(early)} early samples and "
+                               f"{len(codes)} codes do not line up")
+    phase_locked, mean, deviation = lock_verdict(errors, window, max_deviation, max_mean)
+    last_early = early[-window:]
+    last_codes = codes[-window:]
+    code_move = int(last_codes[-1] - last_codes[0])
+    both = bool(np.any(last_early == 1) and np.any(last_early == 0))
+    return {
+        "locked": phase_locked and both and abs(code_move) <= max_code_move,
+        "mean": mean,
+        "deviation": deviation,
+        "code_move": code_move,
+        "reversals": reversals(last_early),
+    }
+
+
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------

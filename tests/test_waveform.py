@@ -12,7 +12,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 from waveform import (MeasurementError, average_power, first_lock_cycle, frequency,  # noqa: E402
-                      lock_verdict, phase_errors, read_wrdata, rising_edges)
+                      lock_verdict, loop_lock, phase_errors, read_wrdata, reversals,
+                      rising_edges, samples)
+from lock_report import CONTROL_LINES, dac_codes  # noqa: E402
 from netlist import NetlistError, device_count  # noqa: E402
 
 PERIOD = 8e-9
@@ -109,6 +111,72 @@ class Lock(unittest.TestCase):
     def test_short_record_fails(self):
         with self.assertRaises(MeasurementError):
             lock_verdict(np.zeros(31))
+
+
+class LoopLock(unittest.TestCase):
+
+    def dither(self, count=40):
+        return np.tile([1, 0, 0, 1], count // 4), np.tile([480, 481], count // 2)
+
+    def test_dithering_loop_is_locked(self):
+        early, codes = self.dither()
+        verdict = loop_lock(np.full(40, -8e-12), early, codes)
+        self.assertTrue(verdict["locked"])
+        self.assertEqual(verdict["reversals"], 16)
+        self.assertEqual(verdict["code_move"], 1)
+
+    def test_constant_early_is_not_locked(self):
+        _, codes = self.dither()
+        verdict = loop_lock(np.full(40, -8e-12), np.ones(40, dtype=int), codes)
+        self.assertFalse(verdict["locked"])
+        self.assertEqual(verdict["reversals"], 0)
+
+    def test_slewing_code_is_not_locked_either_way(self):
+        early, _ = self.dither()
+        for step in (1, -1):
+            codes = 480 + step * (np.arange(40) // 16)
+            verdict = loop_lock(np.zeros(40), early, codes)
+            self.assertFalse(verdict["locked"])
+            self.assertEqual(verdict["code_move"], 2 * step)
+
+    def test_phase_rule_still_applies(self):
+        early, codes = self.dither()
+        self.assertFalse(loop_lock(np.full(40, 30e-12), early, codes)["locked"])
+
+    def test_misaligned_records_fail(self):
+        early, codes = self.dither()
+        with self.assertRaises(MeasurementError):
+            loop_lock(np.zeros(40), early[:-1], codes)
+
+    def test_samples_and_reversals(self):
+        time = np.arange(0, 40e-9, 10e-12)
+        levels = samples(time, square(time, [3e-9, 19e-9], 8e-9), [1e-9, 5e-9, 13e-9, 21e-9], 0.6)
+        np.testing.assert_array_equal(levels, [0, 1, 0, 1])
+        self.assertEqual(reversals(levels), 3)
+        with self.assertRaises(MeasurementError):
+            samples(time, time, [50e-9], 0.6)
+
+
+class Codes(unittest.TestCase):
+
+    def lines(self, code):
+        time = np.array([0.0, 1e-9])
+        top = code >> 6
+        levels = {f"msb{bit}": 1.2 * (top > bit) for bit in range(15)}
+        levels.update({f"lsb{bit}": 1.2 * ((code >> bit) & 1) for bit in range(6)})
+        columns = {name: np.full(2, levels[name]) for name in CONTROL_LINES}
+        columns["time"] = time
+        return columns
+
+    def test_known_codes(self):
+        for code in (0, 63, 64, 481, 1023):
+            self.assertEqual(dac_codes(self.lines(code), [0.5e-9], 0.6)[0], code)
+
+    def test_broken_thermometer_fails(self):
+        columns = self.lines(7 * 64)
+        columns["msb2"][:] = 0
+        with self.assertRaises(MeasurementError):
+            dac_codes(columns, [0.5e-9], 0.6)
 
 
 class Power(unittest.TestCase):
