@@ -17,6 +17,7 @@ from lock_report import CONTROL_LINES, analyse, print_figures, write_cycles  # n
 from netlist import device_count  # noqa: E402
 from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
                       rising_edges)
+from model import loop as model_loop, measure, rtl  # noqa: E402
 from model.spur import SpurError, spur_dbc  # noqa: E402
 
 REFERENCE_HZ  = 125e6
@@ -26,13 +27,13 @@ LAG           = 1e-9
 LOOP_CYCLES   = 128
 STEP          = 20e-12
 BAND_BITS     = 5
-PRESET_CODES  = (256, 512, 768)
 RING_STOP     = 30e-9
 RING_SETTLE   = 12e-9
 FIRST_EDGE_BY = 12e-9
 PROBE_EDGE    = 10.5e-9
 SOURCE_EDGE   = 50e-12
 LOCK_WINDOW   = 32
+STEP_CYCLES   = 64
 FLOOR_CYCLES  = 32
 
 BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
@@ -115,6 +116,12 @@ def band_levels(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
 
 
+def range_levels(setting):
+    if not 0 <= setting <= 3:
+        raise BenchError(f"range {setting} is out of range")
+    return {"range1": (setting >> 1) & 1, "range0": setting & 1}
+
+
 def ratio_levels():
     ratio = RATIO - 6
     return {"ratio1": (ratio >> 1) & 1, "ratio0": ratio & 1}
@@ -139,16 +146,17 @@ def deck_head(place, title):
     ])
 
 
-def ring_deck(place, band, code, tail, detectors=False, step=STEP, stop=RING_STOP):
+def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop=RING_STOP):
     """The oscillator at a fixed band and code, with tail and the pump's dump
     node starting at the given running level. With detectors, the PFD is fed
     div on both inputs and drives the pump, so the pump sees the reset pulse
     of every cycle as it does in lock."""
     pump = ["up", "upb", "dn", "dnb"] if detectors else ["0", "vdd", "0", "vdd"]
-    nodes = ["vdd", "0", "enable"] + pump + BAND_LINES + CONTROL_LINES \
+    nodes = ["vdd", "0", "enable", "range1", "range0"] + pump + BAND_LINES + CONTROL_LINES \
         + ["ratio1", "ratio0", "clk_out", "div_raw"]
     lines = [
-        deck_head(place, f"Ovesta ring at band {band} and code {code}"),
+        deck_head(place, f"Ovesta ring at range {setting}, band {band} and code {code}"),
+        static_sources(range_levels(setting)),
         static_sources(band_levels(band)),
         static_sources(control_levels(code)),
         static_sources(ratio_levels()),
@@ -180,17 +188,15 @@ def ring_deck(place, band, code, tail, detectors=False, step=STEP, stop=RING_STO
     return "\n".join(lines)
 
 
-def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
-    """The whole core on transistors with the integral path's RTL in d_cosim."""
+def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp):
+    """The whole core on transistors with pll_control in d_cosim."""
     period = 1 / REFERENCE_HZ
-    nodes = ["vdd", "0", "ref_in", "enable", "pump_enable"] + BAND_LINES + CONTROL_LINES \
-        + ["ratio1", "ratio0", "clk_out", "early"]
+    nodes = ["vdd", "0", "ref_in", "enable", "pump_enable", "range1", "range0"] + BAND_LINES \
+        + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "early"]
     analog = " ".join(CONTROL_LINES)
     return "\n".join([
-        deck_head(place, f"Ovesta closed loop at band {band} and preset code {code}"),
-        static_sources(band_levels(band)),
+        deck_head(place, f"Ovesta closed loop at range {setting}, band {band} and preset code {code}"),
         static_sources(ratio_levels()),
-        "Vpump_enable pump_enable 0 {vdd}",
         "* reference through a 100 Ohm source with 50 ps edges",
         f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g}"
         f" {period / 2 - SOURCE_EDGE:.6e} {period:.6e})",
@@ -199,7 +205,7 @@ def loop_deck(place, band, code, tail, ref_delay, stop, vvp):
         "xcore " + " ".join(nodes) + " pll_core",
         "Cload clk_out 0 200f",
         "",
-        logic_lines(code, vvp),
+        logic_lines(setting, band, code, vvp),
         "",
         ring_kick("xcore.xosc"),
         tail_start("xcore.xosc", tail),
@@ -222,32 +228,39 @@ LOOP_VECTORS = ["v(xcore.ref)", "v(xcore.div)", "i(vdd)", "v(xcore.xosc.tail)", 
 LOOP_COLUMNS = ["ref", "div", "idd", "tail", "early", "clk", "source"]
 
 
-def logic_lines(code, vvp):
-    """The integral path's RTL in d_cosim, clocked by the reference, with its
-    lines through the bridges into the DAC.
+LOGIC_LINES = CONTROL_LINES + ["pump_enable"] + BAND_LINES + ["range1", "range0", "logic_locked"]
+
+
+def logic_lines(setting, band, code, vvp):
+    """pll_control in d_cosim, clocked by the reference, with its lines
+    through the bridges into the core. div is tied low, which only keeps the
+    logic's own locked output low.
 
     d_cosim drives its outputs low at the operating point and runs Icarus only
     after the first step, so each line passes a latch that holds the preset
     until hold rises at 50 ps.
     """
-    levels = control_levels(code)
-    digital = " ".join(f"d{name}" for name in CONTROL_LINES)
-    raw = " ".join(f"r{name}" for name in CONTROL_LINES)
+    levels = {**control_levels(code), **band_levels(band), **range_levels(setting),
+              "pump_enable": 1, "logic_locked": 0}
+    digital = " ".join(f"d{name}" for name in LOGIC_LINES)
+    raw = " ".join(f"r{name}" for name in LOGIC_LINES)
     lines = [
         ".model tobit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
         ".model toline dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        f".model integral d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=20p",
+        f".model control d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=20p",
         ".model hold0 d_dlatch(ic=0 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
         " rise_delay=1p fall_delay=1p)",
         ".model hold1 d_dlatch(ic=1 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
         " rise_delay=1p fall_delay=1p)",
         "Vhold hold 0 pwl(0 0 40p 0 50p {vdd})",
         "Alogic_in [ref_in early hold] [dclock dearly dhold] tobit",
-        f"Alogic [dclock dearly] [{raw}] integral",
+        "Adiv_low ddiv dzero",
+        ".model dzero d_pulldown(load=1p)",
+        f"Alogic [dclock dearly ddiv] [{raw}] control",
     ]
     lines += [f"Ahold_{name} r{name} dhold null null d{name} null hold{levels[name]}"
-              for name in CONTROL_LINES]
-    lines.append(f"Alines [{digital}] [{' '.join(CONTROL_LINES)}] toline")
+              for name in LOGIC_LINES]
+    lines.append(f"Alines [{digital}] [{' '.join(LOGIC_LINES)}] toline")
     return "\n".join(lines)
 
 
@@ -289,81 +302,92 @@ def divider_start(path, output):
 
 
 # ----------------------------------------------------------------------------
-# Preset: band by bisection, code by interpolation
+# Preset: range, band and lock code
 # ----------------------------------------------------------------------------
 
-TAIL_GUESS = 0.71
+def ring_frequency(place, name, deck):
+    """Frequency and mean tail voltage of a ring run."""
+    ngspice(deck, name, place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
+    edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
+    edges = edges[edges > RING_SETTLE]
+    if len(edges) < 3:
+        raise BenchError(f"{name}: the ring did not run")
+    inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
+    level = np.trapezoid(columns["tail"][inside], columns["time"][inside]) / (edges[-1] - edges[0])
+    return frequency(edges), level
 
 
-def ring_run(place, band, code, runs):
-    """Frequency and mean tail voltage of the ring at a band and code. Each run
-    starts tail at the level that the previous run found."""
-    key = (band, code)
-    if key not in runs:
-        tail = runs[list(runs)[-1]][1] if runs else TAIL_GUESS
-        name = f"ring_b{band}_c{code}"
-        ngspice(ring_deck(place, band, code, tail, detectors=True), name, place["dir"])
-        columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
-        edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
-        edges = edges[edges > RING_SETTLE]
-        inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
-        level = np.trapezoid(columns["tail"][inside], columns["time"][inside]) / (edges[-1] - edges[0])
-        runs[key] = (frequency(edges), level)
-        print(f"ring band {band} code {code}: {runs[key][0] / 1e6:.3f} MHz, "
-              f"tail {level:.4f} V", file=sys.stderr)
-    return runs[key]
+def reset_corrected_code(lock_code, idle_hz, detector_hz, lsb_hz):
+    """Lock code with the pull of the PFD's reset pulses taken out. The ring
+    runs faster when the pump sees a reset pulse every cycle, so the loop
+    locks that many LSB lower than an idle-pump run says."""
+    if lsb_hz <= 0:
+        raise BenchError(f"DAC LSB of {lsb_hz:.3e} Hz does not raise the frequency")
+    shift = (detector_hz - idle_hz) / lsb_hz
+    corrected = lock_code - shift
+    if not 0 <= corrected <= 1023:
+        raise BenchError(f"corrected lock code {corrected:.1f} is outside the DAC")
+    return corrected, shift
 
 
-def choose_band(measure, target):
-    """Bisect the bank at mid-code (a larger band is slower), then take the
-    nearer of the last band and its slower neighbour."""
-    band = 0
-    for bit in range(BAND_BITS - 1, -1, -1):
-        trial = band | (1 << bit)
-        if measure(trial, 512) >= target:
-            band = trial
-    candidates = [band] + ([band + 1] if band + 1 < 2 ** BAND_BITS else [])
-    return min(candidates, key=lambda candidate: abs(measure(candidate, 512) - target))
-
-
-def interpolate_code(codes, frequencies, target):
-    """DAC code that gives the target, from a quadratic through the runs."""
-    codes = np.asarray(codes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if not (np.all(np.diff(frequencies) > 0) and frequencies[0] <= target <= frequencies[-1]):
-        raise BenchError(f"{target / 1e6:.1f} MHz is outside the band's runs "
-                         f"({frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz)")
-    fit = np.polyfit(codes, frequencies - target, 2)
-    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9
-             and codes[0] <= root.real <= codes[-1]]
-    if len(roots) != 1:
-        raise BenchError("the band's fit has no single code for the target")
-    return int(round(roots[0]))
+def preset(place):
+    """Range, band and lock code from the model's block measurements, and the
+    code corrected for the reset pulses by two ring runs at that code."""
+    latency = rtl.integral_latency(place["dir"])
+    params, measured = measure.loop_parameters(place, latency)
+    if measured["range"] < 0:
+        raise BenchError("the bias has no range input")
+    setting = measured["range"]
+    band = measured["band"]
+    code = int(round(measured["lock_code"]))
+    tail = measured["tail_v"]
+    idle_hz, _ = ring_frequency(place, "preset_idle", ring_deck(place, setting, band, code, tail))
+    detector_hz, tail = ring_frequency(place, "preset_detectors",
+                                       ring_deck(place, setting, band, code, tail, detectors=True))
+    lock_code, shift = reset_corrected_code(measured["lock_code"], idle_hz, detector_hz,
+                                            params["dac_lsb_hz"])
+    print(f"preset_range = {setting}")
+    print(f"preset_band = {band}")
+    print(f"interpolated_code = {measured['lock_code']:.2f}")
+    print(f"reset_shift_codes = {shift:.2f}")
+    print(f"preset_code = {int(round(lock_code))}")
+    print(f"ring_runs = {measured['ring_runs'] + 2}")
+    print(f"preset_tail_v = {tail:.4f}")
+    return params, setting, band, lock_code, tail
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def compile_logic(place, code):
-    vvp = os.path.join(place["dir"], "integral_cosim.vvp")
-    command = ["iverilog", "-g2012", "-s", "integral_cosim",
-               "-P", f"integral_cosim.PRESET_CODE={code}", "-P", f"integral_cosim.GAIN_K={GAIN_K}",
-               "-o", vvp, os.path.join(ROOT, "rtl", "integral_path.sv"),
-               os.path.join(ROOT, "bench", "cosim", "integral_cosim.sv")]
-    if subprocess.run(command).returncode != 0:
-        raise BenchError("the integral path's RTL did not compile")
+def compile_logic(place, setting, band, code):
+    vvp = os.path.join(place["dir"], "pll_control_cosim.vvp")
+    parameters = {"PRESET_RANGE": setting, "PRESET_BAND": band, "PRESET_CODE": code,
+                  "GEAR_K": GAIN_K, "RATIO": RATIO}
+    command = ["iverilog", "-g2012", "-s", "pll_control_cosim", "-o", vvp]
+    for name, value in parameters.items():
+        command += ["-P", f"pll_control_cosim.{name}={value}"]
+    command += [os.path.join(ROOT, "bench", "cosim", "pll_control_cosim.sv")]
+    command += [os.path.join(ROOT, "rtl", name)
+                for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
+    # Icarus warns at length about constant selects in always blocks, so its
+    # output is shown only when the build fails.
+    build = subprocess.run(command, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"pll_control's RTL did not compile: {build.stderr.strip()[-600:]}")
     return vvp
 
 
-def open_loop_edges(place, band, code, tail, vvp):
+def open_loop_edges(place, setting, band, code, tail, vvp):
     """First rising edge of div with the loop still open, and the delay of
     the reference path from the source to the detectors.
 
     A single probe edge of the reference comes after the divided edge, so
     the pump has not yet acted on the ring when div rises.
     """
-    ngspice(loop_deck(place, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp), "first_edge", place["dir"])
+    ngspice(loop_deck(place, setting, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp), "first_edge",
+            place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
     threshold = place["vdd"] / 2
     div = rising_edges(columns["time"], columns["div"], threshold)
@@ -384,42 +408,47 @@ def count_devices(place):
     return device_count("\n".join(texts), "pll_core")
 
 
-def preset(place):
-    """Band and DAC code of lock, from ring runs with the detectors in place."""
-    target = RATIO * REFERENCE_HZ
-    runs = {}
-    band = choose_band(lambda band, code: ring_run(place, band, code, runs)[0], target)
-    measured = [ring_run(place, band, code, runs) for code in PRESET_CODES]
-    code = interpolate_code(PRESET_CODES, [run[0] for run in measured], target)
-    tail = float(np.interp(code, PRESET_CODES, [run[1] for run in measured]))
-    print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
-    print(f"ring_runs = {len(runs)}")
-    print(f"preset_tail_v = {tail:.4f}")
-    return band, code, tail
-
-
 def spur_floor(place):
     """Spur measurement of a free-running ring at the loop's step, which shows
     the floor set by the simulation alone."""
     started = time.time()
-    band, code, tail = preset(place)
-    stop = RING_SETTLE + (FLOOR_CYCLES * RATIO + 4) / (RATIO * REFERENCE_HZ)
-    ngspice(ring_deck(place, band, code, tail, stop=stop), "floor", place["dir"])
+    target = RATIO * REFERENCE_HZ
+    ring = measure.Ring(place)
+    setting = measure.choose_range(ring, target)
+    band = measure.MIDDLE_BAND
+    frequency_hz, tail = ring(band, 512, setting)
+    stop = RING_SETTLE + (FLOOR_CYCLES * RATIO + 4) / frequency_hz
+    ngspice(ring_deck(place, setting, band, 512, tail, stop=stop), "floor", place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
     edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
     level, harmonic = spur_dbc(edges[edges > RING_SETTLE], RATIO, FLOOR_CYCLES)
+    print(f"floor_range = {setting}")
+    print(f"floor_band = {band}")
+    print(f"floor_frequency_mhz = {frequency_hz / 1e6:.3f}")
     print(f"spur_floor_dbc = {level:.2f}")
     print(f"spur_floor_harmonic = {harmonic}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 
+def step_mismatch(params, errors, start_code_fraction):
+    """100 times the rms difference of model and transistor phase errors over
+    the cycles after the step, over the rms of the transistor response."""
+    if len(errors) < STEP_CYCLES:
+        raise BenchError(f"{len(errors)} cycles, fewer than the {STEP_CYCLES} of the step response")
+    measured = np.asarray(errors[:STEP_CYCLES], dtype=float)
+    model = model_loop.step_response(params, measured[0], STEP_CYCLES, gear_k=GAIN_K,
+                                     start_code_fraction=start_code_fraction)
+    return 100 * np.sqrt(np.mean((model - measured) ** 2)) / np.sqrt(np.mean(measured ** 2))
+
+
 def closed_loop(place):
     started = time.time()
-    band, code, tail = preset(place)
+    params, setting, band, lock_code, tail = preset(place)
+    code = int(round(lock_code))
+    preset_seconds = time.time() - started
 
-    vvp = compile_logic(place, code)
-    open_div, ref_path = open_loop_edges(place, band, code, tail, vvp)
+    vvp = compile_logic(place, setting, band, code)
+    open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
         raise BenchError(f"first divided edge at {open_div * 1e9:.2f} ns leaves no room for the lag")
@@ -427,7 +456,7 @@ def closed_loop(place):
 
     stop = ref_delay + LOOP_CYCLES / REFERENCE_HZ
     loop_started = time.time()
-    ngspice(loop_deck(place, band, code, tail, ref_delay, stop, vvp), "loop", place["dir"])
+    ngspice(loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp), "loop", place["dir"])
     loop_seconds = time.time() - loop_started
 
     period = 1 / REFERENCE_HZ
@@ -444,6 +473,7 @@ def closed_loop(place):
     if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
         raise BenchError("the spur record reaches back before the lock window")
     spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
+    mismatch = step_mismatch(params, result["errors"], code - lock_code)
 
     ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
     print_figures(result)
@@ -452,8 +482,10 @@ def closed_loop(place):
     print(f"final_code = {result['codes'][-1]}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_harmonic = {harmonic}")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"devices = {count_devices(place)}")
+    print(f"preset_seconds = {preset_seconds:.0f}")
     print(f"loop_seconds = {loop_seconds:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
@@ -472,6 +504,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError, SpurError, OSError) as error:
+    except (BenchError, MeasurementError, SpurError, measure.MeasureError, model_loop.ModelError,
+            rtl.LatencyError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
