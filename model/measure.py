@@ -25,12 +25,10 @@ STEP          = 20e-12
 TAIL_GUESS    = 0.71
 PFD_STOP      = 26e-9
 PFD_STEP      = 5e-12
-REF_EDGE      = 50e-12
-REF_SOURCE    = 100
+CLOCK_EDGE    = 50e-12
+SOURCE_OHMS   = 100
 
-CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
-BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
-FIGURE        = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MeasureError(Exception):
@@ -236,7 +234,13 @@ def ring_deck(place, setting, band, code, tail):
 
 class Ring:
     """Ring runs at one corner, kept so that no setting runs twice. Each run
-    starts tail at the level of the last one."""
+    starts tail at the given level, or else at the level of the last run.
+
+    A tail that starts away from its running level kicks the filtered pbias
+    line through the base source's gate-drain capacitance, and the line takes
+    microseconds to recover, so a start a few millivolts off moves the
+    frequency by about an LSB.
+    """
 
     def __init__(self, place, setting=None):
         self.place = place
@@ -244,12 +248,13 @@ class Ring:
         self.runs = {}
         self.tail = TAIL_GUESS
 
-    def __call__(self, band, code, setting=None):
+    def __call__(self, band, code, setting=None, start=None):
         setting = self.setting if setting is None else setting
         key = (setting, band, code)
         if key not in self.runs:
             tag = "" if setting is None else f"r{setting}_"
-            figures = ngspice(ring_deck(self.place, setting, band, code, self.tail),
+            tail = self.tail if start is None else start
+            figures = ngspice(ring_deck(self.place, setting, band, code, tail),
                               f"ring_{tag}b{band}_c{code}", self.place["dir"],
                               ["frequency_hz", "tail_v"])
             self.tail = figures["tail_v"]
@@ -343,7 +348,7 @@ def pfd_deck(place, setting, tail):
     netlist = place["netlist"]
     vdd = place["vdd"]
     period = 1 / REFERENCE_HZ
-    high = period / 2 - REF_EDGE
+    high = period / 2 - CLOCK_EDGE
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
              "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
              "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
@@ -353,10 +358,10 @@ def pfd_deck(place, setting, tail):
     return "\n".join([
         deck_head(place, "Ovesta PFD reset pulse"),
         static_sources(levels, vdd),
-        f"Vref ref_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
-        f"Vdiv div_source 0 pulse(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} {high:.6e} {period:.6e})",
-        f"Rref ref_source ref_in {REF_SOURCE}",
-        f"Rdiv div_source div_in {REF_SOURCE}",
+        f"Vref ref_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
+        f"Vdiv div_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
+        f"Rref ref_source ref_in {SOURCE_OHMS}",
+        f"Rdiv div_source div_in {SOURCE_OHMS}",
         "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
         "xdivbuf div div_in vdd 0 sg13g2_buf_2",
         instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
@@ -404,7 +409,8 @@ def loop_parameters(place, latency_cycles):
 
     # frequency and tail voltage around the lock code
     codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
-    runs = {value: ring(band, value) for value in codes}
+    starts = np.interp(codes, PRESET_CODES, [run[1] for run in preset])
+    runs = {value: ring(band, value, start=start) for value, start in zip(codes, starts)}
     tail = runs[code][1]
 
     # tail currents at the same tail voltages
