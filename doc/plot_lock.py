@@ -52,7 +52,7 @@ def main():
                   label="early high")
     integral.set_ylabel("DAC code")
     integral.set_xlabel("time (us)")
-    integral.legend(loc="upper right", fontsize=8)
+    integral.legend(loc="lower right", fontsize=8)
 
     for axis in (whole, near, integral):
         axis.grid(True, alpha=0.3)
