@@ -26,3 +26,22 @@ Fix: the loop bench takes the range, band and interpolated code from the
 model's block measurements, then runs the ring at that code twice, once with
 the pump idle and once with the PFD fed `div` on both inputs so that it resets
 every cycle, and lowers the code by the difference in LSB.
+
+With the correction, the code of lock (the mean over the last 32 cycles of
+the loop bench) fell close to the corrected preset at two of the three
+corners. The table gives each corner's run (`signoff sim signoff/ovesta.toml
+loop --corner CORNER`, schematic).
+
+| Corner | Interpolated code | Reset pull | Corrected code | Code of lock |
+|---|---|---|---|---|
+| tt | 501.99 | 4.78 LSB | 497.21 | 498.19 |
+| ss | 566.62 | 5.68 LSB | 560.94 | 558.94 |
+| ff | 505.60 | 1.54 LSB | 504.06 | 503.88 |
+
+At ss about 2 LSB remain, so the integral path slewed down for about 96
+cycles before `early` reversed. A ring run at ss (range 3, band 11) with
+`lsb0` toggling every reference cycle through 50 ps edges ran 0.18 LSB slower
+than the mean of its two codes, so the DAC's updates do not explain the rest.
+The step is not excluded, because the loop deck averages about 13.5 ps a step
+against about 19.6 ps in a ring run, but the residual at tt has the opposite
+sign. The cause at ss is still open.
