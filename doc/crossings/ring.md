@@ -1,0 +1,38 @@
+# Ring frequency plan at the corners and crossings
+
+## 1. Design
+
+The `ring` bench (`bench/ring.py`) builds the oscillator from the real blocks: the `bias` block with its range lines, the `current_dac`, the `ring`, both `output_buffer` copies and the `divider` with its kit buffer, with the wire loads of `pll_core.spice`. The pump is left out, so the tail current is the DAC's base and code current alone. Each run sets the range, band and DAC code as static lines and starts its transient from a fresh operating point, so the bias lines never step inside a run. The frequency is timed at `clk_out` from 3 ns (8 ns runs for bands 0 to 15, 10 ns for bands 16 to 31) at a 20 ps step, which reads 0.15 % low at 1360 MHz against a 10 ps step.
+
+The bench first runs bands 0, 16 and 31 at DAC codes 0 and 1023 in every range, and band 16 at mid-scale (code 512). Calibration is then emulated as the control logic runs it. For each N it picks the range whose band 16 at mid-scale lies nearest N x 125 MHz, bisects the band bits at mid-scale and takes the nearer of the last band and its slower neighbour. Every band of each range so picked is run at codes 0 and 1023. A band's mid-scale frequency is interpolated in log frequency at the fraction that band 16 of the same range gives. The span of a band and the overlap of two adjacent bands are taken relative to the geometric centre of their two ends. The short form used at the crossings (`RING_SHORT=1`) keeps the outer runs and then runs only calibration's own bisection and the chosen band and its neighbour at codes 0, 512 and 1023.
+
+The DAC is the one of this branch (`cells/current_dac.sch`, 70 devices, 40 base units and a 10-bit array). Over codes 0 to 1023 it adds 31 % to the tail current at tt in range 1, and 32.5, 30.2, 26.3 and 23.6 % in ranges 0 to 3 at ss, 125 C. The ring has 64 devices (budget 72) and the bias 24 (budget 24).
+
+## 2. Corners
+
+The figures come from the schematic with estimated wire loads (nothing is extracted), in `signoff sim signoff/ovesta.toml ring --corner C`. The table gives the frequency plan at each corner. The calibration column gives range and band for N = 6, 7 and 8.
+
+| Corner | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span (%) | Calibration (range/band) | Least distance to the bank's ends | Tail at 1000 MHz (V) | Runs | Time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 436.1 | 1984.6 | 16.4 | 19.0 | 1/24, 1/15, 2/24 | 7 | 0.753 | 144 | 643 |
+| ss (1.14 V, 125 C) | 332.8 | 1506.6 | 12.3 | 15.0 | 1/10, 2/15, 3/15 | 10 | 0.782 | 202 | 1141 |
+| ff (1.26 V, -40 C) | 630.7 | 2727.6 | 20.4 | 22.7 | 0/28, 0/17, 0/10 | 3 | 0.644 | 86 | 474 |
+
+Every chosen band brackets its target with one count in 128 to spare at codes 0 and 1023. The least span and overlap are taken over every band of the ranges that calibration picks. The least span falls with the range because the DAC adds a smaller share of current and the ring's gain (alpha, 0.78 in range 0 and 0.73 in range 3 at ss) falls as `tail` rises. The run times were taken on a machine shared with seven other simulation jobs.
+
+## 3. Crossings
+
+The crossings run the short form at 1.14 V, with `RING_SHORT=1 signoff sim bench/crossings.toml ring --corner C` (schematic, estimated wire loads). The table gives the reach, the calibration for N = 6, 7 and 8 (range/band), the span of each chosen band over the DAC and the tail voltage at 1000 MHz.
+
+| Crossing | fmin (MHz) | fmax (MHz) | Calibration (range/band) | Least distance to the bank's ends | Span of the chosen bands (%) | Tail at 1000 MHz (V) | Runs | Time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_wcs | 295.2 | 1392.8 | 2/19, 3/18, 3/12 | 12 | 11.3, 9.6, 9.5 | 0.807 | 52 | 192 |
+| ss_cold_bcs | 472.7 | 1864.5 | 0/8, 1/16, 1/9 | 8 | 14.4, 10.7, 10.7 | 0.786 | 50 | 170 |
+| ff_hot_wcs | 437.3 | 1941.1 | 1/24, 1/15, 2/21 | 7 | 22.3, 22.1, 20.9 | 0.630 | 52 | 297 |
+| ff_hot_bcs | 629.1 | 2390.8 | 0/27, 0/17, 0/9 | 4 | 22.4, 22.2, 22.0 | 0.565 | 49 | 210 |
+
+Every crossing covers 712 to 1350 MHz, keeps the chosen band at least four bands inside the bank and `tail` at or below 0.81 V at 1000 MHz, and every chosen band brackets its target with one count to spare. The first range steps (0.71 to 1.39 of the unit) missed two of these, as the failure note "bias: range steps of 0.7 to 1.4 too narrow for the crossings" records. The rows `ring_reach_crossings`, `ring_floor_crossings`, `ring_calibration_margin_crossings` and `ring_tail_headroom_crossings` of `signoff/ovesta.toml` keep them, through the short form at both temperature ends and 1.14 V.
+
+## 4. Open items
+
+Each band must span at least 20 % over the DAC. The spans fall to 19.0 % at tt (range 2), 15.0 % at ss (range 3) and 9.5 % at ss, -40 C with worst-case passives, because the DAC's share of the tail current shrinks as the range rises and collapses at 1.14 V and -40 C, where its gate-line loop saturates. Over codes 0 to 1023 it adds 25.3, 20.1, 15.0 and 12.6 % in ranges 0 to 3 at ss, -40 C with worst-case passives, 8.5 % in range 3 with best-case passives, and 30.7 to 37.0 % at ff, 125 C. The ring is not re-centred for it, since the bank already holds every chosen band four or more bands from its ends, and the span follows the DAC, which is being redesigned. At ff, -40 C the ring reaches 2728 MHz in range 3, above the 2.5 GHz that the divider is specified for, although calibration never picks that range there.
