@@ -15,8 +15,15 @@ current_dac testbench
 Vdd    vdd    0 {vdd}
 Vdac   vdac   0 {vdd}
 
-* the bias cell, enabled, with the other pbias and nbias loads (pump, buffers)
-Xbias  vdd 0 vdd pbias nbias pbuffer bias
+* the bias cell, enabled in range 1, with the other pbias and nbias loads
+* (pump, buffers)
+Vselect1 select1 0 0
+Vselect0 select0 0 1
+Brange1 range1_drive 0 V=v(vdd)*v(select1)
+Brange0 range0_drive 0 V=v(vdd)*v(select0)
+Rrange1 range1_drive range1 1k
+Rrange0 range0_drive range0 1k
+Xbias  vdd 0 vdd range1 range0 pbias nbias pbuffer bias
 Vdp    drain_p 0 {vdd-0.6}
 Vdn    drain_n 0 0.6
 XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=16
@@ -126,36 +133,87 @@ Xdac   vdac 0 pbias
 * Transfer at three tail voltages
 * ----------------------------------------------------------------------------
 
+set min_step_lsb = 1000
 foreach tag 050 085 070
   let vt = $tag/100
   alter vtail dc = $&vt
   dc vcode 0 1023 1
   let iout = i(vtail)*1e6
   let step = iout[1,1023] - iout[0,1022]
-  let lsb_ua_$tag     = (iout[1023] - iout[0])/1023
-  let code0_ua_$tag   = iout[0]
-  let code512_ua_$tag = iout[512]
-  let code1023_ua_$tag = iout[1023]
+  let lsb_ua_$tag       = (iout[1023] - iout[0])/1023
+  let code0_ua_$tag     = iout[0]
+  let code512_ua_$tag   = iout[512]
+  let code1023_ua_$tag  = iout[1023]
+  let span_frac_$tag    = (iout[1023] - iout[0])/iout[512]
+  let lsb_frac_$tag     = lsb_ua_$tag/iout[512]
+  let carry7_lsb_$tag   = step[7]/lsb_ua_$tag
+  let carry31_lsb_$tag  = step[31]/lsb_ua_$tag
   let carry63_lsb_$tag  = step[63]/lsb_ua_$tag
-  let carry255_lsb_$tag = step[255]/lsb_ua_$tag
   let carry511_lsb_$tag = step[511]/lsb_ua_$tag
-  let carry767_lsb_$tag = step[767]/lsb_ua_$tag
   let min_step_lsb_$tag = vecmin(step)/lsb_ua_$tag
   let max_step_lsb_$tag = vecmax(step)/lsb_ua_$tag
   let negative_steps_$tag = mean(step lt 0)*length(step)
   print code0_ua_$tag code512_ua_$tag code1023_ua_$tag lsb_ua_$tag
-  print carry63_lsb_$tag carry255_lsb_$tag carry511_lsb_$tag carry767_lsb_$tag
+  print span_frac_$tag lsb_frac_$tag
+  print carry7_lsb_$tag carry31_lsb_$tag carry63_lsb_$tag carry511_lsb_$tag
   print min_step_lsb_$tag max_step_lsb_$tag negative_steps_$tag
+  let smallest = min_step_lsb_$tag
+  if smallest < $min_step_lsb
+    set min_step_lsb = "$&smallest"
+  end
 end
 
 * the last pass was at 0.7 V, whose LSB sets the settling band
 set lsb_reference = "$&lsb_ua_070"
 
 * ----------------------------------------------------------------------------
+* Lowest and highest range, at tail 0.85 V
+* ----------------------------------------------------------------------------
+
+* The DAC scales with the range, and range 3 leaves its sources the least
+* headroom at the top of the tail.
+alter vtail dc = 0.85
+foreach range 0 3
+  if $range = 0
+    alter vselect0 dc = 0
+  else
+    alter vselect1 dc = 1
+    alter vselect0 dc = 1
+  end
+  dc vcode 0 1023 1
+  let iout = i(vtail)*1e6
+  let step = iout[1,1023] - iout[0,1022]
+  let lsb_ua_r$range       = (iout[1023] - iout[0])/1023
+  let code0_ua_r$range     = iout[0]
+  let code1023_ua_r$range  = iout[1023]
+  let span_frac_r$range    = (iout[1023] - iout[0])/iout[512]
+  let lsb_frac_r$range     = lsb_ua_r$range/iout[512]
+  let min_step_lsb_r$range = vecmin(step)/lsb_ua_r$range
+  print code0_ua_r$range code1023_ua_r$range lsb_ua_r$range
+  print span_frac_r$range lsb_frac_r$range min_step_lsb_r$range
+  let smallest = min_step_lsb_r$range
+  if smallest < $min_step_lsb
+    set min_step_lsb = "$&smallest"
+  end
+end
+alter vselect1 dc = 0
+alter vselect0 dc = 1
+
+* smallest step over every tail voltage and range above
+echo "min_step_lsb = $min_step_lsb"
+
+* ----------------------------------------------------------------------------
 * Supply current and capacitance on tail, at tail 0.7 V
 * ----------------------------------------------------------------------------
 
 alter vtail dc = 0.7
+
+* M4 is saturated while its drain, the gate line, sits above its gate
+alter vcode dc = 1023
+op
+let line_margin_mv = (v(xdac.gate_line) - v(xdac.reference))*1e3
+print line_margin_mv
+
 foreach code 0 512 1023
   alter vcode dc = $code
   op
@@ -182,6 +240,9 @@ let half_lsb = $lsb_reference/2
 set half_lsb = "$&half_lsb"
 set pbias_kick_uv = 0
 set line_kick_mv = 0
+set settle_max_ns = 0
+set glitch_min_fc = 0
+set glitch_max_fc = 0
 
 * the 64-LSB segment step first, then the one-LSB steps at every carry type
 foreach from 448 0 1 3 7 15 31 63 487 511 959
@@ -223,11 +284,29 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
     let step_lsb_$name  = (final_ua - start_ua)/$lsb_reference
     let glitch_fc_$name = (area - start_ua*25e-12 - final_ua*(t1 - t0 - 25e-12))*1e9
     print step_lsb_$name settle_ns_$name glitch_fc_$name
+    let settle_now = settle_ns_$name
+    let glitch_now = glitch_fc_$name
+    if $from <> 448
+      if settle_now > $settle_max_ns
+        set settle_max_ns = "$&settle_now"
+      end
+    end
+    if glitch_now < $glitch_min_fc
+      set glitch_min_fc = "$&glitch_now"
+    end
+    if glitch_now > $glitch_max_fc
+      set glitch_max_fc = "$&glitch_now"
+    end
   end
 end
 
 echo "pbias_kick_uv = $pbias_kick_uv"
 echo "line_kick_mv = $line_kick_mv"
+
+* worst one-LSB settling, and the glitch extremes over every step above
+echo "settle_max_ns = $settle_max_ns"
+echo "glitch_min_fc = $glitch_min_fc"
+echo "glitch_max_fc = $glitch_max_fc"
 
 .endc
 
