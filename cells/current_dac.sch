@@ -25,20 +25,22 @@ T {The sources hang on a diode line fed from pbias
 through an NMOS mirror. Its 600 uA sets how far
 the line moves when a gate turns on, and so the
 glitch at high codes (about 1 fC per segment on).} 240 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M2 l=1u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M2 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -470 0 0 {name=l6 lab=reference}
 C {lab_pin.sym} 280 -500 0 0 {name=l7 lab=pbias}
 C {lab_pin.sym} 320 -500 0 0 {name=l8 lab=vdd}
-T {50 uA} 340 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M3 l=1u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {200 uA} 340 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M3 l=1u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=reference}
 C {lab_pin.sym} 320 -270 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 280 -300 0 0 {name=l11 lab=reference}
 C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=vss}
 T {Wide, so that reference sits below
 gate_line and M4 stays saturated
-at ss, -40 C, 1.14 V} 340 -290 0 0 0.2 0.2 {}
+at ss, -40 C, 1.14 V. The 200 uA
+keeps this node fast, because M4
+couples every line kick into it} 340 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M4 l=1u w=4u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l13 lab=gate_line}
 C {lab_pin.sym} 520 -270 0 0 {name=l14 lab=vss}
@@ -68,7 +70,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l26 lab=gate[14:0]}
 C {lab_pin.sym} 280 0 0 0 {name=l27 lab=msb[14:0]}
 C {lab_pin.sym} 320 0 0 0 {name=l28 lab=vdd}
 T {off in 0.3 ns} 340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10[14:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10[14:0] l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l29 lab=gate[14:0]}
 C {lab_pin.sym} 320 230 0 0 {name=l30 lab=gate_line}
 C {lab_pin.sym} 280 200 0 0 {name=l31 lab=msb[14:0]}
@@ -121,25 +123,25 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l58 lab=lsb_gate[5:0]}
 C {lab_pin.sym} 1380 0 0 0 {name=l59 lab=lsb[5:0]}
 C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M22 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=lsb_gate[5]}
 C {lab_pin.sym} 1420 230 0 0 {name=l62 lab=gate_line}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=lsb[5]}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
 T {bit 5} 1440 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M23 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M23 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l65 lab=lsb_gate[4]}
 C {lab_pin.sym} 1620 230 0 0 {name=l66 lab=gate_line}
 C {lab_pin.sym} 1580 200 0 0 {name=l67 lab=lsb[4]}
 C {lab_pin.sym} 1620 200 0 0 {name=l68 lab=vss}
 T {bit 4} 1640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l69 lab=lsb_gate[3]}
 C {lab_pin.sym} 1820 230 0 0 {name=l70 lab=gate_line}
 C {lab_pin.sym} 1780 200 0 0 {name=l71 lab=lsb[3]}
 C {lab_pin.sym} 1820 200 0 0 {name=l72 lab=vss}
 T {bit 3} 1840 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M25[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M25[2:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l73 lab=lsb_gate[2:0]}
 C {lab_pin.sym} 2020 230 0 0 {name=l74 lab=gate_line}
 C {lab_pin.sym} 1980 200 0 0 {name=l75 lab=lsb[2:0]}
