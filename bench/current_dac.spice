@@ -290,12 +290,12 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
       if settle_now > $settle_max_ns
         set settle_max_ns = "$&settle_now"
       end
-    end
-    if glitch_now < $glitch_min_fc
-      set glitch_min_fc = "$&glitch_now"
-    end
-    if glitch_now > $glitch_max_fc
-      set glitch_max_fc = "$&glitch_now"
+      if glitch_now < $glitch_min_fc
+        set glitch_min_fc = "$&glitch_now"
+      end
+      if glitch_now > $glitch_max_fc
+        set glitch_max_fc = "$&glitch_now"
+      end
     end
   end
 end
@@ -303,7 +303,7 @@ end
 echo "pbias_kick_uv = $pbias_kick_uv"
 echo "line_kick_mv = $line_kick_mv"
 
-* worst one-LSB settling, and the glitch extremes over every step above
+* worst settling and glitch extremes over the one-LSB steps
 echo "settle_max_ns = $settle_max_ns"
 echo "glitch_min_fc = $glitch_min_fc"
 echo "glitch_max_fc = $glitch_max_fc"
