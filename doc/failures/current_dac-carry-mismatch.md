@@ -1,0 +1,40 @@
+# current_dac: negative carries under kit mismatch
+
+## 1. Observation
+
+With units of 0.2 x 0.5 um (a segment was one device of m=8), 100 kit mismatch samples at tt gave a carry step of 159 +- 288 nA against an LSB of 123 nA. In 83 of the 100 samples at least one carry was negative, the worst at -5.6 LSB. The figures come from the schematic.
+
+## 2. Cause
+
+The PDK's mismatch model for `sg13_lv_pmos` draws a threshold shift of 2.2 mV um over the root of the gate area, a mobility factor of 0.33% um over the same root, and a width error of 4 nm and a length error of 2 nm for every device, whatever its multiplier. On a 0.2 um wide device the width error alone is 2%, and it is shared by all eight units of a segment, so it does not average out. The threshold term of a 0.8 um2 segment at a gm/I near 7 per volt adds another 2%. A carry compares one segment with the six binary bits below it, so both groups add, and 288 nA follows from these terms.
+
+## 3. Fix
+
+Every element is now one device made of fingers (`ng`) of a 0.5 x 0.73 um unit, so the width error is 4 nm against the whole width (0.1% for a segment). The unit area per LSB is 3.65 times that of the first design and the LSB itself is 1.7 times larger, as the span requires. Bits 0 to 2 are 0.2 to 0.5 um wide and at most 2.8 um long, trimmed to 1, 2 and 4 LSB at tt, and without mismatch every step stays above 0.43 LSB at the corners and crossings that were run.
+
+From the terms in section 2 the spread of a carry should then be about 0.75 LSB, against 2.3 LSB before. A carry stays positive in every one of 10 samples only with a spread near 0.3 LSB, which needs about six times the present area (18 um2 a segment) by those terms. The samples in section 5 spread wider than 0.75 LSB, and the cause of that difference was not found, so the area needed may be larger still.
+
+## 4. Why the area stops here
+
+The sources are switched at their gates, so a segment that turns on draws its gate and channel charge from the shared gate line. That charge grows with the gate area and moves the line (by up to 13.6 mV at tt), and every segment already on loses current until the line recovers. At the present area the glitch therefore grows with the code (-6.1 fC for the step from 960 to 959 at tt), and the worst one-LSB settling is 3.12 ns at tt and 3.62 ns at ss, -40 C, 1.14 V. The line's time constant grows with the gate area on it, so six times the area would, by that scaling, take the settling well past the 4 ns allowed unless the line current grew to about 5 mA. This is an estimate, and that size was not simulated.
+
+Steering the current of a static source between `tail` and a dump avoids the gate charge, but it needs a switch above `tail`. At 1.14 V and `tail` at 0.85 V only 0.29 V is left, which a source in saturation needs for itself. A cascode switched at its gate needs four devices for each of the 21 elements, 84 in all, against a budget of 70.
+
+## 5. Results
+
+The table gives the smallest step over every code, tail voltage and range, from `signoff sim -j 1 --samples 10 --corner tt --out build/signoff/dac_mm signoff/ovesta.toml current_dac` on the schematic. 10 of the 10 samples have a negative step, so the row `dac_min_step_mismatch` (at least 0.25 LSB in every sample) is not met.
+
+| Sample | Smallest step (LSB) | Negative steps at tail 0.7 V | Carry 511 to 512 (LSB) | Carry 31 to 32 (LSB) |
+|---|---|---|---|---|
+| 1 | -2.24 | 9 | -1.80 | 1.28 |
+| 2 | -2.48 | 13 | -0.89 | 0.49 |
+| 3 | -1.09 | 18 | 3.00 | -0.81 |
+| 4 | -0.46 | 16 | 0.57 | -0.19 |
+| 5 | -2.00 | 9 | 0.20 | 1.01 |
+| 6 | -1.36 | 6 | 0.80 | 1.95 |
+| 7 | -1.78 | 4 | 1.58 | 2.12 |
+| 8 | -0.96 | 3 | 0.12 | 1.40 |
+| 9 | -1.34 | 4 | 0.20 | 0.52 |
+| 10 | -1.30 | 5 | 0.41 | 0.28 |
+
+A negative carry 511 to 512 is a segment against the binary bits, and a negative carry 31 to 32 is bit 5 against bits 0 to 4, which repeats in all 16 blocks of 64 codes.
