@@ -22,9 +22,9 @@ C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=vdd}
 T {35 pbias units, 350 uA} 40 -490 0 0 0.2 0.2 {}
 T {---- gate line ----} 240 -800 0 0 0.3 0.3 {}
 T {The sources hang on a diode line fed from pbias
-through an NMOS mirror. Its 600 uA sets how far
+through an NMOS mirror. Its 800 uA sets how far
 the line moves when a gate turns on, and so the
-glitch at high codes (about 1 fC per segment on).} 240 -760 0 0 0.2 0.2 {}
+settling and the glitch at high codes.} 240 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M2 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -470 0 0 {name=l6 lab=reference}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 320 30 0 0 {name=l26 lab=gate[14:0]}
 C {lab_pin.sym} 280 0 0 0 {name=l27 lab=msb[14:0]}
 C {lab_pin.sym} 320 0 0 0 {name=l28 lab=vdd}
-T {off in 0.3 ns} 340 10 0 0 0.2 0.2 {}
+T {short, for a fast turn-off} 340 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10[14:0] l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l29 lab=gate[14:0]}
 C {lab_pin.sym} 320 230 0 0 {name=l30 lab=gate_line}
@@ -114,10 +114,10 @@ C {lab_pin.sym} 1120 230 0 0 {name=l54 lab=tail}
 C {lab_pin.sym} 1080 200 0 0 {name=l55 lab=lsb_gate[0]}
 C {lab_pin.sym} 1120 200 0 0 {name=l56 lab=vdd}
 T {bit 0} 1140 210 0 0 0.2 0.2 {}
-T {Bits 0 to 2 are no longer than 2.8 um, so that their channel
-settles within the 4 ns, and no narrower than 0.2 um, so that
-they keep their weight from ff -40 C to ss 125 C. The lengths
-are trimmed for 1, 2 and 4 LSB at tt with tail at 0.7 V.} 700 280 0 0 0.2 0.2 {}
+T {Bits 0 to 2 are no longer than 2.8 um, to keep their gates
+small, and no narrower than 0.2 um, so that they keep their
+weight from ff -40 C to ss 125 C. The lengths are trimmed
+for 1, 2 and 4 LSB at tt with tail at 0.7 V.} 700 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M17[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l58 lab=lsb_gate[5:0]}
