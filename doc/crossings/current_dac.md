@@ -25,6 +25,8 @@ Every figure comes from the schematic netlist with estimated wire loads, in the 
 |---|---|---|---|---|---|
 | `tt` | tt, 27 C, 1.2 V | 0.493, 0.481, 0.464 | 4.82, 4.70, 4.54 | 0.80 | 319 to 522 |
 | `tt_cold` | tt, -40 C, 1.14 V | 0.483, 0.472, 0.457 | 4.72, 4.62, 4.47 | 0.43 | 313 to 506 |
+| `tt_hot` | tt, 125 C, 1.14 V | 0.491, 0.478, 0.463 | 4.80, 4.67, 4.53 | 0.87 | 310 to 504 |
+| `ss` | ss, 125 C, 1.14 V, wcs | 0.486, 0.474, 0.458 | 4.75, 4.63, 4.48 | 0.87 | 249 to 403 |
 | `ss_cold_wcs` | ss, -40 C, 1.14 V, wcs | 0.473, 0.464, 0.450 | 4.63, 4.54, 4.40 | 0.69 | 244 to 392 |
 
 The second table gives the gate line and the one-LSB steps of the transient section (11 pairs of steps at every carry type). The overhead is the supply current of the block less its output current, at tt in range 1 for the first row.
@@ -33,6 +35,8 @@ The second table gives the gate line and the one-LSB steps of the transient sect
 |---|---|---|---|---|
 | `tt` | 245 | 3.12 | -6.1 to 4.8 | 1003 |
 | `tt_cold` | 163 | 2.99 | -6.0 to 4.7 | 970 |
+| `tt_hot` | 255 | 3.44 | -5.6 to 4.9 | 968 |
+| `ss` | 208 | 4.07 | -5.6 to 5.0 | 771 |
 | `ss_cold_wcs` | 110 | 3.62 | -6.2 to 4.6 | 745 |
 
 ## 4. Runs
@@ -62,8 +66,9 @@ The smallest step was also taken in 10 fixed-seed mismatch samples at tt, by `si
 The following points are not met or were not run.
 
 - Under mismatch a step goes negative in 10 of 10 samples (section 5).
-- The span and LSB fractions stay inside the window of section 2 at tt, but the span fraction falls to 0.450 at `ss_cold_wcs` (range 3), under the 0.455 needed at the lowest alpha. The fractions move by about 3% between ranges 0 and 3 because the sources and the line diode run at a different Vds from the base.
-- A one-LSB step moves -6.2 to 4.8 fC across the runs, against 0.35 fC at tt for the first design. The glitch grows with the number of segments on, because every gate that turns on draws its charge from the shared line.
-- The overhead is 1003 uA at tt (about 1.2 mW), where the plan allows 0.3 mW for the block. Most of it is the 800 uA that holds the gate line stiff enough to settle in 4 ns at ss, -40 C, 1.14 V.
+- The span and LSB fractions stay inside the window of section 2 at tt, but the span fraction falls to 0.450 at `ss_cold_wcs` (range 3), under the 0.455 needed at the lowest alpha. The fractions fall by about 6% from range 0 to range 3 at every corner, and the cause was not isolated.
+- A one-LSB step moves -6.2 to 5.0 fC across the runs, against 0.35 fC at tt for the first design. The glitch grows with the number of segments on, because every gate that turns on draws its charge from the shared line.
+- The overhead is 1003 uA at tt (about 1.2 mW), where the plan allows 0.3 mW for the block. Most of it is the 800 uA of the gate line and the 200 uA of its mirror, which set the settling.
 - The alpha range of section 2 is inferred from the spread of the proportional gain, not measured on the ring at each corner.
-- The runs tt_hot, ss, ff, ss_cold_bcs, ff_hot_wcs, ff_hot_bcs have not been run yet.
+- The worst one-LSB settling is 4.07 ns at `ss`, over the 4 ns of the row `dac_settling`.
+- The runs ff, ss_cold_bcs, ff_hot_wcs, ff_hot_bcs have not been run yet.
