@@ -17,47 +17,45 @@ C {ipin.sym} -700 -160 0 0 {name=p7 lab=dn}
 C {ipin.sym} -700 -120 0 0 {name=p8 lab=dnb}
 C {iopin.sym} -700 -80 0 1 {name=p9 lab=tail}
 T {UP half} -40 -120 0 0 0.3 0.3 {}
-T {DN half} -40 180 0 0 0.3 0.3 {}
-T {Cascode bias replica} -40 480 0 0 0.3 0.3 {}
-T {Dump follower} -40 780 0 0 0.3 0.3 {}
-T {Wire loads} -40 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
-T {14 units for 140 uA} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {Pump mirror ratio: 14 P units, so I_cp sits near 0.3 of the
+tail current. The sink (M10, M11) copies 14 units too} -40 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ps}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {own well on ps, 30 mV drop at tail 0.85 V} 260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32u keeps ps 10 mV above tail, so UP stays flat to 0.85 V} 260 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=ps}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=upb}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=ps}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M2} 560 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=ps}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=up}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=dump}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=ps}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {12u puts the reset charge near zero} 860 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20u puts the reset charge near zero} 860 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=up}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=ps}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M4} 1160 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=dump}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=upb}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=ps}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8u keeps nc above the cascode knee} -40 350 0 0 0.15 0.15 {}
+T {DN half} -40 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16u keeps the cascode out of triode at tail 0.5 V} -40 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 270 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=dn}
 C {lab_pin.sym} 20 330 0 1 {name=l23 lab=nc}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M6} 260 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 270 0 1 {name=l25 lab=dump}
 C {lab_pin.sym} 280 300 0 0 {name=l26 lab=dnb}
@@ -75,108 +73,145 @@ C {lab_pin.sym} 920 270 0 1 {name=l33 lab=nc}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=dn}
 C {lab_pin.sym} 920 330 0 1 {name=l35 lab=dump}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=6u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
-T {cascode keeps DN flat from tail 0.5 to 0.85 V} 1160 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=32u ng=4 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {cascode on nbias, wide so that ns stays near 0.15 V} 1160 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=nc}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=cb}
+C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=ns}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=1u w=2u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
-T {14 units for 140 uA} 1460 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=1u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {14 sink units, gate from the replica loop} 1460 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 270 0 1 {name=l41 lab=ns}
-C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=nbias}
+C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one P unit, so the sink copies the source} -40 650 0 0 0.15 0.15 {}
+T {Replica at the tail voltage} -40 480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one UP unit, drain held at x} -40 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=pbias}
-C {lab_pin.sym} 20 630 0 1 {name=l47 lab=cb}
+C {lab_pin.sym} 20 630 0 1 {name=l47 lab=x}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M13 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one cascode unit, diode} 260 650 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 570 0 1 {name=l49 lab=cb}
-C {lab_pin.sym} 280 600 0 0 {name=l50 lab=cb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M13 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one cascode unit} 260 650 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 570 0 1 {name=l49 lab=g}
+C {lab_pin.sym} 280 600 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 320 630 0 1 {name=l51 lab=nr}
 C {lab_pin.sym} 320 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one N unit at the P unit current} 560 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one sink unit, diode through M13} 560 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 570 0 1 {name=l53 lab=nr}
-C {lab_pin.sym} 580 600 0 0 {name=l54 lab=nbias}
+C {lab_pin.sym} 580 600 0 0 {name=l54 lab=g}
 C {lab_pin.sym} 620 630 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8u/0.5u for inputs of 0.5 to 0.85 V} -40 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 870 0 1 {name=l57 lab=da}
-C {lab_pin.sym} -20 900 0 0 {name=l58 lab=tail}
-C {lab_pin.sym} 20 930 0 1 {name=l59 lab=ot}
-C {lab_pin.sym} 20 900 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M16 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M20 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u against 4u in M21 puts x 20 to 30 mV above dump, where ps
+sits. The replica unit then sees the drain voltage of the UP
+units at every tail voltage, on the knee near 0.85 V too} 860 650 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 570 0 1 {name=l57 lab=x}
+C {lab_pin.sym} 880 600 0 0 {name=l58 lab=w}
+C {lab_pin.sym} 920 630 0 1 {name=l59 lab=g}
+C {lab_pin.sym} 920 600 0 1 {name=l60 lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {level shift from dump, own well} 1160 650 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 570 0 1 {name=l61 lab=dump}
+C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=w}
+C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=w}
+C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one N unit for the level shift} 1460 650 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 570 0 1 {name=l65 lab=w}
+C {lab_pin.sym} 1480 600 0 0 {name=l66 lab=nbias}
+C {lab_pin.sym} 1520 630 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1520 600 0 1 {name=l68 lab=vss}
+T {Dump follower} -40 780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide pair for inputs of 0.5 to 0.85 V} -40 950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 870 0 1 {name=l69 lab=da}
+C {lab_pin.sym} -20 900 0 0 {name=l70 lab=tail}
+C {lab_pin.sym} 20 930 0 1 {name=l71 lab=ot}
+C {lab_pin.sym} 20 900 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M16 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M15} 260 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 870 0 1 {name=l61 lab=dump}
-C {lab_pin.sym} 280 900 0 0 {name=l62 lab=dump}
-C {lab_pin.sym} 320 930 0 1 {name=l63 lab=ot}
-C {lab_pin.sym} 320 900 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M17 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {16u keeps the pair saturated at tail 0.85 V} 560 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 870 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 580 900 0 0 {name=l66 lab=da}
-C {lab_pin.sym} 620 930 0 1 {name=l67 lab=da}
-C {lab_pin.sym} 620 900 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=M18 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 1 {name=l73 lab=dump}
+C {lab_pin.sym} 280 900 0 0 {name=l74 lab=dump}
+C {lab_pin.sym} 320 930 0 1 {name=l75 lab=ot}
+C {lab_pin.sym} 320 900 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M17 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Fingers of 10u or less. A single 80u finger models 0.25 V
+more threshold and put the pair in triode at tail 0.85 V} 560 950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 870 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 580 900 0 0 {name=l78 lab=da}
+C {lab_pin.sym} 620 930 0 1 {name=l79 lab=da}
+C {lab_pin.sym} 620 900 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=M18 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as M17} 860 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 870 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 880 900 0 0 {name=l70 lab=da}
-C {lab_pin.sym} 920 930 0 1 {name=l71 lab=dump}
-C {lab_pin.sym} 920 900 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M19 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {4 units for 40 uA} 1160 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 870 0 1 {name=l73 lab=ot}
-C {lab_pin.sym} 1180 900 0 0 {name=l74 lab=nbias}
-C {lab_pin.sym} 1220 930 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1220 900 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-T {0.94 pF, a 200 ps pulse moves dump 30 mV} 1520 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1500 870 0 1 {name=l77 lab=dump}
-C {lab_pin.sym} 1500 930 0 1 {name=l78 lab=vss}
-T {Floorplan of 60 x 45 um with sources on top, switches in the middle, sink and cascode arrays below, follower and 25 um capacitor at the right} -40 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C2 model=cparasitic C=1.5f spiceprefix=X}
-T {ps 15 um} 20 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 1170 0 0 {name=l79 lab=ps}
-C {lab_pin.sym} 0 1230 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C3 model=cparasitic C=1.5f spiceprefix=X}
-T {nc 15 um} 220 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 200 1170 0 0 {name=l81 lab=nc}
-C {lab_pin.sym} 200 1230 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-T {ns 20 um} 420 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 1170 0 0 {name=l83 lab=ns}
-C {lab_pin.sym} 400 1230 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-T {cb 30 um} 620 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 1170 0 0 {name=l85 lab=cb}
-C {lab_pin.sym} 600 1230 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
-T {dump 40 um} 820 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 1170 0 0 {name=l87 lab=dump}
-C {lab_pin.sym} 800 1230 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C7 model=cparasitic C=0.6f spiceprefix=X}
-T {da 6 um} 1020 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 1170 0 0 {name=l89 lab=da}
-C {lab_pin.sym} 1000 1230 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C8 model=cparasitic C=0.6f spiceprefix=X}
-T {ot 6 um} 1220 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 1170 0 0 {name=l91 lab=ot}
-C {lab_pin.sym} 1200 1230 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-T {tail inside the block 20 um} 1420 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 1170 0 0 {name=l93 lab=tail}
-C {lab_pin.sym} 1400 1230 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=C10 model=cparasitic C=2.5f spiceprefix=X}
-T {pbias inside the block 25 um} 1620 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1600 1170 0 0 {name=l95 lab=pbias}
-C {lab_pin.sym} 1600 1230 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-T {nbias inside the block 30 um} 1820 1230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1800 1170 0 0 {name=l97 lab=nbias}
-C {lab_pin.sym} 1800 1230 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 920 870 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 880 900 0 0 {name=l82 lab=da}
+C {lab_pin.sym} 920 930 0 1 {name=l83 lab=dump}
+C {lab_pin.sym} 920 900 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M19 l=1u w=2u ng=1 m=22 model=sg13_lv_nmos spiceprefix=X}
+T {22 N units, at least the pump current at every range} 1160 950 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 870 0 1 {name=l85 lab=ot}
+C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=nbias}
+C {lab_pin.sym} 1220 930 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1220 900 0 1 {name=l88 lab=vss}
+T {Level shift and dump capacitor} -40 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+T {0.94 pF, a 200 ps pulse moves dump 30 mV} 20 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1170 0 1 {name=l89 lab=dump}
+C {lab_pin.sym} 0 1230 0 1 {name=l90 lab=vss}
+T {Wire loads} -40 1380 0 0 0.3 0.3 {}
+T {Floorplan of 70 x 50 um with sources on top, switches in the middle, sink and cascode arrays below, follower and 25 um capacitor at the right} -40 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+T {ps 30 um} 20 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1470 0 0 {name=l91 lab=ps}
+C {lab_pin.sym} 0 1530 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+T {nc 30 um} 220 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 1470 0 0 {name=l93 lab=nc}
+C {lab_pin.sym} 200 1530 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+T {ns 30 um} 420 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 1470 0 0 {name=l95 lab=ns}
+C {lab_pin.sym} 400 1530 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+T {g 30 um} 620 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 1470 0 0 {name=l97 lab=g}
+C {lab_pin.sym} 600 1530 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+T {x 10 um} 820 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 1470 0 0 {name=l99 lab=x}
+C {lab_pin.sym} 800 1530 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+T {w 10 um} 1020 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1470 0 0 {name=l101 lab=w}
+C {lab_pin.sym} 1000 1530 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C8 model=cparasitic C=0.6f spiceprefix=X}
+T {nr 6 um} 1220 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 1470 0 0 {name=l103 lab=nr}
+C {lab_pin.sym} 1200 1530 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+T {dump 50 um} 1420 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 1470 0 0 {name=l105 lab=dump}
+C {lab_pin.sym} 1400 1530 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+T {da 10 um} 1620 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 1470 0 0 {name=l107 lab=da}
+C {lab_pin.sym} 1600 1530 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+T {ot 10 um} 1820 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1800 1470 0 0 {name=l109 lab=ot}
+C {lab_pin.sym} 1800 1530 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+T {tail inside the block 20 um} 2020 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2000 1470 0 0 {name=l111 lab=tail}
+C {lab_pin.sym} 2000 1530 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 1500 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+T {pbias inside the block 30 um} 2220 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2200 1470 0 0 {name=l113 lab=pbias}
+C {lab_pin.sym} 2200 1530 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=C14 model=cparasitic C=4f spiceprefix=X}
+T {nbias inside the block 40 um} 2420 1530 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2400 1470 0 0 {name=l115 lab=nbias}
+C {lab_pin.sym} 2400 1530 0 0 {name=l116 lab=vss}
