@@ -89,13 +89,12 @@ let failures = 0
 * Match over tail 0.5 to 0.85 V at every range
 * ----------------------------------------------------------------------------
 
-* Both halves on at once is the state of every reset pulse, and the dump node
-* then carries no current, as in operation. A half held on alone makes the
-* follower sink or source the whole other half for good, which moves dump by
-* up to 0.2 V; those single-state figures are printed for reference only.
+* Match is read with both halves on, the state of every reset pulse, in which
+* dump carries no current. UP and DN read alone set the scale. A half held on
+* alone makes the follower absorb the other half for good, which moves dump
+* and the replica with it, so its difference is not a figure of the pump.
 let worst_pct    = 0
 let worst_signed = 0
-let single_pct   = 0
 let ratio_min    = 100
 let dump_mv      = 0
 let icp_r1       = 0
@@ -176,7 +175,6 @@ while code < 4
   let dn_ua  = dn_sweep * 1e6
   let net_ua = net_sweep * 1e6
   let mismatch = 200 * net_ua / (up_ua + dn_ua)
-  let single   = 200 * (up_ua - dn_ua) / (up_ua + dn_ua)
   let ratio    = follower_sweep * 1e6 / dn_ua
   let dump_err = dump_sweep * 1e3
 
@@ -192,15 +190,6 @@ while code < 4
     if -low > high
       let worst_signed = low
     end
-  end
-  let single_high = vecmax(single)
-  let single_low  = vecmin(single)
-  let single_worst = single_high
-  if -single_low > single_high
-    let single_worst = -single_low
-  end
-  if single_worst > single_pct
-    let single_pct = single_worst
   end
   let ratio_low = vecmin(ratio)
   if ratio_low < ratio_min
@@ -224,7 +213,6 @@ while code < 4
   echo "mismatch_pct_r$&code = $&worst"
   echo "mismatch_low_pct_r$&code = $&low"
   echo "mismatch_high_pct_r$&code = $&high"
-  echo "single_state_pct_r$&code = $&single_worst"
   echo "follower_ratio_r$&code = $&ratio_low"
   echo "dump_error_mv_r$&code = $&dump_worst"
 
@@ -248,7 +236,6 @@ end
 
 echo "mismatch_max_pct = $&worst_pct"
 echo "mismatch_worst_signed_pct = $&worst_signed"
-echo "single_state_max_pct = $&single_pct"
 echo "follower_ratio_min = $&ratio_min"
 echo "dump_error_max_mv = $&dump_mv"
 let failures = failures + sweep_failed
