@@ -1,43 +1,60 @@
 Ovesta output buffer bench
 * ==========================================================================
-* output_buffer.spice    Duty cycle, delay and current of the buffer
+* output_buffer.spice    Buffers on the ring, tail margin, duty and power
 * ==========================================================================
 
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 * --------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias and the ring on its tail current
 * --------------------------------------------------------------------------
+
+.param itail=464u common=0.4
+.param b4=0 b3=1 b2=1 b1=1 b0=0
 
 * Each buffer has its own supply source so that its current can be read.
-vvdd_out vdd_out 0 {vdd}
-vvdd_div vdd_div 0 {vdd}
-vvdd_bias vdd_bias 0 {vdd}
+vvdd      vdd      0 {vdd}
+vvdd_out  vdd_out  0 {vdd}
+vvdd_div  vdd_div  0 {vdd}
+venable   enable   0 {vdd}
+vrange1   range1   0 0
+vrange0   range0   0 {vdd}
 
-* nbias unit from a diode fed with 10 uA, as the bias block's unfiltered
-* nbuffer line gives it; its ripple shows what the buffers put on that line
-ibias vdd_bias nbias 10u
-xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xbias vdd 0 enable range1 range0 pbias nbias nbuffer bias
 
-* --------------------------------------------------------------------------
-* Ring-like drive
-* --------------------------------------------------------------------------
-
-* Trapezoids from 0 to 0.75 V around the common mode, with edges of a
-* quarter period, through 1 kOhm (the output resistance of a ring stage).
-.param period=1.333n common=0.375 swing=0.75
-.param edge={period/4} flat={period/4}
-vdrive_p drive_p 0 pulse({common-swing/2} {common+swing/2} 0 {edge} {edge} {flat} {period})
-vdrive_n drive_n 0 pulse({common+swing/2} {common-swing/2} 0 {edge} {edge} {flat} {period})
-rsource_p drive_p inp 1k
-rsource_n drive_n inn 1k
+* The ring runs on a tail current set to its operating point at each
+* frequency, which the control block below finds from the ring itself.
+itail  0 tail {itail}
+vband4 band4 0 {vdd*b4}
+vband3 band3 0 {vdd*b3}
+vband2 band2 0 {vdd*b2}
+vband1 band1 0 {vdd*b1}
+vband0 band0 0 {vdd*b0}
+xring  vdd 0 tail band4 band3 band2 band1 band0 outp outn ring
 
 * --------------------------------------------------------------------------
-* Buffers and loads
+* Buffers and their loads, with the core's wire estimates
 * --------------------------------------------------------------------------
 
-xclk_out vdd_out 0 nbias inp inn clk_out output_buffer
-xclk_div vdd_div 0 nbias inp inn clk_div output_buffer
+xclk_out vdd_out 0 nbuffer outp outn clk_out output_buffer
+xclk_div vdd_div 0 nbuffer outp outn clk_div output_buffer
 cclk_out clk_out 0 200f
-cclk_div clk_div 0 15f
+vratio1  ratio1 0 {vdd}
+vratio0  ratio0 0 0
+xdivider vdd 0 clk_div ratio1 ratio0 div_raw divider
+xdivbuf  div div_raw vdd 0 sg13g2_buf_2
+
+xw_outp   outp    0 cparasitic c=3f
+xw_outn   outn    0 cparasitic c=3f
+xw_clkdiv clk_div 0 cparasitic c=3f
+xw_divraw div_raw 0 cparasitic c=1.5f
+
+* Static copy on the same bias line, both inputs at the ring's common mode
+vcommon  common_in 0 {common}
+xstatic  vdd 0 nbuffer common_in common_in static_out output_buffer
+
+.ic v(xring.ap)=0.6 v(xring.an)=0 v(xring.bp)=0 v(xring.bn)=0.6
++   v(outp)=0.6 v(outn)=0
 
 .option method=trap
 
@@ -45,120 +62,145 @@ cclk_div clk_div 0 15f
 set noaskquit
 
 * ------------------------------------------------------------------------
-* Cases
+* Cases: target frequency, band and a first tail current
 * ------------------------------------------------------------------------
 
-compose case_mhz    values 750  750   750  1000  1350 1350  1350 1800
-compose case_common values 0.2  0.375 0.5  0.375 0.2  0.375 0.5  0.375
-let cases       = 8
-let duty_out    = vector(8)
-let duty_div    = vector(8)
-let delay_out   = vector(8)
-let delay_div   = vector(8)
-let current_out = vector(8)
-let current_div = vector(8)
-let low_out     = vector(8)
-let high_out    = vector(8)
-let ripple      = vector(8)
+compose case_mhz   values 750  1000 1350
+compose case_band  values 20   14   6
+compose case_guess values 400u 464u 560u
+let cases       = 3
+let found_mhz   = vector(3)
+let duty_out    = vector(3)
+let duty_div    = vector(3)
+let tail_ua     = vector(3)
+let tail_v      = vector(3)
+let common_v    = vector(3)
+let current_out = vector(3)
+let current_div = vector(3)
+let failures    = 0
 let supply      = 0
-let cin         = 0
 
-* Results live in the const plot, because every run's own plot is destroyed.
 op
-let const.supply = v(vdd_out)
+let const.supply = v(vdd)
 destroy all
 setplot const
 
 let run = 0
 while run < cases
+  let band = case_band[run]
+  let bit4 = floor(band/16)
+  let bit3 = floor(band/8) - 2*floor(band/16)
+  let bit2 = floor(band/4) - 2*floor(band/8)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit0 = band - 2*floor(band/2)
+  alterparam b4=$&bit4
+  alterparam b3=$&bit3
+  alterparam b2=$&bit2
+  alterparam b1=$&bit1
+  alterparam b0=$&bit0
+
+  * Two runs: the tail current is rescaled after the first by the ring's own
+  * exponent (f goes as I to the 0.74), and the second run is measured.
+  let current = case_guess[run]
   let period = 1e-6/case_mhz[run]
-  let common = case_common[run]
-  alterparam period=$&period
-  alterparam common=$&common
-  reset
-  save inp inn nbias clk_out clk_div vvdd_out#branch vvdd_div#branch
-  let half = supply/2
-  let tstep = period/200
-  let tstop = 16*period
-  let tfrom = 8*period
-  tran $&tstep $&tstop 0 $&tstep
+  let attempt = 0
+  while attempt < 2
+    alterparam itail=$&current
+    reset
+    save outp outn tail clk_out clk_div vvdd_out#branch vvdd_div#branch
+    let half  = supply/2
+    let tstep = period/200
+    let tstop = 22*period
+    let tfrom = 10*period
+    tran $&tstep $&tstop 0 $&tstep
 
-  meas tran out_rise when v(clk_out)=$&half rise=1 td=$&tfrom
+    let first = -1
+    let last = -1
+    meas tran first when v(outp)=v(outn) rise=1 td=$&tfrom
+    meas tran last  when v(outp)=v(outn) rise=9 td=$&tfrom
+    if first < 0 or last <= first
+      let const.failures = const.failures + 1
+      break
+    end
+    let measured = 8/(last - first)
+    let ratio = 1e6*case_mhz[run]/measured
+    let current = current * exp(ln(ratio)/0.74)
+    let attempt = attempt + 1
+    if attempt < 2
+      destroy all
+    end
+  end
+
+  meas tran out_rise when v(clk_out)=$&half rise=1 td=$&first
   meas tran out_fall when v(clk_out)=$&half fall=1 td=$&out_rise
-  meas tran out_next when v(clk_out)=$&half rise=2 td=$&tfrom
-  meas tran div_rise when v(clk_div)=$&half rise=1 td=$&tfrom
+  meas tran out_next when v(clk_out)=$&half rise=5 td=$&first
+  meas tran div_rise when v(clk_div)=$&half rise=1 td=$&first
   meas tran div_fall when v(clk_div)=$&half fall=1 td=$&div_rise
-  meas tran div_next when v(clk_div)=$&half rise=2 td=$&tfrom
-  let search_out = out_rise - period
-  let search_div = div_rise - period
-  meas tran in_out when v(inp)=v(inn) rise=1 td=$&search_out
-  meas tran in_div when v(inp)=v(inn) rise=1 td=$&search_div
-  meas tran iout avg i(vvdd_out) from=$&tfrom to=$&tstop
-  meas tran idiv avg i(vvdd_div) from=$&tfrom to=$&tstop
-  meas tran vlow min v(clk_out) from=$&tfrom to=$&tstop
-  meas tran vhigh max v(clk_out) from=$&tfrom to=$&tstop
-  meas tran bias_high max v(nbias) from=$&tfrom to=$&tstop
-  meas tran bias_low min v(nbias) from=$&tfrom to=$&tstop
+  meas tran div_next when v(clk_div)=$&half rise=5 td=$&first
+  meas tran iout avg i(vvdd_out) from=$&first to=$&last
+  meas tran idiv avg i(vvdd_div) from=$&first to=$&last
+  meas tran vtail avg v(tail) from=$&first to=$&last
+  meas tran vpos avg v(outp) from=$&first to=$&last
+  meas tran vneg avg v(outn) from=$&first to=$&last
 
-  let const.duty_out[run]    = 100*(out_fall - out_rise)/(out_next - out_rise)
-  let const.duty_div[run]    = 100*(div_fall - div_rise)/(div_next - div_rise)
-  let const.delay_out[run]   = out_rise - in_out
-  let const.delay_div[run]   = div_rise - in_div
+  * duty over four output cycles
+  let const.found_mhz[run]   = measured*1e-6
+  let const.duty_out[run]    = 100*(out_fall - out_rise)/((out_next - out_rise)/4)
+  let const.duty_div[run]    = 100*(div_fall - div_rise)/((div_next - div_rise)/4)
   let const.current_out[run] = -iout
   let const.current_div[run] = -idiv
-  let const.low_out[run]     = vlow
-  let const.high_out[run]    = vhigh
-  let const.ripple[run]      = bias_high - bias_low
+  let const.tail_v[run]      = vtail
+  let const.common_v[run]    = (vpos + vneg)/2
+  let const.tail_ua[run]     = @itail[dc]*1e6
   destroy all
+  setplot const
   let run = run + 1
 end
 
 * ------------------------------------------------------------------------
-* Input capacitance
+* Tail source of the static copy at each ring common mode
 * ------------------------------------------------------------------------
 
-* Small signal at the balanced point, both buffers on one input, per buffer.
-alterparam period=1.333n
-alterparam common=0.375
-alterparam swing=0
-reset
-save all
-alter vdrive_p ac=1
-ac lin 1 1e9 1e9
-let admittance = (v(drive_p) - v(inp))/1e3/v(inp)
-let const.cin = imag(admittance)/(2*pi*1e9)/2
-destroy all
-setplot const
+let buffer_tail_ua = vector(3)
+let margin_mv      = vector(3)
+let run = 0
+while run < cases
+  let level = common_v[run]
+  alterparam common=$&level
+  reset
+  op
+  let const.buffer_tail_ua[run] = @n.xstatic.xm1.nsg13_lv_pmos[ids]*1e6
+  let const.margin_mv[run] = 1e3*(@n.xstatic.xm1.nsg13_lv_pmos[vds] - @n.xstatic.xm1.nsg13_lv_pmos[vdss])
+  destroy all
+  setplot const
+  let run = run + 1
+end
 
 * ------------------------------------------------------------------------
 * Table and figures
 * ------------------------------------------------------------------------
 
 echo
-echo "MHz   common (V)   duty out / div (%)   delay out / div (ps)   current out / div (uA)"
+echo "MHz   tail (uA, V)   common (V)   duty out / div (%)   buffer tail (uA)   margin (mV)"
 let run = 0
 while run < cases
-  let mhz = case_mhz[run]
-  let cm = case_common[run]
-  let d1 = floor(duty_out[run]*10 + 0.5)/10
-  let d2 = floor(duty_div[run]*10 + 0.5)/10
-  let t1 = floor(delay_out[run]*1e12 + 0.5)
-  let t2 = floor(delay_div[run]*1e12 + 0.5)
-  let i1 = floor(current_out[run]*1e6 + 0.5)
-  let i2 = floor(current_div[run]*1e6 + 0.5)
-  echo "$&mhz   $&cm   $&d1 / $&d2   $&t1 / $&t2   $&i1 / $&i2"
+  let f  = floor(found_mhz[run] + 0.5)
+  let it = floor(tail_ua[run] + 0.5)
+  let vt = floor(tail_v[run]*1000 + 0.5)/1000
+  let cm = floor(common_v[run]*1000 + 0.5)/1000
+  let d1 = floor(duty_out[run]*100 + 0.5)/100
+  let d2 = floor(duty_div[run]*100 + 0.5)/100
+  let bt = floor(buffer_tail_ua[run]*10 + 0.5)/10
+  let mg = floor(margin_mv[run] + 0.5)
+  echo "$&f   $&it, $&vt   $&cm   $&d1 / $&d2   $&bt   $&mg"
   let run = run + 1
 end
 echo
 
-* Limits are taken over the 750 to 1350 MHz cases. The 1800 MHz case is
-* near the top band at the fast corner and is printed on its own.
 let duty_min = 100
 let duty_max = 0
-let delay_max_ps = 0
-let ripple_max_mv = 0
 let run = 0
-while run < 7
+while run < cases
   if duty_out[run] < duty_min
     let duty_min = duty_out[run]
   end
@@ -171,31 +213,22 @@ while run < 7
   if duty_div[run] > duty_max
     let duty_max = duty_div[run]
   end
-  if delay_out[run]*1e12 > delay_max_ps
-    let delay_max_ps = delay_out[run]*1e12
-  end
-  if delay_div[run]*1e12 > delay_max_ps
-    let delay_max_ps = delay_div[run]*1e12
-  end
-  if ripple[run]*1e3 > ripple_max_mv
-    let ripple_max_mv = ripple[run]*1e3
-  end
   let run = run + 1
 end
-let duty_1800_out   = duty_out[7]
-let duty_1800_div   = duty_div[7]
-let current_out_1000_ua = current_out[3]*1e6
-let current_div_1000_ua = current_div[3]*1e6
-let power_out_1000_mw   = current_out[3]*supply*1e3
-let power_div_1000_mw   = current_div[3]*supply*1e3
-let power_out_1350_mw   = current_out[5]*supply*1e3
-let power_div_1350_mw   = current_div[5]*supply*1e3
-let cin_ff              = cin*1e15
-let low_out_v           = low_out[5]
-let high_out_v          = high_out[5]
-print duty_min duty_max delay_max_ps duty_1800_out duty_1800_div
-print current_out_1000_ua current_div_1000_ua power_out_1000_mw power_div_1000_mw
-print power_out_1350_mw power_div_1350_mw cin_ff low_out_v high_out_v ripple_max_mv
+let margin_min_mv    = vecmin(margin_mv)
+let common_max_v     = vecmax(common_v)
+let buffer_tail_min_ua = vecmin(buffer_tail_ua)
+let mhz_750  = found_mhz[0]
+let mhz_1000 = found_mhz[1]
+let mhz_1350 = found_mhz[2]
+let power_out_1000_mw = current_out[1]*supply*1e3
+let power_div_1000_mw = current_div[1]*supply*1e3
+let power_out_1350_mw = current_out[2]*supply*1e3
+let power_div_1350_mw = current_div[2]*supply*1e3
+print duty_min duty_max margin_min_mv common_max_v buffer_tail_min_ua
+print mhz_750 mhz_1000 mhz_1350
+print power_out_1000_mw power_div_1000_mw power_out_1350_mw power_div_1350_mw
+print failures
 .endc
 
 .end
