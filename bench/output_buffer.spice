@@ -58,6 +58,9 @@ xstatic  vdd 0 nbuffer common_in common_in static_out output_buffer
 
 .option method=trap
 
+* The static copy's operating point failed at ss, -40 C without a shunt.
+.option rshunt=1e12
+
 .control
 set noaskquit
 

@@ -14,15 +14,15 @@ C {ipin.sym} -400 -460 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -420 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 -440 0 0 {name=p6 lab=out}
 T {Input stage} -400 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=16u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
-T {16 units of 16u/0.5u, 160 uA. The low overdrive keeps it saturated
-with the inputs at a ring common mode of 0.45 V at 1.14 V} 40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=16u ng=2 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {14 units of 16u/0.5u, 140 uA. The low overdrive keeps it saturated
+with the inputs at a ring common mode of 0.43 V at 1.14 V} 40 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=src}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M13 l=0.5u w=16u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
-T {Local diode, two units, so M1 mirrors it eight times. The kickback of src
+T {Local diode, two units, so M1 mirrors it seven times. The kickback of src
 lands here and not on a shared line: a line of the bias core moved by
 3 mV when the tails hung on it, and every tail source with it} -420 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -230 0 0 {name=l53 lab=vdd}
@@ -35,14 +35,13 @@ C {lab_pin.sym} -180 -70 0 0 {name=l57 lab=pgate}
 C {lab_pin.sym} -220 -40 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} -180 -10 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} -180 -40 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {12u in its own well on src, so that src sits low enough for M1.
-About 15 fF on each ring output over a full swing} -300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16u in its own well on src, so that src sits low enough for M1} -300 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 -30 0 0 {name=l5 lab=src}
 C {lab_pin.sym} -120 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -80 30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} -80 0 0 0 {name=l8 lab=src}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l9 lab=src}
 C {lab_pin.sym} 80 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 120 30 0 0 {name=l11 lab=mirror}
@@ -59,8 +58,8 @@ C {lab_pin.sym} -120 200 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} -80 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -80 200 0 0 {name=l20 lab=vss}
 T {Inverter chain} 500 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:1 centres the duty cycle at tt over 750 to 1350 MHz} 540 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.8:1 centres the duty cycle at tt over 750 to 1350 MHz} 540 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -130 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 520 -70 0 0 {name=l23 lab=y1}

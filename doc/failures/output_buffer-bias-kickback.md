@@ -10,4 +10,4 @@ The tail drain `src` moves by about 0.2 V every half cycle as the pair switches,
 
 ## 3. Fix
 
-A 50 kOhm `rhigh` resistor now sits between `pbias` and the tail gates, whose own 1 pF takes the kickback. No DC current flows in it, so the bias is unchanged. The `output_buffer` bench, which carries the same filter stand-in, reads at most 0.93 mV peak to peak at tt, 0.81 mV at ss and 1.18 mV at ff.
+A 50 kOhm `rhigh` resistor now sits between `pbias` and the tail gates, whose own 1 pF takes the kickback. No DC current flows in it, so the bias is unchanged. The `output_buffer` bench, which carries the same filter stand-in, reads at most 0.93 mV peak to peak at tt, 0.81 mV at ss and 1.18 mV at ff. The current schematic no longer has that resistor: its tail mirrors a local diode of two units fed from `nbuffer`, so the kickback lands on that diode and not on a shared line. The current bench does not measure the ripple on `nbuffer`.

@@ -10,4 +10,4 @@ The mirror output `x` is pulled up by the pair current and pulled down by the mi
 
 ## 3. Fix
 
-The tail is 200 uA (20 bias units) and the first inverter is 1.6 um over 1 um. Over 750 to 1350 MHz and a common mode of 0.2 to 0.5 V, the `output_buffer` bench on the schematic gives 49.0 to 50.1% at tt, 46.5 to 49.3% at ss and 50.7 to 52.6% at ff.
+The tail was raised to 200 uA (20 bias units) and the first inverter set to 1.6 um over 1 um. Over 750 to 1350 MHz and a common mode of 0.2 to 0.5 V, the `output_buffer` bench of that schematic, driven by trapezoids, gave 49.0 to 50.1% at tt, 46.5 to 49.3% at ss and 50.7 to 52.6% at ff. The tail has since been lowered to 140 uA to keep it in saturation, see the note on the tail in triode, and the first inverter is now 1 um over 1 um.
