@@ -58,11 +58,10 @@ xw_early  early  0 cparasitic c=10f
 * Next stages: charge pump and a logic input
 * ----------------------------------------------------------------------------
 
-* Pump bias from one unit device of each kind at about 10 uA, set by rhigh.
-xpunit   pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xrpbias  pbias 0 0 rhigh w=0.5e-6 l=24e-6 m=1 b=0
-xnunit   nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xrnbias  vdd nbias 0 rhigh w=0.5e-6 l=26e-6 m=1 b=0
+* pump bias from the core's own bias block at range 2
+xbias    vdd 0 vdd vdd 0 pbias nbias nbuffer bias
+xw_pbias pbias 0 cparasitic c=15f
+xw_nbias nbias 0 cparasitic c=8f
 
 * tail held near 0.7 V as the ring holds it, by a divider and a MIM capacitor
 xrtail_up    vdd  tail 0 rhigh w=0.5e-6 l=10e-6 m=1 b=0
