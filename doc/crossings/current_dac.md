@@ -12,10 +12,10 @@ The span and the LSB are printed as fractions of the tail current at code 512, s
 
 | Quantity | Limit | Least or most over the runs below | Where |
 |---|---|---|---|
-| Span fraction | at least 0.455 | 0.450 (not met) | `ss_cold_wcs`, range 3, tail 0.85 V |
-| LSB fraction | at most 4.85e-4 | 4.82e-4 (met) | `tt`, range 0, tail 0.85 V |
-| Span at alpha 0.44 | at least 20% | 19.8% | as above |
-| LSB at alpha 1.03 | at most 5e-4 | 4.96e-4 | as above |
+| Span fraction | at least 0.455 | 0.437 (not met) | `ss_cold_bcs`, range 3, tail 0.85 V |
+| LSB fraction | at most 4.85e-4 | 5.02e-4 (not met) | `ff_hot_wcs`, range 0, tail 0.85 V |
+| Span at alpha 0.44 | at least 20% | 19.2% | as above |
+| LSB at alpha 1.03 | at most 5e-4 | 5.17e-4 | as above |
 
 ## 3. Results
 
@@ -27,9 +27,13 @@ Every figure comes from the schematic netlist with estimated wire loads, in the 
 | `tt_cold` | tt, -40 C, 1.14 V | 0.483, 0.472, 0.457 | 4.72, 4.62, 4.47 | 0.43 | 313 to 506 |
 | `tt_hot` | tt, 125 C, 1.14 V | 0.491, 0.478, 0.463 | 4.80, 4.67, 4.53 | 0.87 | 310 to 504 |
 | `ss` | ss, 125 C, 1.14 V, wcs | 0.486, 0.474, 0.458 | 4.75, 4.63, 4.48 | 0.87 | 249 to 403 |
+| `ff` | ff, -40 C, 1.26 V, bcs | 0.503, 0.491, 0.473 | 4.92, 4.80, 4.62 | 0.30 | 453 to 747 |
 | `ss_cold_wcs` | ss, -40 C, 1.14 V, wcs | 0.473, 0.464, 0.450 | 4.63, 4.54, 4.40 | 0.69 | 244 to 392 |
+| `ss_cold_bcs` | ss, -40 C, 1.14 V, bcs | 0.457, 0.449, 0.437 | 4.47, 4.39, 4.28 | 0.77 | 384 to 607 |
+| `ff_hot_wcs` | ff, 125 C, 1.14 V, wcs | 0.514, 0.500, 0.480 | 5.02, 4.88, 4.70 | 0.67 | 267 to 446 |
+| `ff_hot_bcs` | ff, 125 C, 1.14 V, bcs | 0.494, 0.482, 0.468 | 4.83, 4.71, 4.57 | 0.69 | 389 to 636 |
 
-The second table gives the gate line and the one-LSB steps of the transient section (11 pairs of steps at every carry type). The overhead is the supply current of the block less its output current, at tt in range 1 for the first row.
+The second table gives the gate line and the one-LSB steps of the transient section (11 pairs of steps at every carry type). The overhead is the supply current of the block less its output current, in range 1 at code 512.
 
 | Corner | Line margin (mV) | Worst one-LSB settling (ns) | One-LSB glitch, least to most (fC) | Overhead (uA) |
 |---|---|---|---|---|
@@ -37,7 +41,11 @@ The second table gives the gate line and the one-LSB steps of the transient sect
 | `tt_cold` | 163 | 2.99 | -6.0 to 4.7 | 970 |
 | `tt_hot` | 255 | 3.44 | -5.6 to 4.9 | 968 |
 | `ss` | 208 | 4.07 | -5.6 to 5.0 | 771 |
+| `ff` | 311 | 2.32 | -7.3 to 3.9 | 1445 |
 | `ss_cold_wcs` | 110 | 3.62 | -6.2 to 4.6 | 745 |
+| `ss_cold_bcs` | 37 | 2.69 | -3.6 to 8.7 | 1134 |
+| `ff_hot_wcs` | 386 | 3.61 | -7.0 to 2.7 | 873 |
+| `ff_hot_bcs` | 299 | 2.90 | -5.9 to 4.3 | 1224 |
 
 ## 4. Runs
 
@@ -66,9 +74,8 @@ The smallest step was also taken in 10 fixed-seed mismatch samples at tt, by `si
 The following points are not met or were not run.
 
 - Under mismatch a step goes negative in 10 of 10 samples (section 5).
-- The span and LSB fractions stay inside the window of section 2 at tt, but the span fraction falls to 0.450 at `ss_cold_wcs` (range 3), under the 0.455 needed at the lowest alpha. The fractions fall by about 6% from range 0 to range 3 at every corner, and the cause was not isolated.
-- A one-LSB step moves -6.2 to 5.0 fC across the runs, against 0.35 fC at tt for the first design. The glitch grows with the number of segments on, because every gate that turns on draws its charge from the shared line.
+- The span and LSB fractions stay inside the window of section 2 at tt in range 1, but the span fraction falls to 0.437 at `ss_cold_bcs` (range 3), under the 0.455 needed at the lowest alpha, and the LSB fraction reaches 5.02e-4 at `ff_hot_wcs` (range 0), over the 4.85e-4 allowed at the highest alpha. The fractions fall by about 6% from range 0 to range 3 at every corner, and the cause was not isolated.
+- A one-LSB step moves -7.3 to 8.7 fC across the runs, against 0.35 fC at tt for the first design. The glitch grows with the number of segments on, because every gate that turns on draws its charge from the shared line.
 - The overhead is 1003 uA at tt (about 1.2 mW), where the plan allows 0.3 mW for the block. Most of it is the 800 uA of the gate line and the 200 uA of its mirror, which set the settling.
 - The alpha range of section 2 is inferred from the spread of the proportional gain, not measured on the ring at each corner.
 - The worst one-LSB settling is 4.07 ns at `ss`, over the 4 ns of the row `dac_settling`.
-- The runs ff, ss_cold_bcs, ff_hot_wcs, ff_hot_bcs have not been run yet.

@@ -10,7 +10,7 @@ The PDK's mismatch model for `sg13_lv_pmos` draws a threshold shift of 2.2 mV um
 
 ## 3. Fix
 
-Every element is now one device made of fingers (`ng`) of a 0.5 x 0.73 um unit, so the width error is 4 nm against the whole width (0.1% for a segment). The unit area per LSB is 3.65 times that of the first design and the LSB itself is 1.7 times larger, as the span requires. Bits 0 to 2 are 0.2 to 0.5 um wide and at most 2.8 um long, trimmed to 1, 2 and 4 LSB at tt, and without mismatch every step stays above 0.43 LSB at the corners and crossings that were run.
+Every element is now one device made of fingers (`ng`) of a 0.5 x 0.73 um unit, so the width error is 4 nm against the whole width (0.1% for a segment). The unit area per LSB is 3.65 times that of the first design and the LSB itself is 1.7 times larger, as the span requires. Bits 0 to 2 are 0.2 to 0.5 um wide and at most 2.8 um long, trimmed to 1, 2 and 4 LSB at tt, and without mismatch every step stays above 0.30 LSB at the corners and crossings that were run.
 
 From the terms in section 2 the spread of a carry should then be about 0.75 LSB, against 2.3 LSB before. A carry stays positive in every one of 10 samples only with a spread near 0.3 LSB, which needs about six times the present area (18 um2 a segment) by those terms. The samples in section 5 spread wider than 0.75 LSB, and the cause of that difference was not found, so the area needed may be larger still.
 
