@@ -36,3 +36,16 @@ Every crossing covers 712 to 1350 MHz, keeps the chosen band at least four bands
 ## 4. Open items
 
 Each band must span at least 20 % over the DAC. The spans fall to 19.0 % at tt (range 2), 15.0 % at ss (range 3) and 9.5 % at ss, -40 C with worst-case passives, because the DAC's share of the tail current shrinks as the range rises and collapses at 1.14 V and -40 C, where its gate-line loop saturates. Over codes 0 to 1023 it adds 25.3, 20.1, 15.0 and 12.6 % in ranges 0 to 3 at ss, -40 C with worst-case passives, 8.5 % in range 3 with best-case passives, and 30.7 to 37.0 % at ff, 125 C. The ring is not re-centred for it, since the bank already holds every chosen band four or more bands from its ends, and the span follows the DAC, which is being redesigned. At ff, -40 C the ring reaches 2728 MHz in range 3, above the 2.5 GHz that the divider is specified for, although calibration never picks that range there.
+
+## 5. Full sweep
+
+The make target `ring-sweep` runs every band of every range at codes 0 and 1023 (`RING_SWEEP=1`, 260 runs a corner). It was run at tt only (`make ring-sweep SWEEP_CORNERS=tt`, 1262 s), on the wire-loaded schematic. The table gives its figures for each range.
+
+| Range | Least span (%) | Least overlap (%) |
+|---|---|---|
+| 0 | 22.0 | 19.4 |
+| 1 | 20.6 | 18.0 |
+| 2 | 19.0 | 16.4 |
+| 3 | 17.3 | 14.9 |
+
+Its reach (436.1 to 1984.6 MHz), calibration and tail voltage equal those of the CI form at tt. The tuning curves of this run are plotted in `doc/tuning_curves.png` by `doc/plot_tuning.py`. The sweep has not been run at ss or ff.
