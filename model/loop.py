@@ -26,6 +26,7 @@ PRESET_CODE_ERROR   = 1
 LOCK_CODE           = 512.5
 SEARCH_STEP_LSB     = 64
 CODE_WINDOW_CYCLES  = 1024
+PULL_IN_CYCLES      = 32
 LOCK_RUN_CYCLES     = 2048
 NOISELESS_CYCLES    = 1536
 NOISELESS_FRACTIONS = 16
@@ -142,10 +143,13 @@ def pump_edge(params, free_error):
     return free_error, params["beta_dn"] * width - reset
 
 
-def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_fraction=0.0):
+def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_fraction=0.0,
+             pull_in_cycles=0):
     """Run the loop for a number of reference cycles.
 
     gears is a fixed gear or a schedule (a list whose last entry is kept).
+    The accumulator is held at start_code for the first pull_in_cycles
+    cycles, as after calibration closes the loop.
     The exact lock code lies start_code_fraction LSB below start_code, so a
     positive fraction starts the ring fast. Returns per-cycle arrays of the
     phase error at the detector (positive when div lags), the decision, the
@@ -154,6 +158,8 @@ def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_
     check_parameters(params)
     if cycles < 1:
         raise ModelError("the run needs at least one cycle")
+    if pull_in_cycles != int(pull_in_cycles) or pull_in_cycles < 0:
+        raise ModelError(f"a pull-in of {pull_in_cycles} cycles is not a whole number from 0")
     schedule = list(gears) if isinstance(gears, (list, tuple)) else [int(gears)]
     period = 1 / params["f_ref_hz"]
     delay = int(params["latency_cycles"])
@@ -175,9 +181,9 @@ def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_
     free = initial_error_s * (1 + params["beta_up"]) if initial_error_s > 0 else initial_error_s
     for cycle in range(cycles):
         # register update with the decision of D edges ago
-        if cycle >= delay:
+        if cycle >= max(delay, pull_in_cycles):
             source = cycle - delay
-            if source >= 1 and decisions[source] != decisions[source - 1]:
+            if source >= max(1, pull_in_cycles) and decisions[source] != decisions[source - 1]:
                 reversals += 1
                 if reversals >= REVERSALS_PER_GEAR and stage < len(schedule) - 1:
                     stage += 1
@@ -249,12 +255,13 @@ def calibration_residual_lsb(params, window_cycles=CODE_WINDOW_CYCLES):
 
 def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
                preset_code_error=PRESET_CODE_ERROR, window_cycles=CODE_WINDOW_CYCLES,
-               cycles=LOCK_RUN_CYCLES):
+               pull_in_cycles=PULL_IN_CYCLES, cycles=LOCK_RUN_CYCLES):
     """Lock time in seconds, or None when the run never locks, of each start:
     the code nearest the lock code moved by preset_code_error LSB either way
     with a phase step of either sign, and calibration's worst residual of
     either sign. Every case runs the whole gear schedule into the locked
-    gear.
+    gear, and the calibration starts hold the integral path for the pull-in
+    first, as the logic does after closing.
 
     The lock code's fraction sets the delta-sigma's pattern, and a noiseless
     loop at an exact integer code can hold early for longer than the lock
@@ -267,21 +274,22 @@ def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
     residual = calibration_residual_lsb(params, window_cycles)
     nearest = int(round(lock_code))
 
+    # The preset starts enter tracking directly, as the loop bench does.
     starts = {}
     for error_sign, error_tag in ((1, "lag"), (-1, "lead")):
         for code_sign, code_tag in ((1, "fast"), (-1, "slow")):
             starts[f"preset_{error_tag}_{code_tag}"] = (error_sign * preset_error_s,
-                                                        nearest + code_sign * int(preset_code_error))
-    starts["calibration_fast"] = (0.0, int(round(lock_code + residual)))
-    starts["calibration_slow"] = (0.0, int(round(lock_code - residual)))
+                                                        nearest + code_sign * int(preset_code_error), 0)
+    starts["calibration_fast"] = (0.0, int(round(lock_code + residual)), pull_in_cycles)
+    starts["calibration_slow"] = (0.0, int(round(lock_code - residual)), pull_in_cycles)
 
     times = {}
-    for name, (error, code) in starts.items():
+    for name, (error, code, hold) in starts.items():
         if not 0 <= code <= CODE_MAX:
             times[name] = None
             continue
         run = simulate(params, error, cycles, schedule, start_code=code,
-                       start_code_fraction=code - lock_code)
+                       start_code_fraction=code - lock_code, pull_in_cycles=hold)
         cycle = lock_cycle(params, run, locked_gear)
         times[name] = None if cycle is None else cycle * period
     return times

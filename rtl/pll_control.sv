@@ -44,10 +44,15 @@ module pll_control (
     localparam logic [7:0]  ADDR_COUNT       = 8'h2c;
     localparam logic [7:0]  ADDR_COUNT_LOW   = 8'h30;
     localparam logic [7:0]  ADDR_COUNT_HIGH  = 8'h34;
+    localparam logic [7:0]  ADDR_PULL_IN     = 8'h40;
 
     // 5000 cycles is 40 us, over the 29.3 us that the bias takes to settle to
     // 0.2% at ss, -40 C and 1.14 V.
     localparam logic [15:0] SETTLE_RESET     = 16'd5000;
+
+    // 32 cycles at beta 0.15 bring a closing error of half a reference period
+    // down to 45 ps before the integral path starts.
+    localparam logic [7:0]  PULL_IN_RESET    = 8'd32;
 
     localparam logic [11:0] TARGET           = 12'd128;
     localparam logic [1:0]  WINDOW_RESET     = 2'd3;
@@ -100,6 +105,7 @@ module pll_control (
     logic [4:0]  preset_band;
     logic [1:0]  preset_range;
     logic [1:0]  code_window;
+    logic [7:0]  pull_in_cycles;
 
     state_t      state;
     phase_t      phase;
@@ -128,6 +134,9 @@ module pll_control (
     logic [1:0]  gear_reversals;
     logic [3:0]  gear_k;
     logic        saturated;
+    logic [7:0]  pull_in_timer;
+    logic        pulling_in;
+    logic        integrating;
 
     logic [6:0]  lock_cycle;
     logic [11:0] lock_start;
@@ -442,6 +451,28 @@ module pll_control (
     assign enable = control_enable;
 
     // ------------------------------------------------------------------------
+    // Pull-in after closing
+    // ------------------------------------------------------------------------
+
+    // The divided clock runs free while the loop is open, so the first
+    // decisions after closing can point away from the lock code. The
+    // accumulator is held until the pump alone has pulled the phase error to
+    // its static value.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pull_in_timer <= 8'd0;
+        else if (state == S_CLOSE)
+            pull_in_timer <= pull_in_cycles;
+        else if (state != S_TRACK)
+            pull_in_timer <= 8'd0;
+        else if (pull_in_timer != 8'd0)
+            pull_in_timer <= pull_in_timer - 8'd1;
+    end
+
+    assign pulling_in  = state == S_TRACK && pull_in_timer != 8'd0;
+    assign integrating = state == S_TRACK && !pulling_in;
+
+    // ------------------------------------------------------------------------
     // Gear schedule
     // ------------------------------------------------------------------------
 
@@ -456,7 +487,7 @@ module pll_control (
         end else begin
             early_seen <= early;
             early_last <= early_seen;
-            if (state != S_TRACK) begin
+            if (!integrating) begin
                 gear_index     <= 3'd0;
                 gear_reversals <= 2'd0;
             end else if (reversal) begin
@@ -483,14 +514,15 @@ module pll_control (
     // Integral path
     // ------------------------------------------------------------------------
 
-    // Outside tracking the accumulator is loaded with the calibration code on
-    // every cycle, so the DAC register is the one path to the DAC lines.
+    // Outside tracking and during the pull-in the accumulator is loaded with
+    // the calibration code on every cycle, so the DAC register is the one path
+    // to the DAC lines.
     integral_path integral (
         .clk       (clk),
         .rst_n     (rst_n),
         .early     (early),
         .gain_k    (gear_k),
-        .load      (state != S_TRACK),
+        .load      (!integrating),
         .load_code (calibration_code),
         .code      (dac),
         .msb       (),
@@ -572,7 +604,8 @@ module pll_control (
         mapped   = 1'b1;
         writable = 1'b1;
         case (paddr)
-            ADDR_CONTROL, ADDR_SETTLE, ADDR_GEAR, ADDR_PRESET_CODE, ADDR_PRESET_BAND, ADDR_WINDOW: ;
+            ADDR_CONTROL, ADDR_SETTLE, ADDR_GEAR, ADDR_PRESET_CODE, ADDR_PRESET_BAND, ADDR_WINDOW,
+            ADDR_PULL_IN: ;
             ADDR_STATUS, ADDR_CODE, ADDR_BAND, ADDR_COUNT, ADDR_COUNT_LOW, ADDR_COUNT_HIGH:
                 writable = 1'b0;
             default: begin
@@ -609,6 +642,7 @@ module pll_control (
             preset_band    <= MID_BAND;
             preset_range   <= MID_RANGE;
             code_window    <= WINDOW_RESET;
+            pull_in_cycles <= PULL_IN_RESET;
         end else if (access && pwrite && !bus_error) begin
             case (paddr)
                 ADDR_CONTROL: begin
@@ -631,6 +665,8 @@ module pll_control (
                 end
                 ADDR_WINDOW:
                     code_window <= pwdata[1:0];
+                ADDR_PULL_IN:
+                    pull_in_cycles <= pwdata[7:0];
                 default: ;
             endcase
         end
@@ -653,6 +689,7 @@ module pll_control (
                 ADDR_COUNT:       prdata = {4'd0, (state == S_TRACK) ? lock_count : window_count};
                 ADDR_COUNT_LOW:   prdata = {4'd0, count_low};
                 ADDR_COUNT_HIGH:  prdata = {4'd0, count_high};
+                ADDR_PULL_IN:     prdata = {8'd0, pull_in_cycles};
                 default:          prdata = 16'd0;
             endcase
         end

@@ -277,13 +277,30 @@ class LockTime(unittest.TestCase):
         starts = []
         real = loop.simulate
 
-        def record(params, error, cycles, gears, start_code=512, start_code_fraction=0.0):
-            starts.append(start_code)
-            return real(params, error, 200, gears, start_code, start_code_fraction)
+        def record(params, error, cycles, gears, start_code=512, start_code_fraction=0.0,
+                   pull_in_cycles=0):
+            starts.append((start_code, pull_in_cycles))
+            return real(params, error, 200, gears, start_code, start_code_fraction, pull_in_cycles)
 
         with mock.patch.object(loop, "simulate", record):
             loop.lock_cases(params, lock_code=500.0)
-        self.assertEqual(sorted(starts), [463, 499, 499, 501, 501, 537])
+        self.assertEqual(sorted(starts), [(463, 32), (499, 0), (499, 0), (501, 0), (501, 0), (537, 32)])
+
+    def test_pull_in_holds_the_code(self):
+        params = parameters(dac_lsb_hz=200e3)
+        run = loop.simulate(params, -3e-9, 200, 2, start_code=480, start_code_fraction=-20,
+                            pull_in_cycles=32)
+        self.assertTrue(np.all(run["codes"][:32] == 480))
+        self.assertGreater(run["codes"][40], 480)
+        self.assertGreaterEqual(run["codes"].min(), 480)
+        free = loop.simulate(params, -3e-9, 200, 2, start_code=480, start_code_fraction=-20)
+        self.assertLess(free["codes"].min(), 480)
+        held = loop.lock_cases(params, lock_code=500.0)
+        quick = loop.lock_cases(params, lock_code=500.0, pull_in_cycles=0)
+        self.assertEqual(held["preset_lag_fast"], quick["preset_lag_fast"])
+        self.assertGreater(held["calibration_slow"], quick["calibration_slow"])
+        with self.assertRaises(loop.ModelError):
+            loop.simulate(params, 0.0, 100, 2, pull_in_cycles=-1)
 
     def test_lock_needs_the_locked_gear(self):
         params = parameters(dac_lsb_hz=190e3)

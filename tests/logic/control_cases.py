@@ -34,6 +34,7 @@ BAND        = 0x28
 COUNT       = 0x2C
 COUNT_LOW   = 0x30
 COUNT_HIGH  = 0x34
+PULL_IN     = 0x40
 
 RESET_VALUES = {
     CONTROL:     0x0004,
@@ -48,6 +49,7 @@ RESET_VALUES = {
     COUNT:       0,
     COUNT_LOW:   0,
     COUNT_HIGH:  0,
+    PULL_IN:     32,
 }
 READ_ONLY = (STATUS, CODE, BAND, COUNT, COUNT_LOW, COUNT_HIGH)
 
@@ -146,6 +148,7 @@ class Bench:
             "state":  read_int(dut.state),
             "phase":  read_int(dut.phase),
             "gear":   read_int(dut.gear_k),
+            "hold":   read_int(dut.pulling_in),
         }
         for name, handle in self.probes.items():
             sample[name] = read_int(handle)
@@ -334,7 +337,9 @@ def preset_for(plant, ratio, lock_code):
     return range_code, band
 
 
-async def start_manual(bench, plant, ratio, range_code, band, code, gear=None):
+async def start_manual(bench, plant, ratio, range_code, band, code, gear=None, pull_in=True):
+    """Close the loop at a preset and, unless pull_in is false, return once
+    the integral path has started."""
     await bench.write(plant, SETTLE, FAST_SETTLE)
     await bench.write(plant, PRESET_CODE, code)
     await bench.write(plant, PRESET_BAND, (range_code << 8) | band)
@@ -342,6 +347,8 @@ async def start_manual(bench, plant, ratio, range_code, band, code, gear=None):
         await bench.write(plant, GEAR, 0x0008 | 0x0010 | (gear << 8))
     await bench.write(plant, CONTROL, control_word(1, ratio, manual=1))
     await bench.run(plant, 20000, until=lambda s: s["state"] == S_TRACK)
+    if pull_in:
+        await bench.run(plant, 1000, until=lambda s: s["hold"] == 0)
 
 
 def make_plant(corner="tt", seed=1, **settings):
@@ -408,7 +415,7 @@ async def registers(dut):
     # Writable fields take their values, reserved bits read 0
     patterns = {SETTLE: (0x1234, 0x1234), GEAR: (0xF617, 0x0617),
                 PRESET_CODE: (0xFFFF, 0x03FF), PRESET_BAND: (0xFFFF, 0x031F),
-                WINDOW: (0xFFFE, 0x0002)}
+                WINDOW: (0xFFFE, 0x0002), PULL_IN: (0xFFFF, 0x00FF)}
     for address, (written, expected) in patterns.items():
         error = await bench.write(plant, address, written)
         value, _ = await bench.read(plant, address)
@@ -597,7 +604,13 @@ async def cold_start(dut, sign):
     residual = plant.settled_hz(range_code, band, code) / (ratio * REFERENCE_HZ) - 1
     bench.note("start", f"range {range_code} band {band} code {code}, residual {100 * residual:+.2f}%")
     await bench.start(plant)
-    await start_manual(bench, plant, ratio, range_code, band, code)
+    await start_manual(bench, plant, ratio, range_code, band, code, pull_in=False)
+
+    # Worst closing phase
+    # The divided clock is moved to lead by 0.49 of its period when the ring
+    # is slow, and to lag by as much when it is fast, so the first decisions
+    # of the sampler point away from the lock code.
+    plant.phase = math.floor(plant.phase) + (0.49 if sign < 0 else 0.51)
     start = len(bench.trace)
     await bench.run(plant, 3000)
     trace = bench.trace[start:]
@@ -608,12 +621,13 @@ async def cold_start(dut, sign):
                 f"largest {max(abs(s['error']) for s in trace) * 1e9:.2f} ns")
     held = max((s["error"] for s in trace[16:128]), key=abs)
     bench.note("static error", f"{1e9 * held:+.2f} ns at most held by the pump over cycles 16 to 127")
-    # The divided clock's phase at closing is arbitrary, so the first decisions
-    # may point the wrong way until the pump has pulled the error to its
-    # static value, about ten cycles or 2.5 codes in gear 2.
     farthest = max(abs(s["dac"] - 512) for s in trace)
-    bench.check(farthest <= abs(code - 512) + 4, "code never runs away from the lock code",
+    bench.check(farthest <= abs(code - 512) + 1, "code never runs away from the lock code",
                 f"farthest {farthest} codes from 512, started {abs(code - 512)}")
+    holding = [s for s in bench.trace[start - 1:] if s["hold"]]
+    bench.check(len(holding) == RESET_VALUES[PULL_IN] and all(s["dac"] == code for s in holding),
+                "code held at its start through the pull-in",
+                f"{len(holding)} cycles held, codes {sorted(set(s['dac'] for s in holding))}")
     settled = [s["dac"] for s in trace[-256:]]
     mean = sum(settled) / len(settled)
     bench.check(abs(mean - 512) <= 1.0, "code settles at the lock code", f"mean {mean:.2f}")
