@@ -50,8 +50,8 @@ module pll_control (
     // 0.2% at ss, -40 C and 1.14 V.
     localparam logic [15:0] SETTLE_RESET     = 16'd5000;
 
-    // 32 cycles at beta 0.15 bring a closing error of half a reference period
-    // down to 45 ps before the integral path starts.
+    // 32 cycles at beta 0.15 shrink a closing error of half a reference
+    // period to 46 ps before the integral path starts.
     localparam logic [7:0]  PULL_IN_RESET    = 8'd32;
 
     localparam logic [11:0] TARGET           = 12'd128;

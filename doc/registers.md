@@ -20,10 +20,23 @@ cycles, which gives 128 at lock for every ratio. The DAC stage (the two
 bracket counts and the four search steps) counts over a longer window of
 128 x 2^WINDOW cycles, 1024 after reset, whose target is the window length
 for every ratio. The loop is then closed at the middle of the last DAC step
-(low six bits 32) and runs the gears k = 2, 4, 5, 6 and the locked gear,
-moving on after four sign reversals of `early` in each. The integral step is
-2^-k DAC LSB a cycle, and a decision made at reference edge n moves the DAC
-code at edge n + 2.
+(low six bits 32). The accumulator is held at that code for a pull-in of
+PULL_IN cycles, 32 after reset, while the PFD and pump alone pull the phase
+error in. The integral path then runs the gears k = 2, 4, 5, 6 and the
+locked gear, moving on after four sign reversals of `early` in each. The
+integral step is 2^-k DAC LSB a cycle, and a decision made at reference edge
+n moves the DAC code at edge n + 2.
+
+The divided clock runs free while the loop is open, so its phase when the loop
+closes is arbitrary and can lead or lag by up to half a reference period (4
+ns). Until the pump has pulled that error in to its static value, the sampler
+can report the wrong sign of the frequency error. The pump shrinks a lead by a
+factor (1 - β) and a lag by 1/(1 + β) each cycle, so at β = 0.15 the 32 cycles
+leave at most 46 ps of a 4 ns closing error on top of the static error that
+the pump holds against the residual frequency error. The pull-in follows every
+closing of the loop, after calibration, in manual mode and after a ratio
+change. PULL_IN is read when the loop closes, and 0 starts the integral path
+at once.
 
 The residual frequency error after calibration is at most half the last
 search step (32 LSB) plus one count of the DAC-stage window, because a trial
@@ -76,6 +89,7 @@ a write.
 | 0x2C | COUNT | count | 11:0 | 0 | RO | Last count of divided clocks (calibration window, or the 128-cycle lock window while tracking) |
 | 0x30 | COUNT_LOW | count | 11:0 | 0 | RO | Count at DAC code 0 in the chosen band, over the DAC-stage window |
 | 0x34 | COUNT_HIGH | count | 11:0 | 0 | RO | Count at DAC code 1023 in the chosen band, over the DAC-stage window |
+| 0x40 | PULL_IN | cycles | 7:0 | 32 | RW | Reference cycles for which the accumulator is held after the loop closes |
 
 ## 3. Bus errors
 
@@ -98,7 +112,7 @@ The table gives the values of STATUS.state.
 | 3 | COUNT | Counting divided clocks over 128 cycles, or the DAC-stage window |
 | 4 | DECIDE | Next search step |
 | 5 | CLOSE | Loading the final code and closing the loop |
-| 6 | TRACK | Loop closed, gear schedule and lock detection running |
+| 6 | TRACK | Loop closed, pull-in, then gear schedule, with lock detection running |
 | 7 | FAILED | Calibration failed, loop open |
 | 8 | RESTART | Loop opened for a ratio change |
 
