@@ -139,7 +139,9 @@ xl_mixed   clk_mixed   div_mixed   vbuf divider_load
 * Analysis
 * ----------------------------------------------------------------------------
 
-.option method=trap
+* A shunt of 1 Tohm on every node lets the operating point converge at ss,
+* -40 C with ratio1 high, where it otherwise goes to NaN.
+.option method=trap rshunt=1e12
 
 .control
 foreach mhz 400 1000 2500
