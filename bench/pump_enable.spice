@@ -3,8 +3,8 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 * pump_enable.spice    Ring pull with the pump enabled and disabled
 * ============================================================================
 *
-* Band 0 at mid-code in range 1 runs at 977 MHz (ss), 1234 MHz (tt) and
-* 1684 MHz (ff), so with N = 8 the divided clock is off frequency at every
+* Band 0 at mid-code in range 1 runs at 959 MHz (ss), 1210 MHz (tt) and
+* 1652 MHz (ff), so with N = 8 the divided clock is off frequency at every
 * corner. The ring is measured three times:
 * reference held low (open loop), reference running with pump_enable low, and
 * reference running with it high.
