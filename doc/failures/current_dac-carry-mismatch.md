@@ -16,7 +16,7 @@ From the terms in section 2 the spread of a carry should then be about 0.75 LSB,
 
 ## 4. Why the area stops here
 
-The sources are switched at their gates, so a segment that turns on draws its gate and channel charge from the shared gate line. That charge grows with the gate area and moves the line (by up to 13.6 mV at tt), and every segment already on loses current until the line recovers. At the present area the glitch therefore grows with the code (-6.1 fC for the step from 960 to 959 at tt), and the worst one-LSB settling is 3.12 ns at tt and 4.07COLD ns at ss, -40 C, 1.14 V. The line's time constant grows with the gate area on it, so six times the area would, by that scaling, take the settling well past the 4 ns allowed unless the line current grew to about 5 mA. This is an estimate, and that size was not simulated.
+The sources are switched at their gates, so a segment that turns on draws its gate and channel charge from the shared gate line. That charge grows with the gate area and moves the line (by up to 13.6 mV at tt), and every segment already on loses current until the line recovers. At the present area the glitch therefore grows with the code (-6.1 fC for the step from 960 to 959 at tt), and the worst one-LSB settling is 3.12 ns at tt and 4.07 ns at ss (125 C, 1.14 V). The line's time constant grows with the gate area on it, so six times the area would, by that scaling, take the settling well past the 4 ns allowed unless the line current grew to about 5 mA. This is an estimate, and that size was not simulated.
 
 Steering the current of a static source between `tail` and a dump avoids the gate charge, but it needs a switch above `tail`. At 1.14 V and `tail` at 0.85 V only 0.29 V is left, which a source in saturation needs for itself. A cascode switched at its gate needs four devices for each of the 21 elements, 84 in all, against a budget of 70.
 
