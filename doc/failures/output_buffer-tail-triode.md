@@ -10,4 +10,4 @@ The bias line gives the 4u/1u unit an overdrive near 0.24 V, so the source needs
 
 ## 3. Fix
 
-The tail and its local diode are now units of 16u/0.5u in two fingers, which lowers the overdrive, and the tail carries 160 uA (16 units against a diode of two). The input pair is 12u/0.13u in two fingers, in its own well tied to `src`. With both inputs at the common mode of the ring that drives the bench, the margin Vds - Vdsat of the tail is 126 to 159 mV at tt over 750 to 1350 MHz (`signoff sim signoff/ovesta.toml output_buffer --corner tt`, schematic). The pair's gate area is four times the old one, so each ring output carries more load. Its capacitance was not measured here, and the ring's own bench sees it because it includes this cell.
+The tail and its local diode are now units of 16u/0.5u in two fingers, which lowers the overdrive, and the tail carries 140 uA (14 units against a diode of two). The input pair is 16u/0.13u in two fingers, in its own well tied to `src`. A first try with 16 units and a 12u pair still left the tail 11 mV short of saturation at ss, -40 C, 1.14 V and 1383 MHz (`signoff sim bench/crossings.toml output_buffer --corner ss_cold_wcs`, schematic). With the inputs at the common mode of the ring that drives the bench, the margin Vds - Vdsat of the tail is now 155 to 189 mV at tt and 10 to 37 mV at ss, -40 C, 1.14 V, worst-case passives (`signoff sim signoff/ovesta.toml output_buffer --corner tt` and the crossings run above, schematic). The pair's gate area is five times the old one, so each ring output carries more load. Its capacitance was not measured here, and the ring's own bench sees it because it includes this cell.

@@ -1,0 +1,43 @@
+# Output buffer at the corners and crossings
+
+## 1. Design
+
+The buffer is a PMOS differential pair on a 140 uA tail, an NMOS mirror load and three inverters to full swing. The tail is 14 units of 16u/0.5u mirrored from a local diode of two units, which takes 20 uA from the unranged `nbuffer` line. Its low overdrive keeps it in saturation with both inputs at the ring's common mode, and the input pair sits in its own well on the tail node, so that the tail node stays low enough. One buffer drives `clk_out` into 200 fF and the other drives the divider. The cell has 13 devices against a budget of 16.
+
+## 2. Method
+
+Every figure below comes from the `output_buffer` bench on the schematic netlist with estimated wire loads. Nothing is extracted. The bench drives both buffers from the `ring` cell, whose tail current is set at each corner to the ring's own operating point at 750, 1000 and 1350 MHz (bands 20, 14 and 6). Two transient runs find that current: the first starts from a guess and the second, rescaled by the ring's exponent of 0.74, is measured. One buffer drives 200 fF and the other drives the `divider` at N = 8. The tail margin Vds - Vdsat is read on a static copy of the buffer on the same `nbuffer` line, with both inputs at the mean level of the two ring outputs in that run. The crossings are the corners of `bench/crossings.toml`.
+
+## 3. Results
+
+The table gives the figures at each corner, with the command that made them. Duty is that of `clk_out` and of the divider's input, and the power is that of each buffer at 1 GHz.
+
+| Corner | Run | Ring MHz | Ring tail (uA, V) | Common mode (V) | Duty out / div (%) | Buffer tail (uA) | Margin (mV) | Power out / div at 1 GHz (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/ovesta.toml output_buffer --corner tt` | 757 | 455, 0.709 | 0.349 | 49.57 / 49.8 | 144.2 | 189 |  |
+|  |  | 1014 | 581, 0.75 | 0.37 | 50.73 / 51.03 | 143.5 | 169 | 0.65 / 0.38 |
+|  |  | 1363 | 702, 0.784 | 0.387 | 50.66 / 51.05 | 142.9 | 155 |  |
+| ss | `signoff sim signoff/ovesta.toml output_buffer --corner ss` | 755 | 492, 0.765 | 0.378 | 47.28 / 47.55 | 111.6 | 85 |  |
+|  |  | 1006 | 625, 0.813 | 0.402 | 46.3 / 46.66 | 110.9 | 63 | 0.55 / 0.30 |
+|  |  | 1353 | 751, 0.853 | 0.42 | 41.36 / 41.58 | 110.3 | 47 |  |
+| ff | `signoff sim signoff/ovesta.toml output_buffer --corner ff` | 752 | 419, 0.651 | 0.316 | 49.71 / 49.82 | 208.6 | 294 |  |
+|  |  | 1012 | 544, 0.688 | 0.339 | 51.02 / 51.17 | 207.6 | 274 | 0.80 / 0.51 |
+|  |  | 1368 | 670, 0.721 | 0.358 | 52.78 / 52.97 | 206.8 | 257 |  |
+| ss_cold_wcs | `signoff sim bench/crossings.toml output_buffer --corner ss_cold_wcs` | 770 | 525, 0.811 | 0.398 | 51.2 / 51.4 | 99.8 | 37 |  |
+|  |  | 1030 | 659, 0.848 | 0.416 | 49.81 / 50.07 | 98.4 | 20 | 0.55 / 0.30 |
+|  |  | 1382 | 776, 0.876 | 0.428 | 45.97 / 45.85 | 97.4 | 10 |  |
+| ss_cold_bcs | `signoff sim bench/crossings.toml output_buffer --corner ss_cold_bcs` | 762 | 483, 0.798 | 0.388 | 46.32 / 46.56 | 150.2 | 9 |  |
+|  |  | 1023 | 620, 0.838 | 0.409 | 45.23 / 45.55 | 146.6 | -9 | 0.61 / 0.35 |
+|  |  | 1381 | 758, 0.873 | 0.427 | 42.09 / 42.47 | 142.3 | -23 |  |
+| ff_hot_wcs | `signoff sim bench/crossings.toml output_buffer --corner ff_hot_wcs` | 750 | 396, 0.588 | 0.296 | 50.09 / 50.09 | 129.2 | 283 |  |
+|  |  | 999 | 511, 0.632 | 0.32 | 51.71 / 51.71 | 128.9 | 264 | 0.59 / 0.36 |
+|  |  | 1346 | 625, 0.67 | 0.339 | 53.12 / 53.11 | 128.6 | 248 |  |
+| ff_hot_bcs | `signoff sim bench/crossings.toml output_buffer --corner ff_hot_bcs` | 751 | 366, 0.575 | 0.288 | 44.73 / 44.79 | 185.8 | 232 |  |
+|  |  | 999 | 482, 0.621 | 0.315 | 45.02 / 45.11 | 185.3 | 215 | 0.66 / 0.42 |
+|  |  | 1347 | 608, 0.665 | 0.339 | 45.3 / 45.44 | 184.8 | 198 |  |
+
+## 4. Open points
+
+The tail margin is met at tt, ss and ff and at three crossings, but not at ss, -40 C, 1.14 V with best-case passives, where it is -9 mV at 1023 MHz and -23 mV at 1381 MHz. There the `nbuffer` line gives the tail 142 to 150 uA instead of about 100 uA with worst-case passives, and the larger overdrive costs the margin. The case stays listed until the tail is made from a current that does not follow the bias resistor.
+
+The duty cycle is held within 49 to 51% only at tt, where it is 49.6 to 51.1%. It falls to 41% at ss, 125 C and 1350 MHz, to 42% at ss, -40 C and to 45% at ff, 125 C, both with best-case passives, and rises to 53% at ff, -40 C and at ff, 125 C with worst-case passives, because the pair's tail current follows the unranged `nbuffer` line (110 uA at ss, 208 uA at ff) and the first inverter's threshold was centred at tt. The wider input pair adds load to each ring output, which was not measured here. No mismatch samples were run.
