@@ -18,7 +18,7 @@ The table gives the figures at each corner, with the command that made them. The
 | ss | `signoff sim signoff/ovesta.toml charge_pump --corner ss` | 1.65 | 1.65 / 1.35 / 1.07 / 0.89 | 100.8 / 100.5 | 328 | 0.307 | 1.25 | 21.7 | +0.49 | 296 |
 | ff | `signoff sim signoff/ovesta.toml charge_pump --corner ff` | 0.96 | 0.96 / 0.81 / 0.67 / 0.64 | 184.4 / 184.5 | 603 | 0.306 | 1.08 | 11.1 | +0.26 | 592 |
 | ss_cold_wcs | `signoff sim bench/crossings.toml charge_pump --corner ss_cold_wcs` | 1.11 | 1.11 / 0.80 / 0.64 / 0.53 | 101.4 / 100.9 | 307 | 0.330 | 1.08 | 19.0 | -0.47 | 280 |
-| ss_cold_bcs | `signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs` | not run | | | | | | | | |
+| ss_cold_bcs | `signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs` | 0.69 | 0.69 / 0.49 / 0.52 / 0.61 | 158.2 / 157.0 | 471 | 0.335 | 0.96 | 21.1 | -0.04 | 367 |
 | ff_hot_wcs | `signoff sim bench/crossings.toml charge_pump --corner ff_hot_wcs` | 2.87 | 2.87 / 2.34 / 1.92 / 1.63 | 107.4 / 108.4 | 361 | 0.299 | 1.39 | 16.6 | +0.40 | 331 |
 | ff_hot_bcs | `signoff sim bench/crossings.toml charge_pump --corner ff_hot_bcs` | 2.17 | 2.17 / 1.70 / 1.36 / 1.22 | 155.6 / 154.9 | 521 | 0.298 | 1.34 | 19.3 | +0.81 | 471 |
 
