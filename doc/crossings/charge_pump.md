@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The pump steers two always-on halves of 14 units each between `tail` and a dump node. UP is 14 P units (8u/2u) on `pbias`. DN is 14 cascoded N sink units whose gate comes from a replica loop: one P unit, with its drain held at the drain voltage of the UP units, feeds one cascode unit and one sink unit, so that DN copies a P unit under the same conditions as UP, including the knee near a tail of 0.85 V. A level shift of two matched PMOS devices from `dump` holds the replica drain there. The dump node is held at `tail` by a follower of 22 N units on `nbias`, which carries at least 1.08 times the pump current at every corner and range, and by a 0.94 pF capacitor. Both `pbias` and `nbias` come from the `bias` block, so every current of the pump follows `range`. The cell has 23 devices against a budget of 24.
+The pump steers two always-on halves of 14 units each between `tail` and a dump node. UP is 14 P units (8u/2u) on `pbias`. DN is 14 cascoded N sink units whose gate comes from a replica loop: one P unit, with its drain held at the drain voltage of the UP units, feeds one cascode unit and one sink unit, so that DN copies a P unit under the same conditions as UP, including the knee near a tail of 0.85 V. A level shift of two matched PMOS devices from `dump` holds the replica drain there. The dump node is held at `tail` by a follower of 22 N units on `nbias`, which carries at least 1.08 times the pump current at every corner and range except ss, -40 C with best-case passives, and by a 0.94 pF capacitor. Both `pbias` and `nbias` come from the `bias` block, so every current of the pump follows `range`. The cell has 23 devices against a budget of 24.
 
 ## 2. Method
 
@@ -26,4 +26,4 @@ At tt the proportional gain β = α·I_cp/I_tail is 0.23, with the ring's α of 
 
 ## 4. Open points
 
-The pump draws 0.40 mW at tt against the 0.3 mW of its budget, because the follower must carry at least the pump's current. Mismatch is not given for a half held on alone for good, because the follower then absorbs the whole other half and moves `dump`, and the replica with it. No mismatch samples were run.
+The pump draws 0.40 mW at tt against the 0.3 mW of its budget, because the follower must carry at least the pump's current. At ss, -40 C, 1.14 V with best-case passives the follower carries only 0.96 of the pump current, because its tail units on `nbias` lose drain voltage at a tail of 0.5 V. Mismatch is not given for a half held on alone for good, because the follower then absorbs the whole other half and moves `dump`, and the replica with it. No mismatch samples were run.
