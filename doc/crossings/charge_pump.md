@@ -26,4 +26,4 @@ At tt the proportional gain β = α·I_cp/I_tail is 0.23, with the ring's α of 
 
 ## 4. Open points
 
-The pump draws 0.40 mW at tt against the 0.3 mW of its budget, because the follower must carry at least the pump's current. At ss, -40 C, 1.14 V with best-case passives the follower carries only 0.96 of the pump current, because its tail units on `nbias` lose drain voltage at a tail of 0.5 V. Mismatch is not given for a half held on alone for good, because the follower then absorbs the whole other half and moves `dump`, and the replica with it. No mismatch samples were run.
+The pump draws 0.40 mW at tt against the 0.3 mW of its budget, because the follower must carry at least the pump's current. At ss, -40 C, 1.14 V with best-case passives the follower carries only 0.96 of the pump current at its least point of the tail sweep, and the cause has not been examined yet. Mismatch is not given for a half held on alone for good, because the follower then absorbs the whole other half and moves `dump`, and the replica with it. No mismatch samples were run.
