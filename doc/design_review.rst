@@ -2,14 +2,15 @@
 Ovesta design review
 =========================
 
-1. Findings
-===========
+1. Findings on the plan
+=======================
 
 Each finding below was worked through the plan by reviewers who had no part in
 it, by hand calculation on concrete cases, before any circuit was designed. The
 plan was then changed as the fix column says. The last column names the test
 or run that covers the finding, or says that none exists yet; every finding
-without one has a row in ``signoff/pending``.
+without one has a row in ``signoff/pending``. A run named ``BENCH`` is a bench
+of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -25,207 +26,311 @@ without one has a row in ``signoff/pending``.
        slow" at every step, so N = 6 and 7 never lock.
      - high
      - Compare with 128 for every N, bisect, then check the neighbour band.
-       Fail calibration when the nearest count is more than the DAC
-       half-span away.
-     - None yet: the band search logic is not built (pending
-       ``pll_control``). The loop bench's own preset bisects the transistor
-       ring the same way (``bench/loop.py``).
+       Fail calibration when the counts at codes 0 and 1023 do not bracket
+       the target.
+     - ``logic`` bench, cases ``calibration_{tt,ss,ff}_n{6,7,8}`` and
+       ``calibration_fails_{slow_ring,narrow_span}``; row ``logic_bench``.
    * - 2
      - A single gear shift from k = 2 to 7 left 1.5 LSB of frequency error
        that outlasted the transistor run.
      - high
      - Gears 2, 4, 5, 6 and the locked gear, four sign reversals each. The
-       loop bench starts in gear 5 within 2 LSB.
-     - The ``loop`` bench starts in gear 5 from an interpolated code. The
-       gear schedule and the model's ``lock_time`` row are not built yet.
+       loop bench starts in gear 5 within 1 LSB.
+     - ``logic`` case ``gear_schedule``; the model runs the whole schedule
+       (row ``lock_time``); the ``loop`` bench starts ``pll_control`` in gear 5.
    * - 3
      - The model took the next error as (1 - beta) e for both signs; a
        lagging start decays as e / (1 + beta), 15 to 32% apart over 64 cycles.
      - high
-     - The model finds where each pulse ends. Beta at most 0.35. The loop
+     - The model ends each pump pulse per sign. Beta at most 0.35. The loop
        bench's step is the lagging one.
-     - The ``loop`` bench starts with the divided clock lagging by 1 ns. The
-       model and the ``model_agreement`` row are not built yet.
+     - ``tests/test_model.py`` checks both signs and unequal gains against an
+       event-by-event reference; row ``model_agreement`` from the ``loop``
+       bench.
    * - 4
      - Lock on transistors asked for a phase error within 10 ps of zero, which
        a loop with a 12 ps sampler offset never meets.
      - high
      - Lock is a deviation of at most 10 ps from the last 32 cycles' own mean,
        with that mean within 25 ps. The mean is printed.
-     - ``bench/lock_report.py`` and ``bench/loop.py`` apply this rule; its
-       unit tests are in ``tests/test_waveform.py``. The check against the
-       detector bench's offset waits for the detector bench.
+     - ``loop`` bench (``locked``, ``mean_error_ps``) against the ``detector``
+       bench's offset at the same corner; ``tests/test_waveform.py``.
    * - 5
      - 530 devices at 3.8 ms per device and simulated nanosecond for 1.5 us
        took 58 minutes a corner.
      - high
-     - 360 devices, a 20 ps step, at most 1.2 us, and the two-run form if the
+     - 360 devices, a 20 ps step, at most 1.04 us, and the two-run form if the
        deck still exceeds 30 minutes.
-     - The ``loop`` bench prints ``devices`` and ``loop_seconds``.
+     - The ``loop`` bench prints its device count and run times.
    * - 6
      - An ``rhigh`` bias resistor swung the bias current from 0.26 to 5.6 of
        typical at the crossings.
      - high
-     - ``rsil``, whose temperature coefficient cancels the mobility term. A
-       5-bit bank covering 750 to 1350 MHz at every corner and crossing.
-     - The ``bias`` block bench prints the unit current over temperature. The
-       crossings runs and the range rows are not run yet.
+     - ``rsil``, whose temperature coefficient cancels the mobility term, and
+       a coarse range. 712 to 1350 MHz at every corner and crossing.
+     - ``bias`` and ``ring`` benches at the corners and crossings
+       (``doc/crossings/bias.md``, ``doc/crossings/ring.md``); rows
+       ``ring_reach_*`` and ``ring_floor_*``.
    * - 7
      - An extracted ring at 0.5 of its schematic misses 1000 MHz.
      - high
      - The wire-loaded schematic reaches 1350 MHz at every corner; the layout
        measures its ratio and re-centres the bank.
-     - The ``ring_tune`` block bench. The ring layout, its configuration of
-       kind analog and ``range_high`` after extraction are not built yet.
+     - Row ``ring_reach_schematic``. The ring layout, and ``range_high``
+       after extraction, are not built yet (pending).
    * - 8
      - At full scale the delta-sigma carry wrapped the DAC code to 0.
      - high
-     - Saturate at 1023 with a zero fraction, and clamp the output.
-     - The Icarus test of the integral path (``make rtl-test``). The
-       wrapping-accumulator fault is not built yet.
+     - Saturate at 1023 with a zero fraction.
+     - ``logic`` cases ``full_scale`` and ``full_scale_held_by_pump``; the
+       ``wrapping_accumulator`` fault; ``make rtl-test``.
    * - 9
      - At beta = 0.40 pump mismatch alone took the whole spur budget, and a
        25 ps sampler-to-PFD gap gave -34.9 dBc.
      - medium
      - Budget at beta = 0.35: pump mismatch 3% over a reset of at most 150 ps,
        gap at most 5 ps.
-     - The ``charge_pump`` and ``pfd`` block benches print the mismatch and
-       the reset width. The detector bench and the ``reference_spur`` row are
-       not built yet.
+     - Rows ``pump_mismatch``, ``pump_mismatch_crossings``, ``detector_gap``
+       and ``reference_spur``.
    * - 10
      - Phase margin budgeted at a noisy loop's timing error leaves 48 to 53
        degrees at the noiseless error.
      - medium
      - Evaluate at the noiseless error, locked gear 8, D from the RTL.
-     - None yet: the model and the ``phase_margin`` row are not built.
+     - Row ``phase_margin`` (``model`` bench, bang-bang gain at the model's
+       noiseless rms error).
    * - 11
      - A bank linear in capacitance overlaps by 5.9% at its top pair.
      - medium
      - Each band spans 20% over the DAC; the largest bank step is about 7%.
-     - The ``ring_tune`` block bench. The ``band_overlap`` row is not built.
+     - Rows ``band_overlap`` and ``ring_plan_overlap``. The 20% span is not
+       met in every range (pending ``ring_band_span``).
    * - 12
      - The unfiltered tail gate line adds 3 to 4 ps of jitter.
      - medium
      - RC filter on the gate lines below 100 kHz.
-     - The ``bias`` schematic has the filter. The jitter table by source is
-       not built yet.
+     - The jitter table by source (``doc/jitter.md``). The filtered bias
+       still adds about 5 ps through the mirror's flicker below the filter
+       corner (finding J1 below).
    * - 13
      - The pipeline counted three cycles of latency while the plan said two.
      - medium
      - Retime at k+1; accumulator, delta-sigma and DAC register at k+2.
-     - The Icarus test of the integral path counts the latency.
+     - ``logic`` case ``latency``; the model counts D from the RTL in Icarus
+       (``model/rtl.py``).
    * - 14
      - The sampled loop's bandwidth at beta = 0.40 is 10.4 MHz, not 8 MHz.
      - low
      - Beta at most 0.35.
-     - None yet: the ``bandwidth`` row is not built.
+     - Row ``bandwidth``; the ``pump_mirror`` fault moves it.
 
-2. Second review
-================
+2. Findings on the first loop and the changed plan
+==================================================
 
-A second reading of the plan against the specification raised the cases
-below. Each is entered as it held for the plan.
+These findings come from the runs of the first closed loop, from the block
+benches at the crossings with the real bias, and from a reading of the changed
+plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 28 24
+   :widths: 4 34 8 28 26
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Test or run
-   * - R2-1
-     - ``pump_enable`` reached no analog block, so a band search at 830 MHz
-       ran with the PFD and pump pulling the ring towards 1000 MHz, and every
-       band within 20% read the same count.
+   * - 15
+     - With the core's own bias the slowest setting ran at 936 MHz at ff and
+       the fastest at 1029 MHz at ss, -40 C, 1.14 V.
      - high
-     - The PFD gets an enable that holds both flip-flops in reset, driven by
-       ``pump_enable``.
-     - See section 3.
-   * - R2-2
-     - After band search the pump can hold a static lag of 4.8 ns at beta =
-       0.15, so the sampler reads ``div`` high and steps the DAC the wrong way
-       for good. An undefined ``div`` duty makes it worse.
+     - Coarse ``range`` on the bias (0.585, 0.896, 1.31 and 1.62 of the unit
+       at tt), scaling every tail current together; the ``ring`` bench on the
+       real bias and DAC.
+     - Rows ``range_low``, ``range_high`` (schematic), ``band_overlap`` and
+       the own ``ring_*`` rows at tt, ss and ff and at both temperature ends
+       at 1.14 V; the crossings in ``doc/crossings/ring.md``.
+   * - 16
+     - The loop bench called a slewing loop locked, 4.5 codes off its preset,
+       and its 1 ns lag was 864 ps at the detectors.
      - high
-     - ``div`` has a near-50% duty. The integral direction comes from the
-       PFD's UP/DN order until the phase error is well inside half a period.
-     - See section 3.
-   * - R2-3
-     - Band search that starts on ``enable`` counts while the filtered bias
-       line is still settling, and bisects into the wrong half.
+     - Preset corrected for the PFD's reset pulses, ``pll_control`` at gear 5,
+       lag placed at the detector inputs, lock needs both values of ``early``
+       and a net code move of at most 1 LSB.
+     - ``loop`` bench at every corner (rows ``lock_transistors`` and
+       ``lock_transistors_typical``); ``doc/failures/loop-preset-reset-pull.md``.
+   * - 17
+     - DAC units of 0.2 x 0.5 um gave a negative carry in 83 of 100 mismatch
+       samples.
      - high
-     - The sequencer waits for the gate line's measured worst-corner settling
-       to within one DAC LSB, and the model includes that settling.
-     - See section 3.
-   * - R2-4
-     - With the accumulator saturated, the pump still holds the frequency at
-       a 1.6 ns static error, so a count-based ``locked`` stays high.
+     - Unit area for matching; every step positive in each of 10 samples.
+     - Row ``dac_min_step_mismatch``. Not met: 3.65 times the unit area still
+       leaves a negative step in 10 of 10 samples (pending).
+   * - 18
+     - At ss, -40 C, 1.14 V the DAC's gate-line loop saturated and a one-LSB
+       step took 10 ns.
      - high
-     - ``locked`` needs the right count, recent reversals of ``early`` and an
-       unsaturated accumulator, and clears when any fails.
-     - See section 3.
-   * - R2-5
-     - The only configuration is of kind models, so the drawn ring would
-       never meet DRC, LVS or extraction, and ``range_high`` would be read on
-       the schematic.
+     - A diode gate line fed by a mirror, in regulation at every corner and
+       crossing.
+     - Rows ``dac_line_margin`` and ``dac_settling`` at both temperature ends
+       at 1.14 V; ``doc/crossings/current_dac.md``.
+   * - 19
+     - The output buffer's tail source was in triode at the ring's common
+       mode.
+     - medium
+     - A lower tail current with a wider pair, benched on the ring itself.
+     - Row ``buffer_tail_margin``; ``doc/failures/output_buffer-tail-triode.md``.
+   * - 20
+     - On the bias block's own lines the pump was 6.1% apart at ss, -40 C,
+       and its dump follower ran on 40 uA.
+     - medium
+     - DN from a replica of the UP unit whose drain follows the UP source
+       node; the follower carries 1.1 to 1.3 times the pump current.
+     - Rows ``pump_mismatch`` and ``pump_mismatch_crossings`` over the four
+       ranges and tail 0.5 to 0.85 V.
+   * - 21
+     - The sampler's offset moved to -11 ps hot and +25 ps cold at 1.14 V.
+     - medium
+     - The latch compares ``div`` with ``ref`` itself, with dummies on
+       ``div``.
+     - ``detector`` bench at the corners and crossings
+       (``doc/crossings/detector.md``); row
+       ``detector_offset_temperature_ends``.
+   * - 22
+     - The closed loop took 757 s idle and over 30 minutes loaded at ff.
      - high
-     - A configuration of kind analog for the ring with its layout, its LVS
-       fault and the range rows; the ``ring`` and ``loop`` benches use the
-       netlist extracted in the same run.
-     - See section 3.
+     - Deck at most 1.04 us; the bench prints its time.
+     - ``loop`` bench run times, recorded in the README.
+   * - 23
+     - The divider bench's operating point went to NaN at ss, -40 C.
+     - low
+     - A 1 Tohm shunt on every node in the bench.
+     - ``divider`` bench at the four crossings (``make crossings``).
+   * - 24
+     - From calibration's residual the gear schedule needs about 3 us.
+     - high
+     - The DAC stage of calibration counts over 1024 cycles, so the residual
+       is at most half an MSB step plus 0.1%; the model runs the whole
+       schedule from it.
+     - Row ``lock_time`` (``model`` bench); logic calibration cases check the
+       residual; ``doc/failures/loop-calibration-lock-time.md``.
+   * - 25
+     - A noiseless locked loop can hold ``early`` for 13 to 18 cycles.
+     - high
+     - Four reversals in 128 cycles for the logic's lock, loss after 128
+       cycles without one.
+     - ``logic`` cases ``lock_code_*`` and ``loss_of_lock``.
+   * - 26
+     - The DAC's relative span spreads with alpha, so 20% span and a small
+       LSB cannot both hold at a fixed window.
+     - medium
+     - Span and LSB printed as fractions of the tail current; calibration
+       fails unless codes 0 and 1023 bracket the target.
+     - ``current_dac`` bench figures; ``logic`` case
+       ``calibration_fails_narrow_span``. The span at the lowest alpha is not
+       met in range 3 at ss, -40 C (pending ``dac_span_alpha``).
+   * - 27
+     - Sweeping every band at every range costs about 52 minutes a corner.
+     - medium
+     - CI runs every band at the ranges that calibration picks and three
+       bands elsewhere; the full sweep is ``make ring-sweep``.
+     - ``ring`` bench run time; ``doc/crossings/ring.md`` section 5.
+   * - 28
+     - Ranging only ``pbias`` left DN on an unranged ``nbias``.
+     - medium
+     - One ranged current makes both lines.
+     - ``charge_pump`` bench at the four ranges (row ``pump_mismatch``).
 
-3. Coverage of the second review
-================================
+3. Second review
+================
 
-The table gives the state of each case of section 2. A part that is not built
-yet carries the rule that it must meet, and the case has a row in
-``signoff/pending``.
+A second reading of the plan against the specification raised the cases
+below. Each is entered as it held for the plan, with its state.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 16 76
+   :widths: 6 30 8 28 28
 
-   * - Case
+   * - #
+     - Failing case
      - State
-     - Coverage
+     - Fix
+     - Test or run
    * - R2-1
+     - ``pump_enable`` reached no analog block, so band search ran with the
+       pump pulling the ring.
      - fixed
-     - ``pfd`` has an ``enable`` port (third) that holds ``rst`` high, so both
-       flip-flops stay clear; ``pll_core`` brings it out as ``pump_enable``.
-       The ``pump_enable`` bench runs the core at band 0 (1048 to 1762 MHz
-       over the corners against a 1000 MHz target) with the reference
-       running. With the pump disabled the ring kept its open-loop frequency
-       to the printed digits at tt, ss and ff, and enabled it was pulled by
-       4.3 to 12.2% (schematic). The rows ``pump_disabled_pull`` and
-       ``pump_enabled_pull`` of ``signoff/ovesta.toml`` hold both. The sequencer that
-       drives ``pump_enable`` low during band search is part of
-       ``pll_control``, not built yet.
+     - The PFD's ``enable`` holds both flip-flops clear; ``pll_control``
+       holds ``pump_enable`` low through calibration.
+     - Rows ``pump_disabled_pull`` and ``pump_enabled_pull``; the ``logic``
+       calibration cases.
    * - R2-2
-     - not built yet
-     - ``divider`` gives ``div`` a 50% duty for N = 6 and 8 and 3/7 for N = 7.
-       Rule for ``pll_control``: after band search, and until the phase error
-       is inside a quarter of the reference period, the integral path takes
-       its direction from the order of the PFD's UP and DN pulses rather than
-       from ``early``. The model's cold start must be run at both ends of the
-       accepted count window and at beta = 0.15.
+     - After band search the sampler could have the opposite sign to the
+       PFD and drive the DAC away from lock.
+     - fixed
+     - The residual is under 0.8% (1024-cycle DAC stage), so at beta = 0.15
+       the pump holds under 0.75 ns. After every closing the integral path is
+       held for 32 cycles (``PULL_IN``) while the pump pulls the arbitrary
+       closing phase in.
+     - ``logic`` cases ``cold_start_fast`` and ``cold_start_slow`` at both
+       ends of the residual, beta = 0.15 and the worst closing phase: the
+       code never moves past its start.
    * - R2-3
-     - not built yet
-     - The ``bias`` bench measures the gate lines' settling after ``enable``
-       to 0.2% of the unit current: 20.1 us at tt, and up to 30.4 us at slow
-       and cold with 1.14 V (block bench runs, schematic). Rule for
-       ``pll_control``: the sequencer waits 35 us after ``enable`` before the
-       first count, and the model used by the logic bench includes this
-       settling.
+     - Band search could start before the filtered bias line settled.
+     - fixed
+     - The sequencer waits 5000 reference cycles (40 us, register
+       ``SETTLE``) after ``enable`` and after each range change; the worst
+       measured settling to one DAC LSB is 35.3 us after ``enable`` at ss,
+       -40 C, 1.14 V with worst-case passives.
+     - ``bias`` bench at the corners and crossings; ``logic`` case
+       ``bias_settling`` with the plant's settling.
    * - R2-4
-     - not built yet
-     - Rule for ``pll_control``: ``locked`` is set only when the divided count
-       over 128 reference cycles is 128, ``early`` has reversed at least four
-       times in the last 32 cycles, and the accumulator is neither at 0 nor at
-       1023; it clears when any of the three fails. The logic bench needs a
-       case with the DAC saturated and the frequency held by the pump.
+     - A count-based ``locked`` stays high with the DAC saturated and the
+       pump holding the frequency.
+     - fixed
+     - ``locked`` needs the count, four reversals of ``early`` in 128
+       cycles and an unsaturated accumulator.
+     - ``logic`` case ``full_scale_held_by_pump``.
    * - R2-5
+     - With one configuration of kind models, the drawn ring would never be
+       held to DRC, LVS or extraction.
      - not built yet
-     - The ring is not drawn yet. When it is, it gets a configuration of kind
-       analog with its layout, its LVS fault and the range rows, and the
-       ``ring`` and ``loop`` benches use the netlist extracted in the same run.
+     - ``signoff/ring.toml`` of kind analog holds the ring and its
+       ``ring_start`` bench, with ``layout = ""`` until it is drawn.
+     - ``signoff run signoff/ring.toml``; its row stays pending until the
+       layout exists.
+
+4. Findings of this work
+========================
+
+The runs of this stage found the faults below in the plan, beyond those above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The bias mirror's flicker lies below the gate-line filter's corner
+       and reaches every tail source, about 5 ps at tt against the plan's
+       1 ps.
+     - medium
+     - None yet. More mirror area or a lower corner would cut it.
+     - Row ``jitter`` (``model`` bench), with its table by source in
+       ``doc/jitter.md``.
+   * - J2
+     - The bang-bang gain taken at the noiseless timing error understates
+       the jitter (5.1 against 7.7 ps in the first run).
+     - medium
+     - The estimate repeats at the gain of its own total until it settles.
+     - ``model`` bench (``model/jitter.py``, ``tests/test_jitter.py``).
+   * - J3
+     - With the real bias on the pump, the PFD's zero moves to +6 to +9 ps,
+       so the sampler-to-PFD gap leaves its 5 ps budget.
+     - medium
+     - None yet.
+     - Rows ``detector_gap`` and ``detector_gap_temperature_ends`` (pending).
