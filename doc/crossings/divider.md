@@ -13,4 +13,4 @@ The table gives the divided period in input cycles at 400 and 2500 MHz for `rati
 | ff_hot_wcs | 6, 7, 8, 8 | not kept | 50.1, 43.0, 50.1, 50.1 | not kept |
 | ff_hot_bcs | 6, 7, 8, 8 | not kept | 50.1, 43.0, 50.1, 50.1 | not kept |
 
-Every run started from each of the bench's preset states (including the illegal ones) gave its first divided edge after exactly N input cycles. The logs of each run are written to `build/crossings/` by `make crossings`, and its summary line keeps only the first figures, so the 2500 MHz figures of three crossings were not kept. The duty at N = 7 is 3/7, as the plan sets.
+At ss, -40 C with best-case passives, the bench's four started states gave their first divided edge after 6, 7, 8 and 8 input cycles at 400, 1000 and 2500 MHz, and the summary lines of the other crossings show the same at 400 MHz. The logs of each run are written to `build/crossings/` by `make crossings`, and its summary line keeps only the first figures, so the 2500 MHz figures of three crossings were not kept. The duty at N = 7 is 3/7, as the plan sets.
