@@ -29,6 +29,8 @@ STEP          = 20e-12
 BAND_BITS     = 5
 RING_STOP     = 30e-9
 RING_SETTLE   = 12e-9
+PRESET_STOP   = 40e-9
+PRESET_SETTLE = 20e-9
 FIRST_EDGE_BY = 12e-9
 PROBE_EDGE    = 10.5e-9
 SOURCE_EDGE   = 50e-12
@@ -305,12 +307,12 @@ def divider_start(path, output):
 # Preset: range, band and lock code
 # ----------------------------------------------------------------------------
 
-def ring_frequency(place, name, deck):
-    """Frequency and mean tail voltage of a ring run."""
+def ring_frequency(place, name, deck, settle=RING_SETTLE):
+    """Frequency and mean tail voltage of a ring run after settle."""
     ngspice(deck, name, place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
     edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
-    edges = edges[edges > RING_SETTLE]
+    edges = edges[edges > settle]
     if len(edges) < 3:
         raise BenchError(f"{name}: the ring did not run")
     inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
@@ -331,9 +333,26 @@ def reset_corrected_code(lock_code, idle_hz, detector_hz, lsb_hz):
     return corrected, shift
 
 
+def settled_code(code, detector_hz, target_hz, lsb_hz):
+    """Code of lock from a ring run at a nearby code with the PFD resetting
+    every cycle, one LSB step per dac_lsb_hz of frequency error."""
+    if lsb_hz <= 0:
+        raise BenchError(f"DAC LSB of {lsb_hz:.3e} Hz does not raise the frequency")
+    settled = code + (target_hz - detector_hz) / lsb_hz
+    if not 0 <= settled <= 1023:
+        raise BenchError(f"code of lock {settled:.1f} is outside the DAC")
+    return settled
+
+
 def preset(place):
-    """Range, band and lock code from the model's block measurements, and the
-    code corrected for the reset pulses by two ring runs at that code."""
+    """Range, band and a first code from the model's block measurements, then
+    the code of lock from two longer ring runs at that code, one with the pump
+    idle and one with the PFD resetting every cycle.
+
+    The model's code comes from a quadratic through codes 256, 512 and 768,
+    which misses the ring by several LSB with the wider DAC, so the preset
+    takes the detector run's own frequency and the measured LSB instead.
+    """
     latency = rtl.integral_latency(place["dir"])
     params, measured = measure.loop_parameters(place, latency)
     if measured["range"] < 0:
@@ -342,16 +361,25 @@ def preset(place):
     band = measured["band"]
     code = int(round(measured["lock_code"]))
     tail = measured["tail_v"]
-    idle_hz, _ = ring_frequency(place, "preset_idle", ring_deck(place, setting, band, code, tail))
+    target = params["f_out_hz"]
+    lsb_hz = params["dac_lsb_hz"]
+    idle_hz, _ = ring_frequency(place, "preset_idle",
+                                ring_deck(place, setting, band, code, tail, stop=PRESET_STOP),
+                                settle=PRESET_SETTLE)
     detector_hz, tail = ring_frequency(place, "preset_detectors",
-                                       ring_deck(place, setting, band, code, tail, detectors=True))
-    lock_code, shift = reset_corrected_code(measured["lock_code"], idle_hz, detector_hz,
-                                            params["dac_lsb_hz"])
+                                       ring_deck(place, setting, band, code, tail, detectors=True,
+                                                 stop=PRESET_STOP),
+                                       settle=PRESET_SETTLE)
+    _, shift = reset_corrected_code(measured["lock_code"], idle_hz, detector_hz, lsb_hz)
+    lock_code = settled_code(code, detector_hz, target, lsb_hz)
     print(f"preset_range = {setting}")
     print(f"preset_band = {band}")
     print(f"interpolated_code = {measured['lock_code']:.2f}")
+    print(f"idle_code = {settled_code(code, idle_hz, target, lsb_hz):.2f}")
     print(f"reset_shift_codes = {shift:.2f}")
+    print(f"settled_code = {lock_code:.2f}")
     print(f"preset_code = {int(round(lock_code))}")
+    print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     print(f"ring_runs = {measured['ring_runs'] + 2}")
     print(f"preset_tail_v = {tail:.4f}")
     return params, setting, band, lock_code, tail
@@ -416,7 +444,7 @@ def spur_floor(place):
     ring = measure.Ring(place)
     setting = measure.choose_range(ring, target)
     band = measure.MIDDLE_BAND
-    frequency_hz, tail = ring(band, 512, setting)
+    frequency_hz, tail, _ = ring(band, 512, setting)
     stop = RING_SETTLE + (FLOOR_CYCLES * RATIO + 4) / frequency_hz
     ngspice(ring_deck(place, setting, band, 512, tail, stop=stop), "floor", place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])

@@ -197,14 +197,12 @@ def has_range(place):
 # Ring with the real bias, DAC and idle pump
 # ----------------------------------------------------------------------------
 
-def ring_deck(place, setting, band, code, tail):
+def ring_deck(place, setting, band, code, tail, wave):
     ports = subckt_ports(os.path.join(ROOT, "spice", "pll_core.spice"), "pll_oscillator")
     levels = {**range_levels(setting), **band_levels(band), **code_levels(code),
               **ratio_levels(), **pump_levels("idle")}
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "clk_out": "clk_out", "div_raw": "div_raw"}
     nodes.update({name: name for name in levels})
-    periods = RING_PERIODS
-    threshold = place["vdd"] / 2
     return "\n".join([
         deck_head(place, f"Ovesta ring at band {band} and code {code}"),
         static_sources(levels, place["vdd"]),
@@ -220,16 +218,51 @@ def ring_deck(place, setting, band, code, tail):
         ".control",
         "save v(clk_out) v(xosc.tail)",
         f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
-        f"meas tran first_edge when v(clk_out)={threshold:g} rise=1 td={RING_SETTLE:g}",
-        f"meas tran last_edge when v(clk_out)={threshold:g} rise={periods + 1} td={RING_SETTLE:g}",
-        "meas tran tail_mean avg v(xosc.tail) from=first_edge to=last_edge",
-        f"let frequency = {periods} / (last_edge - first_edge)",
-        "echo \"frequency_hz = $&frequency\"",
-        "echo \"tail_v = $&tail_mean\"",
+        f"wrdata {wave} v(clk_out) v(xosc.tail)",
         ".endc",
         ".end",
         "",
     ])
+
+
+def read_ring(path):
+    """Time, clk_out and tail columns of a ring run's wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})")
+    if data.shape[0] < 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not a two-vector waveform")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def ring_figures(time, clock, tail, threshold):
+    """Frequency over RING_PERIODS periods after RING_SETTLE and the mean tail
+    voltage over them, and whether the ring was too slow to measure.
+
+    A ring that gives too few edges is reported as too slow, with the bound
+    that its edge count sets, as calibration would count it. Its tail level
+    is the mean after RING_SETTLE.
+    """
+    below = clock[:-1] < threshold
+    above = clock[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    edges = time[index] + (threshold - clock[index]) * (time[index + 1] - time[index]) \
+        / (clock[index + 1] - clock[index])
+    edges = edges[edges > RING_SETTLE]
+    if len(edges) > RING_PERIODS:
+        first, last = edges[0], edges[RING_PERIODS]
+        slow = False
+        frequency = RING_PERIODS / (last - first)
+    else:
+        first, last = RING_SETTLE, time[-1]
+        slow = True
+        frequency = (len(edges) + 1) / (last - first)
+    inside = (time >= first) & (time <= last)
+    level = np.trapezoid(tail[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return frequency, level, slow
 
 
 class Ring:
@@ -253,24 +286,35 @@ class Ring:
         key = (setting, band, code)
         if key not in self.runs:
             tag = "" if setting is None else f"r{setting}_"
+            name = f"ring_{tag}b{band}_c{code}"
+            wave = f"{name}.txt"
             tail = self.tail if start is None else start
-            figures = ngspice(ring_deck(self.place, setting, band, code, tail),
-                              f"ring_{tag}b{band}_c{code}", self.place["dir"],
-                              ["frequency_hz", "tail_v"])
-            self.tail = figures["tail_v"]
-            self.runs[key] = (figures["frequency_hz"], figures["tail_v"])
+            ngspice(ring_deck(self.place, setting, band, code, tail, wave), name, self.place["dir"], [])
+            time, clock, level = read_ring(os.path.join(self.place["dir"], wave))
+            frequency, level, slow = ring_figures(time, clock, level, self.place["vdd"] / 2)
+            self.tail = level
+            self.runs[key] = (frequency, level, slow)
+            bound = "below " if slow else ""
             print(f"ring range {setting} band {band} code {code}: "
-                  f"{figures['frequency_hz'] / 1e6:.3f} MHz, tail {figures['tail_v']:.4f} V",
-                  file=sys.stderr)
+                  f"{bound}{frequency / 1e6:.3f} MHz, tail {level:.4f} V", file=sys.stderr)
         return self.runs[key]
 
 
 def choose_range(ring, target):
     """The range whose middle band at mid-code is nearest the target, or None
-    when the bias has no range input."""
+    when the bias has no range input. A range too slow to measure counts as
+    too slow, so it is never nearer than a range that was measured."""
     if not has_range(ring.place):
         return None
-    return min(range(4), key=lambda setting: abs(ring(MIDDLE_BAND, 512, setting)[0] - target))
+
+    def distance(setting):
+        frequency, _, slow = ring(MIDDLE_BAND, 512, setting)
+        return (slow, abs(frequency - target))
+
+    setting = min(range(4), key=distance)
+    if ring(MIDDLE_BAND, 512, setting)[2]:
+        raise MeasureError(f"every range runs the ring too slowly to measure at band {MIDDLE_BAND}")
+    return setting
 
 
 def choose_band(ring, target):
@@ -282,7 +326,8 @@ def choose_band(ring, target):
         if ring(trial, 512)[0] >= target:
             band = trial
     candidates = [band] + ([band + 1] if band + 1 < 2 ** BAND_BITS else [])
-    return min(candidates, key=lambda candidate: abs(ring(candidate, 512)[0] - target))
+    return min(candidates, key=lambda candidate: (ring(candidate, 512)[2],
+                                                  abs(ring(candidate, 512)[0] - target)))
 
 
 def interpolate_code(codes, frequencies, target):
@@ -402,6 +447,8 @@ def loop_parameters(place, latency_cycles):
     ring.setting = choose_range(ring, target)
     band = choose_band(ring, target)
     preset = [ring(band, code) for code in PRESET_CODES]
+    if any(run[2] for run in preset):
+        raise MeasureError(f"band {band} runs too slowly to measure at a preset code")
     lock_code = interpolate_code(PRESET_CODES, [run[0] for run in preset], target)
     code = int(round(lock_code))
     if not SLOPE_CODES <= code <= 1023 - SLOPE_CODES:
@@ -411,6 +458,8 @@ def loop_parameters(place, latency_cycles):
     codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
     starts = np.interp(codes, PRESET_CODES, [run[1] for run in preset])
     runs = {value: ring(band, value, start=start) for value, start in zip(codes, starts)}
+    if any(run[2] for run in runs.values()):
+        raise MeasureError(f"band {band} runs too slowly to measure near code {code}")
     tail = runs[code][1]
 
     # tail currents at the same tail voltages

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 from loop import (BenchError, GAIN_K, STEP_CYCLES, control_levels, range_levels,  # noqa: E402
-                  reset_corrected_code, step_mismatch)
+                  reset_corrected_code, settled_code, step_mismatch)
 
 
 class Code(unittest.TestCase):
@@ -31,6 +31,18 @@ class Code(unittest.TestCase):
             reset_corrected_code(500.0, 1e9, 1e9, 0.0)
         with self.assertRaises(BenchError):
             reset_corrected_code(2.0, 1e9, 1.001e9, 0.2e6)
+
+    def test_slow_detector_run_raises_the_code(self):
+        self.assertAlmostEqual(settled_code(514, 998.0e6, 1000.0e6, 0.25e6), 522.0, delta=1e-9)
+
+    def test_fast_detector_run_lowers_the_code(self):
+        self.assertAlmostEqual(settled_code(514, 1000.5e6, 1000.0e6, 0.25e6), 512.0, delta=1e-9)
+
+    def test_settled_code_outside_the_dac_fails(self):
+        with self.assertRaises(BenchError):
+            settled_code(1020, 990e6, 1000e6, 0.25e6)
+        with self.assertRaises(BenchError):
+            settled_code(514, 990e6, 1000e6, -0.25e6)
 
 
 class Lines(unittest.TestCase):

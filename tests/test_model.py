@@ -338,5 +338,52 @@ class Inputs(unittest.TestCase):
         self.assertAlmostEqual(code, 563.2, places=6)
 
 
+class RingRuns(unittest.TestCase):
+
+    def square(self, frequency, stop=30e-9):
+        time = np.arange(0, stop, 5e-12)
+        clock = 0.6 - 0.6 * np.cos(2 * np.pi * frequency * time)
+        tail = 0.7 + 0.01 * (time > 12e-9)
+        return time, clock, tail
+
+    def test_frequency_and_tail_of_a_known_ring(self):
+        frequency, level, slow = measure.ring_figures(*self.square(1.0e9), 0.6)
+        self.assertFalse(slow)
+        self.assertAlmostEqual(frequency / 1e9, 1.0, places=4)
+        self.assertAlmostEqual(level, 0.71, places=4)
+
+    def test_too_few_edges_is_too_slow(self):
+        frequency, _, slow = measure.ring_figures(*self.square(0.4e9), 0.6)
+        self.assertTrue(slow)
+        self.assertLess(frequency, 0.6e9)
+        self.assertGreater(frequency, 0.4e9)
+
+    def test_slow_range_is_never_chosen_in_either_order(self):
+        for slow_setting, measured in ((0, 1), (1, 0)):
+            with self.subTest(slow=slow_setting):
+                runs = {slow_setting: (0.5e9, 0.7, True), measured: (1.6e9, 0.7, False),
+                        2: (2.0e9, 0.7, False), 3: (2.4e9, 0.7, False)}
+                ring = mock.Mock(side_effect=lambda band, code, setting: runs[setting])
+                ring.place = {}
+                with mock.patch.object(measure, "has_range", return_value=True):
+                    self.assertEqual(measure.choose_range(ring, 1e9), measured)
+
+    def test_every_range_too_slow_fails(self):
+        ring = mock.Mock(side_effect=lambda band, code, setting: (0.5e9, 0.7, True))
+        ring.place = {}
+        with mock.patch.object(measure, "has_range", return_value=True):
+            with self.assertRaises(measure.MeasureError):
+                measure.choose_range(ring, 1e9)
+
+    def test_garbled_waveform_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt") as handle:
+            handle.write("0 0.0 0 0.7\n1e-12 oops 1e-12 0.7\n")
+            handle.flush()
+            with self.assertRaises(measure.MeasureError):
+                measure.read_ring(handle.name)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_ring("/nonexistent/ring.txt")
+
+
 if __name__ == "__main__":
     unittest.main()
