@@ -1,40 +1,70 @@
-# Loop misses lock after the range steps were widened
+# Loop preset missed lock after the range steps were widened
 
 With range steps of 0.7 to 1.4 the loop bench locked at tt, ss and ff. After
-the bias took its wider steps (0.58, 0.9, 1.31 and 1.62 of the unit) and
-`pll_control` took its later revision, the same bench at tt chose range 2 and
-band 24 and preset code 514 (interpolated 518.76, reset pull 4.51 LSB). The
-1 ns lag decayed to about 60 ps within 30 cycles and then only fell by about
-0.25 ps a cycle, to 40 ps at the end. `early` stayed low for all 128 cycles
-and the code climbed from 514 to 518 at the gear-5 rate, so the run ended
-unlocked (`signoff sim signoff/ovesta.toml loop --corner tt`, schematic).
+the bias took its wider steps (0.58, 0.9, 1.31 and 1.62 of the unit) the
+bench at tt preset code 514 and ended unlocked, with the pump holding a static
+error of 40 to 60 ps and `early` low for all 128 cycles. At ss the bench
+stopped in the model's block measurement, because the ring run at range 0,
+band 16 and code 512 gave too few edges for its nine-period measure.
 
-A static error of 60 ps is the pump holding about 8 LSB of frequency, so the
-code of lock in the loop lies near 522, about 4 LSB above even the
-uncorrected interpolation. With the narrower steps the reset correction had
-brought the preset within 1 LSB at tt and ff.
+## 1. Cause at tt
 
-Three ring runs at range 2, band 24 and code 514 (tt, tail started at
-0.7538 V) point at the preset runs rather than at the loop. The table gives
-their frequencies.
+The model takes the code of lock from a quadratic through ring runs at codes
+256, 512 and 768. Each of these codes has the six binary bits clear, so the
+fit follows the thermometer segments alone. Within a segment the ring rises
+faster than the fit, and the quadratic put the code about 8.6 LSB too high.
+The table gives the model's ring runs at range 2 and band 16 (tt, schematic,
+from `signoff sim signoff/ovesta.toml loop --corner tt`).
 
-| Ring run | Window | Frequency |
-|---|---|---|
-| Pump idle | 12 to 30 ns | 997.339 MHz |
-| PFD resetting every cycle | 12 to 30 ns | 998.129 MHz |
-| PFD resetting every cycle | 12 to 76 ns | 997.905 MHz |
+| Code | Frequency |
+|---|---|
+| 256 | 903.326 MHz |
+| 506 | 991.852 MHz |
+| 512 | 990.943 MHz |
+| 538 | 1003.034 MHz |
+| 570 | 1014.180 MHz |
+| 768 | 1079.622 MHz |
 
-The idle run lies about 9 LSB below what the model's interpolation gives at
-that code, and the ring is still slowing (0.22 MHz, about 1.2 LSB, between
-the two windows), so a 30 ns ring run no longer shows the settled frequency.
-In the loop the phase error kept falling while the code climbed, which is
-the same slow drift. The settling of the bias lines from the start of each
-run is the first suspect, as in the tail-start note, but it was not measured.
-The logic's lines held range 2, band 24 and `pump_enable` high over the
-first 60 ns of the loop, and `pbias` moved by less than 1 mV there.
+From 512 to 538 the ring gains 0.465 MHz a code, against 0.342 MHz a code
+from 256 to 512, and the step from 506 to 512 lowers the frequency. The fit
+gave code 538.29, while the ring reaches 1 GHz near code 529.5.
 
-At ss the same bench stopped in the model's block measurement: the ring run
-at range 0, band 16 and code 512 gave too few edges for its nine-period
-measure, because range 0 now runs the ring below 555 MHz at ss.
+Settling of the bias lines was ruled out with the present cells. Two 120 ns
+ring runs at range 2, band 24 and code 514 (tt, schematic), one with the pump
+idle and one with the PFD resetting every cycle, held `pbias` within 0.05 mV
+and the frequency within 0.05 MHz (0.15 LSB) from 20 ns on. Between 12 and
+20 ns the ring still ran about 0.25 MHz fast. The reset pulses of the
+reworked pump add 0.17 LSB only.
 
-Neither case is fixed.
+## 2. Cause at ss
+
+At ss range 0 runs the ring below 555 MHz, so nine periods do not fit between
+12 and 30 ns. The range choice treated that run as a fault of the bench,
+although it only shows that the range is too slow.
+
+## 3. Fix
+
+The model's ring runs now write their waveform and count the edges after
+12 ns. A ring with fewer than ten edges is reported as too slow, with the
+bound that its edge count sets, and the range choice never prefers a range
+too slow to measure to one that was measured. A band or preset code that is
+too slow to measure still stops the model with an error.
+
+The loop bench keeps the model's range, band and rounded code, and runs the
+ring at that code for 40 ns, once with the pump idle and once with the PFD
+resetting every cycle. Both are measured from 20 ns on. The preset code is
+the rounded code plus the detector run's frequency error divided by the
+model's LSB (`dac_lsb_hz`).
+
+## 4. Results
+
+The table gives each corner's run of `signoff sim signoff/ovesta.toml loop
+--corner CORNER` on the schematic. The code of lock is the mean over the last
+32 cycles.
+
+| Corner | Range | Band | Interpolated code | Preset code | Code of lock | Locked |
+|---|---|---|---|---|---|---|
+| tt | 2 | 16 | 538.29 | 530 (529.52) | 528.91 | 1 |
+
+At tt the lock window has a mean phase error of 0.93 ps and a deviation of
+2.08 ps, the code does not move, and `early` reverses 11 times.
