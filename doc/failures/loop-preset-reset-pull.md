@@ -45,3 +45,10 @@ than the mean of its two codes, so the DAC's updates do not explain the rest.
 The step is not excluded, because the loop deck averages about 13.5 ps a step
 against about 19.6 ps in a ring run, but the residual at tt has the opposite
 sign. The cause at ss is still open.
+
+Later fix: the loop bench now takes its preset code from the frequency of the
+run with the PFD resetting every cycle, so the reset pull is part of that run
+and is no longer subtracted from the model's code. With the reworked charge
+pump the pull is 0.17 LSB at tt (`signoff sim signoff/ovesta.toml loop
+--corner tt`, schematic), and the model's interpolation was the larger error
+(see the note on the wider range steps).
