@@ -51,4 +51,4 @@ run with the PFD resetting every cycle, so the reset pull is part of that run
 and is no longer subtracted from the model's code. With the reworked charge
 pump the pull is 0.17 LSB at tt (`signoff sim signoff/ovesta.toml loop
 --corner tt`, schematic), and the model's interpolation was the larger error
-(see the note on the wider range steps).
+(see "Loop preset missed lock after the range steps were widened", section 1).
