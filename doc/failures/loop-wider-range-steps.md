@@ -65,6 +65,14 @@ The table gives each corner's run of `signoff sim signoff/ovesta.toml loop
 | Corner | Range | Band | Interpolated code | Preset code | Code of lock | Locked |
 |---|---|---|---|---|---|---|
 | tt | 2 | 16 | 538.29 | 530 (529.52) | 528.91 | 1 |
+| ss | 3 | 9 | 515.41 | 516 (515.94) | 514.56 | 1 |
 
-At tt the lock window has a mean phase error of 0.93 ps and a deviation of
-2.08 ps, the code does not move, and `early` reverses 11 times.
+The lock window's figures are given in the next table.
+
+| Corner | Mean phase error | Deviation | Code move | Reversals of `early` | Spur | Step mismatch | Power |
+|---|---|---|---|---|---|---|---|
+| tt | 0.93 ps | 2.08 ps | 0 | 11 | -69.63 dBc | 7.63 % | 4.30 mW |
+| ss | 0.67 ps | 2.06 ps | -1 | 18 | -59.34 dBc | 2.49 % | 3.70 mW |
+
+At ss range 0 was reported as below 500 MHz and range 3 was chosen. The loop
+deck took 804 s at tt and 550 s at ss on a loaded machine.
