@@ -74,5 +74,7 @@ The lock window's figures are given in the next table.
 | tt | 0.93 ps | 2.08 ps | 0 | 11 | -69.63 dBc | 7.63 % | 4.30 mW |
 | ss | 0.67 ps | 2.06 ps | -1 | 18 | -59.34 dBc | 2.49 % | 3.70 mW |
 
-At ss range 0 was reported as below 500 MHz and range 3 was chosen. The loop
+At ss range 0 was reported as below 500 MHz and range 3 was chosen. The
+model bench at ss (`signoff sim signoff/ovesta.toml model --corner ss`) now
+runs to the end with the same choice. The loop
 deck took 804 s at tt and 550 s at ss on a loaded machine.
