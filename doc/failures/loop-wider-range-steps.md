@@ -66,6 +66,7 @@ The table gives each corner's run of `signoff sim signoff/ovesta.toml loop
 |---|---|---|---|---|---|---|
 | tt | 2 | 16 | 538.29 | 530 (529.52) | 528.91 | 1 |
 | ss | 3 | 9 | 515.41 | 516 (515.94) | 514.56 | 1 |
+| ff | 1 | 19 | 518.20 | 519 (519.20) | 519.53 | 1 |
 
 The lock window's figures are given in the next table.
 
@@ -73,8 +74,9 @@ The lock window's figures are given in the next table.
 |---|---|---|---|---|---|---|---|
 | tt | 0.93 ps | 2.08 ps | 0 | 11 | -69.63 dBc | 7.63 % | 4.30 mW |
 | ss | 0.67 ps | 2.06 ps | -1 | 18 | -59.34 dBc | 2.49 % | 3.70 mW |
+| ff | -0.01 ps | 3.60 ps | 0 | 26 | -45.75 dBc | 7.18 % | 4.80 mW |
 
 At ss range 0 was reported as below 500 MHz and range 3 was chosen. The
 model bench at ss (`signoff sim signoff/ovesta.toml model --corner ss`) now
 runs to the end with the same choice. The loop
-deck took 804 s at tt and 550 s at ss on a loaded machine.
+deck took 804 s at tt, 550 s at ss and 893 s at ff on a loaded machine.
