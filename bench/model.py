@@ -44,6 +44,7 @@ def jitter_estimate(place, params, preset):
                            loop.noise_transfers(params),
                            band=preset["band"], code=int(round(preset["lock_code"])),
                            range_code=preset["range"],
+                           report=os.path.join(place["dir"], "jitter_table.csv"),
                            transfers_at=lambda sigma: loop.noise_transfers(params, sigma))
 
 

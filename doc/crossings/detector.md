@@ -8,7 +8,7 @@ The loop settles where the sampler flips, so the sampler's offset is the static 
 
 ## 2. Testbench
 
-The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, whose bias comes from one unit device of each kind on an `rhigh` resistor, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The `bias` block is left out because only the pump's switch inputs load the PFD. The output `early` drives 10 fF of wire and the input of a kit inverter.
+The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, biased from the `bias` block at range 2, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The first form of the bench biased the pump from one unit device of each kind on an `rhigh` resistor, and sections 3 and 4 give its figures. The output `early` drives 10 fF of wire and the input of a kit inverter.
 
 Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read about 2 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run that loses a measure, or whose window never brackets a threshold, exits with an error. A run takes about 40 s on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that a stuck or missing `early` fails. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
 
@@ -73,7 +73,24 @@ Over the ten samples the offset at the detector inputs has a mean of +1.35 ps an
 
 Three changes were tried at tt and not kept. Doubling the input pair, the tail and M1 to 4 um moved the offset to +2.31 ps and sample 3 to +6.36 ps, and raised the buffers' skew to 2.43 ps, in a run stopped after four samples. Doubling the widths of the latch's cross-coupled and precharge devices moved the offset to +2.83 ps and sample 3 to +7.34 ps, in a run stopped after three samples. Halving the PMOS dummy (M2) turned the buffers' skew to -1.10 ps but moved the offset at the buffer inputs from +0.12 to +3.81 ps, because the edge at the `div` pin also sets the latch's threshold.
 
-## 5. Rows
+## 5. With the pump on the bias block
+
+With the pump biased from the `bias` block, the sampler's offset is unchanged but the PFD's zero moves from about +1.5 ps to +6 to +9 ps, so the gap leaves its 5 ps budget. The table gives the figures of `signoff run signoff/ovesta.toml` in CI (the `detector` bench, schematic), with the temperature ends at 1.14 V named by process and temperature.
+
+| Run | Offset (ps) | PFD zero (ps) | Gap (ps) |
+|---|---|---|---|
+| tt | +1.25 | +7.67 | -6.42 |
+| ss | +2.21 | +9.31 | -7.10 |
+| ff | -0.08 | +6.16 | -6.24 |
+| tt, -40 C, 1.14 V | +2.13 | +6.48 | -4.34 |
+| tt, 125 C, 1.14 V | +2.08 | +9.13 | -7.04 |
+| ss, -40 C, 1.14 V | +2.77 | +6.36 | -3.59 |
+| ff, -40 C, 1.14 V | +1.09 | +6.34 | -5.25 |
+| ff, 125 C, 1.14 V | +0.54 | +8.51 | -7.97 |
+
+Over the 10 mismatch samples at tt the offset spreads from -3.78 to +6.58 ps and the gap from -10.87 to +2.61 ps. The rows on the offset hold, and those on the gap are listed in `signoff/pending`. The closed loop's spur, which the gap feeds, stays at -69.6, -59.3 and -45.8 dBc at tt, ss and ff in the same run.
+
+## 6. Rows
 
 The rows below read the bench in CI, the last two at -40 C and 125 C with 1.14 V at every corner, where the first sampler failed.
 

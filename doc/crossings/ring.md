@@ -49,3 +49,21 @@ The make target `ring-sweep` runs every band of every range at codes 0 and 1023 
 | 3 | 17.3 | 14.9 |
 
 Its reach (436.1 to 1984.6 MHz), calibration and tail voltage equal those of the CI form at tt. The tuning curves of this run are plotted in `doc/tuning_curves.png` by `doc/plot_tuning.py`. The sweep has not been run at ss or ff.
+
+## 6. With the reworked DAC
+
+The tables above were run with the first DAC. The reworked DAC (68 devices, 35 base units, twice the span) widens every band. The table gives the `ring` bench at the corners and the `ring_short` bench at both temperature ends at 1.14 V, from `signoff run signoff/ovesta.toml` in CI (schematic, estimated wire loads).
+
+| Run | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span of the chosen bands (%) | Least distance to the bank's ends | Tail at 1000 MHz (V) |
+|---|---|---|---|---|---|---|
+| tt | 344.1 | 1840.6 | 34.3 | 36.8 | 7 | 0.753 |
+| ss | 266.3 | 1416.8 | 30.7 | 33.4 | 9 | 0.783 |
+| ff | 492.6 | 2491.8 | 38.2 | 40.0 | 6 | 0.700 |
+| tt, -40 C, 1.14 V | 325.1 | 1788.9 | | 37.1 | 9 | 0.761 |
+| tt, 125 C, 1.14 V | 365.8 | 1756.2 | | 34.2 | 8 | 0.718 |
+| ss, -40 C, 1.14 V | 234.6 | 1405.8 | | 36.0 | 8 | 0.815 |
+| ss, 125 C, 1.14 V | 266.3 | 1416.8 | | 33.4 | 9 | 0.783 |
+| ff, -40 C, 1.14 V | 458.7 | 2298.7 | | 38.8 | 8 | 0.683 |
+| ff, 125 C, 1.14 V | 502.0 | 2153.5 | | 34.7 | 5 | 0.629 |
+
+Every band that calibration picks now spans at least 33% over the DAC, so the open item of section 4 is closed at these runs. The four crossings of `bench/crossings.toml` with both passives were not rerun with the reworked DAC.
