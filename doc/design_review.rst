@@ -103,8 +103,9 @@ of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
      - A bank linear in capacitance overlaps by 5.9% at its top pair.
      - medium
      - Each band spans 20% over the DAC; the largest bank step is about 7%.
-     - Rows ``band_overlap`` and ``ring_plan_overlap``. The 20% span is not
-       met in every range (pending ``ring_band_span``).
+     - Rows ``band_overlap`` and ``ring_plan_overlap``; the ``ring`` bench
+       prints the least span of the chosen bands (33 to 40% in CI with the
+       reworked DAC).
    * - 12
      - The unfiltered tail gate line adds 3 to 4 ps of jitter.
      - medium
