@@ -33,7 +33,7 @@ wire-loaded schematic. The sign-off runs each bench at tt (1.2 V, 27 C), ss
 (1.14 V, 125 C, worst passives) and ff (1.26 V, -40 C, best passives). A run
 named `BENCH` is `signoff sim signoff/ovesta.toml BENCH --corner C`, which
 `signoff run signoff/ovesta.toml` repeats. The figures below are those of
-the `signoff run` of `.ci/run` on a clean clone (CI_WALL).
+the `signoff run` of `.ci/run` on a clean clone with an empty HOME.
 
 The table gives the specification's rows.
 
@@ -55,6 +55,14 @@ The table gives the specification's rows.
 | Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 237 checks failed, 0 unknown bits | | | `logic` | RTL in Icarus against a behavioural plant |
 | Flow rows (routing and slack) | | not built | | | | |
 
+Every specification row that is built is met at tt, ss and ff. Four of the
+project's own rows are missed and listed in `signoff/pending`: the DAC's
+smallest step under mismatch (negative in 10 of 10 samples, worst -2.77
+LSB), its one-LSB settling at ss (4.14 ns against 4 ns), and the
+sampler-to-PFD gap at the corners and at the temperature ends (-6.2 to
+-8.0 ps against 5 ps), all in the same run. The three planted faults (pump
+mirror, sampler device, wrapping accumulator) each fail their row.
+
 The closed loop starts from the range, band and DAC code that the model's
 block runs give, corrected by a 40 ns ring run with the PFD resetting every
 cycle, with `pll_control` in d_cosim in its tracking state at gear 5 and the
@@ -65,15 +73,16 @@ both values and the DAC code moves by at most 1 LSB net. The lock transients
 are in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss).
 The jitter figure is an estimate from simulated sensitivities and device
 noise with the reference taken as noiseless, never from a noisy transient
-(`doc/jitter.md`). At tt the loop started from range 2, band 16 and code 530,
-and its code moved by 0 LSB net over the last 32 cycles, with 11 reversals of
-`early`; the model's lock time counts the whole
-gear schedule from calibration's worst residual and from the 1 ns preset
-start, and gives the worse.
+(`doc/jitter.md`). At tt the loop started from range 2, band 16 and code
+530, and its code moved by 0 LSB net over the last 32 cycles, with 11
+reversals of `early`. The model's lock time counts the whole gear schedule
+from calibration's worst residual and from the 1 ns preset start, and gives
+the worse.
 
 The loop deck has 312 devices. In the same CI run the closed loop took 898 s
 at tt, 809 s at ss and 883 s at ff, and the whole bench 1180, 1061 and 1196 s,
-with the machine shared by the other benches. CI took CI_WALL_SHORT in all.
+with the machine shared by the other benches. The whole of `.ci/run`, with both configurations and the three faults,
+took 48 minutes of wall time on 8 cores.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
