@@ -17,7 +17,7 @@ from lock_report import CONTROL_LINES, analyse, print_figures, write_cycles  # n
 from netlist import device_count  # noqa: E402
 from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
                       rising_edges)
-from model import loop as model_loop, measure, rtl  # noqa: E402
+from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, spur_dbc  # noqa: E402
 
 REFERENCE_HZ  = 125e6
@@ -63,38 +63,8 @@ def corner():
     }
 
 
-def kit():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-
-
-def stdcell_netlist():
-    return os.path.join(kit(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-
-
-def write_spiceinit(directory):
-    osdi = os.path.join(kit(), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(osdi, name)}"
-              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def ngspice(deck, name, directory):
-    """Run one deck in the run folder; any simulator error fails the bench."""
-    path = os.path.join(directory, f"{name}.spice")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(directory, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    faults = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
-    if status != 0 or faults:
-        raise BenchError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
+    spice.run(deck, name, directory, BenchError)
 
 
 # ----------------------------------------------------------------------------
@@ -139,7 +109,7 @@ def deck_head(place, title):
         title,
         f".include {place['header']}",
         f".include {place['netlist']}",
-        f".include {stdcell_netlist()}",
+        f".include {spice.stdcell_netlist()}",
         f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
         "",
         "Vdd vdd 0 {vdd}",
@@ -430,7 +400,7 @@ def open_loop_edges(place, setting, band, code, tail, vvp):
 
 def count_devices(place):
     texts = []
-    for path in (place["netlist"], os.path.join(ROOT, "spice", "pll_core.spice"), stdcell_netlist()):
+    for path in (place["netlist"], os.path.join(ROOT, "spice", "pll_core.spice"), spice.stdcell_netlist()):
         with open(path) as handle:
             texts.append(handle.read())
     return device_count("\n".join(texts), "pll_core")
@@ -520,7 +490,7 @@ def closed_loop(place):
 
 def main():
     place = corner()
-    write_spiceinit(place["dir"])
+    spice.write_spiceinit(place["dir"])
     if sys.argv[1:] == ["--floor"]:
         spur_floor(place)
     elif sys.argv[1:]:

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 
@@ -16,6 +15,9 @@ from netlist import device_count
 from waveform import MeasurementError, read_wrdata, rising_edges
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import spice  # noqa: E402
 
 # 20 ps rather than 50 points a cycle keeps the bench to its time. Against a
 # 10 ps step it read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
@@ -53,39 +55,10 @@ def corner():
     }
 
 
-def kit():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-
-
-def stdcell_netlist():
-    return os.path.join(kit(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-
-
-def write_spiceinit(directory):
-    osdi = os.path.join(kit(), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(osdi, name)}"
-              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def ngspice(deck, name, directory):
-    """Run one deck in the run folder; any simulator error fails the bench."""
-    path = os.path.abspath(os.path.join(directory, f"{name}.spice"))
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(directory, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    faults = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "too small" in line.lower()]
-    if status != 0 or faults:
-        raise BenchError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
+    """Any simulator error fails the bench, and so does a time step that
+    ngspice found too small, because such a run stops early."""
+    spice.run(deck, name, directory, BenchError, also_fatal=("too small",))
 
 
 # ----------------------------------------------------------------------------
@@ -113,7 +86,7 @@ def deck(place, runs, title):
         f"Ovesta ring bench, {title}",
         f".include {place['header']}",
         f".include {place['netlist']}",
-        f".include {stdcell_netlist()}",
+        f".include {spice.stdcell_netlist()}",
         "",
         "Vdd     vdd    0 {vdd}",
         "Venable enable 0 {vdd}",
@@ -241,7 +214,7 @@ def main():
     short = arguments.short or os.environ.get("RING_SHORT") == "1"
 
     place = corner()
-    write_spiceinit(place["dir"])
+    spice.write_spiceinit(place["dir"])
     started = time.time()
     results = {}
 

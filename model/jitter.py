@@ -33,10 +33,11 @@ but carry no source.
 
 import json
 import os
-import subprocess
 import time
 
 import numpy as np
+
+from . import spice
 
 BAND_HZ = (1e4, 62.5e6)
 
@@ -533,31 +534,12 @@ def tail_noise_deck(header, netlist, text, levels, tail):
 def write_spiceinit(directory):
     """The kit's compiled models and one thread, unless the caller's run
     folder already has its own start-up file."""
-    path = os.path.join(directory, ".spiceinit")
-    if os.path.exists(path):
-        return
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(osdi, name)}"
-              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    if not os.path.exists(os.path.join(directory, ".spiceinit")):
+        spice.write_spiceinit(directory)
 
 
 def run_ngspice(deck, name, directory):
-    path = os.path.join(directory, f"{name}.spice")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(directory, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    faults = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
-    if status != 0 or faults:
-        raise JitterError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
+    spice.run(deck, name, directory, JitterError)
 
 
 def read_columns(path, count):

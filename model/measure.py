@@ -4,10 +4,11 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from . import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -60,23 +61,6 @@ def corner_from_environment():
     return place
 
 
-def kit():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-
-
-def stdcell_netlist():
-    return os.path.join(kit(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-
-
-def write_spiceinit(directory):
-    osdi = os.path.join(kit(), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(osdi, name)}"
-              for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -92,19 +76,8 @@ def parse_figures(text):
 def ngspice(deck, name, directory, wanted):
     """Run one deck in the run folder and return the wanted figures that it
     printed as name = value. A simulator error or a missing figure fails."""
-    path = os.path.join(directory, f"{name}.spice")
-    with open(path, "w") as handle:
-        handle.write(deck)
+    text = spice.run(deck, name, directory, MeasureError)
     log = os.path.join(directory, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    faults = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
-    if status != 0 or faults:
-        raise MeasureError(f"{name}: ngspice exit {status}; {'; '.join(faults[:3])}; see {log}")
     figures = parse_figures(text)
     missing = [key for key in wanted if key not in figures or not np.isfinite(figures[key])]
     if missing:
@@ -180,7 +153,7 @@ def deck_head(place, title):
         title,
         f".include {place['header']}",
         f".include {place['netlist']}",
-        f".include {stdcell_netlist()}",
+        f".include {spice.stdcell_netlist()}",
         f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
         "",
         f"Vdd vdd 0 dc {place['vdd']}",
@@ -439,7 +412,7 @@ def pfd_deck(place, setting, tail):
 def loop_parameters(place, latency_cycles):
     """Measure the blocks at this corner and return the loop's parameter dict
     and the preset that it was measured at."""
-    write_spiceinit(place["dir"])
+    spice.write_spiceinit(place["dir"])
     target = RATIO * REFERENCE_HZ
     ring = Ring(place)
 

@@ -79,6 +79,10 @@ reversals of `early`. The model's lock time counts the whole gear schedule
 from calibration's worst residual and from the 1 ns preset start, and gives
 the worse.
 
+The spur is read from the `clk_out` edge times over the 32 locked cycles, and
+its numerical floor on a free-running ring at the loop's step is -97.3 dBc
+(`loop_floor` at tt, band 16 of range 2 at 990.9 MHz, schematic).
+
 The loop deck has 312 devices. In the same CI run the closed loop took 898 s
 at tt, 809 s at ss and 883 s at ff, and the whole bench 1180, 1061 and 1196 s,
 with the machine shared by the other benches. The whole of `.ci/run`, with both configurations and the three faults,
