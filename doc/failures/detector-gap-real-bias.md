@@ -9,9 +9,9 @@ so the gap is -6.2 to -8.0 ps against its 5 ps budget (`signoff run
 signoff/ovesta.toml`, the `detector` bench at tt, ss, ff and the temperature
 ends, schematic).
 
-The pump's real currents change the load that its switches put on the PFD's
-UP and DN outputs, and the two outputs drive opposite device types, so their
-edges move apart. The cause within the PFD's output stage was not isolated.
+A likely cause is that the pump's real currents change the load that its
+switches put on the PFD's UP and DN outputs, which drive opposite device
+types, but the cause was not isolated by a run.
 
 Not fixed, and the rows `detector_gap` and `detector_gap_temperature_ends`
 are listed. The closed loop holds its spur at -69.6, -59.3 and -45.8 dBc at
