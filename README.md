@@ -85,8 +85,9 @@ its numerical floor on a free-running ring at the loop's step is -97.3 dBc
 
 The loop deck has 312 devices. In the same CI run the closed loop took 898 s
 at tt, 809 s at ss and 883 s at ff, and the whole bench 1180, 1061 and 1196 s,
-with the machine shared by the other benches. The whole of `.ci/run`, with both configurations and the three faults,
-took 48 minutes of wall time on 8 cores.
+with the machine shared by the other benches. The whole of `.ci/run`, with
+both configurations and the three faults, took 48 minutes of wall time on 8
+cores.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
