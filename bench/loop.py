@@ -50,17 +50,7 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 def corner():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {' '.join(missing)}")
-    return {
-        "dir": os.environ["SIGNOFF_DIR"],
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
+    return spice.corner(BenchError)
 
 
 def ngspice(deck, name, directory):
@@ -72,26 +62,15 @@ def ngspice(deck, name, directory):
 # ----------------------------------------------------------------------------
 
 def control_levels(code):
-    """Levels of the DAC's control lines for a code, as the logic's register
-    drives them: a thermometer of the top four bits and the six low bits."""
-    if not 0 <= code <= 1023:
-        raise BenchError(f"DAC code {code} is out of range")
-    top = code >> 6
-    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
-    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
-    return levels
+    return spice.code_levels(code, BenchError)
 
 
 def band_levels(band):
-    if not 0 <= band < 2 ** BAND_BITS:
-        raise BenchError(f"band {band} is out of range")
-    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+    return spice.band_levels(band, BenchError)
 
 
 def range_levels(setting):
-    if not 0 <= setting <= 3:
-        raise BenchError(f"range {setting} is out of range")
-    return {"range1": (setting >> 1) & 1, "range0": setting & 1}
+    return spice.range_levels(setting, BenchError)
 
 
 def ratio_levels():

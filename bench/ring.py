@@ -42,17 +42,7 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 def corner():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {' '.join(missing)}")
-    return {
-        "dir": os.environ["SIGNOFF_DIR"],
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
+    return spice.corner(BenchError)
 
 
 def ngspice(deck, name, directory):
@@ -69,11 +59,8 @@ def levels(range_code, band, code, vdd):
     """Source levels of the static control lines for one run."""
     if not (0 <= range_code < plan.RANGES and 0 <= band < plan.BANDS and 0 <= code <= 1023):
         raise BenchError(f"run out of range: range {range_code}, band {band}, code {code}")
-    top = code >> 6
-    values = {"range1": (range_code >> 1) & 1, "range0": range_code & 1}
-    values.update({f"band{bit}": (band >> bit) & 1 for bit in range(5)})
-    values.update({f"msb{bit}": int(top > bit) for bit in range(15)})
-    values.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
+    values = {**spice.range_levels(range_code, BenchError), **spice.band_levels(band, BenchError),
+              **spice.code_levels(code, BenchError)}
     return {name: vdd * level for name, level in values.items()}
 
 

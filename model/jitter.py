@@ -381,12 +381,7 @@ def probe_ring(text):
 # ----------------------------------------------------------------------------
 
 def control_levels(code):
-    if not 0 <= code <= 1023:
-        raise JitterError(f"DAC code {code} is out of range")
-    top = code >> 6
-    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
-    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
-    return levels
+    return spice.code_levels(code, JitterError)
 
 
 def static_levels(band, code, range_code, ratio):

@@ -41,24 +41,7 @@ class MeasureError(Exception):
 # ----------------------------------------------------------------------------
 
 def corner_from_environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {' '.join(missing)}")
-    place = {
-        "dir": os.environ["SIGNOFF_DIR"],
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
-    try:
-        place["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    for key in ("header", "netlist"):
-        if not os.path.isfile(place[key]):
-            raise MeasureError(f"{place[key]} does not exist")
-    return place
+    return spice.corner(MeasureError)
 
 
 def parse_figures(text):
@@ -106,24 +89,15 @@ def subckt_ports(path, name):
 
 
 def code_levels(code):
-    """The DAC lines for a code: a thermometer of the top four bits and the
-    six low bits, as the logic's register drives them."""
-    if not 0 <= code <= 1023:
-        raise MeasureError(f"DAC code {code} is out of range")
-    top = code >> 6
-    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
-    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
-    return levels
+    return spice.code_levels(code, MeasureError)
 
 
 def band_levels(band):
-    if not 0 <= band < 2 ** BAND_BITS:
-        raise MeasureError(f"band {band} is out of range")
-    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+    return spice.band_levels(band, MeasureError)
 
 
 def range_levels(setting):
-    return {} if setting is None else {"range1": (setting >> 1) & 1, "range0": setting & 1}
+    return {} if setting is None else spice.range_levels(setting, MeasureError)
 
 
 def ratio_levels():

@@ -1,11 +1,57 @@
 # ============================================================================
-# spice.py    Kit paths and ngspice runs shared by the benches
+# spice.py    Corner, kit, control levels and ngspice runs of benches
 # ============================================================================
 
 import os
 import subprocess
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+BAND_BITS   = 5
+
+
+def corner(error):
+    """The run folder, netlists and supply that signoff gives a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error(f"not set: {' '.join(missing)}")
+    place = {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+    try:
+        place["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise error(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    for key in ("header", "netlist"):
+        if not os.path.isfile(place[key]):
+            raise error(f"{place[key]} does not exist")
+    return place
+
+
+def code_levels(code, error):
+    """The DAC lines for a code, as the logic's register drives them: a
+    thermometer of the top four bits and the six low bits."""
+    if not 0 <= code <= 1023:
+        raise error(f"DAC code {code} is out of range")
+    top = code >> 6
+    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
+    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
+    return levels
+
+
+def band_levels(band, error):
+    if not 0 <= band < 2 ** BAND_BITS:
+        raise error(f"band {band} is out of range")
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+
+
+def range_levels(setting, error):
+    if not 0 <= setting <= 3:
+        raise error(f"range {setting} is out of range")
+    return {"range1": (setting >> 1) & 1, "range0": setting & 1}
 
 
 def kit():
