@@ -152,37 +152,3 @@ C {lab_pin.sym} 820 1170 0 0 {name=l89 lab=sn4[1:0]}
 C {lab_pin.sym} 780 1200 0 0 {name=l90 lab=band[4]}
 C {lab_pin.sym} 820 1230 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 820 1200 0 0 {name=l92 lab=vss}
-T {Wire loads (three stages in a row beside a 25 x 25 um bank)} 1200 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C11[1:0] model=cparasitic C=4f spiceprefix=X}
-T {a and b routed 40 um across the bank, 4 fF} 1220 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 170 0 0 {name=l93 lab=bp,ap}
-C {lab_pin.sym} 1200 230 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C12[1:0] model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l95 lab=bn,an}
-C {lab_pin.sym} 1500 230 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=C13[1:0] model=cparasitic C=6f spiceprefix=X}
-T {out routed 60 um, loop return to stage 0 and the pins, 6 fF} 1220 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 420 0 0 {name=l97 lab=outp,outn}
-C {lab_pin.sym} 1200 480 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C14 model=cparasitic C=6f spiceprefix=X}
-T {tail routed 60 um over the three stages, 6 fF} 1220 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 670 0 0 {name=l99 lab=tail}
-C {lab_pin.sym} 1200 730 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 950 0 0 {name=C15[4:0] model=cparasitic C=3f spiceprefix=X}
-T {band lines routed 30 um to four switches, 3 fF} 1220 990 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 920 0 0 {name=l101 lab=band[4:0]}
-C {lab_pin.sym} 1200 980 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C16[1:0] model=cparasitic C=0.5f spiceprefix=X}
-T {bit 3 switch nodes routed 5 um, 0.5 fF. Lower bits sit on their switch.} 1220 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1170 0 0 {name=l103 lab=sp3[1:0]}
-C {lab_pin.sym} 1200 1230 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C17[1:0] model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 0 {name=l105 lab=sn3[1:0]}
-C {lab_pin.sym} 1500 1230 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1450 0 0 {name=C18[1:0] model=cparasitic C=0.8f spiceprefix=X}
-T {bit 4 switch nodes routed 8 um, 0.8 fF} 1220 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1420 0 0 {name=l107 lab=sp4[1:0]}
-C {lab_pin.sym} 1200 1480 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1450 0 0 {name=C19[1:0] model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 1500 1420 0 0 {name=l109 lab=sn4[1:0]}
-C {lab_pin.sym} 1500 1480 0 0 {name=l110 lab=vss}
