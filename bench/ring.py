@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 
@@ -153,6 +154,51 @@ def simulate(place, runs, name, results):
         os.rename(path, os.path.join(place["dir"], f"{name}_r{run[0]}_b{run[1]}_c{run[2]}.txt"))
 
 
+RING_SUBCIRCUIT = re.compile(r"^\.subckt\s+ring\s.*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
+
+
+def swap_ring(netlist, schematic, loads):
+    """The netlist with its ring subcircuit replaced by the schematic's,
+    which takes the load lines just before its .ends."""
+    if len(RING_SUBCIRCUIT.findall(netlist)) != 1 or len(RING_SUBCIRCUIT.findall(schematic)) != 1:
+        raise BenchError("the ring subcircuit is not found exactly once in the netlist and the schematic")
+    body = RING_SUBCIRCUIT.search(schematic).group(0)
+    body = re.sub(r"^\.ends\b", lambda match: loads.rstrip("\n") + "\n.ends", body, flags=re.I | re.M)
+    return RING_SUBCIRCUIT.sub(lambda match: body, netlist)
+
+
+def wire_loaded_schematic(place):
+    """The run's netlist with the ring taken back to its schematic and the
+    wire loads that it carried before it was drawn."""
+    texts = []
+    for path in (place["netlist"], os.path.join(ROOT, "build", "cells", "ring.spice"),
+                 os.path.join(ROOT, "bench", "ring_wire_loads.spice")):
+        with open(path) as handle:
+            texts.append(handle.read())
+    path = os.path.join(place["dir"], "ring_wire_loaded.spice")
+    with open(path, "w") as handle:
+        handle.write(swap_ring(*texts))
+    return {**place, "netlist": path}
+
+
+def extraction_ratio(place, results):
+    """Outer bands at both DAC ends at every range, on the wire-loaded
+    schematic, against the same runs of the netlist under test."""
+    runs = [(range_code, band, code) for range_code in range(plan.RANGES)
+            for band in OUTER for code in (plan.CODE_LOW, plan.CODE_HIGH)]
+    schematic = {}
+    simulate(wire_loaded_schematic(place), runs, "ring_schematic", schematic)
+    ratios = {run: results[run][0] / schematic[run][0] for run in runs}
+    for band in OUTER:
+        print(f"extraction_ratio_b{band} = {min(ratio for run, ratio in ratios.items() if run[1] == band):.4f}")
+    for (range_code, band, code), ratio in sorted(ratios.items()):
+        print(f"f_schematic_r{range_code}_b{band}_c{code}_mhz = {schematic[(range_code, band, code)][0] / 1e6:.2f}")
+        print(f"extraction_ratio_r{range_code}_b{band}_c{code} = {ratio:.4f}")
+    print(f"extraction_ratio_min = {min(ratios.values()):.4f}")
+    print(f"extraction_ratio_max = {max(ratios.values()):.4f}")
+    print(f"fmax_schematic_mhz = {max(values[0] for values in schematic.values()) / 1e6:.2f}")
+
+
 def count_devices(place):
     with open(place["netlist"]) as handle:
         text = handle.read()
@@ -269,6 +315,9 @@ def main():
         for band in OUTER:
             for code in (plan.CODE_LOW, plan.CODE_HIGH):
                 print(f"f_r{range_code}_b{band}_c{code}_mhz = {table[(range_code, band, code)] / 1e6:.2f}")
+
+    if not short:
+        extraction_ratio(place, results)
 
     with open(os.path.join(place["dir"], "ring_table.csv"), "w") as handle:
         handle.write("range,band,code,frequency_hz,tail_v,current_a\n")
