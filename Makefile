@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check crossings plots clean ring-sweep
+.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout
 
 all: cells
 
@@ -36,6 +36,22 @@ build/cells/%.spice: cells/%.sch
 	     /^\*\*\.ends/      { sub(/^\*\*/, "") } \
 	     /^\.end$$/          { next } \
 	     { print }' build/cells/xschem/$*.spice > $@
+
+# ----------------------------------------------------------------------------
+# Ring layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ring.gds
+
+# Magic keeps reading stdin after a script error, so stdin is closed and the
+# GDS is checked for.
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ring.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Closed loop on behavioural blocks
