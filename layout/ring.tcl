@@ -74,10 +74,13 @@ proc device {type params} {
     return $cell
 }
 
-set pmos_main   [device sg13_lv_pmos {w 3.5  l 0.13 nf 4 guard 1 conn_gates 1}]
-set nmos_main   [device sg13_lv_nmos {w 3.2  l 0.2  nf 2 guard 1 conn_gates 1}]
-set pmos_keeper [device sg13_lv_pmos {w 2.1  l 0.26 nf 1 guard 1 conn_gates 1}]
-set nmos_keeper [device sg13_lv_nmos {w 0.96 l 0.26 nf 1 guard 1 conn_gates 1}]
+# Source and drain strips stay on Metal1, with vias only under the straps,
+# because full Metal2 strips double the drain to source coupling.
+set fet_options {guard 1 conn_gates 1 viasrc 0 viadrn 0}
+set pmos_main   [device sg13_lv_pmos [list w 3.5  l 0.13 nf 4 {*}$fet_options]]
+set nmos_main   [device sg13_lv_nmos [list w 3.2  l 0.2  nf 2 {*}$fet_options]]
+set pmos_keeper [device sg13_lv_pmos [list w 2.1  l 0.26 nf 1 {*}$fet_options]]
+set nmos_keeper [device sg13_lv_nmos [list w 0.96 l 0.26 nf 1 {*}$fet_options]]
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -88,7 +91,8 @@ set y_nmos     8.25
 set y_nkeeper  7.65
 set y_wrap     5.6
 set y_bank     11.01
-set stage_step 7.53
+set spine_gap  1.2
+set stage_step [expr {6.73 + $spine_gap}]
 
 set bank_width 25.52
 set x_stage0   [expr {$bank_width + 3.0}]
@@ -97,12 +101,12 @@ for {set i 0} {$i < 3} {incr i} {
     set cx($i) [expr {$x_stage0 + $i * $stage_step}]
     set kx($i) [expr {$cx($i) + 2.92}]
     set spine(p,$i) [expr {$cx($i) + 4.43}]
-    set spine(n,$i) [expr {$spine(p,$i) + 0.8}]
+    set spine(n,$i) [expr {$spine(p,$i) + $spine_gap}]
 }
 
 set x_vss_left  [expr {$x_stage0 - 2.6}]
-set x_tail      [expr {$spine(p,2) + 1.9}]
-set x_vss_right [expr {$spine(p,2) + 3.0}]
+set x_tail      [expr {$spine(n,2) + 1.1}]
+set x_vss_right [expr {$x_tail + 1.1}]
 set x_bank_right [expr {$x_vss_right + 0.9 + $bank_width}]
 
 # Band tracks on metal3 across the middle, bit 4 on top
@@ -117,6 +121,12 @@ foreach bit {4 3 2 1 0} y {0.84 0.42 0.0 -0.42 -0.84} {
 # side p is drawn above the axis and side n mirrored below it. Each node has
 # its own metal4 spine; the keepers of one side take their gates from the
 # other side's spine.
+proc strap_via {x y1 y2} {
+    foreach layer {via1 via2} {
+        rect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+
 proc half {side} {
     global cx kx spine y_pmos y_nmos y_nkeeper y_wrap y_bank
     global pmos_main nmos_main pmos_keeper nmos_keeper
@@ -138,14 +148,18 @@ proc half {side} {
         # PMOS drains
         rect m3 [expr {$c - 1.12}] [expr {$s * 1.9}] [expr {$own + 0.2}] [expr {$s * 2.5}]
         foreach x [list [expr {$c - 1.02}] $c [expr {$c + 1.02}] [expr {$k - 0.32}]] {
-            rect via2 [expr {$x - 0.1}] [expr {$s * 1.95}] [expr {$x + 0.1}] [expr {$s * 2.45}]
+            strap_via $x [expr {$s * 1.9}] [expr {$s * 2.5}]
         }
         square via3 $own [expr {$s * 2.2}] 0.4
 
         # PMOS sources and wells to tail
-        foreach x [list [expr {$c - 0.51}] [expr {$c + 0.51}] [expr {$k + 0.32}]] {
-            rect via2 [expr {$x - 0.1}] [expr {$s * 3.2}] [expr {$x + 0.1}] [expr {$s * 3.65}]
+        foreach x [list [expr {$c - 0.51}] [expr {$c + 0.51}]] {
+            strap_via $x [expr {$s * 3.15}] [expr {$s * 3.75}]
         }
+
+        # the keeper's gate strip leaves less room above its source
+        strap_via [expr {$k + 0.32}] [expr {$s * 3.1}] [expr {$s * 3.65}]
+        rect m2 [expr {$k + 0.19}] [expr {$s * 3.1}] [expr {$k + 0.5}] [expr {$s * 3.65}]
         foreach layer {m1 via1 via2} {
             rect $layer [expr {$c + 1.38}] [expr {$s * 3.25}] [expr {$c + 1.68}] [expr {$s * 3.75}]
         }
@@ -154,14 +168,12 @@ proc half {side} {
         # NMOS drains
         rect m3 [expr {$c - 0.7}] [expr {$s * 7.35}] [expr {$own + 0.2}] [expr {$s * 7.95}]
         foreach x [list [expr {$c - 0.58}] [expr {$c + 0.58}] [expr {$k - 0.32}]] {
-            rect via2 [expr {$x - 0.1}] [expr {$s * 7.4}] [expr {$x + 0.1}] [expr {$s * 7.9}]
+            strap_via $x [expr {$s * 7.35}] [expr {$s * 7.95}]
         }
-        rect m2 [expr {$k - 0.55}] [expr {$s * 7.4}] [expr {$k - 0.22}] [expr {$s * 7.9}]
-        rect m2 [expr {$k + 0.22}] [expr {$s * 7.4}] [expr {$k + 0.55}] [expr {$s * 7.9}]
         square via3 $own [expr {$s * 7.65}] 0.4
 
         # NMOS sources and substrate to vss
-        rect via2 [expr {$c - 0.1}] [expr {$s * 8.6}] [expr {$c + 0.1}] [expr {$s * 9.1}]
+        strap_via $c [expr {$s * 8.55}] [expr {$s * 9.15}]
         foreach layer {m1 via1 via2} {
             rect $layer [expr {$c + 0.94}] [expr {$s * 8.6}] [expr {$c + 1.24}] [expr {$s * 9.1}]
         }
