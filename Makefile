@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout
+.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot
 
 all: cells
 
@@ -52,6 +52,12 @@ build/layout/ring.gds: layout/ring.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1
 	@test -s $@ || { tail -20 build/layout/ring.log; exit 1; }
+
+# KLayout's Python module draws the committed picture of the layout.
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds --out doc/ring_layout.png
 
 # ----------------------------------------------------------------------------
 # Closed loop on behavioural blocks

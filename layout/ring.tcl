@@ -105,7 +105,7 @@ for {set i 0} {$i < 3} {incr i} {
 }
 
 set x_vss_left  [expr {$x_stage0 - 2.6}]
-set x_tail      [expr {$spine(n,2) + 1.1}]
+set x_tail      [expr {$spine(n,2) + 2.0}]
 set x_vss_right [expr {$x_tail + 1.1}]
 set x_bank_right [expr {$x_vss_right + 0.9 + $bank_width}]
 
