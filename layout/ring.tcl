@@ -8,7 +8,6 @@
 catch {random seed 1}
 drc off
 load ring -silent
-cellname rename ring ring
 box 0 0 0 0
 
 # ----------------------------------------------------------------------------
@@ -48,7 +47,6 @@ proc lrect {layer u1 v1 u2 v2} {
 }
 
 proc place {cell x y} {
-    box ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
 }
 
@@ -109,7 +107,7 @@ set x_tail      [expr {$spine(n,2) + 2.0}]
 set x_vss_right [expr {$x_tail + 1.1}]
 set x_bank_right [expr {$x_vss_right + 0.9 + $bank_width}]
 
-# Band tracks on metal3 across the middle, bit 4 on top
+# Band tracks on Metal3 across the middle, bit 4 on top
 foreach bit {4 3 2 1 0} y {0.84 0.42 0.0 -0.42 -0.84} {
     set y_band($bit) $y
 }
@@ -118,15 +116,15 @@ foreach bit {4 3 2 1 0} y {0.84 0.42 0.0 -0.42 -0.84} {
 # Stage halves
 # ----------------------------------------------------------------------------
 
-# side p is drawn above the axis and side n mirrored below it. Each node has
-# its own metal4 spine; the keepers of one side take their gates from the
-# other side's spine.
 proc strap_via {x y1 y2} {
     foreach layer {via1 via2} {
         rect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
 }
 
+# Side p is drawn above the axis and side n mirrored below it. Each node has
+# its own Metal4 spine, and the keepers of one side take their gates from the
+# other side's spine.
 proc half {side} {
     global cx kx spine y_pmos y_nmos y_nkeeper y_wrap y_bank
     global pmos_main nmos_main pmos_keeper nmos_keeper
@@ -206,7 +204,7 @@ proc half {side} {
         }
     }
 
-    # output wrapped back to the first stage on metal5
+    # output wrapped back to the first stage on Metal5
     set last $spine($side,2)
     set c $cx(0)
     rect m5 [expr {$c - 0.3}] [expr {$s * 5.3}] [expr {$last + 0.3}] [expr {$s * 5.9}]
@@ -310,8 +308,7 @@ proc bank {ox oy xdir ydir u_bar} {
 
         # drains to the plate
         set first_drain [expr {$start + $finger}]
-        set last_drain [expr {$start + (2 * ($fingers / 2) - 1 + ($fingers == 1 ? 0 : 0)) * $finger}]
-        if {$fingers == 1} {set last_drain $first_drain}
+        set last_drain [expr {$start + ($fingers == 1 ? 1 : $fingers - 1) * $finger}]
         lrect m2 [expr {$first_drain - 0.13}] [expr {$v + 0.4}] [expr {$last_drain + 0.13}] [expr {$v + 0.7}]
         set u [expr {$start + [dict get $switch_drain $bit] * $finger}]
         foreach layer {via2 via3 via4} {
@@ -372,6 +369,7 @@ foreach bit {4 3 2 1 0} {
 # Ports, in the schematic's order
 # ----------------------------------------------------------------------------
 
+# vdd reaches no device in this cell, so its pin is a bare pad
 pin vdd  m3 [expr {$cx(0) - 0.3}] 12.6 [expr {$cx(0) + 0.3}] 13.2 1
 pin vss  m4 [expr {$x_vss_left - 0.3}] -0.3 [expr {$x_vss_left + 0.3}] 0.3 2
 pin tail m4 [expr {$x_tail - 0.4}] -0.4 [expr {$x_tail + 0.4}] 0.4 3
