@@ -18,4 +18,4 @@ The devices are generated with `viasrc 0 viadrn 0`, and Via1 and Via2 are placed
 | ss, 125 C, 1.14 V | 0.824 | 0.895 |
 | ff, -40 C, 1.26 V | 0.835 | 0.895 |
 
-The coupling to the switch nodes comes from the TopMetal1 rows over the Metal5 plates. It lies in parallel with the unit capacitors, so it grows the bank by about 8% and hardly loads band 0.
+The coupling to the switch nodes comes from the TopMetal1 rows over the Metal5 plates. It lies in parallel with the unit capacitors and grows the bank by about 8%. In band 0 every switch is off, so this coupling reaches `vss` only through the off switches.
