@@ -204,10 +204,11 @@ proc half {side} {
         }
     }
 
-    # output wrapped back to the first stage on Metal5
+    # Output wrapped back to the first stage on Metal5. Both wraps run to the
+    # outer spine, so outp and outn carry the same length of line.
     set last $spine($side,2)
     set c $cx(0)
-    rect m5 [expr {$c - 0.3}] [expr {$s * 5.3}] [expr {$last + 0.3}] [expr {$s * 5.9}]
+    rect m5 [expr {$c - 0.3}] [expr {$s * 5.3}] [expr {$spine(n,2) + 0.3}] [expr {$s * 5.9}]
     square via4 $last [expr {$s * $y_wrap}] 0.4
     square via4 $c [expr {$s * $y_wrap}] 0.4
     square via3 $c [expr {$s * $y_wrap}] 0.4
