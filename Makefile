@@ -94,7 +94,7 @@ test: rtl-test rtl-cosim-check
 # ovesta.toml's. A run that fails still lets the others run.
 CONFIGS := $(filter-out %.limits.toml signoff/ovesta.toml,$(wildcard signoff/*.toml)) signoff/ovesta.toml
 
-check: all test
+check: all layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
