@@ -10,12 +10,12 @@ The kit generator runs Metal1, Via1 and Metal2 over the full height of every sou
 
 ## 3. Fix
 
-The devices are generated with `viasrc 0 viadrn 0`, and Via1 and Via2 are placed only where a strap crosses a strip. The spines are 0.8 um apart and the `tail` vertical 1.4 um from the `outn` spine. `ap` now extracts 29.1 fF of wiring (8.1 fF to `vss`, 7.5 fF to `tail`, 8.2 fF to the bank's switch nodes and 2.7 fF to `an`), and the same hand runs give the following ratios to the wire-loaded schematic.
+The devices are generated with `viasrc 0 viadrn 0`, and Via1 and Via2 are placed only where a strap crosses a strip. The spines are 0.8 um apart and the `tail` vertical 1.4 um from the `outn` spine. With both changes, Magic extracts 29.1 fF of wiring on `ap` (8.1 fF to `vss`, 7.5 fF to `tail`, 8.2 fF to the bank's switch nodes and 2.7 fF to `an`). The same hand runs give the following ratios to the wire-loaded schematic, with worst-case passives at ss and best-case at ff.
 
 | corner | band 0 | band 31 |
 |---|---|---|
-| tt, 27 C, 1.2 V | 0.828 | 0.894 |
-| ss, 125 C, 1.14 V | 0.824 | 0.895 |
-| ff, -40 C, 1.26 V | 0.835 | 0.895 |
+| tt, 27 C, 1.2 V | 0.827 | 0.894 |
+| ss, 125 C, 1.14 V | 0.823 | 0.895 |
+| ff, -40 C, 1.26 V | 0.835 | 0.894 |
 
 The coupling to the switch nodes comes from the TopMetal1 rows over the Metal5 plates. It lies in parallel with the unit capacitors and grows the bank by about 8%. In band 0 every switch is off, so this coupling reaches `vss` only through the off switches.
