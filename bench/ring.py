@@ -23,8 +23,8 @@ from model import spice  # noqa: E402
 # 20 ps rather than 50 points a cycle keeps the bench to its time. Against a
 # 10 ps step it read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
 STEP      = 20e-12
-STOP_FAST = 8e-9
-STOP_SLOW = 10e-9
+STOP_FAST = 11e-9
+STOP_SLOW = 14e-9
 SETTLE    = 3e-9
 TAIL_FROM = 0.70
 OUTER     = (0, plan.MIDDLE_BAND, plan.BANDS - 1)

@@ -67,17 +67,25 @@ of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
        typical at the crossings.
      - high
      - ``rsil``, whose temperature coefficient cancels the mobility term, and
-       a coarse range. 712 to 1350 MHz at every corner and crossing.
+       a coarse range. The wire-loaded schematic covered 712 to 1350 MHz at
+       every corner and crossing, and the extracted ring covers 712 to
+       1050 MHz.
      - ``bias`` and ``ring`` benches at the corners and crossings
        (``doc/crossings/bias.md``, ``doc/crossings/ring.md``); rows
-       ``ring_reach_*`` and ``ring_floor_*``.
+       ``ring_reach``, ``ring_floor``, ``ring_reach_crossings`` and
+       ``ring_floor_crossings`` on the extracted ring.
    * - 7
      - An extracted ring at 0.5 of its schematic misses 1000 MHz.
      - high
-     - The wire-loaded schematic reaches 1350 MHz at every corner; the layout
-       measures its ratio and re-centres the bank.
-     - Row ``ring_reach_schematic``. The ring layout, and ``range_high``
-       after extraction, are not built yet (pending).
+     - The ring is drawn (``layout/ring.tcl``) and every bench that uses it
+       simulates the extracted netlist. It runs at 0.84 to 0.91 of the
+       wire-loaded schematic over bands 0, 16 and 31 at tt, ss and ff. The
+       top two ranges were raised 7 to 8% so that 1000 MHz at ss calibrates
+       four bands inside the fast end
+       (``doc/failures/ring-extracted-fast-end.md``).
+     - The ``ring`` bench prints the ratio per band at each corner; rows
+       ``range_high``, ``ring_reach`` and ``ring_calibration_margin`` on the
+       extracted ring.
    * - 8
      - At full scale the delta-sigma carry wrapped the DAC code to 0.
      - high
@@ -295,9 +303,10 @@ below. Each is entered as it held for the plan, with its state.
    * - R2-5
      - With one configuration of kind models, the drawn ring would never be
        held to DRC, LVS or extraction.
-     - not built yet
-     - ``signoff/ring.toml`` of kind analog holds the ring and its
-       ``ring_start`` bench, with ``layout = ""`` until it is drawn.
+     - fixed
+     - ``signoff/ring.toml`` of kind analog holds the drawn ring and its
+       ``ring_start`` bench, with DRC, LVS and extraction, and the
+       ``ring_layout_slip`` fault caught by LVS.
      - ``signoff run signoff/ring.toml``; its row stays pending until the
        layout exists.
 

@@ -114,7 +114,8 @@ way has a note in `doc/failures/`.
 ## 3. Set-up and test
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
-XSPICE and d_cosim, xschem, Icarus Verilog, Python 3 with `venv`, and
+XSPICE and d_cosim, xschem, Magic 8.3 and netgen (the ring's layout, its
+LVS and extraction), KLayout (its DRC), Icarus Verilog, Python 3 with `venv`, and
 `signoff`, the sign-off tool that judges every row of the specification. The
 last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the open list in
@@ -133,10 +134,12 @@ configuration in `signoff/`, which ends in `signoff run signoff/ovesta.toml`):
 . build/venv/bin/activate && make check
 ```
 
-`.ci/run` runs both. Other targets: `make behavioural` closes the loop on
+`.ci/run` runs both. `make check` also draws the ring (`make layout`, which
+writes `build/layout/ring.gds`). Other targets: `make behavioural` closes the loop on
 behavioural blocks with the RTL integral path, `make crossings` runs the block
 benches once at the four crossings of `bench/crossings.toml`, `make
-ring-sweep` runs every band of every range, and
+ring-sweep` runs every band of every range, `make layout-plot` redraws
+`doc/ring_layout.png` with KLayout's Python module (`$PYTHON_EXE`), and
 `signoff sim signoff/ovesta.toml BENCH --corner tt` runs one bench.
 
 ## 4. Repository
@@ -146,6 +149,7 @@ The table lists the folders.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf blocks |
+| `layout/` | the Magic script of the ring's layout and the script of its picture |
 | `spice/` | `pll_core.spice`, the level above the leaves |
 | `rtl/` | SystemVerilog of `pll_control` and its integral path |
 | `model/` | the loop model, the block measurements that feed it, the jitter estimate and the spur measurement |

@@ -1,0 +1,25 @@
+# Extracted ring calibrated next to the fast end at ss
+
+With the drawn ring in the `ring` bench, the extracted ring ran at 0.84 of
+the wire-loaded schematic in band 0, 0.88 in band 16 and 0.90 in band 31 at
+ss (1.14 V, 125 C, worst passives), and 0.86 to 0.91 at ff. The ring still
+reached 1194 MHz at ss, so `range_high` held with 19% to spare, but
+calibration put 1000 MHz in band 1 of range 3, one band from the fast end of
+the bank. That left no room for the band search to move up if the ring ran
+slower than the runs of the bench, and missed the two bands that the
+frequency plan keeps at every corner. N = 6 and 7 sat in bands 18 and 8 of
+the same range, and tt and ff kept 7 bands or more.
+
+The loss came mostly from capacitance inside the drawn transistors (source,
+drain and gate strips) and from the TopMetal1 rows over the bank, about
+29 fF on each stage node and 18 fF on each output against the 4 and 6 fF that
+the schematic had carried. Band 0 gains the most, because its fixed
+capacitance is the smallest.
+
+Fix: the two range legs of the bias were widened from 1.39 and 3.15 um to
+1.57 and 3.54 um, which moves the unit steps from 0.585, 0.896, 1.31 and 1.62
+to 0.585, 0.937, 1.405 and 1.749 of the 10 uA unit (`bias` at tt). Range 0,
+which sets 750 MHz at ff, is unchanged. At ss the ring now reaches 1249 MHz,
+and 1000 MHz calibrates in band 4 of range 3 with the tail at 0.798 V against
+the 0.85 V headroom row (`signoff sim signoff/ovesta.toml ring --corner ss`,
+extracted ring).
