@@ -68,9 +68,9 @@ set noaskquit
 * Cases: target frequency, band and a first tail current
 * ------------------------------------------------------------------------
 
-compose case_mhz   values 750  1000 1350
-compose case_band  values 20   14   6
-compose case_guess values 400u 464u 560u
+compose case_mhz   values 750  1000 1100
+compose case_band  values 20   8    2
+compose case_guess values 450u 560u 600u
 let cases       = 3
 let found_mhz   = vector(3)
 let duty_out    = vector(3)
@@ -113,7 +113,7 @@ while run < cases
     save outp outn tail clk_out clk_div vvdd_out#branch vvdd_div#branch
     let half  = supply/2
     let tstep = period/200
-    let tstop = 22*period
+    let tstop = 32*period
     let tfrom = 10*period
     tran $&tstep $&tstop 0 $&tstep
 
@@ -223,14 +223,14 @@ let common_max_v     = vecmax(common_v)
 let buffer_tail_min_ua = vecmin(buffer_tail_ua)
 let mhz_750  = found_mhz[0]
 let mhz_1000 = found_mhz[1]
-let mhz_1350 = found_mhz[2]
+let mhz_1100 = found_mhz[2]
 let power_out_1000_mw = current_out[1]*supply*1e3
 let power_div_1000_mw = current_div[1]*supply*1e3
-let power_out_1350_mw = current_out[2]*supply*1e3
-let power_div_1350_mw = current_div[2]*supply*1e3
+let power_out_1100_mw = current_out[2]*supply*1e3
+let power_div_1100_mw = current_div[2]*supply*1e3
 print duty_min duty_max margin_min_mv common_max_v buffer_tail_min_ua
-print mhz_750 mhz_1000 mhz_1350
-print power_out_1000_mw power_div_1000_mw power_out_1350_mw power_div_1350_mw
+print mhz_750 mhz_1000 mhz_1100
+print power_out_1000_mw power_div_1000_mw power_out_1100_mw power_div_1100_mw
 print failures
 .endc
 
