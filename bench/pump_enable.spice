@@ -3,9 +3,10 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 * pump_enable.spice    Ring pull with the pump enabled and disabled
 * ============================================================================
 *
-* Band 0 at mid-code in range 1 runs at 959 MHz (ss), 1210 MHz (tt) and
-* 1652 MHz (ff), so with N = 8 the divided clock is off frequency at every
-* corner. The ring is measured three times:
+* Band 0 at mid-code in range 1 runs near 690 MHz (ss) and 885 MHz (tt) on the
+* extracted ring, so with N = 8 the divided clock is off frequency at every
+* corner. Each run lasts 90 ns, which holds 45 rising edges down to 520 MHz.
+* The ring is measured three times:
 * reference held low (open loop), reference running with pump_enable low, and
 * reference running with it high.
 
@@ -73,7 +74,7 @@ save v(clk_out) v(ref_in)
 * open loop; the reference's peak shows that alterparam took
 alterparam ref_on = 0
 reset
-tran 20p 60n 0 20p
+tran 20p 90n 0 20p
 meas tran open_ref_high max v(ref_in)
 meas tran open_start when v(clk_out)=0.6 rise=15
 meas tran open_stop  when v(clk_out)=0.6 rise=45
@@ -85,7 +86,7 @@ print open_mhz
 alterparam ref_on = 1
 alterparam pump_on = 0
 reset
-tran 20p 60n 0 20p
+tran 20p 90n 0 20p
 meas tran held_ref_high max v(ref_in)
 meas tran held_start when v(clk_out)=0.6 rise=15
 meas tran held_stop  when v(clk_out)=0.6 rise=45
@@ -96,7 +97,7 @@ print held_mhz
 * reference running, pump enabled
 alterparam pump_on = 1
 reset
-tran 20p 60n 0 20p
+tran 20p 90n 0 20p
 meas tran pulled_start when v(clk_out)=0.6 rise=15
 meas tran pulled_stop  when v(clk_out)=0.6 rise=45
 let pulled_mhz = 30e-6 / (pulled_stop - pulled_start)
