@@ -158,23 +158,23 @@ C {lab_pin.sym} 1000 230 0 0 {name=l68 lab=vss}
 T {---- coarse range ----} -60 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=4u w=2.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Base leg, 0.58 of the 40 uA in M4. The
-range steps (0.58, 0.94, 1.40 and 1.75) are
+range steps (0.58, 0.90, 1.45 and 1.75) are
 set from the ring bench on the extracted
-ring, so that 750 MHz sits four bands inside
-the bank at ff, 125 C and 1000 MHz at ss
-calibrates four bands inside the fast end} -160 540 0 0 0.2 0.2 {}
+ring: range 3 puts 1000 MHz at ss four bands
+inside the fast end, and range 1 keeps 750 MHz
+at ff, -40 C, 1.14 V off the slow end} -160 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l70 lab=pranged}
 C {lab_pin.sym} -20 500 0 0 {name=l71 lab=n1}
 C {lab_pin.sym} 20 500 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 20 530 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=4u w=1.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range0 leg, 0.35} 240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=4u w=1.39u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range0 leg, 0.31} 240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 470 0 0 {name=l74 lab=leg0}
 C {lab_pin.sym} 180 500 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} 220 500 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 220 530 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=3.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range1 leg, 0.82} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=3.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range1 leg, 0.86} 440 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 470 0 0 {name=l78 lab=leg1}
 C {lab_pin.sym} 380 500 0 0 {name=l79 lab=n1}
 C {lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}

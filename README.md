@@ -26,12 +26,14 @@ bias ─► pbias, nbias (ranged), nbuffer: RC-filtered gate lines of every tail
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists with estimated wire
-loads, or from the loop model fed by block simulations of those netlists. No
-block is drawn yet, so nothing is extracted, and `range_high` is read on the
-wire-loaded schematic. The sign-off runs each bench at tt (1.2 V, 27 C), ss
-(1.14 V, 125 C, worst passives) and ff (1.26 V, -40 C, best passives). A run
-named `BENCH` is `signoff sim signoff/ovesta.toml BENCH --corner C`, which
+The ring is drawn (`layout/ring.tcl`, picture in `doc/ring_layout.png`), and
+every bench that uses it simulates the netlist that Magic extracts from its
+layout, capacitance only. The other blocks are schematic netlists with
+estimated wire loads, and the loop model is fed by block simulations of the
+same netlists. The Source column says which. The sign-off runs each bench at
+tt (1.2 V, 27 C), ss (1.14 V, 125 C, worst passives) and ff (1.26 V, -40 C,
+best passives). A run named `BENCH` is
+`signoff sim signoff/ovesta.toml BENCH --corner C`, which
 `signoff run signoff/ovesta.toml` repeats. The figures below are those of
 the `signoff run` of `.ci/run` on a clean clone with an empty HOME.
 

@@ -41,3 +41,19 @@ The table gives the figures at each corner, with the command that made them. Dut
 The tail margin is met at tt, ss and ff and at three crossings, but not at ss, -40 C, 1.14 V with best-case passives, where it is -9 mV at 1023 MHz and -23 mV at 1381 MHz. There the `nbuffer` line gives the tail 142 to 150 uA instead of about 100 uA with worst-case passives, and the larger overdrive costs the margin. The case stays listed until the tail is made from a current that does not follow the bias resistor.
 
 The duty cycle is held within 49 to 51% only at tt, where it is 49.6 to 51.1%. It falls to 41% at ss, 125 C and 1350 MHz, to 42% at ss, -40 C and to 45% at ff, 125 C, both with best-case passives, and rises to 53% at ff, -40 C and at ff, 125 C with worst-case passives, because the pair's tail current follows the unranged `nbuffer` line (110 uA at ss, 208 uA at ff) and the first inverter's threshold was centred at tt. The wider input pair adds load to each ring output, which was not measured here. No mismatch samples were run.
+
+## 5. On the extracted ring
+
+With the drawn ring extracted, the bench's cases moved to 750, 1000 and 1100 MHz in bands 20, 8 and 2, because the extracted ring no longer reaches 1350 MHz at ss (`doc/failures/output_buffer-bench-extracted-ring.md`). The tables above were run before that change. The table below gives the least tail margin over the three cases at each corner and crossing on the extracted ring, from the same commands.
+
+| Corner | Least margin (mV) | Duty out, least to most (%) |
+|---|---|---|
+| tt | 166 | 49.5 to 51.0 |
+| ss | 59 | 45.5 to 47.2 |
+| ff | 271 | 49.7 to 51.6 |
+| ss_cold_wcs | 18 | |
+| ss_cold_bcs | -14 | |
+| ff_hot_wcs | 262 | |
+| ff_hot_bcs | 210 | |
+
+The duty at the crossings was not kept from these runs. The margin is still missed at ss_cold_bcs, as section 4 describes.
