@@ -38,16 +38,16 @@ The worst case is ss, -40 C, 1.14 V with worst-case passives: 35.3 us after `ena
 
 The NMOS to PMOS unit ratio moves by 4.7 to 8.1 % over the four ranges. The one ranged PMOS unit that feeds the `nbias` diode sits at a drain voltage set by that diode, while the PMOS diode's own drain voltage moves the other way with the range current, and channel-length modulation at 1 um turns the difference into a ratio error. The pump's UP to DN match over the ranges must be checked on these lines in the `charge_pump` bench. With `enable` low, the block and its test loads draw 0.45 uA at ff, 125 C before the first `enable` and 0.53 uA 15 us after `enable` falls, against 10 to 110 nA at the other corners. After the core stops, `pranged` rises to vdd only through its own diode, and 15 us after `enable` falls a tail unit still carries 31 nA at ff, 125 C.
 
-## 4. Range legs raised for the extracted ring
+## 4. Range legs moved for the extracted ring
 
-The extracted ring calibrated 1000 MHz one band from the fast end of the bank at ss (`doc/failures/ring-extracted-fast-end.md`), so the `range0` and `range1` legs were widened from 1.39 and 3.15 um to 1.57 and 3.54 um. The base leg, and so range 0, is unchanged. The tables above were run before that change. The table below gives the PMOS unit currents after it, from the same benches on the schematic.
+The extracted ring calibrated 1000 MHz one band from the fast end of the bank at ss, and a first change that widened both switched legs then put 750 MHz in the slowest band of range 1 at ff, -40 C, 1.14 V (`doc/failures/ring-extracted-fast-end.md`). The `range1` leg is now 3.72 um wide instead of 3.15 um, and the base and `range0` legs are unchanged, so ranges 0 and 1 keep their old currents and range 3 rises by 8%. The tables above were run before that change. The table below gives the PMOS unit currents after it, from the same benches on the schematic.
 
 | Corner | Range 0 (uA) | Range 1 (uA) | Range 2 (uA) | Range 3 (uA) | Ratio spread (%) | Supply current (uA) |
 |---|---|---|---|---|---|---|
-| tt | 5.85 | 9.37 | 14.05 | 17.49 | 6.7 | 119.8 |
-| ss_cold_wcs | 4.53 | 7.20 | 11.01 | 13.64 | 5.8 | 95.3 |
-| ss_cold_bcs | 7.13 | 11.33 | 16.81 | 20.80 | 5.0 | 151.4 |
-| ff_hot_wcs | 4.91 | 7.89 | 11.63 | 14.48 | 8.6 | 98.7 |
-| ff_hot_bcs | 7.19 | 11.45 | 16.23 | 19.96 | 7.3 | 147.7 |
+| tt | 5.85 | 8.96 | 14.49 | 17.51 | 6.7 | 119.8 |
+| ss_cold_wcs | 4.53 | 6.87 | 11.37 | 13.67 | 5.8 | 95.3 |
+| ss_cold_bcs | 7.13 | 10.82 | 17.28 | 20.78 | 5.0 | 151.4 |
+| ff_hot_wcs | 4.91 | 7.56 | 11.98 | 14.49 | 8.6 | 98.7 |
+| ff_hot_bcs | 7.19 | 10.98 | 16.63 | 19.93 | 7.3 | 147.7 |
 
-The steps are now 1.60, 1.50 and 1.24 at tt. At ss_cold_wcs a tail unit settles to 5e-4 of its final current 35.3 us after `enable` and 32.6 us after a range step, so the 40 us that the sequencer waits still covers the worst case. The runs at tt and at the crossings are `signoff sim signoff/ovesta.toml bias --corner tt` and `make crossings` (group `bias`).
+The steps are now 1.53, 1.62 and 1.21 at tt. At ss_cold_wcs a tail unit settles to 5e-4 of its final current 35.3 us after `enable` and 32.6 us after a range step, so the 40 us that the sequencer waits still covers the worst case. The runs are `signoff sim signoff/ovesta.toml bias --corner tt` and `signoff sim bench/crossings.toml bias --corner C`.

@@ -16,10 +16,19 @@ drain and gate strips) and from the TopMetal1 rows over the bank, about
 the schematic had carried. Band 0 gains the most, because its fixed
 capacitance is the smallest.
 
-Fix: the two range legs of the bias were widened from 1.39 and 3.15 um to
-1.57 and 3.54 um, which moves the unit steps from 0.585, 0.896, 1.31 and 1.62
-to 0.585, 0.937, 1.405 and 1.749 of the 10 uA unit (`bias` at tt). Range 0,
-which sets 750 MHz at ff, is unchanged. At ss the ring now reaches 1249 MHz,
-and 1000 MHz calibrates in band 4 of range 3 with the tail at 0.798 V against
-the 0.85 V headroom row (`signoff sim signoff/ovesta.toml ring --corner ss`,
-extracted ring).
+A first fix widened both switched legs of the bias, from 1.39 and 3.15 um to
+1.57 and 3.54 um, which moved the unit steps from 0.585, 0.896, 1.31 and 1.62
+to 0.585, 0.937, 1.405 and 1.749 of the 10 uA unit (`bias` at tt). At ss the
+ring then reached 1249 MHz and 1000 MHz calibrated in band 4 of range 3, with
+the tail at 0.798 V against the 0.85 V headroom row
+(`signoff sim signoff/ovesta.toml ring --corner ss`, extracted ring). The CI
+run on that change found the other end open: at ff, -40 C, 1.14 V the
+stronger range 1 put its middle band nearest 750 MHz, and 750 MHz then
+calibrated in band 31 of range 1 (row `ring_calibration_margin_crossings`).
+Ranges 0 and 1 then sat 1.60 apart in current while a range covers about
+1.5 in frequency over its bank at mid-scale, so a target between their
+middle bands lands near the end of either bank.
+
+Fix: the `range0` leg went back to 1.39 um and the `range1` leg alone was
+widened to 3.72 um, which keeps range 3 at 1.75 of the unit and moves range 2
+to 1.45, with ranges 0 and 1 as before (0.585, 0.896, 1.449 and 1.751 at tt).
