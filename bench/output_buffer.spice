@@ -164,12 +164,16 @@ end
 * Tail source of the static copy at each ring common mode
 * ------------------------------------------------------------------------
 
+* The ring's tail is opened for these operating points, because with it
+* running the op took ngspice's slow transient fallback at ff, -40 C.
+
 let buffer_tail_ua = vector(3)
 let margin_mv      = vector(3)
 let run = 0
 while run < cases
   let level = common_v[run]
   alterparam common=$&level
+  alterparam itail=0
   reset
   op
   let const.buffer_tail_ua[run] = @n.xstatic.xm1.nsg13_lv_pmos[ids]*1e6

@@ -79,9 +79,9 @@ of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
      - high
      - The ring is drawn (``layout/ring.tcl``) and every bench that uses it
        simulates the extracted netlist. It runs at 0.84 to 0.91 of the
-       wire-loaded schematic over bands 0, 16 and 31 at tt, ss and ff. The
-       top two ranges were raised 7 to 8% so that 1000 MHz at ss calibrates
-       four bands inside the fast end
+       wire-loaded schematic over bands 0, 16 and 31 at tt, ss and ff.
+       Ranges 2 and 3 were raised 11% and 8% so that 1000 MHz at ss
+       calibrates four bands inside the fast end
        (``doc/failures/ring-extracted-fast-end.md``).
      - The ``ring`` bench prints the ratio per band at each corner; rows
        ``range_high``, ``ring_reach`` and ``ring_calibration_margin`` on the

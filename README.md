@@ -41,29 +41,49 @@ The table gives the specification's rows.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.93 ps, deviation 2.1 ps | locked, mean 0.67 ps, deviation 2.1 ps | locked, mean -0.01 ps, deviation 3.6 ps | `loop` | schematic |
-| Power (`power`) | at most 20 mW | 4.30 mW | 3.70 mW | 4.80 mW | `loop` | schematic |
-| Reference spur (`reference_spur`) | at most -35 dBc | -69.6 dBc | -59.3 dBc | -45.8 dBc | `loop` | schematic |
-| Model agreement (`model_agreement`) | at most 20% | 7.6% | 2.5% | 7.2% | `loop` | model against schematic |
-| Static phase error (`static_phase_error`) | at most 25 ps | 1.25 ps | 2.21 ps | 0.08 ps | `detector` | schematic |
-| Static phase error, 10 mismatch samples | at most 25 ps | -3.8 to +6.6 ps | | | `detector` | schematic |
-| Output range, low (`range_low`) | at most 750 MHz | 344 MHz | 266 MHz | 493 MHz | `ring` | schematic |
-| Output range, high (`range_high`) | at least 1000 MHz | 1841 MHz | 1417 MHz | 2492 MHz | `ring` | schematic, not extracted |
-| Band overlap (`band_overlap`) | at least 5% | 34.3% | 30.7% | 38.2% | `ring` | schematic |
-| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.88 ps | 7.26 ps | 6.94 ps | `model` | model estimate from simulated sensitivities and device noise |
-| Phase margin (`phase_margin`) | at least 50 deg | 65.0 deg | 62.9 deg | 63.9 deg | `model` | model |
-| Bandwidth (`bandwidth`) | at most 12.5 MHz | 6.13 MHz | 5.71 MHz | 6.33 MHz | `model` | model |
-| Lock time (`lock_time`) | at most 3 us | 2.19 us | 2.41 us | 2.19 us | `model` | model |
+| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.65 ps, deviation 1.3 ps | locked, mean 1.45 ps, deviation 1.9 ps | locked, mean 0.15 ps, deviation 1.7 ps | `loop` | schematic, extracted ring |
+| Power (`power`) | at most 20 mW | 4.60 mW | 3.88 mW | 4.80 mW | `loop` | schematic, extracted ring |
+| Reference spur (`reference_spur`) | at most -35 dBc | -71.5 dBc | -66.1 dBc | -50.5 dBc | `loop` | schematic, extracted ring |
+| Model agreement (`model_agreement`) | at most 20% | 6.7% | 5.8% | 6.7% | `loop` | model against schematic with extracted ring |
+| Static phase error (`static_phase_error`) | at most 25 ps | 1.37 ps | 2.21 ps | 0.86 ps | `detector` | schematic |
+| Static phase error, 10 mismatch samples | at most 25 ps | 0.64 to 6.53 ps | | | `detector` | schematic |
+| Output range, low (`range_low`) | at most 750 MHz | 311 MHz | 240 MHz | 447 MHz | `ring` | extracted ring, schematic bias and DAC |
+| Output range, high (`range_high`) | at least 1000 MHz | 1655 MHz | 1247 MHz | 2274 MHz | `ring` | extracted ring, schematic bias and DAC |
+| Band overlap (`band_overlap`) | at least 5% | 33.6% | 30.1% | 38.0% | `ring` | extracted ring, schematic bias and DAC |
+| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.56 ps | 7.04 ps | 6.70 ps | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
+| Phase margin (`phase_margin`) | at least 50 deg | 65.1 deg | 63.3 deg | 64.0 deg | `model` | model, extracted ring's measured gain |
+| Bandwidth (`bandwidth`) | at most 12.5 MHz | 6.15 MHz | 5.56 MHz | 6.35 MHz | `model` | model, extracted ring's measured gain |
+| Lock time (`lock_time`) | at most 3 us | 2.07 us | 2.34 us | 2.28 us | `model` | model, extracted ring's measured gain |
 | Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 237 checks failed, 0 unknown bits | | | `logic` | RTL in Icarus against a behavioural plant |
 | Flow rows (routing and slack) | | not built | | | | |
 
 Every specification row that is built is met at tt, ss and ff. Four of the
 project's own rows are missed and listed in `signoff/pending`: the DAC's
 smallest step under mismatch (negative in 10 of 10 samples, worst -2.77
-LSB), its one-LSB settling at ss (4.14 ns against 4 ns), and the
-sampler-to-PFD gap at the corners and at the temperature ends (-6.2 to
--8.0 ps against 5 ps), all in the same run. The three planted faults (pump
-mirror, sampler device, wrapping accumulator) each fail their row.
+LSB), its one-LSB settling at ss (4.03 ns against 4 ns), and the
+sampler-to-PFD gap at the corners and at the temperature ends (-5.2 to
+-7.9 ps against 5 ps), all in the same run. FAULTS_LINE
+
+The ring is drawn in Magic by `layout/ring.tcl` (2486 um², 64 devices), and
+`signoff run signoff/ring.toml` passes its DRC, LVS and extraction, its row
+`ring_differential_start` at tt, ss and ff, and catches the layout slip of
+`tests/faults/ring_layout_slip.patch`. Extracted, the ring runs at 0.838 to
+0.912 of the wire-loaded schematic over bands 0, 16 and 31, both DAC ends
+and every range (`ring` bench, band 0 lowest at every corner). The plan had
+allowed for 0.74. The table gives the least ratio of each band.
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.846 | 0.838 | 0.858 |
+| 16 | 0.882 | 0.879 | 0.888 |
+| 31 | 0.904 | 0.902 | 0.908 |
+
+On the extracted ring 1000 MHz at ss first calibrated one band from the fast
+end of the bank, so range 2 and range 3 of the bias were raised by 11% and
+8% (`doc/failures/ring-extracted-fast-end.md`). At ss, 1000 MHz now
+calibrates in band 4 of range 3 and the ring reaches 1247 MHz, and every
+corner and both temperature ends at 1.14 V keep the chosen band at least
+three bands inside the bank.
 
 The closed loop starts from the range, band and DAC code that the model's
 block runs give, corrected by a 40 ns ring run with the PFD resetting every
@@ -71,39 +91,39 @@ cycle, with `pll_control` in d_cosim in its tracking state at gear 5 and the
 divided clock lagging by 1 ns at the detector inputs, and runs 128 reference
 cycles. It is locked when, over the last 32 cycles, the phase error deviates
 from its own mean by at most 10 ps, that mean is within 25 ps, `early` takes
-both values and the DAC code moves by at most 1 LSB net. The lock transients
-are in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss).
-The jitter figure is an estimate from simulated sensitivities and device
-noise with the reference taken as noiseless, never from a noisy transient
-(`doc/jitter.md`). At tt the loop started from range 2, band 16 and code
-530, and its code moved by 0 LSB net over the last 32 cycles, with 11
-reversals of `early`. The model's lock time counts the whole gear schedule
-from calibration's worst residual and from the 1 ns preset start, and gives
-the worse.
+both values and the DAC code moves by at most 1 LSB net. At tt the loop
+started from range 2, band 12 and code 517, and its code moved by 0 LSB net
+over the last 32 cycles, with 19 reversals of `early`. The lock transients
+in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss) are
+still those of the wire-loaded schematic. The jitter figure is an estimate
+from simulated sensitivities and device noise with the reference taken as
+noiseless, never from a noisy transient (`doc/jitter.md`). The model's lock
+time counts the whole gear schedule from calibration's worst residual and
+from the 1 ns preset start, and gives the worse.
 
-The spur is read from the `clk_out` edge times over the 32 locked cycles, and
-its numerical floor on a free-running ring at the loop's step is -97.3 dBc
-(`loop_floor` at tt, band 16 of range 2 at 990.9 MHz, schematic).
+The spur is read from the `clk_out` edge times over the 32 locked cycles. Its
+numerical floor on a free-running ring at the loop's step, -97.3 dBc, was
+measured on the wire-loaded schematic (`loop_floor` at tt, band 16 of range
+2 at 990.9 MHz) and has not been rerun on the extracted ring.
 
-The loop deck has 312 devices. In the same CI run the closed loop took 898 s
-at tt, 809 s at ss and 883 s at ff, and the whole bench 1180, 1061 and 1196 s,
-with the machine shared by the other benches. The whole of `.ci/run`, with
-both configurations and the three faults, took 48 minutes of wall time on 8
-cores.
+The loop deck has 784 elements, most of them the extracted ring's wiring
+capacitors. In the same CI run the closed loop took 1446 s at tt, 1270 s at
+ss and 1585 s at ff, and the whole bench 1890, 1657 and 2129 s, with the
+machine shared by the other benches. CI_TIME_LINE
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
 
 | Block | Devices (budget) | Figures at tt | Corners and crossings |
 |---|---|---|---|
-| `bias` | 24 (24) | range steps 0.585, 0.896, 1.31 and 1.62 of the 10 uA unit, filter corner 58 kHz, settles to one DAC LSB in 24.1 us after `enable` (35.3 us at ss, -40 C, 1.14 V) | `doc/crossings/bias.md` |
+| `bias` | 24 (24) | range steps 0.585, 0.896, 1.449 and 1.751 of the 10 uA unit, filter corner 58 kHz, settles to one DAC LSB in 24.1 us after `enable` (35.3 us at ss, -40 C, 1.14 V) | `doc/crossings/bias.md` |
 | `current_dac` | 68 (70) | span 0.48 of the tail current, LSB 4.7e-4 of it (range 1), one-LSB settling 3.12 ns | `doc/crossings/current_dac.md` |
 | `charge_pump` | 23 (24) | UP and DN within 1.22% over tail 0.5 to 0.85 V and the four ranges, I_cp/I_tail 0.31 | `doc/crossings/charge_pump.md` |
 | `pfd` | 34 (40) | no dead zone, reset pulse 103 to 173 ps over the crossings | `doc/crossings/pfd.md` |
 | `sampler` | 22 (24) | offset +1.25 ps at the detector inputs, within 6.6 ps over 10 mismatch samples | `doc/crossings/detector.md` |
-| `ring` | 64 (72) | 344 to 1841 MHz over ranges, bands and codes on the real bias and DAC, least overlap 34.3%, least band span 36.6% (`ring` in CI) | `doc/crossings/ring.md` |
+| `ring` | 64 (72) | drawn, 2486 um², 254 fF of extracted wiring; 311 to 1655 MHz over ranges, bands and codes on the real bias and DAC, least overlap 33.6%, least band span 36.2% (`ring` in CI, extracted) | `doc/crossings/ring.md` |
 | `divider` | 43 (60) | divides by 6, 7 and 8 from 400 MHz to 2.5 GHz, duty 50% (3/7 at N = 7) | `doc/crossings/divider.md` |
-| `output_buffer` | 13 (16) | tail 155 mV above saturation at the ring's common mode, duty 49.6 to 51.1%, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
+| `output_buffer` | 13 (16) | tail 166 mV above saturation at the ring's common mode, duty 49.5 to 51.0% on the extracted ring, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
 
 The control logic `pll_control` and its registers are described in
 `doc/registers.md`, the jitter estimate and its table by source in

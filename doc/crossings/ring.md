@@ -70,7 +70,7 @@ Every band that calibration picks now spans at least 33% over the DAC, so the op
 
 ## 7. Extracted ring
 
-The ring is drawn (`layout/ring.tcl`, 2486 um², DRC and LVS clean in `signoff run signoff/ring.toml`), and every bench that uses it now simulates the netlist that Magic extracts, capacitance only. The estimated wire loads left the schematic when it was drawn. The `ring` bench reruns bands 0, 16 and 31 at codes 0 and 1023 in every range on the schematic with those loads put back (`bench/ring_wire_loads.spice`), and prints the ratio of the two frequencies. The table gives the least ratio of each band over the ranges and codes. Each bench run is `signoff sim signoff/ovesta.toml ring --corner C`, with the range legs of `doc/crossings/bias.md` section 4. At ss the run before that change gave the same ratios to within 0.0001.
+The ring is drawn (`layout/ring.tcl`, 2486 um², DRC and LVS clean in `signoff run signoff/ring.toml`), and every bench that uses it now simulates the netlist that Magic extracts, capacitance only. The estimated wire loads left the schematic when it was drawn. The `ring` bench reruns bands 0, 16 and 31 at codes 0 and 1023 in every range on the schematic with those loads put back (`bench/ring_wire_loads.spice`), and prints the ratio of the two frequencies. The table gives the least ratio of each band over the ranges and codes, from the `ring` bench of the CI run (`signoff run signoff/ovesta.toml` in `.ci/run`).
 
 | Corner | Band 0 | Band 16 | Band 31 |
 |---|---|---|---|
@@ -78,21 +78,27 @@ The ring is drawn (`layout/ring.tcl`, 2486 um², DRC and LVS clean in `signoff r
 | ss | 0.838 | 0.879 | 0.902 |
 | ff | 0.858 | 0.888 | 0.908 |
 
-Band 0 loses the most, because its fixed capacitance is the smallest. The plan allowed for 0.74. The extracted ring first put 1000 MHz at ss in band 1 of range 3, one band from the fast end, so the two upper ranges were raised by 7 to 8% (`doc/failures/ring-extracted-fast-end.md`). The next table gives the frequency plan of the extracted ring after that change. The calibration column gives range and band for N = 6, 7 and 8.
+Band 0 loses the most, because its fixed capacitance is the smallest. The plan allowed for 0.74. The extracted ring first put 1000 MHz at ss in band 1 of range 3, one band from the fast end, and a first change of both range legs then put 750 MHz at ff, -40 C, 1.14 V in the slowest band of range 1. Ranges 2 and 3 now carry 11% and 8% more than before, and ranges 0 and 1 are unchanged (`doc/failures/ring-extracted-fast-end.md`). The next table gives the frequency plan of the extracted ring in the same CI run. The calibration column gives range and band for N = 6, 7 and 8.
 
 | Run | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span (%) | Calibration (range/band) | Least distance to the bank's ends | Tail at 1000 MHz (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 311.1 | 1654.5 | 33.9 | 36.4 | 1/9, 2/20, 2/10 | 9 | 0.763 |
-| ss | 240.2 | 1249.0 | 30.1 | 32.8 | 3/21, 3/11, 3/4 | 4 | 0.798 |
-| ff | 447.4 | 2271.1 | 37.8 | 39.1 | 0/7, 1/23, 1/13 | 7 | 0.708 |
+| tt | 311.2 | 1655.1 | 33.6 | 36.2 | 1/7, 2/21, 2/12 | 7 | 0.771 |
+| ss | 240.3 | 1247.4 | 30.1 | 32.8 | 2/12, 3/11, 3/4 | 4 | 0.801 |
+| ff | 447.4 | 2274.3 | 38.0 | 39.3 | 0/7, 1/20, 1/10 | 7 | 0.700 |
+| tt, -40 C, 1.14 V | 294.0 | 1613.1 | | | 1/4, 2/19, 3/20 | 4 | 0.810 |
+| tt, 125 C, 1.14 V | 330.4 | 1556.4 | | | 1/8, 2/19, 3/19 | 8 | 0.772 |
+| ss, -40 C, 1.14 V | 211.4 | 1258.8 | | | 3/20, 3/10, 3/3 | 3 | 0.826 |
+| ss, 125 C, 1.14 V | 240.3 | 1247.4 | | | 2/12, 3/11, 3/4 | 4 | 0.801 |
+| ff, -40 C, 1.14 V | 416.2 | 2087.7 | | | 1/27, 1/14, 1/5 | 4 | 0.684 |
+| ff, 125 C, 1.14 V | 454.5 | 1921.3 | | | 0/7, 1/17, 1/7 | 7 | 0.628 |
 
-The crossings ran the short form (`RING_SHORT=1 make crossings CROSSING_BENCHES=ring`, and `RING_SHORT=1 signoff sim bench/crossings.toml ring --corner ss_cold_wcs` once more after the bench's runs were lengthened, `doc/failures/ring-bench-slow-band-edges.md`).
+The crossings ran the short form on the same design (`RING_SHORT=1 make crossings CROSSING_BENCHES=ring`). The target exits with an error at every crossing, because the short form prints no overlap and the overlap rows are then not measured. The bench's runs were lengthened for the slowest extracted bands first (`doc/failures/ring-bench-slow-band-edges.md`).
 
 | Crossing | fmin (MHz) | fmax (MHz) | Calibration (range/band) | Least distance to the bank's ends | Span of the chosen bands (%) | Tail at 1000 MHz (V) |
 |---|---|---|---|---|---|---|
-| ss_cold_wcs | 211.4 | 1256.3 | 3/20, 3/10, 3/3 | 3 | 35.6, 35.6, 35.6 | 0.827 |
-| ss_cold_bcs | 333.7 | 1622.4 | 1/12, 2/24, 2/13 | 7 | 36.5, 33.2, 33.3 | 0.859 |
-| ff_hot_wcs | 321.5 | 1600.1 | 1/10, 2/17, 3/18 | 10 | 37.2, 35.1, 33.8 | 0.679 |
-| ff_hot_bcs | 454.4 | 1923.3 | 0/7, 1/19, 1/9 | 7 | 37.1, 34.7, 34.8 | 0.635 |
+| ss_cold_wcs | 211.4 | 1258.8 | 3/20, 3/10, 3/3 | 3 | 35.5, 35.5, 35.6 | 0.826 |
+| ss_cold_bcs | 333.7 | 1620.3 | 1/10, 2/25, 2/15 | 6 | 36.8, 32.8, 32.9 | 0.867 |
+| ff_hot_wcs | 321.5 | 1600.2 | 1/8, 2/19, 3/18 | 8 | 37.5, 35.0, 33.8 | 0.679 |
+| ff_hot_bcs | 454.5 | 1921.3 | 0/7, 1/17, 1/7 | 7 | 37.1, 34.9, 35.1 | 0.628 |
 
-Every corner and crossing reaches 1050 MHz and goes below 712 MHz, and every chosen band lies at least three bands inside the bank. At ss_cold_bcs the tail sits at 0.859 V at 1000 MHz, over the 0.85 V target, and is listed in `signoff/pending`. The full sweep of section 5 and `doc/tuning_curves.png` are still those of the wire-loaded schematic.
+Every corner and crossing reaches 1050 MHz and goes below 712 MHz, and every chosen band lies at least three bands inside the bank. At ss_cold_bcs the tail sits at 0.867 V at 1000 MHz, over the 0.85 V target, and is listed in `signoff/pending`. The full sweep of section 5 and `doc/tuning_curves.png` are still those of the wire-loaded schematic.

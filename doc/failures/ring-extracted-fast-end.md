@@ -32,3 +32,10 @@ middle bands lands near the end of either bank.
 Fix: the `range0` leg went back to 1.39 um and the `range1` leg alone was
 widened to 3.72 um, which keeps range 3 at 1.75 of the unit and moves range 2
 to 1.45, with ranges 0 and 1 as before (0.585, 0.896, 1.449 and 1.751 at tt).
+
+On the first fix the model's lock time at tt also rose to 2.98 us against
+the 3 us row, because lock from the preset took 1.8 us at range 2, band 10
+where it takes about 1.0 us elsewhere. With the second fix tt calibrates in
+range 2, band 12 and the model locks in 2.07 us
+(`signoff sim signoff/ovesta.toml model --corner tt`, extracted ring). The
+cause of the slow preset lock at that one operating point was not isolated.
