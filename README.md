@@ -62,7 +62,7 @@ project's own rows are missed and listed in `signoff/pending`: the DAC's
 smallest step under mismatch (negative in 10 of 10 samples, worst -2.77
 LSB), its one-LSB settling at ss (4.03 ns against 4 ns), and the
 sampler-to-PFD gap at the corners and at the temperature ends (-5.2 to
--7.9 ps against 5 ps), all in the same run. FAULTS_LINE
+-7.9 ps against 5 ps), all in the same run. The four planted faults are the pump mirror, the sampler device and the wrapping accumulator in `signoff/ovesta.toml`, and the ring layout slip in `signoff/ring.toml`, which LVS caught in that run.
 
 The ring is drawn in Magic by `layout/ring.tcl` (2486 um², 64 devices), and
 `signoff run signoff/ring.toml` passes its DRC, LVS and extraction, its row
@@ -109,7 +109,7 @@ measured on the wire-loaded schematic (`loop_floor` at tt, band 16 of range
 The loop deck has 784 elements, most of them the extracted ring's wiring
 capacitors. In the same CI run the closed loop took 1446 s at tt, 1270 s at
 ss and 1585 s at ff, and the whole bench 1890, 1657 and 2129 s, with the
-machine shared by the other benches. CI_TIME_LINE
+machine shared by the other benches. That run of `.ci/run` was stopped by a hung operating point of the `output_buffer` bench at ff before its faults had run in `signoff/ovesta.toml`. The bench was fixed (`doc/failures/output_buffer-bench-extracted-ring.md`) and rerun alone at tt, ss and ff, and the whole of `.ci/run` has not been run on the fixed bench.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
