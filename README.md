@@ -109,7 +109,7 @@ measured on the wire-loaded schematic (`loop_floor` at tt, band 16 of range
 The loop deck has 784 elements, most of them the extracted ring's wiring
 capacitors. In the same CI run the closed loop took 1446 s at tt, 1270 s at
 ss and 1585 s at ff, and the whole bench 1890, 1657 and 2129 s, with the
-machine shared by the other benches. That run of `.ci/run` was stopped by a hung operating point of the `output_buffer` bench at ff before its faults had run in `signoff/ovesta.toml`. The bench was fixed (`doc/failures/output_buffer-bench-extracted-ring.md`) and rerun alone at tt, ss and ff, and the whole of `.ci/run` has not been run on the fixed bench.
+machine shared by the other benches. In that run of `.ci/run` the `output_buffer` bench at ff sat in one operating point for over 20 minutes, so the run could not pass, and its faults of `signoff/ovesta.toml` had not run when the figures above were read. The bench was fixed (`doc/failures/output_buffer-bench-extracted-ring.md`) and rerun alone at tt, ss and ff, and the whole of `.ci/run` has not been run on the fixed bench.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
