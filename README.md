@@ -60,7 +60,7 @@ The table gives the specification's rows.
 Every specification row that is built is met at tt, ss and ff. Four of the
 project's own rows are missed and listed in `signoff/pending`: the DAC's
 smallest step under mismatch (negative in 10 of 10 samples, worst -2.77
-LSB), its one-LSB settling at ss (4.03 ns against 4 ns), and the
+LSB), its one-LSB settling at ss (4.14 ns against 4 ns), and the
 sampler-to-PFD gap at the corners and at the temperature ends (-5.2 to
 -7.9 ps against 5 ps), all in the same run. The four planted faults are the pump mirror, the sampler device and the wrapping accumulator in `signoff/ovesta.toml`, and the ring layout slip in `signoff/ring.toml`, which LVS caught in that run.
 
