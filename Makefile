@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot
+.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot sw
 
 all: cells
 
@@ -84,6 +84,14 @@ plots:
 	    --label "the loop bench at ss (signoff sim signoff/ovesta.toml loop --corner ss)"
 
 # ----------------------------------------------------------------------------
+# Bring-up library
+# ----------------------------------------------------------------------------
+
+# The logic bench loads build/sw/libovesta.so and fails without it.
+sw:
+	$(MAKE) -C sw
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -94,7 +102,7 @@ test: rtl-test rtl-cosim-check
 # ovesta.toml's. A run that fails still lets the others run.
 CONFIGS := $(filter-out %.limits.toml signoff/ovesta.toml,$(wildcard signoff/*.toml)) signoff/ovesta.toml
 
-check: all layout test
+check: all layout sw test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------

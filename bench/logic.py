@@ -3,6 +3,7 @@
 # logic.py    Logic bench of pll_control under cocotb and Icarus
 # ============================================================================
 
+import importlib
 import json
 import os
 import shutil
@@ -13,6 +14,8 @@ import xml.etree.ElementTree as ElementTree
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 BENCH_DIR = os.path.join(ROOT, "tests", "logic")
+LIBRARY   = os.environ.get("LIBOVESTA") or os.path.join(ROOT, "build", "sw", "libovesta.so")
+MODULES   = ["control_cases", "library_cases"]
 SOURCES   = [os.path.join(ROOT, "rtl", name)
              for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
 
@@ -59,6 +62,10 @@ def main():
             os.remove(path)
     open(results, "w").close()
 
+    if not os.path.exists(LIBRARY):
+        print(f"logic: {LIBRARY} is missing (make sw builds it)")
+        return 1
+
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         print("logic: Icarus Verilog (iverilog, vvp) is not on the path")
         return 1
@@ -71,9 +78,12 @@ def main():
     sys.path.insert(0, BENCH_DIR)
     os.environ["LOGIC_RESULTS"] = results
     os.environ["LOGIC_CASES"] = CASES_DIR
-    import control_cases
-    expected = [name for name in dir(control_cases) if not name.startswith("_")
-                and type(getattr(control_cases, name)).__module__ == "cocotb._decorators"]
+    os.environ["LIBOVESTA"] = LIBRARY
+    expected = []
+    for name in MODULES:
+        module = importlib.import_module(name)
+        expected += [test for test in dir(module) if not test.startswith("_")
+                     and type(getattr(module, test)).__module__ == "cocotb._decorators"]
 
     started = time.monotonic()
     runner = get_runner("icarus")
@@ -81,9 +91,10 @@ def main():
         runner.build(sources=SOURCES, hdl_toplevel="pll_control",
                      build_dir=os.path.join(place, "sim_build"), always=True,
                      timescale=("1ns", "1ps"), log_file=os.path.join(place, "build.log"))
-        runner.test(test_module="control_cases", hdl_toplevel="pll_control",
+        runner.test(test_module=MODULES, hdl_toplevel="pll_control",
                     build_dir=os.path.join(place, "sim_build"), test_dir=place,
                     extra_env={"LOGIC_RESULTS": results, "LOGIC_CASES": CASES_DIR,
+                               "LIBOVESTA": LIBRARY,
                                "PYTHONPATH": os.pathsep.join([BENCH_DIR] + sys.path)},
                     results_xml=results_xml, log_file=os.path.join(place, "test.log"))
     except Exception as error:

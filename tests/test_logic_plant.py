@@ -160,6 +160,17 @@ class SummaryTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("failures = 0", result.stdout)
 
+    def test_missing_library_fails(self):
+        script = os.path.join(os.path.dirname(HERE), "bench", "logic.py")
+        with tempfile.TemporaryDirectory() as place:
+            environment = dict(os.environ, SIGNOFF_DIR=place,
+                               LIBOVESTA=os.path.join(place, "libovesta.so"))
+            result = subprocess.run([sys.executable, script], capture_output=True, text=True,
+                                    env=environment)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("libovesta.so is missing", result.stdout)
+        self.assertNotIn("failures = 0", result.stdout)
+
     def test_garbled_records(self):
         import logic
         with self.assertRaises(ValueError):
