@@ -151,11 +151,11 @@ enum ovesta_result ovesta_start(struct ovesta *device)
     /* Setting enable again has no effect, so a running block is switched
      * off for one write and the sequence restarts with the full bias wait. */
     if (control & CONTROL_ENABLE) {
-        result = write_register(device, REG_CONTROL, control & ~CONTROL_ENABLE);
+        result = write_register(device, REG_CONTROL, (uint16_t)(control & ~CONTROL_ENABLE));
         if (result != OVESTA_OK)
             return result;
     }
-    return write_register(device, REG_CONTROL, control | CONTROL_ENABLE);
+    return write_register(device, REG_CONTROL, (uint16_t)(control | CONTROL_ENABLE));
 }
 
 enum ovesta_result ovesta_wait_lock(struct ovesta *device, uint32_t limit_cycles)

@@ -8,8 +8,8 @@ import os
 import cocotb
 from cocotb.task import bridge, resume
 
-from control_cases import (BAND, CODE, CONTROL, FAST_SETTLE, GEAR, S_FAILED, SETTLE, STATUS,
-                           Bench, expected_calibration, make_plant)
+from control_cases import (BAND, BIAS_TAU_S, CONTROL, FAST_SETTLE, GEAR, S_FAILED, S_TRACK,
+                           SETTLE, STATUS, Bench, expected_calibration, make_plant)
 
 LIBRARY = os.environ.get("LIBOVESTA", "build/sw/libovesta.so")
 
@@ -24,7 +24,8 @@ RESULT_NAMES = {OK: "OK", BAD_ARGUMENT: "BAD_ARGUMENT", BUS_ERROR: "BUS_ERROR",
 
 CYCLES_PER_READ = 2
 
-# Calibration at the fast bias wait ends within about 11000 cycles.
+# Wait limit of every bring-up, checked against the time to lock with the
+# reset bias wait
 LOCK_LIMIT = 40000
 
 # ----------------------------------------------------------------------------
@@ -163,13 +164,14 @@ class Session:
                          "; ".join(self.bus.exceptions))
 
 
-async def bring_up(bench, plant, ratio, limit=LOCK_LIMIT):
-    """Library sequence from reset to lock. The bench shortens the bias wait
-    over its own bus first, as the other cases do, because the plant's bias
-    settles in 0.2 us."""
+async def bring_up(bench, plant, ratio, limit=LOCK_LIMIT, settle=FAST_SETTLE):
+    """Library sequence from reset to lock. Unless settle is None, the bench
+    shortens the bias wait over its own bus first, as the other cases do,
+    because their plant's bias settles in 0.2 us."""
     session = Session(bench, plant)
     await bench.start(plant)
-    await bench.write(plant, SETTLE, FAST_SETTLE)
+    if settle is not None:
+        await bench.write(plant, SETTLE, settle)
 
     result = await session.init()
     session.check_result(result, OK, "ovesta_init")
@@ -178,6 +180,7 @@ async def bring_up(bench, plant, ratio, limit=LOCK_LIMIT):
     control, _ = await bench.read(plant, CONTROL)
     bench.check((control >> 1) & 3 == ratio - 6 and control & 1 == 0,
                 "CONTROL holds the ratio with enable low", f"CONTROL {control:#06x}")
+    session.started = len(bench.trace)
     result = await session.call("ovesta_start", ctypes.byref(session.device))
     session.check_result(result, OK, "ovesta_start")
 
@@ -233,7 +236,9 @@ async def bring_up_case(dut, ratio):
     gear, _ = await bench.read(plant, GEAR)
     bench.check(gear == 0x0507, "GEAR holds locked gear 7 and keeps the hold fields",
                 f"GEAR {gear:#06x}")
-    # The schedule may still be in gear 6 when lock first asserts
+    # Lock can assert before the schedule reaches its last gear
+    first_lock = next(sample for sample in bench.trace[session.started:] if sample["locked"] == 1)
+    bench.note("gear at lock", f"gear {first_lock['gear']} when locked first asserted")
     start = len(bench.trace)
     await bench.run(plant, 4000, until=lambda sample: sample["gear"] == 7)
     await bench.run(plant, 256)
@@ -251,6 +256,42 @@ for _ratio in (6, 7, 8):
     async def _case(dut, ratio=_ratio):
         await bring_up_case(dut, ratio)
     _case.__name__ = f"library_bring_up_n{_ratio}"
+    _case.__qualname__ = _case.__name__
+    globals()[_case.__name__] = cocotb.test()(_case)
+
+
+async def reset_wait_case(dut, corner):
+    """SETTLE at its reset value against the plant's bias settling as
+    measured at the worst corner. The time to lock sets the wait limit of a
+    bring-up from reset."""
+    bench = Bench(dut, f"library_bring_up_reset_wait_{corner}")
+    ratio = 8
+    plant = make_plant(corner, seed=40 + len(corner), settle_tau_s=BIAS_TAU_S)
+    plant.bias = 0.0
+    session, result, _ = await bring_up(bench, plant, ratio, settle=None)
+    session.check_result(result, OK, "ovesta_wait_lock")
+    trace = bench.trace[session.started:]
+    closed = next((j for j, sample in enumerate(trace) if sample["state"] == S_TRACK), None)
+    locked = next((j for j, sample in enumerate(trace) if sample["locked"] == 1), None)
+    waits = sum(1 for a, b in zip(trace, trace[1:]) if b["state"] == 1 and a["state"] != 1)
+    bench.note("cycles", f"{waits} bias waits, loop closed {closed} and locked {locked} "
+               "reference cycles after ovesta_start")
+    bench.check(locked is not None and locked <= LOCK_LIMIT,
+                f"locked within {LOCK_LIMIT} reference cycles of ovesta_start",
+                f"locked after {locked} cycles")
+    result, status = await session.read_status()
+    ranges, bands = expected_calibration(plant, ratio)
+    bench.check(result == OK and status.calibrated and status.locked
+                and status.range in ranges and status.band in bands.get(status.range, []),
+                "status: calibrated and locked, range and band as the table gives",
+                f"{session.describe(status)}, table {ranges} {bands}")
+    session.check_clean()
+
+
+for _corner in ("tt", "ss", "ff"):
+    async def _case(dut, corner=_corner):
+        await reset_wait_case(dut, corner)
+    _case.__name__ = f"library_bring_up_reset_wait_{_corner}"
     _case.__qualname__ = _case.__name__
     globals()[_case.__name__] = cocotb.test()(_case)
 
@@ -281,6 +322,23 @@ async def library_calibration_failed(dut):
     bench.check(status.calibration_failed and not status.calibrated and not status.locked,
                 "status: calibration failed, not calibrated, not locked", session.describe(status))
     bench.check(status.code == 512, "code parked at 512", f"code {status.code}")
+
+    # Restart on a ring that can reach the target
+    plant.scale = 1.0
+    device = ctypes.byref(session.device)
+    start = len(session.bus.log)
+    result = await session.call("ovesta_start", device)
+    session.check_result(result, OK, "ovesta_start after the failure")
+    writes = [entry for entry in session.bus.log[start:] if entry[0] == "write"]
+    bench.check([(entry[1], entry[2] & 1) for entry in writes] == [(CONTROL, 0), (CONTROL, 1)],
+                "ovesta_start clears enable before setting it",
+                f"writes {[(hex(entry[1]), hex(entry[2])) for entry in writes]}")
+    result = await session.call("ovesta_wait_lock", device, LOCK_LIMIT)
+    session.check_result(result, OK, "ovesta_wait_lock after the restart")
+    result, status = await session.read_status()
+    bench.check(result == OK and status.calibrated and status.locked
+                and not status.calibration_failed,
+                "status after the restart: calibrated and locked", session.describe(status))
     session.check_clean()
 
 
