@@ -128,6 +128,7 @@ class Session:
         self.bus = Bus(bench, plant)
         self.device = Device()
         self.status = Status()
+        self.started = None
 
     async def call(self, name, *arguments):
         """Runs one library call in a thread, as a processor would run it

@@ -35,7 +35,7 @@ call that meets a bus error stops at that transfer. The table lists the calls.
 |---|---|---|---|
 | `ovesta_init(device, read, write, context)` | device and both callbacks not null | reads GEAR | OK, BAD_ARGUMENT, BUS_ERROR |
 | `ovesta_set_ratio(device, ratio)` | ratio 6, 7 or 8 | reads and writes CONTROL | OK, BAD_ARGUMENT, BUS_ERROR |
-| `ovesta_start(device)` | | reads CONTROL, writes it once or twice | OK, BAD_ARGUMENT, BUS_ERROR |
+| `ovesta_start(device)` | device initialised | reads CONTROL, writes it once or twice | OK, BAD_ARGUMENT, BUS_ERROR |
 | `ovesta_wait_lock(device, limit_cycles)` | limit of at least 1 reference cycle | reads STATUS up to ceil(limit_cycles / 2) times | OK, BAD_ARGUMENT, BUS_ERROR, TIMEOUT, CALIBRATION_FAILED |
 | `ovesta_read_status(device, status)` | status not null | reads STATUS, BAND and CODE | OK, BAD_ARGUMENT, BUS_ERROR |
 | `ovesta_set_locked_gear(device, gear)` | gear 2 to 8 | reads and writes GEAR | OK, BAD_ARGUMENT, BUS_ERROR |
