@@ -7,6 +7,7 @@ import importlib
 import json
 import os
 import shutil
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -14,7 +15,6 @@ import xml.etree.ElementTree as ElementTree
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 BENCH_DIR = os.path.join(ROOT, "tests", "logic")
-LIBRARY   = os.environ.get("LIBOVESTA") or os.path.join(ROOT, "build", "sw", "libovesta.so")
 MODULES   = ["control_cases", "library_cases"]
 SOURCES   = [os.path.join(ROOT, "rtl", name)
              for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
@@ -62,8 +62,19 @@ def main():
             os.remove(path)
     open(results, "w").close()
 
-    if not os.path.exists(LIBRARY):
-        print(f"logic: {LIBRARY} is missing (make sw builds it)")
+    # The library is built into the run folder, so that a copy of the project
+    # with a changed source is tested on its own build.
+    library = os.environ.get("LIBOVESTA")
+    if not library:
+        library = os.path.join(place, "sw", "libovesta.so")
+        build = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "sw"),
+                                f"OUT={os.path.dirname(library)}"],
+                               capture_output=True, text=True)
+        if build.returncode != 0:
+            print(f"logic: libovesta did not build\n{build.stdout}{build.stderr}")
+            return 1
+    if not os.path.exists(library):
+        print(f"logic: {library} is missing (make sw builds it)")
         return 1
 
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -78,7 +89,7 @@ def main():
     sys.path.insert(0, BENCH_DIR)
     os.environ["LOGIC_RESULTS"] = results
     os.environ["LOGIC_CASES"] = CASES_DIR
-    os.environ["LIBOVESTA"] = LIBRARY
+    os.environ["LIBOVESTA"] = library
     expected = []
     for name in MODULES:
         module = importlib.import_module(name)
@@ -94,7 +105,7 @@ def main():
         runner.test(test_module=MODULES, hdl_toplevel="pll_control",
                     build_dir=os.path.join(place, "sim_build"), test_dir=place,
                     extra_env={"LOGIC_RESULTS": results, "LOGIC_CASES": CASES_DIR,
-                               "LIBOVESTA": LIBRARY,
+                               "LIBOVESTA": library,
                                "PYTHONPATH": os.pathsep.join([BENCH_DIR] + sys.path)},
                     results_xml=results_xml, log_file=os.path.join(place, "test.log"))
     except Exception as error:

@@ -5,7 +5,7 @@
 HERE   := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 CC     := gcc
 CFLAGS := -std=c99 -O2 -fPIC -Wall -Wextra -Werror
-OUT    := $(abspath $(HERE)../build/sw)
+OUT    ?= $(abspath $(HERE)../build/sw)
 
 SOURCES := ovesta.c
 HEADERS := ovesta.h
