@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot
+.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot flow
 
 all: cells
 
@@ -58,6 +58,15 @@ PYTHON_EXE ?= python3
 
 layout-plot: build/layout/ring.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds --out doc/ring_layout.png
+
+# ----------------------------------------------------------------------------
+# Control logic through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+# Synthesis to detailed route in build/flow, then the routed design's
+# violations, slack at the slow and fast corners, and power.
+flow:
+	python3 bench/flow.py
 
 # ----------------------------------------------------------------------------
 # Closed loop on behavioural blocks

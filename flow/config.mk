@@ -1,0 +1,62 @@
+# ============================================================================
+# config.mk    Stock OpenROAD flow settings for pll_control
+# ============================================================================
+
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+FLOW_DIR     := $(PROJECT_ROOT)/flow
+
+export DESIGN_NAME     = pll_control
+export DESIGN_NICKNAME = pll_control
+export PLATFORM        = ihp-sg13g2
+
+# ----------------------------------------------------------------------------
+# Sources and constraints
+# ----------------------------------------------------------------------------
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/pll_control.sv \
+                            $(PROJECT_ROOT)/rtl/divided_count.sv \
+                            $(PROJECT_ROOT)/rtl/integral_path.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# SDC_FILE is unset by the time the clock tree is built, so the post-CTS
+# script finds the constraints under this name.
+export OVESTA_SDC         = $(FLOW_DIR)/constraint.sdc
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# The flow repairs slow and fast together. The typical corner is loaded only
+# for the power report.
+export CORNERS           = slow fast typ
+export HOLD_SLACK_MARGIN = 0.1
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
+export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+
+# The Liberty fanout limit of 8 applies to the clock nets too.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ----------------------------------------------------------------------------
+# Routing and finish
+# ----------------------------------------------------------------------------
+
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Fillers only: the decap cells of the platform list are left out.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/activity.tcl
