@@ -1,0 +1,106 @@
+# pll_control through the stock OpenROAD flow
+
+## 1. Configuration
+
+The control logic `pll_control` (`rtl/pll_control.sv`, `rtl/divided_count.sv`,
+`rtl/integral_path.sv`) is taken from SystemVerilog to a detailed route on
+IHP SG13G2 by the OpenROAD flow scripts installed with the kit, unchanged.
+The design's own files are in `flow/`, and `flow/run.sh` runs the flow's
+Makefile with `flow/config.mk` as its design configuration. Every file that
+the flow writes lands in `build/flow` (or the folder given to `run.sh`), and
+OpenROAD runs on two threads. `FLOW_HOME` defaults to `/opt/orfs/flow`, and
+the script stops with a message when no flow is found there.
+
+The flow reads the RTL with the `slang` front end of Yosys and runs up to its
+final report, which holds the OpenRCX extraction and the power. The GDS is
+not streamed. The table gives the settings that differ from the platform's.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `CORNERS` | `slow fast typ` | Timing repair sees the slow and the fast corner together; `typ` serves the power report |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | Hold margin over the flow's own timing, which loads all three corners at once |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.50 | At 40% detailed routing took 5.9 to 8.3 min on the shared machine, at 30% 3.0 to 5.1 min |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock nets too |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | Port budgets are set against the built tree before timing repair |
+| `MAKE_TRACKS` | `flow/make_tracks.tcl` | Tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, the cells' own grid |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | Layer adjustment 0.3 on Metal2 to Metal5 |
+| `FILL_CELLS` | `sg13g2_fill_1` to `sg13g2_fill_8` | No decap cells |
+| `PRE_FINAL_REPORT_TCL` | `flow/activity.tcl` | Switching activity of the power report |
+
+## 2. Constraints
+
+`flow/constraint.sdc` holds two clocks. The table lists them.
+
+| Clock | Port | Period | Domain |
+|---|---|---|---|
+| `clk` | `clk` | 8.0 ns (125 MHz) | Sequencer, calibration, integral path, lock detector, APB registers |
+| `div` | `div` | 2.4 ns (417 MHz) | Binary and Gray count of the divided clock |
+
+The divided clock is 125 MHz at lock, but during band search the ring can run
+up to 2.5 GHz, so the counter is timed at 2.5 GHz / 6. Both clocks carry an
+uncertainty of 0.10 ns for setup and 0.05 ns for hold.
+
+The APB bus, `early` and the release of `rst_n` run on `clk`. Every input has
+2.0 ns (maximum) and 0.2 ns (minimum) of delay outside the block, and every
+output 2.0 ns and 0 ns, so the combinational read path from `paddr` to
+`prdata` gets half the period. The delays count from the mean clock arrival
+at the registers (`at_mean_arrival` of the sign-off tool's SDC helper). The
+constraints are therefore read a second time once the tree is built, and the
+flow's timing repair runs after that. Inputs are driven by `sg13g2_buf_4`,
+and outputs are loaded with 10 fF.
+
+The Gray count is the one crossing from `div` to `clk`. Its paths into the
+first synchroniser stage are bounded by one divided period (`set_max_delay
+-ignore_clock_latency`, 2.4 ns), so that the skew between the bits stays
+below one count, and carry no hold check. The reset reaches the `div`
+registers at any phase of `div` and is bounded by one reference period
+(`doc/failures/flow-reset-crossing-bound.md`).
+
+## 3. Corners and derate
+
+Timing is judged on the final netlist (`6_final.v`) with the flow's extracted
+parasitics (`6_final.spef`) by OpenSTA, in one session for each corner, with
+only that corner's Liberty loaded and all clocks propagated. Both sessions
+apply a derate of 0.95 early and 1.05 late to cells and nets. The corners are
+the kit's `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C`.
+The same derate is part of the SDC, so the flow repairs against it.
+
+Power is the flow's own report at the typical corner
+(`sg13g2_stdcell_typ_1p20V_25C`). Every data input toggles on one reference
+cycle in ten, the clocks run at their constraint periods, and the internal
+nets follow by propagation. The divided-clock counter is therefore counted at
+417 MHz, not at the 125 MHz of lock.
+
+## 4. Results
+
+The table gives the figures of `signoff sim signoff/ovesta.toml flow --corner
+tt` (`bench/flow.py`, also `make flow`). They come from the routed layout of
+the flow with its extracted parasitics.
+
+| Figure | Value |
+|---|---|
+| Standard cells (without fill) | 2761, of which 361 flip-flops and 114 clock buffers |
+| Cell area | 44963 um² |
+| Core utilisation | 33.3% (core 134990 um², die 163014 um²) |
+| Detailed routing violations (`route_violations`) | 0 |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.229 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.267 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.445 ns |
+| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.103 ns |
+| Power, typical corner (`power_mw`) | 7.33 mW |
+
+The worst setup path at the slow corner is the binary increment of the `div`
+counter. The whole bench took 7 min 8 s on the shared machine, of which
+detailed routing took 5 min 8 s.
+
+The power is well above the 0.5 mW that the plan budgets for the logic. The
+clock pin of `sg13g2_dfrbpq_1` takes 21 to 32 fJ a cycle at the typical
+corner, which for 361 flip-flops at 125 MHz is 0.9 to 1.4 mW before any data
+moves. No register is clock-gated, and the clock trees are built from
+`sg13g2_buf_16`.
+
+## 5. Limits
+
+The flow's `make lvs` fails as installed and is not used, so the routed
+block has no LVS. No GDS is streamed, and no DRC is run on the layout beyond
+the detailed router's own checks.
