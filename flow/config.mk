@@ -44,9 +44,12 @@ export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 # Clock tree
 # ----------------------------------------------------------------------------
 
-# The Liberty fanout limit of 8 applies to the clock nets too.
+# The Liberty fanout limit of 8 applies to the clock nets too. Left to
+# itself the tree builder used sg13g2_buf_16 throughout, and the trees then
+# drew 3.1 of the 7.5 mW at the typical corner.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+export CTS_BUF_LIST           = sg13g2_buf_4 sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
