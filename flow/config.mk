@@ -46,7 +46,7 @@ export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # The Liberty fanout limit of 8 applies to the clock nets too. Left to
 # itself the tree builder used sg13g2_buf_16 throughout, and the trees then
-# drew 3.1 of the 7.5 mW at the typical corner.
+# drew 3.0 of the 7.3 mW at the typical corner.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
 export CTS_BUF_LIST           = sg13g2_buf_4 sg13g2_buf_8

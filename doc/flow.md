@@ -21,6 +21,7 @@ not streamed. The table gives the settings that differ from the platform's.
 | `HOLD_SLACK_MARGIN` | 0.1 ns | Hold margin over the flow's own timing, which loads all three corners at once |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.50 | At 40% detailed routing took 5.9 to 8.3 min on the shared machine, at 30% 3.0 to 5.1 min |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock nets too |
+| `CTS_BUF_LIST` | `sg13g2_buf_4 sg13g2_buf_8` | With the stock choice of `sg13g2_buf_16` the trees drew 3.0 of 7.3 mW |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | Port budgets are set against the built tree before timing repair |
 | `MAKE_TRACKS` | `flow/make_tracks.tcl` | Tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, the cells' own grid |
 | `FASTROUTE_TCL` | `flow/fastroute.tcl` | Layer adjustment 0.3 on Metal2 to Metal5 |
@@ -79,25 +80,24 @@ the flow with its extracted parasitics.
 
 | Figure | Value |
 |---|---|
-| Standard cells (without fill) | 2761, of which 361 flip-flops and 114 clock buffers |
-| Cell area | 44963 um² |
-| Core utilisation | 33.3% (core 134990 um², die 163014 um²) |
+| Standard cells (without fill) | 2761, of which 361 flip-flops and 113 clock buffers |
+| Cell area | 42664 um² |
+| Core utilisation | 31.6% (core 134990 um², die 163014 um²) |
 | Detailed routing violations (`route_violations`) | 0 |
-| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.229 ns |
-| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.267 ns |
-| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.445 ns |
-| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.103 ns |
-| Power, typical corner (`power_mw`) | 7.33 mW |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.213 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.259 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.435 ns |
+| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.100 ns |
+| Power, typical corner (`power_mw`) | 6.11 mW |
 
 The worst setup path at the slow corner is the binary increment of the `div`
-counter. The whole bench took 7 min 8 s on the shared machine, of which
-detailed routing took 5 min 8 s.
+counter. The whole bench took 6 min 35 s on the shared machine, of which
+detailed routing took 3 min 44 s.
 
 The power is well above the 0.5 mW that the plan budgets for the logic. The
 clock pin of `sg13g2_dfrbpq_1` takes 21 to 32 fJ a cycle at the typical
 corner, which for 361 flip-flops at 125 MHz is 0.9 to 1.4 mW before any data
-moves. No register is clock-gated, and the clock trees are built from
-`sg13g2_buf_16`.
+moves. No register is clock-gated, and the clock trees draw 1.78 mW.
 
 ## 5. Limits
 

@@ -15,6 +15,6 @@ The divided period has no meaning for the reset. A release next to a
 divided edge can only move the first count by one edge, and only the lowest
 Gray bit can change on that edge. The reset into the `div` registers is now
 bounded by one reference period (8 ns), with its hold check removed, and the
-reset paths into the counter keep 3.54 ns of slack at the slow corner with
+reset paths into the counter keep 3.50 ns of slack at the slow corner with
 the 5% derate (`signoff sim signoff/ovesta.toml flow --corner tt`, OpenSTA
 on the routed netlist and its extracted parasitics).
