@@ -66,6 +66,15 @@ def worst_slacks(sta_text):
     return found["max"], found["min"]
 
 
+def constraint_problems(sta_text):
+    """Lines that check_setup printed between its markers; every one is a
+    register, input or output that the constraints leave untimed."""
+    found = re.search(r"^== check_setup\n(.*?)^== end\n", sta_text, re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise FlowError("OpenSTA printed no check_setup section")
+    return [line.strip() for line in found.group(1).splitlines() if line.strip()]
+
+
 def total_power_mw(report_text, corner):
     """Total power of one corner in the final report's report_power section."""
     start = report_text.find("finish report_power")
@@ -105,6 +114,10 @@ set_timing_derate -late  {late}
 # The loads of the constraints are timed only once the parasitics are read again.
 read_spef {spef}
 
+puts "== check_setup"
+check_setup -verbose
+puts "== end"
+
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 4
@@ -134,6 +147,9 @@ def run_sta(work, results, platform_dir, corner):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
         raise FlowError(f"OpenSTA at the {corner} corner failed (exit {result.returncode}), see {log}")
+    problems = constraint_problems(result.stdout)
+    if problems:
+        raise FlowError(f"check_setup at the {corner} corner: {problems[0]} ({len(problems)} lines), see {log}")
     return worst_slacks(result.stdout)
 
 

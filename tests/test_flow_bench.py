@@ -8,7 +8,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
-from flow import FlowError, route_violations, total_power_mw, worst_slacks  # noqa: E402
+from flow import (FlowError, constraint_problems, route_violations, total_power_mw,  # noqa: E402
+                  worst_slacks)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -80,6 +81,27 @@ class WorstSlack(unittest.TestCase):
     def test_empty_log(self):
         with self.assertRaises(FlowError):
             worst_slacks("")
+
+
+# ----------------------------------------------------------------------------
+# Constraint checks
+# ----------------------------------------------------------------------------
+
+class ConstraintProblems(unittest.TestCase):
+
+    def test_clean_check(self):
+        self.assertEqual(constraint_problems(case("flow_sta_fast.log")), [])
+
+    def test_unclocked_register(self):
+        text = case("flow_sta_fast.log").replace(
+            "== check_setup\n",
+            "== check_setup\nWarning: There is 1 unclocked register/latch pin.\n  lock_cycle[0]$_DFF_PN0_/CLK\n")
+        self.assertEqual(len(constraint_problems(text)), 2)
+
+    def test_missing_section(self):
+        text = case("flow_sta_fast.log").replace("== check_setup\n", "")
+        with self.assertRaises(FlowError):
+            constraint_problems(text)
 
 
 # ----------------------------------------------------------------------------

@@ -64,7 +64,9 @@ parasitics (`6_final.spef`) by OpenSTA, in one session for each corner, with
 only that corner's Liberty loaded and all clocks propagated. Both sessions
 apply a derate of 0.95 early and 1.05 late to cells and nets. The corners are
 the kit's `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C`.
-The same derate is part of the SDC, so the flow repairs against it.
+The same derate is part of the SDC, so the flow repairs against it. Each
+session also runs `check_setup`, and the bench fails on any untimed register
+or port that it lists.
 
 Power is the flow's own report at the typical corner
 (`sg13g2_stdcell_typ_1p20V_25C`). Every data input toggles on one reference
