@@ -27,8 +27,8 @@ export OVESTA_SDC         = $(FLOW_DIR)/constraint.sdc
 # Corners
 # ----------------------------------------------------------------------------
 
-# The flow repairs slow and fast together. The typical corner is loaded only
-# for the power report.
+# The flow repairs slow and fast together. The typical corner is added for
+# the power report and lies between the two.
 export CORNERS           = slow fast typ
 export HOLD_SLACK_MARGIN = 0.1
 

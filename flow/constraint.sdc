@@ -13,7 +13,8 @@ current_design pll_control
 set clk_period 8.0
 
 # The divided clock runs the Gray counter. During band search the ring can
-# reach 2.5 GHz, so the counter is timed at 2.5 GHz / 6.
+# run at up to 2.3 GHz (ff), so the counter is timed at the divider's own
+# limit of 2.5 GHz / 6.
 set div_period 2.4
 
 create_clock -name clk -period $clk_period [get_ports clk]

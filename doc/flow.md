@@ -38,7 +38,8 @@ not streamed. The table gives the settings that differ from the platform's.
 | `div` | `div` | 2.4 ns (417 MHz) | Binary and Gray count of the divided clock |
 
 The divided clock is 125 MHz at lock, but during band search the ring can run
-up to 2.5 GHz, so the counter is timed at 2.5 GHz / 6. Both clocks carry an
+at up to 2.3 GHz (ff), so the counter is timed at the divider's own limit of
+2.5 GHz / 6. Both clocks carry an
 uncertainty of 0.10 ns for setup and 0.05 ns for hold.
 
 The APB bus, `early` and the release of `rst_n` run on `clk`. Every input has
