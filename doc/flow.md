@@ -17,7 +17,7 @@ not streamed. The table gives the settings that differ from the platform's.
 
 | Setting | Value | Reason |
 |---|---|---|
-| `CORNERS` | `slow fast typ` | Timing repair sees the slow and the fast corner together; `typ` serves the power report |
+| `CORNERS` | `slow fast typ` | Timing repair sees the slow and fast corners together, and `typ` serves the power report |
 | `HOLD_SLACK_MARGIN` | 0.1 ns | Hold margin over the flow's own timing, which loads all three corners at once |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.50 | At 40% detailed routing took 5.9 to 8.3 min on the shared machine, at 30% 3.0 to 5.1 min |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock nets too |
@@ -39,8 +39,8 @@ not streamed. The table gives the settings that differ from the platform's.
 
 The divided clock is 125 MHz at lock, but during band search the ring can run
 at up to 2.3 GHz (ff), so the counter is timed at the divider's own limit of
-2.5 GHz / 6. Both clocks carry an
-uncertainty of 0.10 ns for setup and 0.05 ns for hold.
+2.5 GHz / 6. Both clocks carry an uncertainty of 0.10 ns for setup and
+0.05 ns for hold.
 
 The APB bus, `early` and the release of `rst_n` run on `clk`. Every input has
 2.0 ns (maximum) and 0.2 ns (minimum) of delay outside the block, and every
@@ -64,8 +64,8 @@ Timing is judged on the final netlist (`6_final.v`) with the flow's extracted
 parasitics (`6_final.spef`) by OpenSTA, in one session for each corner, with
 only that corner's Liberty loaded and all clocks propagated. Both sessions
 apply a derate of 0.95 early and 1.05 late to cells and nets. The corners are
-the kit's `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C`.
-The same derate is part of the SDC, so the flow repairs against it. Each
+the kit's `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C`,
+whose supplies lie outside the core's 1.14 to 1.26 V. The same derate is part of the SDC, so the flow repairs against it. Each
 session also runs `check_setup`, and the bench fails on any untimed register
 or port that it lists.
 
