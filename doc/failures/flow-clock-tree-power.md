@@ -13,5 +13,6 @@ the block 6.11 mW, with every slack still positive.
 
 The rest is not fixed. The flip-flops draw 3.21 mW, because all 361 of them
 are clocked on every reference cycle and the clock pin of `sg13g2_dfrbpq_1`
-alone takes 21 to 32 fJ a cycle. Meeting 0.5 mW would need most of the
-registers clock-gated, which is a change to the RTL.
+alone takes 21 to 32 fJ a cycle. Coming near 0.5 mW would need clock gating
+of the registers that hold still during tracking, which is a change to the
+RTL and has not been tried.
