@@ -54,8 +54,10 @@ The table gives the specification's rows.
 | Phase margin (`phase_margin`) | at least 50 deg | 65.1 deg | 63.3 deg | 64.0 deg | `model` | model, extracted ring's measured gain |
 | Bandwidth (`bandwidth`) | at most 12.5 MHz | 6.15 MHz | 5.56 MHz | 6.35 MHz | `model` | model, extracted ring's measured gain |
 | Lock time (`lock_time`) | at most 3 us | 2.07 us | 2.34 us | 2.28 us | `model` | model, extracted ring's measured gain |
-| Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 237 checks failed, 0 unknown bits | | | `logic` | RTL in Icarus against a behavioural plant |
-| Flow rows (routing and slack) | | not built | | | | |
+| Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 387 checks failed, 0 unknown bits | | | `logic` | RTL in Icarus against a behavioural plant, with the C library's cases |
+| Routing violations (`flow_violations`) | 0 | 0 | | | `flow` | routed `pll_control` |
+| Setup slack, slow and fast corners, 5% derate (`setup_slack_slow`, `setup_slack_fast`) | at least 0 ns | | 0.213 ns (slow) | 1.435 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
+| Hold slack, slow and fast corners, 5% derate (`hold_slack_slow`, `hold_slack_fast`) | at least 0 ns | | 0.259 ns (slow) | 0.100 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
 
 Every specification row that is built is met at tt, ss and ff. Four of the
 project's own rows are missed and listed in `signoff/pending`: the DAC's
@@ -126,7 +128,8 @@ documents that hold their corners and crossings.
 | `output_buffer` | 13 (16) | tail 166 mV above saturation at the ring's common mode, duty 49.5 to 51.0% on the extracted ring, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
 
 The control logic `pll_control` and its registers are described in
-`doc/registers.md`, the jitter estimate and its table by source in
+`doc/registers.md`, its stock OpenROAD flow in `doc/flow.md`, the C bring-up
+library `libovesta` in `doc/c_interface.md`, the jitter estimate and its table by source in
 `doc/jitter.md`, and the frequency plan's tuning curves in
 `doc/tuning_curves.png`. What is not yet built or met is listed, with its
 reason, in `signoff/pending`, which CI prints. The design review and its
@@ -137,7 +140,9 @@ way has a note in `doc/failures/`.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
 XSPICE and d_cosim, xschem, Magic 8.3 and netgen (the ring's layout, its
-LVS and extraction), KLayout (its DRC), Icarus Verilog, Python 3 with `venv`, and
+LVS and extraction), KLayout (its DRC), Icarus Verilog, OpenROAD-flow-scripts
+under `$FLOW_HOME` (`/opt/orfs/flow` when unset) with OpenROAD and Yosys, gcc,
+Python 3 with `venv`, and
 `signoff`, the sign-off tool that judges every row of the specification. The
 last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the open list in
@@ -157,7 +162,9 @@ configuration in `signoff/`, which ends in `signoff run signoff/ovesta.toml`):
 ```
 
 `.ci/run` runs both. `make check` also draws the ring (`make layout`, which
-writes `build/layout/ring.gds`). Other targets: `make behavioural` closes the loop on
+writes `build/layout/ring.gds`) and builds the bring-up library (`make sw`,
+which writes `build/sw/libovesta.so`). `make flow` runs the control logic
+through the stock OpenROAD flow on its own. Other targets: `make behavioural` closes the loop on
 behavioural blocks with the RTL integral path, `make crossings` runs the block
 benches once at the four crossings of `bench/crossings.toml`, `make
 ring-sweep` runs every band of every range, `make layout-plot` redraws
@@ -174,6 +181,8 @@ The table lists the folders.
 | `layout/` | the Magic script of the ring's layout and the script of its picture |
 | `spice/` | `pll_core.spice`, the level above the leaves |
 | `rtl/` | SystemVerilog of `pll_control` and its integral path |
+| `flow/` | the stock OpenROAD flow's configuration, SDC and run script for `pll_control` |
+| `sw/` | `libovesta`, the C bring-up library, and its Makefile |
 | `model/` | the loop model, the block measurements that feed it, the jitter estimate and the spur measurement |
 | `bench/` | ngspice decks, the bench scripts that `signoff` calls, and the crossings configuration |
 | `tests/` | unit tests, the Icarus and cocotb logic benches, the planted faults, `cases/` and `fixtures/` |
