@@ -23,6 +23,11 @@ CORNER_LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+TYPICAL_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# In lock the divided clock runs at the reference frequency (1 GHz / 8).
+LOCK_DIV_PERIOD = 8.0
+BUS_PORTS       = "rst_n psel penable pwrite paddr* pwdata*"
 
 
 class FlowError(Exception):
@@ -95,6 +100,25 @@ def total_power_mw(report_text, corner):
     return total * 1e3
 
 
+def session_power_mw(text):
+    """Total power of a one-corner OpenSTA session, from the report_power
+    table printed between its markers."""
+    found = re.search(r"^== report_power\n(.*?)^== end\n", text, re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise FlowError("OpenSTA printed no report_power section")
+    totals = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$",
+                        found.group(1), re.MULTILINE)
+    if len(totals) != 1:
+        raise FlowError(f"the lock power table has {len(totals)} Total lines, not one")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0])
+    except ValueError as error:
+        raise FlowError(f"the lock power total can't be read: {totals[0]}") from error
+    if total <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=0.02, abs_tol=2e-8):
+        raise FlowError(f"the lock power total {total} W does not add up")
+    return total * 1e3
+
+
 # ----------------------------------------------------------------------------
 # Static timing, one corner a session
 # ----------------------------------------------------------------------------
@@ -153,6 +177,64 @@ def run_sta(work, results, platform_dir, corner):
     return worst_slacks(result.stdout)
 
 
+def run_sta_script(work, name, text):
+    script = os.path.join(work, f"{name}.tcl")
+    with open(script, "w") as handle:
+        handle.write(text)
+    sta = shutil.which("sta")
+    if sta is None:
+        raise FlowError("OpenSTA (sta) is not on the path")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", script], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    log = os.path.join(work, f"{name}.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise FlowError(f"OpenSTA ({name}) failed (exit {result.returncode}), see {log}")
+    return result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Power in lock
+# ----------------------------------------------------------------------------
+
+# The routed design at the typical corner, with the divided clock redefined
+# at its lock period in this session only. The bus and the reset are idle,
+# and early keeps the flow's one toggle in ten reference cycles.
+POWER_SCRIPT = """\
+read_liberty {liberty}
+read_verilog {netlist}
+link_design {design}
+read_spef {spef}
+
+set ::clock_tree_built 1
+source {sdc}
+create_clock -name div -period {div_period} [get_ports div]
+set_propagated_clock [all_clocks]
+read_spef {spef}
+
+set_power_activity -input -activity 0.1 -clock [get_clocks clk]
+set_power_activity -input_ports [get_ports {{{bus}}}] -activity 0 -duty 0.5
+
+puts "== report_power"
+report_power -digits 6
+puts "== end"
+exit
+"""
+
+
+def lock_power(work, results, platform_dir):
+    liberty = os.path.join(platform_dir, "lib", TYPICAL_LIB)
+    netlist = os.path.join(results, "6_final.v")
+    spef = os.path.join(results, "6_final.spef")
+    for path in (liberty, netlist, spef, SDC):
+        if not os.path.isfile(path):
+            raise FlowError(f"{path} is missing")
+    text = POWER_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN, spef=spef, sdc=SDC,
+                               div_period=LOCK_DIV_PERIOD, bus=BUS_PORTS)
+    return session_power_mw(run_sta_script(work, "power_lock", text))
+
+
 # ----------------------------------------------------------------------------
 # Flow run
 # ----------------------------------------------------------------------------
@@ -191,6 +273,7 @@ def measure(work):
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
     figures["power_mw"] = total_power_mw(read(os.path.join(reports, "6_finish.rpt")), "typ")
+    figures["power_lock_mw"] = lock_power(work, results, platform_dir)
     return figures
 
 

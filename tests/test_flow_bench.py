@@ -8,8 +8,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
-from flow import (FlowError, constraint_problems, route_violations, total_power_mw,  # noqa: E402
-                  worst_slacks)
+from flow import (FlowError, constraint_problems, route_violations, session_power_mw,  # noqa: E402
+                  total_power_mw, worst_slacks)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -145,6 +145,33 @@ class Power(unittest.TestCase):
         text = case("flow_finish_power.rpt").replace("1.01e-06   7.26e-03", "1.01e-06   3.63e-03")
         with self.assertRaises(FlowError):
             total_power_mw(text, "typ")
+
+
+class LockPower(unittest.TestCase):
+
+    def test_total_in_milliwatts(self):
+        self.assertAlmostEqual(session_power_mw(case("flow_power_lock.log")), 4.056899, places=6)
+
+    def test_group_lines_are_not_the_total(self):
+        text = case("flow_power_lock.log").replace("Total                3.457075e-03",
+                                                   "Overall              3.457075e-03")
+        with self.assertRaises(FlowError):
+            session_power_mw(text)
+
+    def test_missing_markers(self):
+        text = case("flow_power_lock.log").replace("== end\n", "")
+        with self.assertRaises(FlowError):
+            session_power_mw(text)
+
+    def test_total_that_does_not_add_up(self):
+        text = case("flow_power_lock.log").replace("5.304917e-07 4.056899e-03", "5.304917e-07 2.028450e-03")
+        with self.assertRaises(FlowError):
+            session_power_mw(text)
+
+    def test_garbled_total(self):
+        text = case("flow_power_lock.log").replace("4.056899e-03 100.0%", "4.05.899e-03 100.0%")
+        with self.assertRaises(FlowError):
+            session_power_mw(text)
 
 
 if __name__ == "__main__":
