@@ -28,6 +28,7 @@ TYPICAL_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 # In lock the divided clock runs at the reference frequency (1 GHz / 8).
 LOCK_DIV_PERIOD = 8.0
 BUS_PORTS       = "rst_n psel penable pwrite paddr* pwdata*"
+LOCK_WINDOW     = 128
 
 
 class FlowError(Exception):
@@ -201,6 +202,10 @@ def run_sta_script(work, name, text):
 # The routed design at the typical corner, with the divided clock redefined
 # at its lock period in this session only. The bus and the reset are idle,
 # and early keeps the flow's one toggle in ten reference cycles.
+#
+# Propagation can't see that the state register holds S_TRACK, so the clock
+# gates' enables are set to their tracking values: the sequencer and register
+# gates stay shut, and the window gate opens one cycle in 128.
 POWER_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
@@ -215,6 +220,15 @@ read_spef {spef}
 
 set_power_activity -input -activity 0.1 -clock [get_clocks clk]
 set_power_activity -input_ports [get_ports {{{bus}}}] -activity 0 -duty 0.5
+
+set held   [get_pins -quiet {{*sequencer_gate*/GATE *register_gate*/GATE}}]
+set window [get_pins -quiet {{*window_gate*/GATE}}]
+if {{[llength $held] != 2 || [llength $window] != 1}} {{
+    puts "Error: the clock gates' enable pins are not all found"
+    exit 1
+}}
+set_power_activity -pins $held -activity 0 -duty 0
+set_power_activity -pins $window -activity {window_activity} -duty {window_duty} -clock [get_clocks clk]
 
 puts "== report_power"
 report_power -digits 6
@@ -231,7 +245,8 @@ def lock_power(work, results, platform_dir):
         if not os.path.isfile(path):
             raise FlowError(f"{path} is missing")
     text = POWER_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN, spef=spef, sdc=SDC,
-                               div_period=LOCK_DIV_PERIOD, bus=BUS_PORTS)
+                               div_period=LOCK_DIV_PERIOD, bus=BUS_PORTS,
+                               window_activity=2 / LOCK_WINDOW, window_duty=1 / LOCK_WINDOW)
     return session_power_mw(run_sta_script(work, "power_lock", text))
 
 

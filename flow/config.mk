@@ -17,6 +17,10 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/pll_control.sv \
                             $(PROJECT_ROOT)/rtl/divided_count.sv \
                             $(PROJECT_ROOT)/rtl/integral_path.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The platform maps OPENROAD_CLKGATE to sg13g2_lgcp_1 only with this define,
+# and passes the clock straight through without it.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # SDC_FILE is unset by the time the clock tree is built, so the post-CTS

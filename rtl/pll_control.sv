@@ -304,11 +304,27 @@ module pll_control (
     // ------------------------------------------------------------------------
 
     logic ratio_request;
+    logic sequencer_busy;
+    logic sequencer_clock;
 
     assign ratio_request = control_enable && control_ratio != ratio
                         && state != S_OFF && state != S_RESTART;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The sequencer and the pull-in timer are clocked only while one of them
+    // can change, so tracking and a failed calibration leave them unclocked.
+    // A disabled sequencer still needs edges until it rests in S_OFF with the
+    // requested ratio.
+    assign sequencer_busy = control_enable
+                          ? ratio_request || (state != S_TRACK && state != S_FAILED)
+                          : state != S_OFF || pump_enable || ratio != control_ratio;
+
+    clock_gate sequencer_gate (
+        .clk    (clk),
+        .enable (sequencer_busy || pull_in_timer != 8'd0),
+        .gated  (sequencer_clock)
+    );
+
+    always_ff @(posedge sequencer_clock or negedge rst_n) begin
         if (!rst_n) begin
             state              <= S_OFF;
             phase              <= P_RANGE_SEARCH;
@@ -458,7 +474,7 @@ module pll_control (
     // decisions after closing can point away from the lock code. The
     // accumulator is held until the pump alone has pulled the phase error to
     // its static value.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequencer_clock or negedge rst_n) begin
         if (!rst_n)
             pull_in_timer <= 8'd0;
         else if (state == S_CLOSE)
@@ -534,27 +550,42 @@ module pll_control (
     // Lock detection
     // ------------------------------------------------------------------------
 
+    logic window_clock;
+
     assign lock_partial = divided - lock_start;
+
+    // The window's start and result change once in 128 cycles of tracking.
+    clock_gate window_gate (
+        .clk    (clk),
+        .enable (state != S_TRACK || lock_cycle == 7'd127),
+        .gated  (window_clock)
+    );
+
+    always_ff @(posedge window_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            lock_start <= 12'd0;
+            lock_count <= 12'd0;
+        end else begin
+            lock_start <= divided;
+            if (state == S_TRACK)
+                lock_count <= lock_partial;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock_cycle <= 7'd0;
-            lock_start <= 12'd0;
-            lock_count <= 12'd0;
             count_ok   <= 1'b0;
             for (int j = 0; j < 4; j++)
                 reversal_age[j] <= 8'hff;
         end else if (state != S_TRACK) begin
             lock_cycle <= 7'd0;
-            lock_start <= divided;
             count_ok   <= 1'b0;
             for (int j = 0; j < 4; j++)
                 reversal_age[j] <= 8'hff;
         end else begin
             lock_cycle <= lock_cycle + 7'd1;
             if (lock_cycle == 7'd127) begin
-                lock_start <= divided;
-                lock_count <= lock_partial;
                 count_ok   <= lock_partial >= TARGET - 12'd1 && lock_partial <= TARGET + 12'd1;
             end else if (lock_partial > TARGET + 12'd1) begin
                 count_ok <= 1'b0;
@@ -624,12 +655,22 @@ module pll_control (
                                                  && hold_field >= 4'd2 && hold_field <= 4'd8 :
                           1'b1;
 
-    assign access    = psel && penable;
-    assign bus_error = !mapped || (pwrite && (!writable || !legal_value));
-    assign pready    = 1'b1;
-    assign pslverr   = access && bus_error;
+    logic       register_write;
+    logic       register_clock;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign access         = psel && penable;
+    assign bus_error      = !mapped || (pwrite && (!writable || !legal_value));
+    assign pready         = 1'b1;
+    assign pslverr        = access && bus_error;
+    assign register_write = access && pwrite && !bus_error;
+
+    clock_gate register_gate (
+        .clk    (clk),
+        .enable (register_write),
+        .gated  (register_clock)
+    );
+
+    always_ff @(posedge register_clock or negedge rst_n) begin
         if (!rst_n) begin
             control_enable <= 1'b0;
             control_ratio  <= 2'd2;
@@ -643,7 +684,7 @@ module pll_control (
             preset_range   <= MID_RANGE;
             code_window    <= WINDOW_RESET;
             pull_in_cycles <= PULL_IN_RESET;
-        end else if (access && pwrite && !bus_error) begin
+        end else begin
             case (paddr)
                 ADDR_CONTROL: begin
                     control_enable <= pwdata[0];
@@ -694,5 +735,40 @@ module pll_control (
             endcase
         end
     end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+
+    // The platform's map names the kit's integrated gate, sg13g2_lgcp_1, but
+    // only when OPENROAD_CLKGATE is defined (flow/config.mk).
+    OPENROAD_CLKGATE gate_cell (
+        .CK  (clk),
+        .E   (enable),
+        .GCK (gated)
+    );
+
+`else
+
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk)
+            enable_latched = enable;
+    end
+
+    assign gated = clk && enable_latched;
+
+`endif
 
 endmodule
