@@ -16,7 +16,6 @@ module divided_count (
     logic [11:0] gray;
     logic [11:0] gray_meta;
     logic [11:0] gray_sync;
-    logic [11:0] gray_decoded;
 
     // ------------------------------------------------------------------------
     // Divided clock domain
@@ -40,19 +39,19 @@ module divided_count (
     // Synchroniser and decode
     // ------------------------------------------------------------------------
 
+    // The decode feeds the window subtractors directly. A register after it
+    // would only delay both ends of every window by the same cycle.
     for (genvar j = 0; j < 12; j++) begin : decode
-        assign gray_decoded[j] = ^gray_sync[11:j];
+        assign count[j] = ^gray_sync[11:j];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= 12'd0;
             gray_sync <= 12'd0;
-            count     <= 12'd0;
         end else begin
             gray_meta <= gray;
             gray_sync <= gray_meta;
-            count     <= gray_decoded;
         end
     end
 
