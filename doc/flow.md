@@ -21,6 +21,7 @@ not streamed. The table gives the settings that differ from the platform's.
 | `HOLD_SLACK_MARGIN` | 0.1 ns | Hold margin over the flow's own timing, which loads all three corners at once |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.50 | At 40% detailed routing took 5.9 to 8.3 min on the shared machine, at 30% 3.0 to 5.1 min |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock nets too |
+| `VERILOG_DEFINES` | `-D OPENROAD_CLKGATE` | Without it the platform's `OPENROAD_CLKGATE` passes the clock through instead of mapping to `sg13g2_lgcp_1` |
 | `CTS_BUF_LIST` | `sg13g2_buf_4 sg13g2_buf_8` | With the stock choice of `sg13g2_buf_16` the trees drew 3.0 of 7.3 mW |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | Port budgets are set against the built tree before timing repair |
 | `MAKE_TRACKS` | `flow/make_tracks.tcl` | Tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, the cells' own grid |
@@ -69,11 +70,23 @@ whose supplies lie outside the core's 1.14 to 1.26 V. The same derate is part of
 session also runs `check_setup`, and the bench fails on any untimed register
 or port that it lists.
 
-Power is the flow's own report at the typical corner
-(`sg13g2_stdcell_typ_1p20V_25C`). Every data input toggles on one reference
-cycle in ten, the clocks run at their constraint periods, and the internal
-nets follow by propagation. The divided-clock counter is therefore counted at
-417 MHz, not at the 125 MHz of lock.
+Three integrated clock gates (`sg13g2_lgcp_1`) clock the registers that hold
+still in tracking: the APB configuration registers, the sequencer with the
+pull-in timer, and the lock detector's window start and result. Their
+enables are timed by the Liberty's gating checks, and the clocks pass
+through them without generated clocks.
+
+Power is given twice, both at the typical corner
+(`sg13g2_stdcell_typ_1p20V_25C`). The flow's own report (`power_mw`) toggles
+every data input on one reference cycle in ten and runs the clocks at their
+constraint periods, so the divided-clock counter is counted at 417 MHz as in
+a band search. The lock figure (`power_lock_mw`) comes from a separate
+OpenSTA session of the bench on the same routed netlist and parasitics. In
+that session only, `div` is redefined at 8 ns (125 MHz), the APB inputs and
+`rst_n` are held still, and `early` keeps one toggle in ten cycles. The
+enables of the sequencer and register gates are held low and the window
+gate is open one cycle in 128, as in tracking. All other nets follow by
+propagation.
 
 ## 4. Results
 
@@ -83,24 +96,27 @@ the flow with its extracted parasitics.
 
 | Figure | Value |
 |---|---|
-| Standard cells (without fill) | 2761, of which 361 flip-flops and 113 clock buffers |
-| Cell area | 42664 um² |
-| Core utilisation | 31.6% (core 134990 um², die 163014 um²) |
+| Standard cells (without fill) | 2862, of which 349 flip-flops, 3 clock gates and 97 clock buffers |
+| Cell area | 42633 um² |
+| Core utilisation | 31.5% (core 135518 um², die 164179 um²) |
 | Detailed routing violations (`route_violations`) | 0 |
-| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.213 ns |
-| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.259 ns |
-| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.435 ns |
-| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.100 ns |
-| Power, typical corner (`power_mw`) | 6.11 mW |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.214 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.200 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.432 ns |
+| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.106 ns |
+| Power at the fastest divided clock, typical corner (`power_mw`) | 3.17 mW |
+| Power in lock, typical corner (`power_lock_mw`) | 1.46 mW |
 
 The worst setup path at the slow corner is the binary increment of the `div`
-counter. The whole bench took 6 min 35 s on the shared machine, of which
-detailed routing took 3 min 44 s.
+counter. The whole bench took 10 min 41 s on the shared machine, of which
+detailed routing took 6 min 48 s.
 
-The power is well above the 0.5 mW that the plan budgets for the logic. The
-clock pin of `sg13g2_dfrbpq_1` takes 21 to 32 fJ a cycle at the typical
-corner, which for 361 flip-flops at 125 MHz is 0.9 to 1.4 mW before any data
-moves. No register is clock-gated, and the clock trees draw 1.78 mW.
+Both power figures are well above the 0.5 mW that the plan budgets for the
+logic. In lock the flip-flops draw 0.87 mW and the clock trees 0.57 mW. The
+131 flip-flops that stay clocked in tracking take 21 to 32 fJ a cycle each at
+their clock pins (`sg13g2_dfrbpq_1`, typical corner), which is 0.34 to
+0.52 mW at 125 MHz before any data moves. The attempts to come nearer the
+budget are recorded in `doc/failures/flow-clock-tree-power.md`.
 
 ## 5. Limits
 
