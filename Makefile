@@ -10,7 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells behavioural test check crossings plots clean ring-sweep layout layout-plot
+.PHONY: all cells behavioural test check crossings plots lock-plots jitter-plot tuning-plots clean \
+        ring-sweep layout layout-plot
 
 all: cells
 
@@ -71,17 +72,42 @@ behavioural: rtl-cosim
 	    --csv ../build/behavioural/loop_behavioural.csv
 
 # ----------------------------------------------------------------------------
-# Lock plots for the documents
+# Plots for the datasheet
 # ----------------------------------------------------------------------------
 
-# The runs are the loop bench's own folders, from signoff sim at tt and at ss.
-LOOP_RUNS ?= build/loop_runs
+# Each plot reads the folder of one signoff sim run, copied under build: the
+# loop bench at tt and ss, the model bench at tt and the ring sweep of
+# ring-sweep at each corner of SWEEP_PLOTS.
+LOOP_RUNS   ?= build/loop_runs
+MODEL_RUN   ?= build/model_runs/tt
+SWEEP_PLOTS ?= tt
 
-plots:
+EXTRACTED   := extracted ring, schematic netlists of the other blocks
+
+plots: lock-plots jitter-plot tuning-plots
+
+lock-plots:
 	python3 doc/plot_lock.py $(LOOP_RUNS)/tt/cycles.csv --out doc/lock_transient.png \
-	    --label "the loop bench at tt (signoff sim signoff/ovesta.toml loop --corner tt)"
+	    --label "the loop bench at tt (signoff sim signoff/ovesta.toml loop --corner tt)" \
+	    --source "$(EXTRACTED)"
 	python3 doc/plot_lock.py $(LOOP_RUNS)/ss/cycles.csv --out doc/lock_transient_ss.png \
-	    --label "the loop bench at ss (signoff sim signoff/ovesta.toml loop --corner ss)"
+	    --label "the loop bench at ss (signoff sim signoff/ovesta.toml loop --corner ss)" \
+	    --source "$(EXTRACTED)"
+
+jitter-plot:
+	python3 doc/plot_jitter.py $(MODEL_RUN) --out doc/jitter_by_source.png \
+	    --label "the model bench at tt (signoff sim signoff/ovesta.toml model --corner tt)" \
+	    --loop "the loop model's noise transfers at the bang-bang gain of its own total" \
+	    --source "$(EXTRACTED)"
+
+# tt keeps the plain name that the documents cite
+tuning-plots:
+	for corner in $(SWEEP_PLOTS); do \
+	    name=tuning_curves_$$corner; [ $$corner = tt ] && name=tuning_curves; \
+	    python3 doc/plot_tuning.py build/ring_sweep/$$corner.csv --output doc/$$name.png \
+	        --label "the ring sweep at $$corner (RING_SWEEP=1 signoff sim signoff/ovesta.toml ring --corner $$corner)" \
+	        --source "extracted ring, schematic bias and DAC" || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests
