@@ -1,0 +1,482 @@
+# Ovesta 1 GHz hybrid proportional ring PLL
+
+## 1. Description
+
+Ovesta is a ring PLL for the forwarded clock of a die-to-die link, on IHP
+SG13G2 at 1.2 V. It multiplies a 125 MHz reference by N = 6, 7 or 8 to give
+750, 875 or 1000 MHz at `clk_out`.
+
+The oscillator is a three-stage pseudo-differential current-starved ring,
+whose supply node `tail` is fed by three currents: a fixed base current, a
+10-bit current DAC and a differential charge pump. The loop has two paths
+into `tail`. A bang-bang sampler clocked by the reference drives a digital
+integral path in the control logic `pll_control`, which steers the DAC. A
+tri-state PFD drives the charge pump, which acts on the tail current during
+each PFD pulse. This analog proportional path needs no clock, so it bypasses
+the two reference cycles of latency of the digital path. The sampler's
+threshold sets the static phase error.
+
+Every tail current and the pump are mirrored from one ranged current of the
+bias block, so a 2-bit coarse range scales the base current, the DAC and
+both halves of the pump together. A 5-bit bank of switched MIM capacitors
+sets the ring's band. After `enable` the control logic waits for the bias,
+calibrates range, band and DAC code with the pump idle, closes the loop and
+runs the integral gain through a gear schedule to lock.
+
+The features are the following:
+
+- analog proportional path (PFD and charge pump) beside a digital integral path with a first-order delta-sigma DAC modulator
+- output range of 240 to 2274 MHz over four ranges, 32 bands and the DAC at the corners, on the extracted ring
+- calibration of range, band and DAC code by counting divided clocks, with a failure flag
+- lock detection from the count, the reversals of `early` and the accumulator's rails
+- APB register interface with a 16-bit data bus
+- supply of 1.14 to 1.26 V over -40 to 125 C, and under 5 mW in lock at tt
+
+## 2. Block diagram
+
+The figure shows the blocks of `pll_core` and the signals between them.
+
+```
+ref_in ──► buf ──► ref ──┬─────────────────────────┐
+                         ▼                         ▼
+          pump_enable ─► pfd ──► up, dn ─┐      sampler ──► early
+                         ▲               │         ▲
+       ┌──► buf ──► div ─┴───────────────┼─────────┘
+       │                                 ▼
+    divider ◄── ratio               charge_pump
+       ▲                                 │
+       │   msb, lsb ──► current_dac ──► tail
+       │                                 ▼
+ output_buffer ◄──── outp, outn ◄────── ring ◄── band
+                         │
+                         └──► output_buffer ──► clk_out
+
+enable, range ──► bias ──► pbias, nbias (ranged) and nbuffer, to every tail source and both buffers
+```
+
+The control logic `pll_control` runs on the reference clock. It takes
+`early` and the divided clock, and drives `enable`, `pump_enable`, `range`,
+`band`, the DAC code (`msb`, `lsb`) and `ratio`. The buffers on `ref` and
+`div` are kit cells (`sg13g2_buf_2`).
+
+## 3. Pins
+
+The table gives the ports of `pll_core` (`spice/pll_core.spice`). Lines
+marked static change only while the loop is open.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| `vdd` | supply | | Core supply, 1.2 V nominal |
+| `vss` | supply | | Ground |
+| `ref_in` | input | reference | 125 MHz reference clock, full-swing CMOS, into a kit buffer (`sg13g2_buf_2`) |
+| `enable` | input | static | Bias enable |
+| `pump_enable` | input | reference | PFD enable, low holds both PFD flip-flops reset and the pump idle |
+| `range1`, `range0` | input | static | Coarse range of the bias, 0 to 3 |
+| `band4` to `band0` | input | static | Capacitor band of the ring, 0 (slowest) to 31 |
+| `msb14` to `msb0` | input | reference | DAC code bits 9:6, thermometer coded (`msb[j]` is high when code[9:6] > j) |
+| `lsb5` to `lsb0` | input | reference | DAC code bits 5:0, binary |
+| `ratio1`, `ratio0` | input | static | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8) |
+| `clk_out` | output | output clock | 750, 875 or 1000 MHz, drives 200 fF |
+| `early` | output | reference | Sampler decision, high when the divided clock led the reference |
+
+The control logic `pll_control` (`rtl/pll_control.sv`) runs on the
+reference clock. Its ports are given in the next table.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk` | input | 1 | Reference clock |
+| `rst_n` | input | 1 | Asynchronous reset, active low |
+| `psel`, `penable`, `pwrite` | input | 1 each | APB control |
+| `paddr` | input | 8 | APB byte address |
+| `pwdata` | input | 16 | APB write data |
+| `prdata` | output | 16 | APB read data |
+| `pready` | output | 1 | Tied high, no wait states |
+| `pslverr` | output | 1 | Bus error (section 4) |
+| `early` | input | 1 | From the sampler |
+| `div` | input | 1 | Divided clock, counted through a Gray-coded counter and a two-flop synchroniser |
+| `range`, `band`, `dac`, `ratio` | output | 2, 5, 10, 2 | Range, band, DAC code and ratio |
+| `enable`, `pump_enable` | output | 1 each | Bias and pump enables |
+| `locked` | output | 1 | Lock indicator |
+
+## 4. Registers
+
+The registers sit on an APB slave with byte addresses. Every transfer
+completes without wait states. The table lists every field, as the RTL
+defines it. Addresses not listed and addresses that are not a multiple of 4
+are unmapped, and reserved bits read as 0.
+
+| Address | Register | Field | Bits | Reset | Access | Description |
+|---|---|---|---|---|---|---|
+| 0x00 | CONTROL | enable | 0 | 0 | RW | Bias enable and start of the sequence, cleared to open the loop |
+| 0x00 | CONTROL | ratio | 2:1 | 2 | RW | N - 6, a change while enabled opens the loop and calibrates again |
+| 0x00 | CONTROL | manual | 3 | 0 | RW | Close the loop at the preset range, band and code after the bias wait |
+| 0x04 | SETTLE | cycles | 15:0 | 5000 | RW | Bias wait after `enable` and each range change, in reference cycles |
+| 0x08 | GEAR | locked_gear | 3:0 | 8 | RW | k of the last gear, 2 to 8 |
+| 0x08 | GEAR | hold | 4 | 0 | RW | Hold the integral gain at hold_gear |
+| 0x08 | GEAR | hold_gear | 11:8 | 5 | RW | k used while hold is set, 2 to 8 |
+| 0x0C | PRESET_CODE | code | 9:0 | 512 | RW | DAC code in manual mode |
+| 0x10 | PRESET_BAND | band | 4:0 | 16 | RW | Band in manual mode |
+| 0x10 | PRESET_BAND | range | 9:8 | 2 | RW | Range in manual mode |
+| 0x14 | WINDOW | code_window | 1:0 | 3 | RW | DAC-stage count window, 128 x 2^code_window cycles |
+| 0x20 | STATUS | locked | 0 | 0 | RO | Copy of `locked` |
+| 0x20 | STATUS | failed | 1 | 0 | RO | Calibration failed |
+| 0x20 | STATUS | done | 2 | 0 | RO | Calibration finished and the loop closed |
+| 0x20 | STATUS | pump_enable | 3 | 0 | RO | Copy of `pump_enable` |
+| 0x20 | STATUS | saturated | 4 | 0 | RO | Accumulator at 0, or at 1023 with a zero fraction |
+| 0x20 | STATUS | gear | 11:8 | 2 | RO | Integral gain k in use |
+| 0x20 | STATUS | state | 15:12 | 0 | RO | Sequencer state |
+| 0x24 | CODE | dac | 9:0 | 512 | RO | DAC code driven now |
+| 0x28 | BAND | band | 4:0 | 16 | RO | Band driven now |
+| 0x28 | BAND | range | 9:8 | 2 | RO | Range driven now |
+| 0x2C | COUNT | count | 11:0 | 0 | RO | Last count of divided clocks |
+| 0x30 | COUNT_LOW | count | 11:0 | 0 | RO | Count at DAC code 0 in the chosen band |
+| 0x34 | COUNT_HIGH | count | 11:0 | 0 | RO | Count at DAC code 1023 in the chosen band |
+| 0x40 | PULL_IN | cycles | 7:0 | 32 | RW | Cycles for which the accumulator is held after the loop closes |
+
+A transfer answers `pslverr` and changes nothing when it reads or writes an
+unmapped address, writes a read-only register (0x20 to 0x34), writes ratio 3,
+or writes locked_gear or hold_gear outside 2 to 8. The next table gives the
+values of STATUS.state.
+
+| Value | State | Meaning |
+|---|---|---|
+| 0 | OFF | `enable` is low |
+| 1 | WAIT | Bias wait |
+| 2 | GUARD | Eight cycles before a count |
+| 3 | COUNT | Counting divided clocks |
+| 4 | DECIDE | Next search step |
+| 5 | CLOSE | Loading the final code and closing the loop |
+| 6 | TRACK | Loop closed, pull-in, gear schedule and lock detection |
+| 7 | FAILED | Calibration failed, loop open at code 512 |
+| 8 | RESTART | Loop opened for a ratio change |
+
+The sequence, the calibration search and the lock rule are described in
+`doc/registers.md`.
+
+## 5. C interface
+
+The bring-up library libovesta is described in doc/c_interface.md.
+
+## 6. Electrical characteristics
+
+The table holds every row of the specification: those of
+`signoff/ovesta.limits.toml` and the ring's own row of
+`signoff/ring.limits.toml`. Typical is tt, and minimum and maximum are taken
+over tt, ss and ff. A figure marked CI comes from the CI run of the committed
+head, the `signoff run` of `.ci/run` whose figures `README.md` gives. A figure
+marked sim comes from one `signoff sim signoff/ovesta.toml BENCH --corner C`
+run of the same head, made for this sheet (for the `ring` bench, the sweep of
+section 6.1, and for `ring_start`, `signoff/ring.toml`). The Source column
+says whether the figure comes from the extracted layout, the schematic or the
+model.
+
+| Row | Parameter | Limit | Min | Typ | Max | Source |
+|---|---|---|---|---|---|---|
+| `range_low` | Lowest output frequency | at most 750 MHz | 240.3 MHz (`ring` ss, CI) | 311.2 MHz (`ring` tt, CI and sim) | 447.4 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `range_high` | Highest output frequency | at least 1000 MHz | 1247.4 MHz (`ring` ss, CI) | 1655.1 MHz (`ring` tt, CI and sim) | 2274.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `band_overlap` | Least overlap of adjacent bands | at least 5% | 30.1% (`ring` ss, CI) | 33.6% (`ring` tt, CI) | 38.0% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 6.56 ps (`model` tt, CI and sim) | tt only | model estimate, extracted ring |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.56 ps (`model` tt, CI and sim) | tt only | model estimate, extracted ring |
+| `phase_margin` | Phase margin with the integral latency | at least 50 deg | 63.3 deg (`model` ss, CI) | 65.1 deg (`model` tt, CI and sim) | 65.1 deg (`model` tt, CI and sim) | model, extracted ring's measured gain |
+| `bandwidth` | Closed-loop bandwidth | at most 12.5 MHz | 5.56 MHz (`model` ss, CI) | 6.15 MHz (`model` tt, CI and sim) | 6.35 MHz (`model` ff, CI) | model, extracted ring's measured gain |
+| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 2.07 us (`model` tt, CI and sim) | 2.07 us (`model` tt, CI and sim) | 2.34 us (`model` ss, CI) | model, extracted ring's measured gain |
+| `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI and sim) | tt only | schematic, extracted ring |
+| `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss, CI and sim, and ff, CI) | locked (`loop` tt, CI and sim) | locked (`loop` ss, CI and sim, and ff, CI) | schematic, extracted ring |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -71.5 dBc (`loop` tt, CI and sim) | -71.5 dBc (`loop` tt, CI and sim) | -50.5 dBc (`loop` ff, CI) | schematic, extracted ring |
+| `power` | Supply power in lock | at most 20 mW at tt | 3.88 mW (`loop` ss, CI and sim) | 4.60 mW (`loop` tt, CI and sim) | 4.80 mW (`loop` ff, CI) | schematic, extracted ring |
+| `model_agreement` | Model against transistors, phase step | at most 20% | 5.8% (`loop` ss, CI and sim) | 6.7% (`loop` tt, CI and sim) | 6.7% (`loop` ff, CI) | model against schematic with extracted ring |
+| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.86 ps (`detector` ff, CI) | 1.37 ps (`detector` tt, CI) | 2.21 ps (`detector` ss, CI) | schematic |
+| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.64 ps (`detector` tt, CI) | 10 samples at tt | 6.53 ps (`detector` tt, CI) | schematic |
+| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 237 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant |
+| `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 (`logic`, CI) | no corners | RTL in Icarus |
+| `flow_violations` | Violations after detailed routing | 0 | | not yet in this table | | |
+| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | | not yet in this table | | |
+| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | | not yet in this table | | |
+| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | | not yet in this table | | |
+| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | | not yet in this table | | |
+| `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI and sim) | 3 (`ring_start` tt, CI and sim) | 3 (`ring_start` ss and ff, CI and sim) | extracted ring |
+
+Every row that has a figure is met at every corner it names. The integrated
+jitter is an estimate (section 9). The lock rows hold the transistor loop to
+the following rule over the last 32 of 128 reference cycles: the phase error
+deviates from its own mean by at most 10 ps, that mean is within 25 ps,
+`early` takes both values, and the DAC code moves by at most 1 LSB net. The
+spur is read from the `clk_out` edge times over those 32 cycles. The
+project's own rows, which hold block targets, are in `signoff/ovesta.toml`,
+and those not met are in section 11.
+
+### 6.1 Frequency plan
+
+Calibration picks a range at band 16 and mid-scale, bisects the band at
+mid-scale and then bisects the top four bits of the DAC, counting divided
+clocks against the reference. The next table gives the plan of the extracted
+ring from the `ring` bench, with the range and band that calibration picks
+for N = 6, 7 and 8, the least distance of those bands to the ends of the
+bank and the mean tail voltage at 1000 MHz.
+
+| Run | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span (%) | Calibration for N = 6, 7, 8 (range/band) | Least distance to the bank's ends | Tail at 1000 MHz (V) |
+|---|---|---|---|---|---|---|---|
+| `ring` tt, CI | 311.2 | 1655.1 | 33.6 | 36.2 | 1/7, 2/21, 2/12 | 7 | 0.771 |
+| `ring` ss, CI | 240.3 | 1247.4 | 30.1 | 32.8 | 2/12, 3/11, 3/4 | 4 | 0.801 |
+| `ring` ff, CI | 447.4 | 2274.3 | 38.0 | 39.3 | 0/7, 1/20, 1/10 | 7 | 0.700 |
+| Ring sweep tt, sim | 311.2 | 1655.1 | 32.0 | 34.6 | 1/7, 2/21, 2/12 | 7 | 0.771 |
+
+The `ring` bench runs every band of the ranges that calibration picks and
+bands 0, 16 and 31 of the others. The ring sweep (`make ring-sweep`, which
+sets `RING_SWEEP=1`) runs every band of every range at codes 0 and 1023, 260
+runs in 2225 s at tt. Its least overlap and span fall in range 3, which
+calibration does not pick at tt. The next table gives them by range.
+
+| Range | Least span (%) | Least overlap (%) |
+|---|---|---|
+| 0 | 40.9 | 39.1 |
+| 1 | 38.8 | 37.2 |
+| 2 | 36.2 | 33.6 |
+| 3 | 34.6 | 32.0 |
+
+![Tuning curves](tuning_curves.png)
+
+*Figure 6.1. Tuning curves of every band in every range at DAC codes 0 and
+1023, from the ring sweep at tt (`RING_SWEEP=1 signoff sim
+signoff/ovesta.toml ring --corner tt`, sim), extracted ring with the
+schematic bias and DAC.*
+
+The sweep has not been run on the extracted ring at ss or ff. At those
+corners the plan is that of the `ring` bench in the table above.
+
+### 6.2 Lock on transistors
+
+The `loop` bench runs the whole core on transistors, with the extracted ring
+and `pll_control` in d_cosim in its tracking state at gear 5. It starts from
+the range, band and DAC code of lock that the model's block runs give, with
+the divided clock lagging by 1 ns at the detector inputs, and runs 128
+reference cycles.
+
+The next table gives the loop runs. The mean and deviation of the phase
+error, the net code move and the reversals of `early` are taken over the last
+32 cycles.
+
+| Run | Start (range, band, code) | Mean phase error (ps) | Deviation (ps) | Net code move (LSB) | Reversals of `early` | Spur (dBc) | Model agreement (%) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| `loop` tt, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
+| `loop` ss, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
+| `loop` ff, CI | | 0.15 | 1.7 | | | -50.5 | 6.7 | 4.80 |
+
+The closed loop took 1093 s of the bench's 1511 s at tt and 1023 s of
+1320 s at ss, with the machine shared by other simulations.
+
+![Lock transient at tt](lock_transient.png)
+
+*Figure 6.2. Lock transient at tt from the `loop` bench (`signoff sim
+signoff/ovesta.toml loop --corner tt`, sim), extracted ring and schematic
+netlists of the other blocks.*
+
+![Lock transient at ss](lock_transient_ss.png)
+
+*Figure 6.3. Lock transient at ss from the `loop` bench (`signoff sim
+signoff/ovesta.toml loop --corner ss`, sim), extracted ring and schematic
+netlists of the other blocks.*
+
+## 7. Operating conditions and corners
+
+The core is specified over the conditions in the first table.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.14 | 1.2 | 1.26 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 125 | | MHz |
+| Ratio N | 6 | | 8 | |
+| Output frequency | 750 | | 1000 | MHz |
+| Load on `clk_out` | | 200 | | fF |
+
+The sign-off corners are those of `signoff/ovesta.limits.toml`, and the
+table gives them. The slow and fast corners carry the kit's worst-case and
+best-case resistors, capacitors and bipolar devices.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss | ss | 1.14 | 125 | worst case |
+| ff | ff | 1.26 | -40 | best case |
+
+The CI corners pair slow devices with heat and fast devices with cold. The
+four crossings of `bench/crossings.toml` pair them the other way at the low
+supply, each with both sets of passives. Every block bench was run once at
+each of them outside CI (`make crossings`), and their figures are in
+`doc/crossings/`. The closed loop and the model have not been run at a
+crossing.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ss_cold_wcs | ss | 1.14 | -40 | worst case |
+| ss_cold_bcs | ss | 1.14 | -40 | best case |
+| ff_hot_wcs | ff | 1.14 | 125 | worst case |
+| ff_hot_bcs | ff | 1.14 | 125 | best case |
+
+## 8. Power
+
+The core draws 4.60 mW from `vdd` in lock at 1000 MHz at tt, averaged over
+the last 32 reference cycles of the `loop` bench with `clk_out` driving
+200 fF (CI and sim). The table splits it by block. The blocks' figures come
+from their own benches, each at its own operating point, so they do not add
+up exactly to the total. The control logic runs in d_cosim in the `loop`
+bench and draws nothing there.
+
+| Block | Power at tt (mW) | Condition | Run | Source |
+|---|---|---|---|---|
+| Whole core in lock | 4.60 | 1000 MHz, range 2, band 12 | `loop` tt, CI and sim | schematic, extracted ring |
+| `ring` and its tail sources | 0.80 | tail current of 666 uA at 1000 MHz times `vdd` | `ring` tt, sim | extracted ring |
+| `current_dac` gate line and mirror | 1.20 | 1003 uA of overhead, range 1 | `current_dac` tt, in `doc/crossings/current_dac.md` | schematic |
+| `charge_pump` and dump follower | 0.40 | both halves on, range 1 | `charge_pump` tt, in `doc/crossings/charge_pump.md` | schematic |
+| `bias` | 0.14 | range 0, operating point | `bias` tt, sim | schematic |
+| `pfd` | 0.10 | aligned 125 MHz inputs, pump as load | `pfd` tt, sim | schematic |
+| `sampler` | 0.003 | clocked at 125 MHz, `div` near its threshold | `sampler` tt, sim | schematic |
+| `divider` | 0.032 | 1000 MHz input, N = 8 (0.043 at N = 6), own supply only | `divider` tt, sim | schematic |
+| `output_buffer` to `clk_out` | 0.65 | 1 GHz into 200 fF | `output_buffer` tt, in `README.md` | schematic, extracted ring as driver |
+| `output_buffer` to the divider | 0.38 | 1 GHz into the divider | `output_buffer` tt, in `doc/crossings/output_buffer.md` | schematic |
+| Kit buffers on `ref` and `div` | | not measured alone | | |
+| `pll_control` | | from the flow's power report | | |
+
+The DAC's gate line and the pump's follower take more than the plan's
+0.3 mW each, and both are listed in section 11. The total stays well inside
+the specification's 20 mW.
+
+## 9. Jitter and phase noise
+
+The integrated jitter is an estimate from simulated sensitivities and
+device noise. It is never measured in a transient, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The
+reference is taken as noiseless.
+
+The estimate runs inside the `model` bench. One transient injects 24 small
+charge kicks into the first stage's output of the ring at lock, and their
+phase steps give its impulse sensitivity function. `.noise` at 12 held
+points along one cycle gives the devices' current noise into that node. The
+two are combined by the impulse sensitivity function method of "A General
+Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), and each of the six ring nodes is taken to contribute as the measured
+one does. The tail current noise of the bias, the DAC and the pump comes from
+`.noise` with `tail` at its running level. The bang-bang quantization and the
+delta-sigma fraction are modelled. Each source's density is multiplied by
+the loop model's power transfer from its injection point, at the bang-bang
+gain of the loop's own total. The method is described in `doc/jitter.md`.
+
+The table gives the integrated jitter from 10 kHz to 62.5 MHz by source at
+tt. The first column comes from the `model` bench at tt (sim, extracted
+ring), and the second from the CI run that `doc/jitter.md` gives, made
+before the ring was drawn (schematic with estimated wire loads). The total
+is the root sum of squares.
+
+| Source | Extracted ring, `model` tt, sim (ps rms) | Wire-loaded schematic, `model` tt, CI (ps rms) | Design target (ps rms) |
+|---|---|---|---|
+| Ring devices, white | 2.43 | 2.59 | 2.5 for the ring |
+| Ring devices, flicker | 4.74 | 4.91 | |
+| Tail, bias | 3.25 | 3.46 | 2.5 for the tail |
+| Tail, DAC sources | 1.80 | 1.92 | |
+| Tail, pump | 0.18 | 0.20 | |
+| Bang-bang quantization | 0.28 | 0.29 | 2 for quantization |
+| Delta-sigma fraction | 0.86 | 0.87 | |
+| Total | 6.56 | 6.88 | 5 (limit 10, stretch 8) |
+
+On the extracted ring the estimate ran at range 2, band 12 and DAC code 516,
+where the ring ran at 999.3 MHz on 650 uA with `tail` at 0.770 V. The
+impulse sensitivity function of the first stage's output had an rms of 0.67
+and a dc value of 0.33, normalized to the node's charge swing of 94 fC. The
+ring's flicker and the bias block's flicker hold the total above the 5 ps
+design target, within the specification's 10 ps and its 8 ps stretch.
+
+The timing noise of the PFD, the divider, the output and kit buffers and the
+sampler's own input noise are not estimated and carry nothing in the total.
+
+![Output phase noise by source](jitter_by_source.png)
+
+*Figure 9.1. Output phase noise by source and the ring's measured impulse
+sensitivity, from the `model` bench at tt (sim), extracted ring and
+schematic netlists of the other blocks. This is an estimate, with the
+reference taken as noiseless.*
+
+## 10. Layout
+
+The ring is the one drawn block. It is drawn by the Magic script
+`layout/ring.tcl` on the kit's device generators. The three stages with their
+keepers sit in the middle, and the two halves of the capacitor bank on either
+side, mirrored about the differential outputs. Every bench that uses the
+ring simulates the netlist that Magic extracts from this layout,
+capacitance only.
+
+![Layout of the ring](ring_layout.png)
+
+*Figure 10.1. Layout of the ring, drawn by `layout/plot.py` from the GDS of
+`make layout` (`make layout-plot`).*
+
+The table gives the ring's layout figures. DRC, LVS and the extraction are
+those of `signoff run signoff/ring.toml`, which also caught the layout slip
+of its fault.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 79.6 x 31.2 um (2486 um²) | `make layout` |
+| Devices | 64 in the schematic (budget 72), matched by LVS | `signoff run signoff/ring.toml`, CI |
+| Extracted wiring capacitance | 254 fF in 240 capacitors | netlist of `ring` at tt, sim |
+| DRC errors (KLayout deck of the kit) | 0 | `signoff run signoff/ring.toml`, CI |
+| LVS (netgen) | match | `signoff run signoff/ring.toml`, CI |
+| Bands of 0, 15 and 31 that start differential (`ring_differential_start`) | 3 of 3 at tt, ss and ff | `signoff sim signoff/ring.toml ring_start`, sim |
+| Extracted frequency over the wire-loaded schematic | 0.838 to 0.912 | `ring` at tt, ss and ff, CI |
+
+The `ring` bench runs bands 0, 16 and 31 at DAC codes 0 and 1023 in every
+range on both the extracted ring and the schematic with its former wire
+loads, and prints their ratio. The next table gives the least ratio of each
+band. Band 0 loses the most, because its fixed capacitance is the smallest.
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.846 | 0.838 | 0.858 |
+| 16 | 0.882 | 0.879 | 0.888 |
+| 31 | 0.904 | 0.902 | 0.908 |
+
+Ranges 2 and 3 of the bias carry 11% and 8% more current than before the
+ring was drawn, so that 1000 MHz at ss calibrates at least three bands inside
+the bank on the extracted ring (`doc/failures/ring-extracted-fast-end.md`).
+
+## 11. Open items
+
+What is not yet built or not met is listed in `signoff/pending`, with its
+reason, and CI prints it. The table gives each key of that list as it stands,
+with its best figure. The first group holds the specification's flow rows,
+the second the project's own rows of `signoff/ovesta.toml`, the third the
+parts not yet built and the last the design targets of the plan.
+
+| Key | Best figure | Target |
+|---|---|---|
+| `ovesta:spec:flow_violations` | flow not set up | 0 |
+| `ovesta:spec:setup_slack_slow` | flow not set up | at least 0 ns |
+| `ovesta:spec:hold_slack_slow` | flow not set up | at least 0 ns |
+| `ovesta:spec:setup_slack_fast` | flow not set up | at least 0 ns |
+| `ovesta:spec:hold_slack_fast` | flow not set up | at least 0 ns |
+| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB |
+| `ovesta:spec:dac_settling` | 4.14 ns at ss, 125 C, 1.14 V | at most 4 ns |
+| `ovesta:spec:detector_gap` | -5.2 ps at ff (-6.2 at tt, -7.0 at ss) | within 5 ps |
+| `ovesta:spec:detector_gap_temperature_ends` | -7.9 ps at ff, 125 C, 1.14 V, 4 of 6 ends outside | within 5 ps |
+| `libovesta` | not built | |
+| `flow` | not built | |
+| `datasheet` | this document, without the flow's rows and the logic's power | |
+| `dac_span_alpha` | span 0.437, LSB 5.02e-4 of the tail current | 0.455 and 4.85e-4 |
+| `dac_glitch_corners` | -7.3 to +8.7 fC a one-LSB step | |
+| `dac_overhead_power` | 1.0 mA of gate line at tt | 0.3 mW |
+| `pump_power` | 0.40 mW at tt | 0.3 mW |
+| `pump_follower_cold` | follower carries 0.96 of the pump current | at least 1 |
+| `buffer_margin_cold` | tail 14 mV out of saturation | at least 0 mV |
+| `buffer_duty_corners` | duty 41 to 53% away from tt | 49 to 51% |
+| `pfd_reset_slow` | reset pulse 173 ps, 202 ps with the pump as load | 100 to 150 ps |
+| `sampler_offset_target` | 6.6 ps in 1 of 10 samples | 5 ps |
+| `detector_gap_mismatch` | -10.9 to +2.6 ps over 10 samples | within 5 ps |
+| `buffer_skew` | 2.0 ps mean, 2.0 ps sigma, up to 5.2 ps | 3 ps |
+| `bias_range_ratio` | NMOS to PMOS unit ratio moves 4.7 to 8.1% over the ranges | |
+| `jitter_budget` | 6.56 ps at tt on the extracted ring (6.9 ps in the list, wire-loaded) | 5 ps |
+| `jitter_sources` | PFD, divider, buffers and sampler input noise not estimated | |
+| `model_sampler_offset` | offset taken as zero in the model | detector bench's figure |
+| `crossings_loop` | loop and model not run at a crossing | |
+| `pump_bench_operating_point` | operating point only through the transient fallback | |
+| `ring_tail_cold_bcs` | 0.867 V at 1000 MHz (ss_cold_bcs) | at most 0.85 V |
+| `pump_pull_cold_bcs` | pull of 0.03% (ss_cold_bcs) and 4.0% (ff_hot_bcs) | 10 to 14% as elsewhere |
+| `pump_mismatch_hot_wcs` | 3.24% (ff_hot_wcs) | at most 3% |
