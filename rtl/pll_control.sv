@@ -22,6 +22,7 @@ module pll_control (
     output logic [1:0]  range,
     output logic [4:0]  band,
     output logic [9:0]  dac,
+    output logic [14:0] dac_msb,
     output logic [1:0]  ratio,
     output logic        enable,
     output logic        pump_enable,
@@ -541,7 +542,7 @@ module pll_control (
         .load      (!integrating),
         .load_code (calibration_code),
         .code      (dac),
-        .msb       (),
+        .msb       (dac_msb),
         .lsb       (),
         .saturated (saturated)
     );

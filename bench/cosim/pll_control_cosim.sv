@@ -50,6 +50,7 @@ module pll_control_cosim #(
         .range       (range),
         .band        (band),
         .dac         (dac),
+        .dac_msb     (msb),
         .ratio       (),
         .enable      (),
         .pump_enable (pump_enable),
@@ -59,10 +60,6 @@ module pll_control_cosim #(
     // ------------------------------------------------------------------------
     // Output lines
     // ------------------------------------------------------------------------
-
-    for (genvar j = 0; j < 15; j++) begin : thermometer
-        assign msb[j] = dac[9:6] > 4'(j);
-    end
 
     assign outputs = {msb, dac[5:0], pump_enable, band, range, locked};
 
@@ -112,6 +109,7 @@ module pll_control_cosim #(
         force core.integral.accumulator   = {CODE_VALUE, 8'd0};
         force core.integral.error         = 8'd0;
         force core.integral.code          = CODE_VALUE;
+        force core.integral.msb           = 15'((16'd1 << CODE_VALUE[9:6]) - 16'd1);
 
         rst_n = 1'b1;
         #0;
@@ -138,6 +136,7 @@ module pll_control_cosim #(
         release core.integral.accumulator;
         release core.integral.error;
         release core.integral.code;
+        release core.integral.msb;
     end
 
 endmodule

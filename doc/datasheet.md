@@ -95,6 +95,7 @@ reference clock. Its ports are given in the next table.
 | `early` | input | 1 | From the sampler |
 | `div` | input | 1 | Divided clock, counted through a Gray-coded counter and a two-flop synchroniser |
 | `range`, `band`, `dac`, `ratio` | output | 2, 5, 10, 2 | Range, band, DAC code and ratio |
+| `dac_msb` | output | 15 | DAC code bits 9:6 as the thermometer lines `msb14` to `msb0` of `current_dac`, registered with the code (`dac[5:0]` drives `lsb5` to `lsb0`) |
 | `enable`, `pump_enable` | output | 1 each | Bias and pump enables |
 | `locked` | output | 1 | Lock indicator |
 
