@@ -96,8 +96,9 @@ from its own mean by at most 10 ps, that mean is within 25 ps, `early` takes
 both values and the DAC code moves by at most 1 LSB net. At tt the loop
 started from range 2, band 12 and code 517, and its code moved by 0 LSB net
 over the last 32 cycles, with 19 reversals of `early`. The lock transients
-in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss) are
-still those of the wire-loaded schematic. The jitter figure is an estimate
+in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss) come
+from `signoff sim signoff/ovesta.toml loop` at those corners on the
+extracted ring, which gave the same figures as the CI run. The jitter figure is an estimate
 from simulated sensitivities and device noise with the reference taken as
 noiseless, never from a noisy transient (`doc/jitter.md`). The model's lock
 time counts the whole gear schedule from calibration's worst residual and
@@ -131,7 +132,10 @@ The control logic `pll_control` and its registers are described in
 `doc/registers.md`, its stock OpenROAD flow in `doc/flow.md`, the C bring-up
 library `libovesta` in `doc/c_interface.md`, the jitter estimate and its table by source in
 `doc/jitter.md`, and the frequency plan's tuning curves in
-`doc/tuning_curves.png`. What is not yet built or met is listed, with its
+`doc/tuning_curves.png` (every band of every range of the extracted ring at
+tt, from `make ring-sweep`). The datasheet, with pins, registers, the
+electrical table over tt, ss and ff and the power by block, is
+`doc/datasheet.md`. What is not yet built or met is listed, with its
 reason, in `signoff/pending`, which CI prints. The design review and its
 coverage are in `doc/design_review.rst`, and each design failure met on the
 way has a note in `doc/failures/`.
