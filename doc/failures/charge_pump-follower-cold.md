@@ -24,3 +24,5 @@ Attempt 1 meets the ratio without more current. In that run the two transients o
 ## 4. Conclusion
 
 Not met in the product. Attempt 1 is the candidate, and it was not adopted, because the pump is in the loop and the `loop` bench at tt, ss and ff, the `charge_pump` bench at the CI corners and the crossings could not be run on it. The cell keeps the 40u pair.
+
+Attempt 1 of `charge_pump-follower-cold.md` and attempt 4 of `charge_pump-mismatch-hot.md` were also run together, in the same kind of single run: the follower ratio is then 1.020 at ss_cold_bcs, the mismatch 2.56% at ff_hot_wcs, and at tt the mismatch is 1.43%, the follower ratio 1.27, the reset charge +0.46 fC and the power 391.6 uW. Neither the `loop` bench nor any `signoff sim` run was made on that cell.
