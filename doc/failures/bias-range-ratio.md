@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The current of an N unit (2u/1u on `nbias`) over that of a P unit (4u/1u on `pbias`), both read at 0.6 V of drain voltage, moves by 6.7% over the four ranges at tt, and by 4.7 to 8.6% over the crossings (`doc/crossings/bias.md`).
+The current of an N unit (2u/1u on `nbias`) over that of a P unit (4u/1u on `pbias`), both read at 0.6 V of drain voltage, moves by 6.7% over the four ranges at tt, and by 4.7 to 8.6% over the crossings (Bias at the corners and crossings, sections 2 and 4).
 
 ## 2. Cause
 
@@ -23,4 +23,4 @@ Attempt 1 makes the spread worse. Attempts 2 and 3 move the N unit by a third, b
 
 ## 4. Conclusion
 
-Not met. No attempt keeps the N unit's current and narrows the spread, and a cascode on M20 or M21 is not within the block's 24 devices. None of the attempts was put in the product, and the `ring` bench was not rerun. The present spread costs the pump nothing in match (`charge_pump-bias-line-mismatch.md`), and its effect on the follower is covered in `charge_pump-follower-cold.md`.
+Not met. No attempt keeps the N unit's current and narrows the spread, and a cascode on M20 or M21 is not within the block's 24 devices. None of the attempts was put in the product, and the `ring` bench was not rerun. The present spread costs the pump nothing in match (the note on UP and DN on the bias block's own lines, section 3), and its effect on the follower is in the note on the cold dump follower.

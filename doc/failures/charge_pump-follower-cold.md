@@ -19,10 +19,10 @@ Each attempt changed the cell netlist and ran the `charge_pump` bench as one ngs
 | 2 | M19 of 26 units | 0.974 | 426.6 |
 | 3 | M19 of 18 units | 0.754 | 350.1 |
 
-Attempt 1 meets the ratio without more current. In that run the two transients of the bench (reset charge and single pulse) found no operating point, as they did for the present cell in the same kind of run, so it gave no reset charge and no power. Attempt 2 falls short and costs 10% more power. Attempt 3 is the power attempt of `charge_pump-power.md` and shows how far the ratio falls with it.
+Attempt 1 meets the ratio without more current. In that run the two transients of the bench (reset charge and single pulse) found no operating point, as they did for the present cell in the same kind of run, so it gave no reset charge and no power. Attempt 2 falls short and costs 10% more power. Attempt 3 is attempt 1 of the note on the pump's power, section 3, and shows how far the ratio falls with it.
 
 ## 4. Conclusion
 
 Not met in the product. Attempt 1 is the candidate, and it was not adopted, because the pump is in the loop and the `loop` bench at tt, ss and ff, the `charge_pump` bench at the CI corners and the crossings could not be run on it. The cell keeps the 40u pair.
 
-Attempt 1 of `charge_pump-follower-cold.md` and attempt 4 of `charge_pump-mismatch-hot.md` were also run together, in the same kind of single run: the follower ratio is then 1.020 at ss_cold_bcs, the mismatch 2.56% at ff_hot_wcs, and at tt the mismatch is 1.43%, the follower ratio 1.27, the reset charge +0.46 fC and the power 391.6 uW. Neither the `loop` bench nor any `signoff sim` run was made on that cell.
+Attempt 1 above and attempt 4 of the note on the pump's mismatch at ff, 125 C (section 3) were also run together, in the same kind of single run: the follower ratio is then 1.020 at ss_cold_bcs, the mismatch 2.56% at ff_hot_wcs, and at tt the mismatch is 1.43%, the follower ratio 1.27, the reset charge +0.46 fC and the power 391.6 uW. Neither the `loop` bench nor any `signoff sim` run was made on that cell.

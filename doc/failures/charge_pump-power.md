@@ -23,4 +23,4 @@ Attempt 1 is the least current that keeps the follower at the pump's current at 
 
 ## 4. Conclusion
 
-Out of reach. The best figure with the follower at least at the pump current is 0.350 mW (attempt 1), and it fails the follower at ss, -40 C, 1.14 V with best-case passives (`charge_pump-follower-cold.md`). The cell keeps 22 units.
+Out of reach. The best figure with the follower at least at the pump current is 0.350 mW (attempt 1), and it fails the follower at ss, -40 C, 1.14 V with best-case passives (the note on the cold dump follower, section 3). The cell keeps 22 units.
