@@ -14,8 +14,15 @@ Both crossings meet the bench's own row (at least 1%), and the earlier figure of
 
 ## 2. What was measured
 
-A run of the same deck at ss_cold_bcs with the pump enabled, as one ngspice process, gave `up` high for 29% of the time and `dn` for 2%, from 30 to 90 ns. The tail sat at 0.805 V on average (0.844 V at most), against 0.794 V with the pump disabled. The pump was driven, and the tail moved by only 11 mV. At that crossing the pump's own bench holds UP flat up to a tail of 0.85 V, and its follower keeps 1.02 of the pump current in range 1, so neither the pump current nor the follower is the first suspect. The tail sources of the base and the DAC have only 0.34 V across them at that tail, and a rise of `tail` takes current from them, which would cancel part of the pump's step. That was not simulated, so the cause is not isolated.
+Runs of the same deck with the pump enabled and disabled, each as one ngspice process, gave the figures below, averaged from 30 to 90 ns.
+
+| Corner | `up` high (%) | `dn` high (%) | Tail, pump disabled (V) | Tail, pump enabled (V) | Pull per mV of tail (%/mV) |
+|---|---|---|---|---|---|
+| tt | 61 | 2 | 0.693 | 0.718 | 0.52 |
+| ss_cold_bcs | 29 | 2 | 0.794 | 0.805 | 0.22 |
+
+The tail rises by about 0.4 mV for each percent of `up` duty at both corners, so the pump reaches the tail as strongly when cold. Two things are smaller at ss_cold_bcs: the share of time that `up` is high, and the frequency gained per millivolt of tail. At that crossing the pump's own bench holds UP flat up to a tail of 0.85 V, and its follower keeps 1.02 of the pump current in range 1, so neither the pump current nor the follower is the first suspect. The cause of the lower duty and of the lower gain was not isolated.
 
 ## 3. Conclusion
 
-Open. No design attempt was made on this row. The next run is the pump's, the DAC's and the base's currents into `tail` during the enabled run at ss_cold_bcs, which would show whether the sources give back what the pump adds.
+Open. No design attempt was made on this row. The next runs are the ring's frequency against its tail current at ss_cold_bcs, for the gain, and the PFD's outputs over one beat of the two clocks there, for the duty.
