@@ -96,23 +96,25 @@ the flow with its extracted parasitics.
 
 | Figure | Value |
 |---|---|
-| Standard cells (without fill) | 2862, of which 349 flip-flops, 3 clock gates and 97 clock buffers |
-| Cell area | 42633 um² |
-| Core utilisation | 31.5% (core 135518 um², die 164179 um²) |
+| Standard cells (without fill) | 2845, of which 363 flip-flops, 3 clock gates and 103 clock buffers |
+| Cell area | 43043 um² |
+| Core utilisation | 32% (core 135518 um², die 164179 um²) |
 | Detailed routing violations (`route_violations`) | 0 |
-| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.214 ns |
-| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.200 ns |
-| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.432 ns |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.174 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.196 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.412 ns |
 | Hold slack, fast corner (`hold_slack_fast_ns`) | 0.106 ns |
-| Power at the fastest divided clock, typical corner (`power_mw`) | 3.17 mW |
-| Power in lock, typical corner (`power_lock_mw`) | 1.46 mW |
+| Power at the fastest divided clock, typical corner (`power_mw`) | 3.39 mW |
+| Power in lock, typical corner (`power_lock_mw`) | 1.71 mW |
 
-The worst setup path at the slow corner is the binary increment of the `div`
-counter. The whole bench took 10 min 41 s on the shared machine, of which
-detailed routing took 6 min 48 s.
+The run is that of the head which brings the DAC's 15 thermometer lines
+(`dac_msb`) out of `pll_control`, registered in the integral path with the
+code. The worst setup path at the slow corner is the binary increment of the
+`div` counter. An earlier run without those lines took 10 min 41 s on the
+shared machine, of which detailed routing took 6 min 48 s.
 
 Both power figures are well above the 0.5 mW that the plan budgets for the
-logic. In lock the flip-flops draw 0.87 mW and the clock trees 0.57 mW. The
+logic. In the run before the thermometer lines, in lock, the flip-flops drew 0.87 mW and the clock trees 0.57 mW. The
 131 flip-flops that stay clocked in tracking take 21 to 32 fJ a cycle each at
 their clock pins (`sg13g2_dfrbpq_1`, typical corner), which is 0.34 to
 0.52 mW at 125 MHz before any data moves. The attempts to come nearer the
