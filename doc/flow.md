@@ -114,10 +114,11 @@ code. The worst setup path at the slow corner is the binary increment of the
 shared machine, of which detailed routing took 6 min 48 s.
 
 Both power figures are well above the 0.5 mW that the plan budgets for the
-logic. In the run before the thermometer lines, in lock, the flip-flops drew 0.87 mW and the clock trees 0.57 mW. The
-131 flip-flops that stay clocked in tracking take 21 to 32 fJ a cycle each at
-their clock pins (`sg13g2_dfrbpq_1`, typical corner), which is 0.34 to
-0.52 mW at 125 MHz before any data moves. The attempts to come nearer the
+logic. In the run before the thermometer lines, in lock, the flip-flops
+drew 0.87 mW and the clock trees 0.57 mW. The 146 flip-flops that stay
+clocked in tracking (131 before the thermometer lines) take 21 to 32 fJ a
+cycle each at their clock pins (`sg13g2_dfrbpq_1`, typical corner), which is
+0.38 to 0.58 mW at 125 MHz before any data moves. The attempts to come nearer the
 budget are recorded in `doc/failures/flow-clock-tree-power.md`.
 
 ## 5. Limits

@@ -77,3 +77,10 @@ last run the flip-flops drew 0.87 mW and the trees 0.57 mW in lock. The
 budget is therefore out of reach with the kit's `sg13g2_dfrbpq_1` at the
 reference rate, and the plan's logic budget needs to be raised or the
 tracking logic rethought.
+
+The DAC's 15 thermometer lines were then brought out of `pll_control`,
+registered in the integral path, because the DAC takes them and the chip's
+top must not decode them. The next run (`signoff sim signoff/ovesta.toml
+flow --corner tt`) gave 3.39 mW in the flow's report and 1.71 mW in lock,
+with 146 flip-flops clocked in tracking, every slack positive and no
+routing violation.
