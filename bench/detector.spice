@@ -68,7 +68,9 @@ xrtail_up    vdd  tail 0 rhigh w=0.5e-6 l=10e-6 m=1 b=0
 xrtail_down  tail 0    0 rhigh w=0.5e-6 l=14e-6 m=1 b=0
 xctail       tail 0 cap_cmim w=30e-6 l=30e-6 m=1
 
-xpump  vdd 0 pbias nbias up upb dn dnb tail charge_pump
+* vsense reads the pump's current into tail, which the PFD's zero balances
+vsense tail pump_tail 0
+xpump  vdd 0 pbias nbias up upb dn dnb pump_tail charge_pump
 
 * early goes to a logic input
 xlogic  early_n early vdd 0 sg13g2_inv_1
@@ -98,6 +100,9 @@ let trials = vector(2)
 let points = vector(2)
 let pfd_trial = 0
 let pfd_pin_lag = 0
+let charge = 0
+let slope = 0
+let window = 9.1e-9
 let difference = 0
 let offset_signed = 0
 let offset_source = 0
@@ -206,9 +211,18 @@ let buffer_skew   = offset_signed - offset_source
 let threshold     = (low + high) / 2
 
 * ============================================================================
-* PFD zero: secant on lag for equal UP and DN widths
+* PFD zero: lag of zero net pump charge into tail
 * ============================================================================
 
+* The zero is where the pump's net charge over one period vanishes, because
+* that charge is what the loop integrates. Equal widths of up and dn at
+* mid-supply are not the same point, since the UP half switches mainly on
+* upb and the two outputs carry unequal switch loads. Each run ends just
+* before the next ref edge, so that the pump's recovery after the reset is
+* counted with the pulses.
+
+* Two runs 20 ps apart give the slope, then Newton steps on that slope. A
+* secant through nearby points would divide time-step noise by a tiny lag.
 let trials[0] = threshold - 10e-12
 let trials[1] = threshold + 10e-12
 let count = 0
@@ -226,11 +240,13 @@ while count < 5
   let dn_fall = -1
   let ref_pin = -1
   let div_pin = -1
+  let pump_charge = 1
 
   alterparam lag = $&pfd_trial
   reset
-  tran 1p 3.4n 0 2p
+  tran 1p $&window 0 2p
   let half = v(vdd)[0] / 2
+  let idle = i(vsense)[0]
 
   meas tran up_rise when v(up)=$&half rise=1
   meas tran up_fall when v(up)=$&half fall=1
@@ -238,33 +254,44 @@ while count < 5
   meas tran dn_fall when v(dn)=$&half fall=1
   meas tran ref_pin when v(ref)=$&half rise=1
   meas tran div_pin when v(div)=$&half rise=1
-  if up_rise < 0 or up_fall < 0 or dn_rise < 0 or dn_fall < 0 or ref_pin < 0 or div_pin < 0
+  meas tran pump_charge integ i(vsense) from=0 to=$&window
+  if up_rise < 0 or up_fall < 0 or dn_rise < 0 or dn_fall < 0 or ref_pin < 0 or div_pin < 0 or abs(pump_charge) > 1e-9
     let failures = failures + 1
     echo "detector_failures = $&failures"
     quit 1
   end
+
+  * current into the pump counts as DN, so UP charge is negative here
+  let charge = idle * window - pump_charge
   let difference = (up_fall - up_rise) - (dn_fall - dn_rise)
   let pfd_pin_lag = div_pin - ref_pin
 
   if count < 2
-    let points[count] = difference
-  else
-    let trials[0] = trials[1]
-    let points[0] = points[1]
-    let trials[1] = pfd_trial
-    let points[1] = difference
+    let points[count] = charge
   end
-  if count > 0 and points[1] <> points[0]
-    let pfd_trial = trials[1] - points[1] * (trials[1] - trials[0]) / (points[1] - points[0])
+
+  * The charge grows with lag, so a slope that is not positive means that
+  * the pump does not follow the PFD.
+  if count = 1
+    let slope = (points[1] - points[0]) / (trials[1] - trials[0])
+    if slope <= 0
+      let failures = failures + 1
+      echo "detector_failures = $&failures"
+      quit 1
+    end
+  end
+  if count > 0
+    let pfd_trial = pfd_trial - charge / slope
   end
 
   let count = count + 1
 end
 
-* pin lag at the last secant point, moved by the remaining width difference
-* over the PFD gain of about 1
-let pfd_zero = 1e12 * (pfd_pin_lag - difference)
-let residual = 1e12 * difference
+* pin lag at the last point, moved by the remaining charge
+let pfd_zero = 1e12 * (pfd_pin_lag - charge / slope)
+let residual = 1e12 * charge / slope
+let pump_gain = slope * 1e6
+let width_difference = 1e12 * difference
 
 * ============================================================================
 * Figures
@@ -280,6 +307,8 @@ echo "source_offset_ps = $&offset_source"
 echo "buffer_skew_ps = $&buffer_skew"
 echo "pfd_zero_ps = $&pfd_zero"
 echo "pfd_residual_ps = $&residual"
+echo "pump_gain_ua = $&pump_gain"
+echo "pfd_width_difference_ps = $&width_difference"
 echo "gap_ps = $&gap_ps"
 echo "detector_failures = $&failures"
 .endc

@@ -16,7 +16,13 @@ VDD = 1.2
 # Stand-ins with a known sampler threshold and a known PFD zero. The sampler
 # integrates div minus ref, which for two equal ramps is exactly -lag * vdd,
 # so early flips at lag = threshold. The PFD sees ref through a delay line 20
-# ps longer than that of div, so its widths are equal at lag = zero. The
+# ps longer than that of div, so its widths are equal at lag = zero, and the
+# pump's two halves carry equal currents, so its net charge vanishes there.
+# It has no memory, so its outputs are cut off before the falling clock
+# edges, where a lag longer than its reset would pulse them again.
+# The pump's current follows up and dn through equal RC delays, linearly,
+# because edges as sharp as the time step would make its charge jump from
+# run to run. The
 # clocks reach ref and div through unity amplifiers, so the buffers' skew is
 # zero.
 STAND_INS = """
@@ -40,8 +46,16 @@ bboth     both_src 0  v = {vdd} * high(v(ref_late)) * high(v(div_late))
 rboth     both_src both_line 50
 tboth     both_line 0 both_late 0 z0=50 td=100p
 rboth_end both_late 0 50
-bup  up 0  v = {vdd} * high(v(ref_late)) * (1 - high(v(both_late)))
-bdn  dn 0  v = {vdd} * high(v(div_late)) * (1 - high(v(both_late)))
+bup  up 0  v = time < 3n ? {vdd} * high(v(ref_late)) * (1 - high(v(both_late))) : 0
+bdn  dn 0  v = time < 3n ? {vdd} * high(v(div_late)) * (1 - high(v(both_late))) : 0
+
+rup_slow  up up_slow  1k
+cup_slow  up_slow 0  10f
+rdn_slow  dn dn_slow  1k
+cdn_slow  dn_slow 0  10f
+vtail     tail 0  0.7
+vsense    tail pump_tail 0
+bpump     pump_tail 0  i = 100u / {vdd} * (v(dn_slow) - {up_ratio} * v(up_slow)) + {leak}
 .func high(x) = 0.5 * (1 + tanh((x - {vdd} / 4) / 0.02))
 """
 
@@ -59,11 +73,12 @@ def deck_parts():
     return params, sources, options, control.group(0)
 
 
-def run_deck(threshold, zero, stand_ins=STAND_INS):
+def run_deck(threshold, zero, stand_ins=STAND_INS, up_ratio=1, leak=0):
     """Run the deck's searches on the stand-ins and return exit code and figures."""
     params, sources, options, control = deck_parts()
     lines = ["detector search test", f".param vdd = {VDD}",
-             f".param threshold = {threshold}", f".param zero = {zero}"]
+             f".param threshold = {threshold}", f".param zero = {zero}",
+             f".param up_ratio = {up_ratio}", f".param leak = {leak}"]
     lines += params + sources + [stand_ins] + options + [control, ".end", ""]
     folder = tempfile.mkdtemp(prefix="detector_test_")
     try:
@@ -104,6 +119,32 @@ class DetectorSearch(unittest.TestCase):
 
     def test_window_widens(self):
         self.check(300e-12, 0)
+
+    def test_idle_current_cancels(self):
+        code, figures = run_deck(5e-12, 2e-12, leak=2e-6)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["pfd_zero_ps"], 2, delta=0.3)
+
+    # With UP 10% stronger, a 100 ps reset pulse balances a 10 ps lead of div,
+    # so the zero moves 10 ps towards div leading while the widths stay equal
+    # at the old zero.
+    def test_zero_follows_charge(self):
+        code, figures = run_deck(-10e-12, 2e-12, up_ratio=1.1)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["pfd_zero_ps"], -8, delta=0.5)
+        self.assertAlmostEqual(figures["pump_gain_ua"], 100, delta=5)
+
+    def test_dead_pump_fails(self):
+        dead = re.sub(r"^bpump .*$", "bpump pump_tail 0 i = 0", STAND_INS, flags=re.M)
+        code, figures = run_deck(0, 0, dead)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("gap_ps", figures)
+
+    def test_reversed_pump_fails(self):
+        reversed_pump = re.sub(r"^bpump\s+(\S+)\s+(\S+)\s+i = ", r"bpump \2 \1 i = ", STAND_INS, flags=re.M)
+        code, figures = run_deck(0, 0, reversed_pump)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("gap_ps", figures)
 
     def test_stuck_sampler_fails(self):
         stuck = re.sub(r"^bearly .*$", "bearly early 0 v = 0", STAND_INS, flags=re.M)
