@@ -15,4 +15,4 @@ Both outputs pulse at every lag of the bench (0, -10, -100 and -1000 ps), so the
 
 ## 2. Open items
 
-The reset pulse reaches 173 ps at ss, -40 C, 1.14 V, over the 100 to 150 ps that the spur budget assumes. It is listed in `signoff/pending` as `pfd_reset_slow`. The width difference at zero lag is that of the PFD's own bench loads. The sampler-to-PFD gap that the loop sees is measured by the `detector` bench with the real pump as load.
+The reset pulse reaches 173 ps at ss, -40 C, 1.14 V, over the 100 to 150 ps that the spur budget assumes. On the same bench it is 127.7 ps at tt, 172.9 ps at ss and 91.3 ps at ff (`signoff sim -j 1 --samples 0 --corner C signoff/ovesta.toml pfd` at each corner), a spread of 1.89 against the 1.5 that the window allows. It is listed in `signoff/pending` as `pfd_reset_slow`, and the note `doc/failures/pfd-reset-slow.md` gives three sizings of the reset path that were tried and not kept. The width difference at zero lag is that of the PFD's own bench loads. The sampler-to-PFD gap that the loop sees is measured by the `detector` bench with the real pump as load.
