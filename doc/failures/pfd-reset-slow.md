@@ -27,7 +27,9 @@ near 80 ps.
 Each attempt was built on the one before, run on the PFD's own bench at ss
 and ff and at the crossing ss_cold_wcs with the commands of section 1, and
 then reverted. The gain is the slope of the width difference against the
-input offset between -10 and +10 ps, which is 1.23 before any change.
+input offset between -10 and +10 ps, which is 1.23 before any change. The
+unchanged crossing's 173.2 ps is the figure of the PFD's crossings record,
+not a new run.
 
 | Attempt | Change | Reset at ss (ps) | At ss_cold_wcs (ps) | At ff (ps) | Gain at ss |
 |---|---|---|---|---|---|
