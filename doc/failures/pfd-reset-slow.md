@@ -6,7 +6,7 @@ The reset pulse, the overlap of `up` and `dn` with the inputs in phase, is
 172.9 ps at ss (125 C, 1.14 V) and 173.2 ps at ss, -40 C, 1.14 V with
 worst-case passives, against the 150 ps over which the spur budget takes the
 pump's 3% mismatch. It is 127.7 ps at tt and 91.3 ps at ff (-40 C, 1.26 V),
-so the fast corner already lies under the 100 ps that the plan sets as the
+so the fast corner already lies under the 100 ps that the reset window sets as its
 lower end. The figures come from `signoff sim -j 1 --samples 0 --corner C
 signoff/ovesta.toml pfd` and, for the crossing, `signoff sim -j 1 --samples
 0 --corner ss_cold_wcs bench/crossings.toml pfd` (schematic).
