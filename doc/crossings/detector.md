@@ -4,13 +4,13 @@
 
 The detector is the sampler and the tri-state PFD, both on `ref` and `div`, each of which comes from a kit buffer (`sg13g2_buf_2`). The sampler is a sense-amplifier flip-flop clocked by `ref`, whose two input devices take `div` and `ref` themselves. Its threshold is therefore set by the symmetry of the latch and of the two buffers, and not by a delay that has to track the latch's aperture. Two dummy devices on `div` match the gate load that the latch's clock devices put on `ref`. The sampler has 22 devices (budget 24) and the PFD 34 (budget 40).
 
-The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler's own bench prints the lead of `div`, the opposite sign. The PFD's zero is the lag at which the UP and DN pulses are equally wide, and the gap is the offset minus that zero.
+The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler's own bench prints the lead of `div`, the opposite sign. The PFD's zero is the lag at which the charge pump's net charge into `tail` over one reference period is zero, and the gap is the offset minus that zero. Sections 3 and 4 took the zero as the lag at which `up` and `dn` were equally wide at mid-supply, which section 5 shows to be a different point.
 
 ## 2. Testbench
 
-The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, biased from the `bias` block at range 2, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. The first form of the bench biased the pump from one unit device of each kind on an `rhigh` resistor, and sections 3 and 4 give its figures. The output `early` drives 10 fF of wire and the input of a kit inverter.
+The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, biased from the `bias` block at range 2, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. A 0 V source in series with the pump's `tail` pin reads its current. The first form of the bench biased the pump from one unit device of each kind on an `rhigh` resistor, and sections 3 and 4 give its figures. The output `early` drives 10 fF of wire and the input of a kit inverter.
 
-Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read about 2 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. A secant search then finds the PFD's zero. A run that loses a measure, or whose window never brackets a threshold, exits with an error. A run takes about 40 s on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that a stuck or missing `early` fails. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
+Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read about 2 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. The PFD's zero is then found from the pump's charge, integrated over 9.1 ns from before the edges to just before the next `ref` edge, less the idle current of the operating point. Two runs 10 ps either side of the threshold give the charge's slope against lag, which must be positive, and three Newton steps on that slope follow. A run that loses a measure, whose window never brackets a threshold, or whose pump does not follow the PFD exits with an error. A run takes about 2 min on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that the idle current cancels, that the zero follows the charge and not the widths when one half of the pump is stronger, and that a stuck or missing `early`, a dead pump and a reversed pump fail. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
 
 | Figure | Meaning |
 |---|---|
@@ -18,7 +18,10 @@ Within one run, and so with one draw of mismatch, the delay of the `div` source 
 | `offset_signed_ps` | offset at the detector inputs, positive with `div` lagging |
 | `source_offset_ps` | the same at the buffer inputs, so it contains the buffers' skew |
 | `buffer_skew_ps` | `offset_signed_ps` minus `source_offset_ps` |
-| `pfd_zero_ps` | lag at the detector inputs at which UP and DN are equally wide |
+| `pfd_zero_ps` | lag at the detector inputs at which the pump's net charge into `tail` is zero |
+| `pfd_residual_ps` | charge left at the last run, over the slope |
+| `pump_gain_ua` | slope of that charge against lag |
+| `pfd_width_difference_ps` | width of `up` minus that of `dn` at mid-supply, at the last run |
 | `gap_ps` | `offset_signed_ps` minus `pfd_zero_ps` |
 
 ## 3. Corners and crossings
@@ -75,7 +78,7 @@ Three changes were tried at tt and not kept. Doubling the input pair, the tail a
 
 ## 5. With the pump on the bias block
 
-With the pump biased from the `bias` block, the sampler's offset is unchanged but the PFD's zero moves from about +1.5 ps to +6 to +9 ps, so the gap leaves its 5 ps budget. The table gives the figures of `signoff run signoff/ovesta.toml` in CI (the `detector` bench, schematic), with the temperature ends at 1.14 V named by process and temperature.
+With the pump biased from the `bias` block, the sampler's offset is unchanged but the width-based zero moves from about +1.5 ps to +6 to +9 ps, so the gap leaves its 5 ps budget. The table gives the figures of `signoff run signoff/ovesta.toml` in CI (the `detector` bench, schematic), with the temperature ends at 1.14 V named by process and temperature.
 
 | Run | Offset (ps) | PFD zero (ps) | Gap (ps) |
 |---|---|---|---|
@@ -90,7 +93,45 @@ With the pump biased from the `bias` block, the sampler's offset is unchanged bu
 
 Over the 10 mismatch samples at tt the offset spreads from -3.78 to +6.58 ps and the gap from -10.87 to +2.61 ps. The rows on the offset hold, and those on the gap are listed in `signoff/pending`. The closed loop's spur, which the gap feeds, stays at -69.6, -59.3 and -45.8 dBc at tt, ss and ff in the same run.
 
-## 6. Rows
+## 6. Zero from the pump's charge
+
+The pump's UP half switches mainly on `upb`, which drives its 32 um PMOS, so `up` carries twice the switch gate of `dn` and its edges come 10 to 20 ps later from the same drivers. Equal widths of `up` and `dn` are therefore not equal charge, and the bench now finds the zero from the charge (`doc/failures/detector-gap-real-bias.md`). That charge also holds the pump's own UP/DN mismatch over the reset pulse, which the spur budget counts as a separate term, so the gap now carries both terms against the 5 ps of one. The table gives the corners and their temperature ends from `signoff sim -j 1 --samples 0 --corner tt,ss,ff signoff/ovesta.toml detector`, and the crossings from `signoff sim -j 1 --samples 0 --corner ss_cold_wcs,ss_cold_bcs,ff_hot_wcs,ff_hot_bcs bench/crossings.toml detector` (schematic). The width difference is that of `up` minus `dn` at the zero.
+
+| Run | Offset (ps) | PFD zero (ps) | Gap (ps) | Width difference (ps) | Pump gain (uA) |
+|---|---|---|---|---|---|
+| tt | +1.37 | -1.22 | +2.59 | -11.3 | 296 |
+| ss | +2.21 | -3.01 | +5.22 | -15.7 | 223 |
+| ff | -0.08 | -0.80 | +0.72 | -9.1 | 424 |
+| tt, -40 C, 1.14 V | +2.13 | -1.63 | +3.76 | -10.3 | 292 |
+| tt, 125 C, 1.14 V | +2.08 | -1.67 | +3.75 | -14.1 | 276 |
+| ss, -40 C, 1.14 V | +2.77 | +0.12 | +2.66 | -7.8 | 231 |
+| ff, -40 C, 1.14 V | +1.55 | -1.99 | +3.54 | -10.9 | 383 |
+| ff, 125 C, 1.14 V | +0.54 | -0.14 | +0.68 | -11.8 | 348 |
+| ss_cold_wcs | +2.77 | +0.12 | +2.66 | -7.8 | 231 |
+| ss_cold_bcs | +2.80 | -1.71 | +4.51 | -9.7 | 326 |
+| ff_hot_wcs | -0.12 | +2.41 | -2.53 | -8.5 | 265 |
+| ff_hot_bcs | +0.54 | -0.14 | +0.68 | -11.8 | 348 |
+
+The crossings run also took each crossing's process and passives to the other end of the temperature range at 1.14 V. There the gap is +1.67 ps (ff, -40 C, worst passives) and +6.88 ps (ss, 125 C, best passives, zero at -4.65 ps). Only ss at 125 C, with either passives, lies outside 5 ps. It is where the reset pulse is longest (173 ps on the PFD's own bench), so the pump's UP/DN mismatch weighs most there.
+
+The table gives the ten fixed-seed mismatch samples at tt, from `signoff sim -j 1 --samples 10 --corner tt signoff/ovesta.toml detector`.
+
+| Sample | Offset (ps) | At the buffer inputs (ps) | Buffer skew (ps) | PFD zero (ps) | Gap (ps) |
+|---|---|---|---|---|---|
+| 1 | -3.77 | -7.43 | 3.66 | -3.40 | -0.37 |
+| 2 | +2.23 | +1.80 | 0.43 | -8.66 | +10.89 |
+| 3 | +6.58 | +6.99 | -0.41 | -1.04 | +7.61 |
+| 4 | +3.74 | +2.40 | 1.34 | -2.02 | +5.76 |
+| 5 | -0.52 | -5.69 | 5.18 | -6.56 | +6.04 |
+| 6 | +1.80 | +2.17 | -0.37 | -0.57 | +2.37 |
+| 7 | +1.97 | +1.52 | 0.45 | +4.30 | -2.33 |
+| 8 | +2.24 | -0.77 | 3.01 | +0.98 | +1.25 |
+| 9 | -1.17 | -4.09 | 2.92 | -2.55 | +1.38 |
+| 10 | +0.86 | -2.91 | 3.78 | -8.07 | +8.93 |
+
+The zero spreads from -8.66 to +4.30 ps, wider than the offset, because each sample also draws the pump's mirrors. The gap spreads from -2.33 to +10.89 ps, and 5 of the 10 samples lie outside 5 ps. Samples 6 and 10 differ from section 4 by 0.8 and 0.4 ps in offset.
+
+## 7. Rows
 
 The rows below read the bench in CI, the last two at -40 C and 125 C with 1.14 V at every corner, where the first sampler failed.
 
