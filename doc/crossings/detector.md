@@ -4,7 +4,7 @@
 
 The detector is the sampler and the tri-state PFD, both on `ref` and `div`, each of which comes from a kit buffer (`sg13g2_buf_2`). The sampler is a sense-amplifier flip-flop clocked by `ref`, whose two input devices take `div` and `ref` themselves. Its threshold is therefore set by the symmetry of the latch and of the two buffers, and not by a delay that has to track the latch's aperture. Two dummy devices on `div` match the gate load that the latch's clock devices put on `ref`. The sampler has 22 devices (budget 24) and the PFD 34 (budget 40).
 
-The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler's own bench prints the lead of `div`, the opposite sign. The PFD's zero is the lag at which the charge pump's net charge into `tail` over one reference period is zero, and the gap is the offset minus that zero. Sections 3 and 4 took the zero as the lag at which `up` and `dn` were equally wide at mid-supply, which section 5 shows to be a different point.
+The loop settles where the sampler flips, so the sampler's offset is the static phase error. It is given as the lag of `div` behind `ref` at the detector inputs at which `early` flips, so a positive offset means that the loop settles with `div` lagging `ref`. Note that the sampler's own bench prints the lead of `div`, the opposite sign. The PFD's zero is the lag at which the charge pump's net charge into `tail` over one reference period is zero, and the gap is the offset minus that zero. Sections 3 to 5 took the zero as the lag at which `up` and `dn` were equally wide at mid-supply, which section 6 shows to be a different point.
 
 ## 2. Testbench
 
