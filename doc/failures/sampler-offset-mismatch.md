@@ -3,7 +3,7 @@
 ## 1. Observation
 
 Over the ten fixed-seed mismatch samples at tt the sampler's offset at the
-detector inputs spreads from -3.77 to +6.58 ps, with a mean of +1.35 ps and
+detector inputs spreads from -3.77 to +6.58 ps, with a mean of +1.40 ps and
 a standard deviation of 2.8 ps. Sample 3 (+6.58 ps) is over the 5 ps that the
 static phase error budget gives the sampler with mismatch, and the
 specification's 25 ps holds in every sample (`signoff sim -j 1 --samples 10
