@@ -112,7 +112,7 @@ samples and was reverted.
 | 0 | none | -0.37 to +10.89 | 4 of 5 |
 | 1 | `sg13g2_buf_8` on both inputs of the bench | -0.02 to +10.60 | 4 of 5 |
 | 2 | the sampler's cross-coupled NMOS (M8, M9) at 2u x 0.26u | +3.44 to +11.93 | 2 of 5 |
-| 3 | `sg13g2_buf_4` on both inputs of the bench | GAP_BUF4 | OUT_BUF4 |
+| 3 | `sg13g2_buf_4` on both inputs of the bench | +0.01 to +10.74 | 4 of 5 |
 
 None of the attempts brought the gap within 5 ps in the five samples, and
 sample 2 stays out in every one of them, with its zero at -8.7 to
