@@ -14,7 +14,7 @@ the offset at the buffer inputs.
 
 The first stage of `sg13g2_buf_2` is a 0.64 um NMOS and a 1.0 um PMOS at
 L = 0.13 um, which the PDK's mismatch model gives a threshold shift of about
-14 and 7 mV and a length error of 1.5% each. The skew without mismatch comes
+14 and 6 mV and a length error of 1.5% each. The skew without mismatch comes
 from the loads, because the sampler's clock devices on `ref` and its dummies
 on `div` do not present the same charge over the edge. To hold 3 ps in ten
 draws with a mean near 1.3 ps the spread must fall to about 1 ps, half the
@@ -30,7 +30,7 @@ detector bench at tt, and was reverted.
 | Attempt | Change | Skew without mismatch (ps) | Skew over the samples run (ps) | Samples run |
 |---|---|---|---|---|
 | 0 | none | +1.25 | -0.41 to +5.18 | 10 |
-| 1 | the sampler's PMOS dummy on `div` (M2) at half its width | -1.10 | not run | 0 |
+| 1 | the sampler's PMOS dummy on `div` (M2) at half its width, from the detector's crossings record | -1.10 | not run | 0 |
 | 2 | `sg13g2_buf_8` in place of `sg13g2_buf_2` on both inputs of the bench | -0.09 | -1.28 to +1.45 | 5 |
 | 3 | `sg13g2_buf_4` in place of `sg13g2_buf_2` on both inputs of the bench | +0.51 | -1.80 to +3.27 | 5 |
 
