@@ -10,7 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import jitter, loop, measure, rtl  # noqa: E402
+from model import edges, jitter, loop, measure, rtl  # noqa: E402
 
 
 def print_parameters(params, preset):
@@ -38,14 +38,22 @@ def print_parameters(params, preset):
         print(f"{name} = {form.format(value)}")
 
 
-def jitter_estimate(place, params, preset):
-    """Jitter at the bang-bang gain of its own total, at the preset."""
-    return jitter.estimate(params, place["dir"], place["header"], place["netlist"], place["vdd"],
-                           loop.noise_transfers(params),
-                           band=preset["band"], code=int(round(preset["lock_code"])),
-                           range_code=preset["range"],
-                           report=os.path.join(place["dir"], "jitter_table.csv"),
-                           transfers_at=lambda sigma: loop.noise_transfers(params, sigma))
+def jitter_estimate(place, params, preset, lag):
+    """Jitter at the bang-bang gain of its own total, at the preset, with the
+    edges of the buffers, divider and detectors."""
+    code = int(round(preset["lock_code"]))
+    edge_run = edges.EdgeRun(params, place["dir"], place["header"], place["netlist"], place["vdd"],
+                             preset["band"], code, preset["range"], preset["tail_v"], lag)
+    estimate = jitter.estimate(params, place["dir"], place["header"], place["netlist"], place["vdd"],
+                               loop.noise_transfers(params),
+                               band=preset["band"], code=code, range_code=preset["range"],
+                               report=os.path.join(place["dir"], "jitter_table.csv"),
+                               transfers_at=lambda sigma: loop.noise_transfers(params, sigma),
+                               edges=edge_run)
+    for name, value in edge_run.figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.3f}")
+    return estimate
 
 
 def main():
@@ -54,8 +62,14 @@ def main():
 
     latency = rtl.integral_latency(place["dir"])
     params, preset = measure.loop_parameters(place, latency)
+
+    # sampler threshold from the PFD's zero, on the detector bench's deck
+    gap, detector = measure.detector_gap(place)
+    params["sampler_offset_s"] = gap
     measured = time.time()
     print_parameters(params, preset)
+    print(f"detector_offset_ps = {detector['offset_signed_ps']:.2f}")
+    print(f"detector_pfd_zero_ps = {detector['pfd_zero_ps']:.2f}")
 
     # linearised loop at the noiseless limit cycle
     sigma = loop.noiseless_sigma_s(params)
@@ -79,13 +93,13 @@ def main():
         print(f"lock_us = {max(cases.values()) * 1e6:.3f}")
 
     # random jitter, an estimate from simulated sensitivities and device noise
-    estimate = jitter_estimate(place, params, preset)
+    started_jitter = time.time()
+    estimate = jitter_estimate(place, params, preset, detector["source_offset_ps"] * 1e-12)
     print(f"jitter_ps = {estimate['total_ps']:.3f}")
     for name, value in estimate["sources"].items():
         print(f"jitter_{name}_ps = {value:.3f}")
 
-    print("model: the sampler offset is taken as zero until the detector bench measures it",
-          file=sys.stderr)
+    print(f"jitter_seconds = {time.time() - started_jitter:.0f}")
     print(f"measure_seconds = {measured - started:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
@@ -93,6 +107,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, loop.ModelError, rtl.LatencyError, jitter.JitterError, OSError) as error:
+    except (measure.MeasureError, loop.ModelError, rtl.LatencyError, jitter.JitterError, edges.EdgeError,
+            OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

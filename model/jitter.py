@@ -64,6 +64,7 @@ PROBE_CODES     = (256, 768)
 RANGE_STEP      = 1.25
 
 TRANSFER_KEYS = ("vco", "tail", "detector", "reference")
+OUTPUT        = "output"
 OPTIONAL_KEYS = ("decision", "dac")
 PROBE_NODES   = ("ap", "bp", "an", "bn")
 HELD_NODES    = ("ap", "bp", "outp", "an", "bn", "outn", "tail")
@@ -297,8 +298,10 @@ def quantization_inputs(frequencies, transfers, params):
 
 def combine(frequencies, inputs, transfers):
     """Output timing densities, and rms jitter (s) by source and in total.
-    inputs maps a source to (injection point, density at that point)."""
-    output = {name: inputs[name][1] * transfers[inputs[name][0]] for name in inputs}
+    inputs maps a source to (injection point, density at that point). A
+    source injected at the output itself passes unchanged."""
+    output = {name: inputs[name][1] * (1.0 if inputs[name][0] == OUTPUT else transfers[inputs[name][0]])
+              for name in inputs}
     seconds = {name: jitter_seconds(frequencies, output[name]) for name in output}
     total = float(np.sqrt(np.sum([value ** 2 for value in seconds.values()])))
     return output, seconds, total
@@ -425,7 +428,7 @@ def kick_source(kicks, charge):
     return "Ikick 0 ap pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
+def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edges=None):
     blocks = tail_blocks(text) + [
         instance(text, "xring", "ring_probe", {"vss": "0", "tail": "tail_ring"}),
         "Vtail_meter tail tail_ring 0",
@@ -441,10 +444,16 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
         "Cload clk_out 0 200f",
     ]
     saved = " ".join(f"v({node})" for node in HELD_NODES) + " i(vtail_meter)"
+    extra = []
+    if edges is not None:
+        blocks += edges.lines
+        extra = [f"wrdata isf_edges.txt {' '.join(f'v({net})' for net in edges.nets)}"]
+        saved += " " + " ".join(f"v({net})" for net in edges.nets)
     return "\n".join([
         "Ovesta ring impulse sensitivity from charge kicks",
         f".include {header}",
         f".include {netlist}",
+        *([f".include {spice.stdcell_netlist()}"] if edges is not None else []),
         probe_ring(text),
         "Vdd vdd 0 {vdd}",
         sources(levels, used_nets(blocks)),
@@ -457,7 +466,8 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail):
         ".control",
         f"save {saved}",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata isf.txt {saved}",
+        f"wrdata isf.txt {' '.join(f'v({node})' for node in HELD_NODES)} i(vtail_meter)",
+        *extra,
         ".endc",
         ".end",
         "",
@@ -622,13 +632,13 @@ def group_of(device):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def measure_isf(header, netlist, text, levels, directory, f_out):
+def measure_isf(header, netlist, text, levels, directory, f_out, edges=None):
     period = 1 / f_out
     step = period / STEPS_PER_CYCLE
     first = START_SETTLE + 3 * period
     kicks = np.array([first + (k * KICK_SPACING + k / KICKS) * period for k in range(KICKS)])
     stop = kicks[-1] + (KICK_SPACING + 1) * period
-    run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS),
+    run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS, edges),
                 "isf", directory)
     times, columns = read_columns(os.path.join(directory, "isf.txt"), len(HELD_NODES) + 1)
     waves = dict(zip(HELD_NODES + ("tail_current",), columns))
@@ -765,7 +775,7 @@ def find_operating_point(header, netlist, text, directory, params):
 
 
 def source_densities(params, directory, header, netlist, vdd, frequencies,
-                     band=None, code=None, range_code=None):
+                     band=None, code=None, range_code=None, edges=None):
     """Each device source's density at its injection point on the grid (s^2/Hz
     of ring timing, A^2/Hz on tail), with the run's figures and the
     sensitivity samples. The simulations are here, so a caller can combine
@@ -780,7 +790,7 @@ def source_densities(params, directory, header, netlist, vdd, frequencies,
         band, code, range_code, probes = find_operating_point(header, netlist, text, directory, params)
     levels = static_levels(band, code, range_code, params["ratio"])
 
-    isf = measure_isf(header, netlist, text, levels, directory, f_out)
+    isf = measure_isf(header, netlist, text, levels, directory, f_out, edges)
     if isf["swing"] > 1.1 * vdd:
         raise JitterError(f"the ring node swings {isf['swing']:.2f} V on a {vdd:.2f} V supply")
     order = np.argsort(isf["phases"])
@@ -814,6 +824,17 @@ def source_densities(params, directory, header, netlist, vdd, frequencies,
     for kind, (level, coefficient) in groups.items():
         figures[f"{kind}_white_a2hz"] = level
         figures[f"{kind}_corner_hz"] = coefficient / level if level > 0 else 0.0
+
+    # buffers, divider and detectors, from the same run's edges
+    if edges is not None:
+        edge_inputs, edge_figures = edges.sources(os.path.join(directory, "isf_edges.txt"), frequencies)
+        for name, (injection, density) in edge_inputs.items():
+            if injection not in (OUTPUT,) + TRANSFER_KEYS:
+                raise JitterError(f"source {name} enters at {injection}, which has no transfer")
+            if np.shape(density) != np.shape(frequencies):
+                raise JitterError(f"source {name} is not on the band's grid")
+            inputs[name] = (injection, np.asarray(density, dtype=float))
+        figures["edges"] = edge_figures
     figures["simulation_seconds"] = time.time() - started
     samples = {"isf_phase": [float(value) for value in isf["phases"][order]],
                "isf": [float(value) for value in isf["sensitivity"][order] * charge_max]}
@@ -821,7 +842,7 @@ def source_densities(params, directory, header, netlist, vdd, frequencies,
 
 
 def estimate(params, directory, header, netlist, vdd, transfers,
-             band=None, code=None, range_code=None, report=None, transfers_at=None):
+             band=None, code=None, range_code=None, report=None, transfers_at=None, edges=None):
     """Integrated jitter (ps rms, 10 kHz to 62.5 MHz) by source and in total.
 
     band, code and range_code set the ring's operating point at lock, and
@@ -835,11 +856,17 @@ def estimate(params, directory, header, netlist, vdd, transfers,
     that error's bang-bang gain. The estimate then starts from transfers and
     repeats with the total it finds until the two agree, because the
     sampler's gain depends on the loop's own random jitter.
+
+    edges, if given, adds the timing noise of the buffers, divider and
+    detectors. Its lines and nets join the sensitivity run, whose waveforms
+    of those nets its sources() reads, returning each source as (injection
+    point, density on the grid), where the point is a transfer's key or
+    OUTPUT, with the figures of its runs.
     """
     frequencies = band_grid()
     gains = check_transfers(frequencies, transfers)
     inputs, figures, samples = source_densities(params, directory, header, netlist, vdd, frequencies,
-                                                band, code, range_code)
+                                                band, code, range_code, edges)
     free_running = inputs["ring_white"][1] + inputs["ring_flicker"][1]
     output, seconds, total, rounds = settle_sigma(frequencies, inputs, gains, params, transfers_at)
     figures["sigma_rounds"] = rounds

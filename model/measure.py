@@ -380,6 +380,43 @@ def pfd_deck(place, setting, tail):
 
 
 # ----------------------------------------------------------------------------
+# Sampler threshold against the PFD's zero, from the detector bench's deck
+# ----------------------------------------------------------------------------
+
+DETECTOR_DECK    = os.path.join(ROOT, "bench", "detector.spice")
+DETECTOR_FIGURES = ("offset_signed_ps", "source_offset_ps", "pfd_zero_ps", "gap_ps", "detector_failures")
+
+
+def detector_deck(place, path=DETECTOR_DECK):
+    """The detector bench's own deck, with the corner's header and netlist
+    placed after its title line."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    if not lines or lines[0].startswith((".", "*")):
+        raise MeasureError(f"{path} has no title line")
+    return "\n".join([lines[0], f".include {place['header']}", f".include {place['netlist']}"]
+                      + lines[1:] + [""])
+
+
+def detector_gap(place, path=DETECTOR_DECK):
+    """The sampler's threshold measured from the PFD's zero (s), positive when
+    the loop settles with div lagging, and the run's figures. This is the
+    offset that the model's sampler carries, because the model's phase error
+    is zero where the UP and DN pulses are equally wide."""
+    figures = ngspice(detector_deck(place, path), "detector", place["dir"], DETECTOR_FIGURES)
+    if figures["detector_failures"] != 0:
+        raise MeasureError(f"the detector run lost a measure ({figures['detector_failures']:.0f})")
+    gap = figures["offset_signed_ps"] - figures["pfd_zero_ps"]
+    if abs(gap - figures["gap_ps"]) > 0.01:
+        raise MeasureError(f"the detector run's gap {figures['gap_ps']:.3f} ps is not its offset "
+                           f"{figures['offset_signed_ps']:.3f} ps less its PFD zero {figures['pfd_zero_ps']:.3f} ps")
+    return gap * 1e-12, figures
+
+
+# ----------------------------------------------------------------------------
 # Loop parameters
 # ----------------------------------------------------------------------------
 
