@@ -27,18 +27,18 @@ import numpy as np
 
 from . import jitter, spice
 
-DETECTOR_START   = 2e-9
-DETECTOR_AFTER   = 2e-9
-DETECTOR_STEP    = 2e-12
-SOURCE_OHMS      = 1000
-CLOCK_EDGE       = 50e-12
-SETTLE           = 10e-9
-SWITCHING_SWING  = 0.25
-RAMP_START       = 0.1
-WINDOW_SLACK     = 0.1
-FIT_BAND_HZ      = (1e3, 1e8)
-SILENT_DENSITY   = 1e-40
-CAPACITANCE_HZ   = 1e8
+DETECTOR_START     = 2e-9
+DETECTOR_AFTER     = 2e-9
+DETECTOR_STEP      = 2e-12
+SOURCE_OHMS        = 1000
+CLOCK_EDGE         = 50e-12
+SETTLE             = 10e-9
+SWITCHING_SWING    = 0.25
+RAMP_START         = 0.1
+WINDOW_SLACK       = 0.1
+FIT_BAND_HZ        = (1e3, 1e8)
+SILENT_DENSITY     = 1e-40
+AC_HZ              = 1e8
 TRANSADMITTANCE_HZ = 1e6
 
 KIT_BUFFER = "sg13g2_buf_2"
@@ -300,7 +300,7 @@ def read_waves(path, nets):
     return data[:, 0], {net: data[:, 2 * index + 1] for index, net in enumerate(nets)}
 
 
-def held_deck(header, netlist, instance, values, vdd, sense, ac_net, held, ac_hz=CAPACITANCE_HZ):
+def held_deck(header, netlist, instance, values, vdd, sense, ac_net, held, ac_hz=AC_HZ):
     """Noise and ac of one instance with every switching net held. sense is
     a list of (net, sign) whose hold currents are summed into v(sense)."""
     cell, text = held_cell(instance.lines, [net for net in instance.internal if net in held])
@@ -354,7 +354,7 @@ def held_deck(header, netlist, instance, values, vdd, sense, ac_net, held, ac_hz
 
 
 def held_point(header, netlist, instance, values, vdd, directory, name, sense, ac_net, held,
-               ac_hz=CAPACITANCE_HZ):
+               ac_hz=AC_HZ):
     """White level and flicker coefficient of the current noise into the
     sensed nets, their dc current, and their ac current per volt on
     ac_net."""

@@ -140,6 +140,33 @@ class Statistics(unittest.TestCase):
         self.assertEqual(seconds["det"], 0.0)
 
 
+class Sampler(unittest.TestCase):
+
+    def waves(self, split_at):
+        time = np.linspace(0, 1e-9, 1001)
+        drains = np.clip(VDD - (time - 0.2e-9) * 8e9, 0, VDD) * (time >= 0.2e-9) + VDD * (time < 0.2e-9)
+        split = np.where(time > split_at, VDD, 0.0)
+        return time, {"xsampler.set_drain": drains, "xsampler.reset_drain": drains,
+                      "xsampler.set_n": VDD - split / 2, "xsampler.reset_n": VDD + split / 2}
+
+    def test_window_ends_when_the_drains_reach_the_middle(self):
+        # drains fall at 8 mV/ps from 0.2 ns, so they reach 0.6 V 75 ps later
+        time, waves = self.waves(0.9e-9)
+        self.assertAlmostEqual(edges.integration_window(time, waves, 0.2e-9, VDD), 75e-12, delta=2e-12)
+
+    def test_window_ends_at_an_earlier_decision(self):
+        time, waves = self.waves(0.25e-9)
+        self.assertAlmostEqual(edges.integration_window(time, waves, 0.2e-9, VDD), 50e-12, delta=2e-12)
+
+    def test_sampler_that_never_moves_fails(self):
+        time = np.linspace(0, 1e-9, 101)
+        flat = np.full_like(time, VDD)
+        waves = {"xsampler.set_drain": flat, "xsampler.reset_drain": flat,
+                 "xsampler.set_n": flat, "xsampler.reset_n": flat}
+        with self.assertRaises(EdgeError):
+            edges.integration_window(time, waves, 0.2e-9, VDD)
+
+
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
@@ -168,6 +195,25 @@ class Netlists(unittest.TestCase):
     def test_gate_nets(self):
         lines = jitter.subckt_lines(CELL, "chain")
         self.assertEqual(edges.gate_nets(lines), ["a0", "mid"])
+
+    def test_timed_nets_leave_out_stacks_and_the_reset(self):
+        text = """.subckt pfd vdd vss ref up upb dn dnb
+XM1 mid ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM2 br rst mid vdd sg13_lv_pmos w=1u l=0.13u
+XM3 up br vss vss sg13_lv_nmos w=1u l=0.13u
+XM4 rst up vss vss sg13_lv_nmos w=1u l=0.13u
+XM5 up br vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM6 upb up vss vss sg13_lv_nmos w=1u l=0.13u
+XM7 dn rst vss vss sg13_lv_nmos w=1u l=0.13u
+XM8 dnb dn vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+        instance = edges.Instance("xpfd", "pfd", jitter.subckt_lines(text, "pfd"), {"vss": "0"})
+        timed = edges.timed_nets(instance)
+        self.assertEqual(timed[:4], ["up", "upb", "dn", "dnb"])
+        self.assertIn("xpfd.br", timed)
+        self.assertNotIn("xpfd.mid", timed)
+        self.assertNotIn("xpfd.rst", timed)
 
     def test_hierarchical_cell_fails(self):
         text = ".subckt top a b\nV1 a b 0\n.ends\n"
