@@ -1,0 +1,23 @@
+# Model bench: ring operating point lost at ss, -40 C, 1.14 V, worst-case passives
+
+At the crossing `ss_cold_wcs` the `model` bench stopped in its block runs,
+after 79 s, and printed no figure
+(`signoff sim bench/crossings.toml model --corner ss_cold_wcs`, extracted
+ring). The ring run at range 1, band 16 and DAC code 512 found no operating
+point: dynamic and true gmin stepping and source stepping all failed, and
+ngspice gave up with "timestep too small". The run before it, range 0 at the
+same band and code, ran below 389 MHz with `tail` at 0.694 V.
+
+## 1. Cause
+
+Not isolated. The divider bench met the same kind of failure at ss, -40 C
+with `ratio1` high, where `.option rshunt=1e12` on the deck made the
+operating point converge, and the ring deck of the model holds the same
+divider.
+
+## 2. Fix
+
+Not made. Adding `rshunt` to the model's ring deck changes the runs that the
+loop bench's preset also uses, so it needs the model and loop benches again
+at tt, ss and ff before it can be adopted, and those runs did not fit in this
+stage. The model therefore has no figures at this crossing.
