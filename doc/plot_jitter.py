@@ -19,6 +19,12 @@ LABELS = {
     "tail_bias":    "tail, bias",
     "tail_dac":     "tail, DAC sources",
     "tail_pump":    "tail, pump",
+    "buffer_out":   "output buffer to clk_out",
+    "buffer_div":   "output buffer to the divider",
+    "divider":      "divider",
+    "kit_buffers":  "kit buffers on ref and div",
+    "pfd":          "PFD",
+    "sampler":      "sampler input",
     "bang_bang":    "bang-bang quantization",
     "delta_sigma":  "delta-sigma fraction",
 }
@@ -58,7 +64,7 @@ def main():
     noise.set_xlabel("offset frequency (Hz)")
     noise.set_ylabel("L(f) at the output (dBc/Hz)")
     noise.set_title("Output phase noise by source (estimate)", fontsize=10)
-    noise.legend(fontsize=6, loc="upper right", ncol=2)
+    noise.legend(fontsize=5.5, loc="upper right", ncol=2)
 
     phases = np.array(samples["isf_phase"])
     values = np.array(samples["isf"])
