@@ -405,7 +405,8 @@ def detector_gap(place, path=DETECTOR_DECK):
     """The sampler's threshold measured from the PFD's zero (s), positive when
     the loop settles with div lagging, and the run's figures. This is the
     offset that the model's sampler carries, because the model's phase error
-    is zero where the UP and DN pulses are equally wide."""
+    is zero where the pump's net charge is zero, which is where the detector
+    bench takes the PFD's zero."""
     figures = ngspice(detector_deck(place, path), "detector", place["dir"], DETECTOR_FIGURES)
     if figures["detector_failures"] != 0:
         raise MeasureError(f"the detector run lost a measure ({figures['detector_failures']:.0f})")
