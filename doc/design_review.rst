@@ -307,8 +307,8 @@ below. Each is entered as it held for the plan, with its state.
      - ``signoff/ring.toml`` of kind analog holds the drawn ring and its
        ``ring_start`` bench, with DRC, LVS and extraction, and the
        ``ring_layout_slip`` fault caught by LVS.
-     - ``signoff run signoff/ring.toml``; its row stays pending until the
-       layout exists.
+     - ``signoff run signoff/ring.toml`` in CI, with its row
+       ``ring_differential_start`` on the extracted ring.
 
 4. Findings of this work
 ========================
@@ -329,9 +329,11 @@ The runs of this stage found the faults below in the plan, beyond those above.
        and reaches every tail source, about 5 ps at tt against the plan's
        1 ps.
      - medium
-     - None yet. More mirror area or a lower corner would cut it.
+     - None adopted. Three attempts on the bias's filter and mirror, run
+       in copies, gave at best 5.70 ps in all, and the ring's own terms are
+       5.33 ps (``doc/failures/model-jitter-budget.md``).
      - Row ``jitter`` (``model`` bench), with its table by source in
-       ``doc/jitter.md``.
+       ``doc/jitter.md``; pending ``jitter_budget``.
    * - J2
      - The bang-bang gain taken at the noiseless timing error understates
        the jitter (5.1 against 7.7 ps in the first run).
@@ -342,5 +344,57 @@ The runs of this stage found the faults below in the plan, beyond those above.
      - With the real bias on the pump, the PFD's zero moves to +6 to +9 ps,
        so the sampler-to-PFD gap leaves its 5 ps budget.
      - medium
+     - The detector bench takes the PFD's zero where the pump's net charge
+       into ``tail`` vanishes, which is the point the loop settles on, so the
+       gap also holds the pump's UP/DN mismatch over the reset. The gap is
+       then +2.6, +5.2 and +0.7 ps at tt, ss and ff.
+     - Rows ``detector_gap`` and ``detector_gap_temperature_ends`` at the
+       corners, their temperature ends and the crossings (pending at ss).
+   * - J4
+     - The plan gave the ``div`` domain's Gray counter no speed, but band
+       search runs the ring at up to 2.3 GHz at ff, so the counter sees
+       2.3 GHz / 6.
+     - medium
+     - The SDC times ``div`` at 2.4 ns (the divider's 2.5 GHz limit over 6).
+     - ``flow`` bench, row ``setup_slack_slow``.
+   * - J5
+     - The control logic draws 3.4 mW in the flow's report and 1.7 mW in
+       lock at tt, against the plan's 0.5 mW.
+     - low
+     - Three clock gates and one register fewer (from 6.1 mW). The rest is
+       the clock pins of the flip-flops that run in tracking. The 20 mW
+       limit holds.
+     - ``flow`` bench, ``power_mw`` and ``power_lock_mw``; pending
+       ``logic_power``.
+   * - J6
+     - ``pll_control`` gave the DAC only its binary code, and the
+       thermometer lines were decoded in the co-simulation wrapper alone, so
+       a chip top would have had to decode them outside the block.
+     - medium
+     - ``pll_control`` outputs ``dac_msb``, registered in the integral path
+       with the code, and the wrapper takes it from there.
+     - ``make rtl-control-cosim-check``, the ``loop`` bench and the ``flow``
+       bench.
+   * - J7
+     - The jitter estimate left out the buffers, the divider, the PFD and
+       the sampler's input noise, and the model took the sampler offset as
+       zero.
+     - low
+     - ``model/edges.py`` adds their timing noise from edge rates and
+       ``.noise``, and the model bench takes the detector bench's gap as its
+       sampler offset.
+     - Row ``jitter`` and the model rows, ``tests/test_model_edges.py``.
+   * - J8
+     - At ss, -40 C, 1.14 V with best-case passives the loop bench's opening
+       run sets the PFD's DN, because the divider starts with ``div`` high.
+     - medium
      - None yet.
-     - Rows ``detector_gap`` and ``detector_gap_temperature_ends`` (pending).
+     - ``signoff sim bench/crossings.toml loop --corner ss_cold_bcs``;
+       pending ``loop_start_dn``.
+   * - J9
+     - The bring-up software must never wait without a bound for lock.
+     - medium
+     - ``libovesta`` counts its wait in reference cycles (two a status
+       read) and returns a timeout or the calibration-failed code.
+     - ``logic`` bench, library cases at N = 6, 7 and 8, failed
+       calibration, loss of lock, bad arguments and ``pslverr``.
