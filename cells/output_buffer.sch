@@ -14,15 +14,16 @@ C {ipin.sym} -400 -460 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -420 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 -440 0 0 {name=p6 lab=out}
 T {Input stage} -400 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=16u ng=2 m=14 model=sg13_lv_pmos spiceprefix=X}
-T {14 units of 16u/0.5u, 140 uA. The low overdrive keeps it saturated
-with the inputs at a ring common mode of 0.43 V at 1.14 V} 40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.3u w=16u ng=2 m=28 model=sg13_lv_pmos spiceprefix=X}
+T {28 units of 16u/0.3u, 140 uA. Half the current density of a 0.5 um
+unit keeps it saturated at ss, -40 C, 1.14 V with best-case passives,
+where nbuffer runs 45% above its worst-case current} 40 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=src}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M13 l=0.5u w=16u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
-T {Local diode, two units, so M1 mirrors it seven times. The kickback of src
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M13 l=0.3u w=16u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {Local diode, four units, so M1 mirrors it seven times. The kickback of src
 lands here and not on a shared line: a line of the bias core moved by
 3 mV when the tails hung on it, and every tail source with it} -420 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -230 0 0 {name=l53 lab=vdd}

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The buffer is a PMOS differential pair on a 140 uA tail, an NMOS mirror load and three inverters to full swing. The tail is 14 units of 16u/0.5u mirrored from a local diode of two units, which takes 20 uA from the unranged `nbuffer` line. Its low overdrive keeps it in saturation with both inputs at the ring's common mode, and the input pair sits in its own well on the tail node, so that the tail node stays low enough. One buffer drives `clk_out` into 200 fF and the other drives the divider. The cell has 13 devices against a budget of 16.
+The buffer is a PMOS differential pair on a 140 uA tail, an NMOS mirror load and three inverters to full swing. The tail is 28 units of 16u/0.3u mirrored from a local diode of four units, which takes 20 uA from the unranged `nbuffer` line. Its low current density keeps it in saturation with both inputs at the ring's common mode, and the input pair sits in its own well on the tail node, so that the tail node stays low enough. One buffer drives `clk_out` into 200 fF and the other drives the divider. The cell has 13 devices against a budget of 16.
 
 ## 2. Method
 
@@ -57,3 +57,16 @@ With the drawn ring extracted, the bench's cases moved to 750, 1000 and 1100 MHz
 | ff_hot_bcs | 210 | |
 
 The duty at the crossings was not kept from these runs. The margin is still missed at ss_cold_bcs, as section 4 describes.
+
+## 6. Tail of 28 units
+
+The tail was then rebuilt as 28 units of 16u/0.3u from a diode of four, with the same 140 uA, the same pair and the same load on the ring (`doc/failures/output_buffer-tail-margin-cold.md`). The table gives its figures from the same commands on the extracted ring. The other three crossings were not rerun.
+
+| Corner | Least margin (mV) | Duty out and div, least to most (%) | Buffer tail (uA) |
+|---|---|---|---|
+| tt | 182 | 49.3 to 50.0 | 145.5 |
+| ss | 74 | 43.4 to 46.5 | 112.7 |
+| ff | 287 | 49.8 to 51.4 | 211.4 |
+| ss_cold_bcs | 5 | 43.8 to 46.4 | 143.7 |
+
+The margin is now met at ss_cold_bcs. The duty at ss fell by about 1.5%, because the doubled tail drain loads `src`, and stays outside 49 to 51% (`doc/failures/output_buffer-duty-corners.md`).

@@ -102,3 +102,5 @@ The crossings ran the short form on the same design (`RING_SHORT=1 make crossing
 | ff_hot_bcs | 454.5 | 1921.3 | 0/7, 1/17, 1/7 | 7 | 37.1, 34.9, 35.1 | 0.628 |
 
 Every corner and crossing reaches 1050 MHz and goes below 712 MHz, and every chosen band lies at least three bands inside the bank. At ss_cold_bcs the tail sits at 0.867 V at 1000 MHz, over the 0.85 V target, and is listed in `signoff/pending`. The full sweep of section 5 and `doc/tuning_curves.png` are still those of the wire-loaded schematic.
+
+The tail at ss_cold_bcs follows range 2's mid-scale current and not the band, so lighter loads on the ring only move the calibrated band. A scratch run with the bias's base leg narrowed and its `range0` leg widened, which lowers range 2 by 6% and holds ranges 1 and 3, gave 0.855 V. The note "ring: tail above 0.85 V at 1000 MHz at ss, -40 C with best-case passives" gives those runs.

@@ -39,8 +39,8 @@ Every run used the extracted ring and the buffer's schematic.
 
 The target is not met. Attempt 1 was taken for the tail margin (note
 "output_buffer: tail out of saturation at ss, -40 C with best-case passives")
-and leaves the duty at 43.4 to 46.5% at ss. Attempt 3 came within the target
-at the cold crossing, but it removes about half of the buffer's gate load from
+and leaves the duty at 43.4 to 46.5% at ss. Attempt 3 gave 48.7 to 49.9% at the
+cold crossing, the nearest of the three, but it removes about half of the buffer's gate load from
 each ring output, which lowers the ring's current at 1000 MHz by 11% and moves
 every band that calibration picks. It was not run at tt, ss or ff, and it can
 only be taken together with new runs of the `ring`, `ring_short` and `loop`
