@@ -60,13 +60,14 @@ The duty at the crossings was not kept from these runs. The margin is still miss
 
 ## 6. Tail of 28 units
 
-The tail was then rebuilt as 28 units of 16u/0.3u from a diode of four, with the same 140 uA, the same pair and the same load on the ring (`doc/failures/output_buffer-tail-margin-cold.md`). The table gives its figures from the same commands on the extracted ring. The other three crossings were not rerun.
+The tail was then rebuilt as 28 units of 16u/0.3u from a diode of four, with the same 140 uA, the same pair and the same load on the ring (`doc/failures/output_buffer-tail-margin-cold.md`). The table gives its figures from the same commands on the extracted ring. The crossings ff_hot_wcs and ff_hot_bcs were not rerun.
 
 | Corner | Least margin (mV) | Duty out and div, least to most (%) | Buffer tail (uA) |
 |---|---|---|---|
 | tt | 182 | 49.3 to 50.0 | 145.5 |
 | ss | 74 | 43.4 to 46.5 | 112.7 |
 | ff | 287 | 49.8 to 51.4 | 211.4 |
+| ss_cold_wcs | 34 | 47.2 to 49.4 | 97.3 |
 | ss_cold_bcs | 5 | 43.8 to 46.4 | 143.7 |
 
 The margin is now met at ss_cold_bcs. The duty at ss fell by about 1.5%, because the doubled tail drain loads `src`, and stays outside 49 to 51% (`doc/failures/output_buffer-duty-corners.md`).
