@@ -398,3 +398,12 @@ The runs of this stage found the faults below in the plan, beyond those above.
        read) and returns a timeout or the calibration-failed code.
      - ``logic`` bench, library cases at N = 6, 7 and 8, failed
        calibration, loss of lock, bad arguments and ``pslverr``.
+   * - J10
+     - The output buffer's tail was 14 mV out of saturation at ss, -40 C,
+       1.14 V with best-case passives on the extracted ring.
+     - medium
+     - Tail rebuilt as 28 units of 16u/0.3u from a local reference of 4,
+       with the same 140 uA.
+     - ``signoff sim bench/crossings.toml output_buffer --corner
+       ss_cold_bcs`` (5.1 mV), ``output_buffer`` at tt, ss and ff, and the
+       ``loop`` bench at tt, ss and ff.
