@@ -123,25 +123,30 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l58 lab=lsb_gate[5:0]}
 C {lab_pin.sym} 1380 0 0 0 {name=l59 lab=lsb[5:0]}
 C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M22 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M22 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=lsb_gate[5]}
 C {lab_pin.sym} 1420 230 0 0 {name=l62 lab=gate_line}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=lsb[5]}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
 T {bit 5} 1440 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M23 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {All six bit switches turn on from 960 to 959,
+so their channel charge kicks the line at once.
+At 1.43 times these widths the step took 4.14 ns
+to settle at ss, 125 C. At half of them the step
+from 959 to 960 lost 8 fC at -40 C.} 1400 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M23 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l65 lab=lsb_gate[4]}
 C {lab_pin.sym} 1620 230 0 0 {name=l66 lab=gate_line}
 C {lab_pin.sym} 1580 200 0 0 {name=l67 lab=lsb[4]}
 C {lab_pin.sym} 1620 200 0 0 {name=l68 lab=vss}
 T {bit 4} 1640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M24 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l69 lab=lsb_gate[3]}
 C {lab_pin.sym} 1820 230 0 0 {name=l70 lab=gate_line}
 C {lab_pin.sym} 1780 200 0 0 {name=l71 lab=lsb[3]}
 C {lab_pin.sym} 1820 200 0 0 {name=l72 lab=vss}
 T {bit 3} 1840 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M25[2:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M25[2:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l73 lab=lsb_gate[2:0]}
 C {lab_pin.sym} 2020 230 0 0 {name=l74 lab=gate_line}
 C {lab_pin.sym} 1980 200 0 0 {name=l75 lab=lsb[2:0]}

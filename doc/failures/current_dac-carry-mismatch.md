@@ -38,3 +38,18 @@ The table gives the smallest step over every code, tail voltage and range, from 
 | 10 | -1.30 | 5 | 0.41 | 0.28 |
 
 A negative carry 511 to 512 is a segment against the binary bits, and a negative carry 31 to 32 is bit 5 against bits 0 to 4, which repeats in all 16 blocks of 64 codes.
+
+## 6. Attempts
+
+The table lists the designs that were run under kit mismatch at tt with the `current_dac` testbench on the schematic.
+
+| Attempt | Source unit | Area per LSB | Samples with a negative step | Smallest step (LSB) |
+|---|---|---|---|---|
+| 1 | 0.2 x 0.5 um, a segment one device of m=8 | 1 | 83 of 100 | -5.6 |
+| 2 | 0.5 x 0.73 um fingers, a segment one device of ng=8 (present design) | 3.65 | 10 of 10 | -2.48, and -2.77 in the CI run |
+
+The second run is the command of section 5.
+
+## 7. Conclusion
+
+Not met. A step of at least 0.25 LSB in each of 10 samples needs a carry spread near 0.23 LSB, since every sample holds 15 segment carries and the carries of bit 5. From attempt 2 that is about five times less spread, so about 25 times its area, and by the terms of section 2 at least eleven times. The line diode must grow with the sources so that it tracks them, and the gate charge that every switching dumps into the line grows with the area. At eleven times the area the line diode alone would hold about 20 pF of gate, and the line kick and its recovery, which already set the settling and the glitch, would scale with it unless the line current grew by the same factor, against an overhead that is already four times the power budget.
