@@ -45,3 +45,5 @@ The closed loop was run with the fix by `signoff sim -j 1 signoff/ovesta.toml lo
 | Corner | Locked | Mean phase error (ps) | Deviation (ps) | Spur (dBc) | Power (mW) | Model agreement (%) |
 |---|---|---|---|---|---|---|
 | tt | yes | 0.58 | 1.44 | -71.3 | 4.60 | 6.8 |
+| ss | yes | 1.03 | 2.14 | -66.1 | 3.88 | 5.8 |
+| ff | yes | 0.09 | 1.51 | -50.4 | 4.80 | 6.7 |
