@@ -180,7 +180,8 @@ plan.
        step took 10 ns.
      - high
      - A diode gate line fed by a mirror, in regulation at every corner and
-       crossing.
+       crossing, and bit switches at 0.7 of their width so that the step
+       from 960 to 959 settles in 3.76 ns at ss, 125 C.
      - Rows ``dac_line_margin`` and ``dac_settling`` at both temperature ends
        at 1.14 V; ``doc/crossings/current_dac.md``.
    * - 19
@@ -237,7 +238,9 @@ plan.
        fails unless codes 0 and 1023 bracket the target.
      - ``current_dac`` bench figures; ``logic`` case
        ``calibration_fails_narrow_span``. The span at the lowest alpha is not
-       met in range 3 at ss, -40 C (pending ``dac_span_alpha``).
+       met: 0.432 in range 3 at ss, -40 C with best-case passives and an LSB
+       of 5.12e-4 in range 0 at ff, 125 C with worst-case passives (pending
+       ``dac_span_alpha``).
    * - 27
      - Sweeping every band at every range costs about 52 minutes a corner.
      - medium
