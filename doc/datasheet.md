@@ -156,7 +156,29 @@ The sequence, the calibration search and the lock rule are described in
 
 ## 5. C interface
 
-The bring-up library libovesta is described in doc/c_interface.md.
+The bring-up library `libovesta` (`sw/`, built by `make sw` into
+`build/sw/libovesta.so`) reaches the registers only through two bus
+callbacks that the caller gives at initialisation, one to read and one to
+write a 16-bit register, each returning nonzero for a bus error (`pslverr`).
+It keeps no global state and never waits without a limit. The table lists
+its calls. `doc/c_interface.md` gives the prototypes, the status structure
+and a bring-up example.
+
+| Call | Does | Returns |
+|---|---|---|
+| `ovesta_init` | checks the callbacks and that the block answers (GEAR) | OK, BAD_ARGUMENT, BUS_ERROR |
+| `ovesta_set_ratio` | sets N to 6, 7 or 8 | OK, BAD_ARGUMENT, BUS_ERROR |
+| `ovesta_start` | sets `enable`, which starts the bias wait and calibration | OK, BAD_ARGUMENT, BUS_ERROR |
+| `ovesta_wait_lock` | polls STATUS for at most the given number of reference cycles (two a read) | OK, BAD_ARGUMENT, BUS_ERROR, TIMEOUT, CALIBRATION_FAILED |
+| `ovesta_read_status` | calibrated, calibration failed, locked, range, band and DAC code | OK, BAD_ARGUMENT, BUS_ERROR |
+| `ovesta_set_locked_gear` | sets the locked gear, 2 to 8 | OK, BAD_ARGUMENT, BUS_ERROR |
+
+The `logic` bench loads the library with ctypes and drives the APB of
+`pll_control` in Icarus against the behavioural plant: bring-up to lock at
+N = 6, 7 and 8, a calibration that can't succeed, a loss of lock, bad
+arguments and writes that answer `pslverr`. With the reset bias wait, lock
+came 17792 to 32863 reference cycles after `ovesta_start` at N = 8 over the
+plant's tt, ss and ff tables, so a limit of 40000 cycles is used.
 
 ## 6. Electrical characteristics
 
@@ -188,13 +210,13 @@ model.
 | `model_agreement` | Model against transistors, phase step | at most 20% | 5.8% (`loop` ss, CI and sim) | 6.7% (`loop` tt, CI and sim) | 6.7% (`loop` ff, CI) | model against schematic with extracted ring |
 | `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.86 ps (`detector` ff, CI) | 1.37 ps (`detector` tt, CI) | 2.21 ps (`detector` ss, CI) | schematic |
 | `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.64 ps (`detector` tt, CI) | 10 samples at tt | 6.53 ps (`detector` tt, CI) | schematic |
-| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 237 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant |
+| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 387 (`logic`, sim) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
 | `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 (`logic`, CI) | no corners | RTL in Icarus |
-| `flow_violations` | Violations after detailed routing | 0 | | not yet in this table | | |
-| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | | not yet in this table | | |
-| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | | not yet in this table | | |
-| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | | not yet in this table | | |
-| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | | not yet in this table | | |
+| `flow_violations` | Violations after detailed routing | 0 | no corners | 0 (`flow`, sim) | no corners | routed `pll_control` |
+| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.174 ns (`flow`, sim) | slow corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.196 ns (`flow`, sim) | slow corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.412 ns (`flow`, sim) | fast corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.106 ns (`flow`, sim) | fast corner | routed `pll_control`, its extracted parasitics |
 | `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI and sim) | 3 (`ring_start` tt, CI and sim) | 3 (`ring_start` ss and ff, CI and sim) | extracted ring |
 
 Every row that has a figure is met at every corner it names. The integrated
@@ -337,7 +359,7 @@ bench and draws nothing there.
 | `output_buffer` to `clk_out` | 0.65 | 1 GHz into 200 fF | `output_buffer` tt, in `README.md` | schematic, extracted ring as driver |
 | `output_buffer` to the divider | 0.38 | 1 GHz into the divider | `output_buffer` tt, in `doc/crossings/output_buffer.md` | schematic |
 | Kit buffers on `ref` and `div` | | not measured alone | | |
-| `pll_control` | | from the flow's power report | | |
+| `pll_control` | 1.71 in lock (3.39 with `div` at its 417 MHz timing limit) | 125 MHz reference, `div` at 125 MHz, bus idle, `early` toggling one cycle in ten | `flow`, sim | routed `pll_control`, its extracted parasitics |
 
 The DAC's gate line and the pump's follower take more than the plan's
 0.3 mW each, and both are listed in section 11. The total stays well inside
@@ -441,43 +463,38 @@ the bank on the extracted ring (`doc/failures/ring-extracted-fast-end.md`).
 
 ## 11. Open items
 
-What is not yet built or not met is listed in `signoff/pending`, with its
-reason, and CI prints it. The table gives each key of that list as it stands,
-with its best figure. The first group holds the specification's flow rows,
-the second the project's own rows of `signoff/ovesta.toml`, the third the
-parts not yet built and the last the design targets of the plan.
+Every row of the specification is built, and every row of the specification
+itself is met at the corners that it names. What is not met is listed in
+`signoff/pending`, with its reason, and CI prints it. The first three keys
+are the project's own rows of `signoff/ovesta.toml`, the others design
+targets of the plan and findings of the crossings runs. The table gives each
+key with its best figure and says whether three recorded attempts show it out
+of reach (notes in `doc/failures/`).
 
-| Key | Best figure | Target |
-|---|---|---|
-| `ovesta:spec:flow_violations` | flow not set up | 0 |
-| `ovesta:spec:setup_slack_slow` | flow not set up | at least 0 ns |
-| `ovesta:spec:hold_slack_slow` | flow not set up | at least 0 ns |
-| `ovesta:spec:setup_slack_fast` | flow not set up | at least 0 ns |
-| `ovesta:spec:hold_slack_fast` | flow not set up | at least 0 ns |
-| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB |
-| `ovesta:spec:dac_settling` | 4.14 ns at ss, 125 C, 1.14 V | at most 4 ns |
-| `ovesta:spec:detector_gap` | -5.2 ps at ff (-6.2 at tt, -7.0 at ss) | within 5 ps |
-| `ovesta:spec:detector_gap_temperature_ends` | -7.9 ps at ff, 125 C, 1.14 V, 4 of 6 ends outside | within 5 ps |
-| `libovesta` | not built | |
-| `flow` | not built | |
-| `datasheet` | this document, without the flow's rows and the logic's power | |
-| `dac_span_alpha` | span 0.437, LSB 5.02e-4 of the tail current | 0.455 and 4.85e-4 |
-| `dac_glitch_corners` | -7.3 to +8.7 fC a one-LSB step | |
-| `dac_overhead_power` | 1.0 mA of gate line at tt | 0.3 mW |
-| `pump_power` | 0.40 mW at tt | 0.3 mW |
-| `pump_follower_cold` | follower carries 0.96 of the pump current | at least 1 |
-| `buffer_margin_cold` | tail 14 mV out of saturation | at least 0 mV |
-| `buffer_duty_corners` | duty 41 to 53% away from tt | 49 to 51% |
-| `pfd_reset_slow` | reset pulse 173 ps, 202 ps with the pump as load | 100 to 150 ps |
-| `sampler_offset_target` | 6.6 ps in 1 of 10 samples | 5 ps |
-| `detector_gap_mismatch` | -10.9 to +2.6 ps over 10 samples | within 5 ps |
-| `buffer_skew` | 2.0 ps mean, 2.0 ps sigma, up to 5.2 ps | 3 ps |
-| `bias_range_ratio` | NMOS to PMOS unit ratio moves 4.7 to 8.1% over the ranges | |
-| `jitter_budget` | 6.56 ps at tt on the extracted ring (6.9 ps in the list, wire-loaded) | 5 ps |
-| `jitter_sources` | PFD, divider, buffers and sampler input noise not estimated | |
-| `model_sampler_offset` | offset taken as zero in the model | detector bench's figure |
-| `crossings_loop` | loop and model not run at a crossing | |
-| `pump_bench_operating_point` | operating point only through the transient fallback | |
-| `ring_tail_cold_bcs` | 0.867 V at 1000 MHz (ss_cold_bcs) | at most 0.85 V |
-| `pump_pull_cold_bcs` | pull of 0.03% (ss_cold_bcs) and 4.0% (ff_hot_bcs) | 10 to 14% as elsewhere |
-| `pump_mismatch_hot_wcs` | 3.24% (ff_hot_wcs) | at most 3% |
+| Key | Best figure | Target | Out of reach |
+|---|---|---|---|
+| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB | no, two attempts |
+| `ovesta:spec:detector_gap` | +2.59, +5.22 and +0.72 ps at tt, ss and ff | within 5 ps | no, a sampler change is not yet run in the loop |
+| `ovesta:spec:detector_gap_temperature_ends` | +5.22 ps at ss, 125 C, 1.14 V, other ends +0.68 to +3.76 ps | within 5 ps | no, as above |
+| `dac_span_alpha` | span 0.432, LSB 5.12e-4 of the tail current | 0.455 and 4.85e-4 | no, two attempts |
+| `dac_glitch_corners` | -6.1 to +7.8 fC a one-LSB step | about 1 fC | yes, five attempts |
+| `dac_overhead_power` | 1.2 mW at tt | 0.3 mW | no, two attempts |
+| `pump_power` | 0.388 mW at tt (floor 0.323 mW) | 0.3 mW | yes |
+| `pump_follower_cold` | 0.886 of the pump current at ss_cold_bcs | at least 1 | no, a fix is not yet run in the loop |
+| `buffer_duty_corners` | 43.4 to 46.5% at ss | 49 to 51% | no, the best attempt moves the ring's bands |
+| `pfd_reset_slow` | 172.9 ps at ss, 91.3 ps at ff | 100 to 150 ps | yes |
+| `sampler_offset_target` | 6.58 ps in 1 of 10 samples | 5 ps | no, larger kit buffers not yet run in the loop |
+| `detector_gap_mismatch` | -2.33 to +10.89 ps over 10 samples | within 5 ps | yes |
+| `buffer_skew` | up to 5.18 ps over 10 samples | 3 ps | no, larger kit buffers not yet run in the loop |
+| `bias_range_ratio` | 6.7% over the ranges at tt | | yes |
+| `jitter_budget` | 6.56 ps at tt | 5 ps | yes, with the drawn ring |
+| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs | locked at every crossing | no |
+| `pump_bench_operating_point` | operating point through the transient start | a plain operating point | yes, three attempts |
+| `ring_tail_cold_bcs` | 0.867 V at ss_cold_bcs | at most 0.85 V | no, two attempts |
+| `pump_pull_cold_bcs` | 2.40% at ss_cold_bcs | 10 to 14% as elsewhere | no, cause not isolated |
+| `pump_mismatch_hot_wcs` | 3.12% at ff_hot_wcs | 3% | no, a fix is not yet run in the loop |
+| `logic_power` | 1.71 mW in lock at tt | 0.5 mW | yes, three attempts |
+| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs | | no |
+| `loop_start_dn` | DN set from the start at ss_cold_bcs | | no |
+| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V | | no, no row yet |
+| `dac_line_margin_range3` | about 0 mV in range 3 at ss, -40 C | | no, no row yet |
