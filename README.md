@@ -59,12 +59,16 @@ The table gives the specification's rows.
 | Setup slack, slow and fast corners, 5% derate (`setup_slack_slow`, `setup_slack_fast`) | at least 0 ns | | 0.213 ns (slow) | 1.435 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
 | Hold slack, slow and fast corners, 5% derate (`hold_slack_slow`, `hold_slack_fast`) | at least 0 ns | | 0.259 ns (slow) | 0.100 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
 
-Every specification row that is built is met at tt, ss and ff. Four of the
-project's own rows are missed and listed in `signoff/pending`: the DAC's
+Every row of the specification is built and met at tt, ss and ff. Three of
+the project's own rows are missed and listed in `signoff/pending`: the DAC's
 smallest step under mismatch (negative in 10 of 10 samples, worst -2.77
-LSB), its one-LSB settling at ss (4.14 ns against 4 ns), and the
-sampler-to-PFD gap at the corners and at the temperature ends (-5.2 to
--7.9 ps against 5 ps), all in the same run. The four planted faults are the pump mirror, the sampler device and the wrapping accumulator in `signoff/ovesta.toml`, and the ring layout slip in `signoff/ring.toml`, which LVS caught in that run.
+LSB), and the sampler-to-PFD gap at ss and at its 125 C end (+5.22 ps
+against 5 ps, with the PFD's zero taken where the pump's net charge
+vanishes). The same list holds the design targets of the plan that are not
+met, each with its best figure and, where three recorded attempts show it
+out of reach, the note that records them. The four planted faults are the
+pump mirror, the sampler device and the wrapping accumulator in
+`signoff/ovesta.toml`, and the ring layout slip in `signoff/ring.toml`.
 
 The ring is drawn in Magic by `layout/ring.tcl` (2486 um², 64 devices), and
 `signoff run signoff/ring.toml` passes its DRC, LVS and extraction, its row
