@@ -41,23 +41,23 @@ The table gives the specification's rows.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.65 ps, deviation 1.3 ps | locked, mean 1.45 ps, deviation 1.9 ps | locked, mean 0.15 ps, deviation 1.7 ps | `loop` | schematic, extracted ring |
-| Power (`power`) | at most 20 mW | 4.60 mW | 3.88 mW | 4.80 mW | `loop` | schematic, extracted ring |
-| Reference spur (`reference_spur`) | at most -35 dBc | -71.5 dBc | -66.1 dBc | -50.5 dBc | `loop` | schematic, extracted ring |
-| Model agreement (`model_agreement`) | at most 20% | 6.7% | 5.8% | 6.7% | `loop` | model against schematic with extracted ring |
-| Static phase error (`static_phase_error`) | at most 25 ps | 1.37 ps | 2.21 ps | 0.86 ps | `detector` | schematic |
-| Static phase error, 10 mismatch samples | at most 25 ps | 0.64 to 6.53 ps | | | `detector` | schematic |
-| Output range, low (`range_low`) | at most 750 MHz | 311 MHz | 240 MHz | 447 MHz | `ring` | extracted ring, schematic bias and DAC |
-| Output range, high (`range_high`) | at least 1000 MHz | 1655 MHz | 1247 MHz | 2274 MHz | `ring` | extracted ring, schematic bias and DAC |
-| Band overlap (`band_overlap`) | at least 5% | 33.6% | 30.1% | 38.0% | `ring` | extracted ring, schematic bias and DAC |
-| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.56 ps | 7.04 ps | 6.70 ps | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
-| Phase margin (`phase_margin`) | at least 50 deg | 65.1 deg | 63.3 deg | 64.0 deg | `model` | model, extracted ring's measured gain |
-| Bandwidth (`bandwidth`) | at most 12.5 MHz | 6.15 MHz | 5.56 MHz | 6.35 MHz | `model` | model, extracted ring's measured gain |
-| Lock time (`lock_time`) | at most 3 us | 2.07 us | 2.34 us | 2.28 us | `model` | model, extracted ring's measured gain |
+| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 1.06 ps, deviation 1.9 ps | locked, mean 0.87 ps, deviation 2.0 ps | locked, mean 0.62 ps, deviation 1.9 ps | `loop` | schematic, extracted ring |
+| Power (`power`) | at most 20 mW | 4.60 mW | 3.89 mW | 4.80 mW | `loop` | schematic, extracted ring |
+| Reference spur (`reference_spur`) | at most -35 dBc | -71.9 dBc | -64.5 dBc | -53.1 dBc | `loop` | schematic, extracted ring |
+| Model agreement (`model_agreement`) | at most 20% | 7.1% | 7.0% | 6.7% | `loop` | model against schematic with extracted ring |
+| Static phase error (`static_phase_error`) | at most 25 ps | 1.37 ps | 2.21 ps | 0.08 ps | `detector` | schematic |
+| Static phase error, 10 mismatch samples | at most 25 ps | 0.52 to 6.58 ps | | | `detector` | schematic |
+| Output range, low (`range_low`) | at most 750 MHz | 312 MHz | 241 MHz | 449 MHz | `ring` | extracted ring, schematic bias and DAC |
+| Output range, high (`range_high`) | at least 1000 MHz | 1656 MHz | 1248 MHz | 2274 MHz | `ring` | extracted ring, schematic bias and DAC |
+| Band overlap (`band_overlap`) | at least 5% | 33.2% | 30.0% | 37.3% | `ring` | extracted ring, schematic bias and DAC |
+| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.06 ps | 7.42 ps | 6.11 ps | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
+| Phase margin (`phase_margin`) | at least 50 deg | 62.8 deg | 60.2 deg | 62.9 deg | `model` | model, extracted ring's measured gain |
+| Bandwidth (`bandwidth`) | at most 12.5 MHz | 6.17 MHz | 5.65 MHz | 6.34 MHz | `model` | model, extracted ring's measured gain |
+| Lock time (`lock_time`) | at most 3 us | 2.42 us | 2.59 us | 2.33 us | `model` | model, extracted ring's measured gain |
 | Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 387 checks failed, 0 unknown bits | | | `logic` | RTL in Icarus against a behavioural plant, with the C library's cases |
 | Routing violations (`flow_violations`) | 0 | 0 | | | `flow` | routed `pll_control` |
-| Setup slack, slow and fast corners, 5% derate (`setup_slack_slow`, `setup_slack_fast`) | at least 0 ns | | 0.213 ns (slow) | 1.435 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
-| Hold slack, slow and fast corners, 5% derate (`hold_slack_slow`, `hold_slack_fast`) | at least 0 ns | | 0.259 ns (slow) | 0.100 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
+| Setup slack, slow and fast corners, 5% derate (`setup_slack_slow`, `setup_slack_fast`) | at least 0 ns | | 0.174 ns (slow) | 1.412 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
+| Hold slack, slow and fast corners, 5% derate (`hold_slack_slow`, `hold_slack_fast`) | at least 0 ns | | 0.196 ns (slow) | 0.106 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
 
 Every row of the specification is built and met at tt, ss and ff. Three of
 the project's own rows are missed and listed in `signoff/pending`: the DAC's
@@ -87,7 +87,7 @@ allowed for 0.74. The table gives the least ratio of each band.
 On the extracted ring 1000 MHz at ss first calibrated one band from the fast
 end of the bank, so range 2 and range 3 of the bias were raised by 11% and
 8% (`doc/failures/ring-extracted-fast-end.md`). At ss, 1000 MHz now
-calibrates in band 4 of range 3 and the ring reaches 1247 MHz, and every
+calibrates in band 4 of range 3 and the ring reaches 1248 MHz, and every
 corner and both temperature ends at 1.14 V keep the chosen band at least
 three bands inside the bank.
 
@@ -98,11 +98,13 @@ divided clock lagging by 1 ns at the detector inputs, and runs 128 reference
 cycles. It is locked when, over the last 32 cycles, the phase error deviates
 from its own mean by at most 10 ps, that mean is within 25 ps, `early` takes
 both values and the DAC code moves by at most 1 LSB net. At tt the loop
-started from range 2, band 12 and code 517, and its code moved by 0 LSB net
-over the last 32 cycles, with 19 reversals of `early`. The lock transients
+started from range 2, band 12 and code 510, and its code moved by 0 LSB net
+over the last 32 cycles, with 28 reversals of `early`. The lock transients
 in `doc/lock_transient.png` (tt) and `doc/lock_transient_ss.png` (ss) come
 from `signoff sim signoff/ovesta.toml loop` at those corners on the
-extracted ring, which gave the same figures as the CI run. The jitter figure is an estimate
+extracted ring, run before the DAC's bit switches and the output buffer's
+tail were last changed (spur -71.5 and -66.1 dBc there, against -71.9 and
+-64.5 dBc in the CI run). The jitter figure is an estimate
 from simulated sensitivities and device noise with the reference taken as
 noiseless, never from a noisy transient (`doc/jitter.md`). The model's lock
 time counts the whole gear schedule from calibration's worst residual and
@@ -114,9 +116,10 @@ measured on the wire-loaded schematic (`loop_floor` at tt, band 16 of range
 2 at 990.9 MHz) and has not been rerun on the extracted ring.
 
 The loop deck has 784 elements, most of them the extracted ring's wiring
-capacitors. In the same CI run the closed loop took 1446 s at tt, 1270 s at
-ss and 1585 s at ff, and the whole bench 1890, 1657 and 2129 s, with the
-machine shared by the other benches. In that run of `.ci/run` the `output_buffer` bench at ff sat in one operating point for over 20 minutes, so the run could not pass, and its faults of `signoff/ovesta.toml` had not run when the figures above were read. The bench was fixed (`doc/failures/output_buffer-bench-extracted-ring.md`) and rerun alone at tt, ss and ff, and the whole of `.ci/run` has not been run on the fixed bench.
+capacitors. In the same CI run the closed loop took 1949 s at tt, 1704 s at
+ss and 1904 s at ff, and the whole bench 2426, 2102 and 2502 s, with the
+machine shared by the other benches and, for its first 50 minutes, by a
+second sign-off run. The specification check of that run took 4033 s.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
@@ -124,13 +127,13 @@ documents that hold their corners and crossings.
 | Block | Devices (budget) | Figures at tt | Corners and crossings |
 |---|---|---|---|
 | `bias` | 24 (24) | range steps 0.585, 0.896, 1.449 and 1.751 of the 10 uA unit, filter corner 58 kHz, settles to one DAC LSB in 24.1 us after `enable` (35.3 us at ss, -40 C, 1.14 V) | `doc/crossings/bias.md` |
-| `current_dac` | 68 (70) | span 0.48 of the tail current, LSB 4.7e-4 of it (range 1), one-LSB settling 3.12 ns | `doc/crossings/current_dac.md` |
+| `current_dac` | 68 (70) | span 0.48 of the tail current, LSB 4.7e-4 of it (range 1), one-LSB settling 2.88 to 3.14 ns at 1.14 V and both temperature ends | `doc/crossings/current_dac.md` |
 | `charge_pump` | 23 (24) | UP and DN within 1.22% over tail 0.5 to 0.85 V and the four ranges, I_cp/I_tail 0.31 | `doc/crossings/charge_pump.md` |
 | `pfd` | 34 (40) | no dead zone, reset pulse 103 to 173 ps over the crossings | `doc/crossings/pfd.md` |
 | `sampler` | 22 (24) | offset +1.25 ps at the detector inputs, within 6.6 ps over 10 mismatch samples | `doc/crossings/detector.md` |
 | `ring` | 64 (72) | drawn, 2486 um², 254 fF of extracted wiring; 311 to 1655 MHz over ranges, bands and codes on the real bias and DAC, least overlap 33.6%, least band span 36.2% (`ring` in CI, extracted) | `doc/crossings/ring.md` |
 | `divider` | 43 (60) | divides by 6, 7 and 8 from 400 MHz to 2.5 GHz, duty 50% (3/7 at N = 7) | `doc/crossings/divider.md` |
-| `output_buffer` | 13 (16) | tail 166 mV above saturation at the ring's common mode, duty 49.5 to 51.0% on the extracted ring, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
+| `output_buffer` | 13 (16) | tail 182 mV above saturation at the ring's common mode, duty 49.3 to 50.0% on the extracted ring, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
 
 The control logic `pll_control` and its registers are described in
 `doc/registers.md`, its stock OpenROAD flow in `doc/flow.md`, the C bring-up
