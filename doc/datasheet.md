@@ -188,36 +188,37 @@ The table holds every row of the specification: those of
 over tt, ss and ff. A figure marked CI comes from the CI run of the committed
 head, the `signoff run` of `.ci/run` whose figures `README.md` gives. A figure
 marked sim comes from one `signoff sim signoff/ovesta.toml BENCH --corner C`
-run of the same head, made for this sheet (for the `ring` bench, the sweep of
+run made for this sheet on the head before the last changes to the DAC's bit
+switches, the output buffer's tail and the detector bench's PFD zero (for the `ring` bench, the sweep of
 section 6.1, and for `ring_start`, `signoff/ring.toml`). The Source column
 says whether the figure comes from the extracted layout, the schematic or the
 model.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|---|
-| `range_low` | Lowest output frequency | at most 750 MHz | 240.3 MHz (`ring` ss, CI) | 311.2 MHz (`ring` tt, CI and sim) | 447.4 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `range_high` | Highest output frequency | at least 1000 MHz | 1247.4 MHz (`ring` ss, CI) | 1655.1 MHz (`ring` tt, CI and sim) | 2274.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `band_overlap` | Least overlap of adjacent bands | at least 5% | 30.1% (`ring` ss, CI) | 33.6% (`ring` tt, CI) | 38.0% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 6.56 ps (`model` tt, CI and sim) | tt only | model estimate, extracted ring |
-| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.56 ps (`model` tt, CI and sim) | tt only | model estimate, extracted ring |
-| `phase_margin` | Phase margin with the integral latency | at least 50 deg | 63.3 deg (`model` ss, CI) | 65.1 deg (`model` tt, CI and sim) | 65.1 deg (`model` tt, CI and sim) | model, extracted ring's measured gain |
-| `bandwidth` | Closed-loop bandwidth | at most 12.5 MHz | 5.56 MHz (`model` ss, CI) | 6.15 MHz (`model` tt, CI and sim) | 6.35 MHz (`model` ff, CI) | model, extracted ring's measured gain |
-| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 2.07 us (`model` tt, CI and sim) | 2.07 us (`model` tt, CI and sim) | 2.34 us (`model` ss, CI) | model, extracted ring's measured gain |
-| `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI and sim) | tt only | schematic, extracted ring |
-| `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss, CI and sim, and ff, CI) | locked (`loop` tt, CI and sim) | locked (`loop` ss, CI and sim, and ff, CI) | schematic, extracted ring |
-| `reference_spur` | Reference spur in lock | at most -35 dBc | -71.5 dBc (`loop` tt, CI and sim) | -71.5 dBc (`loop` tt, CI and sim) | -50.5 dBc (`loop` ff, CI) | schematic, extracted ring |
-| `power` | Supply power in lock | at most 20 mW at tt | 3.88 mW (`loop` ss, CI and sim) | 4.60 mW (`loop` tt, CI and sim) | 4.80 mW (`loop` ff, CI) | schematic, extracted ring |
-| `model_agreement` | Model against transistors, phase step | at most 20% | 5.8% (`loop` ss, CI and sim) | 6.7% (`loop` tt, CI and sim) | 6.7% (`loop` ff, CI) | model against schematic with extracted ring |
-| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.86 ps (`detector` ff, CI) | 1.37 ps (`detector` tt, CI) | 2.21 ps (`detector` ss, CI) | schematic |
-| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.64 ps (`detector` tt, CI) | 10 samples at tt | 6.53 ps (`detector` tt, CI) | schematic |
-| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 387 (`logic`, sim) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
+| `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.1 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `range_high` | Highest output frequency | at least 1000 MHz | 1247.8 MHz (`ring` ss, CI) | 1656.0 MHz (`ring` tt, CI) | 2274.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.96% (`ring` ss, CI) | 33.2% (`ring` tt, CI) | 37.3% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | 6.06 ps (`model` tt, CI) | 6.06 ps (`model` tt, CI) | 7.42 ps (`model` ss, CI, not judged) | model estimate, extracted ring |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.06 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `phase_margin` | Phase margin with the integral latency | at least 50 deg | 60.2 deg (`model` ss, CI) | 62.8 deg (`model` tt, CI) | 62.9 deg (`model` ff, CI) | model, extracted ring's measured gain |
+| `bandwidth` | Closed-loop bandwidth | at most 12.5 MHz | 5.65 MHz (`model` ss, CI) | 6.17 MHz (`model` tt, CI) | 6.34 MHz (`model` ff, CI) | model, extracted ring's measured gain |
+| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 2.33 us (`model` ff, CI) | 2.42 us (`model` tt, CI) | 2.59 us (`model` ss, CI) | model, extracted ring's measured gain |
+| `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI) | tt only | schematic, extracted ring |
+| `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss and ff, CI) | locked (`loop` tt, CI) | locked (`loop` ss and ff, CI) | schematic, extracted ring |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -71.9 dBc (`loop` tt, CI) | -71.9 dBc (`loop` tt, CI) | -53.1 dBc (`loop` ff, CI) | schematic, extracted ring |
+| `power` | Supply power in lock | at most 20 mW at tt | 3.89 mW (`loop` ss, CI) | 4.60 mW (`loop` tt, CI) | 4.80 mW (`loop` ff, CI) | schematic, extracted ring; the logic adds 1.71 mW (section 8) |
+| `model_agreement` | Model against transistors, phase step | at most 20% | 6.7% (`loop` ff, CI) | 7.1% (`loop` tt, CI) | 7.1% (`loop` tt, CI) | model against schematic with extracted ring |
+| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.08 ps (`detector` ff, CI) | 1.37 ps (`detector` tt, CI) | 2.21 ps (`detector` ss, CI) | schematic |
+| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.52 ps (`detector` tt, CI) | 10 samples at tt | 6.58 ps (`detector` tt, CI) | schematic |
+| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 387 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
 | `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 (`logic`, CI) | no corners | RTL in Icarus |
-| `flow_violations` | Violations after detailed routing | 0 | no corners | 0 (`flow`, sim) | no corners | routed `pll_control` |
-| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.174 ns (`flow`, sim) | slow corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.196 ns (`flow`, sim) | slow corner | routed `pll_control`, its extracted parasitics |
-| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.412 ns (`flow`, sim) | fast corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.106 ns (`flow`, sim) | fast corner | routed `pll_control`, its extracted parasitics |
-| `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI and sim) | 3 (`ring_start` tt, CI and sim) | 3 (`ring_start` ss and ff, CI and sim) | extracted ring |
+| `flow_violations` | Violations after detailed routing | 0 | no corners | 0 (`flow`, CI) | no corners | routed `pll_control` |
+| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.174 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.196 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.412 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.106 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI) | 3 (`ring_start` tt, CI) | 3 (`ring_start` ss and ff, CI) | extracted ring |
 
 Every row that has a figure is met at every corner it names. The integrated
 jitter is an estimate (section 9). The lock rows hold the transistor loop to
@@ -239,9 +240,9 @@ bank and the mean tail voltage at 1000 MHz.
 
 | Run | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span (%) | Calibration for N = 6, 7, 8 (range/band) | Least distance to the bank's ends | Tail at 1000 MHz (V) |
 |---|---|---|---|---|---|---|---|
-| `ring` tt, CI | 311.2 | 1655.1 | 33.6 | 36.2 | 1/7, 2/21, 2/12 | 7 | 0.771 |
-| `ring` ss, CI | 240.3 | 1247.4 | 30.1 | 32.8 | 2/12, 3/11, 3/4 | 4 | 0.801 |
-| `ring` ff, CI | 447.4 | 2274.3 | 38.0 | 39.3 | 0/7, 1/20, 1/10 | 7 | 0.700 |
+| `ring` tt, CI | 312.1 | 1656.0 | 33.2 | 35.8 | 1/8, 2/22, 2/12 | 8 | 0.769 |
+| `ring` ss, CI | 240.6 | 1247.8 | 30.0 | 32.6 | 2/12, 3/11, 3/4 | 4 | 0.800 |
+| `ring` ff, CI | 449.0 | 2274.3 | 37.3 | 39.4 | 0/8, 1/21, 1/11 | 8 | 0.701 |
 | Ring sweep tt, sim | 311.2 | 1655.1 | 32.0 | 34.6 | 1/7, 2/21, 2/12 | 7 | 0.771 |
 
 The `ring` bench runs every band of the ranges that calibration picks and
@@ -281,12 +282,15 @@ error, the net code move and the reversals of `early` are taken over the last
 
 | Run | Start (range, band, code) | Mean phase error (ps) | Deviation (ps) | Net code move (LSB) | Reversals of `early` | Spur (dBc) | Model agreement (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
+| `loop` tt, CI | 2, 12, 510 | 1.06 | 1.86 | 0 | 28 | -71.9 | 7.1 | 4.60 |
+| `loop` ss, CI | 3, 4, 543 | 0.87 | 2.01 | -1 | 8 | -64.5 | 7.0 | 3.89 |
+| `loop` ff, CI | 1, 10, 502 | 0.62 | 1.87 | 1 | 11 | -53.1 | 6.7 | 4.80 |
 | `loop` tt, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
 | `loop` ss, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
-| `loop` ff, CI | | 0.15 | 1.7 | | | -50.5 | 6.7 | 4.80 |
 
-The closed loop took 1093 s of the bench's 1511 s at tt and 1023 s of
-1320 s at ss, with the machine shared by other simulations.
+In the CI run the closed loop took 1949, 1704 and 1904 s at tt, ss and ff,
+with the machine shared by the other benches. The sim runs, which made the
+figures below, took 1093 s at tt and 1023 s at ss.
 
 ![Lock transient at tt](lock_transient.png)
 
@@ -327,8 +331,10 @@ The CI corners pair slow devices with heat and fast devices with cold. The
 four crossings of `bench/crossings.toml` pair them the other way at the low
 supply, each with both sets of passives. Every block bench was run once at
 each of them outside CI (`make crossings`), and their figures are in
-`doc/crossings/`. The closed loop and the model have not been run at a
-crossing.
+`doc/crossings/`. The model met its rows at ss_cold_bcs, ff_hot_wcs and
+ff_hot_bcs and found no ring operating point at ss_cold_wcs, and the closed
+loop locked at ff_hot_bcs and stopped at ss_cold_bcs before its loop run
+(`doc/crossings/loop.md`, section 11).
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
