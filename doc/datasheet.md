@@ -391,36 +391,37 @@ the loop model's power transfer from its injection point, at the bang-bang
 gain of the loop's own total. The method is described in `doc/jitter.md`.
 
 The table gives the integrated jitter from 10 kHz to 62.5 MHz by source at
-tt. The first column comes from the `model` bench at tt (sim, extracted
-ring), and the second from the CI run that `doc/jitter.md` gives, made
-before the ring was drawn (schematic with estimated wire loads). The total
-is the root sum of squares.
+tt, from the `model` bench of the CI run on the extracted ring. The total is
+the root sum of squares.
 
-| Source | Extracted ring, `model` tt, sim (ps rms) | Wire-loaded schematic, `model` tt, CI (ps rms) | Design target (ps rms) |
-|---|---|---|---|
-| Ring devices, white | 2.43 | 2.59 | 2.5 for the ring |
-| Ring devices, flicker | 4.74 | 4.91 | |
-| Tail, bias | 3.25 | 3.46 | 2.5 for the tail |
-| Tail, DAC sources | 1.80 | 1.92 | |
-| Tail, pump | 0.18 | 0.20 | |
-| Bang-bang quantization | 0.28 | 0.29 | 2 for quantization |
-| Delta-sigma fraction | 0.86 | 0.87 | |
-| Total | 6.56 | 6.88 | 5 (limit 10, stretch 8) |
+| Source | `model` tt, CI (ps rms) | Design target (ps rms) |
+|---|---|---|
+| Ring devices, white | 2.24 | 2.5 for the ring |
+| Ring devices, flicker | 4.23 | |
+| Tail, bias | 3.12 | 2.5 for the tail |
+| Tail, DAC sources | 1.77 | |
+| Tail, pump | 0.18 | |
+| Output buffer to `clk_out` | 0.12 | |
+| Output buffer to the divider | 0.11 | |
+| Divider | 0.13 | |
+| Kit buffers on `ref` and `div` | 0.07 | |
+| PFD | 0.08 | |
+| Sampler input | 0.03 | |
+| Bang-bang quantization | 0.27 | 2 for quantization |
+| Delta-sigma fraction | 0.85 | |
+| Total | 6.06 | 5 (limit 10, stretch 8) |
 
-On the extracted ring the estimate ran at range 2, band 12 and DAC code 516,
-where the ring ran at 999.3 MHz on 650 uA with `tail` at 0.770 V. The
-impulse sensitivity function of the first stage's output had an rms of 0.67
-and a dc value of 0.33, normalized to the node's charge swing of 94 fC. The
-ring's flicker and the bias block's flicker hold the total above the 5 ps
-design target, within the specification's 10 ps and its 8 ps stretch.
-
-The timing noise of the PFD, the divider, the output and kit buffers and the
-sampler's own input noise are not estimated and carry nothing in the total.
+The same bench gave 7.42 ps at ss and 6.11 ps at ff. The ring's flicker and
+the bias block's flicker hold the total above the 5 ps design target, within
+the specification's 10 ps and its 8 ps stretch. The edge sources come from
+each block's edge rate and its `.noise` at the crossing (`model/edges.py`),
+and the sampler offset that the model carries is the detector bench's gap at
+the same corner.
 
 ![Output phase noise by source](jitter_by_source.png)
 
 *Figure 9.1. Output phase noise by source and the ring's measured impulse
-sensitivity, from the `model` bench at tt (sim), extracted ring and
+sensitivity, from the `model` bench at tt (CI), extracted ring and
 schematic netlists of the other blocks. This is an estimate, with the
 reference taken as noiseless.*
 
