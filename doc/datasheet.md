@@ -350,7 +350,9 @@ the last 32 reference cycles of the `loop` bench with `clk_out` driving
 200 fF (CI and sim). The table splits it by block. The blocks' figures come
 from their own benches, each at its own operating point, so they do not add
 up exactly to the total. The control logic runs in d_cosim in the `loop`
-bench and draws nothing there.
+bench and draws nothing there. Its figure comes from the flow's routed
+layout, so the core and its logic draw about 6.3 mW in lock at tt, inside the
+plan's 7 mW target and the specification's 20 mW.
 
 | Block | Power at tt (mW) | Condition | Run | Source |
 |---|---|---|---|---|
