@@ -359,7 +359,7 @@ plan's 7 mW target and the specification's 20 mW.
 | Whole core in lock | 4.60 | 1000 MHz, range 2, band 12 | `loop` tt, CI and sim | schematic, extracted ring |
 | `ring` and its tail sources | 0.80 | tail current of 666 uA at 1000 MHz times `vdd` | `ring` tt, sim | extracted ring |
 | `current_dac` gate line and mirror | 1.20 | 1003 uA of overhead, range 1 | `current_dac` tt, in `doc/crossings/current_dac.md` | schematic |
-| `charge_pump` and dump follower | 0.40 | both halves on, range 1 | `charge_pump` tt, in `doc/crossings/charge_pump.md` | schematic |
+| `charge_pump` and dump follower | 0.39 | both halves on, range 1 | `charge_pump` tt, sim (`doc/failures/charge_pump-power.md`) | schematic |
 | `bias` | 0.14 | range 0, operating point | `bias` tt, sim | schematic |
 | `pfd` | 0.10 | aligned 125 MHz inputs, pump as load | `pfd` tt, sim | schematic |
 | `sampler` | 0.003 | clocked at 125 MHz, `div` near its threshold | `sampler` tt, sim | schematic |
