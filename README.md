@@ -147,6 +147,18 @@ reason, in `signoff/pending`, which CI prints. The design review and its
 coverage are in `doc/design_review.rst`, and each design failure met on the
 way has a note in `doc/failures/`.
 
+### Release
+
+`signoff run signoff/ring.toml --release` ended `SIGNOFF PASS`. `signoff run
+signoff/ovesta.toml --release` was tried once, on the head of the CI run
+above, on three cores beside that run. It was stopped after 51 minutes,
+before it had finished, so it gave no verdict. Under `--release` every open
+item fails, so the PLL's configuration can't be released while
+`signoff/pending` holds one of its rows. In the CI run of the same head the
+open items that failed were the own rows `dac_min_step_mismatch`,
+`detector_gap` and `detector_gap_temperature_ends`. The other keys of the
+list are design targets of the project, which `signoff` does not judge.
+
 ## 3. Set-up and test
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
