@@ -119,7 +119,10 @@ The loop deck has 784 elements, most of them the extracted ring's wiring
 capacitors. In the same CI run the closed loop took 1949 s at tt, 1704 s at
 ss and 1904 s at ff, and the whole bench 2426, 2102 and 2502 s, with the
 machine shared by the other benches and, for its first 50 minutes, by a
-second sign-off run. The specification check of that run took 4033 s.
+second sign-off run. The specification check of that run took 4033 s, and
+the whole of `.ci/run` 92.5 minutes of wall time on 8 cores, against the 30
+minutes that CI aims at: the three closed-loop runs alone take about half an
+hour each.
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings.
