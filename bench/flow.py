@@ -158,24 +158,15 @@ def run_sta(work, results, platform_dir, corner):
     for path in (liberty, netlist, spef, SDC):
         if not os.path.isfile(path):
             raise FlowError(f"{path} is missing")
-    script = os.path.join(work, f"sta_{corner}.tcl")
-    with open(script, "w") as handle:
-        handle.write(STA_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN, spef=spef,
-                                       sdc=SDC, early=1 - DERATE, late=1 + DERATE))
-    sta = shutil.which("sta")
-    if sta is None:
-        raise FlowError("OpenSTA (sta) is not on the path")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", script], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    log = os.path.join(work, f"sta_{corner}.log")
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise FlowError(f"OpenSTA at the {corner} corner failed (exit {result.returncode}), see {log}")
-    problems = constraint_problems(result.stdout)
+    output = run_sta_script(work, f"sta_{corner}",
+                            STA_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN,
+                                              spef=spef, sdc=SDC, early=1 - DERATE,
+                                              late=1 + DERATE))
+    problems = constraint_problems(output)
     if problems:
+        log = os.path.join(work, f"sta_{corner}.log")
         raise FlowError(f"check_setup at the {corner} corner: {problems[0]} ({len(problems)} lines), see {log}")
-    return worst_slacks(result.stdout)
+    return worst_slacks(output)
 
 
 def run_sta_script(work, name, text):
