@@ -124,7 +124,7 @@ def session_power_mw(text):
 # Static timing, one corner a session
 # ----------------------------------------------------------------------------
 
-STA_SCRIPT = """\
+STA_HEAD = """\
 read_liberty {liberty}
 read_verilog {netlist}
 link_design {design}
@@ -132,6 +132,9 @@ read_spef {spef}
 
 set ::clock_tree_built 1
 source {sdc}
+"""
+
+STA_SCRIPT = STA_HEAD + """\
 set_propagated_clock [all_clocks]
 set_timing_derate -early {early}
 set_timing_derate -late  {late}
@@ -197,14 +200,7 @@ def run_sta_script(work, name, text):
 # Propagation can't see that the state register holds S_TRACK, so the clock
 # gates' enables are set to their tracking values: the sequencer and register
 # gates stay shut, and the window gate opens one cycle in 128.
-POWER_SCRIPT = """\
-read_liberty {liberty}
-read_verilog {netlist}
-link_design {design}
-read_spef {spef}
-
-set ::clock_tree_built 1
-source {sdc}
+POWER_SCRIPT = STA_HEAD + """\
 create_clock -name div -period {div_period} [get_ports div]
 set_propagated_clock [all_clocks]
 read_spef {spef}
