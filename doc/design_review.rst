@@ -5,9 +5,9 @@ Ovesta design review
 1. Findings on the plan
 =======================
 
-Each finding below was worked through the plan by reviewers who had no part in
-it, by hand calculation on concrete cases, before any circuit was designed. The
-plan was then changed as the fix column says. The last column names the test
+Each finding below was found by working the plan through concrete cases by
+hand calculation, before any circuit was designed. The plan was then changed
+as the fix column says. The last column names the test
 or run that covers the finding, or says that none exists yet; every finding
 without one has a row in ``signoff/pending``. A run named ``BENCH`` is a bench
 of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
@@ -53,7 +53,7 @@ of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
      - high
      - Lock is a deviation of at most 10 ps from the last 32 cycles' own mean,
        with that mean within 25 ps. The mean is printed.
-     - ``loop`` bench (``locked``, ``mean_error_ps``) against the ``detector``
+     - ``loop`` bench (``locked``, ``phase_error_ps``) against the ``detector``
        bench's offset at the same corner; ``tests/test_waveform.py``.
    * - 5
      - 530 devices at 3.8 ms per device and simulated nanosecond for 1.5 us
@@ -68,12 +68,15 @@ of ``signoff/ovesta.toml``, judged by ``signoff run`` at tt, ss and ff.
      - high
      - ``rsil``, whose temperature coefficient cancels the mobility term, and
        a coarse range. The wire-loaded schematic covered 712 to 1350 MHz at
-       every corner and crossing, and the extracted ring covers 712 to
-       1050 MHz.
-     - ``bias`` and ``ring`` benches at the corners and crossings
-       (``doc/crossings/bias.md``, ``doc/crossings/ring.md``); rows
-       ``ring_reach``, ``ring_floor``, ``ring_reach_crossings`` and
-       ``ring_floor_crossings`` on the extracted ring.
+       every corner and at the four crossings of ``make crossings``, and the
+       extracted ring covers 712 to 1050 MHz.
+     - Rows ``ring_reach``, ``ring_floor``, ``ring_reach_crossings`` and
+       ``ring_floor_crossings`` on the extracted ring, which ``signoff run``
+       judges at tt, ss and ff and at -40 and 125 C at 1.14 V with each
+       corner's own passives. ss, -40 C with best-case passives and ff, 125 C
+       with worst-case passives are reached only by ``make crossings``
+       (``bias`` and ``ring`` benches, ``doc/crossings/bias.md``,
+       ``doc/crossings/ring.md``).
    * - 7
      - An extracted ring at 0.5 of its schematic misses 1000 MHz.
      - high
@@ -182,8 +185,10 @@ plan.
      - A diode gate line fed by a mirror, in regulation at every corner and
        crossing, and bit switches at 0.7 of their width so that the step
        from 960 to 959 settles in 3.76 ns at ss, 125 C.
-     - Rows ``dac_line_margin`` and ``dac_settling`` at both temperature ends
-       at 1.14 V; ``doc/crossings/current_dac.md``.
+     - Rows ``dac_line_margin`` and ``dac_settling`` at -40 and 125 C at
+       1.14 V, with the passives of ss (worst case) and ff (best case). The
+       other two crossings are reached only by ``make crossings``
+       (``doc/crossings/current_dac.md``).
    * - 19
      - The output buffer's tail source was in triode at the ring's common
        mode.
@@ -197,14 +202,17 @@ plan.
      - DN from a replica of the UP unit whose drain follows the UP source
        node; the follower carries 1.1 to 1.3 times the pump current.
      - Rows ``pump_mismatch`` and ``pump_mismatch_crossings`` over the four
-       ranges and tail 0.5 to 0.85 V.
+       ranges and tail 0.5 to 0.85 V, the second at -40 and 125 C at 1.14 V
+       with the passives of ss and ff. ss, -40 C with best-case passives and
+       ff, 125 C with worst-case passives are reached only by
+       ``make crossings`` (``doc/crossings/charge_pump.md``).
    * - 21
      - The sampler's offset moved to -11 ps hot and +25 ps cold at 1.14 V.
      - medium
      - The latch compares ``div`` with ``ref`` itself, with dummies on
        ``div``.
-     - ``detector`` bench at the corners and crossings
-       (``doc/crossings/detector.md``); row
+     - ``detector`` bench at the corners and, by ``make crossings``, the
+       four crossings (``doc/crossings/detector.md``); row
        ``detector_offset_temperature_ends``.
    * - 22
      - The closed loop took 757 s idle and over 30 minutes loaded at ff.
@@ -351,8 +359,9 @@ The runs of this stage found the faults below in the plan, beyond those above.
        into ``tail`` vanishes, which is the point the loop settles on, so the
        gap also holds the pump's UP/DN mismatch over the reset. The gap is
        then +2.6, +5.2 and +0.7 ps at tt, ss and ff.
-     - Rows ``detector_gap`` and ``detector_gap_temperature_ends`` at the
-       corners, their temperature ends and the crossings (pending at ss).
+     - Rows ``detector_gap`` and ``detector_gap_temperature_ends`` at tt,
+       ss and ff and at -40 and 125 C at 1.14 V with each corner's own
+       passives (pending at ss); the other crossings in ``make crossings``.
    * - J4
      - The plan gave the ``div`` domain's Gray counter no speed, but band
        search runs the ring at up to 2.3 GHz at ff, so the counter sees
