@@ -8,6 +8,11 @@ The current of an N unit (2u/1u on `nbias`) over that of a P unit (4u/1u on `pbi
 
 The `nbias` diode M21 is fed by one ranged P unit, M20. As the range current grows by a factor of three, the gate voltage of M21 rises, so M20 sees less drain voltage while the `pranged` diode M19 sees more, and the N unit read at 0.6 V sits further above its own diode. Channel-length modulation at 1 um turns these three differences into a ratio that falls with the range. Note that the pump no longer relies on this ratio for its match, because DN copies a P unit through the replica loop. The N units set the follower's current and the cascode and level-shift biases, so the spread is taken out of the follower's margin.
 
+Attempt 1 in section 3 does not bear this out. It doubled the length of
+M20 at the same W/L, which lowers its channel-length modulation, and the
+spread grew from 6.70 to 7.89%. The cause above is therefore not isolated,
+and no run has separated the parts of M20, M21 and the diodes.
+
 ## 3. Attempts
 
 Each attempt changed the bias netlist and ran the operating-point part of the `bias` bench deck (range 0 to 3) at tt as one ngspice process. The figures come from the schematic.
@@ -23,4 +28,5 @@ Attempt 1 makes the spread worse. Attempts 2 and 3 move the N unit by a third, b
 
 ## 4. Conclusion
 
-Not met. No attempt keeps the N unit's current and narrows the spread, and a cascode on M20 or M21 is not within the block's 24 devices. None of the attempts was put in the product, and the `ring` bench was not rerun. The present spread costs the pump nothing in match (the note on UP and DN on the bias block's own lines, section 3), and its effect on the follower is in the note on the cold dump follower.
+Not met, and not shown out of reach, because the attempts were aimed at a
+cause that attempt 1 contradicts. No attempt keeps the N unit's current and narrows the spread, and a cascode on M20 or M21 is not within the block's 24 devices. None of the attempts was put in the product, and the `ring` bench was not rerun. The present spread costs the pump nothing in match (the note on UP and DN on the bias block's own lines, section 3), and its effect on the follower is in the note on the cold dump follower.
