@@ -90,6 +90,7 @@ def main():
     os.environ["LOGIC_RESULTS"] = results
     os.environ["LOGIC_CASES"] = CASES_DIR
     os.environ["LIBOVESTA"] = library
+    os.environ["LOGIC_TOP_SOURCE"] = SOURCES[0]
     expected = []
     for name in MODULES:
         module = importlib.import_module(name)
@@ -105,7 +106,7 @@ def main():
         runner.test(test_module=MODULES, hdl_toplevel="pll_control",
                     build_dir=os.path.join(place, "sim_build"), test_dir=place,
                     extra_env={"LOGIC_RESULTS": results, "LOGIC_CASES": CASES_DIR,
-                               "LIBOVESTA": library,
+                               "LIBOVESTA": library, "LOGIC_TOP_SOURCE": SOURCES[0],
                                "PYTHONPATH": os.pathsep.join([BENCH_DIR] + sys.path)},
                     results_xml=results_xml, log_file=os.path.join(place, "test.log"))
     except Exception as error:

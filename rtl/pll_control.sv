@@ -125,6 +125,8 @@ module pll_control (
     logic [11:0] count_high;
     logic        calibration_done;
     logic        calibration_failed;
+    logic        bias_settled;
+    logic        restart_settled;
 
     logic [11:0] divided;
 
@@ -311,6 +313,12 @@ module pll_control (
     assign ratio_request = control_enable && control_ratio != ratio
                         && state != S_OFF && state != S_RESTART;
 
+    // A restart skips the bias wait only when the last wait ran to its end
+    // and the range stays where it was. A restart during the wait itself
+    // must wait in full, because the timer's remaining count is lost.
+    assign restart_settled = bias_settled && state == S_RESTART
+                          && range == (control_manual ? preset_range : MID_RANGE);
+
     // The sequencer and the pull-in timer are clocked only while one of them
     // can change, so tracking and a failed calibration leave them unclocked.
     // A disabled sequencer still needs edges until it rests in S_OFF with the
@@ -348,14 +356,21 @@ module pll_control (
             count_high         <= 12'd0;
             calibration_done   <= 1'b0;
             calibration_failed <= 1'b0;
+            bias_settled       <= 1'b0;
         end else if (!control_enable) begin
-            state        <= S_OFF;
-            pump_enable  <= 1'b0;
-            ratio        <= control_ratio;
+            state              <= S_OFF;
+            pump_enable        <= 1'b0;
+            ratio              <= control_ratio;
+            calibration_done   <= 1'b0;
+            calibration_failed <= 1'b0;
+            bias_settled       <= 1'b0;
         end else if (ratio_request) begin
-            // The loop is opened one cycle before the divider ratio changes.
-            state       <= S_RESTART;
-            pump_enable <= 1'b0;
+            // The loop is opened one cycle before the divider ratio changes,
+            // and the flags go with it so that no read sees a stale result.
+            state              <= S_RESTART;
+            pump_enable        <= 1'b0;
+            calibration_done   <= 1'b0;
+            calibration_failed <= 1'b0;
         end else begin
             case (state)
                 S_OFF, S_RESTART: begin
@@ -379,15 +394,16 @@ module pll_control (
                         band             <= MID_BAND;
                         calibration_code <= MID_CODE;
                     end
-                    state <= S_WAIT;
-                    timer <= (state == S_OFF || range != (control_manual ? preset_range : 2'd2))
-                           ? settle_cycles : 16'd0;
+                    state        <= S_WAIT;
+                    timer        <= restart_settled ? 16'd0 : settle_cycles;
+                    bias_settled <= restart_settled;
                 end
 
                 S_WAIT: begin
                     if (timer == 16'd0) begin
                         state        <= S_GUARD;
                         timer        <= GUARD_CYCLES;
+                        bias_settled <= 1'b1;
                     end else begin
                         timer <= timer - 16'd1;
                     end
@@ -444,8 +460,9 @@ module pll_control (
                             band             <= point_band;
                             calibration_code <= point_code;
                             if (point_range != range) begin
-                                state <= S_WAIT;
-                                timer <= settle_cycles;
+                                state        <= S_WAIT;
+                                timer        <= settle_cycles;
+                                bias_settled <= 1'b0;
                             end else begin
                                 state <= S_GUARD;
                                 timer <= GUARD_CYCLES;
@@ -592,10 +609,15 @@ module pll_control (
                 count_ok <= 1'b0;
             end
 
+            // Shifted ages go up by one as well, or each reversal would take
+            // a cycle off the older ones and stretch the window.
             if (reversal) begin
                 reversal_age[0] <= 8'd0;
                 for (int j = 1; j < 4; j++)
-                    reversal_age[j] <= reversal_age[j - 1];
+                    if (reversal_age[j - 1] != 8'hff)
+                        reversal_age[j] <= reversal_age[j - 1] + 8'd1;
+                    else
+                        reversal_age[j] <= 8'hff;
             end else begin
                 for (int j = 0; j < 4; j++)
                     if (reversal_age[j] != 8'hff)
@@ -609,8 +631,8 @@ module pll_control (
     // noiseless locked loop can hold early for 13 to 18 cycles.
     assign lock_set  = state == S_TRACK && count_ok && !saturated
                     && reversal_age[3] < REVERSAL_WINDOW;
-    assign lock_lost = state != S_TRACK || !count_ok || saturated
-                    || reversal_age[0] >= REVERSAL_WINDOW;
+    assign lock_lost = state != S_TRACK || !control_enable || ratio_request
+                    || !count_ok || saturated || reversal_age[0] >= REVERSAL_WINDOW;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -102,6 +102,7 @@ module pll_control_cosim #(
         force core.chosen_band            = BAND_VALUE;
         force core.calibration_code       = CODE_VALUE;
         force core.calibration_done       = 1'b1;
+        force core.bias_settled           = 1'b1;
         force core.pump_enable            = 1'b1;
 
         // Integral path at the preset with a zero fraction
@@ -131,6 +132,7 @@ module pll_control_cosim #(
         release core.chosen_band;
         release core.calibration_code;
         release core.calibration_done;
+        release core.bias_settled;
         release core.pump_enable;
         release core.integral.early_retimed;
         release core.integral.accumulator;

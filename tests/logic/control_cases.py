@@ -6,6 +6,7 @@ import json
 import math
 import os
 import random
+import re
 
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
@@ -67,8 +68,37 @@ BIAS_TAU_S = 29.3e-6 / math.log(500.0)
 FAST_TAU_S  = 0.2e-6
 FAST_SETTLE = 256
 
-OUTPUTS = ("prdata", "pready", "pslverr", "range", "band", "dac", "ratio",
-           "enable", "pump_enable", "locked")
+TOP_SOURCE = os.environ.get("LOGIC_TOP_SOURCE", os.path.join(
+    os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+    "rtl", "pll_control.sv"))
+
+
+def output_ports(path, module="pll_control"):
+    """Names and widths of the module's outputs, from its ANSI port list.
+    A declaration that can't be read is an error, so that no port is
+    silently left out."""
+    with open(path) as handle:
+        text = handle.read()
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+    header = re.search(rf"\bmodule\s+{module}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;",
+                       text, re.DOTALL)
+    if header is None:
+        raise ValueError(f"{path}: no port list of module {module}")
+    declaration = re.compile(r"(?:(input|output|inout)\s+)?(?:(?:logic|wire|reg)\s*)?"
+                             r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?(\w+)")
+    ports = []
+    direction = None
+    for item in header.group(1).split(","):
+        found = declaration.fullmatch(item.strip())
+        if found is None:
+            raise ValueError(f"{path}: port declaration {item.strip()!r} not understood")
+        direction = found.group(1) or direction
+        if direction is None:
+            raise ValueError(f"{path}: port {found.group(4)} has no direction")
+        width = abs(int(found.group(2)) - int(found.group(3))) + 1 if found.group(2) else 1
+        ports.append((direction, found.group(4), width))
+    return [(name, width) for direction, name, width in ports if direction == "output"]
 
 
 def control_word(enable, ratio, manual=0):
@@ -98,6 +128,7 @@ class Bench:
         self.sampler = None
         self.cycle_count = 0
         self.probes = {}
+        self.open_events = None
 
     def check(self, ok, name, detail=""):
         ok = bool(ok)
@@ -117,6 +148,7 @@ class Bench:
 
     async def start(self, plant):
         dut = self.dut
+        await self.close_period()
         dut.clk.value = 0
         dut.rst_n.value = 0
         dut.psel.value = 0
@@ -131,9 +163,20 @@ class Bench:
         dut.rst_n.value = 1
         await self.run(plant, 2)
 
-    # One reference period from a rising edge of clk.
-    async def cycle(self, plant):
+    # Rising edge of clk, with the sample, the plant's period and its events
+    async def edge(self, plant):
         dut = self.dut
+        await self.close_period()
+
+        # Access phase, read before the edge as an APB master samples it
+        if self.bus is not None and self.bus_phase == 2:
+            self.bus["error"] = read_int(dut.pslverr)
+            self.bus["data"] = read_int(dut.prdata)
+            self.bus["edge"] = self.cycle_count
+            self.bus["done"] = True
+            self.bus = None
+            self.bus_phase = 0
+
         dut.clk.value = 1
         await ReadOnly()
 
@@ -152,12 +195,6 @@ class Bench:
         }
         for name, handle in self.probes.items():
             sample[name] = read_int(handle)
-        if self.bus is not None and self.bus_phase == 2:
-            self.bus["error"] = read_int(dut.pslverr)
-            self.bus["data"] = read_int(dut.prdata)
-            self.bus["done"] = True
-            self.bus = None
-            self.bus_phase = 0
 
         ratio = (sample["ratio"] if sample["ratio"] is not None else 2) + 6
         early, error, edges = plant.cycle(
@@ -181,6 +218,19 @@ class Bench:
         fall = events.setdefault(HALF_PS, {})
         fall["clk"] = 0
         fall["early"] = early
+        self.open_events = events
+        return sample
+
+    # Rest of the period after an edge. It is left open after a transfer
+    # completes, so that a transfer queued at once starts at the next falling
+    # edge, back to back with the last one.
+    async def close_period(self):
+        events = self.open_events
+        if events is None:
+            return
+        self.open_events = None
+        dut = self.dut
+        fall = events[HALF_PS]
 
         if self.bus is None and self.queue:
             self.bus = self.queue.pop(0)
@@ -203,6 +253,11 @@ class Bench:
             for name, value in events[time_ps].items():
                 getattr(dut, name).value = value
         await Timer(PERIOD_PS - now, unit="ps")
+
+    # One reference period from a rising edge of clk.
+    async def cycle(self, plant):
+        sample = await self.edge(plant)
+        await self.close_period()
         return sample
 
     async def run(self, plant, cycles, until=None):
@@ -212,12 +267,25 @@ class Bench:
                 return sample
         return None
 
+    async def complete(self, plant, transfer):
+        while True:
+            await self.edge(plant)
+            if transfer["done"]:
+                return transfer
+            await self.close_period()
+
     async def access(self, plant, address, value=0, write=True):
         transfer = {"address": address, "value": value, "write": int(write), "done": False}
         self.queue.append(transfer)
-        while not transfer["done"]:
-            await self.cycle(plant)
-        return transfer
+        return await self.complete(plant, transfer)
+
+    async def burst(self, plant, transfers):
+        """Transfers given as (address, value, write), issued back to back."""
+        queued = [{"address": address, "value": value, "write": int(write), "done": False}
+                  for address, value, write in transfers]
+        self.queue.extend(queued)
+        await self.complete(plant, queued[-1])
+        return queued
 
     async def write(self, plant, address, value):
         transfer = await self.access(plant, address, value, True)
@@ -306,9 +374,8 @@ def calibration_checks(bench, plant, ratio, trace, settled=True, window=CODE_WIN
     bound = residual_bound(plant, chosen_range, chosen_band, code, ratio, window)
     bench.check(abs(residual) <= bound, "residual within half a search step and one count",
                 f"code {code}, residual {100 * residual:+.3f}%, bound {100 * bound:.3f}%")
-    inside = 2 <= chosen_band <= 29
-    bench.note("band inside the bank", f"band {chosen_band} is {'' if inside else 'not '}"
-               "at least two bands from the ends (tuning data extrapolated in current)")
+    bench.check(2 <= chosen_band <= 29, "band at least two bands inside the bank",
+                f"band {chosen_band} at range {chosen_range}")
     return chosen_range, chosen_band, code
 
 
@@ -380,10 +447,19 @@ async def reset_outputs(dut):
     dut.div.value = 0
     await Timer(HALF_PS, unit="ps")
 
+    # Output ports from the RTL's own port list
+    outputs = output_ports(TOP_SOURCE)
+    widths = {name: len(getattr(dut, name)) for name, _ in outputs}
+    wrong = [f"{name} {width} against {widths[name]}" for name, width in outputs
+             if widths[name] != width]
+    bench.check(outputs and not wrong, "every output port of the port list found on the DUT",
+                f"{len(outputs)} ports, {sum(widths.values())} bits"
+                + (f", widths differ: {wrong}" if wrong else ""))
+
     unknown = {}
     await bench.run(plant, 2)
     await ReadOnly()
-    for name in OUTPUTS:
+    for name, _ in outputs:
         value = getattr(dut, name).value
         unknown[f"{name} in reset"] = sum(1 for bit in str(value) if bit not in "01")
     await Timer(HALF_PS, unit="ps")
@@ -391,11 +467,12 @@ async def reset_outputs(dut):
     await Timer(HALF_PS, unit="ps")
     await bench.run(plant, 3)
     await ReadOnly()
-    for name in OUTPUTS:
+    for name, _ in outputs:
         value = getattr(dut, name).value
         unknown[f"{name} after reset"] = sum(1 for bit in str(value) if bit not in "01")
     total = sum(unknown.values())
     record = {"case": "reset", "reset_unknown_bits": total,
+              "ports": [name for name, _ in outputs],
               "detail": {k: v for k, v in unknown.items() if v}}
     with open(RESULTS, "a") as handle:
         handle.write(json.dumps(record) + "\n")
@@ -450,6 +527,7 @@ async def registers(dut):
     after = await bench.read_all(plant)
     bench.check(after == before, "illegal values change nothing")
 
+    await bench.close_period()
     dut.psel.value = 0
     await bench.run(plant, 2)
     bench.check(read_int(dut.pready) == 1, "pready high")
@@ -872,3 +950,162 @@ async def ratio_change(dut):
     bench.check(any(s["state"] == 3 for s in trace), "calibration counts again")
     calibration_checks(bench, plant, 6, trace[changes[0]:] if changes else trace)
     await hold_lock(bench, plant, 4000, 256, "N = 6")
+
+
+# ----------------------------------------------------------------------------
+# Ratio write during the bias wait
+# ----------------------------------------------------------------------------
+
+async def ratio_write_in_wait(dut, manual):
+    """The bias starts from zero and settles as at the worst corner. A new
+    ratio written 12 cycles into the wait must restart the full wait."""
+    bench = Bench(dut, "ratio_write_in_wait" + ("_manual" if manual else ""))
+    settle = RESET_VALUES[SETTLE]
+    plant = make_plant("tt", seed=16, settle_tau_s=BIAS_TAU_S)
+    if manual:
+        range_code, band = preset_for(plant, 6, 520.0)
+    plant.bias = 0.0
+    await bench.start(plant)
+    if manual:
+        await bench.write(plant, PRESET_CODE, 520)
+        await bench.write(plant, PRESET_BAND, (range_code << 8) | band)
+
+    await bench.write(plant, CONTROL, control_word(1, 8, manual))
+    enabled = len(bench.trace) - 1
+    await bench.run(plant, 12)
+    bench.check(bench.trace[-1]["state"] == 1, "ratio written while the sequencer waits",
+                f"state {bench.trace[-1]['state']}")
+    await bench.write(plant, CONTROL, control_word(1, 6, manual))
+    written = len(bench.trace) - 1
+    await bench.run(plant, 200000, until=lambda s: s["state"] in (S_TRACK, S_FAILED))
+    trace = bench.trace[written:]
+
+    # First count or closing after the write
+    if manual:
+        first = next((j for j, s in enumerate(trace) if s["state"] == S_TRACK), None)
+        label = "loop closes"
+    else:
+        first = next((j for j, s in enumerate(trace) if s["state"] == 3), None)
+        label = "first count starts"
+    bench.note("wait", f"{label} {None if first is None else first + written - enabled} cycles "
+               f"after enable and {first} after the ratio write")
+    bench.check(first is not None and first >= settle,
+                f"{label} a full bias wait after the ratio write",
+                f"{first} cycles after the write, SETTLE {settle}")
+    if manual:
+        last = bench.trace[-1]
+        bench.check(last["range"] == range_code and last["band"] == band and last["ratio"] == 0,
+                    "closed at the preset range and band with N = 6",
+                    f"range {last['range']} band {last['band']} ratio code {last['ratio']}")
+        await hold_lock(bench, plant, 3000, 256, "N = 6")
+
+        # The bias has settled and the range stays, so a second write skips the wait
+        await bench.write(plant, CONTROL, control_word(1, 7, manual))
+        written = len(bench.trace) - 1
+        await bench.run(plant, 1000, until=lambda s: s["state"] == S_TRACK)
+        closed = len(bench.trace) - 1 - written
+        # Restart, one wait cycle, the guard and the close take 13 cycles.
+        bench.check(bench.trace[-1]["state"] == S_TRACK and closed <= 16,
+                    "a ratio write after the wait closes the loop without a new wait",
+                    f"closed {closed} cycles after the write")
+    else:
+        calibration_checks(bench, plant, 6, trace)
+        await hold_lock(bench, plant, 4000, 256, "N = 6")
+
+
+@cocotb.test()
+async def ratio_write_in_wait_search(dut):
+    await ratio_write_in_wait(dut, manual=0)
+
+
+@cocotb.test()
+async def ratio_write_in_wait_manual(dut):
+    await ratio_write_in_wait(dut, manual=1)
+
+
+# ----------------------------------------------------------------------------
+# Status after a ratio write or a disable
+# ----------------------------------------------------------------------------
+
+def back_to_back(transfers):
+    edges = [transfer["edge"] for transfer in transfers]
+    return all(b - a == 2 for a, b in zip(edges, edges[1:])), edges
+
+
+async def status_burst(bench, plant, control, label, state):
+    """CONTROL written, then STATUS read in the next three transfers with no
+    idle cycle between them."""
+    transfers = await bench.burst(plant, [(CONTROL, control, True)]
+                                  + [(STATUS, 0, False)] * 3)
+    adjacent, edges = back_to_back(transfers)
+    bench.check(adjacent, f"{label}: transfers back to back", f"access edges {edges}")
+    statuses = [transfer["data"] for transfer in transfers[1:]]
+    shown = ", ".join(f"{value:#06x}" for value in statuses)
+    bench.check(all(value & 0x7 == 0 for value in statuses),
+                f"{label}: no locked, done or failed in the next reads", f"STATUS {shown}")
+    bench.check(statuses[0] >> 12 == state and all(value & 0x8 == 0 for value in statuses),
+                f"{label}: first read shows state {state} with the pump off", f"STATUS {shown}")
+    bench.check(bench.trace[-1]["locked"] == 0, f"{label}: locked output low")
+
+
+@cocotb.test()
+async def status_after_ratio_write(dut):
+    bench = Bench(dut, "status_after_ratio_write")
+    plant = make_plant("tt", seed=17)
+    await bench.start(plant)
+    await calibrate(bench, plant, 8)
+    await hold_lock(bench, plant, 4000, 256, "N = 8")
+    status, _ = await bench.read(plant, STATUS)
+    bench.check(status & 0x7 == 0x5, "locked and done before the write", f"STATUS {status:#06x}")
+    await status_burst(bench, plant, control_word(1, 6), "ratio write in lock", 8)
+    await bench.run(plant, 40000, until=lambda s: s["state"] == S_TRACK)
+    await hold_lock(bench, plant, 4000, 256, "N = 6")
+    await status_burst(bench, plant, control_word(0, 6), "disable in lock", 0)
+
+    # Failed calibration
+    # At 0.3 of the table no band reaches 750 MHz.
+    plant.scale = 0.3
+    await calibrate(bench, plant, 8)
+    status, _ = await bench.read(plant, STATUS)
+    bench.check(status & 0x7 == 0x2, "failed before the write", f"STATUS {status:#06x}")
+    plant.scale = 1.0
+    await status_burst(bench, plant, control_word(1, 7), "ratio write after a failure", 8)
+    await bench.run(plant, 40000, until=lambda s: s["state"] in (S_TRACK, S_FAILED))
+    bench.check(bench.trace[-1]["state"] == S_TRACK, "calibration at N = 7 closes the loop",
+                f"state {bench.trace[-1]['state']}")
+    plant.scale = 0.3
+    await bench.write(plant, CONTROL, control_word(0, 7))
+    await calibrate(bench, plant, 7)
+    status, _ = await bench.read(plant, STATUS)
+    bench.check(status & 0x7 == 0x2, "failed at N = 7 before the disable", f"STATUS {status:#06x}")
+    await status_burst(bench, plant, control_word(0, 7), "disable after a failure", 0)
+
+
+# ----------------------------------------------------------------------------
+# Reversal window of the lock rule
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reversal_window(dut):
+    """Decisions forced to reverse every 42 or 43 cycles. Four reversals then
+    span 127 or 130 cycles, so lock must assert only in the first case."""
+    for gap, expected in ((42, True), (43, False)):
+        bench = Bench(dut, f"reversal_window_{gap}")
+        ratio = 8
+        plant = make_plant("tt", seed=18)
+        range_code, band = preset_for(plant, ratio, 600.0)
+        await bench.start(plant)
+        bench.sampler = lambda n, gap=gap: (n // gap) % 2
+        await start_manual(bench, plant, ratio, range_code, band, 600, gear=8)
+        start = len(bench.trace)
+        await bench.run(plant, 1500)
+        bench.sampler = None
+        trace = bench.trace[start:]
+        count, _ = await bench.read(plant, COUNT)
+        bench.check(127 <= count <= 129 and not any(s["dac"] in (0, 1023) for s in trace),
+                    "count passes and the accumulator stays off the rails", f"count {count}")
+        locked = next((j for j, s in enumerate(trace) if s["locked"] == 1), None)
+        bench.check((locked is not None) == expected,
+                    f"reversals every {gap} cycles {'set' if expected else 'never set'} locked",
+                    f"first locked {locked} cycles into tracking")
+        await bench.close_period()

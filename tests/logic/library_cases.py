@@ -523,3 +523,69 @@ async def library_bus_errors(dut):
     result = await session.init()
     session.check_result(result, OK, "ovesta_init again after the errors")
     session.check_clean()
+
+
+# ----------------------------------------------------------------------------
+# Wait after a ratio write
+# ----------------------------------------------------------------------------
+
+async def wait_after_ratio(bench, session, ratio, expected):
+    """ovesta_set_ratio() and then ovesta_wait_lock(), whose first STATUS read
+    follows the ratio write back to back."""
+    plant = session.plant
+    device = ctypes.byref(session.device)
+    start = len(session.bus.log)
+    started = len(bench.trace)
+    result = await session.call("ovesta_set_ratio", device, ratio)
+    session.check_result(result, OK, f"ovesta_set_ratio({ratio})")
+    result = await session.call("ovesta_wait_lock", device, LOCK_LIMIT)
+    session.check_result(result, expected, f"ovesta_wait_lock after the ratio write")
+
+    log = session.bus.log[start:]
+    writes = [entry for entry in log if entry[0] == "write"]
+    polls = status_polls(log)
+    gap = polls[0][4] - writes[-1][4] if writes and polls else None
+    bench.check(gap == 2, "the first STATUS read follows the ratio write back to back",
+                f"{gap} cycles apart")
+    bench.check(polls and polls[0][2] & 0x7 == 0, "the first poll shows no lock, done or failure",
+                f"STATUS {polls[0][2]:#06x}" if polls else "no poll")
+
+    # The poll that ended the wait against the block's own record
+    trace = bench.trace[started:]
+    target = ratio - 6
+    if expected == OK:
+        relock = next((j for j, sample in enumerate(trace)
+                       if sample["locked"] == 1 and sample["ratio"] == target), None)
+        ended = polls[-1][4] - started if polls else None
+        bench.check(relock is not None and ended is not None and ended > relock,
+                    f"the wait ends on the lock at N = {ratio}",
+                    f"last poll {ended} cycles after the call, lock at N = {ratio} after {relock}")
+        result, status = await session.read_status()
+        ranges, bands = expected_calibration(plant, ratio)
+        bench.check(result == OK and status.calibrated and status.locked
+                    and status.range in ranges and status.band in bands.get(status.range, []),
+                    f"status at N = {ratio}: calibrated and locked, range and band as the table gives",
+                    f"{session.describe(status)}, table {ranges} {bands}")
+
+
+@cocotb.test()
+async def library_wait_after_ratio_write(dut):
+    bench = Bench(dut, "library_wait_after_ratio_write")
+    plant = make_plant("tt", seed=29)
+    session, result, _ = await bring_up(bench, plant, 8)
+    session.check_result(result, OK, "ovesta_wait_lock at N = 8")
+    await wait_after_ratio(bench, session, 6, OK)
+    session.check_clean()
+
+
+@cocotb.test()
+async def library_wait_after_failure_and_ratio_write(dut):
+    """A ring at 0.4 of the table fails calibration. Back at full speed, a
+    ratio write must start a calibration that the wait sees through."""
+    bench = Bench(dut, "library_wait_after_failure_and_ratio_write")
+    plant = make_plant("tt", seed=32, scale=0.4)
+    session, result, _ = await bring_up(bench, plant, 8)
+    session.check_result(result, CALIBRATION_FAILED, "ovesta_wait_lock at N = 8")
+    plant.scale = 1.0
+    await wait_after_ratio(bench, session, 7, OK)
+    session.check_clean()
