@@ -47,8 +47,8 @@ module pll_control (
     localparam logic [7:0]  ADDR_COUNT_HIGH  = 8'h34;
     localparam logic [7:0]  ADDR_PULL_IN     = 8'h40;
 
-    // 5000 cycles is 40 us, over the 29.3 us that the bias takes to settle to
-    // 0.2% at ss, -40 C and 1.14 V.
+    // 5000 cycles is 40 us, over the 35.3 us that the bias takes to settle
+    // within one DAC LSB of frequency at ss, -40 C, 1.14 V.
     localparam logic [15:0] SETTLE_RESET     = 16'd5000;
 
     // 32 cycles at beta 0.15 shrink a closing error of half a reference

@@ -97,6 +97,12 @@ a bus that adds cycles between transfers. The loop is always bounded by that
 count. It returns `OVESTA_CALIBRATION_FAILED` at the first read that shows
 STATUS.failed, without waiting for the limit.
 
+The wait can follow `ovesta_set_ratio()` or `ovesta_start()` at once. The
+block clears STATUS.locked, done and failed on the cycle after a write of
+CONTROL that changes the ratio or clears `enable`, so even a read issued back
+to back with that write shows neither the old lock nor the old failure. The
+wait then returns on the lock or the failure of the new calibration.
+
 With SETTLE at its reset value, the time from `ovesta_start()` to lock grows
 with the number of bias waits that calibration takes, one after `enable` and
 one after each change of range. The table gives the cases
@@ -106,9 +112,9 @@ the behavioural plant at N = 8, with the bias settling as at the worst corner).
 
 | Plant corner | Bias waits | Loop closed (cycles) | Locked (cycles) |
 |---|---|---|---|
-| tt | 3 | 22732 | 22861 |
-| ss | 2 | 17593 | 17792 |
-| ff | 5 | 32734 | 32863 |
+| tt | 4 | 27731 | 27860 |
+| ss | 5 | 32732 | 32861 |
+| ff | 5 | 32732 | 32861 |
 
 Five bias waits is the most that calibration takes, so a limit of 40000
 cycles (320 us) covers a bring-up from reset. The limit must be raised with
@@ -155,7 +161,10 @@ when the library is missing. The table gives the cases and what each checks.
 | `library_bad_arguments` | Ratios 0, 5 and 9, gears 1, 9 and 0xFFFFFFFF, limit 0, null pointers and callbacks, calls before initialisation, each without a transfer |
 | `library_absent_block` | A bus reading 0x0000 or 0xFFFF fails `ovesta_init()` |
 | `library_bus_errors` | Writes to read-only and reads of unmapped addresses answered with `pslverr` by the RTL, each returned as `OVESTA_BUS_ERROR` |
+| `library_wait_after_ratio_write` | `ovesta_wait_lock()` right after `ovesta_set_ratio(6)` in lock at N = 8, its first poll back to back with the write and clear of every flag, and the wait ending on the lock at N = 6 |
+| `library_wait_after_failure_and_ratio_write` | The same after a failed calibration at N = 8 and a ratio write to N = 7 with the ring restored, the wait ending on the lock at N = 7 and not on the old failure |
 
-In the bench every transfer that the library starts takes three reference
-cycles, one more than the bus minimum, because a cycle passes before the
-thread's next call reaches the bus.
+The bench's bus samples `prdata` and `pslverr` before the access edge, as an
+APB master does, and starts a transfer that the library queues at once at
+the next falling edge. Each transfer therefore takes the bus minimum of two
+reference cycles, and consecutive calls run back to back.

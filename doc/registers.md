@@ -10,7 +10,8 @@ states (`pready` is tied high).
 
 Setting `enable` starts the bias and, after the bias wait, calibration with
 the loop open (`pump_enable` low). The wait is repeated after every change of
-`range`. Calibration first bisects the two range bits at band 16 and DAC code
+`range`, and a ratio write that arrives before a wait has run to its end
+starts the full wait again. Calibration first bisects the two range bits at band 16 and DAC code
 512, and keeps whichever of the result and its faster neighbour counts nearer
 128. It then bisects the five band bits with the DAC at
 code 512 and compares the result with its slower neighbour. It measures the
@@ -57,6 +58,11 @@ not at either rail. It is cleared on the next cycle when a count window fails,
 when the accumulator reaches a rail, or when `early` has not reversed for 128
 cycles. A count window that passes 129 before its end fails at once.
 
+A write of a new ratio, or a write that clears `enable`, clears `locked`,
+`done` and `failed` on the next cycle, together with `pump_enable`. A read of
+STATUS issued back to back with that write therefore never shows the old
+lock or the old calibration result.
+
 ## 2. Register map
 
 The table lists every register. Addresses not listed, and addresses that are
@@ -66,9 +72,9 @@ a write.
 | Address | Register | Field | Bits | Reset | Access | Description |
 |---|---|---|---|---|---|---|
 | 0x00 | CONTROL | enable | 0 | 0 | RW | Bias enable and start of the sequence; clearing it opens the loop and stops the sequencer |
-| 0x00 | CONTROL | ratio | 2:1 | 2 | RW | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8); a change while enabled opens the loop and runs calibration again |
+| 0x00 | CONTROL | ratio | 2:1 | 2 | RW | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8); a change while enabled opens the loop, clears locked, done and failed, and runs calibration again |
 | 0x00 | CONTROL | manual | 3 | 0 | RW | Skip calibration and close the loop at the preset range, band and code after the bias wait |
-| 0x04 | SETTLE | cycles | 15:0 | 5000 | RW | Bias wait after `enable` and after each range change, in reference cycles (5000 is 40 us) |
+| 0x04 | SETTLE | cycles | 15:0 | 5000 | RW | Bias wait after `enable`, after each range change and after a ratio change during a wait, in reference cycles (5000 is 40 us) |
 | 0x08 | GEAR | locked_gear | 3:0 | 8 | RW | k of the last gear of the schedule, 2 to 8 |
 | 0x08 | GEAR | hold | 4 | 0 | RW | Hold the integral gain at hold_gear instead of running the schedule |
 | 0x08 | GEAR | hold_gear | 11:8 | 5 | RW | k used while hold is set, 2 to 8 |
@@ -77,8 +83,8 @@ a write.
 | 0x10 | PRESET_BAND | range | 9:8 | 2 | RW | Range used in manual mode |
 | 0x14 | WINDOW | code_window | 1:0 | 3 | RW | Count window of the DAC stage, 128 x 2^code_window reference cycles (3 is 1024) |
 | 0x20 | STATUS | locked | 0 | 0 | RO | Copy of the `locked` output |
-| 0x20 | STATUS | failed | 1 | 0 | RO | Calibration failed |
-| 0x20 | STATUS | done | 2 | 0 | RO | Calibration finished and the loop is closed |
+| 0x20 | STATUS | failed | 1 | 0 | RO | Calibration failed, cleared by a ratio change or by clearing enable |
+| 0x20 | STATUS | done | 2 | 0 | RO | Calibration finished and the loop is closed, cleared as failed |
 | 0x20 | STATUS | pump_enable | 3 | 0 | RO | Copy of the `pump_enable` output |
 | 0x20 | STATUS | saturated | 4 | 0 | RO | Accumulator at 0 or at 1023 with a zero fraction |
 | 0x20 | STATUS | gear | 11:8 | 2 | RO | Integral gain k in use |
@@ -107,7 +113,7 @@ The table gives the values of STATUS.state.
 | Value | State | Meaning |
 |---|---|---|
 | 0 | OFF | `enable` is low |
-| 1 | WAIT | Bias wait after `enable` or a range change |
+| 1 | WAIT | Bias wait after `enable`, a range change or a ratio change before the bias has settled |
 | 2 | GUARD | Eight cycles for the synchroniser and the DAC before a count |
 | 3 | COUNT | Counting divided clocks over 128 cycles, or the DAC-stage window |
 | 4 | DECIDE | Next search step |
@@ -118,10 +124,17 @@ The table gives the values of STATUS.state.
 
 ## 5. Notes
 
-The SETTLE reset value covers, with 37% margin, the 29.3 us that the
-first-cut bias schematic took to settle to 0.2% in the `bias` bench at its
-worst crossing (ss, -40 C, 1.14 V). The wait must be raised if a later bias
-run measures more.
+The SETTLE reset value of 40 us covers the 35.3 us that a tail unit of the
+bias takes to settle to 5e-4 of its final current after `enable`, which
+holds the ring within one DAC LSB of frequency, at the worst crossing (ss,
+-40 C, 1.14 V with worst-case passives, `signoff sim bench/crossings.toml
+bias --corner ss_cold_wcs`, schematic). The margin is 13%, and the wait must
+be raised if a later bias run measures more.
+
+The sequencer skips the wait on a ratio change only when the last wait ran
+to its end and the range stays. A flag that is set at the end of each wait
+and cleared by reset, by clearing `enable` and by every change of range
+keeps that record.
 
 The divided clock reaches the logic through a 12-bit Gray-coded counter
 clocked by `div` and a two-flop synchroniser, its one clock-domain crossing.
