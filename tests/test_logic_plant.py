@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench"))
 
 import tuning_table
 from plant import REFERENCE_HZ, Corner, Plant, TuningTable
+from port_list import output_ports
 
 # ----------------------------------------------------------------------------
 # Fixtures
@@ -137,6 +138,33 @@ class TuningLogTest(unittest.TestCase):
             tuning_table.parse("no table here\n")
         with self.assertRaises(ValueError):
             tuning_table.parse(self.LOG.replace("30     870", "33     870"))
+
+
+class PortListTest(unittest.TestCase):
+    HEADER = ("module pll_control #(parameter int N = 2) (\n"
+              "    input  logic       clk,  // reference\n"
+              "    output logic [3:0] code,\n"
+              "                       spare,\n"
+              "    /* lines */ output logic [0:14] lines,\n"
+              "    output logic       done\n"
+              ");\nendmodule\n")
+
+    def test_product_ports(self):
+        rtl = os.path.join(os.path.dirname(HERE), "rtl", "pll_control.sv")
+        ports = dict(output_ports(rtl))
+        self.assertEqual(ports["dac_msb"], 15)
+        self.assertEqual(ports["prdata"], 16)
+        self.assertNotIn("clk", ports)
+
+    def test_header(self):
+        self.assertEqual(output_ports(write(self.HEADER)),
+                         [("code", 4), ("spare", 4), ("lines", 15), ("done", 1)])
+
+    def test_unread_declaration(self):
+        with self.assertRaises(ValueError):
+            output_ports(write(self.HEADER.replace("output logic [3:0] code", "output logic signed [3:0] code")))
+        with self.assertRaises(ValueError):
+            output_ports(write(self.HEADER.replace("pll_control", "other")))
 
 
 class SummaryTest(unittest.TestCase):

@@ -6,12 +6,12 @@ import json
 import math
 import os
 import random
-import re
 
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
 from plant import REFERENCE_HZ, REFERENCE_S, TARGET_COUNT, Plant, load_corner
+from port_list import output_ports
 
 CASES_DIR = os.environ.get("LOGIC_CASES", "tests/cases")
 RESULTS   = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
@@ -71,34 +71,6 @@ FAST_SETTLE = 256
 TOP_SOURCE = os.environ.get("LOGIC_TOP_SOURCE", os.path.join(
     os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
     "rtl", "pll_control.sv"))
-
-
-def output_ports(path, module="pll_control"):
-    """Names and widths of the module's outputs, from its ANSI port list.
-    A declaration that can't be read is an error, so that no port is
-    silently left out."""
-    with open(path) as handle:
-        text = handle.read()
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    header = re.search(rf"\bmodule\s+{module}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;",
-                       text, re.DOTALL)
-    if header is None:
-        raise ValueError(f"{path}: no port list of module {module}")
-    declaration = re.compile(r"(?:(input|output|inout)\s+)?(?:(?:logic|wire|reg)\s*)?"
-                             r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?(\w+)")
-    ports = []
-    direction = None
-    for item in header.group(1).split(","):
-        found = declaration.fullmatch(item.strip())
-        if found is None:
-            raise ValueError(f"{path}: port declaration {item.strip()!r} not understood")
-        direction = found.group(1) or direction
-        if direction is None:
-            raise ValueError(f"{path}: port {found.group(4)} has no direction")
-        width = abs(int(found.group(2)) - int(found.group(3))) + 1 if found.group(2) else 1
-        ports.append((direction, found.group(4), width))
-    return [(name, width) for direction, name, width in ports if direction == "output"]
 
 
 def control_word(enable, ratio, manual=0):
