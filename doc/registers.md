@@ -11,9 +11,9 @@ states (`pready` is tied high).
 Setting `enable` starts the bias and, after the bias wait, calibration with
 the loop open (`pump_enable` low). The wait is repeated after every change of
 `range`, and a ratio write that arrives before a wait has run to its end
-starts the full wait again. Calibration first bisects the two range bits at band 16 and DAC code
-512, and keeps whichever of the result and its faster neighbour counts nearer
-128. It then bisects the five band bits with the DAC at
+starts the full wait again. Calibration first bisects the two range bits at
+band 16 and DAC code 512, and keeps whichever of the result and its faster
+neighbour counts nearer 128. It then bisects the five band bits with the DAC at
 code 512 and compares the result with its slower neighbour. It measures the
 chosen band at DAC codes 0 and 1023, and finally bisects the top four DAC
 bits. The range and band measurements count divided clocks over 128 reference
