@@ -90,36 +90,52 @@ propagation.
 
 ## 4. Results
 
-The table gives the figures of `signoff sim signoff/ovesta.toml flow --corner
-tt` (`bench/flow.py`, also `make flow`). They come from the routed layout of
-the flow with its extracted parasitics.
+The table gives the figures of `python3 bench/flow.py` (the command of the
+`flow` bench) on the head that keeps the bias-settled flag and clears the
+status flags on a ratio write. They come from the routed layout of the flow
+with its extracted parasitics.
 
 | Figure | Value |
 |---|---|
-| Standard cells (without fill) | 2845, of which 363 flip-flops, 3 clock gates and 103 clock buffers |
-| Cell area | 43043 um² |
-| Core utilisation | 32% (core 135518 um², die 164179 um²) |
+| Standard cells (without fill) | 3038, of which 364 flip-flops, 3 clock gates and 105 clock buffers |
+| Cell area | 44847 um² |
+| Core utilisation | 32% (core 141006 um², die 170185 um²) |
 | Detailed routing violations (`route_violations`) | 0 |
-| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.174 ns |
-| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.196 ns |
-| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.412 ns |
-| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.106 ns |
-| Power at the fastest divided clock, typical corner (`power_mw`) | 3.39 mW |
-| Power in lock, typical corner (`power_lock_mw`) | 1.71 mW |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.216 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.223 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.441 ns |
+| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.098 ns |
+| Power at the fastest divided clock, typical corner (`power_mw`) | 5.16 mW |
+| Power in lock, typical corner (`power_lock_mw`) | 1.78 mW |
 
-The run is that of the head which brings the DAC's 15 thermometer lines
-(`dac_msb`) out of `pll_control`, registered in the integral path with the
-code. The worst setup path at the slow corner is the binary increment of the
-`div` counter. An earlier run without those lines took 10 min 41 s on the
-shared machine, of which detailed routing took 6 min 48 s.
+The worst setup path at the slow corner is still the binary increment of the
+`div` counter. The run took 753 s of CPU time (user and system, GNU `time`)
+and 10 min of wall time on the shared machine, at a load of 5 to 17 on its
+8 cores. Detailed routing took 526 s of it, and its four passes went from
+976 violations to none.
+
+The same bench on the RTL before these changes, run in the same session
+from a clean copy, gave that RTL's figures again (3.39 mW and 1.71 mW, 2845
+cells, 97 clock buffers) in 776 s. Synthesis now maps the block to 208 more
+cells, although a generic Yosys mapping of the new RTL is 55 cells smaller,
+so the difference is the mapper's. In lock the clock group rose from 0.72 to
+0.81 mW with the eight more tree buffers. The flow's own figure rose because
+the sequencer gate's enable now propagates with about the activity of the
+window gate's, and the switching power of its latch is 1.70 uW against
+0.74 uW before. That figure rests on propagated activity, which can't see
+the state register, so the lock figure is the one that the power budget
+reads.
+
+A run with the global router's adjustment on Metal2 raised from 0.3 to 0.5
+cut the first routing pass from 976 to 809 violations, but detailed routing
+still took 463 s of CPU time against 450 s, so the setting was not kept.
 
 Both power figures are well above the 0.5 mW that the plan budgets for the
-logic. In the run before the thermometer lines, in lock, the flip-flops
-drew 0.87 mW and the clock trees 0.57 mW. The 146 flip-flops that stay
-clocked in tracking (131 before the thermometer lines) take 21 to 32 fJ a
-cycle each at their clock pins (`sg13g2_dfrbpq_1`, typical corner), which is
-0.38 to 0.58 mW at 125 MHz before any data moves. The attempts to come nearer the
-budget are recorded in `doc/failures/flow-clock-tree-power.md`.
+logic. In an earlier run, in lock, the flip-flops drew 0.87 mW and the clock
+trees 0.57 mW. The 146 flip-flops that stay clocked in tracking take 21 to
+32 fJ a cycle each at their clock pins (`sg13g2_dfrbpq_1`, typical corner),
+which is 0.38 to 0.58 mW at 125 MHz before any data moves. The attempts to
+come nearer the budget are recorded in `doc/failures/flow-clock-tree-power.md`.
 
 ## 5. Limits
 
