@@ -161,7 +161,7 @@ when the library is missing. The table gives the cases and what each checks.
 | `library_bad_arguments` | Ratios 0, 5 and 9, gears 1, 9 and 0xFFFFFFFF, limit 0, null pointers and callbacks, calls before initialisation, each without a transfer |
 | `library_absent_block` | A bus reading 0x0000 or 0xFFFF fails `ovesta_init()` |
 | `library_bus_errors` | Writes to read-only and reads of unmapped addresses answered with `pslverr` by the RTL, each returned as `OVESTA_BUS_ERROR` |
-| `library_wait_after_ratio_write` | `ovesta_wait_lock()` right after `ovesta_set_ratio(6)` in lock at N = 8, its first poll back to back with the write and clear of every flag, and the wait ending on the lock at N = 6 |
+| `library_wait_after_ratio_write` | `ovesta_wait_lock()` right after `ovesta_set_ratio(6)` in lock at N = 8, its first poll back to back with the write and showing no flag, and the wait ending on the lock at N = 6 |
 | `library_wait_after_failure_and_ratio_write` | The same after a failed calibration at N = 8 and a ratio write to N = 7 with the ring restored, the wait ending on the lock at N = 7 and not on the old failure |
 
 The bench's bus samples `prdata` and `pslverr` before the access edge, as an
