@@ -450,7 +450,9 @@ def noise_transfers(params, sigma_s=None):
                 "dac": abs(dac) ** 2,
             }
             for key, value in values.items():
-                worst[key] = max(worst.get(key, 0.0), value)
+                if not math.isfinite(value):
+                    raise ModelError(f"the {key} transfer at {frequency_hz:.4g} Hz is not finite")
+                worst[key] = max(worst.get(key, 0.0), float(value))
         return worst
 
     return transfers
