@@ -12,6 +12,8 @@ sys.path.insert(0, ROOT)
 
 from model import edges, jitter, loop, measure, rtl  # noqa: E402
 
+JITTER_CORNER = "tt"
+
 
 def print_parameters(params, preset):
     rows = [
@@ -56,6 +58,12 @@ def jitter_estimate(place, params, preset, lag):
     return estimate
 
 
+def cpu_seconds():
+    """User and system time of the bench and its finished simulator runs."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     started = time.time()
     place = measure.corner_from_environment()
@@ -67,13 +75,16 @@ def main():
     gap, detector = measure.detector_gap(place)
     params["sampler_offset_s"] = gap
     measured = time.time()
+    measured_cpu = cpu_seconds()
     print_parameters(params, preset)
     print(f"detector_offset_ps = {detector['offset_signed_ps']:.2f}")
     print(f"detector_pfd_zero_ps = {detector['pfd_zero_ps']:.2f}")
 
     # linearised loop at the noiseless limit cycle
     sigma = loop.noiseless_sigma_s(params)
+    print("phase margin and bandwidth at the noiseless bang-bang gain")
     print(f"noiseless_sigma_ps = {sigma * 1e12:.3f}")
+    print(f"noiseless_bang_bang_gain_per_ps = {loop.bang_bang_gain(sigma) * 1e-12:.4f}")
     print(f"pm_deg = {loop.phase_margin_deg(params, sigma):.2f}")
     print(f"bandwidth_mhz = {loop.bandwidth_hz(params, sigma) / 1e6:.3f}")
 
@@ -91,17 +102,25 @@ def main():
               "so lock_us is not printed", file=sys.stderr)
     else:
         print(f"lock_us = {max(cases.values()) * 1e6:.3f}")
+    print(f"model_cpu_seconds = {cpu_seconds() - measured_cpu:.0f}")
 
-    # random jitter, an estimate from simulated sensitivities and device noise
-    started_jitter = time.time()
-    estimate = jitter_estimate(place, params, preset, detector["source_offset_ps"] * 1e-12)
-    print(f"jitter_ps = {estimate['total_ps']:.3f}")
-    for name, value in estimate["sources"].items():
-        print(f"jitter_{name}_ps = {value:.3f}")
+    # random jitter at tt alone, where its rows are read
+    if place["name"] == JITTER_CORNER:
+        started_jitter = time.time()
+        jitter_cpu = cpu_seconds()
+        estimate = jitter_estimate(place, params, preset, detector["source_offset_ps"] * 1e-12)
+        print(f"jitter_ps = {estimate['total_ps']:.3f}")
+        for name, value in estimate["sources"].items():
+            print(f"jitter_{name}_ps = {value:.3f}")
+        print(f"jitter_seconds = {time.time() - started_jitter:.0f}")
+        print(f"jitter_cpu_seconds = {cpu_seconds() - jitter_cpu:.0f}")
+    else:
+        print(f"jitter estimate left out at {place['name']}, as it is made at {JITTER_CORNER} alone")
 
-    print(f"jitter_seconds = {time.time() - started_jitter:.0f}")
     print(f"measure_seconds = {measured - started:.0f}")
+    print(f"measure_cpu_seconds = {measured_cpu:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # loop.py    Sampled z-domain model of the Ovesta loop
 # ============================================================================
 
+import cmath
 import math
 
 import control
@@ -131,16 +132,19 @@ def pump_edge(params, free_error):
     the div edge that ends the pulse in, so the edge lands at e / (1 + beta_up)
     in this same cycle. A leading div starts DN at its own edge, and the pulse
     ends on the fixed reference edge, so it slows the next cycle by beta_dn e.
-    Both halves then stay on for the reset delay.
+
+    Both halves then stay on for the reset delay, but their net charge,
+    (beta_up - beta_dn) t_reset, is not added here. The error is counted from
+    the PFD's zero, where the detector bench finds no net charge with the
+    reset pulses in, so that charge is already held in the zero.
     """
     period = 1 / params["f_ref_hz"]
-    reset = (params["beta_up"] - params["beta_dn"]) * params["reset_delay_s"]
     if free_error > 0:
         width = min(free_error / (1 + params["beta_up"]), period - params["reset_delay_s"])
         error = free_error - params["beta_up"] * width
-        return error, -reset
+        return error, 0.0
     width = min(-free_error, period - params["reset_delay_s"])
-    return free_error, params["beta_dn"] * width - reset
+    return free_error, params["beta_dn"] * width
 
 
 def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_fraction=0.0,
@@ -365,7 +369,9 @@ def _loops(params, sigma_s):
 
 def phase_margin_deg(params, sigma_s=None):
     """Phase margin of the linearised loop, the smaller of the two signs, at
-    the noiseless rms timing error unless sigma_s is given."""
+    the bang-bang gain of the noiseless rms timing error unless sigma_s is
+    given. The noiseless error is the smallest, so its gain is the highest
+    and the margin the lowest that the loop's own noise can give."""
     check_parameters(params)
     sigma_s = noiseless_sigma_s(params) if sigma_s is None else sigma_s
     margins = []
@@ -379,8 +385,10 @@ def phase_margin_deg(params, sigma_s=None):
 
 def bandwidth_hz(params, sigma_s=None):
     """Closed-loop -3 dB frequency of the linearised sampled loop, the larger
-    of the two signs. It is the highest frequency below half the reference at
-    which |T| is still above 1/sqrt(2), so peaking is counted in."""
+    of the two signs, at the bang-bang gain of the noiseless rms timing error
+    unless sigma_s is given. It is the highest frequency below half the
+    reference at which |T| is still above 1/sqrt(2), so peaking is counted
+    in."""
     check_parameters(params)
     sigma_s = noiseless_sigma_s(params) if sigma_s is None else sigma_s
     nyquist = params["f_ref_hz"] / 2
@@ -410,7 +418,8 @@ def bandwidth_hz(params, sigma_s=None):
 
 def noise_transfers(params, sigma_s=None):
     """Power transfer of each injection point to the output's timing (s),
-    worst sign, as a function of offset frequency f in Hz.
+    worst sign, as a function of offset frequency f in Hz, at the bang-bang
+    gain of sigma_s (the noiseless rms timing error unless given).
 
     vco        free-running ring timing to output timing (high pass)
     tail       tail current (A) to output timing, in s^2/A^2
@@ -423,31 +432,33 @@ def noise_transfers(params, sigma_s=None):
     sigma_s = noiseless_sigma_s(params) if sigma_s is None else sigma_s
     period = 1 / params["f_ref_hz"]
     delay = int(params["latency_cycles"])
-    gear = int(params["gear_k"])
-    z = control.tf([1, 0], [1], period)
-    accumulate = z ** -delay * z / (z - 1)
-    to_phase = period * params["dac_lsb_hz"] / params["f_out_hz"] / (z - 1)
-    loops = list(_loops(params, sigma_s).values())
+    step = 2.0 ** -int(params["gear_k"])
+    lsb_phase = period * params["dac_lsb_hz"] / params["f_out_hz"]
+    integral = integral_gain(params, sigma_s)
+    proportional = list(proportional_gains(params).values())
 
+    # L(z) of loop_gain, written out, because the grid of the jitter estimate
+    # calls this thousands of times and a transfer-function object is slow
     def transfers(frequency_hz):
         frequency_hz = float(frequency_hz)
         if not 0 < frequency_hz < params["f_ref_hz"] / 2:
             raise ModelError(f"{frequency_hz} Hz is outside 0 to half the reference")
+        z = cmath.exp(2j * math.pi * frequency_hz * period)
+        accumulate = z ** -delay * z / (z - 1)
+        to_phase = lsb_phase / (z - 1)
+        ring = params["kvco_hz_per_a"] / (params["f_out_hz"] * 2 * math.pi * frequency_hz)
         worst = {}
-        for loop in loops:
-            gain = _response(loop, frequency_hz)
-            sensitivity = 1 / (1 + gain)
-            complementary = gain / (1 + gain)
-            ring = params["kvco_hz_per_a"] / (params["f_out_hz"] * 2 * math.pi * frequency_hz)
-            decision = 2.0 ** -gear * _response(accumulate * to_phase, frequency_hz) * sensitivity
-            dac = _response(to_phase, frequency_hz) * sensitivity
+        for gain in proportional:
+            loop = (gain + integral * accumulate) / (z - 1)
+            sensitivity = 1 / (1 + loop)
+            complementary = loop / (1 + loop)
             values = {
                 "vco": abs(sensitivity) ** 2,
                 "tail": (ring * abs(sensitivity)) ** 2,
                 "detector": abs(complementary) ** 2,
                 "reference": abs(complementary) ** 2,
-                "decision": abs(decision) ** 2,
-                "dac": abs(dac) ** 2,
+                "decision": abs(step * accumulate * to_phase * sensitivity) ** 2,
+                "dac": abs(to_phase * sensitivity) ** 2,
             }
             for key, value in values.items():
                 if not math.isfinite(value):

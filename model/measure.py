@@ -17,6 +17,7 @@ RATIO         = 8
 LOCKED_GEAR   = 8
 BAND_BITS     = 5
 MIDDLE_BAND   = 16
+TYPICAL_RANGE = 2
 PRESET_CODES  = (256, 512, 768)
 SLOPE_CODES   = 32
 RING_STOP     = 30e-9
@@ -24,6 +25,7 @@ RING_SETTLE   = 12e-9
 RING_PERIODS  = 9
 STEP          = 20e-12
 TAIL_GUESS    = 0.71
+OPERATING_RAW = "ring_start.raw"
 PFD_STOP      = 26e-9
 PFD_STEP      = 5e-12
 CLOCK_EDGE    = 50e-12
@@ -144,7 +146,10 @@ def has_range(place):
 # Ring with the real bias, DAC and idle pump
 # ----------------------------------------------------------------------------
 
-def ring_deck(place, setting, band, code, tail, wave):
+def ring_deck(place, setting, band, code, tail, wave, nodeset=None):
+    """The oscillator at one setting, run for RING_STOP into wave, or, with
+    wave None, only to its first time points, whose node voltages are written
+    to an ASCII raw file for the nodeset of later runs."""
     ports = subckt_ports(os.path.join(ROOT, "spice", "pll_core.spice"), "pll_oscillator")
     levels = {**range_levels(setting), **band_levels(band), **code_levels(code),
               **ratio_levels(), **pump_levels("idle")}
@@ -161,15 +166,34 @@ def ring_deck(place, setting, band, code, tail, wave):
         ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"
         " v(xosc.outp)=0.6 v(xosc.outn)=0",
         f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
+        *[f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()],
         ".option method=trap",
         ".control",
-        "save v(clk_out) v(xosc.tail)",
-        f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
-        f"wrdata {wave} v(clk_out) v(xosc.tail)",
+        *(["tran {0:g} {1:g} 0 {0:g}".format(STEP, 2 * STEP), "set filetype=ascii", f"write {OPERATING_RAW}"]
+          if wave is None else
+          ["save v(clk_out) v(xosc.tail)", f"tran {STEP:g} {RING_STOP:g} 0 {STEP:g}",
+           f"wrdata {wave} v(clk_out) v(xosc.tail)"]),
         ".endc",
         ".end",
         "",
     ])
+
+
+def read_first_point(path):
+    """Node voltages at the first time point of an ASCII raw file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.split()][:count]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ASCII raw file ({error})")
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: the first point is short or not finite")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")")}
 
 
 def read_ring(path):
@@ -220,13 +244,30 @@ class Ring:
     line through the base source's gate-drain capacitance, and the line takes
     microseconds to recover, so a start a few millivolts off moves the
     frequency by about an LSB.
+
+    The held start makes each run's operating point take gmin or source
+    stepping, about half of a run's time. From the second run at a range on,
+    the runs carry a nodeset from one operating point at that range, which
+    converges in a few iterations. Band and code change it too little to
+    matter, but another range does not converge from it.
     """
 
     def __init__(self, place, setting=None):
         self.place = place
         self.setting = setting
         self.runs = {}
+        self.nodesets = {}
         self.tail = TAIL_GUESS
+
+    def nodeset(self, setting, band, code, tail):
+        if setting not in self.nodesets:
+            if not any(key[0] == setting for key in self.runs):
+                return None
+            tag = "" if setting is None else f"r{setting}"
+            name = f"ring_start_{tag}"
+            ngspice(ring_deck(self.place, setting, band, code, tail, None), name, self.place["dir"], [])
+            self.nodesets[setting] = read_first_point(os.path.join(self.place["dir"], OPERATING_RAW))
+        return self.nodesets[setting]
 
     def __call__(self, band, code, setting=None, start=None):
         setting = self.setting if setting is None else setting
@@ -236,7 +277,9 @@ class Ring:
             name = f"ring_{tag}b{band}_c{code}"
             wave = f"{name}.txt"
             tail = self.tail if start is None else start
-            ngspice(ring_deck(self.place, setting, band, code, tail, wave), name, self.place["dir"], [])
+            nodeset = self.nodeset(setting, band, code, tail)
+            ngspice(ring_deck(self.place, setting, band, code, tail, wave, nodeset), name,
+                    self.place["dir"], [])
             time, clock, level = read_ring(os.path.join(self.place["dir"], wave))
             frequency, level, slow = ring_figures(time, clock, level, self.place["vdd"] / 2)
             self.tail = level
@@ -250,7 +293,12 @@ class Ring:
 def choose_range(ring, target):
     """The range whose middle band at mid-code is nearest the target, or None
     when the bias has no range input. A range too slow to measure counts as
-    too slow, so it is never nearer than a range that was measured."""
+    too slow, so it is never nearer than a range that was measured.
+
+    A higher range runs faster, so the search starts at the typical range
+    and steps towards the target until a measured run lies beyond it. A run
+    too slow to measure is stepped past, as it gives no frequency.
+    """
     if not has_range(ring.place):
         return None
 
@@ -258,7 +306,18 @@ def choose_range(ring, target):
         frequency, _, slow = ring(MIDDLE_BAND, 512, setting)
         return (slow, abs(frequency - target))
 
-    setting = min(range(4), key=distance)
+    frequency, _, slow = ring(MIDDLE_BAND, 512, TYPICAL_RANGE)
+    direction = 1 if slow or frequency < target else -1
+    tried = [TYPICAL_RANGE]
+    setting = TYPICAL_RANGE + direction
+    while 0 <= setting <= 3:
+        tried.append(setting)
+        frequency, _, slow = ring(MIDDLE_BAND, 512, setting)
+        if not slow and (frequency >= target if direction > 0 else frequency < target):
+            break
+        setting += direction
+
+    setting = min(tried, key=distance)
     if ring(MIDDLE_BAND, 512, setting)[2]:
         raise MeasureError(f"every range runs the ring too slowly to measure at band {MIDDLE_BAND}")
     return setting
@@ -275,6 +334,15 @@ def choose_band(ring, target):
     candidates = [band] + ([band + 1] if band + 1 < 2 ** BAND_BITS else [])
     return min(candidates, key=lambda candidate: (ring(candidate, 512)[2],
                                                   abs(ring(candidate, 512)[0] - target)))
+
+
+def interpolate_line(codes, frequencies, target):
+    """DAC code that gives the target on the line through two runs, which
+    may lie beyond them."""
+    (low, high), (slow, fast) = codes, frequencies
+    if not fast > slow:
+        raise MeasureError("the ring's frequency does not rise with the DAC code")
+    return low + (target - slow) * (high - low) / (fast - slow)
 
 
 def interpolate_code(codes, frequencies, target):
@@ -428,23 +496,31 @@ def loop_parameters(place, latency_cycles):
     target = RATIO * REFERENCE_HZ
     ring = Ring(place)
 
-    # range, band and lock code
+    # range, band and a first code from the preset on the target's side
     ring.setting = choose_range(ring, target)
     band = choose_band(ring, target)
-    preset = [ring(band, code) for code in PRESET_CODES]
-    if any(run[2] for run in preset):
+    middle = PRESET_CODES[1]
+    side = PRESET_CODES[2] if ring(band, middle)[0] < target else PRESET_CODES[0]
+    presets = {value: ring(band, value) for value in sorted((middle, side))}
+    if any(run[2] for run in presets.values()):
         raise MeasureError(f"band {band} runs too slowly to measure at a preset code")
-    lock_code = interpolate_code(PRESET_CODES, [run[0] for run in preset], target)
-    code = int(round(lock_code))
-    if not SLOPE_CODES <= code <= 1023 - SLOPE_CODES:
-        raise MeasureError(f"lock code {lock_code:.1f} leaves no room for the slope runs")
+    estimate = interpolate_line(list(presets), [run[0] for run in presets.values()], target)
 
-    # frequency and tail voltage around the lock code
-    codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
-    starts = np.interp(codes, PRESET_CODES, [run[1] for run in preset])
-    runs = {value: ring(band, value, start=start) for value, start in zip(codes, starts)}
-    if any(run[2] for run in runs.values()):
-        raise MeasureError(f"band {band} runs too slowly to measure near code {code}")
+    # lock code, frequency and tail voltage from the runs around it
+    for _ in range(2):
+        code = int(round(estimate))
+        if not SLOPE_CODES <= code <= 1023 - SLOPE_CODES:
+            raise MeasureError(f"lock code {estimate:.1f} leaves no room for the slope runs")
+        codes = (code - SLOPE_CODES, code, code + SLOPE_CODES)
+        starts = np.interp(codes, list(presets), [run[1] for run in presets.values()])
+        runs = {value: ring(band, value, start=start) for value, start in zip(codes, starts)}
+        if any(run[2] for run in runs.values()):
+            raise MeasureError(f"band {band} runs too slowly to measure near code {code}")
+        frequencies = [runs[value][0] for value in codes]
+        if frequencies[0] <= target <= frequencies[-1]:
+            break
+        estimate = interpolate_line([codes[0], codes[-1]], [frequencies[0], frequencies[-1]], target)
+    lock_code = interpolate_code(codes, frequencies, target)
     tail = runs[code][1]
 
     # tail currents at the same tail voltages

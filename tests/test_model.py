@@ -111,6 +111,18 @@ class Proportional(unittest.TestCase):
                     reference = event_reference(beta_up, beta_dn, first, 10)
                     np.testing.assert_allclose(model, reference, rtol=1e-6, atol=1e-18)
 
+    def test_reset_pulses_add_no_charge_at_the_pfd_zero(self):
+        params = parameters(beta_up=0.35, beta_dn=0.15, reset_delay_s=150e-12)
+        run = loop.simulate(params, 0.0, 64, 8)
+        np.testing.assert_allclose(run["errors"], np.zeros(64), atol=1e-18)
+
+    def test_loop_settles_at_the_sampler_gap(self):
+        for gap in (5e-12, -3e-12):
+            with self.subTest(gap=gap):
+                params = parameters(dac_lsb_hz=190e3, sampler_offset_s=gap, reset_delay_s=150e-12)
+                run = loop.simulate(params, 0.0, 1536, 6, start_code_fraction=0.3)
+                self.assertAlmostEqual(np.mean(run["errors"][768:]) / gap, 1, delta=0.1)
+
     def test_fast_ring_pulls_the_code_down(self):
         params = parameters(dac_lsb_hz=190e3)
         run = loop.simulate(params, 0.0, 400, 2, start_code_fraction=10)
@@ -355,6 +367,28 @@ class Inputs(unittest.TestCase):
         self.assertAlmostEqual(code, 563.2, places=6)
 
 
+RAW = """Title: ring start
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xosc.tail)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t1.2
+\t0.77
+\t-2e-3
+ 1\t2.000000e-11
+\t1.2
+\t0.76
+\t-2e-3
+"""
+
+
 class RingRuns(unittest.TestCase):
 
     def square(self, frequency, stop=30e-9):
@@ -385,12 +419,75 @@ class RingRuns(unittest.TestCase):
                 with mock.patch.object(measure, "has_range", return_value=True):
                     self.assertEqual(measure.choose_range(ring, 1e9), measured)
 
+    def test_range_search_stops_beyond_the_target(self):
+        for frequencies, chosen, tried in (((0.5e9, 0.7e9, 0.95e9, 1.09e9), 2, [2, 3]),
+                                           ((0.7e9, 0.9e9, 1.2e9, 1.4e9), 1, [2, 1]),
+                                           ((0.6e9, 0.7e9, 0.8e9, 0.9e9), 3, [2, 3])):
+            with self.subTest(frequencies=frequencies):
+                calls = []
+
+                def run(band, code, setting, frequencies=frequencies):
+                    calls.append(setting)
+                    return (frequencies[setting], 0.7, False)
+
+                ring = mock.Mock(side_effect=run)
+                ring.place = {}
+                with mock.patch.object(measure, "has_range", return_value=True):
+                    self.assertEqual(measure.choose_range(ring, 1e9), chosen)
+                self.assertEqual(sorted(set(calls)), sorted(tried))
+
     def test_every_range_too_slow_fails(self):
         ring = mock.Mock(side_effect=lambda band, code, setting: (0.5e9, 0.7, True))
         ring.place = {}
         with mock.patch.object(measure, "has_range", return_value=True):
             with self.assertRaises(measure.MeasureError):
                 measure.choose_range(ring, 1e9)
+
+    def test_line_through_two_runs(self):
+        self.assertAlmostEqual(measure.interpolate_line((512, 768), (0.99e9, 1.03e9), 1.0e9), 576)
+        self.assertAlmostEqual(measure.interpolate_line((256, 512), (0.95e9, 0.97e9), 1.0e9), 896)
+        with self.assertRaises(measure.MeasureError):
+            measure.interpolate_line((256, 512), (1.0e9, 0.99e9), 1.0e9)
+
+    def test_nodeset_from_the_second_run_at_a_range(self):
+        decks = []
+
+        def run(deck, name, directory, wanted):
+            decks.append((name, deck))
+            if name.startswith("ring_start"):
+                with open(os.path.join(directory, measure.OPERATING_RAW), "w") as handle:
+                    handle.write(RAW)
+            else:
+                time, clock, tail = self.square(1.0e9)
+                np.savetxt(os.path.join(directory, f"{name}.txt"),
+                           np.column_stack([time, clock, time, tail]))
+            return {}
+
+        with tempfile.TemporaryDirectory() as directory:
+            place = {"dir": directory, "header": "h", "netlist": "n", "vdd": 1.2}
+            ring = measure.Ring(place, setting=2)
+            with mock.patch.object(measure, "ngspice", run), \
+                    mock.patch.object(measure, "ring_deck", lambda *args: repr(args)):
+                ring(16, 512)
+                ring(12, 512)
+                ring(12, 768)
+                ring(16, 512, setting=3)
+        names = [name for name, _ in decks]
+        self.assertEqual(names, ["ring_r2_b16_c512", "ring_start_r2", "ring_r2_b12_c512",
+                                 "ring_r2_b12_c768", "ring_r3_b16_c512"])
+        self.assertIn("'xosc.tail': 0.77", decks[2][1])
+        self.assertIn("None)", decks[4][1])
+
+    def test_first_point_of_a_raw_file(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".raw") as handle:
+            handle.write(RAW)
+            handle.flush()
+            self.assertEqual(measure.read_first_point(handle.name), {"vdd": 1.2, "xosc.tail": 0.77})
+        with tempfile.NamedTemporaryFile("w", suffix=".raw") as handle:
+            handle.write(RAW.replace("0.77", "nan"))
+            handle.flush()
+            with self.assertRaises(measure.MeasureError):
+                measure.read_first_point(handle.name)
 
     def test_garbled_waveform_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt") as handle:

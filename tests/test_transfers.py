@@ -165,10 +165,10 @@ class Broken(unittest.TestCase):
             checked(row)
 
     def test_model_refuses_a_response_that_is_not_a_number(self):
-        transfers = loop.noise_transfers(parameters(), SIGMA)
-        with mock.patch.object(loop, "_response", return_value=complex("nan")):
-            with self.assertRaises(loop.ModelError):
-                transfers(1e6)
+        with mock.patch.object(loop, "integral_gain", return_value=float("nan")):
+            transfers = loop.noise_transfers(parameters(), SIGMA)
+        with self.assertRaises(loop.ModelError):
+            transfers(1e6)
 
 
 if __name__ == "__main__":
