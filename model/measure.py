@@ -246,10 +246,10 @@ class Ring:
     frequency by about an LSB.
 
     The held start makes each run's operating point take gmin or source
-    stepping, about half of a run's time. From the second run at a range on,
-    the runs carry a nodeset from one operating point at that range, which
-    converges in a few iterations. Band and code change it too little to
-    matter, but another range does not converge from it.
+    stepping, about half of a run's time. Every run carries a nodeset from
+    one such operating point at its range, found by a run of two time points,
+    and then converges in a few iterations. Band and code move the operating
+    point too little to matter, but another range does not converge from it.
     """
 
     def __init__(self, place, setting=None):
@@ -261,8 +261,6 @@ class Ring:
 
     def nodeset(self, setting, band, code, tail):
         if setting not in self.nodesets:
-            if not any(key[0] == setting for key in self.runs):
-                return None
             tag = "" if setting is None else f"r{setting}"
             name = f"ring_start_{tag}"
             ngspice(ring_deck(self.place, setting, band, code, tail, None), name, self.place["dir"], [])

@@ -449,7 +449,7 @@ class RingRuns(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.interpolate_line((256, 512), (1.0e9, 0.99e9), 1.0e9)
 
-    def test_nodeset_from_the_second_run_at_a_range(self):
+    def test_nodeset_from_one_start_at_each_range(self):
         decks = []
 
         def run(deck, name, directory, wanted):
@@ -473,10 +473,10 @@ class RingRuns(unittest.TestCase):
                 ring(12, 768)
                 ring(16, 512, setting=3)
         names = [name for name, _ in decks]
-        self.assertEqual(names, ["ring_r2_b16_c512", "ring_start_r2", "ring_r2_b12_c512",
-                                 "ring_r2_b12_c768", "ring_r3_b16_c512"])
-        self.assertIn("'xosc.tail': 0.77", decks[2][1])
-        self.assertIn("None)", decks[4][1])
+        self.assertEqual(names, ["ring_start_r2", "ring_r2_b16_c512", "ring_r2_b12_c512",
+                                 "ring_r2_b12_c768", "ring_start_r3", "ring_r3_b16_c512"])
+        for index in (1, 2, 3, 5):
+            self.assertIn("'xosc.tail': 0.77", decks[index][1])
 
     def test_first_point_of_a_raw_file(self):
         with tempfile.NamedTemporaryFile("w", suffix=".raw") as handle:
