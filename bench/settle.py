@@ -41,8 +41,8 @@ RING_STOP      = 18e-9
 RING_SETTLE    = 6e-9
 TAIL_GUESS     = measure.TAIL_GUESS
 LSB_GUESS      = 3.5e-4
-FIT_BELOW      = 14
-FIT_ABOVE      = 6
+FIT_BELOW      = 24
+FIT_ABOVE      = 16
 FIT_SPAN       = 64
 
 LOOP_STEP      = 2e-12
@@ -482,8 +482,11 @@ def settling_run(place):
     print(f"ring_tail_ff = {fit.capacitance() * 1e15:.1f}")
     print(f"sampler_gap_ps = {gap * 1e12:.2f}")
     print(f"reset_delay_ps = {params['reset_delay_s'] * 1e12:.1f}")
+    print(f"lag_ps = {(open_div - ref_path - ref_delay - SOURCE_EDGE / 2) * 1e12:.1f}")
     print(f"first_error_ps = {record['errors'][0] * 1e12:.1f}")
     print(f"cycles = {len(record['codes'])}")
+    if len(locked) == 0 or np.any(record["locked"][locked[0]:] == 0) or len(geared) == 0:
+        print("locked = 0")
     if len(geared) == 0:
         raise BenchError(f"the gear schedule never reached gear {LOCKED_GEAR} within {MAX_CYCLES} cycles")
     print(f"locked_gear_cycle = {geared[0]}")

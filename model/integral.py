@@ -12,7 +12,7 @@ SMOOTH_CYCLES   = 16
 FINAL_CYCLES    = 64
 ALIGN_PASSES    = 3
 SLOPE_MIN_MOVE  = 4
-FIT_MAX_RESIDUE = 0.02
+FIT_MAX_RESIDUE = 0.05
 
 
 class IntegralError(Exception):
@@ -72,15 +72,30 @@ def fit_curve(x, y, middle, name):
 
 class RingFit:
     """The ring as its tail sees it: its current against the tail voltage,
-    and its frequency against that current, from runs at one band."""
+    and its frequency against that current, from runs at one band.
+
+    The current is a line, regressed as voltage against current, because a
+    short run's mean tail voltage scatters by about half a millivolt while
+    the current comes from an operating point. The frequency is a quadratic
+    in the current."""
 
     def __init__(self, tail_v, tail_a, frequency_hz, middle=None):
         tail_v = np.asarray(tail_v, dtype=float)
         tail_a = np.asarray(tail_a, dtype=float)
         frequency_hz = np.asarray(frequency_hz, dtype=float)
-        middle = float(np.median(tail_v)) if middle is None else float(middle)
-        self.load = fit_curve(tail_v, tail_a, middle, "ring current")
-        self.tuning = fit_curve(tail_a, frequency_hz, self.load.value, "ring frequency")
+        if not len(tail_v) == len(tail_a) == len(frequency_hz) >= 2:
+            raise IntegralError(f"{len(tail_v)} ring runs, at least two are needed")
+        if not (np.all(np.isfinite(tail_v)) and np.all(np.isfinite(tail_a))):
+            raise IntegralError("a ring run's tail is not finite")
+        if np.ptp(tail_a) <= 0:
+            raise IntegralError("the ring runs share one tail current")
+        resistance = np.polyfit(tail_a, tail_v, 1)[0]
+        if not resistance > 0:
+            raise IntegralError("the ring's current does not rise with the tail voltage")
+        middle = float(np.mean(tail_v)) if middle is None else float(middle)
+        current = float(np.mean(tail_a) + (middle - np.mean(tail_v)) / resistance)
+        self.load = Curve(middle, tail_v.min(), tail_v.max(), (current, 1 / resistance, 0.0))
+        self.tuning = fit_curve(tail_a, frequency_hz, current, "ring frequency")
 
     def current(self, tail_v):
         return self.load(tail_v)

@@ -138,20 +138,32 @@ class RingFitTest(unittest.TestCase):
     tail = np.array([0.760, 0.766, 0.771, 0.775, 0.780])
 
     def current(self, tail):
-        return 640e-6 + 3.6e-3 * (tail - 0.77) + 0.03 * (tail - 0.77) ** 2
+        return 640e-6 + 3.6e-3 * (tail - 0.77)
 
     def frequency(self, current):
         return 1e9 + 1.2e12 * (current - 640e-6) - 8e13 * (current - 640e-6) ** 2
 
-    def test_quadratics_are_recovered(self):
+    def test_line_and_quadratic_are_recovered(self):
         current = self.current(self.tail)
         fit = integral.RingFit(self.tail, current, self.frequency(current), middle=0.77)
         self.assertAlmostEqual(fit.load.value, 640e-6, delta=1e-12)
         self.assertAlmostEqual(fit.load.slope, 3.6e-3, delta=1e-9)
-        self.assertAlmostEqual(fit.load.curvature, 0.03, delta=1e-6)
+        self.assertEqual(fit.load.curvature, 0)
         self.assertAlmostEqual(fit.tuning.slope, 1.2e12, delta=1e3)
         self.assertAlmostEqual(fit.tuning.curvature, -8e13, delta=1e8)
         self.assertAlmostEqual(float(fit.frequency(0.773)), self.frequency(self.current(0.773)), delta=1)
+
+    def test_scattered_tail_is_regressed_on_the_current(self):
+        current = np.array([620e-6, 630e-6, 640e-6, 650e-6, 660e-6])
+        scatter = np.array([0.5e-3, -0.5e-3, 0.5e-3, -0.5e-3, 0.0])
+        tail = 0.77 + (current - 640e-6) / 4e-3 + scatter
+        fit = integral.RingFit(tail, current, self.frequency(current), middle=0.77)
+        self.assertAlmostEqual(1 / fit.load.slope, 1 / 4e-3 + np.polyfit(current, scatter, 1)[0], delta=1e-6)
+        self.assertAlmostEqual(float(fit.current(0.77)), 640e-6 - np.mean(scatter) * fit.load.slope, delta=1e-9)
+
+    def test_falling_load_is_refused(self):
+        with self.assertRaises(integral.IntegralError):
+            integral.RingFit([0.78, 0.77, 0.76], [630e-6, 640e-6, 650e-6], [0.99e9, 1.0e9, 1.01e9])
 
     def test_two_points_give_a_line(self):
         fit = integral.RingFit([0.76, 0.78], [630e-6, 650e-6], [0.99e9, 1.01e9], middle=0.77)
