@@ -482,7 +482,7 @@ def settling_run(place):
     print(f"ring_tail_ff = {fit.capacitance() * 1e15:.1f}")
     print(f"sampler_gap_ps = {gap * 1e12:.2f}")
     print(f"reset_delay_ps = {params['reset_delay_s'] * 1e12:.1f}")
-    print(f"lag_ps = {(open_div - ref_path - ref_delay - SOURCE_EDGE / 2) * 1e12:.1f}")
+    print(f"lag_ps = {(open_div - record['times'][0]) * 1e12:.1f}")
     print(f"first_error_ps = {record['errors'][0] * 1e12:.1f}")
     print(f"cycles = {len(record['codes'])}")
     if len(locked) == 0 or np.any(record["locked"][locked[0]:] == 0) or len(geared) == 0:
