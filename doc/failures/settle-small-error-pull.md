@@ -1,0 +1,47 @@
+# Settling bench: the pump pulls small errors harder than the model
+
+At tt the integral agreement reads 19.94% against its limit of 20%
+(`signoff sim signoff/ovesta.toml settle --corner tt`, behavioural ring
+fitted to the extracted ring, every other block schematic). The DAC code
+follows the model exactly for the first 37 cycles of gear 2, from the preset
+498 to 507, and the bench reads a latency of 2 cycles from the first move and
+0.2513 LSB per decision in gear 2. The two part at the first crossing, where
+the run's phase error reaches the sampler's threshold at cycle 34 and the
+model's at cycle 37. From there the limit cycle of gear 2 and the four
+reversals of each later gear fall on different cycles.
+
+## 1. Cause
+
+Over the first cycles, with errors of 500 to 900 ps, run and model agree
+within 3%. They part as the error falls to tens of picoseconds. The table
+gives the phase error at the detector inputs of run and model at the same
+codes.
+
+| Cycle | Code | Run | Model |
+|---|---|---|---|
+| 0 | 498 | 890.1 ps | 890.1 ps |
+| 3 | 498 | 519.1 ps | 507.7 ps |
+| 10 | 500 | 154.8 ps | 167.5 ps |
+| 20 | 503 | 41.3 ps | 61.2 ps |
+| 26 | 504 | 16.4 ps | 34.8 ps |
+| 33 | 506 | 1.5 ps | 12.5 ps |
+
+Read from the behavioural oscillator's integrated phase, which carries no
+interpolation error, the run's error at code 504 falls from 20.3 to 13.4 ps
+by a factor of 0.65 to 0.68 a cycle, while the model's 1/(1 + β_up) is 0.81.
+With the ring's free drift at code 504 taken as 6.8 ps a cycle (2.5 LSB
+below the lock code of the deck with the pump idle), a straight line through
+the pump's net pull at cycles 24 and 27 gives 0.33 of the error plus 3.3 ps a
+cycle, against the model's 0.24 of the error plus 0.4 ps.
+The tail's excursion over a cycle, which is proportional to the net charge,
+is 57 mV·ps per ps of error at errors of 15 to 20 ps and 38 mV·ps at 150 to
+900 ps. So the PFD and pump deliver about 1.4 times the charge per ps of
+error near lock that their DC currents give, with a standing push of about
+one LSB. The model takes β from the DC currents at the lock tail, and it
+underestimates the proportional gain where the loop spends its time in lock.
+
+## 2. Fix
+
+None in this bench. The figure is recorded as it is, with 0.06% to spare.
+The pump's net charge against a small input offset (0 to 50 ps) on the
+detector deck would give the model the gain that the loop sees near lock.
