@@ -36,6 +36,9 @@ PROBE_EDGE     = 10.5e-9
 PROBE_STOP     = 12e-9
 GATE_DELAY     = 2e-9
 
+# The ring runs are 18 ns against the model bench's 30 ns, to fit the bench's
+# time. Each starts tail from the band's earlier runs, which keeps the kick
+# on pbias small.
 RING_STEP      = 20e-12
 RING_STOP      = 18e-9
 RING_SETTLE    = 6e-9
@@ -47,8 +50,9 @@ FIT_SPAN       = 64
 
 LOOP_STEP      = 2e-12
 LOOP_MAX_STEP  = 100e-12
+
+# div_raw edges of about 40 ps from 10 to 90%, near the divider's own
 SHARPNESS      = 70
-LOOP_OPTIONS   = ""
 
 BAND_LINES     = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
 LOGIC_LINES    = CONTROL_LINES + ["pump_enable", "locked", "gear3", "gear2", "gear1", "gear0", "done"]
@@ -206,6 +210,9 @@ def fit_runs(ring, setting, band):
     mid-code run, a secant through it, then runs below and above the secant's
     code that span the settling run's start."""
     middle, _ = ring(setting, band, MIDDLE_CODE)
+
+    # LSB_GUESS, the DAC's step as a fraction of the frequency, only places
+    # the first run
     first = int(np.clip(round(MIDDLE_CODE + (TARGET_HZ / middle - 1) / LSB_GUESS), FIT_BELOW, 1023 - FIT_ABOVE))
     if first != MIDDLE_CODE:
         frequency, _ = ring(setting, band, first, ring.level(setting, band, first))
@@ -379,10 +386,13 @@ def settle_deck(place, setting, code, fit, tail, ref_delay, stop, vvp, probe=Fal
         f".ic v(xosc.dphase)={phase:.9f}",
         f".ic v(xcore.xpump.dump)={tail:.5f}",
         ".ic v(xcore.xpfd.br)={vdd} v(xcore.xpfd.bd)={vdd}",
-        f".option method=trap {LOOP_OPTIONS}",
+        ".option method=trap",
         ".control",
         f"save {' '.join(LOOP_VECTORS)} {state} v(done) {analog}",
         "stop when v(done) > 0.5",
+        # d_cosim holds trtol at 1. A 100 ps maximum step kept the divided
+        # phase within 2 ps of a 20 ps run over 10 cycles with 60% fewer
+        # points, while trtol at 7 let it drift by 30 ps.
         f"tran {LOOP_STEP:g} {stop:.6e} 0 {LOOP_MAX_STEP:g}",
         f"wrdata loop.txt {' '.join(LOOP_VECTORS)}",
         f"wrdata state.txt {state}",
