@@ -2,8 +2,6 @@
 # integral.py    Behavioural ring fit and the integral path's agreement
 # ============================================================================
 
-import math
-
 import numpy as np
 
 from . import loop
