@@ -9,7 +9,7 @@ from . import loop
 SMOOTH_CYCLES   = 16
 FINAL_CYCLES    = 64
 ALIGN_PASSES    = 3
-SLOPE_MIN_MOVE  = 4
+SLOPE_MIN_MOVE  = 0.5
 FIT_MAX_RESIDUE = 0.05
 
 
@@ -158,7 +158,9 @@ def gear_slopes(codes, early, gears, latency):
     code against the running sum of the decisions that reached it. gears
     holds the gear of the update that each cycle's code shows. Only gears
     whose decisions sum to a span of at least SLOPE_MIN_MOVE LSB at their
-    nominal step are read, because the delta-sigma's dither hides less."""
+    nominal step are read, because the delta-sigma's dither hides less. In
+    a settling run from 8 LSB off that leaves gears 2 and 4, since gears 5
+    and 6 last only a few limit cycles."""
     codes = np.asarray(codes, dtype=float)
     gears = np.asarray(gears, dtype=int)
     steps = np.where(np.asarray(early, dtype=bool), -1.0, 1.0)
