@@ -40,6 +40,25 @@ error near lock that their DC currents give, with a standing push of about
 one LSB. The model takes β from the DC currents at the lock tail, and it
 underestimates the proportional gain where the loop spends its time in lock.
 
+The same runs at ss and ff, which the row does not read, part the same way.
+The table gives the figures of each corner.
+
+| Corner | Range, band | Gap | Agreement | Locked at cycle | Locked gear at cycle |
+|---|---|---|---|---|---|
+| tt | 2, 12 | 2.59 ps | 19.94% | 256 | 95 |
+| ss | 3, 4 | 5.22 ps | 30.78% | 256 | 91 |
+| ff | 1, 10 | 0.72 ps | 21.68% | 256 | 109 |
+
+Each read a latency of 2 cycles and 0.252 LSB per decision in gear 2. At ss
+the run's error at cycle 24 is 14.0 ps against the model's 34.3 ps. The
+agreement of these runs was also computed outside the bench with the
+bench's own comparison and the parameters it printed. With the model's
+reset term removed it reads 22.77% at tt, 30.78% at ss and 21.68% at ff, and
+with both pump gains raised by 1.4 times it reads 12.92%, 27.22% and 14.45%,
+so the figure is not a smooth function of either and neither explains ss.
+The ss and ff runs are `signoff sim signoff/ovesta.toml settle --corner ss`
+and `--corner ff` with the same revision of the bench.
+
 ## 2. Fix
 
 None in this bench. The figure is recorded as it is, with 0.06% to spare.
