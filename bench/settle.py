@@ -112,6 +112,7 @@ def ring_deck(place, setting, band, code, tail):
         "xosc " + " ".join(nodes) + " pll_oscillator",
         "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
         "Cload clk_out 0 200f",
+        "* start in the differential mode, tail and dump at the running level",
         ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"
         " v(xosc.outp)=0.6 v(xosc.outn)=0",
         f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
@@ -246,7 +247,8 @@ def lock_code(runs):
 
 def ring_model(place, setting, runs, code):
     """The behavioural ring fitted to the runs, and the loop parameters at
-    the lock code with the pump's currents on the same tail."""
+    the lock code with the pump's currents on the same tail, all but the
+    latency, the sampler's gap and the reset delay."""
     codes = sorted(runs)
     cases = {f"c{index}": (value, "idle", runs[value][1]) for index, value in enumerate(codes)}
     tail = float(np.interp(code, codes, [runs[value][1] for value in codes]))
@@ -281,9 +283,6 @@ def ring_model(place, setting, runs, code):
         "dac_lsb_a":        float(slope_a),
         "dac_lsb_hz":       lsb_hz,
         "gear_k":           LOCKED_GEAR,
-        "latency_cycles":   1,
-        "sampler_offset_s": 0.0,
-        "reset_delay_s":    0.0,
     }
     return fit, params, tail
 
@@ -442,12 +441,13 @@ def cycle_records(place, period):
         "codes": dac_codes(lines, instants, threshold),
         "locked": samples(state["time"], state["locked"], instants, threshold),
         "gear_lines": gear,
-        "tail": columns["tail"],
     }
 
 
 def settling_run(place):
     started = time.time()
+
+    # preset and the fitted ring
     ring = Ring(place)
     setting = choose_range(ring)
     band = choose_band(ring, setting)
@@ -457,6 +457,7 @@ def settling_run(place):
     code = int(round(lock)) + PRESET_OFFSET
     start_tail = float(np.interp(code, sorted(runs), [runs[value][1] for value in sorted(runs)]))
 
+    # model parameters not in the fit
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
     params["reset_delay_s"] = (widths["up_width_s"] + widths["dn_width_s"]) / 2
@@ -466,6 +467,7 @@ def settling_run(place):
     model_loop.check_parameters(params)
     measured = time.time()
 
+    # settling run from the preset, 1 ns late at the detectors
     vvp = compile_logic(place, setting, band, code)
     open_div, ref_path = probe_edges(place, setting, code, fit, start_tail, vvp)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
@@ -478,6 +480,7 @@ def settling_run(place):
     record = cycle_records(place, period)
     ran = time.time()
 
+    # lock and gear schedule
     locked = np.nonzero(record["locked"] == 1)[0]
     geared = np.nonzero(record["gear_lines"] == LOCKED_GEAR)[0]
     print(f"settle_range = {setting}")
@@ -507,7 +510,8 @@ def settling_run(place):
         raise BenchError(f"locked fell again after cycle {locked[0]}")
     print("locked = 1")
 
-    # the update shown at cycle c used the gear read half a cycle before edge c
+    # integral agreement; the update shown at cycle c used the gear read half
+    # a cycle before edge c
     gears = np.concatenate([[GEARS[0]], record["gear_lines"][:-1]])
     result = integral.compare(params, {"codes": record["codes"], "early": record["early"], "gears": gears},
                               code, lock, record["errors"][0], GEARS)
@@ -515,7 +519,8 @@ def settling_run(place):
     print(f"model_latency_cycles = {params['latency_cycles']}")
     for gear, slope in result["slopes"].items():
         print(f"slope_gear{gear}_lsb = {slope:.4f}")
-        print(f"slope_gear{gear}_k = {-np.log2(slope):.2f}" if slope > 0 else f"slope_gear{gear}_k = -1")
+        if slope > 0:
+            print(f"slope_gear{gear}_k = {-np.log2(slope):.2f}")
     print(f"settle_cycles = {result['settle_cycles']}")
     print(f"final_code = {result['final_code']:.2f}")
     print(f"model_lock_code = {result['model_lock_code']:.2f}")
