@@ -149,6 +149,16 @@ module settle_cosim #(
         release core.integral.error;
         release core.integral.code;
         release core.integral.msb;
+
+        // The lock window starts from the running count two edges in, as it
+        // does when the sequencer enters tracking. Started at time 0 it would
+        // count the synchroniser's empty stages and read short.
+        force core.lock_start = core.divided;
+        force core.lock_cycle = 7'd0;
+        repeat (2) @(posedge inputs[2]);
+        #0.1;
+        release core.lock_start;
+        release core.lock_cycle;
     end
 
 endmodule
