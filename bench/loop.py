@@ -18,7 +18,7 @@ from netlist import device_count  # noqa: E402
 from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
                       rising_edges)
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
-from model.spur import SpurError, spur_dbc  # noqa: E402
+from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 
 REFERENCE_HZ  = 125e6
 RATIO         = 8
@@ -450,6 +450,9 @@ def closed_loop(place):
     if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
         raise BenchError("the spur record reaches back before the lock window")
     spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
+    fraction = dsm_fraction(result["codes"][-LOCK_WINDOW:])
+    half_tone = tone_level(record, RATIO, 0.5, LOCK_WINDOW)
+    fraction_tone = tone_level(record, RATIO, fraction, LOCK_WINDOW, search=1)
     mismatch = step_mismatch(params, result["errors"], code - lock_code)
 
     ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
@@ -459,6 +462,9 @@ def closed_loop(place):
     print(f"final_code = {result['codes'][-1]}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_harmonic = {harmonic}")
+    print(f"tone_half_ref_dbc = {half_tone:.2f}")
+    print(f"dsm_fraction = {fraction:.4f}")
+    print(f"tone_fraction_dbc = {fraction_tone:.2f}")
     print(f"step_mismatch_pct = {mismatch:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"devices = {count_devices(place)}")
