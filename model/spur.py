@@ -106,7 +106,7 @@ def tone_level(edges, ratio, fraction, cycles=32, search=0):
         raise SpurError(f"a tone at {folded:.4f} of the reference lies within one bin of the carrier")
     phase = record_phase(edges, ratio, cycles)
     bins = np.linspace(lowest, highest, int(round(16 * (highest - lowest))) + 1)
-    amplitude = max(fitted_amplitude(phase, place / (cycles * ratio), ratio) for place in bins)
+    amplitude = max(fitted_amplitude(phase, position / (cycles * ratio), ratio) for position in bins)
     return 20 * np.log10(max(amplitude / 2, 1e-30))
 
 

@@ -99,8 +99,8 @@ def clock_wave(time, rise):
     """A 1 GHz clock with Gaussian-filtered edges, rise being the 10-90% time.
     Rising edges sit at FIRST_EDGE plus whole periods."""
     scale = 2 * 0.906194 / rise
-    place = np.mod(time, PERIOD)
-    return 0.5 * (erf(scale * (place - FIRST_EDGE)) - erf(scale * (place - FIRST_EDGE - PERIOD / 2)))
+    within = np.mod(time, PERIOD)
+    return 0.5 * (erf(scale * (within - FIRST_EDGE)) - erf(scale * (within - FIRST_EDGE - PERIOD / 2)))
 
 
 def grid_edges(rise, steps):
