@@ -40,6 +40,35 @@ def print_parameters(params, preset):
         print(f"{name} = {form.format(value)}")
 
 
+def print_lock(scan):
+    """Lock time of each start and of each group, worst over the lock code's
+    offsets, with the offset that sets each group's figure."""
+    for offset, cases in scan.items():
+        line = ", ".join(f"{name} {'none' if value is None else f'{value * 1e6:.3f}'}"
+                         for name, value in cases.items())
+        print(f"lock at {offset:+.1f} LSB (us): {line}")
+
+    starts = next(iter(scan.values())).keys()
+    for name in starts:
+        times = [cases[name] for cases in scan.values()]
+        if all(value is not None for value in times):
+            print(f"lock_{name}_us = {max(times) * 1e6:.3f}")
+
+    for group, figure in (("preset", "lock"), ("calibration", "lock_calibration")):
+        worst = loop.worst_lock(scan, group)
+        if worst is None:
+            unlocked = sorted({f"{name} at {offset:+.1f} LSB" for offset, cases in scan.items()
+                               for name, value in cases.items()
+                               if name.startswith(group + "_") and value is None})
+            print(f"model: no lock within {loop.LOCK_RUN_CYCLES} cycles from {', '.join(unlocked)}, "
+                  f"so {figure}_us is not printed", file=sys.stderr)
+            continue
+        seconds, offset, name = worst
+        print(f"{figure}_us = {seconds * 1e6:.3f}")
+        print(f"{figure}_offset_lsb = {offset:+.1f}")
+        print(f"{figure}_us is set by {name} with the lock code {offset:+.1f} LSB from the measured one")
+
+
 def jitter_estimate(place, params, preset, lag):
     """Jitter at the bang-bang gain of its own total, at the preset, with the
     edges of the buffers, divider and detectors."""
@@ -92,16 +121,8 @@ def main():
     residual = loop.calibration_residual_lsb(params)
     print(f"calibration_residual_lsb = {residual:.1f}")
     print(f"calibration_residual_pct = {100 * residual * params['dac_lsb_hz'] / params['f_out_hz']:.3f}")
-    cases = loop.lock_cases(params, lock_code=preset["lock_code"])
-    for name, value in cases.items():
-        if value is not None:
-            print(f"lock_{name}_us = {value * 1e6:.3f}")
-    unlocked = [name for name, value in cases.items() if value is None]
-    if unlocked:
-        print(f"model: no lock within {loop.LOCK_RUN_CYCLES} cycles from {', '.join(unlocked)}, "
-              "so lock_us is not printed", file=sys.stderr)
-    else:
-        print(f"lock_us = {max(cases.values()) * 1e6:.3f}")
+    scan = loop.lock_scan(params, lock_code=preset["lock_code"])
+    print_lock(scan)
     print(f"model_cpu_seconds = {cpu_seconds() - measured_cpu:.0f}")
 
     # random jitter at tt alone, where its rows are read

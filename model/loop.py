@@ -29,6 +29,8 @@ SEARCH_STEP_LSB     = 64
 CODE_WINDOW_CYCLES  = 1024
 PULL_IN_CYCLES      = 32
 LOCK_RUN_CYCLES     = 2048
+LOCK_OFFSET_STEPS   = 5
+LOCK_OFFSET_LSB     = 0.1
 NOISELESS_CYCLES    = 1536
 NOISELESS_FRACTIONS = 16
 
@@ -299,13 +301,49 @@ def lock_cases(params, lock_code=LOCK_CODE, preset_error_s=PRESET_ERROR,
     return times
 
 
-def lock_time_s(params, **settings):
-    """The worst lock time over the preset and calibration starts, or None
-    when one of them never locks."""
-    times = lock_cases(params, **settings)
-    if any(value is None for value in times.values()):
-        return None
-    return max(times.values())
+def lock_offsets(steps=LOCK_OFFSET_STEPS, step_lsb=LOCK_OFFSET_LSB):
+    """Offsets of the lock code in LSB, from -steps to +steps steps."""
+    return [round(step * step_lsb, 6) for step in range(-steps, steps + 1)]
+
+
+def lock_scan(params, lock_code=LOCK_CODE, offsets=None, **settings):
+    """The lock cases at each offset of the lock code, as {offset: cases}.
+
+    The block runs place the lock code's fraction to about 0.2 LSB only, and
+    the noiseless lock time swings with that fraction, so every start is run
+    with the lock code moved over the whole LSB around the measured one.
+    """
+    if offsets is None:
+        offsets = lock_offsets()
+    if not offsets:
+        raise ModelError("the lock scan needs at least one offset")
+    return {offset: lock_cases(params, lock_code=lock_code + offset, **settings) for offset in offsets}
+
+
+def worst_lock(scan, group):
+    """The worst lock time over the offsets of the starts named group_*, as
+    (seconds, offset, start), or None when one of them never locks."""
+    worst = None
+    found = False
+    for offset, cases in scan.items():
+        for name, value in cases.items():
+            if not name.startswith(group + "_"):
+                continue
+            found = True
+            if value is None:
+                return None
+            if worst is None or value > worst[0]:
+                worst = (value, offset, name)
+    if not found:
+        raise ModelError(f"the lock scan has no {group} start")
+    return worst
+
+
+def lock_time_s(params, group="preset", **settings):
+    """The worst lock time of one group of starts over the lock code's
+    offsets, or None when one of its runs never locks."""
+    worst = worst_lock(lock_scan(params, **settings), group)
+    return None if worst is None else worst[0]
 
 
 # ----------------------------------------------------------------------------
