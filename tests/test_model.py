@@ -2,6 +2,9 @@
 # test_model.py    Known-answer tests of the loop model
 # ============================================================================
 
+import contextlib
+import importlib.util
+import io
 import math
 import os
 import sys
@@ -16,6 +19,25 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import loop, measure, rtl  # noqa: E402
 
 PERIOD = 8e-9
+
+
+def model_bench():
+    """The model bench's script, loaded as a module."""
+    path = os.path.join(os.path.dirname(__file__), "..", "bench", "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def figures(text):
+    """The "name = number" lines of a bench's output."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
 
 
 def parameters(**changes):
@@ -269,12 +291,104 @@ class Linear(unittest.TestCase):
 
 class LockTime(unittest.TestCase):
 
-    def test_worst_case_is_the_largest(self):
+    def test_calibration_start_is_the_slowest(self):
         params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
         cases = loop.lock_cases(params)
         self.assertTrue(all(value is not None for value in cases.values()))
-        self.assertEqual(loop.lock_time_s(params), max(cases.values()))
         self.assertGreater(cases["calibration_fast"], cases["preset_lag_fast"])
+
+    def test_offsets_span_one_lsb(self):
+        offsets = loop.lock_offsets()
+        self.assertEqual(len(offsets), 11)
+        self.assertEqual(offsets[0], -0.5)
+        self.assertEqual(offsets[-1], 0.5)
+        self.assertIn(0.0, offsets)
+        self.assertIn(0.3, offsets)
+        self.assertEqual(loop.lock_offsets(2, 0.25), [-0.5, -0.25, 0.0, 0.25, 0.5])
+
+    def test_scan_moves_the_lock_code(self):
+        params = parameters(dac_lsb_hz=200e3)
+        codes = []
+
+        def record(params, lock_code=loop.LOCK_CODE, **settings):
+            codes.append(lock_code)
+            return {"preset_lag_fast": 1e-6, "calibration_fast": 2e-6}
+
+        with mock.patch.object(loop, "lock_cases", record):
+            loop.lock_scan(params, lock_code=540.5)
+        self.assertEqual(len(codes), 11)
+        for code, expected in zip(codes, np.arange(540.0, 541.05, 0.1)):
+            self.assertAlmostEqual(code, expected)
+        with self.assertRaises(loop.ModelError):
+            loop.lock_scan(params, offsets=[])
+
+    def test_preset_figure_is_the_worst_over_offsets(self):
+        params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
+        scan = loop.lock_scan(params, lock_code=540.45)
+        presets = [(value, offset) for offset, cases in scan.items()
+                   for name, value in cases.items() if name.startswith("preset_")]
+        seconds, offset, name = loop.worst_lock(scan, "preset")
+        self.assertEqual(seconds, max(value for value, _ in presets))
+        self.assertEqual(scan[offset][name], seconds)
+        self.assertTrue(name.startswith("preset_"))
+        self.assertEqual(loop.lock_time_s(params, lock_code=540.45), seconds)
+
+        # never below the figure at the measured lock code alone
+        measured = loop.lock_cases(params, lock_code=540.45)
+        self.assertGreaterEqual(seconds, max(value for key, value in measured.items()
+                                             if key.startswith("preset_")))
+
+    def test_calibration_figure_is_its_own(self):
+        params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
+        scan = loop.lock_scan(params, lock_code=540.45)
+        seconds, offset, name = loop.worst_lock(scan, "calibration")
+        self.assertTrue(name.startswith("calibration_"))
+        self.assertEqual(seconds, max(cases[start] for cases in scan.values()
+                                      for start in ("calibration_fast", "calibration_slow")))
+        self.assertEqual(loop.lock_time_s(params, group="calibration", lock_code=540.45), seconds)
+        self.assertGreater(seconds, loop.lock_time_s(params, lock_code=540.45))
+        with self.assertRaises(loop.ModelError):
+            loop.worst_lock(scan, "search")
+
+    def test_a_start_that_never_locks_gives_no_figure(self):
+        scan = {-0.1: {"preset_lag_fast": 1e-6, "calibration_fast": 2e-6},
+                0.0:  {"preset_lag_fast": None, "calibration_fast": 2.5e-6},
+                0.1:  {"preset_lag_fast": 4e-6, "calibration_fast": 2e-6}}
+        self.assertIsNone(loop.worst_lock(scan, "preset"))
+        self.assertEqual(loop.worst_lock(scan, "calibration"), (2.5e-6, 0.0, "calibration_fast"))
+
+        # a run too short for the locked gear never locks
+        params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
+        self.assertIsNone(loop.lock_time_s(params, offsets=[0.0], cycles=150))
+
+    def test_bench_leaves_out_a_figure_that_never_locks(self):
+        bench = model_bench()
+        scan = {0.0: {"preset_lag_fast": None, "calibration_fast": 2.5e-6},
+                0.1: {"preset_lag_fast": 1e-6, "calibration_fast": 2.75e-6}}
+        out = io.StringIO()
+        err = io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            bench.print_lock(scan)
+        printed = figures(out.getvalue())
+        self.assertNotIn("lock_us", printed)
+        self.assertNotIn("lock_preset_lag_fast_us", printed)
+        self.assertEqual(printed["lock_calibration_us"], 2.75)
+        self.assertEqual(printed["lock_calibration_offset_lsb"], 0.1)
+        self.assertIn("preset_lag_fast at +0.0 LSB", err.getvalue())
+
+    def test_bench_prints_the_worst_and_its_offset(self):
+        bench = model_bench()
+        scan = {-0.1: {"preset_lag_fast": 1.5e-6, "preset_lead_slow": 2.25e-6, "calibration_slow": 2e-6},
+                0.0:  {"preset_lag_fast": 2e-6, "preset_lead_slow": 1e-6, "calibration_slow": 3.5e-6}}
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            bench.print_lock(scan)
+        printed = figures(out.getvalue())
+        self.assertEqual(printed["lock_us"], 2.25)
+        self.assertEqual(printed["lock_offset_lsb"], -0.1)
+        self.assertEqual(printed["lock_preset_lag_fast_us"], 2.0)
+        self.assertEqual(printed["lock_calibration_us"], 3.5)
+        self.assertEqual(printed["lock_calibration_offset_lsb"], 0.0)
 
     def test_calibration_residual(self):
         params = parameters(dac_lsb_hz=200e3)
