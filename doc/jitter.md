@@ -101,7 +101,9 @@ The operating point was range 2, band 12 and DAC code 509 (lock code
 The loop had kvco 1.19 MHz/uA, a DAC LSB of 0.288 uA (342 kHz), β of 0.241
 (UP) and 0.239 (DN), and the sampler's threshold 2.59 ps later than the PFD's
 zero. The same run gave a phase margin of 60.8 degrees, a bandwidth of
-6.19 MHz and a lock time of 2.33 us. The ring's terms and the bias flicker
+6.19 MHz and a lock time of 2.02 us from the preset starts (3.19 us from
+calibration's worst residual), each the worst over lock codes within 0.5 LSB
+of the measured one. The ring's terms and the bias flicker
 hold the total above its 4 ps design target, but within the specification's
 10 ps and its 8 ps stretch (`doc/failures/model-jitter-budget.md`). The
 figure `doc/jitter_by_source.png` shows the output phase noise by source and
