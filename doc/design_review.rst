@@ -419,3 +419,173 @@ The runs of this stage found the faults below in the plan, beyond those above.
      - ``signoff sim bench/crossings.toml output_buffer --corner
        ss_cold_bcs`` (5.1 mV), ``output_buffer`` at tt, ss and ff, and the
        ``loop`` bench at tt, ss and ff.
+
+5. Findings on the first release
+================================
+
+These findings come from a repeat of CI in a clean clone, from a reading of
+the netlists, benches, model, RTL, C library and open list, from the loop
+model and the spur measurement worked by hand and on synthetic inputs, and
+from the RTL run in Icarus. Findings 42 to 46 come from a reading of the
+changed plan. Rows 33 to 37 and 44 to 46 belong to the circuits' next stage
+and each has its line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - ``.ci/run`` took 83.1 minutes and 7.49 CPU-hours, which a 2-core
+       machine can't finish within CI's 120 minutes.
+     - high
+     - ``loop`` in 64 cycles from a preset of fewer ring runs, the gear
+       schedule in ``settle`` on a behavioural ring, the jitter estimate at
+       tt alone, every bench cut to what its rows read, and sweeps as make
+       targets.
+     - @@29@@
+   * - 30
+     - The spur was read from interpolated edge times with no check of its
+       convergence, and the ff spur (-53 dBc) was not explained by the
+       sampler-to-PFD gap.
+     - medium
+     - A convergence and floor target, the tones at f_ref / 2 and at the
+       delta-sigma's fraction printed beside the spur, and the ff spur's
+       source found.
+     - ``tests/test_spur.py`` (classes ``Grid``, ``Tones`` and
+       ``Fraction``, the grid case against an independent 8-point DFT);
+       @@30@@ the source of the ff spur, the skew between the pump's UP and
+       DN switches during each reset, in
+       ``doc/failures/loop-spur-ff.md``, from copies of the ``loop`` decks at
+       ff.
+   * - 31
+     - ``model_agreement`` can't see the integral path: the model with that
+       path removed, doubled, reversed or three times as late still reads
+       within 20%.
+     - high
+     - Own row ``integral_agreement`` from the ``settle`` bench's code
+       trajectory against the model, which takes the measured
+       sampler-to-PFD gap.
+     - ``tests/test_integral.py`` (two cycles more latency reads 52.5%,
+       twice the integral gain 103%); row ``integral_agreement`` at tt
+       (``settle`` bench, 23.06% in its own run, listed in
+       ``signoff/pending``); ``tests/test_model.py``
+       ``test_loop_settles_at_the_sampler_gap``.
+   * - 32
+     - No known-answer test of the model's tail, decision and DAC noise
+       transfers.
+     - medium
+     - Tests against the closed forms.
+     - ``tests/test_transfers.py``, at Ki near zero and Kp = 0.25 for the
+       tail, and D = 2 and 4 for the decision and DAC transfers, with
+       missing keys and NaN failing. Dropping the 2 pi, f_ref for f_out,
+       2^-(k-1) for 2^-k and D + 1 each failed a test when tried on a
+       scratch copy.
+   * - 33
+     - The DAC's carries have a sigma of about 0.85 LSB, so most samples
+       hold a negative step.
+     - high
+     - 63 segments of 16 LSB and 4 binary bits, sigma at most 0.18 LSB.
+     - None yet; row ``dac_min_step_mismatch`` (pending).
+   * - 34
+     - Gate-switched DAC sources give -6.1 to +7.8 fC a step and 1.2 mW
+       of overhead.
+     - high
+     - Static gates on ``pbias``, current steered to ``tail`` or a dump.
+     - None yet; pending ``dac_glitch_corners`` and
+       ``dac_overhead_power``.
+   * - 35
+     - Ring flicker and bias noise at 6 MHz of bandwidth hold the jitter at
+       6 ps.
+     - medium
+     - About 9.5 MHz of bandwidth, matched ring edges, the bias filter's
+       best attempt.
+     - None yet; pending ``jitter_budget``.
+   * - 36
+     - Sampler and PFD zeros differ by +5.22 ps at ss and up to 10.89 ps
+       over samples.
+     - medium
+     - The sampler's pair and the kit buffers run in the loop, or the
+       decision taken from the PFD's flip-flops.
+     - None yet; rows ``detector_gap`` and
+       ``detector_gap_temperature_ends`` and pending
+       ``detector_gap_mismatch``.
+   * - 37
+     - ``tail`` sits at 0.867 V at 1000 MHz at ss, -40 C with best-case
+       passives.
+     - medium
+     - Calibration and the bank keep it at or below 0.85 V.
+     - None yet; pending ``ring_tail_cold_bcs``.
+   * - 38
+     - A ratio write during the bias wait skipped the rest of the wait.
+     - high
+     - A bias-settled flag; a full wait after any restart before it is set.
+     - ``logic`` cases ``ratio_write_in_wait_search`` and
+       ``ratio_write_in_wait_manual``; row ``logic_bench``.
+   * - 39
+     - STATUS kept ``locked``, ``done`` and ``failed`` for two cycles
+       after a ratio write.
+     - medium
+     - Cleared in the ratio-request branch and when ``enable`` clears.
+     - ``logic`` case ``status_after_ratio_write`` on a bus that issues
+       back-to-back transfers, and the library cases
+       ``library_wait_after_ratio_write`` and
+       ``library_wait_after_failure_and_ratio_write``.
+   * - 40
+     - The reset test's output list left out ``dac_msb``.
+     - medium
+     - The list is read from the module's own port list.
+     - ``logic`` reset test over 11 ports and 55 bits
+       (``tests/logic/port_list.py``, tested in
+       ``tests/test_logic_plant.py``); row ``logic_reset``.
+   * - 41
+     - Lines of ``signoff/pending`` and the datasheet claimed more than
+       their notes.
+     - medium
+     - A row is out of reach only with three recorded attempts aimed at it,
+       and every figure names its run.
+     - The open list, README and datasheet were read against the notes
+       that they name and corrected at this stage (``jitter_budget``,
+       ``detector_gap_mismatch``, ``dac_overhead_power``,
+       ``dac_span_alpha``, ``bias_range_ratio``, and
+       ``dac_line_margin_range3`` with its run in
+       ``doc/failures/current_dac-line-margin-range3.md``).
+   * - 42
+     - A transistor run handed over in lock from a behavioural fit keeps
+       the fit's error for its whole length.
+     - high
+     - The transistor run's code comes from the extracted ring's own runs
+       at that corner.
+     - @@42@@
+   * - 43
+     - The settling run from calibration's residual needs 680 to 960
+       cycles, and a 64-cycle transistor run may fit alone.
+     - high
+     - One transistor run of 64 cycles if it fits; the settling run from
+       the preset codes 8 LSB off in gear 2, 64 cycles past lock.
+     - @@43@@
+   * - 44
+     - The DAC's steering needs drivers of both phases and a dump holder,
+       which the device budget did not hold.
+     - high
+     - Local drivers, the dump held by the pump's follower, 0.4 mW.
+     - None yet; pending ``dac_overhead_power``.
+   * - 45
+     - The 1 ns lag's first UP pulses raise ``tail`` beyond the pump's
+       benched 0.85 V.
+     - medium
+     - The loop prints the peak of ``tail`` in those pulses, and the pump
+       and DAC are benched up to it.
+     - @@45@@
+   * - 46
+     - A 1.16 spread of beta gives 1.22 of bandwidth, and per-sign gains
+       put beta = 0.38 near 8 MHz.
+     - medium
+     - Beta as the mean of the UP and DN gains, at most 0.42; bandwidth at
+       the noiseless and the noisy bang-bang gain.
+     - None yet; the ``model`` bench prints phase margin and bandwidth at
+       the noiseless bang-bang gain only (pending ``bandwidth_noisy_gain``).

@@ -2,7 +2,11 @@
 
 The loop model runs the whole gear schedule from two kinds of start: the
 preset code within 1 LSB with a 1 ns phase error, and calibration's worst
-residual with no phase error. `lock_us` is the worse of the two.
+residual with no phase error. `lock_us` was the worse of the two when this
+note was written. It now holds the preset starts alone, which the
+specification's row names, and the calibration starts give
+`lock_calibration_us` for the own row `lock_time_calibration`
+(`doc/failures/model-lock-time-fraction.md`).
 
 With a residual of 2% of the output frequency, the model took 4.2 us at tt,
 4.9 us at ss and 3.8 us at ff to lock, against a limit of 3 us. From the
