@@ -230,8 +230,12 @@ plan.
      - The DAC stage of calibration counts over 1024 cycles, so the residual
        is at most half an MSB step plus 0.1%; the model runs the whole
        schedule from it.
-     - Row ``lock_time`` (``model`` bench); logic calibration cases check the
-       residual; ``doc/failures/loop-calibration-lock-time.md``.
+     - Own row ``lock_time_calibration`` (``model`` bench, calibration's
+       worst residual, worst over lock codes within 0.5 LSB of the measured
+       one; missed and listed in ``signoff/pending``), beside the
+       specification's ``lock_time`` from the preset starts; logic
+       calibration cases check the residual;
+       ``doc/failures/loop-calibration-lock-time.md``.
    * - 25
      - A noiseless locked loop can hold ``early`` for 13 to 18 cycles.
      - high
