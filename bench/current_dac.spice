@@ -41,11 +41,11 @@ Vtail  tail 0 dc 0.7 ac 1
 
 * Every line follows the code on Vcode in op, dc and ac. In the transient,
 * Vramp moves each line that differs from Vcode to Vnext at 2 ns and back at
-* 22 ns, with the 50 ps edges of the dac_bridges in the loop. Vramp is 0 at
+* 12 ns, with the 50 ps edges of the dac_bridges in the loop. Vramp is 0 at
 * the operating point, so the transient starts settled at Vcode.
 Vcode  code 0 dc 0
 Vnext  next 0 dc 0
-Vramp  ramp 0 dc 0 pwl(0 0 2n 0 2.05n 1 22n 1 22.05n 0)
+Vramp  ramp 0 dc 0 pwl(0 0 2n 0 2.05n 1 12n 1 12.05n 0)
 
 .func on(x, t)  {x > t - 0.5 ? 1 : 0}
 .func bit(x, k) {floor((x + 0.5)/pow(2, k)) - 2*floor((x + 0.5)/pow(2, k + 1))}
@@ -133,26 +133,41 @@ Xdac   vdac 0 pbias
 * Transfer at three tail voltages
 * ----------------------------------------------------------------------------
 
+* With tail held by a source, a binary step draws on the binary sources alone,
+* so at DC it is the same in every segment. Each transfer is therefore read
+* from codes 0 to 127 (both segments' binary steps and the first two
+* carries) and the codes on either side of every later carry, 157 points in
+* place of 1024.
 set min_step_lsb = 1000
 foreach tag 050 085 070
   let vt = $tag/100
   alter vtail dc = $&vt
-  dc vcode 0 1023 1
-  let iout = i(vtail)*1e6
-  let step = iout[1,1023] - iout[0,1022]
-  let lsb_ua_$tag       = (iout[1023] - iout[0])/1023
-  let code0_ua_$tag     = iout[0]
-  let code512_ua_$tag   = iout[512]
-  let code1023_ua_$tag  = iout[1023]
-  let span_frac_$tag    = (iout[1023] - iout[0])/iout[512]
-  let lsb_frac_$tag     = lsb_ua_$tag/iout[512]
-  let carry7_lsb_$tag   = step[7]/lsb_ua_$tag
-  let carry31_lsb_$tag  = step[31]/lsb_ua_$tag
-  let carry63_lsb_$tag  = step[63]/lsb_ua_$tag
-  let carry511_lsb_$tag = step[511]/lsb_ua_$tag
-  let min_step_lsb_$tag = vecmin(step)/lsb_ua_$tag
-  let max_step_lsb_$tag = vecmax(step)/lsb_ua_$tag
-  let negative_steps_$tag = mean(step lt 0)*length(step)
+  dc vcode 0 127 1
+  set low_plot = "$curplot"
+  let low = i(vtail)*1e6
+  dc vcode 127 1023 64
+  set before_plot = "$curplot"
+  let before = i(vtail)*1e6
+  dc vcode 128 960 64
+  let after = i(vtail)*1e6
+  let low = {$low_plot}.low
+  let before = {$before_plot}.before
+  let binary = low[1,126] - low[0,125]
+  let carries = after - before[0,13]
+  let firsts = low[1,63] - low[0,62]
+  let lsb_ua_$tag       = (before[14] - low[0])/1023
+  let code0_ua_$tag     = low[0]
+  let code512_ua_$tag   = after[6]
+  let code1023_ua_$tag  = before[14]
+  let span_frac_$tag    = (before[14] - low[0])/after[6]
+  let lsb_frac_$tag     = lsb_ua_$tag/after[6]
+  let carry7_lsb_$tag   = binary[7]/lsb_ua_$tag
+  let carry31_lsb_$tag  = binary[31]/lsb_ua_$tag
+  let carry63_lsb_$tag  = binary[63]/lsb_ua_$tag
+  let carry511_lsb_$tag = carries[6]/lsb_ua_$tag
+  let min_step_lsb_$tag = min(vecmin(binary), vecmin(carries))/lsb_ua_$tag
+  let max_step_lsb_$tag = max(vecmax(binary), vecmax(carries))/lsb_ua_$tag
+  let negative_steps_$tag = 16*mean(firsts lt 0)*63 + (binary[63] lt 0) + mean(carries lt 0)*14
   print code0_ua_$tag code512_ua_$tag code1023_ua_$tag lsb_ua_$tag
   print span_frac_$tag lsb_frac_$tag
   print carry7_lsb_$tag carry31_lsb_$tag carry63_lsb_$tag carry511_lsb_$tag
@@ -180,15 +195,24 @@ foreach range 0 3
     alter vselect1 dc = 1
     alter vselect0 dc = 1
   end
-  dc vcode 0 1023 1
-  let iout = i(vtail)*1e6
-  let step = iout[1,1023] - iout[0,1022]
-  let lsb_ua_r$range       = (iout[1023] - iout[0])/1023
-  let code0_ua_r$range     = iout[0]
-  let code1023_ua_r$range  = iout[1023]
-  let span_frac_r$range    = (iout[1023] - iout[0])/iout[512]
-  let lsb_frac_r$range     = lsb_ua_r$range/iout[512]
-  let min_step_lsb_r$range = vecmin(step)/lsb_ua_r$range
+  dc vcode 0 127 1
+  set low_plot = "$curplot"
+  let low = i(vtail)*1e6
+  dc vcode 127 1023 64
+  set before_plot = "$curplot"
+  let before = i(vtail)*1e6
+  dc vcode 128 960 64
+  let after = i(vtail)*1e6
+  let low = {$low_plot}.low
+  let before = {$before_plot}.before
+  let binary = low[1,126] - low[0,125]
+  let carries = after - before[0,13]
+  let lsb_ua_r$range       = (before[14] - low[0])/1023
+  let code0_ua_r$range     = low[0]
+  let code1023_ua_r$range  = before[14]
+  let span_frac_r$range    = (before[14] - low[0])/after[6]
+  let lsb_frac_r$range     = lsb_ua_r$range/after[6]
+  let min_step_lsb_r$range = min(vecmin(binary), vecmin(carries))/lsb_ua_r$range
   print code0_ua_r$range code1023_ua_r$range lsb_ua_r$range
   print span_frac_r$range lsb_frac_r$range min_step_lsb_r$range
   let smallest = min_step_lsb_r$range
@@ -229,9 +253,9 @@ end
 * Settling and glitch charge of single steps
 * ----------------------------------------------------------------------------
 
-* Each pair steps from the code to the next one at 2 ns and back at 22 ns.
+* Each pair steps from the code to the next one at 2 ns and back at 12 ns.
 * The ideal current steps at mid-edge from the settled value before the edge
-* to the value 19.5 ns after it. The glitch charge is the area between the
+* to the value 9.5 ns after it. The glitch charge is the area between the
 * output and that ideal step over the 8 ns after the edge. Settling ends at
 * the last sample more than 1/2 LSB from the final value, counted from
 * mid-edge. Every pair runs in its own plot, so a failed meas leaves its
@@ -254,7 +278,7 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
   set to = "$&to"
   alter vcode dc = $from
   alter vnext dc = $to
-  tran 2p 42n 0 5p
+  tran 2p 22n 0 20p
   let it = i(vtail)*1e6
 
   let pbias_kick = vecmax(abs(v(pbias) - v(pbias)[0]))*1e6
@@ -266,7 +290,7 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
     set line_kick_mv = "$&line_kick"
   end
 
-  foreach edge 2 22
+  foreach edge 2 12
     if $edge = 2
       set name = "{$from}_{$to}"
     else
@@ -274,7 +298,7 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
     end
     let t0 = $edge*1e-9
     let t1 = t0 + 8e-9
-    let t2 = t0 + 19.5e-9
+    let t2 = t0 + 9.5e-9
     meas tran start_ua find it at=$&t0
     meas tran final_ua find it at=$&t2
     meas tran area integ it from=$&t0 to=$&t1

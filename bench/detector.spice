@@ -38,8 +38,11 @@ xbuf_div  div  div_in  vdd 0 sg13g2_buf_2
 xpfd      vdd 0 vdd ref div up upb dn dnb pfd
 xsampler  vdd 0 ref div early sampler
 
-* The PFD outputs are dynamic, so start them in the neutral state.
-.ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}
+* The PFD outputs are dynamic, so start them in the neutral state. The
+* sampler's latch holds its state while ref is low, so the operating point
+* alone leaves it anywhere: high at tt, balanced at mid-supply at ss, -40 C.
+* It is started high.
+.ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd} v(early)={vdd} v(xsampler.late)=0
 
 * ----------------------------------------------------------------------------
 * Wire loads, as in the core
@@ -63,6 +66,15 @@ xbias    vdd 0 vdd vdd 0 pbias nbias nbuffer bias
 xw_pbias pbias 0 cparasitic c=15f
 xw_nbias nbias 0 cparasitic c=8f
 
+* Starting guesses from the operating point at tt. Without them every run
+* spends most of its operating point in gmin stepping.
+.nodeset v(xbias.p1)=0.61 v(xbias.n1)=0.68 v(xbias.degeneration)=0.21
++        v(xbias.pranged)=0.55 v(xbias.nranged)=0.45 v(pbias)=0.55 v(nbias)=0.45
++        v(nbuffer)=0.41 v(tail)=0.70
+.nodeset v(xpump.ps)=0.74 v(xpump.nc)=0.58 v(xpump.ns)=0.19 v(xpump.g)=0.39
++        v(xpump.nr)=0.18 v(xpump.x)=0.76 v(xpump.w)=0.15 v(xpump.dump)=0.69
++        v(xpump.da)=0.70 v(xpump.ot)=0.32
+
 * tail held near 0.7 V as the ring holds it, by a divider and a MIM capacitor
 xrtail_up    vdd  tail 0 rhigh w=0.5e-6 l=10e-6 m=1 b=0
 xrtail_down  tail 0    0 rhigh w=0.5e-6 l=14e-6 m=1 b=0
@@ -81,7 +93,7 @@ xlogic  early_n early vdd 0 sg13g2_inv_1
 
 * The off-period pulse trains need minbreak, as in the sampler bench.
 .option method=trap minbreak=1e-14
-.tran 1p 3.4n 0 2p
+.tran 1p 3.4n 0 10p
 
 .control
 set num_threads=1
@@ -102,7 +114,7 @@ let pfd_trial = 0
 let pfd_pin_lag = 0
 let charge = 0
 let slope = 0
-let window = 9.1e-9
+let window = 5e-9
 let difference = 0
 let offset_signed = 0
 let offset_source = 0
@@ -116,8 +128,10 @@ let residual = 0
 
 * The window opens by four at a time until its ends are decided opposite
 * ways, up to 0.96 ns, which keeps div high at the ref edge for any lead.
-let span  = 60e-12
-let steps = 11
+* Seven halvings of the first window leave a bracket of 0.23 ps, and each
+* widening adds two, so the bracket stays at that width.
+let span  = 15e-12
+let steps = 7
 let stage = 0
 let count = 0
 let trial = 0
@@ -145,17 +159,22 @@ while count < steps
   let ref_edge = -1
   let div_edge = -1
 
+  * early is read 2.1 ns after the later of the two edges, ref's being at
+  * 1.2 ns, because near the threshold the latch at ss, -40 C was still
+  * resolving 1 ns after the edge
+  let stop = 3.4e-9 + abs(trial)
+  let read = stop - 0.1e-9
   alterparam lag = $&trial
   reset
-  tran 1p 3.4n 0 2p
+  tran 1p $&stop 0 10p
   let half = v(vdd)[0] / 2
 
-  meas tran early_level find v(early) at=3.3n
+  meas tran early_level find v(early) at=$&read
   meas tran ref_pin  when v(ref)=$&half    rise=1
   meas tran div_pin  when v(div)=$&half    rise=1
   meas tran ref_edge when v(ref_in)=$&half rise=1
   meas tran div_edge when v(div_in)=$&half rise=1
-  if early_level < 0 or ref_pin < 0 or div_pin < 0 or ref_edge < 0 or div_edge < 0
+  if early_level < -0.5 or ref_pin < 0 or div_pin < 0 or ref_edge < 0 or div_edge < 0
     let failures = failures + 1
     echo "detector_failures = $&failures"
     quit 1
@@ -217,12 +236,14 @@ let threshold     = (low + high) / 2
 * The zero is where the pump's net charge over one period vanishes, because
 * that charge is what the loop integrates. Equal widths of up and dn at
 * mid-supply are not the same point, since the UP half switches mainly on
-* upb and the two outputs carry unequal switch loads. Each run ends just
-* before the next ref edge, so that the pump's recovery after the reset is
-* counted with the pulses.
+* upb and the two outputs carry unequal switch loads. Each run integrates
+* until 3.8 ns after the ref edge, by which time the pump has recovered from
+* the reset: the rest of the period moved the zero by less than 0.01 ps at tt.
 
-* Two runs 20 ps apart give the slope, then Newton steps on that slope. A
-* secant through nearby points would divide time-step noise by a tiny lag.
+* Two runs 20 ps apart give the slope, then Newton steps on that slope until
+* the remaining charge is worth less than 0.1 ps, which the last run's charge
+* then corrects (one step at every corner run so far). A secant through
+* nearby points would divide time-step noise by a tiny lag.
 let trials[0] = threshold - 10e-12
 let trials[1] = threshold + 10e-12
 let count = 0
@@ -244,7 +265,7 @@ while count < 5
 
   alterparam lag = $&pfd_trial
   reset
-  tran 1p $&window 0 2p
+  tran 1p $&window 0 5p
   let half = v(vdd)[0] / 2
   let idle = i(vsense)[0]
 
@@ -285,6 +306,11 @@ while count < 5
   end
 
   let count = count + 1
+
+  * a remaining charge worth less than 0.1 ps is corrected below
+  if count > 2 and abs(charge / slope) < 0.1e-12
+    break
+  end
 end
 
 * pin lag at the last point, moved by the remaining charge
