@@ -15,7 +15,8 @@ The bench holds the PFD enabled with both clocks low at time zero. Its flip-flop
 | 1 | PFD held in reset through the operating point by its `enable`, released 1 ns before the first reference edge, and its `.ic` lines removed | `signoff sim signoff/ovesta.toml charge_pump --corner tt`, then `signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs` | tt: no transient start, and every figure as before (1.34% mismatch, 0.44 fC reset charge, 388 uW). ss_cold_bcs: the transient start of the sweep with both halves on in range 0 failed, so the run gave no figure |
 | 2 | Attempt 1 and starting guesses (`.nodeset`) for the bias lines, the tail loads and the nodes inside every pump copy | `signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs`, then the same at tt, ss and ff with `signoff sim signoff/ovesta.toml` | ss_cold_bcs: no transient start, figures as before (0.80% mismatch, follower 0.886). tt, ss and ff: no transient start, `pump_mismatch` met with 1.34, 1.84 and 1.05%. At ss, -40 C, 1.14 V source stepping and the transient start both failed for the range 3 sweep with DN on, so `pump_mismatch_crossings` was not measured at ss, and at ff, -40 C, 1.14 V one transient start remained |
 | 3 | Attempt 1 and guesses for the bias lines and tail loads only | the bench deck at ss, -40 C, 1.14 V with worst-case passives, as one ngspice process on the deck that `signoff sim` writes | five transient starts, four of them failed, so the run gave no figure. The run at ss_cold_bcs was stopped unfinished |
+| 4 | PFD held in reset, guesses for every node of the range 1 operating point taken from ss, -40 C, 1.14 V, guesses for the PFD's inner nodes and `.option rshunt=1e10`; then, on that deck, the sixteen sweeps replaced by one sweep over all ranges and states | the deck that `signoff sim` writes, run alone in ngspice at tt, ss and ff, at tt, ss and ff at -40 C and 1.14 V, at ff, 125 C, 1.14 V and at ss_cold_bcs | The range 1 operating point converged directly in 20 to 26 Newton iterations at all eight points, where before it needed source stepping at tt and the transient start at ss, -40 C. The sweeps of the other states still started from scratch and, at -40 C, took the transient start more often than the present bench (15 against 4 at ss, -40 C, 1.14 V) and lost one sweep there. One nested sweep over the ranges and states in whole steps went point to point with no fallback at tt, at ss and at ff, 125 C (128 points in 1.3 to 1.6 s of CPU time) but fell back at every -40 C point. A path with 20 steps between states fell back at tt as well. The bench is therefore unchanged apart from a 5 ps maximum step in its transients |
 
 ## 4. Conclusion
 
-Not met. Attempt 2 removed the transient start at ss_cold_bcs and at the CI corners themselves, but failed at ss, -40 C, 1.14 V, where the present bench still finds every point through its transient start. A run that ends without a figure fails its row, which is worse than a transient start, so the bench is unchanged. The figures of the present bench at the cold corners agree with those of attempt 2 where both converged (ss_cold_bcs: 0.795% mismatch and 0.886 follower ratio in both), which suggests that the transient starts do end on a settled point there. The next step is a DC start that does not depend on Newton from zero, such as a sweep from a converged point of the same range, rather than more starting guesses.
+Not met. Attempt 4 found why Newton fails at ss, -40 C even from a converged point. With the PFD in reset, the nodes between its off series devices (`xr`, `xd`, `mr`, `md`, `rn`) have no DC path but leakage, and the Jacobian is nearly singular there. Guesses for those nodes and a 10 GOhm shunt on every node (0.13 nA at most, against pump currents of 100 uA and more) removed that. The remaining failures come from the sweeps of the other ranges and states, which still start from scratch and whose nodes the guesses of one state do not fit. The next step is a guess set for each state, applied through one path sweep once its fallbacks at -40 C are understood.
