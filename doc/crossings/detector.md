@@ -10,7 +10,7 @@ The loop settles where the sampler flips, so the sampler's offset is the static 
 
 The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of 1 kOhm with 50 ps edges, on the core's supply. The wire loads are those of `spice/pll_core.spice`. The PFD drives the charge pump cell, biased from the `bias` block at range 2, with `tail` held near 0.7 V by an `rhigh` divider and a MIM capacitor. A 0 V source in series with the pump's `tail` pin reads its current. The first form of the bench biased the pump from one unit device of each kind on an `rhigh` resistor, and sections 3 and 4 give its figures. The output `early` drives 10 fF of wire and the input of a kit inverter.
 
-Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to 0.06 ps, with `early` read about 2 ns after the `ref` edge. The window starts at 60 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. The PFD's zero is then found from the pump's charge, integrated over 9.1 ns from before the edges to just before the next `ref` edge, less the idle current of the operating point. Two runs 10 ps either side of the threshold give the charge's slope against lag, which must be positive, and three Newton steps on that slope follow. A run that loses a measure, whose window never brackets a threshold, or whose pump does not follow the PFD exits with an error. A run takes about 2 min on a loaded machine. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that the idle current cancels, that the zero follows the charge and not the widths when one half of the pump is stronger, and that a stuck or missing `early`, a dead pump and a reversed pump fail. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
+Within one run, and so with one draw of mismatch, the delay of the `div` source is bisected to a bracket of 0.23 ps, with `early` read 2.1 ns after the later of the two edges. The sampler's latch is started high in every run, because it holds its state while `ref` is low and the operating point alone left it high at tt and balanced at mid-supply at ss, -40 C. The window starts at 15 ps either side and widens by four up to 0.96 ns until its ends decide opposite ways, and the run fails if they never do. The PFD's zero is then found from the pump's charge, integrated over 5 ns from before the edges, 3.8 ns past the `ref` edge, less the idle current of the operating point. Integrating to the next `ref` edge instead moved the zero by less than 0.01 ps at tt. Two runs 10 ps either side of the threshold give the charge's slope against lag, which must be positive, and Newton steps on that slope follow until the remaining charge is worth less than 0.1 ps (one step at every corner run). The tables below were made before these changes. The present bench reads an offset of +1.26, +1.91 and +0.87 ps and a gap of +2.56, +4.97 and +1.67 ps at tt, ss and ff, and an offset of 0.45 to 5.52 ps over the 10 mismatch samples at tt (`signoff sim -j 1 signoff/ovesta.toml detector --corner tt,ss,ff`, schematic). The offset at ff moved from -0.08 to +0.87 ps, and whether the latch's fixed starting state or the coarser bisection and time step moved it was not separated. A run that loses a measure, whose window never brackets a threshold, or whose pump does not follow the PFD exits with an error. The searches are tested by `tests/test_detector_deck.py`, which runs the bench's analysis on stand-ins with a known threshold and zero, and checks that the idle current cancels, that the zero follows the charge and not the widths when one half of the pump is stronger, and that a stuck or missing `early`, a dead pump and a reversed pump fail. The bench prints the figures below, and because a row with a lone maximum may not pass on a negative figure, the rows read the magnitude.
 
 | Figure | Meaning |
 |---|---|
