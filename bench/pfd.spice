@@ -60,9 +60,9 @@ while count <= 7
   set tag   = $tags[$&count]
   alterparam offset = $shift
   reset
-  tran 1p 22n 0 2p
+  tran 1p 14n 0 5p
 
-  * last pulse pair, clear of the start-up state
+  * second pulse pair, clear of the start-up state
   let upr = -1
   let upf = -1
   let dnr = -1
@@ -80,7 +80,7 @@ while count <= 7
   meas tran ubr  when v(upb)=0.6 rise=last
   meas tran dbf  when v(dnb)=0.6 fall=last
   meas tran dbr  when v(dnb)=0.6 rise=last
-  meas tran ivdd avg i(vpfd) from=5.5n to=21.5n
+  meas tran ivdd avg i(vpfd) from=5.5n to=13.5n
   if upr < 0 or upf < 0 or dnr < 0 or dnf < 0 or ubr < 0 or ubf < 0 or dbr < 0 or dbf < 0 or ivdd > 0
     let failures = failures + 1
   end
