@@ -79,7 +79,9 @@ cbridge_down   early_down  0 5f
 * about 25 ns unless minbreak is set and the tran card stays outside .control.
 .option method=trap minbreak=1e-14
 
-.tran 1p 651n 0 5p
+* A 20 ps maximum step moved the offsets by 0.15 ps or less at tt against
+* 5 ps, under the sweep's own 0.5 ps, at a quarter of the run time.
+.tran 1p 651n 0 20p
 
 .control
 run
