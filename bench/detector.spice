@@ -308,8 +308,10 @@ while count < 5
   let count = count + 1
 
   * a remaining charge worth less than 0.1 ps is corrected below
-  if count > 2 and abs(charge / slope) < 0.1e-12
-    break
+  if count > 2
+    if abs(charge / slope) < 0.1e-12
+      break
+    end
   end
 end
 
