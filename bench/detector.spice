@@ -238,7 +238,8 @@ let threshold     = (low + high) / 2
 * mid-supply are not the same point, since the UP half switches mainly on
 * upb and the two outputs carry unequal switch loads. Each run integrates
 * until 3.8 ns after the ref edge, by which time the pump has recovered from
-* the reset: the rest of the period moved the zero by less than 0.01 ps at tt.
+* the reset, and the rest of the period moved the zero by less than 0.01 ps
+* at tt.
 
 * Two runs 20 ps apart give the slope, then Newton steps on that slope until
 * the remaining charge is worth less than 0.1 ps, which the last run's charge
