@@ -11,7 +11,7 @@ CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells behavioural test check crossings plots lock-plots jitter-plot tuning-plots clean \
-        ring-sweep layout layout-plot sw flow
+        ring-sweep layout layout-plot sw flow loop-transistors spur-convergence
 
 all: cells
 
@@ -175,3 +175,34 @@ ring-sweep: cells
 	    cp build/signoff/ovesta.sim.ring/spec/ring/$$corner/ring_table.csv \
 	        build/ring_sweep/$$corner.csv; \
 	done
+
+# ----------------------------------------------------------------------------
+# Closed transistor loop outside CI: 128 cycles and the spur's convergence
+# ----------------------------------------------------------------------------
+
+LOOP_CORNERS  := tt ss ff
+LOOP_RUNS_DIR := build/transistor_runs
+SPUR_BENCHES  := loop loop_halved loop_floor
+
+# Each run is one bench at one corner, named BENCH.CORNER, with its own
+# signoff folder, so that make -j runs them side by side. The loop bench
+# itself runs from the CI configuration.
+loop-transistors: $(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/loop_transistors.%.log)
+
+spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/$(bench).%.log))
+	@printf '%-8s %12s %12s %10s %12s\n' corner spur_dbc halved_dbc change_db floor_dbc
+	@for corner in $(LOOP_CORNERS); do \
+	    normal=$$(sed -n "s/^loop $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop.$$corner.log); \
+	    halved=$$(sed -n "s/^loop_halved $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop_halved.$$corner.log); \
+	    floor=$$(sed -n "s/^loop_floor $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop_floor.$$corner.log); \
+	    [ -n "$$normal" ] && [ -n "$$halved" ] && [ -n "$$floor" ] || { echo "$$corner: a spur figure is missing"; exit 1; }; \
+	    awk -v corner=$$corner -v normal=$$normal -v halved=$$halved -v floor=$$floor \
+	        'BEGIN { printf "%-8s %12s %12s %10.2f %12s\n", corner, normal, halved, halved - normal, floor }'; \
+	done
+
+$(LOOP_RUNS_DIR)/%.log: | cells layout
+	@mkdir -p $(LOOP_RUNS_DIR)
+	config=bench/transistors.toml; [ $(basename $*) = loop ] && config=signoff/ovesta.toml; \
+	/usr/bin/time -v signoff sim $$config $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	    --out $(LOOP_RUNS_DIR)/$* > $@.part 2>&1 || { tail -30 $@.part; exit 1; }
+	mv $@.part $@

@@ -3,7 +3,9 @@
 # loop.py    Ring preset and closed transistor loop at one corner
 # ============================================================================
 
+import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -24,9 +26,13 @@ REFERENCE_HZ  = 125e6
 RATIO         = 8
 GAIN_K        = 5
 LAG           = 1e-9
-LOOP_CYCLES   = 128
+LOOP_CYCLES   = 64
 STEP          = 20e-12
 BAND_BITS     = 5
+MIDDLE_BAND   = 16
+MIDDLE_CODE   = 512
+SLOPE_SPAN    = 128
+BAND_STEP     = 0.0143
 RING_STOP     = 30e-9
 RING_SETTLE   = 12e-9
 PRESET_STOP   = 40e-9
@@ -35,8 +41,9 @@ FIRST_EDGE_BY = 12e-9
 PROBE_EDGE    = 10.5e-9
 SOURCE_EDGE   = 50e-12
 LOCK_WINDOW   = 32
-STEP_CYCLES   = 64
-FLOOR_CYCLES  = 32
+STEP_CYCLES   = 32
+PEAK_CYCLES   = 8
+FLOOR_CYCLES  = 40
 
 BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
 
@@ -139,12 +146,36 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop
     return "\n".join(lines)
 
 
-def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp):
+class Mode:
+    """Time step of the closed-loop deck and whether the loop is closed.
+    The floor deck holds the pump idle and freezes the DAC at the preset
+    code, so only the simulation is left in the spur record."""
+
+    def __init__(self, name, step=STEP, trtol=7, closed=True):
+        self.name = name
+        self.step = step
+        self.trtol = trtol
+        self.closed = closed
+
+
+MODES = {
+    "normal": Mode("normal"),
+    "halved": Mode("halved", step=STEP / 2, trtol=3.5),
+    "floor":  Mode("floor", closed=False),
+}
+
+
+def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES["normal"]):
     """The whole core on transistors with pll_control in d_cosim."""
     period = 1 / REFERENCE_HZ
     nodes = ["vdd", "0", "ref_in", "enable", "pump_enable", "range1", "range0"] + BAND_LINES \
         + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "early"]
     analog = " ".join(CONTROL_LINES)
+    if mode.closed:
+        control = logic_lines(setting, band, code, vvp)
+    else:
+        control = static_sources({**control_levels(code), **band_levels(band),
+                                  **range_levels(setting), "pump_enable": 0})
     return "\n".join([
         deck_head(place, f"Ovesta closed loop at range {setting}, band {band} and preset code {code}"),
         static_sources(ratio_levels()),
@@ -156,16 +187,16 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp):
         "xcore " + " ".join(nodes) + " pll_core",
         "Cload clk_out 0 200f",
         "",
-        logic_lines(setting, band, code, vvp),
+        control,
         "",
         ring_kick("xcore.xosc"),
         tail_start("xcore.xosc", tail),
         divider_start("xcore.xosc.xdivider", "xcore.div_raw"),
         pfd_start("xcore.xpfd"),
-        ".option method=trap",
+        f".option method=trap trtol={mode.trtol:g}",
         ".control",
         f"save {' '.join(LOOP_VECTORS)} " + analog,
-        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"tran {mode.step:g} {stop:.6e} 0 {mode.step:g}",
         f"wrdata loop.txt {' '.join(LOOP_VECTORS)}",
         "wrdata code.txt " + analog,
         ".endc",
@@ -175,8 +206,8 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp):
 
 
 LOOP_VECTORS = ["v(xcore.ref)", "v(xcore.div)", "i(vdd)", "v(xcore.xosc.tail)", "v(early)",
-                "v(clk_out)", "v(ref_source)"]
-LOOP_COLUMNS = ["ref", "div", "idd", "tail", "early", "clk", "source"]
+                "v(clk_out)", "v(ref_source)", "v(xcore.up)"]
+LOOP_COLUMNS = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
 
 
 LOGIC_LINES = CONTROL_LINES + ["pump_enable"] + BAND_LINES + ["range1", "range0", "logic_locked"]
@@ -293,45 +324,171 @@ def settled_code(code, detector_hz, target_hz, lsb_hz):
     return settled
 
 
-def preset(place):
-    """Range, band and a first code from the model's block measurements, then
-    the code of lock from two longer ring runs at that code, one with the pump
-    idle and one with the PFD resetting every cycle.
+class RingRuns:
+    """Idle-pump ring runs at one corner, each kept so that no setting runs
+    twice. A run starts tail at the given level or else at the last run's,
+    because a start a few millivolts off kicks the filtered pbias line and
+    moves the frequency by about an LSB for microseconds."""
 
-    The model's code comes from a quadratic through codes 256, 512 and 768,
-    which misses the ring by several LSB with the wider DAC, so the preset
-    takes the detector run's own frequency and the measured LSB instead.
-    """
-    latency = rtl.integral_latency(place["dir"])
-    params, measured = measure.loop_parameters(place, latency)
-    if measured["range"] < 0:
+    def __init__(self, place):
+        self.place = place
+        self.runs = {}
+        self.tail = measure.TAIL_GUESS
+
+    def __call__(self, setting, band, code, start=None):
+        key = (setting, band, code)
+        if key not in self.runs:
+            tail = self.tail if start is None else start
+            name = f"ring_r{setting}_b{band}_c{code}"
+            self.runs[key] = ring_frequency(self.place, name, ring_deck(self.place, setting, band, code, tail))
+            self.tail = self.runs[key][1]
+            print(f"ring range {setting} band {band} code {code}: {self.runs[key][0] / 1e6:.3f} MHz, "
+                  f"tail {self.tail:.4f} V", file=sys.stderr)
+        return self.runs[key]
+
+
+def nearest_range(frequency, target):
+    """Calibration's range: the one whose middle band at mid-code runs
+    nearest the target. The frequency rises with the range, so only the
+    neighbours of the crossing are run."""
+    if frequency(2) <= target:
+        candidates = (2, 3)
+    elif frequency(1) >= target:
+        candidates = (0, 1)
+    else:
+        candidates = (1, 2)
+    return min(candidates, key=lambda setting: abs(frequency(setting) - target))
+
+
+def band_guess(band, frequency, target, step=BAND_STEP):
+    """Band at which the target falls, from one run and the period that
+    each band adds as a fraction of that run's period."""
+    guess = band + (frequency / target - 1) / step
+    return int(min(max(np.floor(guess), 0), 2 ** BAND_BITS - 1))
+
+
+def nearest_band(frequency, target):
+    """Calibration's band: the last band still at or above the target at
+    mid-code, or its slower neighbour if that is nearer. The search steps a
+    band at a time from a guess, so it gives the bisection's answer on a
+    monotonic bank in fewer runs."""
+    band = band_guess(MIDDLE_BAND, frequency(MIDDLE_BAND), target)
+    last = 2 ** BAND_BITS - 1
+    for _ in range(2 ** BAND_BITS):
+        if band > 0 and frequency(band) < target:
+            band -= 1
+        elif band < last and frequency(band + 1) >= target:
+            band += 1
+        else:
+            break
+    else:
+        raise BenchError("the band search did not settle")
+    candidates = [band] + ([band + 1] if band < last else [])
+    return min(candidates, key=lambda candidate: abs(frequency(candidate) - target))
+
+
+def line_code(first, second, target):
+    """Code at which the target falls on the line through two (code, hz)
+    runs, and the slope in Hz per LSB."""
+    (code_a, hz_a), (code_b, hz_b) = first, second
+    lsb_hz = (hz_b - hz_a) / (code_b - code_a)
+    if lsb_hz <= 0:
+        raise BenchError(f"DAC codes {code_a} and {code_b} do not raise the frequency")
+    return code_a + (target - hz_a) / lsb_hz, lsb_hz
+
+
+def model_parameters(place, setting, idle, code, tail, latency):
+    """The loop model's parameters from the two idle runs (code, hz, tail)
+    and the DAC and pump currents at the same tail voltages, measured as the
+    model bench measures them."""
+    low, high = sorted(idle)
+    target = RATIO * REFERENCE_HZ
+    cases = {
+        "low":  (low[0], "idle", low[2]),
+        "lock": (code, "idle", tail),
+        "high": (high[0], "idle", high[2]),
+        "up":   (code, "up", tail),
+        "dn":   (code, "dn", tail),
+    }
+    currents = measure.ngspice(measure.current_deck(place, setting, cases), "currents", place["dir"], list(cases))
+    if not currents["high"] > currents["low"] > 0:
+        raise BenchError(f"the tail current does not rise with the DAC code: {currents['low']:.4e}, "
+                         f"{currents['high']:.4e} A")
+    icp_up = currents["up"] - currents["lock"]
+    icp_dn = currents["lock"] - currents["dn"]
+    if not (icp_up > 0 and icp_dn > 0):
+        raise BenchError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
+    widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
+                             ["up_width_s", "dn_width_s"])
+
+    codes = high[0] - low[0]
+    kvco = (high[1] - low[1]) / (currents["high"] - currents["low"])
+    frequency = low[1] + (code - low[0]) * (high[1] - low[1]) / codes
+    return {
+        "f_ref_hz":         REFERENCE_HZ,
+        "ratio":            RATIO,
+        "f_out_hz":         target,
+        "alpha":            kvco * currents["lock"] / frequency,
+        "tail_a":           currents["lock"],
+        "kvco_hz_per_a":    kvco,
+        "icp_up_a":         icp_up,
+        "icp_dn_a":         icp_dn,
+        "beta_up":          kvco * icp_up / target,
+        "beta_dn":          kvco * icp_dn / target,
+        "dac_lsb_a":        (currents["high"] - currents["low"]) / codes,
+        "dac_lsb_hz":       (high[1] - low[1]) / codes,
+        "gear_k":           measure.LOCKED_GEAR,
+        "latency_cycles":   latency,
+        "sampler_offset_s": 0.0,
+        "reset_delay_s":    (widths["up_width_s"] + widths["dn_width_s"]) / 2,
+    }
+
+
+def preset(place):
+    """Range and band as calibration picks them, from idle-pump ring runs at
+    mid-code, then the code of lock from a second idle run SLOPE_SPAN codes
+    towards the target and one longer run with the PFD resetting every cycle
+    at the code that the idle line gives."""
+    if not measure.has_range(place):
         raise BenchError("the bias has no range input")
-    setting = measured["range"]
-    band = measured["band"]
-    code = int(round(measured["lock_code"]))
-    tail = measured["tail_v"]
-    target = params["f_out_hz"]
-    lsb_hz = params["dac_lsb_hz"]
-    idle_hz, _ = ring_frequency(place, "preset_idle",
-                                ring_deck(place, setting, band, code, tail, stop=PRESET_STOP),
-                                settle=PRESET_SETTLE)
-    detector_hz, tail = ring_frequency(place, "preset_detectors",
-                                       ring_deck(place, setting, band, code, tail, detectors=True,
-                                                 stop=PRESET_STOP),
-                                       settle=PRESET_SETTLE)
-    _, shift = reset_corrected_code(measured["lock_code"], idle_hz, detector_hz, lsb_hz)
+    target = RATIO * REFERENCE_HZ
+    runs = RingRuns(place)
+
+    # range and band at mid-code
+    setting = nearest_range(lambda value: runs(value, MIDDLE_BAND, MIDDLE_CODE)[0], target)
+    band = nearest_band(lambda value: runs(setting, value, MIDDLE_CODE)[0], target)
+
+    # idle line through mid-code and a second code
+    middle_hz, middle_tail = runs(setting, band, MIDDLE_CODE)
+    second = MIDDLE_CODE + (SLOPE_SPAN if middle_hz < target else -SLOPE_SPAN)
+    second_hz, second_tail = runs(setting, band, second, start=middle_tail)
+    idle = [(MIDDLE_CODE, middle_hz, middle_tail), (second, second_hz, second_tail)]
+    idle_code, lsb_hz = line_code((MIDDLE_CODE, middle_hz), (second, second_hz), target)
+    code = int(round(idle_code))
+    if not 0 <= code <= 1023:
+        raise BenchError(f"the idle line puts the lock at code {idle_code:.1f}, outside the DAC")
+    tail = middle_tail + (code - MIDDLE_CODE) * (second_tail - middle_tail) / (second - MIDDLE_CODE)
+
+    # the pump sees the reset pulse of every cycle, as in lock
+    detector_hz, detector_tail = ring_frequency(
+        place, "preset_detectors",
+        ring_deck(place, setting, band, code, tail, detectors=True, stop=PRESET_STOP), settle=PRESET_SETTLE)
+    idle_hz = middle_hz + (code - MIDDLE_CODE) * lsb_hz
+    _, shift = reset_corrected_code(idle_code, idle_hz, detector_hz, lsb_hz)
     lock_code = settled_code(code, detector_hz, target, lsb_hz)
+
+    latency = rtl.integral_latency(place["dir"])
+    params = model_parameters(place, setting, idle, code, tail, latency)
     print(f"preset_range = {setting}")
     print(f"preset_band = {band}")
-    print(f"interpolated_code = {measured['lock_code']:.2f}")
-    print(f"idle_code = {settled_code(code, idle_hz, target, lsb_hz):.2f}")
+    print(f"idle_code = {idle_code:.2f}")
     print(f"reset_shift_codes = {shift:.2f}")
     print(f"settled_code = {lock_code:.2f}")
     print(f"preset_code = {int(round(lock_code))}")
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
-    print(f"ring_runs = {measured['ring_runs'] + 2}")
-    print(f"preset_tail_v = {tail:.4f}")
-    return params, setting, band, lock_code, tail
+    print(f"ring_runs = {len(runs.runs) + 1}")
+    print(f"preset_tail_v = {detector_tail:.4f}")
+    return params, setting, band, lock_code, detector_tail
 
 
 # ----------------------------------------------------------------------------
@@ -356,14 +513,14 @@ def compile_logic(place, setting, band, code):
     return vvp
 
 
-def open_loop_edges(place, setting, band, code, tail, vvp):
+def open_loop_edges(place, setting, band, code, tail, vvp, mode):
     """First rising edge of div with the loop still open, and the delay of
     the reference path from the source to the detectors.
 
     A single probe edge of the reference comes after the divided edge, so
     the pump has not yet acted on the ring when div rises.
     """
-    ngspice(loop_deck(place, setting, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp), "first_edge",
+    ngspice(loop_deck(place, setting, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp, mode), "first_edge",
             place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
     threshold = place["vdd"] / 2
@@ -385,28 +542,6 @@ def count_devices(place):
     return device_count("\n".join(texts), "pll_core")
 
 
-def spur_floor(place):
-    """Spur measurement of a free-running ring at the loop's step, which shows
-    the floor set by the simulation alone."""
-    started = time.time()
-    target = RATIO * REFERENCE_HZ
-    ring = measure.Ring(place)
-    setting = measure.choose_range(ring, target)
-    band = measure.MIDDLE_BAND
-    frequency_hz, tail, _ = ring(band, 512, setting)
-    stop = RING_SETTLE + (FLOOR_CYCLES * RATIO + 4) / frequency_hz
-    ngspice(ring_deck(place, setting, band, 512, tail, stop=stop), "floor", place["dir"])
-    columns = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
-    edges = rising_edges(columns["time"], columns["clk"], place["vdd"] / 2)
-    level, harmonic = spur_dbc(edges[edges > RING_SETTLE], RATIO, FLOOR_CYCLES)
-    print(f"floor_range = {setting}")
-    print(f"floor_band = {band}")
-    print(f"floor_frequency_mhz = {frequency_hz / 1e6:.3f}")
-    print(f"spur_floor_dbc = {level:.2f}")
-    print(f"spur_floor_harmonic = {harmonic}")
-    print(f"bench_seconds = {time.time() - started:.0f}")
-
-
 def step_mismatch(params, errors, start_code_fraction):
     """100 times the rms difference of model and transistor phase errors over
     the cycles after the step, over the rms of the transistor response."""
@@ -418,31 +553,56 @@ def step_mismatch(params, errors, start_code_fraction):
     return 100 * np.sqrt(np.mean((model - measured) ** 2)) / np.sqrt(np.mean(measured ** 2))
 
 
-def closed_loop(place):
+def tail_peak(time, tail, up, ref_edges, threshold, cycles=PEAK_CYCLES):
+    """Highest tail voltage while UP is asserted in the first cycles after
+    the first reference edge, where the lag's UP pulses are widest."""
+    if len(ref_edges) <= cycles:
+        raise BenchError(f"{len(ref_edges)} reference edges, fewer than the {cycles + 1} of the first UP pulses")
+    inside = (time >= ref_edges[0]) & (time < ref_edges[cycles]) & (up > threshold)
+    if not np.any(inside):
+        raise BenchError(f"UP was never asserted in the first {cycles} cycles")
+    return float(np.max(tail[inside]))
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def closed_loop(place, cycles, mode):
     started = time.time()
     params, setting, band, lock_code, tail = preset(place)
     code = int(round(lock_code))
     preset_seconds = time.time() - started
+    preset_cpu = child_seconds()
 
     vvp = compile_logic(place, setting, band, code)
-    open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp)
+    open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp, mode)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
         raise BenchError(f"first divided edge at {open_div * 1e9:.2f} ns leaves no room for the lag")
     print(f"ref_path_ps = {ref_path * 1e12:.1f}")
 
-    stop = ref_delay + LOOP_CYCLES / REFERENCE_HZ
+    stop = ref_delay + cycles / REFERENCE_HZ
     loop_started = time.time()
-    ngspice(loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp), "loop", place["dir"])
+    loop_cpu = child_seconds()
+    ngspice(loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode), "loop", place["dir"])
     loop_seconds = time.time() - loop_started
+    loop_cpu = child_seconds() - loop_cpu
 
     period = 1 / REFERENCE_HZ
     threshold = place["vdd"] / 2
     columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
-    lines = read_wrdata(os.path.join(place["dir"], "code.txt"), CONTROL_LINES)
-    result = analyse(columns, period, threshold, lines)
-    write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
-    window_start = result["times"][-LOCK_WINDOW]
+    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
+    if mode.closed:
+        lines = read_wrdata(os.path.join(place["dir"], "code.txt"), CONTROL_LINES)
+        result = analyse(columns, period, threshold, lines)
+        write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
+        window_start = result["times"][-LOCK_WINDOW]
+    elif len(ref_edges) < LOCK_WINDOW:
+        raise BenchError(f"{len(ref_edges)} reference edges, fewer than the lock window")
+    else:
+        window_start = ref_edges[-LOCK_WINDOW]
     power = average_power(columns["time"], columns["idd"], place["vdd"], window_start, columns["time"][-1])
 
     clock = rising_edges(columns["time"], columns["clk"], threshold)
@@ -450,32 +610,43 @@ def closed_loop(place):
     if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
         raise BenchError("the spur record reaches back before the lock window")
     spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
-    mismatch = step_mismatch(params, result["errors"], code - lock_code)
 
-    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
-    print_figures(result)
-    print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
-    print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
-    print(f"final_code = {result['codes'][-1]}")
+    if mode.closed:
+        mismatch = step_mismatch(params, result["errors"], code - lock_code)
+        peak = tail_peak(columns["time"], columns["tail"], columns["up"], ref_edges, threshold)
+        print_figures(result)
+        print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
+        print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
+        print(f"final_code = {result['codes'][-1]}")
+        print(f"tail_peak_v = {peak:.4f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_harmonic = {harmonic}")
-    print(f"step_mismatch_pct = {mismatch:.2f}")
+    if mode.closed:
+        print(f"step_mismatch_pct = {mismatch:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"devices = {count_devices(place)}")
     print(f"preset_seconds = {preset_seconds:.0f}")
+    print(f"preset_cpu_seconds = {preset_cpu:.0f}")
     print(f"loop_seconds = {loop_seconds:.0f}")
+    print(f"loop_cpu_seconds = {loop_cpu:.0f}")
+    print(f"cycle_cpu_seconds = {loop_cpu / cycles:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Closed transistor loop at one corner")
+    parser.add_argument("--cycles", type=int)
+    parser.add_argument("--mode", choices=sorted(MODES), default="normal",
+                        help="halved: half the time step and truncation tolerance; "
+                             "floor: pump idle and DAC frozen")
+    args = parser.parse_args()
+    mode = MODES[args.mode]
+    cycles = args.cycles or (LOOP_CYCLES if mode.closed else FLOOR_CYCLES)
+    if cycles < (LOCK_WINDOW + STEP_CYCLES if mode.closed else FLOOR_CYCLES):
+        raise BenchError(f"{cycles} cycles leave no room for the settling and the lock window")
     place = corner()
     spice.write_spiceinit(place["dir"])
-    if sys.argv[1:] == ["--floor"]:
-        spur_floor(place)
-    elif sys.argv[1:]:
-        raise BenchError(f"unknown arguments: {' '.join(sys.argv[1:])}")
-    else:
-        closed_loop(place)
+    closed_loop(place, cycles, mode)
 
 
 if __name__ == "__main__":

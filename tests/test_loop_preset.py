@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
-from loop import (BenchError, GAIN_K, STEP_CYCLES, control_levels, range_levels,  # noqa: E402
-                  reset_corrected_code, settled_code, step_mismatch)
+from loop import (BenchError, GAIN_K, MODES, STEP, STEP_CYCLES, band_guess, control_levels,  # noqa: E402
+                  line_code, nearest_band, nearest_range, range_levels, reset_corrected_code,
+                  settled_code, step_mismatch, tail_peak)
 
 
 class Code(unittest.TestCase):
@@ -94,6 +95,136 @@ class Mismatch(unittest.TestCase):
     def test_short_record_fails(self):
         with self.assertRaises(BenchError):
             step_mismatch(self.params, self.model()[:STEP_CYCLES - 1], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Range and band search
+# ----------------------------------------------------------------------------
+
+class Counted:
+    """A ring model that counts the settings it is asked for."""
+
+    def __init__(self, table):
+        self.table = table
+        self.asked = set()
+
+    def __call__(self, setting):
+        self.asked.add(setting)
+        return self.table[setting]
+
+
+def bisected_band(frequencies, target):
+    """Calibration's bisection of the five band bits, then the nearer of
+    the band and its slower neighbour."""
+    band = 0
+    for bit in range(4, -1, -1):
+        if frequencies[band | (1 << bit)] >= target:
+            band |= 1 << bit
+    candidates = [band] + ([band + 1] if band < 31 else [])
+    return min(candidates, key=lambda candidate: abs(frequencies[candidate] - target))
+
+
+def bank(fast_hz, step):
+    """Frequencies of a bank whose period grows by step of the first band's
+    period per band."""
+    return [fast_hz / (1 + step * band) for band in range(32)]
+
+
+class Range(unittest.TestCase):
+
+    def test_picks_the_nearest_of_four(self):
+        table = [560e6, 658e6, 945e6, 1088e6]
+        for target in (500e6, 600e6, 700e6, 800e6, 1000e6, 1020e6, 1200e6):
+            nearest = min(range(4), key=lambda setting: abs(table[setting] - target))
+            self.assertEqual(nearest_range(Counted(table), target), nearest)
+
+    def test_runs_two_ranges_near_the_middle(self):
+        ring = Counted([560e6, 658e6, 945e6, 1088e6])
+        self.assertEqual(nearest_range(ring, 1000e6), 2)
+        self.assertEqual(ring.asked, {2, 3})
+        ring = Counted([560e6, 658e6, 1045e6, 1188e6])
+        self.assertEqual(nearest_range(ring, 1000e6), 2)
+        self.assertEqual(ring.asked, {1, 2})
+
+
+class Band(unittest.TestCase):
+
+    def test_agrees_with_bisection(self):
+        for fast_hz in (1.2e9, 1.4e9, 1.7e9):
+            for step in (0.008, 0.015, 0.025):
+                frequencies = bank(fast_hz, step)
+                for target in np.linspace(frequencies[-1] * 0.98, frequencies[0] * 1.02, 23):
+                    with self.subTest(fast_hz=fast_hz, step=step, target=target):
+                        self.assertEqual(nearest_band(Counted(frequencies), target),
+                                         bisected_band(frequencies, target))
+
+    def test_agrees_on_a_bank_that_is_not_a_line(self):
+        # The largest steps at the top of the bank, as drawn.
+        frequencies = [1.45e9 * (1 - 0.004 * band - 0.0009 * band ** 2) for band in range(32)]
+        for target in np.linspace(frequencies[-1], frequencies[0], 41):
+            with self.subTest(target=target):
+                self.assertEqual(nearest_band(Counted(frequencies), target),
+                                 bisected_band(frequencies, target))
+
+    def test_runs_fewer_bands_than_bisection(self):
+        ring = Counted(bank(1.2e9, 0.015))
+        nearest_band(ring, 1e9)
+        self.assertLessEqual(len(ring.asked), 4)
+
+    def test_guess_from_the_period_step(self):
+        # 945.4 MHz at band 16 and 1.43% of its period a band put 1 GHz at 12.2
+        self.assertEqual(band_guess(16, 945.4e6, 1e9, 0.0143), 12)
+        self.assertEqual(band_guess(16, 1e9, 1e9, 0.0143), 16)
+        self.assertEqual(band_guess(16, 1.6e9, 1e9, 0.0143), 31)
+        self.assertEqual(band_guess(16, 0.6e9, 1e9, 0.0143), 0)
+
+
+# ----------------------------------------------------------------------------
+# Idle line and the tail peak
+# ----------------------------------------------------------------------------
+
+class Line(unittest.TestCase):
+
+    def test_code_and_slope(self):
+        code, lsb_hz = line_code((512, 1001.171e6), (384, 957.0e6), 1000e6)
+        self.assertAlmostEqual(lsb_hz, 44.171e6 / 128, delta=1e-3)
+        self.assertAlmostEqual(code, 512 - 1.171e6 / lsb_hz, delta=1e-6)
+
+    def test_falling_line_fails(self):
+        with self.assertRaises(BenchError):
+            line_code((512, 1001e6), (640, 990e6), 1000e6)
+
+
+class Peak(unittest.TestCase):
+
+    def test_peak_while_up_is_asserted(self):
+        time = np.linspace(0, 100e-9, 10001)
+        ref_edges = np.arange(12) * 8e-9 + 1e-9
+        up = np.zeros_like(time)
+        tail = np.full_like(time, 0.77)
+        for edge in ref_edges[:8]:
+            pulse = (time >= edge) & (time < edge + 0.8e-9)
+            up[pulse] = 1.2
+            tail[pulse] = 0.80
+        # a higher tail with UP low, and one after the first cycles, are not counted
+        tail[(time > 5e-9) & (time < 6e-9)] = 0.95
+        tail[(time >= ref_edges[9]) & (time < ref_edges[9] + 0.5e-9)] = 0.99
+        up[(time >= ref_edges[9]) & (time < ref_edges[9] + 0.5e-9)] = 1.2
+        self.assertAlmostEqual(tail_peak(time, tail, up, ref_edges, 0.6), 0.80, delta=1e-12)
+
+    def test_no_up_pulse_fails(self):
+        time = np.linspace(0, 100e-9, 1001)
+        with self.assertRaises(BenchError):
+            tail_peak(time, np.full_like(time, 0.7), np.zeros_like(time), np.arange(12) * 8e-9, 0.6)
+
+
+class Modes(unittest.TestCase):
+
+    def test_halved_step_and_tolerance(self):
+        self.assertEqual(MODES["halved"].step, STEP / 2)
+        self.assertEqual(MODES["halved"].trtol, MODES["normal"].trtol / 2)
+        self.assertFalse(MODES["floor"].closed)
+        self.assertEqual(MODES["floor"].step, MODES["normal"].step)
 
 
 if __name__ == "__main__":
