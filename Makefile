@@ -186,7 +186,8 @@ SPUR_BENCHES  := loop loop_halved loop_floor
 
 # Each run is one bench at one corner, named BENCH.CORNER, with its own
 # signoff folder, so that make -j runs them side by side. The loop bench
-# itself runs from the CI configuration.
+# runs through bench/transistors.toml too, which differs from CI's
+# configuration only in its time-outs.
 loop-transistors: $(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/loop_transistors.%.log)
 
 spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/$(bench).%.log))
@@ -202,7 +203,6 @@ spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_D
 
 $(LOOP_RUNS_DIR)/%.log: | cells layout
 	@mkdir -p $(LOOP_RUNS_DIR)
-	config=bench/transistors.toml; [ $(basename $*) = loop ] && config=signoff/ovesta.toml; \
-	/usr/bin/time -v signoff sim $$config $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	/usr/bin/time -v signoff sim bench/transistors.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	    --out $(LOOP_RUNS_DIR)/$* > $@.part 2>&1 || { tail -30 $@.part; exit 1; }
 	mv $@.part $@

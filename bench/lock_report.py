@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -12,6 +13,7 @@ from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_loc
                       read_wrdata, rising_edges, samples)
 
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+LOOP_COLUMNS  = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
 
 
 def dac_codes(lines, instants, threshold):
@@ -47,6 +49,16 @@ def analyse(columns, period, threshold, lines=None):
     return result
 
 
+def first_cycles(columns, cycles, period, threshold):
+    """The record cut after its first cycles reference cycles, with a
+    quarter period kept past the last cycle's sampling instant."""
+    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
+    if len(ref_edges) < cycles:
+        raise MeasurementError(f"{len(ref_edges)} reference edges, fewer than {cycles} cycles")
+    keep = columns["time"] <= ref_edges[0] + (cycles - 0.25) * period
+    return {name: values[keep] for name, values in columns.items()}
+
+
 def write_cycles(path, result):
     names = ["ref_edge_s", "phase_error_s"] + (["early", "code"] if "codes" in result else [])
     with open(path, "w") as handle:
@@ -76,18 +88,30 @@ def main():
     parser.add_argument("--period", type=float, default=8e-9)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--csv", help="per-cycle phase error")
+    parser.add_argument("--loop", action="store_true",
+                        help="the loop bench's loop.txt, read with code.txt beside it for the whole rule")
+    parser.add_argument("--cycles", type=int, help="judge the first cycles of the record only")
     args = parser.parse_args()
+    threshold = args.vdd / 2
     try:
-        result = analyse(read_wrdata(args.wrdata, ["ref", "div"]), args.period, args.vdd / 2)
+        columns = read_wrdata(args.wrdata, LOOP_COLUMNS if args.loop else ["ref", "div"])
+        lines = None
+        if args.loop:
+            lines = read_wrdata(os.path.join(os.path.dirname(args.wrdata), "code.txt"), CONTROL_LINES)
+        if args.cycles:
+            columns = first_cycles(columns, args.cycles, args.period, threshold)
+            if lines is not None:
+                lines = {name: values[lines["time"] <= columns["time"][-1]] for name, values in lines.items()}
+        result = analyse(columns, args.period, threshold, lines)
     except (MeasurementError, OSError) as error:
         print(f"lock_report: {error}", file=sys.stderr)
         return 1
     if args.csv:
         write_cycles(args.csv, result)
-    print("# phase rule only: early and the DAC code are not in this record")
+    if lines is None:
+        print("# phase rule only: early and the DAC code are not in this record")
     print_figures(result)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

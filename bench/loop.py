@@ -15,7 +15,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lock_report import CONTROL_LINES, analyse, print_figures, write_cycles  # noqa: E402
+from lock_report import CONTROL_LINES, LOOP_COLUMNS, analyse, print_figures, write_cycles  # noqa: E402
 from netlist import device_count  # noqa: E402
 from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
                       rising_edges)
@@ -207,7 +207,6 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
 
 LOOP_VECTORS = ["v(xcore.ref)", "v(xcore.div)", "i(vdd)", "v(xcore.xosc.tail)", "v(early)",
                 "v(clk_out)", "v(ref_source)", "v(xcore.up)"]
-LOOP_COLUMNS = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
 
 
 LOGIC_LINES = CONTROL_LINES + ["pump_enable"] + BAND_LINES + ["range1", "range0", "logic_locked"]

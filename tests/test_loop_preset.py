@@ -218,6 +218,26 @@ class Peak(unittest.TestCase):
             tail_peak(time, np.full_like(time, 0.7), np.zeros_like(time), np.arange(12) * 8e-9, 0.6)
 
 
+class FirstCycles(unittest.TestCase):
+
+    def test_cut_keeps_the_first_cycles_and_their_sampling_instants(self):
+        from lock_report import first_cycles
+        period = 8e-9
+        time = np.arange(0, 100 * period, 0.1e-9)
+        ref = np.where((time - 2e-9) % period < period / 2, 1.2, 0.0)
+        ref[time < 2e-9] = 0.0
+        cut = first_cycles({"time": time, "ref": ref}, 10, period, 0.6)
+        self.assertAlmostEqual(cut["time"][-1], 2e-9 + 9.75 * period, delta=0.11e-9)
+        self.assertEqual(len(cut["time"]), len(cut["ref"]))
+
+    def test_short_record_fails(self):
+        from lock_report import first_cycles
+        from waveform import MeasurementError
+        time = np.arange(0, 3 * 8e-9, 0.1e-9)
+        with self.assertRaises(MeasurementError):
+            first_cycles({"time": time, "ref": np.where(time % 8e-9 < 4e-9, 1.2, 0.0)}, 10, 8e-9, 0.6)
+
+
 class Modes(unittest.TestCase):
 
     def test_halved_step_and_tolerance(self):
