@@ -9,11 +9,16 @@ import sys
 
 import numpy as np
 
-from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.spur import SpurError, spur_dbc  # noqa: E402
+
+from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,  # noqa: E402
                       read_wrdata, rising_edges, samples)
 
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
 LOOP_COLUMNS  = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
+SOURCE_EDGE   = 50e-12
 
 
 def dac_codes(lines, instants, threshold):
@@ -49,13 +54,15 @@ def analyse(columns, period, threshold, lines=None):
     return result
 
 
-def first_cycles(columns, cycles, period, threshold):
-    """The record cut after its first cycles reference cycles, with a
-    quarter period kept past the last cycle's sampling instant."""
+def first_cycles(columns, cycles, period, threshold, start=None):
+    """The record cut after its first cycles reference cycles: at start plus
+    that many periods, or else a quarter period past the last cycle's
+    sampling instant."""
     ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
     if len(ref_edges) < cycles:
         raise MeasurementError(f"{len(ref_edges)} reference edges, fewer than {cycles} cycles")
-    keep = columns["time"] <= ref_edges[0] + (cycles - 0.25) * period
+    stop = ref_edges[0] + (cycles - 0.25) * period if start is None else start + cycles * period
+    keep = columns["time"] <= stop
     return {name: values[keep] for name, values in columns.items()}
 
 
@@ -91,6 +98,7 @@ def main():
     parser.add_argument("--loop", action="store_true",
                         help="the loop bench's loop.txt, read with code.txt beside it for the whole rule")
     parser.add_argument("--cycles", type=int, help="judge the first cycles of the record only")
+    parser.add_argument("--ratio", type=int, default=8)
     args = parser.parse_args()
     threshold = args.vdd / 2
     try:
@@ -99,11 +107,19 @@ def main():
         if args.loop:
             lines = read_wrdata(os.path.join(os.path.dirname(args.wrdata), "code.txt"), CONTROL_LINES)
         if args.cycles:
-            columns = first_cycles(columns, args.cycles, args.period, threshold)
+            # The loop bench stops its run whole periods after the reference
+            # source starts to rise, half an edge before it crosses mid-supply.
+            start = None
+            if args.loop:
+                start = rising_edges(columns["time"], columns["source"], threshold)[0] - SOURCE_EDGE / 2
+            columns = first_cycles(columns, args.cycles, args.period, threshold, start)
             if lines is not None:
                 lines = {name: values[lines["time"] <= columns["time"][-1]] for name, values in lines.items()}
         result = analyse(columns, args.period, threshold, lines)
-    except (MeasurementError, OSError) as error:
+        if args.loop:
+            clock = rising_edges(columns["time"], columns["clk"], threshold)
+            spur, harmonic = spur_dbc(clock[-(32 * args.ratio + 1):], args.ratio, 32)
+    except (MeasurementError, SpurError, OSError) as error:
         print(f"lock_report: {error}", file=sys.stderr)
         return 1
     if args.csv:
@@ -111,6 +127,9 @@ def main():
     if lines is None:
         print("# phase rule only: early and the DAC code are not in this record")
     print_figures(result)
+    if args.loop:
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"spur_harmonic = {harmonic}")
     return 0
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lock_report import CONTROL_LINES, LOOP_COLUMNS, analyse, print_figures, write_cycles  # noqa: E402
+from lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
 from netlist import device_count  # noqa: E402
 from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
                       rising_edges)
@@ -39,7 +39,6 @@ PRESET_STOP   = 40e-9
 PRESET_SETTLE = 20e-9
 FIRST_EDGE_BY = 12e-9
 PROBE_EDGE    = 10.5e-9
-SOURCE_EDGE   = 50e-12
 LOCK_WINDOW   = 32
 STEP_CYCLES   = 32
 PEAK_CYCLES   = 8
