@@ -1,0 +1,101 @@
+# Closed transistor loop over 128 cycles
+
+## 1. Design
+
+The `loop` bench (`bench/loop.py`) runs the whole core on transistors, with
+the extracted ring and every other block on its schematic, and `pll_control`
+in d_cosim at gear 5. The run starts from the preset with `div` 1 ns late at
+the detector inputs. Signoff runs it for 64 reference cycles. The same deck
+over 128 cycles is kept outside CI as `make loop-transistors`, which runs the
+`loop_transistors` bench of `bench/transistors.toml` once at each corner:
+
+```
+signoff sim bench/transistors.toml loop_transistors --corner C
+```
+
+That file includes `signoff/ovesta.toml` and triples its time-outs, so the
+deck, the preset and the lock rule are those of the `loop` bench. The lock
+window and the spur record are the last 32 cycles, and the model is compared
+over the first 32.
+
+## 2. Preset
+
+The preset picks the range and band that calibration would pick for 1000 MHz
+(N = 8), from idle-pump ring runs at mid-code. The range is searched from its
+neighbours, and the band from a guess of 1.43% of the period a band and then
+one band at a time, which gives the bisection's answer on a monotonic bank. A
+second idle run 128 codes towards the target gives the DAC's slope, and one
+40 ns run with the PFD resetting every cycle, at the code that the idle line
+gives, sets the code of lock. The model's parameters come from the two idle
+runs and the DAC and pump currents at their tail voltages. The preset takes
+six or seven ring runs, against fifteen before.
+
+## 3. Results
+
+The table gives each corner's run. Every figure comes from the extracted ring
+with the other blocks on their schematics. CPU time is that of the bench's
+simulations (user and system), measured with a load average of 13 to 17 on
+8 cores.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range and band | 2 and 12 | 3 and 4 | 1 and 10 |
+| Code of lock estimate | 509.65 | 542.89 | 502.40 |
+| Preset code | 510 | 543 | 502 |
+| Final code | 509 | 542 | 502 |
+| Locked | 1 | 1 | 1 |
+| Mean phase error (ps) | 0.856 | 0.908 | 0.898 |
+| Deviation (ps) | 1.737 | 2.471 | 1.807 |
+| Code move (LSB) | -1 | 0 | 1 |
+| Reversals of `early` | 27 | 15 | 11 |
+| First cycle of the phase rule | 17 | 22 | 16 |
+| Peak of `tail` in the first UP pulses (V) | 0.828 | 0.855 | 0.757 |
+| Reference spur (dBc) | -71.12 | -65.02 | -53.57 |
+| Model against transistors (%) | 4.44 | 4.04 | 6.81 |
+| Power (mW) | 4.601 | 3.891 | 4.804 |
+| Preset CPU time (s) | 183 | 185 | 192 |
+| Closed-loop CPU time a cycle (s) | 11.11 | 9.36 | 12.16 |
+| Whole run, GNU `time` user and system (s) | 1638 | 1415 | 1785 |
+
+The loop locks at every corner within 128 cycles, and its final code lies
+within 1 LSB of the preset.
+
+## 4. The first 64 cycles
+
+The first 64 cycles of each run are the `loop` bench's own deck, because the
+deck's steps and breakpoints do not depend on its stop time. The bench's
+lock rule was applied to them with
+
+```
+python3 bench/lock_report.py --loop --vdd VDD --cycles 64 LOOP_TXT
+```
+
+on each run's `loop.txt`. The table gives the verdict.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Locked | 1 | 0 | 1 |
+| Mean phase error (ps) | -1.585 | -6.018 | 0.329 |
+| Deviation (ps) | 4.411 | 4.109 | 3.084 |
+| Code move (LSB) | -1 | -1 | 0 |
+| Reversals of `early` | 8 | 0 | 8 |
+| Reference spur (dBc) | -61.84 | -53.32 | -53.30 |
+
+At ss the integral path is still unwinding the lag's wind-up in cycles 33 to
+64, so `early` never reverses there (see "Integral path still slewing at the
+end of 64 cycles at ss").
+
+## 5. Time of the loop bench
+
+The 64-cycle bench costs the preset, an open-loop run of 12 ns that places
+the lag (about 1.5 cycles of the closed-loop deck) and 64 cycles. The table
+adds these up from the CPU times of section 3.
+
+| Corner | Preset (s) | Open-loop run (s) | 64 cycles (s) | Total (min) |
+|---|---|---|---|---|
+| tt | 183 | 17 | 711 | 15.2 |
+| ss | 185 | 14 | 599 | 13.3 |
+| ff | 192 | 18 | 778 | 16.5 |
+
+The earlier preset of fifteen ring runs took 438 s of CPU time at tt under
+the same load, with its open-loop run.
