@@ -184,6 +184,8 @@ LOOP_CORNERS  := tt ss ff
 LOOP_RUNS_DIR := build/transistor_runs
 SPUR_BENCHES  := loop loop_halved loop_floor
 
+bench_log = $(LOOP_RUNS_DIR)/$(1).$(2)/spec/$(1)/$(2)/command.log
+
 # Each run is one bench at one corner, named BENCH.CORNER, with its own
 # signoff folder, so that make -j runs them side by side. The loop bench
 # runs through bench/transistors.toml too, which differs from CI's
@@ -193,9 +195,9 @@ loop-transistors: $(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/loop_transistors.%.log)
 spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/$(bench).%.log))
 	@printf '%-8s %12s %12s %10s %12s\n' corner spur_dbc halved_dbc change_db floor_dbc
 	@for corner in $(LOOP_CORNERS); do \
-	    normal=$$(sed -n "s/^loop $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop.$$corner.log); \
-	    halved=$$(sed -n "s/^loop_halved $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop_halved.$$corner.log); \
-	    floor=$$(sed -n "s/^loop_floor $$corner: spur_dbc = //p" $(LOOP_RUNS_DIR)/loop_floor.$$corner.log); \
+	    normal=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop,$$corner)); \
+	    halved=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop_halved,$$corner)); \
+	    floor=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop_floor,$$corner)); \
 	    [ -n "$$normal" ] && [ -n "$$halved" ] && [ -n "$$floor" ] || { echo "$$corner: a spur figure is missing"; exit 1; }; \
 	    awk -v corner=$$corner -v normal=$$normal -v halved=$$halved -v floor=$$floor \
 	        'BEGIN { printf "%-8s %12s %12s %10.2f %12s\n", corner, normal, halved, halved - normal, floor }'; \
