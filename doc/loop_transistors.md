@@ -97,5 +97,10 @@ adds these up from the CPU times of section 3.
 | ss | 185 | 14 | 599 | 13.3 |
 | ff | 192 | 18 | 778 | 16.5 |
 
-The earlier preset of fifteen ring runs took 438 s of CPU time at tt under
-the same load, with its open-loop run.
+The 64-cycle bench itself ran once at tt (`signoff sim
+bench/transistors.toml loop --corner tt`, with a load average of 14). It gave
+the same figures as the first 64 cycles of the 128-cycle run, to the last
+digit printed, and took 838 s of CPU time under GNU `time` (14.0 minutes),
+of which 184 s were the preset and 634 s the 64 cycles (9.91 s a cycle). The
+earlier preset of fifteen ring runs took 438 s of CPU time at tt under the
+same load, with its open-loop run.
