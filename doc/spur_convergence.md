@@ -33,35 +33,43 @@ difference and the floor.
 
 ## 2. Results
 
-Only ff ran all three ways. Its `loop` figure is read from the first 64
-cycles of the 128-cycle run of the same deck (`signoff sim
-bench/transistors.toml loop_transistors --corner ff`, read with `python3
-bench/lock_report.py --loop --vdd 1.26 --cycles 64`), because the deck's steps
-do not depend on its stop time. The table gives the runs. Every figure comes
-from the extracted ring with the other blocks on their schematics.
+The three benches ran at tt and ff. At tt the `loop` figure is the loop
+bench's own run (`signoff sim bench/transistors.toml loop --corner tt`). At
+ff it is read from the first 64 cycles of the 128-cycle run of the same deck
+(`signoff sim bench/transistors.toml loop_transistors --corner ff`, read with
+`python3 bench/lock_report.py --loop --vdd 1.26 --cycles 64`), because the
+deck's steps do not depend on its stop time; at tt that reading matches the
+bench's own run to the last digit printed. Every figure comes from the
+extracted ring with the other blocks on their schematics.
 
-| Figure | `loop` | `loop_halved` | `loop_floor` |
-|---|---|---|---|
-| Reference spur (dBc) | -53.30 | -48.52 | -78.89 |
-| Harmonic of the reference | 1 | 1 | 2 |
-| Locked | 1 | 1 | |
-| Mean phase error over cycles 33 to 64 (ps) | 0.329 | -2.870 | |
-| Deviation (ps) | 3.084 | 6.728 | |
-| Final code | 502 | 501 | 502 (held) |
-| Closed-loop CPU time a cycle (s) | 12.16 | 11.81 | 6.65 |
+The table gives the spur and the loop's state over the lock window.
 
-Halving the step moved the ff spur by 4.78 dB, so it has not converged by
-the 1 dB rule, although both figures meet the -35 dBc row with 13 dB to
-spare. The halved run's phase error lies 3 to 7 ps below the normal run's
-from cycle 17 to cycle 40, while the lag decays and the code dithers between
-501 and 503, and its mean over the window is 3.2 ps lower. The spur sits at
-the reference's first harmonic in both runs, and the two loops settle along
-different paths, so the change may come from the loop's trajectory and not
-from the timing of the edges alone. The floor of -78.89 dBc lies 25 dB under
-both figures. The halved run cost about the same CPU time a cycle as the
-normal one.
+| Figure | tt `loop` | tt `loop_halved` | tt `loop_floor` | ff `loop` | ff `loop_halved` | ff `loop_floor` |
+|---|---|---|---|---|---|---|
+| Reference spur (dBc) | -61.84 | -49.97 | -90.56 | -53.30 | -48.52 | -78.89 |
+| Harmonic of the reference | 1 | 1 | 2 | 1 | 1 | 2 |
+| Locked | 1 | 0 | | 1 | 1 | |
+| Mean phase error over cycles 33 to 64 (ps) | -1.585 | -9.446 | | 0.329 | -2.870 | |
+| Deviation (ps) | 4.411 | 6.117 | | 3.084 | 6.728 | |
+| Reversals of `early` | 8 | 0 | | 8 | 8 | |
+| Final code | 509 | 509 | 510 (held) | 502 | 501 | 502 (held) |
+| Model against transistors (%) | 4.44 | 7.52 | | 6.82 | 9.22 | |
+| Closed-loop CPU time a cycle (s) | 9.91 | 10.65 | 6.06 | 12.16 | 11.81 | 6.65 |
 
-At tt and ss the halved and floor benches were not run in the time
-available. The first 64 cycles of the 128-cycle runs give the normal spur
-there, -61.84 dBc at tt and -53.32 dBc at ss, where the loop is still
-slewing (see "Integral path still slewing at the end of 64 cycles at ss").
+Halving the step moved the spur by 11.87 dB at tt and 4.78 dB at ff, so
+neither figure has converged by the 1 dB rule, although all four meet the
+-35 dBc row. The halved runs settle along different paths. Their phase
+error lies 3 to 8 ps below the normal runs' once the lag has decayed, and at
+tt the halved loop is not locked after 64 cycles, because `early` stays high
+over the whole window while the code walks down. The spur sits at the
+reference's first harmonic in every closed-loop run, so its change follows
+the loop's trajectory and not the timing of the edges alone. The floor lies
+29 dB (tt) and 25 dB (ff) under the closed-loop figures. The halved runs
+cost about the same CPU time a cycle as the normal ones.
+
+The static phase error of the transistor loop therefore depends on the time
+step by several picoseconds, which is of the size of the lock rule's 10 ps,
+and the lock verdict at 64 cycles depends on it as well. The ss corner was
+not run three ways in the time available. There the first 64 cycles of the
+128-cycle run give -53.32 dBc while the loop is still slewing (see
+"Integral path still slewing at the end of 64 cycles at ss").
