@@ -4,14 +4,21 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.spur import SpurError, spur_dbc  # noqa: E402
+
+from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,  # noqa: E402
                       read_wrdata, rising_edges, samples)
 
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+LOOP_COLUMNS  = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
+SOURCE_EDGE   = 50e-12
 
 
 def dac_codes(lines, instants, threshold):
@@ -47,6 +54,18 @@ def analyse(columns, period, threshold, lines=None):
     return result
 
 
+def first_cycles(columns, cycles, period, threshold, start=None):
+    """The record cut after its first cycles reference cycles: at start plus
+    that many periods, or else a quarter period past the last cycle's
+    sampling instant."""
+    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
+    if len(ref_edges) < cycles:
+        raise MeasurementError(f"{len(ref_edges)} reference edges, fewer than {cycles} cycles")
+    stop = ref_edges[0] + (cycles - 0.25) * period if start is None else start + cycles * period
+    keep = columns["time"] <= stop
+    return {name: values[keep] for name, values in columns.items()}
+
+
 def write_cycles(path, result):
     names = ["ref_edge_s", "phase_error_s"] + (["early", "code"] if "codes" in result else [])
     with open(path, "w") as handle:
@@ -76,18 +95,42 @@ def main():
     parser.add_argument("--period", type=float, default=8e-9)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--csv", help="per-cycle phase error")
+    parser.add_argument("--loop", action="store_true",
+                        help="the loop bench's loop.txt, read with code.txt beside it for the whole rule")
+    parser.add_argument("--cycles", type=int, help="judge the first cycles of the record only")
+    parser.add_argument("--ratio", type=int, default=8)
     args = parser.parse_args()
+    threshold = args.vdd / 2
     try:
-        result = analyse(read_wrdata(args.wrdata, ["ref", "div"]), args.period, args.vdd / 2)
-    except (MeasurementError, OSError) as error:
+        columns = read_wrdata(args.wrdata, LOOP_COLUMNS if args.loop else ["ref", "div"])
+        lines = None
+        if args.loop:
+            lines = read_wrdata(os.path.join(os.path.dirname(args.wrdata), "code.txt"), CONTROL_LINES)
+        if args.cycles:
+            # The loop bench stops its run whole periods after the reference
+            # source starts to rise, half an edge before it crosses mid-supply.
+            start = None
+            if args.loop:
+                start = rising_edges(columns["time"], columns["source"], threshold)[0] - SOURCE_EDGE / 2
+            columns = first_cycles(columns, args.cycles, args.period, threshold, start)
+            if lines is not None:
+                lines = {name: values[lines["time"] <= columns["time"][-1]] for name, values in lines.items()}
+        result = analyse(columns, args.period, threshold, lines)
+        if args.loop:
+            clock = rising_edges(columns["time"], columns["clk"], threshold)
+            spur, harmonic = spur_dbc(clock[-(32 * args.ratio + 1):], args.ratio, 32)
+    except (MeasurementError, SpurError, OSError) as error:
         print(f"lock_report: {error}", file=sys.stderr)
         return 1
     if args.csv:
         write_cycles(args.csv, result)
-    print("# phase rule only: early and the DAC code are not in this record")
+    if lines is None:
+        print("# phase rule only: early and the DAC code are not in this record")
     print_figures(result)
+    if args.loop:
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"spur_harmonic = {harmonic}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
