@@ -20,14 +20,30 @@ sys.path.insert(0, ROOT)
 
 from model import spice  # noqa: E402
 
-# 20 ps rather than 50 points a cycle keeps the bench to its time. Against a
-# 10 ps step it read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
-STEP      = 20e-12
-STOP_FAST = 11e-9
-STOP_SLOW = 14e-9
+# A run lasts its settling time and then three periods at its estimated
+# frequency, and two periods after settling are the least that is measured.
+# The step is 20 ps, or 50 points a cycle below 1 GHz. Against a 10 ps step,
+# 20 ps read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
+STEP_MIN  = 20e-12
+POINTS    = 50
 SETTLE    = 3e-9
+PERIODS   = 2
+WINDOW    = 3
 TAIL_FROM = 0.70
-OUTER     = (0, plan.MIDDLE_BAND, plan.BANDS - 1)
+RETRIES   = 2
+
+# Estimates that set the length of a run before its frequency is known. A
+# wrong estimate costs a second run, never a wrong figure.
+BAND_STEP  = 1.02
+CODE_SPAN  = 1.35
+RANGE_STEP = 1.2
+MARGIN     = 1.25
+NOMINAL    = {(1, plan.MIDDLE_BAND, plan.CODE_MID): 700e6}
+
+# Least overlap lies at the fast end of every range in the full sweep, where
+# the bank's steps are largest, so the bench measures the pairs that start
+# at these bands.
+OVERLAP_BANDS = range(0, 4)
 
 BAND_LINES    = [f"band{bit}" for bit in range(4, -1, -1)]
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
@@ -65,11 +81,19 @@ def levels(range_code, band, code, vdd):
     return {name: vdd * level for name, level in values.items()}
 
 
+def timing(frequency):
+    """Step and stop time of a run from its estimated frequency."""
+    step = max(STEP_MIN, 1 / (POINTS * MARGIN * frequency))
+    stop = SETTLE + (PERIODS + 1) * MARGIN / frequency
+    return step, stop
+
+
 def deck(place, runs, title):
     """The oscillator without its pump: bias, DAC, ring, both buffers and the
     divider with the wire loads of the core. Every run alters the static
-    lines and starts its transient from a fresh operating point."""
-    first = levels(*runs[0], place["vdd"])
+    lines and starts its transient from a fresh operating point. Each entry
+    of runs is (run, step, stop)."""
+    first = levels(*runs[0][0], place["vdd"])
     lines = [
         f"Ovesta ring bench, {title}",
         f".include {place['header']}",
@@ -112,11 +136,10 @@ def deck(place, runs, title):
         ".control",
         "save v(clk_out) v(tail) i(vsense)",
     ]
-    for index, run in enumerate(runs):
+    for index, (run, step, stop) in enumerate(runs):
         for name, value in levels(*run, place["vdd"]).items():
             lines.append(f"alter V{name} dc={value:.4f}")
-        stop = STOP_FAST if run[1] < plan.MIDDLE_BAND else STOP_SLOW
-        lines.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         lines.append(f"wrdata run{index:03d}.txt v(clk_out) v(tail) i(vsense)")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
@@ -127,31 +150,83 @@ def deck(place, runs, title):
 # Runs
 # ----------------------------------------------------------------------------
 
+def estimate(run, known):
+    """Frequency of a run, scaled from the nearest run already measured."""
+    known = known or NOMINAL
+    nearest = min(known, key=lambda other: (abs(other[0] - run[0]),
+                                            abs(other[1] - run[1]) + abs(other[2] - run[2]) / 512))
+    return (known[nearest] * RANGE_STEP ** (run[0] - nearest[0]) * BAND_STEP ** (nearest[1] - run[1])
+            * CODE_SPAN ** ((run[2] - nearest[2]) / 1023))
+
+
 def measure(path, vdd):
+    """Frequency, mean tail voltage and mean tail current over the whole
+    periods after settling, and the number of those periods."""
     columns = read_wrdata(path, ["clk", "tail", "current"])
     edges = rising_edges(columns["time"], columns["clk"], vdd / 2)
-    edges = edges[edges > SETTLE]
-    if len(edges) < 2:
-        raise MeasurementError(f"{path}: {len(edges)} output edges after settling")
-    inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
-    span = edges[-1] - edges[0]
-    tail = np.trapezoid(columns["tail"][inside], columns["time"][inside]) / span
-    current = np.trapezoid(columns["current"][inside], columns["time"][inside]) / span
-    return (len(edges) - 1) / span, tail, current
+    settled = edges[edges > SETTLE]
+    if len(settled) < 2:
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 2 else None
+        return {"frequency": frequency, "periods": max(len(settled) - 1, 0)}
+    span = settled[-1] - settled[0]
+    return {
+        "frequency": (len(settled) - 1) / span,
+        "tail": mean_between(columns["time"], columns["tail"], settled[0], settled[-1]),
+        "current": mean_between(columns["time"], columns["current"], settled[0], settled[-1]),
+        "periods": len(settled) - 1,
+    }
 
 
-def simulate(place, runs, name, results):
-    for index in range(len(runs)):
-        path = os.path.join(place["dir"], f"run{index:03d}.txt")
-        if os.path.exists(path):
-            os.remove(path)
-    ngspice(deck(place, runs, name), name, place["dir"])
-    for index, run in enumerate(runs):
-        path = os.path.join(place["dir"], f"run{index:03d}.txt")
-        if not os.path.exists(path):
-            raise BenchError(f"{name}: run {index} {run} wrote no waveform")
-        results[run] = measure(path, place["vdd"])
-        os.rename(path, os.path.join(place["dir"], f"{name}_r{run[0]}_b{run[1]}_c{run[2]}.txt"))
+def mean_between(time, values, start, stop):
+    """Time average from start to stop, with both ends interpolated, so that
+    a short window is not biased by the time points next to its edges."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return np.trapezoid(samples, moments) / (stop - start)
+
+
+def accepted(reading, step):
+    """Enough periods after settling, at 50 points a cycle or the 20 ps step."""
+    if reading["periods"] < PERIODS:
+        return False
+    return step <= STEP_MIN * 1.001 or step * POINTS * reading["frequency"] <= 1.001
+
+
+def frequencies(results):
+    return {run: values[0] for run, values in results.items()}
+
+
+def simulate(place, runs, name, results, counts):
+    """Run every run that results lacks, each as long as its estimate needs,
+    and run again those whose estimate was too far off."""
+    known = frequencies(results)
+    pending = {run: estimate(run, known) for run in sorted(set(runs)) if run not in results}
+    for attempt in range(RETRIES + 1):
+        if not pending:
+            return
+        batch = [(run, *timing(frequency)) for run, frequency in sorted(pending.items())]
+        title = name if attempt == 0 else f"{name}_again{attempt}"
+        for index in range(len(batch)):
+            path = os.path.join(place["dir"], f"run{index:03d}.txt")
+            if os.path.exists(path):
+                os.remove(path)
+        ngspice(deck(place, batch, title), title, place["dir"])
+        counts["runs"] += len(batch)
+        counts["again"] += len(batch) if attempt else 0
+        again = {}
+        for index, (run, step, stop) in enumerate(batch):
+            path = os.path.join(place["dir"], f"run{index:03d}.txt")
+            if not os.path.exists(path):
+                raise BenchError(f"{title}: run {index} {run} wrote no waveform")
+            reading = measure(path, place["vdd"])
+            os.rename(path, os.path.join(place["dir"], f"{title}_r{run[0]}_b{run[1]}_c{run[2]}.txt"))
+            if accepted(reading, step):
+                results[run] = (reading["frequency"], reading["tail"], reading["current"])
+            else:
+                again[run] = reading["frequency"] or pending[run] / 2
+        pending = again
+    raise BenchError(f"{name}: runs {sorted(pending)} never held {PERIODS} periods after settling")
 
 
 RING_SUBCIRCUIT = re.compile(r"^\.subckt\s+ring\s.*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
@@ -181,15 +256,16 @@ def wire_loaded_schematic(place):
     return {**place, "netlist": path}
 
 
-def extraction_ratio(place, results):
-    """Outer bands at both DAC ends at every range, on the wire-loaded
+def extraction_ratio(place, results, counts):
+    """Bands 0, 16 and 31 at both DAC ends at every range, on the wire-loaded
     schematic, against the same runs of the netlist under test."""
+    bands = (0, plan.MIDDLE_BAND, plan.BANDS - 1)
     runs = [(range_code, band, code) for range_code in range(plan.RANGES)
-            for band in OUTER for code in (plan.CODE_LOW, plan.CODE_HIGH)]
+            for band in bands for code in (plan.CODE_LOW, plan.CODE_HIGH)]
     schematic = {}
-    simulate(wire_loaded_schematic(place), runs, "ring_schematic", schematic)
+    simulate(wire_loaded_schematic(place), runs, "ring_schematic", schematic, counts)
     ratios = {run: results[run][0] / schematic[run][0] for run in runs}
-    for band in OUTER:
+    for band in bands:
         print(f"extraction_ratio_b{band} = {min(ratio for run, ratio in ratios.items() if run[1] == band):.4f}")
     for (range_code, band, code), ratio in sorted(ratios.items()):
         print(f"f_schematic_r{range_code}_b{band}_c{code}_mhz = {schematic[(range_code, band, code)][0] / 1e6:.2f}")
@@ -206,96 +282,111 @@ def count_devices(place):
 
 
 # ----------------------------------------------------------------------------
-# Main
+# Calibration
 # ----------------------------------------------------------------------------
 
-def short_form(place, results):
-    """Outer bands at every range, then calibration's own bisection at mid-scale
-    for every N, and the chosen band at both DAC ends."""
-    table = {run: values[0] for run, values in results.items()}
+def bisection(place, results, counts):
+    """Calibration's own runs at mid-scale: the range at the middle band, the
+    five band bits and the comparison with the slower neighbour, every N in
+    step."""
+    simulate(place, [(range_code, plan.MIDDLE_BAND, plan.CODE_MID) for range_code in range(plan.RANGES)],
+             "ring_ranges", results, counts)
+    table = frequencies(results)
     picks = {ratio: {"target": ratio * plan.REFERENCE_HZ,
                      "range": plan.pick_range(table, ratio * plan.REFERENCE_HZ), "band": 0}
              for ratio in plan.RATIOS}
     for bit in range(4, -1, -1):
         trials = {ratio: (pick["range"], pick["band"] | (1 << bit), plan.CODE_MID)
                   for ratio, pick in picks.items()}
-        missing = sorted({run for run in trials.values() if run not in results})
-        if missing:
-            simulate(place, missing, f"ring_bit{bit}", results)
+        simulate(place, trials.values(), f"ring_bit{bit}", results, counts)
         for ratio, run in trials.items():
             if results[run][0] >= picks[ratio]["target"]:
                 picks[ratio]["band"] = run[1]
-    final = []
-    for ratio, pick in picks.items():
-        for band in (pick["band"], pick["band"] + 1):
-            if band < plan.BANDS:
-                final += [(pick["range"], band, code)
-                          for code in (plan.CODE_LOW, plan.CODE_MID, plan.CODE_HIGH)]
-    missing = sorted({run for run in final if run not in results})
-    if missing:
-        simulate(place, missing, "ring_chosen", results)
-    return {run: values[0] for run, values in results.items()}
+    neighbours = [(pick["range"], pick["band"] + 1, plan.CODE_MID) for pick in picks.values()
+                  if pick["band"] + 1 < plan.BANDS]
+    simulate(place, neighbours, "ring_neighbours", results, counts)
 
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--all", action="store_true", help="every band at every range")
     parser.add_argument("--short", action="store_true",
-                        help="outer bands and calibration's own runs, for the crossings")
+                        help="the ends and calibration's own runs, for the crossings")
     arguments = parser.parse_args()
     sweep = arguments.all or os.environ.get("RING_SWEEP") == "1"
-    short = arguments.short or os.environ.get("RING_SHORT") == "1"
+    short = (arguments.short or os.environ.get("RING_SHORT") == "1") and not sweep
 
     place = corner()
     spice.write_spiceinit(place["dir"])
     started = time.time()
     results = {}
+    counts = {"runs": 0, "again": 0}
 
-    # outer bands at every range, and mid-scale for the gain
-    outer = [(range_code, band, code) for range_code in range(plan.RANGES)
-             for band in OUTER for code in (plan.CODE_LOW, plan.CODE_HIGH)]
-    outer += [(range_code, plan.MIDDLE_BAND, plan.CODE_MID) for range_code in range(plan.RANGES)]
-    simulate(place, outer, "ring_outer", results)
-    table = {run: values[0] for run, values in results.items()}
+    # calibration for every N, then the slowest and fastest settings
+    bisection(place, results, counts)
+    table = frequencies(results)
+    picks = {ratio: plan.calibrate(table, ratio) for ratio in plan.RATIOS}
+    chosen = sorted({pick["range"] for pick in picks.values()})
+    ends = [(0, plan.BANDS - 1, plan.CODE_LOW), (plan.RANGES - 1, 0, plan.CODE_HIGH)]
+    bracket = [(pick["range"], pick["band"], code) for ratio, pick in picks.items()
+               if ratio == 8 or not short for code in (plan.CODE_LOW, plan.CODE_HIGH)]
+    simulate(place, ends + bracket, "ring_ends", results, counts)
 
-    if short:
-        table = short_form(place, results)
-        full = []
-    else:
-        # every band at the ranges that calibration picks
-        chosen = sorted({plan.pick_range(table, ratio * plan.REFERENCE_HZ) for ratio in plan.RATIOS})
-        full = list(range(plan.RANGES)) if sweep else chosen
-        bank = [(range_code, band, code) for range_code in full for band in range(plan.BANDS)
-                for code in (plan.CODE_LOW, plan.CODE_HIGH) if (range_code, band, code) not in results]
-        simulate(place, bank, "ring_bank", results)
-        table = {run: values[0] for run, values in results.items()}
+    # pairs of adjacent bands in the chosen ranges, or the whole bank
+    ranges = range(plan.RANGES) if sweep else chosen
+    pairs = range(plan.BANDS - 1) if sweep else OVERLAP_BANDS
+    if not short:
+        bank = [(range_code, band, plan.CODE_LOW) for range_code in ranges for band in pairs]
+        bank += [(range_code, band + 1, plan.CODE_HIGH) for range_code in ranges for band in pairs]
+        if sweep:
+            bank += [(range_code, band, code) for range_code in ranges
+                     for band in (0, plan.BANDS - 1) for code in (plan.CODE_LOW, plan.CODE_HIGH)]
+        simulate(place, bank, "ring_bank", results, counts)
+    table = frequencies(results)
 
-    # figures
+    # reach
     fmin, fmax = plan.coverage(table)
     print(f"fmin_mhz = {fmin / 1e6:.2f}")
     print(f"fmax_mhz = {fmax / 1e6:.2f}")
-    if full:
-        spans, overlaps = zip(*[plan.band_figures(table, range_code) for range_code in full])
-        print(f"overlap_pct = {min(overlaps):.2f}")
-        print(f"span_min_pct = {min(spans):.2f}")
-        for range_code, span, overlap in zip(full, spans, overlaps):
-            print(f"span_min_pct_range{range_code} = {span:.2f}")
-            print(f"overlap_pct_range{range_code} = {overlap:.2f}")
+    print(f"ends_at_plan_corners = {int(table[ends[0]] == fmin and table[ends[1]] == fmax)}")
 
+    # overlap
+    if not short:
+        overlaps = {range_code: plan.pair_overlaps(table, range_code, pairs) for range_code in ranges}
+        print(f"overlap_pct = {min(min(overlaps[code].values()) for code in chosen):.2f}")
+        for range_code, values in overlaps.items():
+            least = min(values, key=values.get)
+            print(f"overlap_pct_range{range_code} = {values[least]:.2f}")
+            print(f"overlap_least_band_range{range_code} = {least}")
+        if sweep:
+            spans = [plan.band_figures(table, range_code)[0] for range_code in ranges]
+            print(f"span_min_pct = {min(spans):.2f}")
+            for range_code, span in zip(ranges, spans):
+                print(f"span_min_pct_range{range_code} = {span:.2f}")
+            fast_end = min(min(value for band, value in overlaps[code].items() if band in OVERLAP_BANDS)
+                           for code in chosen)
+            print(f"overlap_fast_end_pct = {fast_end:.2f}")
+
+    # calibration
     distances = []
-    for ratio in plan.RATIOS:
-        pick = plan.calibrate(table, ratio)
+    for ratio, pick in picks.items():
         distances.append(pick["edge_distance"])
-        low = table[(pick["range"], pick["band"], plan.CODE_LOW)]
-        high = table[(pick["range"], pick["band"], plan.CODE_HIGH)]
         print(f"calibration_range_n{ratio} = {pick['range']}")
         print(f"calibration_band_n{ratio} = {pick['band']}")
         print(f"band_edge_distance_n{ratio} = {pick['edge_distance']}")
-        print(f"calibration_bracketed_n{ratio} = {int(pick['bracketed'])}")
-        print(f"calibration_span_pct_n{ratio} = {plan.span_pct(low, high):.2f}")
+        if (pick["range"], pick["band"], plan.CODE_LOW) in table:
+            low = table[(pick["range"], pick["band"], plan.CODE_LOW)]
+            high = table[(pick["range"], pick["band"], plan.CODE_HIGH)]
+            print(f"calibration_bracketed_n{ratio} = {int(plan.bracketed(table, pick))}")
+            print(f"calibration_span_pct_n{ratio} = {plan.span_pct(low, high):.2f}")
     print(f"band_edge_distance_min = {min(distances)}")
 
-    pick = plan.calibrate(table, 8)
+    # tail at 1000 MHz
+    pick = picks[8]
     low = results[(pick["range"], pick["band"], plan.CODE_LOW)]
     high = results[(pick["range"], pick["band"], plan.CODE_HIGH)]
     tail = plan.interpolate_at(pick["target"], low[0], high[0], low[1], high[1])
@@ -304,20 +395,13 @@ def main():
     print(f"tail_current_1000_ua = {current * 1e6:.1f}")
     print(f"gain_1000_mhz_per_ua = {(high[0] - low[0]) / (high[2] - low[2]) / 1e12:.4f}")
     print(f"alpha_1000 = {np.log(high[0] / low[0]) / np.log(high[2] / low[2]):.4f}")
-
     for range_code in range(plan.RANGES):
-        middle = [results[(range_code, plan.MIDDLE_BAND, code)]
-                  for code in (plan.CODE_LOW, plan.CODE_MID, plan.CODE_HIGH)]
-        print(f"midscale_fraction_range{range_code} = {plan.midscale_fraction(table, range_code):.4f}")
-        print(f"alpha_middle_range{range_code} = "
-              f"{np.log(middle[2][0] / middle[0][0]) / np.log(middle[2][2] / middle[0][2]):.4f}")
-        print(f"tail_current_range{range_code}_ua = {middle[0][2] * 1e6:.1f}")
-        for band in OUTER:
-            for code in (plan.CODE_LOW, plan.CODE_HIGH):
-                print(f"f_r{range_code}_b{band}_c{code}_mhz = {table[(range_code, band, code)] / 1e6:.2f}")
+        middle = results[(range_code, plan.MIDDLE_BAND, plan.CODE_MID)]
+        print(f"f_midscale_range{range_code}_mhz = {middle[0] / 1e6:.2f}")
+        print(f"tail_current_midscale_range{range_code}_ua = {middle[2] * 1e6:.1f}")
 
-    if not short:
-        extraction_ratio(place, results)
+    if sweep:
+        extraction_ratio(place, results, counts)
 
     with open(os.path.join(place["dir"], "ring_table.csv"), "w") as handle:
         handle.write("range,band,code,frequency_hz,tail_v,current_a\n")
@@ -326,7 +410,8 @@ def main():
 
     for cell, count in count_devices(place).items():
         print(f"devices_{cell} = {count}")
-    print(f"ring_runs = {len(results)}")
+    print(f"ring_runs = {counts['runs']}")
+    print(f"ring_runs_again = {counts['again']}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 

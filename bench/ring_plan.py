@@ -78,20 +78,26 @@ def pick_band(measure, target):
 
 
 def calibrate(table, ratio):
+    """Range and band that calibration picks for N, from mid-scale runs."""
     target = ratio * REFERENCE_HZ
     range_code = pick_range(table, target)
     band = pick_band(lambda trial: midscale(table, range_code, trial), target)
-    low = lookup(table, range_code, band, CODE_LOW)
-    high = lookup(table, range_code, band, CODE_HIGH)
-    spare = 1 / COUNT_CYCLES
     return {
         "ratio": ratio,
         "target": target,
         "range": range_code,
         "band": band,
         "edge_distance": min(band, BANDS - 1 - band),
-        "bracketed": low * (1 + spare) <= target <= high * (1 - spare),
     }
+
+
+def bracketed(table, pick):
+    """Codes 0 and 1023 of the chosen band bracket the target with one count
+    in 128 to spare, which calibration checks before it hands over."""
+    low = lookup(table, pick["range"], pick["band"], CODE_LOW)
+    high = lookup(table, pick["range"], pick["band"], CODE_HIGH)
+    spare = 1 / COUNT_CYCLES
+    return low * (1 + spare) <= pick["target"] <= high * (1 - spare)
 
 
 # ----------------------------------------------------------------------------
@@ -103,23 +109,40 @@ def span_pct(low, high):
     return 100 * (high - low) / math.sqrt(low * high)
 
 
+def overlap_pct(faster_low, slower_high):
+    """Overlap of a band's code 0 with its slower neighbour's code 1023; a
+    gap between them is a negative overlap."""
+    if slower_high > faster_low:
+        return span_pct(faster_low, slower_high)
+    return -span_pct(slower_high, faster_low)
+
+
+def pair_overlaps(table, range_code, bands):
+    """Overlap of each adjacent pair (band, band + 1) in bands, keyed by the
+    faster band of the pair."""
+    overlaps = {}
+    for band in bands:
+        if band + 1 >= BANDS:
+            raise PlanError(f"band {band} has no slower neighbour")
+        low = lookup(table, range_code, band, CODE_LOW)
+        slower_high = lookup(table, range_code, band + 1, CODE_HIGH)
+        overlaps[band] = overlap_pct(low, slower_high)
+    return overlaps
+
+
 def band_figures(table, range_code):
     """Least span and least overlap of adjacent bands over the whole bank."""
     spans = []
-    overlaps = []
     for band in range(BANDS):
         low = lookup(table, range_code, band, CODE_LOW)
         high = lookup(table, range_code, band, CODE_HIGH)
         if high <= low:
             raise PlanError(f"range {range_code}, band {band}: code 1023 is not faster than code 0")
         spans.append(span_pct(low, high))
-        if band + 1 < BANDS:
-            slower_high = lookup(table, range_code, band + 1, CODE_HIGH)
-            if lookup(table, range_code, band + 1, CODE_LOW) >= low:
-                raise PlanError(f"range {range_code}: band {band + 1} is not slower than band {band}")
-            overlaps.append(span_pct(low, slower_high) if slower_high > low
-                            else -span_pct(slower_high, low))
-    return min(spans), min(overlaps)
+        if band + 1 < BANDS and lookup(table, range_code, band + 1, CODE_LOW) >= low:
+            raise PlanError(f"range {range_code}: band {band + 1} is not slower than band {band}")
+    overlaps = pair_overlaps(table, range_code, range(BANDS - 1))
+    return min(spans), min(overlaps.values())
 
 
 def coverage(table):

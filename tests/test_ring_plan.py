@@ -71,6 +71,30 @@ class Figures(unittest.TestCase):
         with self.assertRaises(plan.PlanError):
             plan.band_figures(table, 0)
 
+    def test_pair_overlaps_of_a_known_bank(self):
+        overlaps = plan.pair_overlaps(bank(), 0, range(0, 4))
+        self.assertEqual(sorted(overlaps), [0, 1, 2, 3])
+        expected = 100 * (1.25 / 1.02 - 1) / math.sqrt(1.25 / 1.02)
+        for value in overlaps.values():
+            self.assertAlmostEqual(value, expected, places=6)
+
+    def test_pair_overlaps_read_code_0_of_the_faster_band_and_1023_of_the_slower(self):
+        table = bank()
+        table[(0, 2, plan.CODE_LOW)] *= 1.05
+        table[(0, 2, plan.CODE_HIGH)] *= 0.5
+        overlaps = plan.pair_overlaps(table, 0, range(0, 4))
+        self.assertLess(overlaps[1], overlaps[0])
+        self.assertLess(overlaps[2], overlaps[0])
+        self.assertAlmostEqual(overlaps[0], overlaps[3], places=6)
+
+    def test_pair_overlaps_need_both_runs_and_a_slower_band(self):
+        table = bank()
+        del table[(0, 4, plan.CODE_HIGH)]
+        with self.assertRaises(plan.PlanError):
+            plan.pair_overlaps(table, 0, range(0, 4))
+        with self.assertRaises(plan.PlanError):
+            plan.pair_overlaps(bank(), 0, [plan.BANDS - 1])
+
     def test_coverage(self):
         low, high = plan.coverage(bank())
         self.assertAlmostEqual(high, 1400e6 * 1.25)
@@ -117,10 +141,17 @@ class Calibration(unittest.TestCase):
         self.assertEqual(pick["range"], 0)
         self.assertEqual(pick["band"], 30)
         self.assertEqual(pick["edge_distance"], 1)
-        self.assertTrue(pick["bracketed"])
+        self.assertTrue(plan.bracketed(table, pick))
         pick = plan.calibrate(table, 6)
         self.assertEqual(pick["band"], 31)
-        self.assertFalse(pick["bracketed"])
+        self.assertFalse(plan.bracketed(table, pick))
+
+    def test_bracket_needs_both_ends_of_the_chosen_band(self):
+        table = bank()
+        pick = {"range": 0, "band": 4, "target": 1000e6}
+        del table[(0, 4, plan.CODE_HIGH)]
+        with self.assertRaises(plan.PlanError):
+            plan.bracketed(table, pick)
 
 
 class Interpolation(unittest.TestCase):
