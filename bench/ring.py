@@ -20,30 +20,24 @@ sys.path.insert(0, ROOT)
 
 from model import spice  # noqa: E402
 
-# A run lasts its settling time and then three periods at its estimated
-# frequency, and two periods after settling are the least that is measured.
-# The step is 20 ps, or 50 points a cycle below 1 GHz. Against a 10 ps step,
-# 20 ps read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
+# Each run settles for 3 ns and is then measured over two whole periods or
+# more. The step is 20 ps, or 50 points a cycle below 1 GHz. Against a 10 ps
+# step, 20 ps read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
 STEP_MIN  = 20e-12
 POINTS    = 50
 SETTLE    = 3e-9
 PERIODS   = 2
-WINDOW    = 3
 TAIL_FROM = 0.70
 RETRIES   = 2
 
-# Estimates that set the length of a run before its frequency is known. A
-# wrong estimate costs a second run, never a wrong figure.
+# A run's length and step follow from a frequency estimated from the runs
+# already made. A run whose estimate was too far off is run again, so a
+# wrong estimate costs time and never a figure.
 BAND_STEP  = 1.02
 CODE_SPAN  = 1.35
 RANGE_STEP = 1.2
 MARGIN     = 1.25
 NOMINAL    = {(1, plan.MIDDLE_BAND, plan.CODE_MID): 700e6}
-
-# Least overlap lies at the fast end of every range in the full sweep, where
-# the bank's steps are largest, so the bench measures the pairs that start
-# at these bands.
-OVERLAP_BANDS = range(0, 4)
 
 BAND_LINES    = [f"band{bit}" for bit in range(4, -1, -1)]
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
@@ -127,8 +121,10 @@ def deck(place, runs, title):
         "xw_nbias   nbias   0 cparasitic c=8f",
         "xw_nbuffer nbuffer 0 cparasitic c=6f",
         "",
-        "* differential start; a symmetric operating point would never leave",
-        ".ic v(xring.ap)=0.6 v(xring.an)=0 v(xring.bp)=0 v(xring.bn)=0.6 v(outp)=0.6 v(outn)=0",
+        "* Set the outputs apart, or the symmetric operating point would never",
+        "* leave. Setting the inner nodes too read within 0.1% and cost 2 s more",
+        "* of operating point a run.",
+        ".ic v(outp)=0.6 v(outn)=0",
         f".ic v(tail)={TAIL_FROM}",
         "",
         "* the divider's operating point does not converge at ss, -40 C without it",
@@ -331,14 +327,14 @@ def main():
     table = frequencies(results)
     picks = {ratio: plan.calibrate(table, ratio) for ratio in plan.RATIOS}
     chosen = sorted({pick["range"] for pick in picks.values()})
-    ends = [(0, plan.BANDS - 1, plan.CODE_LOW), (plan.RANGES - 1, 0, plan.CODE_HIGH)]
+    ends = [plan.SLOWEST, plan.FASTEST]
     bracket = [(pick["range"], pick["band"], code) for ratio, pick in picks.items()
                if ratio == 8 or not short for code in (plan.CODE_LOW, plan.CODE_HIGH)]
     simulate(place, ends + bracket, "ring_ends", results, counts)
 
     # pairs of adjacent bands in the chosen ranges, or the whole bank
     ranges = range(plan.RANGES) if sweep else chosen
-    pairs = range(plan.BANDS - 1) if sweep else OVERLAP_BANDS
+    pairs = range(plan.BANDS - 1) if sweep else plan.OVERLAP_PAIRS
     if not short:
         bank = [(range_code, band, plan.CODE_LOW) for range_code in ranges for band in pairs]
         bank += [(range_code, band + 1, plan.CODE_HIGH) for range_code in ranges for band in pairs]
@@ -367,9 +363,9 @@ def main():
             print(f"span_min_pct = {min(spans):.2f}")
             for range_code, span in zip(ranges, spans):
                 print(f"span_min_pct_range{range_code} = {span:.2f}")
-            fast_end = min(min(value for band, value in overlaps[code].items() if band in OVERLAP_BANDS)
+            pairs_only = min(min(value for band, value in overlaps[code].items() if band in plan.OVERLAP_PAIRS)
                            for code in chosen)
-            print(f"overlap_fast_end_pct = {fast_end:.2f}")
+            print(f"overlap_pairs_pct = {pairs_only:.2f}")
 
     # calibration
     distances = []

@@ -14,6 +14,14 @@ CODE_HIGH    = 1023
 MIDDLE_BAND  = 16
 COUNT_CYCLES = 128
 
+# The full sweep puts the plan's ends here at every corner, and its least
+# overlap at one of these pairs (band, band + 1), where a carry moves to a
+# bit of the bank whose weight is above the sum of the bits below it. The
+# tests hold the committed sweeps to both.
+SLOWEST       = (0, BANDS - 1, CODE_LOW)
+FASTEST       = (RANGES - 1, 0, CODE_HIGH)
+OVERLAP_PAIRS = (1, 3, 7, 19)
+
 
 class PlanError(Exception):
     pass

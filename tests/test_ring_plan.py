@@ -2,6 +2,7 @@
 # test_ring_plan.py    Tests of the frequency plan figures
 # ============================================================================
 
+import csv
 import math
 import os
 import sys
@@ -10,6 +11,9 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 import ring_plan as plan  # noqa: E402
+
+CASES         = os.path.join(os.path.dirname(__file__), "cases")
+SWEEP_CORNERS = ("tt", "ss")
 
 
 def bank(top=1400e6, step=0.02, span=0.25, scale=1.0, mid_fraction=0.55):
@@ -162,6 +166,36 @@ class Interpolation(unittest.TestCase):
         self.assertAlmostEqual(value, 0.6 + 0.2 * weight)
         with self.assertRaises(plan.PlanError):
             plan.interpolate_at(1300e6, 800e6, 1250e6, 0.6, 0.8)
+
+
+def read_sweep(path):
+    table = {}
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            table[(int(row["range"]), int(row["band"]), int(row["code"]))] = float(row["frequency_hz"])
+    return table
+
+
+class Sweeps(unittest.TestCase):
+    """The bench reads the plan's ends and the least overlap from a few runs,
+    which the full sweeps of every band at every range must bear out."""
+
+    def test_the_plan_ends_at_its_slowest_and_fastest_runs(self):
+        for corner in SWEEP_CORNERS:
+            with self.subTest(corner=corner):
+                table = read_sweep(os.path.join(CASES, f"ring_sweep_{corner}.csv"))
+                self.assertEqual(len(table), plan.RANGES * plan.BANDS * 2 + len(
+                    [run for run in table if run[2] == plan.CODE_MID]))
+                self.assertEqual(min(table, key=table.get), plan.SLOWEST)
+                self.assertEqual(max(table, key=table.get), plan.FASTEST)
+
+    def test_least_overlap_of_every_range_is_at_a_measured_pair(self):
+        for corner in SWEEP_CORNERS:
+            table = read_sweep(os.path.join(CASES, f"ring_sweep_{corner}.csv"))
+            for range_code in range(plan.RANGES):
+                with self.subTest(corner=corner, range=range_code):
+                    overlaps = plan.pair_overlaps(table, range_code, range(plan.BANDS - 1))
+                    self.assertIn(min(overlaps, key=overlaps.get), plan.OVERLAP_PAIRS)
 
 
 if __name__ == "__main__":
