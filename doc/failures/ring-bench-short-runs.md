@@ -1,0 +1,20 @@
+# ring: drift after the start and a biased tail mean in short runs
+
+## 1. Observation
+
+The `ring` bench was cut from about 200 runs of 11 to 14 ns a corner to about 40 runs that each end two to four periods after a 3 ns settling time. Before the cut, single runs of the bench's deck were extended to 60 ns at tt (extracted ring, `signoff sim` at tt), and the period of `clk_out` kept lengthening long after the tail current had settled. The table gives the period in ps of the cycle that starts near each time.
+
+| Run (range, band, code) | 1 to 2 ns | 3.2 ns | 8 ns | 19 ns | 30 to 60 ns |
+|---|---|---|---|---|---|
+| 3, 0, 1023 | 597.5 | 602.0 | 604.7 | 605.9 | 606.1 |
+| 1, 16, 512 | 1499.7 | 1505.0 | 1510.8 | 1513.8 | 1513.9 |
+
+At range 0, band 31, code 0 the five periods from 3.2 to 19.2 ns lay within 1.3 ps of 3204 ps. The mean tail current was within 0.1% of its final value from 10 ns on. The floating nodes of the bank's switches were set to 0.3 V and to -0.1 V at the start in two more runs, and the period moved by less than 0.3 ps at every time, so those nodes are not the cause. The node that settles this slowly was not found.
+
+## 2. Consequence
+
+A frequency read over the first periods after 3 ns is high at the fast end of the bank and exact at the slow end. At range 3, band 0, code 1023 (tt) the bench now reads 1659.7 MHz against 1649.9 MHz settled (0.6% high), where the first bench, which measured from 3 to 11 ns, read 1656 MHz (0.4% high). Every figure is given as read, because the rows that it feeds keep 19% or more to their limits at tt, ss and ff, and a window long enough to settle would cost about 25 ns a run.
+
+## 3. Tail mean
+
+The first bench averaged `tail` and the tail current over the time points between the first and last edges after settling, and divided by the time between those edges. Up to one time step at each end was lost, which read up to 0.5% low over an 8 ns window and would read up to 1.6% low (12 mV at 0.76 V) over the new window of 2 to 3 ns. Both ends are now interpolated, and `tests/test_ring_bench.py` holds the mean over a window that falls between time points.
