@@ -329,7 +329,7 @@ def main():
     chosen = sorted({pick["range"] for pick in picks.values()})
     ends = [plan.SLOWEST, plan.FASTEST]
     bracket = [(pick["range"], pick["band"], code) for ratio, pick in picks.items()
-               if ratio == 8 or not short for code in (plan.CODE_LOW, plan.CODE_HIGH)]
+               if ratio == 8 or sweep for code in (plan.CODE_LOW, plan.CODE_HIGH)]
     simulate(place, ends + bracket, "ring_ends", results, counts)
 
     # pairs of adjacent bands in the chosen ranges, or the whole bank

@@ -20,7 +20,7 @@ COUNT_CYCLES = 128
 # tests hold the committed sweeps to both.
 SLOWEST       = (0, BANDS - 1, CODE_LOW)
 FASTEST       = (RANGES - 1, 0, CODE_HIGH)
-OVERLAP_PAIRS = (1, 3, 7, 19)
+OVERLAP_PAIRS = (3, 7, 19)
 
 
 class PlanError(Exception):
