@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import ring_plan as plan  # noqa: E402
 
 CASES         = os.path.join(os.path.dirname(__file__), "cases")
-SWEEP_CORNERS = ("tt",)
+SWEEP_CORNERS = ("tt", "ss")
 
 
 def bank(top=1400e6, step=0.02, span=0.25, scale=1.0, mid_fraction=0.55):
