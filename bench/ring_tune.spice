@@ -60,10 +60,11 @@ set noaskquit
 * ------------------------------------------------------------------------
 
 * 1.7 GHz at most, so a 10 ps step gives more than 50 points a cycle
-let tstop    = 22e-9
 let settle   = 5e-9
-let cycles   = 7
+let cycles   = 4
 let bands    = 32
+let reach    = 1.5e-9
+let slowest  = 1.5e-9
 compose currents values 400e-6 464e-6 528e-6
 compose near values 450e-6 478e-6
 compose start_band values 0 15 31 0 15 31
@@ -110,10 +111,15 @@ while band < bands
   alter vband1 dc=$&level1
   alter vband0 dc=$&level0
 
+  * Each run lasts the settling time and seven periods, which hold the two
+  * rises skipped and the four periods measured. The period is taken 10%
+  * longer than the last band's at 400 uA, or as this band's own at 400 uA
+  * for the higher currents.
   let step = 0
   while step < 3
     let current = currents[step]
     alter itail dc=$&current
+    let tstop = settle + (cycles + 3)*reach
     tran 5p $&tstop 0 10p uic
 
     meas tran mid_p avg v(outp) from=$&settle to=$&tstop
@@ -122,10 +128,16 @@ while band < bands
     meas tran high max v(outp) from=$&settle to=$&tstop
     meas tran low min v(outp) from=$&settle to=$&tstop
     meas tran rise_first when v(outp)=$&mid_p rise=2 td=$&settle
-    meas tran rise_last when v(outp)=$&mid_p rise=9 td=$&settle
+    meas tran rise_last when v(outp)=$&mid_p rise=6 td=$&settle
     meas tran rise_n when v(outn)=$&mid_n rise=1 td=$&rise_first
 
     let period = (rise_last - rise_first)/cycles
+    if step < 1
+      let const.reach = 1.1*period
+      let const.slowest = period
+    else
+      let const.reach = const.slowest
+    end
     let index = band*3 + step
     let const.freq[index]   = 1e-6/period
     let const.vtail[index]  = tail_avg
@@ -241,6 +253,7 @@ alter vband2 dc=$&level2
 alter vband1 dc=$&level1
 alter vband0 dc=$&level0
 
+let tstop = settle + (cycles + 3)*1.1e-6/freq[band_1000*3 + 1]
 let step = 0
 while step < 2
   let current = const.near[step]
@@ -248,7 +261,7 @@ while step < 2
   tran 5p $&tstop 0 10p uic
   meas tran mid_p avg v(outp) from=$&settle to=$&tstop
   meas tran rise_first when v(outp)=$&mid_p rise=2 td=$&settle
-  meas tran rise_last when v(outp)=$&mid_p rise=9 td=$&settle
+  meas tran rise_last when v(outp)=$&mid_p rise=6 td=$&settle
   let const.fnear[step] = 1e-6*cycles/(rise_last - rise_first)
   destroy all
   let step = step + 1
