@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The `ring` bench was cut from about 200 runs of 11 to 14 ns a corner to about 40 runs that each end two to four periods after a 3 ns settling time. Before the cut, single runs of the bench's deck were extended to 60 ns at tt (extracted ring, `signoff sim` at tt), and the period of `clk_out` kept lengthening long after the tail current had settled. The table gives the period in ps of the cycle that starts near each time.
+The `ring` bench was cut from about 200 runs of 11 to 14 ns a corner to 33 to 40 runs that each end two to four periods after a 3 ns settling time. Before the cut, single runs of the bench's deck were extended to 60 ns at tt (extracted ring, `signoff sim` at tt), and the period of `clk_out` kept lengthening long after the tail current had settled. The table gives the period in ps of the cycle that starts near each time.
 
 | Run (range, band, code) | 1 to 2 ns | 3.2 ns | 8 ns | 19 ns | 30 to 60 ns |
 |---|---|---|---|---|---|
