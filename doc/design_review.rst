@@ -451,7 +451,14 @@ and each has its line in ``signoff/pending``.
        schedule in ``settle`` on a behavioural ring, the jitter estimate at
        tt alone, every bench cut to what its rows read, and sweeps as make
        targets.
-     - @@29@@
+     - Each bench prints its own time (``loop``: ``preset_cpu_seconds``,
+       ``loop_cpu_seconds`` and ``cycle_cpu_seconds``; ``model``:
+       ``bench_cpu_seconds``, ``measure_cpu_seconds`` and
+       ``jitter_cpu_seconds``; ``ring``, ``ring_short`` and ``settle``:
+       ``bench_seconds``); the README gives the CI run's wall and CPU time
+       from GNU ``time`` with each bench's time. Benches over their share
+       are listed (``loop_bench_time``, ``model_bench_time``,
+       ``deck_time_over_share``).
    * - 30
      - The spur was read from interpolated edge times with no check of its
        convergence, and the ff spur (-53 dBc) was not explained by the
@@ -462,7 +469,9 @@ and each has its line in ``signoff/pending``.
        source found.
      - ``tests/test_spur.py`` (classes ``Grid``, ``Tones`` and
        ``Fraction``, the grid case against an independent 8-point DFT);
-       @@30@@ the source of the ff spur, the skew between the pump's UP and
+       ``make spur-convergence`` at tt and ff, not converged (+11.87 dB
+       at tt, +4.78 dB at ff; ss not run; ``doc/spur_convergence.md``,
+       pending ``spur_convergence``); the source of the ff spur, the skew between the pump's UP and
        DN switches during each reset, in
        ``doc/failures/loop-spur-ff.md``, from copies of the ``loop`` decks at
        ff.
@@ -564,14 +573,24 @@ and each has its line in ``signoff/pending``.
      - high
      - The transistor run's code comes from the extracted ring's own runs
        at that corner.
-     - @@42@@
+     - ``loop`` bench in the one-run form. Its preset comes from six or
+       seven runs of the extracted ring at that corner, and the code ended
+       within 1 LSB of the preset at tt, ss and ff
+       (``make loop-transistors``, ``doc/loop_transistors.md``). The drift
+       check of the two-run form is not built, because that form is not
+       used.
    * - 43
      - The settling run from calibration's residual needs 680 to 960
        cycles, and a 64-cycle transistor run may fit alone.
      - high
      - One transistor run of 64 cycles if it fits; the settling run from
        the preset codes 8 LSB off in gear 2, 64 cycles past lock.
-     - @@43@@
+     - One ``loop`` run of 88 cycles, because 64 left ss unlocked
+       (``doc/failures/loop-integral-slew-64-cycles.md``); the ``settle``
+       bench from the preset 8 LSB low in gear 2, 64 cycles past lock
+       (``locked`` at cycle 130 at tt); the model's calibration start as
+       the own row ``lock_time_calibration`` (pending). The six-bit DAC
+       stage of calibration is not built yet.
    * - 44
      - The DAC's steering needs drivers of both phases and a dump holder,
        which the device budget did not hold.
@@ -584,7 +603,9 @@ and each has its line in ``signoff/pending``.
      - medium
      - The loop prints the peak of ``tail`` in those pulses, and the pump
        and DAC are benched up to it.
-     - @@45@@
+     - ``loop`` prints ``tail_peak_v`` (0.828, 0.855 and 0.757 V at tt,
+       ss and ff in ``make loop-transistors``). The pump and DAC benches
+       are not yet extended to it (pending ``tail_peak_bench``).
    * - 46
      - A 1.16 spread of beta gives 1.22 of bandwidth, and per-sign gains
        put beta = 0.38 near 8 MHz.

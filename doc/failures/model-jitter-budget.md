@@ -19,9 +19,9 @@ filter resistor (`xr2`, `rhigh`, 78 um) 13%. The filter's corner is 58 kHz,
 but the loop suppresses tail noise strongly below about 100 kHz, so 63% of
 the bias term collects between 100 kHz and 1 MHz, on the filter's skirt.
 
-The ring's own terms already exceed 5 ps, and the ring is drawn and fixed, so
-no change outside the ring can meet the target. With the bias term at zero
-the ring and the DAC sources (1.80 ps) alone still give 5.63 ps.
+In that run the ring's own terms exceeded 5 ps, and with the bias term at
+zero the ring and the DAC sources (1.80 ps) alone gave 5.63 ps. Later runs
+put the ring's terms under 5 ps (section 3).
 
 ## 2. Attempts on the bias
 
@@ -51,9 +51,18 @@ are.
 
 ## 3. Conclusion
 
-Out of reach with the drawn ring. The best figure is 5.70 ps at tt
-(attempt 3), against the 5 ps target, with the ring's own terms at 5.19 ps
-in that run. The change of attempt 3 is worth making in the bias block. It
+Not met, and not shown out of reach. The best figure is 5.70 ps at tt
+(attempt 3), against the 5 ps target. The ring's own terms were 5.19 ps in
+that run and 5.33 ps in the first, but the model bench of the CI run of the
+first release gave 4.23 ps of ring flicker and 2.24 ps of ring white noise,
+4.79 ps together, and the model bench at tt after the reset mismatch was
+counted once gave 4.25 and 2.24 ps, 4.81 ps together
+(`signoff sim signoff/ovesta.toml model --corner tt`, extracted ring). The
+ring's terms alone therefore stay under 5 ps, and the attempts aimed at the
+bias only. The wider bandwidth and the matched edges of the ring, which act
+on the ring's terms, are not built yet.
+
+The change of attempt 3 is worth making in the bias block. It
 costs a filter four times as slow, so the sequencer's wait for the bias lines
 after `enable` and after a change of `range` grows about fourfold, and the
 ring runs of the benches that start from an operating point need longer to
