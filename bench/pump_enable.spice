@@ -5,10 +5,11 @@ Ovesta pump enable: an off-frequency ring keeps its open-loop frequency
 *
 * Band 0 at mid-code in range 1 runs near 690 MHz (ss) and 885 MHz (tt) on the
 * extracted ring, so with N = 8 the divided clock is off frequency at every
-* corner. Each run lasts 90 ns, which holds 45 rising edges down to 520 MHz.
-* The ring is measured three times:
-* reference held low (open loop), reference running with pump_enable low, and
-* reference running with it high.
+* corner. The ring is measured three times: reference held low (open loop),
+* reference running with pump_enable low, and reference running with it high.
+* Each run times rising edges 4 to 12 and lasts 22 ns, which holds them down
+* to 560 MHz. With pump_enable low the PFD is held in reset, so the pump's
+* switches never move and there is no slow drift for a longer run to find.
 
 .include sg13g2_stdcell.spice
 .include spice/pll_core.spice
@@ -68,17 +69,21 @@ Cload clk_out 0 200f
 
 .option method=trap
 
+* Gmin stepping fails on the whole core with pump_enable low and costs about
+* 20 s of CPU before source stepping finds the point, so it is skipped.
+.option gminsteps=0
+
 .control
 save v(clk_out) v(ref_in)
 
 * open loop; the reference's peak shows that alterparam took
 alterparam ref_on = 0
 reset
-tran 20p 90n 0 20p
+tran 20p 22n 0 20p
 meas tran open_ref_high max v(ref_in)
-meas tran open_start when v(clk_out)=0.6 rise=15
-meas tran open_stop  when v(clk_out)=0.6 rise=45
-let open_mhz = 30e-6 / (open_stop - open_start)
+meas tran open_start when v(clk_out)=0.6 rise=4
+meas tran open_stop  when v(clk_out)=0.6 rise=12
+let open_mhz = 8e-6 / (open_stop - open_start)
 set open_value = $&open_mhz
 print open_mhz
 
@@ -86,21 +91,21 @@ print open_mhz
 alterparam ref_on = 1
 alterparam pump_on = 0
 reset
-tran 20p 90n 0 20p
+tran 20p 22n 0 20p
 meas tran held_ref_high max v(ref_in)
-meas tran held_start when v(clk_out)=0.6 rise=15
-meas tran held_stop  when v(clk_out)=0.6 rise=45
-let held_mhz = 30e-6 / (held_stop - held_start)
+meas tran held_start when v(clk_out)=0.6 rise=4
+meas tran held_stop  when v(clk_out)=0.6 rise=12
+let held_mhz = 8e-6 / (held_stop - held_start)
 set held_value = $&held_mhz
 print held_mhz
 
 * reference running, pump enabled
 alterparam pump_on = 1
 reset
-tran 20p 90n 0 20p
-meas tran pulled_start when v(clk_out)=0.6 rise=15
-meas tran pulled_stop  when v(clk_out)=0.6 rise=45
-let pulled_mhz = 30e-6 / (pulled_stop - pulled_start)
+tran 20p 22n 0 20p
+meas tran pulled_start when v(clk_out)=0.6 rise=4
+meas tran pulled_stop  when v(clk_out)=0.6 rise=12
+let pulled_mhz = 8e-6 / (pulled_stop - pulled_start)
 
 let disabled_pull_pct = 100 * abs($held_value - $open_value) / $open_value
 let enabled_pull_pct  = 100 * abs(pulled_mhz - $open_value) / $open_value
