@@ -58,6 +58,10 @@ xstatic  vdd 0 nbuffer common_in common_in static_out output_buffer
 
 .option method=trap
 
+* Gmin stepping is skipped. It gave the same operating points at tt and took
+* a quarter of the run's CPU time.
+.option gminsteps=0
+
 * The static copy's operating point failed at ss, -40 C without a shunt.
 .option rshunt=1e12
 
@@ -68,9 +72,10 @@ set noaskquit
 * Cases: target frequency, band and a first tail current
 * ------------------------------------------------------------------------
 
+* The first currents are the ring's operating points at tt.
 compose case_mhz   values 750  1000 1100
 compose case_band  values 20   8    2
-compose case_guess values 450u 560u 600u
+compose case_guess values 525u 600u 585u
 let cases       = 3
 let found_mhz   = vector(3)
 let duty_out    = vector(3)
@@ -91,44 +96,53 @@ setplot const
 let run = 0
 while run < cases
   let band = case_band[run]
-  let bit4 = floor(band/16)
-  let bit3 = floor(band/8) - 2*floor(band/16)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit0 = band - 2*floor(band/2)
-  alterparam b4=$&bit4
-  alterparam b3=$&bit3
-  alterparam b2=$&bit2
-  alterparam b1=$&bit1
-  alterparam b0=$&bit0
+  let bit4 = supply*floor(band/16)
+  let bit3 = supply*(floor(band/8) - 2*floor(band/16))
+  let bit2 = supply*(floor(band/4) - 2*floor(band/8))
+  let bit1 = supply*(floor(band/2) - 2*floor(band/4))
+  let bit0 = supply*(band - 2*floor(band/2))
+  alter vband4 dc=$&bit4
+  alter vband3 dc=$&bit3
+  alter vband2 dc=$&bit2
+  alter vband1 dc=$&bit1
+  alter vband0 dc=$&bit0
 
   * Two runs: the tail current is rescaled after the first by the ring's own
-  * exponent (f goes as I to the 0.74), and the second run is measured.
+  * exponent (f goes as I to the 0.74), and the second run is measured. The
+  * first times three cycles after 5 periods and runs 11, which holds them
+  * with the ring up to 18% slow. Both run at 50 steps a cycle.
   let current = case_guess[run]
-  let period = 1e-6/case_mhz[run]
+  let period  = 1e-6/case_mhz[run]
+  let half    = supply/2
+  let tstep   = period/50
   let attempt = 0
   while attempt < 2
-    alterparam itail=$&current
-    reset
+    if attempt = 0
+      let tfrom  = 5*period
+      let tstop  = 11*period
+      let cycles = 3
+    else
+      let tfrom  = 10*period
+      let tstop  = 16*period
+      let cycles = 4
+    end
+    let edge = cycles + 1
+    alter itail dc=$&current
     save outp outn tail clk_out clk_div vvdd_out#branch vvdd_div#branch
-    let half  = supply/2
-    let tstep = period/200
-    let tstop = 32*period
-    let tfrom = 10*period
     tran $&tstep $&tstop 0 $&tstep
 
     let first = -1
-    let last = -1
+    let last  = -1
     meas tran first when v(outp)=v(outn) rise=1 td=$&tfrom
-    meas tran last  when v(outp)=v(outn) rise=9 td=$&tfrom
+    meas tran last  when v(outp)=v(outn) rise=$&edge td=$&tfrom
     if first < 0 or last <= first
       let const.failures = const.failures + 1
       break
     end
-    let measured = 8/(last - first)
-    let ratio = 1e6*case_mhz[run]/measured
-    let current = current * exp(ln(ratio)/0.74)
-    let attempt = attempt + 1
+    let measured = cycles/(last - first)
+    let ratio    = 1e6*case_mhz[run]/measured
+    let current  = current * exp(ln(ratio)/0.74)
+    let attempt  = attempt + 1
     if attempt < 2
       destroy all
     end
@@ -172,9 +186,8 @@ let margin_mv      = vector(3)
 let run = 0
 while run < cases
   let level = common_v[run]
-  alterparam common=$&level
-  alterparam itail=0
-  reset
+  alter vcommon dc=$&level
+  alter itail dc=0
   op
   let const.buffer_tail_ua[run] = @n.xstatic.xm1.nsg13_lv_pmos[ids]*1e6
   let const.margin_mv[run] = 1e3*(@n.xstatic.xm1.nsg13_lv_pmos[vds] - @n.xstatic.xm1.nsg13_lv_pmos[vdss])
