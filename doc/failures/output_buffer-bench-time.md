@@ -29,6 +29,18 @@ extracted ring, with CPU time (user and system) on a machine with a load of
 | ss | 73.8 | 251.2 | 74.0 | 48.0 |
 | ff | 287.0 | 318.8 | 287.1 | 50.5 |
 
-The pump enable bench kept a disabled pull of 0% at tt and ss. Its enabled
-pull, read over the shorter and earlier window, fell from 12.2% to 8.6% at tt
-and is 13.6% at ss, against at least 1%. It took 60.9 s at tt and 58.3 s at ss.
+At ss, -40 C with best-case passives the shortened bench gave 5.5 mV in
+52.0 s (`signoff sim bench/crossings.toml output_buffer --corner ss_cold_bcs`).
+The duty and the buffer power, which no row reads, moved by less than 0.1%
+and 0.003 mW at tt.
+
+The pump enable bench is compared in the table below, from
+`signoff sim signoff/ovesta.toml pump_enable --corner C -j 1`. The disabled
+pull stays at 0% (open and held frequencies agree to ten digits). The enabled
+pull is read over an earlier and shorter window, so it is smaller, most at ff.
+
+| Corner | Enabled pull before (%) | CPU before (s) | Enabled pull after (%) | CPU after (s) |
+|---|---|---|---|---|
+| tt | 12.2 | 194.0 | 8.6 | 60.9 |
+| ss | 13.9 | 172.6 | 13.6 | 58.3 |
+| ff | 5.9 | 219.5 | 2.4 | 58.8 |
