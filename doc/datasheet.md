@@ -30,7 +30,7 @@ The features are the following:
 - calibration of range, band and DAC code by counting divided clocks, with a failure flag
 - lock detection from the count, the reversals of `early` and the accumulator's rails
 - APB register interface with a 16-bit data bus
-- supply of 1.14 to 1.26 V over -40 to 125 C, and under 5 mW in lock at tt
+- supply of 1.14 to 1.26 V over -40 to 125 C, with about 6.4 mW in lock at tt (4.60 mW for the analog core, 1.78 mW for the control logic)
 
 ## 2. Block diagram
 
@@ -345,14 +345,16 @@ loop locked at ff_hot_bcs and stopped at ss_cold_bcs before its loop run
 
 ## 8. Power
 
-The core draws 4.60 mW from `vdd` in lock at 1000 MHz at tt, averaged over
-the last 32 reference cycles of the `loop` bench with `clk_out` driving
-200 fF (CI and sim). The table splits it by block. The blocks' figures come
-from their own benches, each at its own operating point, so they do not add
-up exactly to the total. The control logic runs in d_cosim in the `loop`
-bench and draws nothing there. Its figure comes from the flow's routed
-layout, so the core and its logic draw about 6.3 mW in lock at tt, inside the
-plan's 7 mW target and the specification's 20 mW.
+The analog core draws 4.60 mW from `vdd` in lock at 1000 MHz at tt, averaged
+over the last 32 reference cycles of the `loop` bench with `clk_out` driving
+200 fF. The specification's `power` row judges this figure, which holds the
+analog core alone, because the control logic runs in d_cosim in the `loop`
+bench and draws nothing there. The logic's own figure comes from the flow's
+routed layout, 1.78 mW in lock (`flow` bench), so the core and its logic
+draw about 6.4 mW in lock at tt, inside the plan's 7 mW target and the
+specification's 20 mW. The table splits the power by block. The blocks'
+figures come from their own benches, each at its own operating point, so
+they do not add up exactly to the total.
 
 | Block | Power at tt (mW) | Condition | Run | Source |
 |---|---|---|---|---|
@@ -367,7 +369,7 @@ plan's 7 mW target and the specification's 20 mW.
 | `output_buffer` to `clk_out` | 0.65 | 1 GHz into 200 fF | `output_buffer` tt, in `README.md` | schematic, extracted ring as driver |
 | `output_buffer` to the divider | 0.38 | 1 GHz into the divider | `output_buffer` tt, in `doc/crossings/output_buffer.md` | schematic |
 | Kit buffers on `ref` and `div` | | not measured alone | | |
-| `pll_control` | 1.71 in lock (3.39 with `div` at its 417 MHz timing limit) | 125 MHz reference, `div` at 125 MHz, bus idle, `early` toggling one cycle in ten | `flow`, sim | routed `pll_control`, its extracted parasitics |
+| `pll_control` | 1.78 in lock (5.16 with `div` at its 417 MHz timing limit) | 125 MHz reference, `div` at 125 MHz, bus idle, `early` toggling one cycle in ten | `flow`, sim | routed `pll_control`, its extracted parasitics |
 
 The DAC's gate line and the pump's follower take more than the plan's
 0.3 mW each, and both are listed in section 11. The total stays well inside
@@ -472,38 +474,50 @@ the bank on the extracted ring (`doc/failures/ring-extracted-fast-end.md`).
 
 ## 11. Open items
 
-Every row of the specification is built, and every row of the specification
-itself is met at the corners that it names. What is not met is listed in
-`signoff/pending`, with its reason, and CI prints it. The first three keys
-are the project's own rows of `signoff/ovesta.toml`, the others design
-targets of the plan and findings of the crossings runs. The table gives each
-key with its best figure and says whether three recorded attempts show it out
-of reach (notes in `doc/failures/`).
+Every row of the specification is built and met at the corners that it
+names. What is not met is listed in `signoff/pending`, with its reason, and
+CI prints it. The first three keys are the project's own rows of
+`signoff/ovesta.toml`, the others design targets of the plan and findings not
+yet covered. A key is out of reach only where three recorded attempts aimed
+at it show so, and the list calls only `dac_glitch_corners`, `pump_power` and
+`pfd_reset_slow` that. The table gives each key with its best figure and the
+attempts recorded in `doc/failures/`.
 
-| Key | Best figure | Target | Out of reach |
+| Key | Best figure | Target | Attempts recorded |
 |---|---|---|---|
-| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB | no, two attempts |
-| `ovesta:spec:detector_gap` | +2.59, +5.22 and +0.72 ps at tt, ss and ff | within 5 ps | no, a sampler change is not yet run in the loop |
-| `ovesta:spec:detector_gap_temperature_ends` | +5.22 ps at ss, 125 C, 1.14 V, other ends +0.68 to +3.76 ps | within 5 ps | no, as above |
-| `dac_span_alpha` | span 0.432, LSB 5.12e-4 of the tail current | 0.455 and 4.85e-4 | no, two attempts |
-| `dac_glitch_corners` | -6.1 to +7.8 fC a one-LSB step | about 1 fC | yes, five attempts |
-| `dac_overhead_power` | 1.2 mW at tt | 0.3 mW | no, two attempts |
-| `pump_power` | 0.388 mW at tt (floor 0.323 mW) | 0.3 mW | yes |
-| `pump_follower_cold` | 0.886 of the pump current at ss_cold_bcs | at least 1 | no, a fix is not yet run in the loop |
-| `buffer_duty_corners` | 43.4 to 46.5% at ss | 49 to 51% | no, the best attempt moves the ring's bands |
-| `pfd_reset_slow` | 172.9 ps at ss, 91.3 ps at ff | 100 to 150 ps | yes |
-| `sampler_offset_target` | 6.58 ps in 1 of 10 samples | 5 ps | no, larger kit buffers not yet run in the loop |
-| `detector_gap_mismatch` | -2.33 to +10.89 ps over 10 samples | within 5 ps | yes |
-| `buffer_skew` | up to 5.18 ps over 10 samples | 3 ps | no, larger kit buffers not yet run in the loop |
-| `bias_range_ratio` | 6.7% over the ranges at tt | | yes |
-| `jitter_budget` | 6.56 ps at tt | 5 ps | yes, with the drawn ring |
-| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs | locked at every crossing | no |
-| `pump_bench_operating_point` | operating point through the transient start | a plain operating point | yes, three attempts |
-| `ring_tail_cold_bcs` | 0.867 V at ss_cold_bcs | at most 0.85 V | no, two attempts |
-| `pump_pull_cold_bcs` | 2.40% at ss_cold_bcs | 10 to 14% as elsewhere | no, cause not isolated |
-| `pump_mismatch_hot_wcs` | 3.12% at ff_hot_wcs | 3% | no, a fix is not yet run in the loop |
-| `logic_power` | 1.71 mW in lock at tt | 0.5 mW | yes, three attempts |
-| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs | | no |
-| `loop_start_dn` | DN set from the start at ss_cold_bcs | | no |
-| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V | | no, no row yet |
-| `dac_line_margin_range3` | about 0 mV in range 3 at ss, -40 C | | no, no row yet |
+| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB | two |
+| `ovesta:spec:lock_time_calibration` | 3.19, 3.33 and 3.21 us at tt, ss and ff (model) | at most 3 us | none on the design |
+| `ovesta:spec:integral_agreement` | 23.06% at tt (`settle`) | at most 20% | none |
+| `dac_span_alpha` | span 0.432, LSB 5.12e-4 of the tail current (`make crossings`) | 0.455 and 4.85e-4 | two |
+| `dac_glitch_corners` | -6.1 to +7.8 fC a one-LSB step | about 1 fC | five, out of reach |
+| `dac_overhead_power` | 1.2 mW at tt | 0.3 mW | three, two with a figure |
+| `pump_power` | 0.388 mW at tt (floor 0.323 mW) | 0.3 mW | three, out of reach |
+| `pump_follower_cold` | 0.886 of the pump current at ss_cold_bcs | at least 1 | one, not run in the loop |
+| `buffer_duty_corners` | 43.4 to 46.5% at ss | 49 to 51% | three, the best not run at the corners |
+| `pfd_reset_slow` | 172.9 ps at ss, 91.3 ps at ff | 100 to 150 ps | three, out of reach |
+| `sampler_offset_target` | 5.52 ps in the worst of 10 samples | 5 ps | three |
+| `detector_gap_mismatch` | -2.33 to +10.89 ps over 10 samples | within 5 ps | three, none on the pump |
+| `buffer_skew` | up to 5.18 ps over 10 samples | 3 ps | one, not run in the loop |
+| `bias_range_ratio` | 6.7% over the ranges at tt | | three, cause not isolated |
+| `jitter_budget` | 6.07 ps at tt (model) | 5 ps | three on the bias |
+| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs | locked at every crossing | none |
+| `pump_bench_operating_point` | operating point at -40 C through the transient start | a plain operating point | four |
+| `ring_tail_cold_bcs` | 0.867 V at ss_cold_bcs | at most 0.85 V | two |
+| `pump_pull_cold_bcs` | 2.40% at ss_cold_bcs | 10 to 14% as elsewhere | none, cause not isolated |
+| `pump_mismatch_hot_wcs` | 3.12% at ff_hot_wcs | 3% | one, not run in the loop |
+| `logic_power` | 1.78 mW in lock at tt | 0.5 mW | three |
+| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs | | none |
+| `loop_start_dn` | DN set from the start at ss_cold_bcs | | none |
+| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V | | none, no row yet |
+| `dac_line_margin_range3` | -87.2 mV in range 3 at ss_cold_bcs | at least 0 | none, no row yet |
+| `detector_gap_margin` | 4.97 ps at ss, within the bench's 0.2 ps resolution | within 5 ps with margin | none on the design |
+| `spur_convergence` | halving the step moves the spur +11.87 dB at tt | within 1 dB | none |
+| `spur_ff_fix` | -54.0 dBc at ff, source found | -45 dBc at β = 0.44 | one, not applied |
+| `dsm_fraction_tone` | -51.7 dBc at ff, above the reference spur | not budgeted | none |
+| `loop_bench_time` | 1140 s at ff (88 cycles) | 15 minutes | none |
+| `model_bench_time` | 583 s of CPU at tt, about 305 s at ss and ff | 8 and 3 minutes | one |
+| `deck_time_over_share` | pump 15, detector 8.3, `ring_short` 14.2 CPU-minutes | 6, 6 and 12 | one each |
+| `model_gear_step` | the model steps the gear one update early | as the RTL | none |
+| `model_small_error_pull` | the model's β near lock is about 0.7 of the loop's | as the loop | none |
+| `tail_peak_bench` | `tail` peaks at 0.855 V at ss | pump and DAC benched to it | none |
+| `bandwidth_noisy_gain` | not printed | both gains printed | none |

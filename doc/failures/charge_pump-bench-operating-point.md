@@ -17,6 +17,22 @@ The bench holds the PFD enabled with both clocks low at time zero. Its flip-flop
 | 3 | Attempt 1 and guesses for the bias lines and tail loads only | the bench deck at ss, -40 C, 1.14 V with worst-case passives, as one ngspice process on the deck that `signoff sim` writes | five transient starts, four of them failed, so the run gave no figure. The run at ss_cold_bcs was stopped unfinished |
 | 4 | PFD held in reset, guesses for every node of the range 1 operating point taken from ss, -40 C, 1.14 V, guesses for the PFD's inner nodes and `.option rshunt=1e10`; then, on that deck, the sixteen sweeps replaced by one sweep over all ranges and states | the deck that `signoff sim` writes, run alone in ngspice at tt, ss and ff, at tt, ss and ff at -40 C and 1.14 V, at ff, 125 C, 1.14 V and at ss_cold_bcs | The range 1 operating point converged directly in 20 to 26 Newton iterations at all eight points, where before it needed source stepping at tt and the transient start at ss, -40 C. The sweeps of the other states still started from scratch and, at -40 C, took the transient start more often than the present bench (15 against 4 at ss, -40 C, 1.14 V) and lost one sweep there. One nested sweep over the ranges and states in whole steps went point to point with no fallback at tt, at ss and at ff, 125 C (128 points in 1.3 to 1.6 s of CPU time) but fell back at every -40 C point. A path with 20 steps between states fell back at tt as well. The bench is therefore unchanged apart from a 5 ps maximum step in its transients |
 
-## 4. Conclusion
+## 4. Gmin stepping skipped
 
-Not met. Attempt 4 found why Newton fails at ss, -40 C even from a converged point. With the PFD in reset, the nodes between its off series devices (`xr`, `xd`, `mr`, `md`, `rn`) have no DC path but leakage, and the Jacobian is nearly singular there. Guesses for those nodes and a 10 GOhm shunt on every node (0.13 nA at most, against pump currents of 100 uA and more) removed that. The remaining failures come from the sweeps of the other ranges and states, which still start from scratch and whose nodes the guesses of one state do not fit. The next step is a guess set for each state, applied through one path sweep once its fallbacks at -40 C are understood.
+In the CI run of this stage every sweep point of the bench at ss, -40 C,
+1.14 V with worst-case passives failed both kinds of gmin stepping before
+source stepping took over, 130 times in one run, and nine points ended in
+the transient start. That run took 716 s, and its transient starts left
+operating points that disagree with the rest of the bench: the follower
+carried 0.79 of the pump current in range 0 and I_cp/I_tail read 0.48 in
+range 1, against 1.13 and 0.32 once the points converged. The bench now
+sets `.option gminsteps=0`, so source stepping comes first. On the same
+deck (`signoff sim signoff/ovesta.toml charge_pump --corner ss --at
+temp=-40 --samples 0`, schematic) the run took 69 s of CPU time, two points
+still took the transient start, and `mismatch_max_pct` moved from 1.0225 to
+1.0232%. At tt every printed figure was unchanged, because gmin stepping
+failed there as well (22 times a run).
+
+## 5. Conclusion
+
+Not met, with two transient starts left at ss, -40 C, 1.14 V. Attempt 4 found why Newton fails at ss, -40 C even from a converged point. With the PFD in reset, the nodes between its off series devices (`xr`, `xd`, `mr`, `md`, `rn`) have no DC path but leakage, and the Jacobian is nearly singular there. Guesses for those nodes and a 10 GOhm shunt on every node (0.13 nA at most, against pump currents of 100 uA and more) removed that. The remaining failures come from the sweeps of the other ranges and states, which still start from scratch and whose nodes the guesses of one state do not fit. The next step is a guess set for each state, applied through one path sweep once its fallbacks at -40 C are understood.
