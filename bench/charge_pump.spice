@@ -16,10 +16,6 @@ Ovesta charge_pump testbench
 .param kick   = 12n
 .option method=trap
 
-* Gmin stepping fails at every sweep point at -40 C and only then hands over
-* to source stepping, so it is skipped.
-.option gminsteps=0
-
 vdd    vdd    0  {vdd}
 venab  enable 0  {vdd}
 vrng1  range1 0  {vdd*rng1}

@@ -196,33 +196,33 @@ model.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|---|
-| `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.1 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `range_high` | Highest output frequency | at least 1000 MHz | 1247.8 MHz (`ring` ss, CI) | 1656.0 MHz (`ring` tt, CI) | 2274.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.96% (`ring` ss, CI) | 33.2% (`ring` tt, CI) | 37.3% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | 6.06 ps (`model` tt, CI) | 6.06 ps (`model` tt, CI) | 7.42 ps (`model` ss, CI, not judged) | model estimate, extracted ring |
-| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.06 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
-| `phase_margin` | Phase margin with the integral latency | at least 50 deg | 60.2 deg (`model` ss, CI) | 62.8 deg (`model` tt, CI) | 62.9 deg (`model` ff, CI) | model, extracted ring's measured gain |
-| `bandwidth` | Closed-loop bandwidth | at most 12.5 MHz | 5.65 MHz (`model` ss, CI) | 6.17 MHz (`model` tt, CI) | 6.34 MHz (`model` ff, CI) | model, extracted ring's measured gain |
-| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 2.33 us (`model` ff, CI) | 2.42 us (`model` tt, CI) | 2.59 us (`model` ss, CI) | model, extracted ring's measured gain |
+| `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.0 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `range_high` | Highest output frequency | at least 1000 MHz | 1250.6 MHz (`ring` ss, CI) | 1660.8 MHz (`ring` tt, CI) | 2280.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.94% (`ring` ss, CI) | 33.29% (`ring` tt, CI) | 37.36% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 62.7 deg (`model` ss, CI) | 63.1 deg (`model` tt, CI) | 63.2 deg (`model` ff, CI) | model, extracted ring's measured gain |
+| `bandwidth` | Closed-loop bandwidth at the noiseless bang-bang gain | at most 12.5 MHz | 5.56 MHz (`model` ss, CI) | 6.12 MHz (`model` tt, CI) | 6.30 MHz (`model` ff, CI) | model, extracted ring's measured gain |
+| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.88 us (`model` ss, CI) | 2.02 us (`model` tt, CI) | 2.12 us (`model` ff, CI) | model, extracted ring's measured gain |
 | `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI) | tt only | schematic, extracted ring |
 | `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss and ff, CI) | locked (`loop` tt, CI) | locked (`loop` ss and ff, CI) | schematic, extracted ring |
-| `reference_spur` | Reference spur in lock | at most -35 dBc | -71.9 dBc (`loop` tt, CI) | -71.9 dBc (`loop` tt, CI) | -53.1 dBc (`loop` ff, CI) | schematic, extracted ring |
-| `power` | Supply power in lock | at most 20 mW at tt | 3.89 mW (`loop` ss, CI) | 4.60 mW (`loop` tt, CI) | 4.80 mW (`loop` ff, CI) | schematic, extracted ring; the logic adds 1.71 mW (section 8) |
-| `model_agreement` | Model against transistors, phase step | at most 20% | 6.7% (`loop` ff, CI) | 7.1% (`loop` tt, CI) | 7.1% (`loop` tt, CI) | model against schematic with extracted ring |
-| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.08 ps (`detector` ff, CI) | 1.37 ps (`detector` tt, CI) | 2.21 ps (`detector` ss, CI) | schematic |
-| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.52 ps (`detector` tt, CI) | 10 samples at tt | 6.58 ps (`detector` tt, CI) | schematic |
-| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 387 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
-| `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 (`logic`, CI) | no corners | RTL in Icarus |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -69.6 dBc (`loop` tt, CI) | -69.6 dBc (`loop` tt, CI) | -54.0 dBc (`loop` ff, CI) | schematic, extracted ring, not shown to converge (section 11) |
+| `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 4.60 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.78 mW (`flow`, section 8) |
+| `model_agreement` | Model against transistors, phase step | at most 20% | 2.1% (`loop` ss, CI) | 4.8% (`loop` tt, CI) | 6.8% (`loop` ff, CI) | model against schematic with extracted ring |
+| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.87 ps (`detector` ff, CI) | 1.26 ps (`detector` tt, CI) | 1.91 ps (`detector` ss, CI) | schematic |
+| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.45 ps (`detector` tt, CI) | 10 samples at tt | 5.52 ps (`detector` tt, CI) | schematic |
+| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 470 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
+| `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 over 11 output ports (`logic`, CI) | no corners | RTL in Icarus |
 | `flow_violations` | Violations after detailed routing | 0 | no corners | 0 (`flow`, CI) | no corners | routed `pll_control` |
-| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.174 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.196 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
-| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.412 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.106 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.216 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.223 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.441 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.098 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
 | `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI) | 3 (`ring_start` tt, CI) | 3 (`ring_start` ss and ff, CI) | extracted ring |
 
 Every row that has a figure is met at every corner it names. The integrated
 jitter is an estimate (section 9). The lock rows hold the transistor loop to
-the following rule over the last 32 of 128 reference cycles: the phase error
+the following rule over the last 32 of 88 reference cycles: the phase error
 deviates from its own mean by at most 10 ps, that mean is within 25 ps,
 `early` takes both values, and the DAC code moves by at most 1 LSB net. The
 spur is read from the `clk_out` edge times over those 32 cycles. The

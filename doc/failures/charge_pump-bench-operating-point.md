@@ -25,14 +25,16 @@ source stepping took over, 130 times in one run, and nine points ended in
 the transient start. That run took 716 s, and its transient starts left
 operating points that disagree with the rest of the bench: the follower
 carried 0.79 of the pump current in range 0 and I_cp/I_tail read 0.48 in
-range 1, against 1.13 and 0.32 once the points converged. The bench now
-sets `.option gminsteps=0`, so source stepping comes first. On the same
-deck (`signoff sim signoff/ovesta.toml charge_pump --corner ss --at
-temp=-40 --samples 0`, schematic) the run took 69 s of CPU time, two points
-still took the transient start, and `mismatch_max_pct` moved from 1.0225 to
-1.0232%. At tt every printed figure was unchanged, because gmin stepping
-failed there as well (22 times a run).
+range 1, against 1.13 and 0.32 once the points converged. A fifth attempt
+set `.option gminsteps=0`, so that source stepping came first. At ss,
+-40 C, 1.14 V (`signoff sim signoff/ovesta.toml charge_pump --corner ss
+--at temp=-40 --samples 0`, schematic) the run then took 69 s of CPU time,
+two points still took the transient start, and `mismatch_max_pct` moved
+from 1.0225 to 1.0232%. At tt every printed figure was unchanged. At tt,
+-40 C, 1.14 V, however, the transient start failed and the run gave no
+figure (`signoff sim signoff/ovesta.toml charge_pump --corner ff,tt --at
+temp=-40 --samples 0`), so the option was not kept.
 
 ## 5. Conclusion
 
-Not met, with two transient starts left at ss, -40 C, 1.14 V. Attempt 4 found why Newton fails at ss, -40 C even from a converged point. With the PFD in reset, the nodes between its off series devices (`xr`, `xd`, `mr`, `md`, `rn`) have no DC path but leakage, and the Jacobian is nearly singular there. Guesses for those nodes and a 10 GOhm shunt on every node (0.13 nA at most, against pump currents of 100 uA and more) removed that. The remaining failures come from the sweeps of the other ranges and states, which still start from scratch and whose nodes the guesses of one state do not fit. The next step is a guess set for each state, applied through one path sweep once its fallbacks at -40 C are understood.
+Not met. Attempt 4 found why Newton fails at ss, -40 C even from a converged point. With the PFD in reset, the nodes between its off series devices (`xr`, `xd`, `mr`, `md`, `rn`) have no DC path but leakage, and the Jacobian is nearly singular there. Guesses for those nodes and a 10 GOhm shunt on every node (0.13 nA at most, against pump currents of 100 uA and more) removed that. The remaining failures come from the sweeps of the other ranges and states, which still start from scratch and whose nodes the guesses of one state do not fit. The next step is a guess set for each state, applied through one path sweep once its fallbacks at -40 C are understood.
