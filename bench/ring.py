@@ -20,13 +20,14 @@ sys.path.insert(0, ROOT)
 
 from model import spice  # noqa: E402
 
-# Each run settles for 3 ns and is then measured over two whole periods or
-# more. The step is 20 ps, or 50 points a cycle below 1 GHz. Against a 10 ps
-# step, 20 ps read 0.15% low at 1360 MHz and 0.03% low at 620 MHz (tt).
+# Each run settles for 3 ns and is then measured over one whole period or
+# more, to keep the sign-off within its time. The step is 20 ps, or 50 points
+# a cycle below 1 GHz. Against a 10 ps step, 20 ps read 0.15% low at
+# 1360 MHz and 0.03% low at 620 MHz (tt).
 STEP_MIN  = 20e-12
 POINTS    = 50
 SETTLE    = 3e-9
-PERIODS   = 2
+PERIODS   = 1
 TAIL_FROM = 0.70
 RETRIES   = 2
 

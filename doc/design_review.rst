@@ -585,7 +585,7 @@ and each has its line in ``signoff/pending``.
      - high
      - One transistor run of 64 cycles if it fits; the settling run from
        the preset codes 8 LSB off in gear 2, 64 cycles past lock.
-     - One ``loop`` run of 88 cycles, because 64 left ss unlocked
+     - One ``loop`` run of 84 cycles, because 64 left ss unlocked
        (``doc/failures/loop-integral-slew-64-cycles.md``); the ``settle``
        bench from the preset 8 LSB low in gear 2, 64 cycles past lock
        (``locked`` at cycle 130 at tt); the model's calibration start as

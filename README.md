@@ -116,7 +116,7 @@ extracted ring at that corner (range from its neighbours, band from a guess
 and one-band steps, two runs at codes 512 and 512 ± 128, and one 40 ns run
 with the PFD resetting every cycle), with `pll_control` in d_cosim in its
 tracking state at gear 5 and the divided clock lagging by 1 ns at the
-detector inputs, and runs 88 reference cycles. It is locked when, over the
+detector inputs, and runs 84 reference cycles. It is locked when, over the
 last 32 cycles, the phase error deviates from its own mean by at most 10 ps,
 that mean is within 25 ps, `early` takes both values and the DAC code moves
 by at most 1 LSB net. The model agreement compares the first 32 cycles. At

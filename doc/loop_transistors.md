@@ -5,7 +5,7 @@
 The `loop` bench (`bench/loop.py`) runs the whole core on transistors, with
 the extracted ring and every other block on its schematic, and `pll_control`
 in d_cosim at gear 5. The run starts from the preset with `div` 1 ns late at
-the detector inputs. Signoff runs it for 88 reference cycles, because 64
+the detector inputs. Signoff runs it for 84 reference cycles, because 64
 left ss unlocked (section 4). The same deck
 over 128 cycles is kept outside CI as `make loop-transistors`, which runs the
 `loop_transistors` bench of `bench/transistors.toml` once at each corner:
@@ -88,9 +88,10 @@ end of 64 cycles at ss").
 
 ## 5. Time of the loop bench
 
-The 88-cycle bench took 976, 837 and 1140 s at tt, ss and ff
+A bench of 88 cycles took 976, 837 and 1140 s at tt, ss and ff
 (`signoff sim signoff/ovesta.toml loop --corner tt,ss,ff -j 3`, load about
-5). The figures below are those of the 64-cycle form that preceded it.
+5), before the bench was set to 84. The figures below are those of the
+64-cycle form that preceded both.
 
 The 64-cycle bench costs the preset, an open-loop run of 12 ns that places
 the lag (about 1.5 cycles of the closed-loop deck) and 64 cycles. The table
