@@ -36,4 +36,4 @@ The bisection is the control logic's own and was not shortened.
 
 ## 5. One measured period
 
-The CI run of this stage took 10956 s of CPU time in all, over the 3 hours that a sign-off may take, so each run is now measured over one whole period after its 3 ns of settling instead of two. The runs of the short form then took 76 to 166 s of wall time against 83 to 205 s in that CI run (`signoff sim signoff/ovesta.toml ring_short --corner ss,ff`, four runs at -40 and 125 C, 1.14 V, extracted ring). Every row stayed met, and the figures moved by at most 0.1%: at ss, fmax 1250.6 to 1251.2 MHz and the least overlap 29.94 to 29.97%, and at ss, -40 C, 1.14 V the tail at 1000 MHz 0.8331 to 0.8327 V (`signoff sim signoff/ovesta.toml ring --corner tt,ss` and the short form above). The drift of section 3 weighs a little more in one period than in two.
+The CI run of this stage took 10956 s of CPU time in all, over the 3 hours that a sign-off may take, so each run is now measured over one whole period after its 3 ns of settling instead of two. The runs of the short form then took 76 to 166 s of wall time against 83 to 205 s in that CI run (`signoff sim signoff/ovesta.toml ring_short --corner ss,ff`, four runs at -40 and 125 C, 1.14 V, extracted ring). Every row stayed met, and the figures moved by at most 0.1%: at ss, fmax 1250.6 to 1251.2 MHz and the least overlap 29.94 to 29.97%, and at ss, -40 C, 1.14 V the tail at 1000 MHz 0.8331 to 0.8327 V (`signoff sim signoff/ovesta.toml ring --corner tt,ss` and the short form above). The drift after the start (section 1) weighs a little more in one period than in two.
