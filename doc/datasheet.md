@@ -401,7 +401,7 @@ the root sum of squares.
 | Source | `model` tt, CI (ps rms) | Design target (ps rms) |
 |---|---|---|
 | Ring devices, white | 2.24 | 2.5 for the ring |
-| Ring devices, flicker | 4.23 | |
+| Ring devices, flicker | 4.25 | |
 | Tail, bias | 3.12 | 2.5 for the tail |
 | Tail, DAC sources | 1.77 | |
 | Tail, pump | 0.18 | |
@@ -413,10 +413,12 @@ the root sum of squares.
 | Sampler input | 0.03 | |
 | Bang-bang quantization | 0.27 | 2 for quantization |
 | Delta-sigma fraction | 0.85 | |
-| Total | 6.06 | 5 (limit 10, stretch 8) |
+| Total | 6.07 | 5 (limit 10, stretch 8) |
 
-The same bench gave 7.42 ps at ss and 6.11 ps at ff. The ring's flicker and
-the bias block's flicker hold the total above the 5 ps design target, within
+The sign-off makes the estimate at tt alone, where its rows are read. On the
+head of the first release the same bench gave 7.42 ps at ss and 6.11 ps at
+ff (its CI run). The ring's flicker and the bias block's flicker hold the
+total above the 5 ps design target, within
 the specification's 10 ps and its 8 ps stretch. The edge sources come from
 each block's edge rate and its `.noise` at the crossing (`model/edges.py`),
 and the sampler offset that the model carries is the detector bench's gap at
@@ -455,12 +457,13 @@ of its fault.
 | DRC errors (KLayout deck of the kit) | 0 | `signoff run signoff/ring.toml`, CI |
 | LVS (netgen) | match | `signoff run signoff/ring.toml`, CI |
 | Bands of 0, 15 and 31 that start differential (`ring_differential_start`) | 3 of 3 at tt, ss and ff | `signoff sim signoff/ring.toml ring_start`, sim |
-| Extracted frequency over the wire-loaded schematic | 0.838 to 0.912 | `ring` at tt, ss and ff, CI |
+| Extracted frequency over the wire-loaded schematic | 0.844 to 0.909 at tt, 0.836 to 0.906 at ss | `make ring-sweep` at tt and ss |
 
-The `ring` bench runs bands 0, 16 and 31 at DAC codes 0 and 1023 in every
-range on both the extracted ring and the schematic with its former wire
-loads, and prints their ratio. The next table gives the least ratio of each
-band. Band 0 loses the most, because its fixed capacitance is the smallest.
+`make ring-sweep` runs every band at DAC codes 0 and 1023 in every range on
+both the extracted ring and the schematic with its former wire loads, and
+prints their ratio. The next table gives the least ratio of bands 0, 16 and
+31 from the `ring` bench of the first release's CI run, which then ran those
+bands on both. Band 0 loses the most, because its fixed capacitance is the smallest.
 
 | Band | tt | ss | ff |
 |---|---|---|---|
