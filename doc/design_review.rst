@@ -469,9 +469,10 @@ and each has its line in ``signoff/pending``.
        source found.
      - ``tests/test_spur.py`` (classes ``Grid``, ``Tones`` and
        ``Fraction``, the grid case against an independent 8-point DFT);
-       ``make spur-convergence`` at tt and ff, not converged (+11.87 dB
-       at tt, +4.78 dB at ff; ss not run; ``doc/spur_convergence.md``,
-       pending ``spur_convergence``); the source of the ff spur, the skew between the pump's UP and
+       ``make spur-convergence`` at tt, ss and ff, not converged (+11.87,
+       +11.35 and +4.78 dB; the ss floor run stopped on a time step too
+       small; ``doc/spur_convergence.md``, pending ``spur_convergence``);
+       the source of the ff spur, the skew between the pump's UP and
        DN switches during each reset, in
        ``doc/failures/loop-spur-ff.md``, from copies of the ``loop`` decks at
        ff.

@@ -42,15 +42,15 @@ The table gives the specification's rows.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.68 ps, deviation 1.8 ps | locked, mean -1.42 ps, deviation 4.3 ps | locked, mean 0.88 ps, deviation 2.4 ps | `loop` | schematic, extracted ring |
-| Power of the analog core (`power`) | at most 20 mW | 4.60 mW | 3.89 mW (not judged) | 4.80 mW (not judged) | `loop` | schematic, extracted ring; the control logic is in d_cosim and adds 1.78 mW in lock from the `flow` bench |
-| Reference spur (`reference_spur`) | at most -35 dBc | -69.6 dBc | -61.9 dBc | -54.0 dBc | `loop` | schematic, extracted ring |
+| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.77 ps, deviation 1.7 ps | locked, mean -2.31 ps, deviation 4.8 ps | locked, mean 1.10 ps, deviation 2.2 ps | `loop` | schematic, extracted ring |
+| Power of the analog core (`power`) | at most 20 mW | 4.60 mW | tt only | tt only | `loop` | schematic, extracted ring; the control logic is in d_cosim and adds 1.78 mW in lock from the `flow` bench |
+| Reference spur (`reference_spur`) | at most -35 dBc | -70.3 dBc | -60.5 dBc | -54.2 dBc | `loop` | schematic, extracted ring |
 | Model agreement (`model_agreement`) | at most 20% | 4.8% | 2.1% | 6.8% | `loop` | model against schematic with extracted ring |
 | Static phase error (`static_phase_error`) | at most 25 ps | 1.26 ps | 1.91 ps | 0.87 ps | `detector` | schematic |
 | Static phase error, 10 mismatch samples | at most 25 ps | 0.45 to 5.52 ps | | | `detector` | schematic |
 | Output range, low (`range_low`) | at most 750 MHz | 312 MHz | 241 MHz | 449 MHz | `ring` | extracted ring, schematic bias and DAC |
-| Output range, high (`range_high`) | at least 1000 MHz | 1661 MHz | 1251 MHz | 2280 MHz | `ring` | extracted ring, schematic bias and DAC |
-| Band overlap (`band_overlap`) | at least 5% | 33.3% | 29.9% | 37.4% | `ring` | extracted ring, schematic bias and DAC |
+| Output range, high (`range_high`) | at least 1000 MHz | 1662 MHz | 1251 MHz | 2281 MHz | `ring` | extracted ring, schematic bias and DAC |
+| Band overlap (`band_overlap`) | at least 5% | 33.3% | 30.0% | 37.3% | `ring` | extracted ring, schematic bias and DAC |
 | Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.07 ps | tt only | tt only | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
 | Phase margin at the noiseless bang-bang gain (`phase_margin`) | at least 50 deg | 63.1 deg | 62.7 deg | 63.2 deg | `model` | model, extracted ring's measured gain |
 | Bandwidth at the noiseless bang-bang gain (`bandwidth`) | at most 12.5 MHz | 6.12 MHz | 5.56 MHz | 6.30 MHz | `model` | model, extracted ring's measured gain |
@@ -101,7 +101,7 @@ every band, range and DAC end (`make ring-sweep` at tt and ss, this head).
 The plan had allowed for 0.74. In the sign-off the `ring` bench runs band 16
 of every range, calibration's own bisection for N = 6, 7 and 8, the plan's
 two ends and the band pairs where the sweeps put the least overlap (bands 3
-and 4 in every range at tt and ss), 31 to 33 runs a corner against about
+and 4 in every range at tt and ss), 30 to 33 runs a corner against about
 200 before. Its figures moved by at most 0.3% against the full sweep
 (`doc/failures/ring-bench-short-runs.md`).
 
@@ -122,7 +122,7 @@ that mean is within 25 ps, `early` takes both values and the DAC code moves
 by at most 1 LSB net. The model agreement compares the first 32 cycles. At
 ss 64 cycles were too few, because the integral path winds up by about
 0.7 LSB during the 22 cycles of the lag and needs about 55 more to work it
-off (`doc/failures/loop-integral-slew-64-cycles.md`). At tt the loop started from range 2, band 12 and code 510 and ended on code 510, with 24 reversals of `early` in its lock window. The
+off (`doc/failures/loop-integral-slew-64-cycles.md`). At tt the loop started from range 2, band 12 and code 510 and ended on code 509, with 23 reversals of `early` in its lock window, and at ss, the slowest to settle, with 6. The
 first UP pulses raise `tail` to 0.828, 0.855 and 0.757 V at
 tt, ss and ff, and the pump and the DAC are benched up to 0.85 V, so ss is
 listed (`tail_peak_bench`). The 128-cycle form of the same deck is
@@ -136,17 +136,19 @@ noiseless, never from a noisy transient, and it is made at tt alone, where
 its rows are read (`doc/jitter.md`).
 
 The spur is read from the `clk_out` edge times over the 32 locked cycles. The
-bench prints beside it the tones at f_ref / 2 (-75.9, -63.9 and
--83.3 dBc at tt, ss and ff) and at the delta-sigma's fraction
-(-53.8, -66.2 and -51.7 dBc), which at tt and ff are above the
+bench prints beside it the tones at f_ref / 2 (-70.2, -65.7 and
+-75.7 dBc at tt, ss and ff) and at the delta-sigma's fraction
+(-54.7, -60.3 and -48.8 dBc), which at tt and ff are above the
 reference spur; no row reads them and the spur budget does not count them
 (`dsm_fraction_tone` in the open list). `make spur-convergence` runs the
 deck with the step at the edges halved (maximum step 10 ps and `trtol` 3.5)
-and with the pump idle and the DAC frozen. On the 64-cycle form of the deck
-halving moved the spur by +11.87 dB at tt and +4.78 dB at ff against the
-1 dB that a converged figure allows, and the halved tt run did not lock, so
-the spur has not converged. The floors were -90.56 and -78.89 dBc, and ss
-was not run (`doc/spur_convergence.md`). The ff spur comes from the skew of
+and with the pump idle and the DAC frozen. Halving moved the spur by
++11.87 dB at tt and +4.78 dB at ff on the 64-cycle form of the deck and by
++11.35 dB at ss on the 84-cycle form, against the 1 dB that a converged
+figure allows, and the halved tt and ss runs did not lock, so the spur has
+not converged. The floors were -90.56 and -78.89 dBc at tt and ff, and the
+floor run at ss stopped on a time step too small
+(`doc/spur_convergence.md`). The ff spur comes from the skew of
 the pump's UP and DN switches during each PFD reset, which leaves a timing
 step of 1.1 to 1.7 ps each cycle (`doc/failures/loop-spur-ff.md`). The fix
 (equal gate loads on both halves and a DN trim) is named there and not
@@ -166,13 +168,48 @@ pulls small errors harder than its DC current gives
 
 ### Sign-off time
 
-@@CI_TIME@@
+The whole of `.ci/run` on a clean clone of this head with an empty HOME,
+on this 8-core machine, with three loop runs of `make spur-convergence` at
+ss running beside it at the lowest priority, took 30 minutes
+14 seconds of wall time and 2.40 CPU-hours (8529.5 s of user and 92.8 s of
+system time from GNU `time`), against the 30 minutes and 3 CPU-hours of
+the plan. Its verdicts were `SIGNOFF PASS` for `signoff/ring.toml` and
+`SIGNOFF OPEN` for `signoff/ovesta.toml`, whose three failed items are the
+listed own rows. A first run of this stage's benches, with 88 loop cycles
+and two measured periods a ring run, took 36.9 minutes and 3.04 CPU-hours,
+so the loop was cut to 84 cycles, the ring runs to one measured period
+(`doc/failures/ring-bench-short-runs.md`) and pip's byte compilation
+dropped. The same decks took markedly less CPU time in the second run
+(the loop 6.6 to 7.3 s of CPU a cycle against 7.8 to 11.0 s), so the
+CPU figure moves by about a fifth with the state of the machine. The wall
+time is set by the loop at ff and the model bench's fault reruns, which
+follow the specification check. The loop bench keeps within 15 minutes a
+corner in this run, and the benches that still exceed their share are
+listed (`loop_bench_time`, `model_bench_time`, `deck_time_over_share`).
 
-The table gives each bench's time in the same run, read from the run
-folders under `build/signoff/ovesta`. Each figure is the bench's wall time
-with one ngspice thread a run, which is close to its CPU time.
+The table gives each bench's time in the same run, taken from the first to
+the last file written in each of its run folders under
+`build/signoff/ovesta`, which is close to its wall time. Each run has one
+ngspice thread, so that time is close to its CPU time. `signoff/ring.toml`
+took about 70 s.
 
-@@BENCH_TIME@@
+| Bench | tt (s) | ss (s) | ff (s) | Other runs (s) | All (s) |
+|---|---|---|---|---|---|
+| `loop` | 820 | 771 | 838 | | 2429 |
+| `charge_pump` | 78 | 55 | 86 | 786 at the six temperature ends | 1005 |
+| `model` | 537 | 182 | 207 | | 926 |
+| `model`, rerun by the `pump_mirror` fault | 477 | 215 | 225 | | 917 |
+| `ring_short` | | | | 770 at the six temperature ends | 770 |
+| `ring` | 160 | 183 | 294 | | 637 |
+| `flow` | 432 | | | | 432 |
+| `detector` | 20 | 21 | 20 | 326 at the ends and 10 samples | 387 |
+| `current_dac` | | | | 256 at the ends and 10 samples | 256 |
+| `logic` | 184 | | | | 184 |
+| `settle` | 180 | | | | 180 |
+| `logic`, rerun by the `wrapping_accumulator` fault | 143 | | | | 143 |
+| `detector`, rerun by the `sampler_device` fault | 34 | 32 | 23 | | 89 |
+| `pump_enable` | 28 | 25 | 33 | | 86 |
+| `output_buffer` | 25 | 22 | 25 | | 72 |
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings. Figures marked CI come from

@@ -26,7 +26,7 @@ runs the integral gain through a gear schedule to lock.
 The features are the following:
 
 - analog proportional path (PFD and charge pump) beside a digital integral path with a first-order delta-sigma DAC modulator
-- output range of 240 to 2274 MHz over four ranges, 32 bands and the DAC at the corners, on the extracted ring
+- output range of 240 to 2281 MHz over four ranges, 32 bands and the DAC at the corners, on the extracted ring
 - calibration of range, band and DAC code by counting divided clocks, with a failure flag
 - lock detection from the count, the reversals of `early` and the accumulator's rails
 - APB register interface with a 16-bit data bus
@@ -197,8 +197,8 @@ model.
 | Row | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|---|
 | `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.0 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `range_high` | Highest output frequency | at least 1000 MHz | 1250.6 MHz (`ring` ss, CI) | 1660.8 MHz (`ring` tt, CI) | 2280.3 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.94% (`ring` ss, CI) | 33.29% (`ring` tt, CI) | 37.36% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `range_high` | Highest output frequency | at least 1000 MHz | 1251.2 MHz (`ring` ss, CI) | 1661.5 MHz (`ring` tt, CI) | 2281.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.97% (`ring` ss, CI) | 33.27% (`ring` tt, CI) | 37.32% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
 | `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
 | `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
 | `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 62.7 deg (`model` ss, CI) | 63.1 deg (`model` tt, CI) | 63.2 deg (`model` ff, CI) | model, extracted ring's measured gain |
@@ -206,7 +206,7 @@ model.
 | `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.88 us (`model` ss, CI) | 2.02 us (`model` tt, CI) | 2.12 us (`model` ff, CI) | model, extracted ring's measured gain |
 | `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI) | tt only | schematic, extracted ring |
 | `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss and ff, CI) | locked (`loop` tt, CI) | locked (`loop` ss and ff, CI) | schematic, extracted ring |
-| `reference_spur` | Reference spur in lock | at most -35 dBc | -69.6 dBc (`loop` tt, CI) | -69.6 dBc (`loop` tt, CI) | -54.0 dBc (`loop` ff, CI) | schematic, extracted ring, not shown to converge (section 11) |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -70.3 dBc (`loop` tt, CI) | -70.3 dBc (`loop` tt, CI) | -54.2 dBc (`loop` ff, CI) | schematic, extracted ring, not shown to converge (section 11) |
 | `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 4.60 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.78 mW (`flow`, section 8) |
 | `model_agreement` | Model against transistors, phase step | at most 20% | 2.1% (`loop` ss, CI) | 4.8% (`loop` tt, CI) | 6.8% (`loop` ff, CI) | model against schematic with extracted ring |
 | `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.87 ps (`detector` ff, CI) | 1.26 ps (`detector` tt, CI) | 1.91 ps (`detector` ss, CI) | schematic |
@@ -222,7 +222,7 @@ model.
 
 Every row that has a figure is met at every corner it names. The integrated
 jitter is an estimate (section 9). The lock rows hold the transistor loop to
-the following rule over the last 32 of 88 reference cycles: the phase error
+the following rule over the last 32 of 84 reference cycles: the phase error
 deviates from its own mean by at most 10 ps, that mean is within 25 ps,
 `early` takes both values, and the DAC code moves by at most 1 LSB net. The
 spur is read from the `clk_out` edge times over those 32 cycles. The
@@ -272,25 +272,27 @@ corners the plan is that of the `ring` bench in the table above.
 
 The `loop` bench runs the whole core on transistors, with the extracted ring
 and `pll_control` in d_cosim in its tracking state at gear 5. It starts from
-the range, band and DAC code of lock that the model's block runs give, with
-the divided clock lagging by 1 ns at the detector inputs, and runs 128
-reference cycles.
+a preset taken from six or seven runs of the extracted ring at that corner,
+with the divided clock lagging by 1 ns at the detector inputs, and runs 84
+reference cycles. The 128-cycle form of the same deck is `make
+loop-transistors` (`doc/loop_transistors.md`).
 
 The next table gives the loop runs. The mean and deviation of the phase
 error, the net code move and the reversals of `early` are taken over the last
-32 cycles.
+32 cycles. The CI rows are this head's, and the first-release rows are those
+of the 128-cycle bench that drew the figures below.
 
 | Run | Start (range, band, code) | Mean phase error (ps) | Deviation (ps) | Net code move (LSB) | Reversals of `early` | Spur (dBc) | Model agreement (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| `loop` tt, CI | 2, 12, 510 | 1.06 | 1.86 | 0 | 28 | -71.9 | 7.1 | 4.60 |
-| `loop` ss, CI | 3, 4, 543 | 0.87 | 2.01 | -1 | 8 | -64.5 | 7.0 | 3.89 |
-| `loop` ff, CI | 1, 10, 502 | 0.62 | 1.87 | 1 | 11 | -53.1 | 6.7 | 4.80 |
-| `loop` tt, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
-| `loop` ss, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
+| `loop` tt, CI | 2, 12, 510 | 0.77 | 1.72 | -1 | 23 | -70.3 | 4.8 | 4.60 |
+| `loop` ss, CI | 3, 4, 543 | -2.31 | 4.77 | -1 | 6 | -60.5 | 2.1 | 3.89 |
+| `loop` ff, CI | 1, 10, 502 | 1.10 | 2.15 | 1 | 11 | -54.2 | 6.8 | 4.80 |
+| `loop` tt, first release, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
+| `loop` ss, first release, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
 
-In the CI run the closed loop took 1949, 1704 and 1904 s at tt, ss and ff,
-with the machine shared by the other benches. The sim runs, which made the
-figures below, took 1093 s at tt and 1023 s at ss.
+In the CI run the loop bench took 814, 766 and 832 s at tt, ss and ff,
+preset included. The first-release sim runs took 1093 s at tt and 1023 s at
+ss.
 
 ![Lock transient at tt](lock_transient.png)
 

@@ -69,7 +69,18 @@ cost about the same CPU time a cycle as the normal ones.
 
 The static phase error of the transistor loop therefore depends on the time
 step by several picoseconds, which is of the size of the lock rule's 10 ps,
-and the lock verdict at 64 cycles depends on it as well. The ss corner was
-not run three ways in the time available. There the first 64 cycles of the
-128-cycle run give -53.32 dBc while the loop is still slewing (see
-"Integral path still slewing at the end of 64 cycles at ss").
+and the lock verdict at 64 cycles depends on it as well.
+
+## 4. ss on the 84-cycle deck
+
+The ss corner was run later, with the bench at 84 cycles
+(`make build/transistor_runs/loop.ss.log build/transistor_runs/loop_halved.ss.log
+build/transistor_runs/loop_floor.ss.log`, the targets of
+`make spur-convergence`, extracted ring, other blocks schematic). The normal
+deck was locked with -60.45 dBc, a mean phase error of -2.31 ps and 6
+reversals of `early`, as in the CI run. The halved deck read -49.10 dBc,
+11.35 dB higher, and was not locked (mean -12.22 ps, no reversal in its lock
+window). The floor run stopped at 163.6 ns, when ngspice found its time step
+too small at the band lines' sources (`vband2#branch`), so ss has no floor.
+The spur has not converged at any of the three corners, and the list keeps
+it as `spur_convergence`.
