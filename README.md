@@ -224,7 +224,7 @@ that their documents name.
 | `charge_pump` | 23 (24) | UP and DN within 1.34% over tail 0.5 to 0.85 V and the four ranges (CI), I_cp/I_tail 0.31 | `doc/crossings/charge_pump.md` |
 | `pfd` | 34 (40) | no dead zone, reset pulse 127.7 ps at tt, 172.9 ps at ss and 91.3 ps at ff, 102.8 to 173.2 ps at the four crossings | `doc/crossings/pfd.md` |
 | `sampler` | 22 (24) | offset +1.26 ps at the detector inputs, within 5.52 ps over 10 mismatch samples (`detector`, CI) | `doc/crossings/detector.md` |
-| `ring` | 64 (72) | drawn, 2486 um², 254 fF of extracted wiring; 312 to 1661 MHz over ranges, bands and codes on the real bias and DAC, least overlap 33.3% (`ring`, CI, extracted), least band span 34.3% (`make ring-sweep` at tt) | `doc/crossings/ring.md` |
+| `ring` | 64 (72) | drawn, 2486 um², 254 fF of extracted wiring; 312 to 1662 MHz over ranges, bands and codes on the real bias and DAC, least overlap 33.3% (`ring`, CI, extracted), least band span 34.3% (`make ring-sweep` at tt) | `doc/crossings/ring.md` |
 | `divider` | 43 (60) | divides by 6, 7 and 8 from 400 MHz to 2.5 GHz, duty 50% (3/7 at N = 7) | `doc/crossings/divider.md` |
 | `output_buffer` | 13 (16) | tail 183 mV above saturation at the ring's common mode (CI), duty 49.3 to 50.0% on the extracted ring, 0.65 mW into 200 fF | `doc/crossings/output_buffer.md` |
 

@@ -296,13 +296,13 @@ ss.
 
 ![Lock transient at tt](lock_transient.png)
 
-*Figure 6.2. Lock transient at tt from the `loop` bench (`signoff sim
+*Figure 6.2. Lock transient at tt from the 128-cycle `loop` bench of the first release (`signoff sim
 signoff/ovesta.toml loop --corner tt`, sim), extracted ring and schematic
 netlists of the other blocks.*
 
 ![Lock transient at ss](lock_transient_ss.png)
 
-*Figure 6.3. Lock transient at ss from the `loop` bench (`signoff sim
+*Figure 6.3. Lock transient at ss from the 128-cycle `loop` bench of the first release (`signoff sim
 signoff/ovesta.toml loop --corner ss`, sim), extracted ring and schematic
 netlists of the other blocks.*
 
