@@ -27,7 +27,8 @@ RATIO         = 8
 GAIN_K        = 5
 LAG           = 1e-9
 LOOP_CYCLES   = 84
-STEP          = 20e-12
+STEP          = 10e-12
+TRTOL         = 7
 BAND_BITS     = 5
 MIDDLE_BAND   = 16
 MIDDLE_CODE   = 512
@@ -103,7 +104,7 @@ def deck_head(place, title):
     ])
 
 
-def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop=RING_STOP):
+def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trtol=TRTOL, stop=RING_STOP):
     """The oscillator at a fixed band and code, with tail and the pump's dump
     node starting at the given running level. With detectors, the PFD is fed
     div on both inputs and drives the pump, so the pump sees the reset pulse
@@ -133,7 +134,7 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop
     lines += [
         ring_kick("xosc"),
         tail_start("xosc", tail),
-        ".option method=trap",
+        f".option method=trap trtol={trtol:g}",
         ".control",
         "save v(clk_out) v(xosc.tail)",
         f"tran {step:g} {stop:g} 0 {step:g}",
@@ -146,11 +147,15 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop
 
 
 class Mode:
-    """Time step of the closed-loop deck and whether the loop is closed.
-    The floor deck holds the pump idle and freezes the DAC at the preset
-    code, so only the simulation is left in the spur record."""
+    """Time step of every deck of the bench, the preset's ring runs among
+    them, and whether the loop is closed. The ring's period carries an
+    integration error that grows as the square of the step, so a preset
+    taken at one step and a loop run at another start the integral path
+    LSBs from its lock. The floor deck holds the pump idle and freezes the
+    DAC at the preset code, so only the simulation is left in the spur
+    record."""
 
-    def __init__(self, name, step=STEP, trtol=7, closed=True):
+    def __init__(self, name, step=STEP, trtol=TRTOL, closed=True):
         self.name = name
         self.step = step
         self.trtol = trtol
@@ -159,7 +164,7 @@ class Mode:
 
 MODES = {
     "normal": Mode("normal"),
-    "halved": Mode("halved", step=STEP / 2, trtol=3.5),
+    "halved": Mode("halved", step=STEP / 2, trtol=TRTOL / 2),
     "floor":  Mode("floor", closed=False),
 }
 
@@ -192,7 +197,8 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
         tail_start("xcore.xosc", tail),
         divider_start("xcore.xosc.xdivider", "xcore.div_raw"),
         pfd_start("xcore.xpfd"),
-        f".option method=trap trtol={mode.trtol:g}",
+        "* rshunt mends the floor deck's collapse of the time step at a ref edge at ss",
+        f".option method=trap trtol={mode.trtol:g} rshunt=1e12",
         ".control",
         f"save {' '.join(LOOP_VECTORS)} " + analog,
         f"tran {mode.step:g} {stop:.6e} 0 {mode.step:g}",
@@ -328,8 +334,9 @@ class RingRuns:
     because a start a few millivolts off kicks the filtered pbias line and
     moves the frequency by about an LSB for microseconds."""
 
-    def __init__(self, place):
+    def __init__(self, place, mode):
         self.place = place
+        self.mode = mode
         self.runs = {}
         self.tail = measure.TAIL_GUESS
 
@@ -338,7 +345,8 @@ class RingRuns:
         if key not in self.runs:
             tail = self.tail if start is None else start
             name = f"ring_r{setting}_b{band}_c{code}"
-            self.runs[key] = ring_frequency(self.place, name, ring_deck(self.place, setting, band, code, tail))
+            deck = ring_deck(self.place, setting, band, code, tail, step=self.mode.step, trtol=self.mode.trtol)
+            self.runs[key] = ring_frequency(self.place, name, deck)
             self.tail = self.runs[key][1]
             print(f"ring range {setting} band {band} code {code}: {self.runs[key][0] / 1e6:.3f} MHz, "
                   f"tail {self.tail:.4f} V", file=sys.stderr)
@@ -442,7 +450,7 @@ def model_parameters(place, setting, idle, code, tail, latency):
     }
 
 
-def preset(place):
+def preset(place, mode):
     """Range and band as calibration picks them, from idle-pump ring runs at
     mid-code, then the code of lock from a second idle run SLOPE_SPAN codes
     towards the target and one longer run with the PFD resetting every cycle
@@ -450,7 +458,7 @@ def preset(place):
     if not measure.has_range(place):
         raise BenchError("the bias has no range input")
     target = RATIO * REFERENCE_HZ
-    runs = RingRuns(place)
+    runs = RingRuns(place, mode)
 
     # range and band at mid-code
     setting = nearest_range(lambda value: runs(value, MIDDLE_BAND, MIDDLE_CODE)[0], target)
@@ -470,7 +478,9 @@ def preset(place):
     # the pump sees the reset pulse of every cycle, as in lock
     detector_hz, detector_tail = ring_frequency(
         place, "preset_detectors",
-        ring_deck(place, setting, band, code, tail, detectors=True, stop=PRESET_STOP), settle=PRESET_SETTLE)
+        ring_deck(place, setting, band, code, tail, detectors=True, step=mode.step, trtol=mode.trtol,
+                  stop=PRESET_STOP),
+        settle=PRESET_SETTLE)
     idle_hz = middle_hz + (code - MIDDLE_CODE) * lsb_hz
     _, shift = reset_corrected_code(idle_code, idle_hz, detector_hz, lsb_hz)
     lock_code = settled_code(code, detector_hz, target, lsb_hz)
@@ -562,6 +572,12 @@ def tail_peak(time, tail, up, ref_edges, threshold, cycles=PEAK_CYCLES):
     return float(np.max(tail[inside]))
 
 
+def edge_steps(time, edges):
+    """Mean length of the time steps that hold the given crossings."""
+    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
+    return float(np.mean(time[index] - time[index - 1]))
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -569,7 +585,7 @@ def child_seconds():
 
 def closed_loop(place, cycles, mode):
     started = time.time()
-    params, setting, band, lock_code, tail = preset(place)
+    params, setting, band, lock_code, tail = preset(place, mode)
     code = int(round(lock_code))
     preset_seconds = time.time() - started
     preset_cpu = child_seconds()
@@ -608,6 +624,9 @@ def closed_loop(place, cycles, mode):
     if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
         raise BenchError("the spur record reaches back before the lock window")
     spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
+    edge_step = edge_steps(columns["time"], record)
+    inside = columns["time"] >= window_start
+    window_step = np.mean(np.diff(columns["time"][inside]))
     half_tone = tone_level(record, RATIO, 0.5, LOCK_WINDOW)
 
     if mode.closed:
@@ -628,6 +647,8 @@ def closed_loop(place, cycles, mode):
         print(f"tone_fraction_dbc = {fraction_tone:.2f}")
         print(f"step_mismatch_pct = {mismatch:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"window_step_ps = {window_step * 1e12:.2f}")
+    print(f"edge_step_ps = {edge_step * 1e12:.2f}")
     print(f"devices = {count_devices(place)}")
     print(f"preset_seconds = {preset_seconds:.0f}")
     print(f"preset_cpu_seconds = {preset_cpu:.0f}")
