@@ -199,14 +199,17 @@ bench_log = $(LOOP_RUNS_DIR)/$(1).$(2)/spec/$(1)/$(2)/command.log
 loop-transistors: $(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/loop_transistors.%.log)
 
 spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/$(bench).%.log))
-	@printf '%-8s %12s %12s %10s %12s\n' corner spur_dbc halved_dbc change_db floor_dbc
+	@printf '%-8s %12s %12s %10s %12s %8s %8s\n' corner spur_dbc halved_dbc change_db floor_dbc locked halved
 	@for corner in $(LOOP_CORNERS); do \
 	    normal=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop,$$corner)); \
 	    halved=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop_halved,$$corner)); \
 	    floor=$$(sed -n "s/^spur_dbc = //p" $(call bench_log,loop_floor,$$corner)); \
+	    locked=$$(sed -n "s/^locked = //p" $(call bench_log,loop,$$corner)); \
+	    halved_locked=$$(sed -n "s/^locked = //p" $(call bench_log,loop_halved,$$corner)); \
 	    [ -n "$$normal" ] && [ -n "$$halved" ] && [ -n "$$floor" ] || { echo "$$corner: a spur figure is missing"; exit 1; }; \
 	    awk -v corner=$$corner -v normal=$$normal -v halved=$$halved -v floor=$$floor \
-	        'BEGIN { printf "%-8s %12s %12s %10.2f %12s\n", corner, normal, halved, halved - normal, floor }'; \
+	        -v locked=$$locked -v halved_locked=$$halved_locked \
+	        'BEGIN { printf "%-8s %12s %12s %10.2f %12s %8s %8s\n", corner, normal, halved, halved - normal, floor, locked, halved_locked }'; \
 	done
 
 $(LOOP_RUNS_DIR)/%.log: | cells layout
