@@ -22,30 +22,31 @@ from waveform import (MeasurementError, average_power, frequency, read_wrdata,  
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 
-REFERENCE_HZ  = 125e6
-RATIO         = 8
-GAIN_K        = 5
-LAG           = 1e-9
-LOOP_CYCLES   = 84
-STEP          = 10e-12
-TRTOL         = 7
-BAND_BITS     = 5
-MIDDLE_BAND   = 16
-MIDDLE_CODE   = 512
-SLOPE_SPAN    = 128
-BAND_STEP     = 0.0143
-RING_STOP     = 30e-9
-RING_SETTLE   = 12e-9
-PRESET_STOP   = 40e-9
-PRESET_SETTLE = 20e-9
-FIRST_EDGE_BY = 12e-9
-PROBE_EDGE    = 10.5e-9
-LOCK_WINDOW   = 32
-STEP_CYCLES   = 32
-PEAK_CYCLES   = 8
-FLOOR_CYCLES  = 40
+REFERENCE_HZ   = 125e6
+RATIO          = 8
+GAIN_K         = 5
+LAG            = 1e-9
+LOOP_CYCLES    = 84
+STEP           = 10e-12
+TRTOL          = 7
+BAND_BITS      = 5
+MIDDLE_BAND    = 16
+MIDDLE_CODE    = 512
+SLOPE_SPAN     = 128
+BAND_STEP      = 0.0143
+RING_STOP      = 30e-9
+RING_SETTLE    = 12e-9
+PRESET_STOP    = 40e-9
+PRESET_SETTLE  = 20e-9
+FIRST_EDGE_BY  = 12e-9
+PROBE_EDGE     = 10.5e-9
+LOCK_WINDOW    = 32
+STEP_CYCLES    = 32
+PEAK_CYCLES    = 8
+FLOOR_CYCLES   = 40
+FRACTION_STEPS = 256
 
-BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
+BAND_LINES     = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
 
 
 class BenchError(Exception):
@@ -503,10 +504,10 @@ def preset(place, mode):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def compile_logic(place, setting, band, code):
+def compile_logic(place, setting, band, code, fraction=0):
     vvp = os.path.join(place["dir"], "pll_control_cosim.vvp")
     parameters = {"PRESET_RANGE": setting, "PRESET_BAND": band, "PRESET_CODE": code,
-                  "GEAR_K": GAIN_K, "RATIO": RATIO}
+                  "PRESET_FRACTION": fraction, "GEAR_K": GAIN_K, "RATIO": RATIO}
     command = ["iverilog", "-g2012", "-s", "pll_control_cosim", "-o", vvp]
     for name, value in parameters.items():
         command += ["-P", f"pll_control_cosim.{name}={value}"]
@@ -519,6 +520,17 @@ def compile_logic(place, setting, band, code):
     if build.returncode != 0:
         raise BenchError(f"pll_control's RTL did not compile: {build.stderr.strip()[-600:]}")
     return vvp
+
+
+def preset_value(lock_code):
+    """DAC code and accumulator fraction nearest the code of lock. Both the
+    normal and the halved deck then start the same distance from their own
+    lock, which an integer preset rounds differently."""
+    steps = int(round(lock_code * FRACTION_STEPS))
+    code, fraction = divmod(steps, FRACTION_STEPS)
+    if code >= 1023:
+        return 1023, 0
+    return code, fraction
 
 
 def open_loop_edges(place, setting, band, code, tail, vvp, mode):
@@ -586,11 +598,11 @@ def child_seconds():
 def closed_loop(place, cycles, mode):
     started = time.time()
     params, setting, band, lock_code, tail = preset(place, mode)
-    code = int(round(lock_code))
+    code, fraction = preset_value(lock_code) if mode.closed else (int(round(lock_code)), 0)
     preset_seconds = time.time() - started
     preset_cpu = child_seconds()
 
-    vvp = compile_logic(place, setting, band, code)
+    vvp = compile_logic(place, setting, band, code, fraction)
     open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp, mode)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
@@ -630,11 +642,12 @@ def closed_loop(place, cycles, mode):
     half_tone = tone_level(record, RATIO, 0.5, LOCK_WINDOW)
 
     if mode.closed:
-        mismatch = step_mismatch(params, result["errors"], code - lock_code)
+        mismatch = step_mismatch(params, result["errors"], code + fraction / FRACTION_STEPS - lock_code)
         fraction = dsm_fraction(result["codes"][-LOCK_WINDOW:])
         fraction_tone = tone_level(record, RATIO, fraction, LOCK_WINDOW, search=1)
         peak = tail_peak(columns["time"], columns["tail"], columns["up"], ref_edges, threshold)
         print_figures(result)
+        print(f"preset_fraction = {fraction}")
         print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
         print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
         print(f"final_code = {result['codes'][-1]}")

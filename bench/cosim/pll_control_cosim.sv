@@ -10,21 +10,23 @@
 // msb and lsb are the DAC lines of integral_cosim, in the same order. The
 // deck ties div low if it has no divided clock, which only keeps locked low.
 module pll_control_cosim #(
-    parameter int PRESET_RANGE = 2,
-    parameter int PRESET_BAND  = 16,
-    parameter int PRESET_CODE  = 512,
-    parameter int GEAR_K       = 5,
-    parameter int RATIO        = 8
+    parameter int PRESET_RANGE    = 2,
+    parameter int PRESET_BAND     = 16,
+    parameter int PRESET_CODE     = 512,
+    parameter int PRESET_FRACTION = 0,
+    parameter int GEAR_K          = 5,
+    parameter int RATIO           = 8
 ) (
     input  logic [2:0]  inputs,
     output logic [29:0] outputs
 );
 
-    localparam logic [1:0] RANGE_VALUE = 2'(PRESET_RANGE);
-    localparam logic [4:0] BAND_VALUE  = 5'(PRESET_BAND);
-    localparam logic [9:0] CODE_VALUE  = 10'(PRESET_CODE);
-    localparam logic [3:0] GEAR_VALUE  = 4'(GEAR_K);
-    localparam logic [1:0] RATIO_VALUE = 2'(RATIO - 6);
+    localparam logic [1:0] RANGE_VALUE    = 2'(PRESET_RANGE);
+    localparam logic [4:0] BAND_VALUE     = 5'(PRESET_BAND);
+    localparam logic [9:0] CODE_VALUE     = 10'(PRESET_CODE);
+    localparam logic [7:0] FRACTION_VALUE = 8'(PRESET_FRACTION);
+    localparam logic [3:0] GEAR_VALUE     = 4'(GEAR_K);
+    localparam logic [1:0] RATIO_VALUE    = 2'(RATIO - 6);
 
     logic        rst_n = 1'b1;
     logic [1:0]  range;
@@ -75,6 +77,8 @@ module pll_control_cosim #(
     initial begin
         if (PRESET_RANGE < 0 || PRESET_RANGE > 3 || PRESET_BAND < 0 || PRESET_BAND > 31
             || PRESET_CODE < 0 || PRESET_CODE > 1023 || GEAR_K < 2 || GEAR_K > 8
+            || PRESET_FRACTION < 0 || PRESET_FRACTION > 255
+            || (PRESET_CODE == 1023 && PRESET_FRACTION != 0)
             || RATIO < 6 || RATIO > 8)
             $fatal(1, "pll_control_cosim: preset out of range (range %0d band %0d code %0d gear %0d ratio %0d)",
                    PRESET_RANGE, PRESET_BAND, PRESET_CODE, GEAR_K, RATIO);
@@ -105,9 +109,9 @@ module pll_control_cosim #(
         force core.bias_settled           = 1'b1;
         force core.pump_enable            = 1'b1;
 
-        // Integral path at the preset with a zero fraction
+        // Integral path at the preset code and fraction (1/256 LSB)
         force core.integral.early_retimed = 1'b0;
-        force core.integral.accumulator   = {CODE_VALUE, 8'd0};
+        force core.integral.accumulator   = {CODE_VALUE, FRACTION_VALUE};
         force core.integral.error         = 8'd0;
         force core.integral.code          = CODE_VALUE;
         force core.integral.msb           = 15'((16'd1 << CODE_VALUE[9:6]) - 16'd1);
