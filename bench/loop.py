@@ -598,11 +598,11 @@ def child_seconds():
 def closed_loop(place, cycles, mode):
     started = time.time()
     params, setting, band, lock_code, tail = preset(place, mode)
-    code, fraction = preset_value(lock_code) if mode.closed else (int(round(lock_code)), 0)
+    code, preset_fraction = preset_value(lock_code) if mode.closed else (int(round(lock_code)), 0)
     preset_seconds = time.time() - started
     preset_cpu = child_seconds()
 
-    vvp = compile_logic(place, setting, band, code, fraction)
+    vvp = compile_logic(place, setting, band, code, preset_fraction)
     open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp, mode)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
@@ -642,12 +642,12 @@ def closed_loop(place, cycles, mode):
     half_tone = tone_level(record, RATIO, 0.5, LOCK_WINDOW)
 
     if mode.closed:
-        mismatch = step_mismatch(params, result["errors"], code + fraction / FRACTION_STEPS - lock_code)
+        mismatch = step_mismatch(params, result["errors"], code + preset_fraction / FRACTION_STEPS - lock_code)
         fraction = dsm_fraction(result["codes"][-LOCK_WINDOW:])
         fraction_tone = tone_level(record, RATIO, fraction, LOCK_WINDOW, search=1)
         peak = tail_peak(columns["time"], columns["tail"], columns["up"], ref_edges, threshold)
         print_figures(result)
-        print(f"preset_fraction = {fraction}")
+        print(f"preset_fraction = {preset_fraction}")
         print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
         print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
         print(f"final_code = {result['codes'][-1]}")
