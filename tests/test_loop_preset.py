@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 from loop import (BenchError, GAIN_K, MODES, STEP, STEP_CYCLES, band_guess, control_levels,  # noqa: E402
-                  line_code, nearest_band, nearest_range, range_levels, reset_corrected_code,
-                  settled_code, step_mismatch, tail_peak)
+                  line_code, nearest_band, nearest_range, preset_value, range_levels,
+                  reset_corrected_code, settled_code, step_mismatch, tail_peak)
 
 
 class Code(unittest.TestCase):
@@ -245,6 +245,19 @@ class Modes(unittest.TestCase):
         self.assertEqual(MODES["halved"].trtol, MODES["normal"].trtol / 2)
         self.assertFalse(MODES["floor"].closed)
         self.assertEqual(MODES["floor"].step, MODES["normal"].step)
+
+
+class Fraction(unittest.TestCase):
+
+    def test_code_and_fraction(self):
+        self.assertEqual(preset_value(540.74), (540, 189))
+        self.assertEqual(preset_value(507.0), (507, 0))
+
+    def test_fraction_carries_into_the_code(self):
+        self.assertEqual(preset_value(507.999), (508, 0))
+
+    def test_top_code_has_no_fraction(self):
+        self.assertEqual(preset_value(1022.999), (1023, 0))
 
 
 if __name__ == "__main__":
