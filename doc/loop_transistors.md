@@ -110,3 +110,13 @@ digit printed, and took 838 s of CPU time under GNU `time` (14.0 minutes),
 of which 184 s were the preset and 634 s the 64 cycles (9.91 s a cycle). The
 earlier preset of fifteen ring runs took 438 s of CPU time at tt under the
 same load, with its open-loop run.
+
+## 6. Step of the decks
+
+Every run above used the earlier form of the bench, with a 20 ps maximum
+step and a preset of whole codes. The bench now runs every deck, the
+preset's ring runs included, at a 10 ps maximum step and starts the integral
+path at the code of lock with its fraction (see "Loop equilibrium moved with
+the time step"). Its 84-cycle figures at tt, ss and ff are given in
+"Reference spur: convergence and floor", section 2. The 128-cycle runs were
+not repeated with the new decks.

@@ -41,8 +41,75 @@ cycles because nothing settles after the ring's start.
 
 ## 2. Results
 
-RESULTS
+The three benches ran at tt, ss and ff through the per-corner targets of
+`make spur-convergence` (`make build/transistor_runs/BENCH.CORNER.log`, which
+runs `signoff sim bench/transistors.toml BENCH --corner CORNER`), extracted
+ring, other blocks schematic. The floor runs were made before the preset
+took its fraction, which leaves the floor deck unchanged, because that deck
+holds the DAC at the rounded preset code and runs no logic.
+
+The table gives the spur of each bench and corner, and whether the normal
+and halved runs were locked.
+
+| Corner | Spur (dBc) | Halved (dBc) | Change (dB) | Floor (dBc) | Locked, normal and halved |
+|---|---|---|---|---|---|
+| tt | -67.62 | -67.32 | +0.30 | -103.63 | 1, 1 |
+| ss | -70.57 | -70.51 | +0.06 | -105.72 | 1, 1 |
+| ff | -52.99 | -52.57 | +0.42 | -101.55 | 1, 1 |
+
+Halving the step moves the spur by less than 1 dB at every corner, and both
+runs lock, so the figure has converged by the plan's rule. The floor lies
+35 to 49 dB below the closed-loop spur. The next table gives the lock window
+of each closed-loop run. The step is the mean time step over the lock
+window and over the steps that hold the rising edges of `clk_out` in the
+spur record.
+
+| Figure | tt | tt halved | ss | ss halved | ff | ff halved |
+|---|---|---|---|---|---|---|
+| Code of lock from the preset | 507.97 | 507.59 | 540.74 | 540.22 | 501.53 | 501.17 |
+| Final code | 509 | 508 | 541 | 541 | 501 | 500 |
+| Mean phase error (ps) | 0.554 | 0.865 | 0.719 | 0.939 | 0.488 | 0.420 |
+| Deviation (ps) | 1.744 | 3.359 | 1.647 | 0.782 | 3.577 | 2.011 |
+| Reversals of `early` | 17 | 5 | 13 | 21 | 18 | 15 |
+| Code move (LSB) | 1 | 0 | 0 | 1 | -1 | -1 |
+| Harmonic of the spur | 1 | 1 | 2 | 2 | 1 | 1 |
+| Model against transistors (%) | 2.78 | 2.80 | 1.56 | 1.60 | 6.25 | 6.14 |
+| Step over the lock window (ps) | 9.41 | 4.96 | 9.81 | 4.96 | 8.95 | 4.96 |
+| Step at the `clk_out` edges (ps) | 10.00 | 5.00 | 10.00 | 5.00 | 8.10 | 5.00 |
+
+The mean phase errors of each pair lie within 0.4 ps of each other, where
+they differed by 3 to 10 ps with the 20 ps deck. At ff the truncation error
+cuts the step at the output edges to 8.10 ps in the normal run, so halving
+the maximum gives 0.62 of that step there rather than a half. The spur at ss
+is still falling at the end of the run, from -66.86 dBc over cycles 41 to 72
+to -70.57 dBc over cycles 53 to 84 (`python3 bench/lock_report.py --loop
+--vdd 1.14 --cycles 72` on the run's `loop.txt`), as the integral path
+unwinds the lag's wind-up. Both ss runs unwind alike, which the fractional
+preset ensures, so the bench keeps its 84 cycles. With the record cut at 72
+cycles the ss pair differs by 2.26 dB.
 
 ## 3. Time
 
-TIME
+The table gives the time of each run from GNU `time` in the make target,
+with a load average of 4 to 7 on 8 cores shared with other work. The
+closed-loop CPU time a cycle is the bench's own `cycle_cpu_seconds`.
+
+| Bench | Corner | Preset CPU (s) | Closed loop CPU a cycle (s) | User and system (s) | Wall (min:s) |
+|---|---|---|---|---|---|
+| `loop` | tt | 181 | 7.63 | 841 | 14:09 |
+| `loop` | ss | 191 | 6.63 | 767 | 12:55 |
+| `loop` | ff | 176 | 7.90 | 859 | 14:23 |
+| `loop_halved` | tt | 273 | 11.09 | 1232 | 20:37 |
+| `loop_halved` | ss | 330 | 11.80 | 1350 | 22:42 |
+| `loop_halved` | ff | 247 | 10.71 | 1173 | 19:37 |
+| `loop_floor` | tt | 178 | 7.61 | 500 | 8:22 |
+| `loop_floor` | ss | 204 | 6.96 | 501 | 8:27 |
+| `loop_floor` | ff | 199 | 7.01 | 494 | 8:18 |
+
+The `loop` bench fits 15 minutes a corner by 37 to 125 s on this machine.
+Its time is that of the 20 ps bench within the scatter of the load: the
+closed loop at 10 ps steps at its maximum, where the 20 ps deck took the
+truncation error's 12 to 14 ps steps, and the preset's ring runs cost about
+a fifth more. The same run at tt took 939 s in an earlier run with a higher
+load, so the margin depends on the machine's load, as the CI runs have
+shown.
