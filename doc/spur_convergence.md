@@ -84,8 +84,8 @@ the maximum gives 0.62 of that step there rather than a half. The spur at ss
 is still falling at the end of the run, from -66.86 dBc over cycles 41 to 72
 to -70.57 dBc over cycles 53 to 84 (`python3 bench/lock_report.py --loop
 --vdd 1.14 --cycles 72` on the run's `loop.txt`), as the integral path
-unwinds the lag's wind-up. Both ss runs unwind alike, which the fractional
-preset ensures, so the bench keeps its 84 cycles. With the record cut at 72
+unwinds the lag's wind-up. Both ss runs unwind alike from the fractional
+preset, so the bench keeps its 84 cycles. With the record cut at 72
 cycles the ss pair differs by 2.26 dB.
 
 ## 3. Time
@@ -110,6 +110,6 @@ The `loop` bench fits 15 minutes a corner by 37 to 125 s on this machine.
 Its time is that of the 20 ps bench within the scatter of the load: the
 closed loop at 10 ps steps at its maximum, where the 20 ps deck took the
 truncation error's 12 to 14 ps steps, and the preset's ring runs cost about
-a fifth more. The same run at tt took 939 s in an earlier run with a higher
-load, so the margin depends on the machine's load, as the CI runs have
-shown.
+a fifth more. The tt bench of attempt 2 in the note, which differed only in
+its integer preset, took 939 s at a load average of about 6, so the margin
+depends on the machine's load, as the CI runs have shown.
