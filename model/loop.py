@@ -186,22 +186,24 @@ def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_
     # the measured first error already holds this cycle's UP pull-in
     free = initial_error_s * (1 + params["beta_up"]) if initial_error_s > 0 else initial_error_s
     for cycle in range(cycles):
-        # register update with the decision of D edges ago
+        # Register update with the decision of D edges ago. Its reversal is
+        # counted on the same edge, so a new gear starts with the next update.
+        gear = schedule[stage]
         if cycle >= max(delay, pull_in_cycles):
             source = cycle - delay
+            integral.update(decisions[source], gear)
             if source >= max(1, pull_in_cycles) and decisions[source] != decisions[source - 1]:
                 reversals += 1
                 if reversals >= REVERSALS_PER_GEAR and stage < len(schedule) - 1:
                     stage += 1
                     reversals = 0
-            integral.update(decisions[source], schedule[stage])
 
         # detector at this edge
         error, pull = pump_edge(params, free)
         decisions[cycle] = sampler_early(params, error)
         errors[cycle] = error
         codes[cycle] = integral.code
-        gear_log[cycle] = schedule[stage]
+        gear_log[cycle] = gear
         saturated[cycle] = integral.saturated
 
         # free-running error at the next edge

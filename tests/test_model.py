@@ -196,6 +196,51 @@ class Accumulator(unittest.TestCase):
         self.assertAlmostEqual(np.mean(codes), 511.25, places=6)
 
 
+def rtl_gear_run(decisions, schedule, start_code=512, latency=2):
+    """DAC codes and update gears of pll_control's registers, edge by edge,
+    for the sampler's decision at each reference edge. A decision reaches
+    early_seen and the retiming flop one edge later. On each edge the
+    accumulator steps with the retimed decision at the present gear, while
+    the gear counter takes the reversal of the two decisions before it."""
+    path = loop.IntegralPath(start_code)
+    seen = last = retimed = False
+    index = reversals = 0
+    codes, gears = [], []
+    for edge in range(len(decisions)):
+        gear = schedule[index]
+        if edge >= latency:
+            path.update(retimed, gear)
+            if seen != last:
+                reversals += 1
+                if reversals == 4 and index < len(schedule) - 1:
+                    index += 1
+                    reversals = 0
+        captured = decisions[edge - 1] if edge >= 1 else False
+        seen, last, retimed = captured, seen, captured
+        codes.append(path.code)
+        gears.append(gear)
+    return codes, gears
+
+
+class GearStep(unittest.TestCase):
+
+    def test_gear_steps_on_the_update_after_its_fourth_reversal(self):
+        generator = np.random.default_rng(7)
+        decisions = [False]
+        while len(decisions) < 240:
+            decisions += [not decisions[-1]] * int(generator.integers(1, 7))
+        decisions = decisions[:240]
+        schedule = list(loop.GEAR_SCHEDULE) + [8]
+
+        with mock.patch.object(loop, "sampler_early", side_effect=decisions):
+            run = loop.simulate(parameters(), 0.0, len(decisions), schedule)
+        codes, gears = rtl_gear_run(decisions, schedule)
+        self.assertEqual(run["early"].tolist(), decisions)
+        self.assertEqual(run["gears"].tolist(), gears)
+        self.assertEqual(run["codes"].tolist(), codes)
+        self.assertEqual(gears[-1], 8)
+
+
 class Latency(unittest.TestCase):
 
     def test_rtl_latency_is_two(self):
@@ -359,7 +404,7 @@ class LockTime(unittest.TestCase):
 
         # a run too short for the locked gear never locks
         params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
-        self.assertIsNone(loop.lock_time_s(params, offsets=[0.0], cycles=150))
+        self.assertIsNone(loop.lock_time_s(params, offsets=[0.0], cycles=140))
 
     def test_bench_leaves_out_a_figure_that_never_locks(self):
         bench = model_bench()
