@@ -298,7 +298,8 @@ def compile_logic(place, setting, band, code):
     command = ["iverilog", "-g2012", "-s", "settle_cosim", "-o", vvp]
     for name, value in parameters.items():
         command += ["-P", f"settle_cosim.{name}={value}"]
-    command += [os.path.join(ROOT, "bench", "settle_cosim.sv")]
+    command += [os.path.join(ROOT, "bench", "settle_cosim.sv"),
+                os.path.join(ROOT, "bench", "cosim", "pll_control_cosim.sv")]
     command += [os.path.join(ROOT, "rtl", name)
                 for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
     # Icarus warns at length about constant selects in always blocks, so its

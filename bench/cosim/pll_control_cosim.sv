@@ -14,19 +14,25 @@ module pll_control_cosim #(
     parameter int PRESET_BAND  = 16,
     parameter int PRESET_CODE  = 512,
     parameter int GEAR_K       = 5,
-    parameter int RATIO        = 8
+    parameter int RATIO        = 8,
+    parameter bit GEAR_HOLD    = 1'b1,
+    parameter int LOCKED_GEAR  = 8,
+    parameter int PULL_IN      = 0
 ) (
     input  logic [2:0]  inputs,
     output logic [29:0] outputs
 );
 
-    localparam logic [1:0] RANGE_VALUE = 2'(PRESET_RANGE);
-    localparam logic [4:0] BAND_VALUE  = 5'(PRESET_BAND);
-    localparam logic [9:0] CODE_VALUE  = 10'(PRESET_CODE);
-    localparam logic [3:0] GEAR_VALUE  = 4'(GEAR_K);
-    localparam logic [1:0] RATIO_VALUE = 2'(RATIO - 6);
+    localparam logic [1:0] RANGE_VALUE  = 2'(PRESET_RANGE);
+    localparam logic [4:0] BAND_VALUE   = 5'(PRESET_BAND);
+    localparam logic [9:0] CODE_VALUE   = 10'(PRESET_CODE);
+    localparam logic [3:0] GEAR_VALUE   = 4'(GEAR_K);
+    localparam logic [3:0] LOCKED_VALUE = 4'(LOCKED_GEAR);
+    localparam logic [1:0] RATIO_VALUE  = 2'(RATIO - 6);
+    localparam logic [7:0] PULL_VALUE   = 8'(PULL_IN);
 
-    logic        rst_n = 1'b1;
+    logic        rst_n   = 1'b1;
+    logic        entered = 1'b0;
     logic [1:0]  range;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -69,15 +75,18 @@ module pll_control_cosim #(
 
     // A reset at 1 ps clears every register, then the register fields that a
     // bring-up would write and the state that closing the loop leaves are
-    // forced at 2 ps and released. The gear is held at GEAR_K through the
-    // gear register's hold field. Nothing here is reachable from the product's
-    // own ports.
+    // forced at 2 ps and released. With GEAR_HOLD the gear is held at GEAR_K
+    // through the gear register's hold field, and without it the schedule
+    // runs from its first gear to LOCKED_GEAR. A pull-in of PULL_IN edges
+    // holds the accumulator at the preset first. Nothing here is reachable
+    // from the product's own ports.
     initial begin
         if (PRESET_RANGE < 0 || PRESET_RANGE > 3 || PRESET_BAND < 0 || PRESET_BAND > 31
             || PRESET_CODE < 0 || PRESET_CODE > 1023 || GEAR_K < 2 || GEAR_K > 8
-            || RATIO < 6 || RATIO > 8)
-            $fatal(1, "pll_control_cosim: preset out of range (range %0d band %0d code %0d gear %0d ratio %0d)",
-                   PRESET_RANGE, PRESET_BAND, PRESET_CODE, GEAR_K, RATIO);
+            || LOCKED_GEAR < 2 || LOCKED_GEAR > 8 || RATIO < 6 || RATIO > 8
+            || PULL_IN < 0 || PULL_IN > 255)
+            $fatal(1, "pll_control_cosim: setting out of range (range %0d band %0d code %0d gear %0d locked %0d ratio %0d pull-in %0d)",
+                   PRESET_RANGE, PRESET_BAND, PRESET_CODE, GEAR_K, LOCKED_GEAR, RATIO, PULL_IN);
 
         #0.001 rst_n = 1'b0;
         #0.001;
@@ -86,8 +95,9 @@ module pll_control_cosim #(
         force core.control_enable         = 1'b1;
         force core.control_ratio          = RATIO_VALUE;
         force core.control_manual         = 1'b1;
-        force core.gear_hold              = 1'b1;
+        force core.gear_hold              = GEAR_HOLD;
         force core.hold_gear              = GEAR_VALUE;
+        force core.locked_gear            = LOCKED_VALUE;
         force core.preset_code            = CODE_VALUE;
         force core.preset_band            = BAND_VALUE;
         force core.preset_range           = RANGE_VALUE;
@@ -104,6 +114,7 @@ module pll_control_cosim #(
         force core.calibration_done       = 1'b1;
         force core.bias_settled           = 1'b1;
         force core.pump_enable            = 1'b1;
+        force core.pull_in_timer          = PULL_VALUE;
 
         // Integral path at the preset with a zero fraction
         force core.integral.early_retimed = 1'b0;
@@ -120,6 +131,7 @@ module pll_control_cosim #(
         release core.control_manual;
         release core.gear_hold;
         release core.hold_gear;
+        release core.locked_gear;
         release core.preset_code;
         release core.preset_band;
         release core.preset_range;
@@ -134,11 +146,13 @@ module pll_control_cosim #(
         release core.calibration_done;
         release core.bias_settled;
         release core.pump_enable;
+        release core.pull_in_timer;
         release core.integral.early_retimed;
         release core.integral.accumulator;
         release core.integral.error;
         release core.integral.code;
         release core.integral.msb;
+        entered = 1'b1;
     end
 
 endmodule
