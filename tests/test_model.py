@@ -7,6 +7,7 @@ import importlib.util
 import io
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -62,6 +63,10 @@ def parameters(**changes):
         "reset_delay_s":    0.0,
     }
     params.update(changes)
+    params.setdefault("beta_up_near", params["beta_up"])
+    params.setdefault("beta_dn_near", params["beta_dn"])
+    params.setdefault("excess_up_s", 0.0)
+    params.setdefault("excess_dn_s", 0.0)
     return params
 
 
@@ -239,6 +244,63 @@ class GearStep(unittest.TestCase):
         self.assertEqual(run["gears"].tolist(), gears)
         self.assertEqual(run["codes"].tolist(), codes)
         self.assertEqual(gears[-1], 8)
+
+    def test_model_follows_the_rtl(self):
+        decisions = [False] + [bool(value) for value in np.random.default_rng(11).integers(0, 2, 199)]
+        schedule = list(loop.GEAR_SCHEDULE) + [8]
+        root = os.path.join(os.path.dirname(__file__), "..")
+        sources = [os.path.join(root, "bench", "settle_cosim.sv"),
+                   os.path.join(root, "bench", "cosim", "pll_control_cosim.sv")]
+        sources += [os.path.join(root, "rtl", name)
+                    for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "decisions.txt"), "w") as handle:
+                handle.write("".join(f"{int(value)}\n" for value in decisions))
+            with open(os.path.join(folder, "gear_probe.sv"), "w") as handle:
+                handle.write(GEAR_PROBE % {"count": len(decisions) - 1, "code": 512})
+            build = subprocess.run(["iverilog", "-g2012", "-s", "gear_probe", "-o", "probe.vvp", "gear_probe.sv"]
+                                   + sources, cwd=folder, capture_output=True, text=True)
+            self.assertEqual(build.returncode, 0, build.stderr[-400:])
+            probe = subprocess.run(["vvp", "-n", "probe.vvp"], cwd=folder, capture_output=True, text=True)
+        rows = [line.split() for line in probe.stdout.splitlines() if line.split() and line.split()[0].isdigit()]
+        self.assertEqual(len(rows), len(decisions))
+
+        # gear_k after an edge is the gear of the next edge's update
+        with mock.patch.object(loop, "sampler_early", side_effect=decisions):
+            run = loop.simulate(parameters(), 0.0, len(decisions), schedule)
+        self.assertEqual([int(row[0]) for row in rows], run["codes"].tolist())
+        self.assertEqual([int(row[1]) for row in rows[:-1]], run["gears"][1:].tolist())
+        self.assertIn(8, run["gears"].tolist())
+
+
+GEAR_PROBE = """`timescale 1ns / 1ps
+
+module gear_probe;
+    logic        clock = 1'b0;
+    logic        early = 1'b0;
+    logic        div   = 1'b0;
+    logic [27:0] lines;
+    logic        decisions [0:%(count)d];
+
+    settle_cosim #(.PRESET_CODE(%(code)d)) logic_under_test (
+        .inputs  ({clock, early, div}),
+        .outputs (lines)
+    );
+
+    initial begin
+        $readmemb("decisions.txt", decisions);
+        #10;
+        for (int edge_index = 0; edge_index <= %(count)d; edge_index++) begin
+            clock = 1'b1;
+            #1 early = decisions[edge_index];
+            #3 $display("%%0d %%0d", logic_under_test.control.core.dac, logic_under_test.control.core.gear_k);
+            clock = 1'b0;
+            #4;
+        end
+        $finish;
+    end
+endmodule
+"""
 
 
 class Latency(unittest.TestCase):
