@@ -400,7 +400,6 @@ def model_parameters(place, setting, idle, code, tail, latency):
     and the DAC and pump currents at the same tail voltages, measured as the
     model bench measures them."""
     low, high = sorted(idle)
-    target = RATIO * REFERENCE_HZ
     cases = {
         "low":  (low[0], "idle", low[2]),
         "lock": (code, "idle", tail),
@@ -412,34 +411,14 @@ def model_parameters(place, setting, idle, code, tail, latency):
     if not currents["high"] > currents["low"] > 0:
         raise BenchError(f"the tail current does not rise with the DAC code: {currents['low']:.4e}, "
                          f"{currents['high']:.4e} A")
-    icp_up = currents["up"] - currents["lock"]
-    icp_dn = currents["lock"] - currents["dn"]
-    if not (icp_up > 0 and icp_dn > 0):
-        raise BenchError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
 
     codes = high[0] - low[0]
     kvco = (high[1] - low[1]) / (currents["high"] - currents["low"])
     frequency = low[1] + (code - low[0]) * (high[1] - low[1]) / codes
-    return {
-        "f_ref_hz":         REFERENCE_HZ,
-        "ratio":            RATIO,
-        "f_out_hz":         target,
-        "alpha":            kvco * currents["lock"] / frequency,
-        "tail_a":           currents["lock"],
-        "kvco_hz_per_a":    kvco,
-        "icp_up_a":         icp_up,
-        "icp_dn_a":         icp_dn,
-        "beta_up":          kvco * icp_up / target,
-        "beta_dn":          kvco * icp_dn / target,
-        "dac_lsb_a":        (currents["high"] - currents["low"]) / codes,
-        "dac_lsb_hz":       (high[1] - low[1]) / codes,
-        "gear_k":           measure.LOCKED_GEAR,
-        "latency_cycles":   latency,
-        "sampler_offset_s": 0.0,
-        "reset_delay_s":    (widths["up_width_s"] + widths["dn_width_s"]) / 2,
-    }
+    return measure.build_parameters(kvco, currents, frequency, (currents["high"] - currents["low"]) / codes,
+                                    (high[1] - low[1]) / codes, latency, widths)
 
 
 def preset(place):

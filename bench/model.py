@@ -29,6 +29,11 @@ def print_parameters(params, preset):
         ("icp_dn_ua",            params["icp_dn_a"] * 1e6,             "{:.2f}"),
         ("beta_up",              params["beta_up"],                    "{:.4f}"),
         ("beta_dn",              params["beta_dn"],                    "{:.4f}"),
+        ("beta_up_near",         params["beta_up_near"],               "{:.4f}"),
+        ("beta_dn_near",         params["beta_dn_near"],               "{:.4f}"),
+        ("excess_up_ps",         params["excess_up_s"] * 1e12,         "{:.2f}"),
+        ("excess_dn_ps",         params["excess_dn_s"] * 1e12,         "{:.2f}"),
+        ("charge_zero_ps",       preset["charge_zero_s"] * 1e12,       "{:.2f}"),
         ("dac_lsb_ua",           params["dac_lsb_a"] * 1e6,            "{:.4f}"),
         ("dac_lsb_khz",          params["dac_lsb_hz"] * 1e-3,          "{:.2f}"),
         ("gear_k",               params["gear_k"],                     "{:d}"),
@@ -38,6 +43,8 @@ def print_parameters(params, preset):
     ]
     for name, value, form in rows:
         print(f"{name} = {form.format(value)}")
+    for lag, charge in preset["charges"]:
+        print(f"net charge at {lag * 1e12:+.2f} ps: {charge * 1e15:.3f} fC")
 
 
 def print_lock(scan):

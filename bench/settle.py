@@ -3,6 +3,7 @@
 # settle.py    Gear schedule on a behavioural ring at one corner
 # ============================================================================
 
+import json
 import os
 import subprocess
 import sys
@@ -246,9 +247,10 @@ def lock_code(runs):
 # ----------------------------------------------------------------------------
 
 def ring_model(place, setting, runs, code):
-    """The behavioural ring fitted to the runs, and the loop parameters at
-    the lock code with the pump's currents on the same tail, all but the
-    latency, the sampler's gap and the reset delay."""
+    """The behavioural ring fitted to the runs, and what the loop parameters
+    take from it at the lock code: the ring's gain, the tail currents with
+    the pump's halves on the same tail, the DAC's step in A and Hz, and the
+    lock tail voltage."""
     codes = sorted(runs)
     cases = {f"c{index}": (value, "idle", runs[value][1]) for index, value in enumerate(codes)}
     tail = float(np.interp(code, codes, [runs[value][1] for value in codes]))
@@ -261,30 +263,12 @@ def ring_model(place, setting, runs, code):
                            [runs[value][0] for value in codes],
                            middle=tail)
     kvco = integral.tuning_slope(fit, tail)
-    icp_up = currents["up"] - currents["lock"]
-    icp_dn = currents["lock"] - currents["dn"]
-    if not (icp_up > 0 and icp_dn > 0):
-        raise BenchError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
+    measure.pump_currents(currents)
     frequencies = [runs[value][0] for value in codes]
     slope_hz = np.polyfit(codes, frequencies, min(2, len(codes) - 1))
     lsb_hz = float(np.polyval(np.polyder(slope_hz), code))
     slope_a = np.polyfit(codes, [currents[f"c{index}"] for index in range(len(codes))], 1)[0]
-    params = {
-        "f_ref_hz":         REFERENCE_HZ,
-        "ratio":            RATIO,
-        "f_out_hz":         TARGET_HZ,
-        "alpha":            kvco * currents["lock"] / TARGET_HZ,
-        "tail_a":           currents["lock"],
-        "kvco_hz_per_a":    kvco,
-        "icp_up_a":         icp_up,
-        "icp_dn_a":         icp_dn,
-        "beta_up":          kvco * icp_up / TARGET_HZ,
-        "beta_dn":          kvco * icp_dn / TARGET_HZ,
-        "dac_lsb_a":        float(slope_a),
-        "dac_lsb_hz":       lsb_hz,
-        "gear_k":           LOCKED_GEAR,
-    }
-    return fit, params, tail
+    return fit, {"kvco": kvco, "currents": currents, "dac_lsb_a": float(slope_a), "dac_lsb_hz": lsb_hz}, tail
 
 
 # ----------------------------------------------------------------------------
@@ -454,17 +438,19 @@ def settling_run(place):
     band = choose_band(ring, setting)
     runs = fit_runs(ring, setting, band)
     lock = lock_code(runs)
-    fit, params, tail = ring_model(place, setting, runs, lock)
+    fit, gains, tail = ring_model(place, setting, runs, lock)
     code = int(round(lock)) + PRESET_OFFSET
     start_tail = float(np.interp(code, sorted(runs), [runs[value][1] for value in sorted(runs)]))
 
     # model parameters not in the fit
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
-    params["reset_delay_s"] = (widths["up_width_s"] + widths["dn_width_s"]) / 2
-    params["latency_cycles"] = rtl.integral_latency(place["dir"])
+    rows = measure.pump_charges(place, setting, tail, measure.CHARGE_LAGS)
+    pull = measure.small_error_pull(rows, *measure.pump_currents(gains["currents"]))
     gap, _ = measure.detector_gap(place)
-    params["sampler_offset_s"] = gap
+    params = measure.build_parameters(gains["kvco"], gains["currents"], TARGET_HZ, gains["dac_lsb_a"],
+                                      gains["dac_lsb_hz"], rtl.integral_latency(place["dir"]), widths,
+                                      pull, gap)
     model_loop.check_parameters(params)
     measured = time.time()
 
@@ -492,6 +478,11 @@ def settling_run(place):
     print(f"kvco_mhz_per_ua = {params['kvco_hz_per_a'] * 1e-12:.4f}")
     print(f"beta_up = {params['beta_up']:.4f}")
     print(f"beta_dn = {params['beta_dn']:.4f}")
+    print(f"beta_up_near = {params['beta_up_near']:.4f}")
+    print(f"beta_dn_near = {params['beta_dn_near']:.4f}")
+    print(f"excess_up_ps = {params['excess_up_s'] * 1e12:.2f}")
+    print(f"excess_dn_ps = {params['excess_dn_s'] * 1e12:.2f}")
+    print(f"charge_zero_ps = {pull['zero_s'] * 1e12:.2f}")
     print(f"dac_lsb_khz = {params['dac_lsb_hz'] * 1e-3:.2f}")
     print(f"ring_tail_ff = {fit.capacitance() * 1e15:.1f}")
     print(f"sampler_gap_ps = {gap * 1e12:.2f}")
@@ -514,8 +505,8 @@ def settling_run(place):
     # integral agreement; the update shown at cycle c used the gear read half
     # a cycle before edge c
     gears = np.concatenate([[GEARS[0]], record["gear_lines"][:-1]])
-    result = integral.compare(params, {"codes": record["codes"], "early": record["early"], "gears": gears},
-                              code, lock, record["errors"][0], GEARS)
+    measured_run = {"codes": record["codes"], "early": record["early"], "gears": gears}
+    result = integral.compare(params, measured_run, code, lock, record["errors"][0], GEARS)
     print(f"latency_cycles = {result['latency_cycles']}")
     print(f"model_latency_cycles = {params['latency_cycles']}")
     for gear, slope in result["slopes"].items():
@@ -526,7 +517,18 @@ def settling_run(place):
     print(f"final_code = {result['final_code']:.2f}")
     print(f"model_lock_code = {result['model_lock_code']:.2f}")
     print(f"integral_agreement_pct = {result['agreement_pct']:.2f}")
+
+    # the same comparison with the pump at its DC current at every error
+    direct = dict(params, beta_up_near=params["beta_up"], beta_dn_near=params["beta_dn"],
+                  excess_up_s=0.0, excess_dn_s=0.0)
+    direct_result = integral.compare(direct, measured_run, code, lock, record["errors"][0], GEARS)
+    print(f"integral_agreement_dc_pull_pct = {direct_result['agreement_pct']:.2f}")
+
     write_trajectories(os.path.join(place["dir"], "trajectory.csv"), record, gears, result["model_codes"])
+    with open(os.path.join(place["dir"], "parameters.json"), "w") as handle:
+        json.dump({"params": {key: float(value) for key, value in params.items()},
+                   "start_code": code, "lock_code": lock, "first_error_s": float(record["errors"][0])},
+                  handle, indent=1)
     print(f"measure_seconds = {measured - started:.0f}")
     print(f"loop_seconds = {ran - measured:.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")

@@ -11,7 +11,8 @@ from scipy import optimize
 
 PARAMETER_KEYS = (
     "f_ref_hz", "ratio", "f_out_hz", "alpha", "tail_a", "kvco_hz_per_a",
-    "icp_up_a", "icp_dn_a", "beta_up", "beta_dn", "dac_lsb_a", "dac_lsb_hz",
+    "icp_up_a", "icp_dn_a", "beta_up", "beta_dn", "beta_up_near", "beta_dn_near",
+    "excess_up_s", "excess_dn_s", "dac_lsb_a", "dac_lsb_hz",
     "gear_k", "latency_cycles", "sampler_offset_s", "reset_delay_s",
 )
 
@@ -59,11 +60,13 @@ def check_parameters(params):
     for key in ("f_ref_hz", "f_out_hz", "kvco_hz_per_a", "dac_lsb_hz", "tail_a"):
         if params[key] <= 0:
             raise ModelError(f"loop parameter {key} must be positive, not {params[key]}")
-    for key in ("beta_up", "beta_dn", "icp_up_a", "icp_dn_a", "reset_delay_s"):
+    for key in ("beta_up", "beta_dn", "beta_up_near", "beta_dn_near", "icp_up_a", "icp_dn_a",
+                "reset_delay_s"):
         if params[key] < 0:
             raise ModelError(f"loop parameter {key} must not be negative, not {params[key]}")
-    if params["beta_dn"] >= 1:
-        raise ModelError(f"beta_dn of {params['beta_dn']} would reverse the phase error every cycle")
+    for key in ("beta_dn", "beta_dn_near"):
+        if params[key] >= 1:
+            raise ModelError(f"{key} of {params[key]} would reverse the phase error every cycle")
     if params["ratio"] not in (6, 7, 8):
         raise ModelError(f"ratio {params['ratio']} is not 6, 7 or 8")
     if params["latency_cycles"] != int(params["latency_cycles"]) or params["latency_cycles"] < 1:
@@ -133,20 +136,25 @@ def pump_edge(params, free_error):
     A lagging div turns UP on at the reference edge, and the faster ring pulls
     the div edge that ends the pulse in, so the edge lands at e / (1 + beta_up)
     in this same cycle. A leading div starts DN at its own edge, and the pulse
-    ends on the fixed reference edge, so it slows the next cycle by beta_dn e.
+    ends on the fixed reference edge, so it slows the next cycle.
 
-    Both halves then stay on for the reset delay, but their net charge,
-    (beta_up - beta_dn) t_reset, is not added here. The error is counted from
-    the PFD's zero, where the detector bench finds no net charge with the
-    reset pulses in, so that charge is already held in the zero.
+    The pump's net charge for an error e is beta_near e near lock and
+    beta (e + excess) far from it, whichever is smaller. Only the DC part,
+    beta e, flows before the div edge. The rest comes in the reset, whose
+    lagging pulse shortens as the error grows, so it pulls the next cycle.
+    The error is counted from the PFD's zero, where the net charge is zero
+    with the reset pulses in.
     """
     period = 1 / params["f_ref_hz"]
     if free_error > 0:
         width = min(free_error / (1 + params["beta_up"]), period - params["reset_delay_s"])
         error = free_error - params["beta_up"] * width
-        return error, 0.0
+        excess = min((params["beta_up_near"] - params["beta_up"]) * error,
+                     params["beta_up"] * params["excess_up_s"])
+        return error, -excess
     width = min(-free_error, period - params["reset_delay_s"])
-    return free_error, params["beta_dn"] * width
+    pull = min(params["beta_dn_near"] * width, params["beta_dn"] * (width + params["excess_dn_s"]))
+    return free_error, pull
 
 
 def simulate(params, initial_error_s, cycles, gears, start_code=512, start_code_fraction=0.0,
@@ -374,9 +382,9 @@ def noiseless_sigma_s(params, fractions=NOISELESS_FRACTIONS, cycles=NOISELESS_CY
 # ----------------------------------------------------------------------------
 
 def proportional_gains(params):
-    """Per-cycle proportional gain of each sign: beta_dn when div leads, and
-    beta_up / (1 + beta_up) when it lags."""
-    return {"lag": params["beta_up"] / (1 + params["beta_up"]), "lead": params["beta_dn"]}
+    """Per-cycle proportional gain of each sign near lock: beta_dn_near when
+    div leads, and beta_up_near / (1 + beta_up) when it lags."""
+    return {"lag": params["beta_up_near"] / (1 + params["beta_up"]), "lead": params["beta_dn_near"]}
 
 
 def integral_gain(params, sigma_s, gear=None):

@@ -30,6 +30,11 @@ PFD_STOP      = 26e-9
 PFD_STEP      = 5e-12
 CLOCK_EDGE    = 50e-12
 SOURCE_OHMS   = 100
+CHARGE_EDGE   = 2e-9
+CHARGE_WINDOW = 7e-9
+CHARGE_LAGS   = (-200e-12, -50e-12, -10e-12, 0.0, 10e-12, 50e-12, 200e-12)
+NEAR_LAG      = 10e-12
+FAR_LAG       = 200e-12
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -444,6 +449,169 @@ def pfd_deck(place, setting, tail):
     ])
 
 
+# ----------------------------------------------------------------------------
+# Net pump charge against phase error
+# ----------------------------------------------------------------------------
+
+def charge_deck(place, setting, tail, lags):
+    """PFD, sampler and pump on the real bias and the kit buffers, tail held
+    at the lock level, one reference edge at CHARGE_EDGE and div lagging it
+    by each lag in turn. Each run prints the charge into tail over
+    CHARGE_WINDOW less the idle current's, the lag at the PFD pins and the
+    two pulse widths."""
+    netlist = place["netlist"]
+    vdd = place["vdd"]
+    period = 1 / REFERENCE_HZ
+    shape = f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6e} {period:.6e}"
+    threshold = vdd / 2
+    nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
+             "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
+             "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
+    levels = range_levels(setting)
+    nodes.update({name: name for name in levels})
+    lines = [
+        deck_head(place, "Ovesta net pump charge against phase error"),
+        static_sources(levels, vdd),
+        ".param lag=0",
+        f"Vref ref_source 0 pulse(0 {vdd} {CHARGE_EDGE:g} {shape})",
+        f"Vdiv div_source 0 pulse(0 {vdd} {{{CHARGE_EDGE:g}+lag}} {shape})",
+        f"Rref ref_source ref_in {SOURCE_OHMS}",
+        f"Rdiv div_source div_in {SOURCE_OHMS}",
+        "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
+        "xdivbuf div div_in vdd 0 sg13g2_buf_2",
+        instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
+        instance("xpfd", "pfd", subckt_ports(netlist, "pfd"), nodes),
+        instance("xpump", "charge_pump", subckt_ports(netlist, "charge_pump"), nodes),
+        "xsampler vdd 0 ref div early sampler",
+        "Cbuffer nbuffer 0 10f",
+        "",
+        "* wire loads of pll_core",
+        "xw_early early 0 cparasitic c=10f",
+        "xw_ref ref 0 cparasitic c=6f",
+        "xw_div div 0 cparasitic c=6f",
+        "xw_up up 0 cparasitic c=3f",
+        "xw_upb upb 0 cparasitic c=3f",
+        "xw_dn dn 0 cparasitic c=3f",
+        "xw_dnb dnb 0 cparasitic c=3f",
+        "xw_pbias pbias 0 cparasitic c=15f",
+        "xw_nbias nbias 0 cparasitic c=8f",
+        f"Vtail tail 0 dc {tail:.5f}",
+        "",
+        f".ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}",
+        ".option method=trap",
+        ".control",
+    ]
+    for index, lag in enumerate(lags):
+        lines += [
+            f"alterparam lag={lag:.6e}",
+            "reset",
+            f"tran 1p {CHARGE_WINDOW:g} 0 {PFD_STEP:g}",
+            "let idle = i(Vtail)[0]",
+            f"meas tran delivered integ i(Vtail) from=0 to={CHARGE_WINDOW:g}",
+            f"meas tran ref_pin when v(ref)={threshold:g} rise=1",
+            f"meas tran div_pin when v(div)={threshold:g} rise=1",
+            f"meas tran up_width trig v(up) val={threshold:g} rise=1 targ v(up) val={threshold:g} fall=1",
+            f"meas tran dn_width trig v(dn) val={threshold:g} rise=1 targ v(dn) val={threshold:g} fall=1",
+            f"let charge = delivered - idle * {CHARGE_WINDOW:g}",
+            "let pin_lag = div_pin - ref_pin",
+            f"echo \"charge_{index}_c = $&charge\"",
+            f"echo \"pin_lag_{index}_s = $&pin_lag\"",
+            f"echo \"up_width_{index}_s = $&up_width\"",
+            f"echo \"dn_width_{index}_s = $&dn_width\"",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_charges(place, setting, tail, lags, name="charge"):
+    """Net charge into tail (C), lag at the PFD pins (s) and the two pulse
+    widths (s) at each source lag, one row a lag."""
+    wanted = [f"{figure}_{index}_{unit}" for index in range(len(lags))
+              for figure, unit in (("charge", "c"), ("pin_lag", "s"), ("up_width", "s"), ("dn_width", "s"))]
+    figures = ngspice(charge_deck(place, setting, tail, lags), name, place["dir"], wanted)
+    return [{figure: figures[f"{figure}_{index}_{unit}"]
+             for figure, unit in (("charge", "c"), ("pin_lag", "s"), ("up_width", "s"), ("dn_width", "s"))}
+            for index in range(len(lags))]
+
+
+def small_error_pull(rows, icp_up, icp_dn, lags=CHARGE_LAGS):
+    """The pump's charge per second of error near lock on each side of the
+    PFD's zero (A), and its excess over the DC current far from lock, as a
+    width of that current (s).
+
+    The near gains come from the runs at zero and NEAR_LAG either way, and
+    the excess from the run at FAR_LAG either way, counted from the zero
+    that the runs about zero give."""
+    by_lag = dict(zip(lags, rows))
+    try:
+        centre, lag, lead = by_lag[0.0], by_lag[NEAR_LAG], by_lag[-NEAR_LAG]
+        far_lag, far_lead = by_lag[FAR_LAG], by_lag[-FAR_LAG]
+    except KeyError as missing:
+        raise MeasureError(f"the charge runs have no lag of {missing.args[0] * 1e12:g} ps")
+
+    gain_up = (lag["charge"] - centre["charge"]) / (lag["pin_lag"] - centre["pin_lag"])
+    gain_dn = (centre["charge"] - lead["charge"]) / (centre["pin_lag"] - lead["pin_lag"])
+    if not (gain_up > 0 and gain_dn > 0):
+        raise MeasureError(f"the net charge does not rise with the lag near zero: "
+                           f"{gain_up:.3e} and {gain_dn:.3e} A")
+    side = lag if centre["charge"] < 0 else lead
+    zero = centre["pin_lag"] - centre["charge"] * (side["pin_lag"] - centre["pin_lag"]) \
+        / (side["charge"] - centre["charge"])
+
+    excess_up = far_lag["charge"] / icp_up - (far_lag["pin_lag"] - zero)
+    excess_dn = -far_lead["charge"] / icp_dn - (zero - far_lead["pin_lag"])
+    return {"gain_up_a": gain_up, "gain_dn_a": gain_dn, "excess_up_s": excess_up,
+            "excess_dn_s": excess_dn, "zero_s": zero}
+
+
+# ----------------------------------------------------------------------------
+# Parameter dict
+# ----------------------------------------------------------------------------
+
+def pump_currents(currents):
+    """Each pump half's current from the tail currents with UP, DN and neither."""
+    icp_up = currents["up"] - currents["lock"]
+    icp_dn = currents["lock"] - currents["dn"]
+    if not (icp_up > 0 and icp_dn > 0):
+        raise MeasureError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
+    return icp_up, icp_dn
+
+
+def build_parameters(kvco, currents, frequency_hz, dac_lsb_a, dac_lsb_hz, latency_cycles, widths,
+                     pull=None, sampler_offset_s=0.0):
+    """The loop model's parameter dict from the measured ring gain (Hz/A),
+    the tail currents at the lock code (lock, up, dn, in A), the frequency at
+    which alpha is taken, the DAC's step, the latency, the PFD's pulse widths
+    and, if measured, the small-error pull. Without it the pump gives its DC
+    current at every error."""
+    target = RATIO * REFERENCE_HZ
+    icp_up, icp_dn = pump_currents(currents)
+    if pull is None:
+        pull = {"gain_up_a": icp_up, "gain_dn_a": icp_dn, "excess_up_s": 0.0, "excess_dn_s": 0.0}
+    return {
+        "f_ref_hz":         REFERENCE_HZ,
+        "ratio":            RATIO,
+        "f_out_hz":         target,
+        "alpha":            kvco * currents["lock"] / frequency_hz,
+        "tail_a":           currents["lock"],
+        "kvco_hz_per_a":    kvco,
+        "icp_up_a":         icp_up,
+        "icp_dn_a":         icp_dn,
+        "beta_up":          kvco * icp_up / target,
+        "beta_dn":          kvco * icp_dn / target,
+        "beta_up_near":     kvco * pull["gain_up_a"] / target,
+        "beta_dn_near":     kvco * pull["gain_dn_a"] / target,
+        "excess_up_s":      pull["excess_up_s"],
+        "excess_dn_s":      pull["excess_dn_s"],
+        "dac_lsb_a":        dac_lsb_a,
+        "dac_lsb_hz":       dac_lsb_hz,
+        "gear_k":           LOCKED_GEAR,
+        "latency_cycles":   latency_cycles,
+        "sampler_offset_s": sampler_offset_s,
+        "reset_delay_s":    (widths["up_width_s"] + widths["dn_width_s"]) / 2,
+    }
+
 
 # ----------------------------------------------------------------------------
 # Sampler threshold against the PFD's zero, from the detector bench's deck
@@ -533,38 +701,20 @@ def loop_parameters(place, latency_cycles):
     if not currents["high"] > currents["lock"] > currents["low"] > 0:
         raise MeasureError("the tail current does not rise with the DAC code: "
                            f"{currents['low']:.4e}, {currents['lock']:.4e}, {currents['high']:.4e} A")
-    icp_up = currents["up"] - currents["lock"]
-    icp_dn = currents["lock"] - currents["dn"]
-    if not (icp_up > 0 and icp_dn > 0):
-        raise MeasureError(f"a pump half pushes the wrong way: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
 
-    # reset pulse
+    # reset pulse and the net charge about the PFD's zero
+    icp_up, icp_dn = pump_currents(currents)
     widths = ngspice(pfd_deck(place, ring.setting, tail), "pfd", place["dir"], ["up_width_s", "dn_width_s"])
-    reset_delay = (widths["up_width_s"] + widths["dn_width_s"]) / 2
+    rows = pump_charges(place, ring.setting, tail, CHARGE_LAGS)
+    pull = small_error_pull(rows, icp_up, icp_dn)
 
     # derived gains
     frequency_span = runs[codes[2]][0] - runs[codes[0]][0]
     current_span = currents["high"] - currents["low"]
     kvco = frequency_span / current_span
     frequency = runs[code][0]
-    params = {
-        "f_ref_hz":         REFERENCE_HZ,
-        "ratio":            RATIO,
-        "f_out_hz":         target,
-        "alpha":            kvco * currents["lock"] / frequency,
-        "tail_a":           currents["lock"],
-        "kvco_hz_per_a":    kvco,
-        "icp_up_a":         icp_up,
-        "icp_dn_a":         icp_dn,
-        "beta_up":          kvco * icp_up / target,
-        "beta_dn":          kvco * icp_dn / target,
-        "dac_lsb_a":        current_span / (2 * SLOPE_CODES),
-        "dac_lsb_hz":       frequency_span / (2 * SLOPE_CODES),
-        "gear_k":           LOCKED_GEAR,
-        "latency_cycles":   latency_cycles,
-        "sampler_offset_s": 0.0,
-        "reset_delay_s":    reset_delay,
-    }
+    params = build_parameters(kvco, currents, frequency, current_span / (2 * SLOPE_CODES),
+                              frequency_span / (2 * SLOPE_CODES), latency_cycles, widths, pull)
     preset_figures = {
         "range": -1 if ring.setting is None else ring.setting,
         "band": band,
@@ -574,5 +724,7 @@ def loop_parameters(place, latency_cycles):
         "ring_runs": len(ring.runs),
         "up_width_s": widths["up_width_s"],
         "dn_width_s": widths["dn_width_s"],
+        "charge_zero_s": pull["zero_s"],
+        "charges": [(row["pin_lag"], row["charge"]) for row in rows],
     }
     return params, preset_figures

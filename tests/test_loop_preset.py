@@ -71,7 +71,8 @@ class Mismatch(unittest.TestCase):
     params = {
         "f_ref_hz": 125e6, "ratio": 8, "f_out_hz": 1e9, "alpha": 0.74, "tail_a": 464e-6,
         "kvco_hz_per_a": 1.58e12, "icp_up_a": 138e-6, "icp_dn_a": 138e-6, "beta_up": 0.218,
-        "beta_dn": 0.218, "dac_lsb_a": 0.124e-6, "dac_lsb_hz": 0.196e6, "gear_k": GAIN_K,
+        "beta_dn": 0.218, "beta_up_near": 0.218, "beta_dn_near": 0.218, "excess_up_s": 0.0,
+        "excess_dn_s": 0.0, "dac_lsb_a": 0.124e-6, "dac_lsb_hz": 0.196e6, "gear_k": GAIN_K,
         "latency_cycles": 2, "sampler_offset_s": 0.0, "reset_delay_s": 136e-12,
     }
 

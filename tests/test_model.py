@@ -546,6 +546,91 @@ class LockTime(unittest.TestCase):
 # Inputs
 # ----------------------------------------------------------------------------
 
+class NearLock(unittest.TestCase):
+
+    def test_lead_pull_is_the_smaller_of_near_and_far(self):
+        params = parameters(beta_dn=0.25, beta_dn_near=0.4, excess_dn_s=20e-12)
+        error, pull = loop.pump_edge(params, -10e-12)
+        self.assertEqual(error, -10e-12)
+        self.assertAlmostEqual(pull, 4e-12, delta=1e-18)
+        _, pull = loop.pump_edge(params, -200e-12)
+        self.assertAlmostEqual(pull, 55e-12, delta=1e-18)
+
+    def test_lag_excess_pulls_the_next_cycle(self):
+        params = parameters(beta_up=0.25, beta_up_near=0.4, excess_up_s=20e-12)
+        error, pull = loop.pump_edge(params, 10e-12)
+        self.assertAlmostEqual(error, 8e-12, delta=1e-18)
+        self.assertAlmostEqual(pull, -0.15 * 8e-12, delta=1e-18)
+        error, pull = loop.pump_edge(params, 1e-9)
+        self.assertAlmostEqual(error, 0.8e-9, delta=1e-18)
+        self.assertAlmostEqual(pull, -0.25 * 20e-12, delta=1e-18)
+
+    def test_dc_pull_without_near_gains(self):
+        params = parameters(beta_up=0.2, beta_dn=0.3)
+        for free in (5e-12, 300e-12, -5e-12, -300e-12):
+            error, pull = loop.pump_edge(params, free)
+            if free > 0:
+                self.assertAlmostEqual(error, free / 1.2, delta=1e-20)
+                self.assertEqual(pull, 0.0)
+            else:
+                self.assertEqual(error, free)
+                self.assertAlmostEqual(pull, -0.3 * free, delta=1e-20)
+
+    def test_proportional_gains_take_the_near_gains(self):
+        gains = loop.proportional_gains(parameters(beta_up=0.25, beta_up_near=0.4, beta_dn_near=0.35))
+        self.assertAlmostEqual(gains["lag"], 0.4 / 1.25)
+        self.assertAlmostEqual(gains["lead"], 0.35)
+
+    def test_small_error_pull_from_charge_runs(self):
+        # 330 uA each side of a zero at 3 ps, the DC current's 200 uA beyond
+        # a knee at 35 ps from it
+        zero, near, far = 3e-12, 330e-6, 200e-6
+        knee = 35e-12
+
+        def charge(lag):
+            offset = lag - zero
+            if abs(offset) <= knee:
+                return near * offset
+            return np.sign(offset) * (near * knee + far * (abs(offset) - knee))
+
+        rows = [{"pin_lag": lag + 1e-12, "charge": charge(lag + 1e-12)} for lag in measure.CHARGE_LAGS]
+        pull = measure.small_error_pull(rows, far, far)
+        self.assertAlmostEqual(pull["gain_up_a"], near, delta=1e-9)
+        self.assertAlmostEqual(pull["gain_dn_a"], near, delta=1e-9)
+        self.assertAlmostEqual(pull["zero_s"], zero, delta=1e-16)
+        self.assertAlmostEqual(pull["excess_up_s"], knee * (near / far - 1), delta=1e-16)
+        self.assertAlmostEqual(pull["excess_dn_s"], knee * (near / far - 1), delta=1e-16)
+
+        with self.assertRaises(measure.MeasureError):
+            measure.small_error_pull([dict(row, charge=-row["charge"]) for row in rows], far, far)
+        with self.assertRaises(measure.MeasureError):
+            measure.small_error_pull(rows[1:], far, far, measure.CHARGE_LAGS[1:])
+
+    def test_parameters_from_one_place(self):
+        currents = {"lock": 648e-6, "up": 851e-6, "dn": 447e-6}
+        widths = {"up_width_s": 140e-12, "dn_width_s": 144e-12}
+        params = measure.build_parameters(1.2e12, currents, 1.001e9, 0.29e-6, 342e3, 2, widths)
+        loop.check_parameters(params)
+        self.assertAlmostEqual(params["beta_up"], 1.2e12 * 203e-6 / 1e9)
+        self.assertAlmostEqual(params["beta_dn"], 1.2e12 * 201e-6 / 1e9)
+        self.assertEqual(params["beta_up_near"], params["beta_up"])
+        self.assertEqual(params["beta_dn_near"], params["beta_dn"])
+        self.assertEqual((params["excess_up_s"], params["excess_dn_s"]), (0.0, 0.0))
+        self.assertAlmostEqual(params["alpha"], 1.2e12 * 648e-6 / 1.001e9)
+        self.assertAlmostEqual(params["reset_delay_s"], 142e-12)
+        self.assertEqual(params["sampler_offset_s"], 0.0)
+
+        pull = {"gain_up_a": 330e-6, "gain_dn_a": 340e-6, "excess_up_s": 20e-12, "excess_dn_s": 25e-12}
+        near = measure.build_parameters(1.2e12, currents, 1e9, 0.29e-6, 342e3, 2, widths, pull, 2.5e-12)
+        self.assertAlmostEqual(near["beta_up_near"], 1.2e12 * 330e-6 / 1e9)
+        self.assertAlmostEqual(near["beta_dn_near"], 1.2e12 * 340e-6 / 1e9)
+        self.assertEqual(near["excess_dn_s"], 25e-12)
+        self.assertEqual(near["sampler_offset_s"], 2.5e-12)
+
+        with self.assertRaises(measure.MeasureError):
+            measure.build_parameters(1.2e12, dict(currents, up=600e-6), 1e9, 0.29e-6, 342e3, 2, widths)
+
+
 class Inputs(unittest.TestCase):
 
     def test_missing_parameter_fails(self):

@@ -48,6 +48,10 @@ def parameters(**changes):
         "reset_delay_s":    0.0,
     }
     params.update(changes)
+    params.setdefault("beta_up_near", params["beta_up"])
+    params.setdefault("beta_dn_near", params["beta_dn"])
+    params.setdefault("excess_up_s", 0.0)
+    params.setdefault("excess_dn_s", 0.0)
     return params
 
 
