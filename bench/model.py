@@ -43,8 +43,9 @@ def print_parameters(params, preset):
     ]
     for name, value, form in rows:
         print(f"{name} = {form.format(value)}")
-    for lag, charge in preset["charges"]:
-        print(f"net charge at {lag * 1e12:+.2f} ps: {charge * 1e15:.3f} fC")
+    for row in preset["charges"]:
+        print(f"net charge at {row['pin_lag'] * 1e12:+.2f} ps: {row['charge'] * 1e15:.3f} fC, "
+              f"up {row['up_width'] * 1e12:.2f} ps, dn {row['dn_width'] * 1e12:.2f} ps")
 
 
 def print_lock(scan):

@@ -725,6 +725,6 @@ def loop_parameters(place, latency_cycles):
         "up_width_s": widths["up_width_s"],
         "dn_width_s": widths["dn_width_s"],
         "charge_zero_s": pull["zero_s"],
-        "charges": [(row["pin_lag"], row["charge"]) for row in rows],
+        "charges": rows,
     }
     return params, preset_figures
