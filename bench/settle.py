@@ -445,7 +445,7 @@ def settling_run(place):
     # model parameters not in the fit
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
-    rows = measure.pump_charges(place, setting, tail, measure.CHARGE_LAGS)
+    rows = measure.charge_runs(place, setting, tail)
     pull = measure.small_error_pull(rows, *measure.pump_currents(gains["currents"]))
     gap, _ = measure.detector_gap(place)
     params = measure.build_parameters(gains["kvco"], gains["currents"], TARGET_HZ, gains["dac_lsb_a"],

@@ -35,6 +35,7 @@ CHARGE_WINDOW = 7e-9
 CHARGE_LAGS   = (-200e-12, -50e-12, -10e-12, 0.0, 10e-12, 50e-12, 200e-12)
 NEAR_LAG      = 10e-12
 FAR_LAG       = 200e-12
+MAX_ZERO      = 100e-12
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -535,14 +536,28 @@ def pump_charges(place, setting, tail, lags, name="charge"):
             for index in range(len(lags))]
 
 
+def charge_runs(place, setting, tail):
+    """The net-charge runs at CHARGE_LAGS from the PFD's zero at this tail.
+    The zero can sit over 10 ps from aligned edges, so two runs at zero and
+    NEAR_LAG place it first, on their secant."""
+    first, second = pump_charges(place, setting, tail, (0.0, NEAR_LAG), "charge_zero")
+    slope = (second["charge"] - first["charge"]) / NEAR_LAG
+    if not slope > 0:
+        raise MeasureError(f"the net charge does not rise with the lag: {slope:.3e} A")
+    zero = -first["charge"] / slope
+    if abs(zero) > MAX_ZERO:
+        raise MeasureError(f"the PFD's zero lies {zero * 1e12:.1f} ps from aligned edges")
+    return pump_charges(place, setting, tail, [zero + lag for lag in CHARGE_LAGS])
+
+
 def small_error_pull(rows, icp_up, icp_dn, lags=CHARGE_LAGS):
     """The pump's charge per second of error near lock on each side of the
     PFD's zero (A), and its excess over the DC current far from lock, as a
     width of that current (s).
 
-    The near gains come from the runs at zero and NEAR_LAG either way, and
-    the excess from the run at FAR_LAG either way, counted from the zero
-    that the runs about zero give."""
+    rows are the runs at lags from about the zero. The near gains come from
+    the runs at zero and NEAR_LAG either way, and the excess from the run at
+    FAR_LAG either way, counted from the zero that the runs about it give."""
     by_lag = dict(zip(lags, rows))
     try:
         centre, lag, lead = by_lag[0.0], by_lag[NEAR_LAG], by_lag[-NEAR_LAG]
@@ -705,7 +720,7 @@ def loop_parameters(place, latency_cycles):
     # reset pulse and the net charge about the PFD's zero
     icp_up, icp_dn = pump_currents(currents)
     widths = ngspice(pfd_deck(place, ring.setting, tail), "pfd", place["dir"], ["up_width_s", "dn_width_s"])
-    rows = pump_charges(place, ring.setting, tail, CHARGE_LAGS)
+    rows = charge_runs(place, ring.setting, tail)
     pull = small_error_pull(rows, icp_up, icp_dn)
 
     # derived gains
