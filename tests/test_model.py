@@ -606,6 +606,24 @@ class NearLock(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.small_error_pull(rows[1:], far, far, measure.CHARGE_LAGS[1:])
 
+    def test_charge_runs_centre_on_the_zero(self):
+        calls = []
+
+        def runs(place, setting, tail, lags, name="charge"):
+            calls.append(list(lags))
+            return [{"pin_lag": lag, "charge": 330e-6 * (lag - 13e-12)} for lag in lags]
+
+        with mock.patch.object(measure, "pump_charges", side_effect=runs):
+            rows = measure.charge_runs({}, 3, 0.8)
+        self.assertEqual(calls[0], [0.0, measure.NEAR_LAG])
+        for lag, row in zip(measure.CHARGE_LAGS, rows):
+            self.assertAlmostEqual(row["pin_lag"], 13e-12 + lag, delta=1e-18)
+
+        far = [{"pin_lag": lag, "charge": 330e-6 * (lag - 150e-12)} for lag in (0.0, measure.NEAR_LAG)]
+        with mock.patch.object(measure, "pump_charges", return_value=far):
+            with self.assertRaises(measure.MeasureError):
+                measure.charge_runs({}, 3, 0.8)
+
     def test_parameters_from_one_place(self):
         currents = {"lock": 648e-6, "up": 851e-6, "dn": 447e-6}
         widths = {"up_width_s": 140e-12, "dn_width_s": 144e-12}
