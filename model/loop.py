@@ -64,9 +64,13 @@ def check_parameters(params):
                 "reset_delay_s"):
         if params[key] < 0:
             raise ModelError(f"loop parameter {key} must not be negative, not {params[key]}")
-    for key in ("beta_dn", "beta_dn_near"):
-        if params[key] >= 1:
-            raise ModelError(f"{key} of {params[key]} would reverse the phase error every cycle")
+    if params["beta_dn"] >= 1:
+        raise ModelError(f"beta_dn of {params['beta_dn']} would reverse the phase error every cycle")
+
+    # Near lock a gain between 1 and 2 overshoots each cycle but still
+    # settles, and a pump that strong must reach the bandwidth row.
+    if params["beta_dn_near"] >= 2:
+        raise ModelError(f"beta_dn_near of {params['beta_dn_near']} makes the proportional path unstable")
     if params["ratio"] not in (6, 7, 8):
         raise ModelError(f"ratio {params['ratio']} is not 6, 7 or 8")
     if params["latency_cycles"] != int(params["latency_cycles"]) or params["latency_cycles"] < 1:

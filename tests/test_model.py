@@ -581,6 +581,14 @@ class NearLock(unittest.TestCase):
         self.assertAlmostEqual(gains["lag"], 0.4 / 1.25)
         self.assertAlmostEqual(gains["lead"], 0.35)
 
+    def test_a_near_gain_above_one_still_gives_a_bandwidth(self):
+        # tripled pump mirrors measured at tt
+        params = parameters(beta_up=0.72, beta_dn=0.50, beta_up_near=1.13, beta_dn_near=1.07,
+                            excess_up_s=25e-12, excess_dn_s=102e-12, dac_lsb_hz=341e3)
+        self.assertGreater(loop.bandwidth_hz(params, 1.26e-12), 12.5e6)
+        with self.assertRaises(loop.ModelError):
+            loop.check_parameters(dict(params, beta_dn_near=2.0))
+
     def test_small_error_pull_from_charge_runs(self):
         # 330 uA each side of a zero at 3 ps, the DC current's 200 uA beyond
         # a knee at 35 ps from it
