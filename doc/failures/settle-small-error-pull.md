@@ -128,6 +128,15 @@ The table gives the measured figures at each corner, from
 At ss the DN half delivers 1.2 times its DC current per ps even at 200 ps,
 which the excess of 62 ps carries.
 
+The planted fault of the pump's tripled mirrors gives β_dn_near of 1.07 at
+tt and 1.21 at ff, above the bound of 1 that the model keeps on β_dn. A
+gain between 1 and 2 overshoots each cycle but still settles, so the model
+accepts β_dn_near up to 2, where the proportional path alone turns
+unstable. With the fault the bandwidth then reads 62.5 MHz at tt and ff,
+against 12.5 MHz, from `signoff sim signoff/ovesta.toml model --corner tt`
+and `--corner ff` in a copy of this revision with the fault's patch applied
+and `make cells` rebuilt.
+
 ## 3. Results
 
 The table gives the integral agreement at each corner. The row reads tt
