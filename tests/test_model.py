@@ -7,6 +7,7 @@ import importlib.util
 import io
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -62,6 +63,10 @@ def parameters(**changes):
         "reset_delay_s":    0.0,
     }
     params.update(changes)
+    params.setdefault("beta_up_near", params["beta_up"])
+    params.setdefault("beta_dn_near", params["beta_dn"])
+    params.setdefault("excess_up_s", 0.0)
+    params.setdefault("excess_dn_s", 0.0)
     return params
 
 
@@ -194,6 +199,108 @@ class Accumulator(unittest.TestCase):
             path.error = total & 0xFF
             codes.append((path.accumulator >> 8) + (total >> 8))
         self.assertAlmostEqual(np.mean(codes), 511.25, places=6)
+
+
+def rtl_gear_run(decisions, schedule, start_code=512, latency=2):
+    """DAC codes and update gears of pll_control's registers, edge by edge,
+    for the sampler's decision at each reference edge. A decision reaches
+    early_seen and the retiming flop one edge later. On each edge the
+    accumulator steps with the retimed decision at the present gear, while
+    the gear counter takes the reversal of the two decisions before it."""
+    path = loop.IntegralPath(start_code)
+    seen = last = retimed = False
+    index = reversals = 0
+    codes, gears = [], []
+    for edge in range(len(decisions)):
+        gear = schedule[index]
+        if edge >= latency:
+            path.update(retimed, gear)
+            if seen != last:
+                reversals += 1
+                if reversals == 4 and index < len(schedule) - 1:
+                    index += 1
+                    reversals = 0
+        captured = decisions[edge - 1] if edge >= 1 else False
+        seen, last, retimed = captured, seen, captured
+        codes.append(path.code)
+        gears.append(gear)
+    return codes, gears
+
+
+class GearStep(unittest.TestCase):
+
+    def test_gear_steps_on_the_update_after_its_fourth_reversal(self):
+        generator = np.random.default_rng(7)
+        decisions = [False]
+        while len(decisions) < 240:
+            decisions += [not decisions[-1]] * int(generator.integers(1, 7))
+        decisions = decisions[:240]
+        schedule = list(loop.GEAR_SCHEDULE) + [8]
+
+        with mock.patch.object(loop, "sampler_early", side_effect=decisions):
+            run = loop.simulate(parameters(), 0.0, len(decisions), schedule)
+        codes, gears = rtl_gear_run(decisions, schedule)
+        self.assertEqual(run["early"].tolist(), decisions)
+        self.assertEqual(run["gears"].tolist(), gears)
+        self.assertEqual(run["codes"].tolist(), codes)
+        self.assertEqual(gears[-1], 8)
+
+    def test_model_follows_the_rtl(self):
+        decisions = [False] + [bool(value) for value in np.random.default_rng(11).integers(0, 2, 199)]
+        schedule = list(loop.GEAR_SCHEDULE) + [8]
+        root = os.path.join(os.path.dirname(__file__), "..")
+        sources = [os.path.join(root, "bench", "settle_cosim.sv"),
+                   os.path.join(root, "bench", "cosim", "pll_control_cosim.sv")]
+        sources += [os.path.join(root, "rtl", name)
+                    for name in ("pll_control.sv", "divided_count.sv", "integral_path.sv")]
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "decisions.txt"), "w") as handle:
+                handle.write("".join(f"{int(value)}\n" for value in decisions))
+            with open(os.path.join(folder, "gear_probe.sv"), "w") as handle:
+                handle.write(GEAR_PROBE % {"count": len(decisions) - 1, "code": 512})
+            build = subprocess.run(["iverilog", "-g2012", "-s", "gear_probe", "-o", "probe.vvp", "gear_probe.sv"]
+                                   + sources, cwd=folder, capture_output=True, text=True)
+            self.assertEqual(build.returncode, 0, build.stderr[-400:])
+            probe = subprocess.run(["vvp", "-n", "probe.vvp"], cwd=folder, capture_output=True, text=True)
+        rows = [line.split() for line in probe.stdout.splitlines() if line.split() and line.split()[0].isdigit()]
+        self.assertEqual(len(rows), len(decisions))
+
+        # gear_k after an edge is the gear of the next edge's update
+        with mock.patch.object(loop, "sampler_early", side_effect=decisions):
+            run = loop.simulate(parameters(), 0.0, len(decisions), schedule)
+        self.assertEqual([int(row[0]) for row in rows], run["codes"].tolist())
+        self.assertEqual([int(row[1]) for row in rows[:-1]], run["gears"][1:].tolist())
+        self.assertIn(8, run["gears"].tolist())
+
+
+GEAR_PROBE = """`timescale 1ns / 1ps
+
+module gear_probe;
+    logic        clock = 1'b0;
+    logic        early = 1'b0;
+    logic        div   = 1'b0;
+    logic [27:0] lines;
+    logic        decisions [0:%(count)d];
+
+    settle_cosim #(.PRESET_CODE(%(code)d)) logic_under_test (
+        .inputs  ({clock, early, div}),
+        .outputs (lines)
+    );
+
+    initial begin
+        $readmemb("decisions.txt", decisions);
+        #10;
+        for (int edge_index = 0; edge_index <= %(count)d; edge_index++) begin
+            clock = 1'b1;
+            #1 early = decisions[edge_index];
+            #3 $display("%%0d %%0d", logic_under_test.control.core.dac, logic_under_test.control.core.gear_k);
+            clock = 1'b0;
+            #4;
+        end
+        $finish;
+    end
+endmodule
+"""
 
 
 class Latency(unittest.TestCase):
@@ -359,7 +466,7 @@ class LockTime(unittest.TestCase):
 
         # a run too short for the locked gear never locks
         params = parameters(dac_lsb_hz=190e3, beta_up=0.21, beta_dn=0.21)
-        self.assertIsNone(loop.lock_time_s(params, offsets=[0.0], cycles=150))
+        self.assertIsNone(loop.lock_time_s(params, offsets=[0.0], cycles=140))
 
     def test_bench_leaves_out_a_figure_that_never_locks(self):
         bench = model_bench()
@@ -438,6 +545,117 @@ class LockTime(unittest.TestCase):
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
+
+class NearLock(unittest.TestCase):
+
+    def test_lead_pull_is_the_smaller_of_near_and_far(self):
+        params = parameters(beta_dn=0.25, beta_dn_near=0.4, excess_dn_s=20e-12)
+        error, pull = loop.pump_edge(params, -10e-12)
+        self.assertEqual(error, -10e-12)
+        self.assertAlmostEqual(pull, 4e-12, delta=1e-18)
+        _, pull = loop.pump_edge(params, -200e-12)
+        self.assertAlmostEqual(pull, 55e-12, delta=1e-18)
+
+    def test_lag_excess_pulls_the_next_cycle(self):
+        params = parameters(beta_up=0.25, beta_up_near=0.4, excess_up_s=20e-12)
+        error, pull = loop.pump_edge(params, 10e-12)
+        self.assertAlmostEqual(error, 8e-12, delta=1e-18)
+        self.assertAlmostEqual(pull, -0.15 * 8e-12, delta=1e-18)
+        error, pull = loop.pump_edge(params, 1e-9)
+        self.assertAlmostEqual(error, 0.8e-9, delta=1e-18)
+        self.assertAlmostEqual(pull, -0.25 * 20e-12, delta=1e-18)
+
+    def test_dc_pull_without_near_gains(self):
+        params = parameters(beta_up=0.2, beta_dn=0.3)
+        for free in (5e-12, 300e-12, -5e-12, -300e-12):
+            error, pull = loop.pump_edge(params, free)
+            if free > 0:
+                self.assertAlmostEqual(error, free / 1.2, delta=1e-20)
+                self.assertEqual(pull, 0.0)
+            else:
+                self.assertEqual(error, free)
+                self.assertAlmostEqual(pull, -0.3 * free, delta=1e-20)
+
+    def test_proportional_gains_take_the_near_gains(self):
+        gains = loop.proportional_gains(parameters(beta_up=0.25, beta_up_near=0.4, beta_dn_near=0.35))
+        self.assertAlmostEqual(gains["lag"], 0.4 / 1.25)
+        self.assertAlmostEqual(gains["lead"], 0.35)
+
+    def test_a_near_gain_above_one_still_gives_a_bandwidth(self):
+        # tripled pump mirrors measured at tt
+        params = parameters(beta_up=0.72, beta_dn=0.50, beta_up_near=1.13, beta_dn_near=1.07,
+                            excess_up_s=25e-12, excess_dn_s=102e-12, dac_lsb_hz=341e3)
+        self.assertGreater(loop.bandwidth_hz(params, 1.26e-12), 12.5e6)
+        with self.assertRaises(loop.ModelError):
+            loop.check_parameters(dict(params, beta_dn_near=2.0))
+
+    def test_small_error_pull_from_charge_runs(self):
+        # 330 uA each side of a zero at 3 ps, the DC current's 200 uA beyond
+        # a knee at 35 ps from it
+        zero, near, far = 3e-12, 330e-6, 200e-6
+        knee = 35e-12
+
+        def charge(lag):
+            offset = lag - zero
+            if abs(offset) <= knee:
+                return near * offset
+            return np.sign(offset) * (near * knee + far * (abs(offset) - knee))
+
+        rows = [{"pin_lag": lag + 1e-12, "charge": charge(lag + 1e-12)} for lag in measure.CHARGE_LAGS]
+        pull = measure.small_error_pull(rows, far, far)
+        self.assertAlmostEqual(pull["gain_up_a"], near, delta=1e-9)
+        self.assertAlmostEqual(pull["gain_dn_a"], near, delta=1e-9)
+        self.assertAlmostEqual(pull["zero_s"], zero, delta=1e-16)
+        self.assertAlmostEqual(pull["excess_up_s"], knee * (near / far - 1), delta=1e-16)
+        self.assertAlmostEqual(pull["excess_dn_s"], knee * (near / far - 1), delta=1e-16)
+
+        with self.assertRaises(measure.MeasureError):
+            measure.small_error_pull([dict(row, charge=-row["charge"]) for row in rows], far, far)
+        with self.assertRaises(measure.MeasureError):
+            measure.small_error_pull(rows[1:], far, far, measure.CHARGE_LAGS[1:])
+
+    def test_charge_runs_centre_on_the_zero(self):
+        calls = []
+
+        def runs(place, setting, tail, lags, name="charge"):
+            calls.append(list(lags))
+            return [{"pin_lag": lag, "charge": 330e-6 * (lag - 13e-12)} for lag in lags]
+
+        with mock.patch.object(measure, "pump_charges", side_effect=runs):
+            rows = measure.charge_runs({}, 3, 0.8)
+        self.assertEqual(calls[0], [0.0, measure.NEAR_LAG])
+        for lag, row in zip(measure.CHARGE_LAGS, rows):
+            self.assertAlmostEqual(row["pin_lag"], 13e-12 + lag, delta=1e-18)
+
+        far = [{"pin_lag": lag, "charge": 330e-6 * (lag - 150e-12)} for lag in (0.0, measure.NEAR_LAG)]
+        with mock.patch.object(measure, "pump_charges", return_value=far):
+            with self.assertRaises(measure.MeasureError):
+                measure.charge_runs({}, 3, 0.8)
+
+    def test_parameters_from_one_place(self):
+        currents = {"lock": 648e-6, "up": 851e-6, "dn": 447e-6}
+        widths = {"up_width_s": 140e-12, "dn_width_s": 144e-12}
+        params = measure.build_parameters(1.2e12, currents, 1.001e9, 0.29e-6, 342e3, 2, widths)
+        loop.check_parameters(params)
+        self.assertAlmostEqual(params["beta_up"], 1.2e12 * 203e-6 / 1e9)
+        self.assertAlmostEqual(params["beta_dn"], 1.2e12 * 201e-6 / 1e9)
+        self.assertEqual(params["beta_up_near"], params["beta_up"])
+        self.assertEqual(params["beta_dn_near"], params["beta_dn"])
+        self.assertEqual((params["excess_up_s"], params["excess_dn_s"]), (0.0, 0.0))
+        self.assertAlmostEqual(params["alpha"], 1.2e12 * 648e-6 / 1.001e9)
+        self.assertAlmostEqual(params["reset_delay_s"], 142e-12)
+        self.assertEqual(params["sampler_offset_s"], 0.0)
+
+        pull = {"gain_up_a": 330e-6, "gain_dn_a": 340e-6, "excess_up_s": 20e-12, "excess_dn_s": 25e-12}
+        near = measure.build_parameters(1.2e12, currents, 1e9, 0.29e-6, 342e3, 2, widths, pull, 2.5e-12)
+        self.assertAlmostEqual(near["beta_up_near"], 1.2e12 * 330e-6 / 1e9)
+        self.assertAlmostEqual(near["beta_dn_near"], 1.2e12 * 340e-6 / 1e9)
+        self.assertEqual(near["excess_dn_s"], 25e-12)
+        self.assertEqual(near["sampler_offset_s"], 2.5e-12)
+
+        with self.assertRaises(measure.MeasureError):
+            measure.build_parameters(1.2e12, dict(currents, up=600e-6), 1e9, 0.29e-6, 342e3, 2, widths)
+
 
 class Inputs(unittest.TestCase):
 
