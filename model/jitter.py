@@ -608,8 +608,9 @@ def device_densities(vectors):
         raise JitterError("the noise plot has no frequency or output spectrum")
     names = [name[len("onoise_"):] for name in vectors
              if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     totals = [name for name in names
-              if not any(other != name and name.startswith(other + "_") for other in names)]
+              if not any(name[:cut] in known for cut, letter in enumerate(name) if letter == "_")]
     densities = {name: vectors["onoise_" + name] ** 2 for name in totals}
     if not densities:
         raise JitterError("the noise plot has no device contributions")
