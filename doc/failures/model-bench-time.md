@@ -1,58 +1,119 @@
 # Model bench over its time
 
-The `model` bench must take at most 3 CPU-minutes at ss and at ff and 8 at
-tt with the jitter estimate, on one idle core. The pump-mirror fault reruns
-the bench at every corner, so both figures count twice in a sign-off run.
-Before this change the bench made the jitter estimate at every corner and
-took 724 s of CPU at tt (`signoff sim signoff/ovesta.toml model --corner tt`,
-user and system time from GNU `time`).
+The `model` bench makes the block runs and the loop model at every corner,
+and at tt it also makes the jitter estimate. The plan gives it at most 6
+minutes a corner for the block runs and the model, and at most 12 minutes at
+tt for the jitter estimate's kicks and `.noise`, on one idle core. The bench
+keeps within both shares at every corner. It still ends CI late, because the
+`pump_mirror` fault reruns the whole bench at tt, ss and ff after the
+specification check, and in the CI run the tt rerun (477 s) closed CI at
+30 minutes 14 seconds against the 30 minutes that CI aims at. The aim was a
+tt run of about 300 s on the shared machine with every printed figure
+unchanged. It was not reached.
 
-## 1. Cause
+## 1. Where the time goes at tt
 
-Three items set the time. Each figure below is user and system time on a
-machine loaded with 15 to 25 runnable processes on 8 cores, so an idle core
-will take less.
+The table gives the parts of one run at tt before the change, from
+`signoff sim signoff/ovesta.toml model --corner tt --samples 0 -j 1` (extracted
+ring, every other block schematic), on the shared 8-core machine. Each part
+is read from the times of the files in the run folder, and the whole from
+the bench's own `bench_cpu_seconds`.
 
-| Item | CPU time | Runs a corner |
+| Part | Time (s) |
+|---|---|
+| Block runs (ten ring runs, two operating points, tail currents, PFD, detector deck) | 180 |
+| Loop model | 1 |
+| Sensitivity transient (24 kicks, 111 ns at 5 ps) | 173 |
+| Ring `.noise` at 12 held points | 2 |
+| Reading the twelve noise plots | 13 |
+| Tail `.noise` | 1 |
+| Edge runs (30 held points and the detector transient) | 14 |
+| Whole bench (CPU) | 384 |
+
+The block runs belong to the block measurements and were not changed. The
+sensitivity transient takes 22503 time points, so its step stays at the
+5 ps maximum except at the kicks' breakpoints. On a 15 ns cut of the same
+deck (`rusage all`) no time point was rejected, each took 3.1 Newton
+iterations, device evaluation took 22.5 s of the 24.6 s transient, and the
+operating point, which needs gmin stepping, took about 5 s. `.option klu`
+gave 31.6 s of CPU against 30.7 s on that cut. The kit buffer on `div_raw`
+and the PFD and sampler on `div` add 14% to the transient (193 s against
+166 s without them, two runs side by side).
+
+## 2. Change
+
+The reading of the noise plots searched every device name against every
+other for its total, about 3300 names a plot. It now looks up each name's
+prefixes in a set, which takes 10 ms a plot instead of 1.04 s and returns
+the same devices for every plot of the run. The table gives the run before
+and after it, both from the command of section 1. The after run shared the
+machine at a load average of 6 to 8, which slows every part, so the old
+code's estimate was also rerun on the same parameters beside it.
+
+| Figure | Before | After |
 |---|---|---|
-| Ring run, 30 ns with its held start | 28.4 s | 13 at tt |
-| Detector deck of the detector bench | 91 s | 1 |
-| Jitter estimate (kicks, `.noise`, edges) | 292 s | 1, at tt |
+| `pm_deg` | 63.06 | 63.06 |
+| `bandwidth_mhz` | 6.120 | 6.120 |
+| `lock_us` | 2.024 | 2.024 |
+| `jitter_ps` | 6.071 | 6.071 |
+| Every `jitter_*_ps` source | as before | unchanged to the last digit |
+| Block runs, CPU (s) | 180 | 194 |
+| Jitter estimate, CPU (s) | 203 | 214 (233 for the old code beside it) |
+| Sensitivity transient (s) | 173 | 202 |
+| Whole bench, CPU (s) | 384 | 409 |
 
-The ring run holds the ring's nodes, `tail` and the dump at their start
-values through the operating point, which then needs gmin or source
-stepping: 3739 of the run's 10038 iterations. The detector deck is the
-detector bench's own, and its 18 transients at a 1 ps step are not the
-model's to shorten. Fewer kicks in the jitter estimate move its total by
-0.15 ps (`doc/jitter.md`, section 3), so they stay at 24.
+The change takes about 13 s off the run before it, which would leave that
+run near 370 s. The ss and ff runs make no jitter estimate and did not
+change.
 
-## 2. Fix
+## 3. Attempts on the sensitivity transient
 
-- The jitter estimate runs at tt alone, where its rows are read.
-- Every ring run carries a nodeset from one operating point at its range,
-  found by a run of two time points. The held operating point then converges
-  in 4 iterations. The frequency moved by 62 kHz (0.18 LSB) at band 12 and
-  code 512 at tt.
-- The range search starts at range 2 and stops once a measured run lies
-  beyond the target, which takes two ranges at each corner instead of four.
-- The lock code is taken from the preset on the target's side and the three
-  runs around it, one ring run fewer.
-- The loop model's noise transfers are evaluated from their equations rather
-  than through transfer-function objects, which took 6 s for each round of
-  the jitter estimate's grid.
+Three ways to shorten the transient were tried on the parameters and
+operating point printed by the run before the change. The estimate was run
+outside the bench by a script in the build folder that calls
+`model.jitter.estimate` with the bench's own edges, and it repeated the
+bench's 6.071 ps exactly when nothing was changed. Each shortening moved the
+total by far more than 0.05 ps. The table gives the result of each.
 
-The table gives the bench's time after the change, from
-`signoff sim signoff/ovesta.toml model --corner CORNER` (extracted ring),
-with its parts as the bench prints them.
-
-| Corner | CPU time | Block runs | Jitter | Target |
+| Change to the sensitivity run | Total (ps) | Ring white (ps) | Ring flicker (ps) | Tail, bias (ps) |
 |---|---|---|---|---|
-| tt | 650 s | 353 s | 292 s | 480 s |
-| ss | 309 s | 305 s | | 180 s |
-| ff | 344 s | 341 s | | 180 s |
+| None (the bench) | 6.071 | 2.243 | 4.252 | 3.120 |
+| Tail and dump started at the preset's 0.7704 V instead of 0.75 V | 5.934 | 2.169 | 4.120 | 3.088 |
+| 4 ns of settling before the kicks instead of 10 ns | 5.646 | 2.329 | 3.653 | 3.020 |
+| Both | 5.179 | 2.052 | 3.196 | 2.906 |
+| Edges after each kick kept up to 3.55 periods (refit of the bench's run) | 5.877 | 2.206 | 4.027 | 3.075 |
+| Up to 3.05 periods, as kicks three periods apart would give | 5.702 | 2.141 | 3.839 | 3.034 |
+| Up to 2.55 periods | 5.172 | 2.164 | 3.110 | 2.904 |
+| The last kick's edges cut at 4.05 periods, as the others are | 6.147 | 2.287 | 4.325 | 3.138 |
 
-The bench still misses its time at every corner. At ss and ff the detector
-deck takes about half of the target, and the ten ring runs and two
-operating points the rest. Shorter ring runs would move the frequency of
-the lock code by more than an LSB, because the ring's period still moves by
-0.1% between 12 and 30 ns (tt, band 12, code 512).
+The refits change nothing but the edges that enter the fit, so that a
+shorter kick spacing is judged without a new transient. The moves come from
+the flicker term, that is from the sensitivity's dc value. After some kicks
+the edges still drift by up to 150 fs a period three periods later, against
+steps of 0.19 to 3.41 ps, and with both start changes the mean of `tail` sat
+about 0.25 mV higher through the whole run. The note "ring: drift after the
+start and a biased tail mean in short runs" (section 1) found a slow
+settling of the ring's period that was not traced to a node, and the drift
+here is consistent with it. The estimate
+is therefore not settled in the length, spacing or start of its transient,
+and none of them can be cut without moving `jitter_ps`. The operating point
+was also given a nodeset from the bias, DAC and pump alone, but it still
+needed gmin stepping and took as long.
+
+## 4. What is left
+
+With 180 s of block runs, a tt run of 300 s would leave 120 s for the jitter
+estimate, whose transient alone takes 173 s. The remaining ways to a shorter
+run are outside the estimate's own files:
+
+- The ten ring runs of the block measurements take 13 to 15 s each at every
+  corner.
+- The edge runs make 30 held points, each a separate simulator start of
+  about 0.4 s. One deck a block with the points stepped by `alter`, as the
+  ring's noise runs do, would save most of their 14 s.
+- The PFD and sampler that load `div` could leave the sensitivity transient
+  for a short replay driven by the recorded `div_raw`. From their share of
+  the transient's transistors that would save about 20 s.
+
+A settled sensitivity run would most likely need more time, not less, and
+would move `jitter_ps`.
