@@ -62,11 +62,13 @@ PROBE_CYCLES    = 12
 PROBE_STEPS     = 50
 PROBE_CODES     = (256, 768)
 RANGE_STEP      = 1.25
+REPLAY_PERIODS  = 2
 
 TRANSFER_KEYS = ("vco", "tail", "detector", "reference")
 OUTPUT        = "output"
 OPTIONAL_KEYS = ("decision", "dac")
 PROBE_NODES   = ("ap", "bp", "an", "bn")
+REPLAY_INPUT  = "clk_div"
 HELD_NODES    = ("ap", "bp", "outp", "an", "bn", "outn", "tail")
 TAIL_GROUPS   = ("bias", "dac", "pump")
 
@@ -446,14 +448,13 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edg
     saved = " ".join(f"v({node})" for node in HELD_NODES) + " i(vtail_meter)"
     extra = []
     if edges is not None:
-        blocks += edges.lines
-        extra = [f"wrdata isf_edges.txt {' '.join(f'v({net})' for net in edges.nets)}"]
-        saved += " " + " ".join(f"v({net})" for net in edges.nets)
+        held = oscillator_nets(text, edges)
+        extra = [f"wrdata isf_edges.txt {' '.join(f'v({net})' for net in held)}"]
+        saved += " " + " ".join(f"v({net})" for net in held)
     return "\n".join([
         "Ovesta ring impulse sensitivity from charge kicks",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {spice.stdcell_netlist()}"] if edges is not None else []),
         probe_ring(text),
         "Vdd vdd 0 {vdd}",
         sources(levels, used_nets(blocks)),
@@ -468,6 +469,62 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edg
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         f"wrdata isf.txt {' '.join(f'v({node})' for node in HELD_NODES)} i(vtail_meter)",
         *extra,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def replay_lines(text, edges):
+    """The divider with the kit buffer on div and its loads."""
+    return [
+        instance(text, "xdivider", "divider", {"vss": "0", "clk": REPLAY_INPUT, "div": "div_raw"}),
+        "xw_divraw  div_raw 0 cparasitic c=1.5f",
+        *edges.lines,
+    ]
+
+
+def replay_nets(text, edges):
+    """The edge nets that the replay holds: those of its own instances and
+    nets, less the clock that drives it."""
+    lines = replay_lines(text, edges)
+    labels = {line.split()[0].lower() for line in lines if not line.startswith("*")}
+    used = used_nets(lines)
+    return [net for net in edges.nets if net != REPLAY_INPUT
+            and (net.split(".")[0] in labels if "." in net else net in used)]
+
+
+def oscillator_nets(text, edges):
+    """The edge nets that the sensitivity run holds."""
+    replayed = replay_nets(text, edges)
+    return [net for net in edges.nets if net not in replayed]
+
+
+def replay_deck(header, netlist, text, levels, edges, time, clock, stop, step):
+    """The divided path from the recorded clk_div onwards, so that the
+    PFD and sampler that load div stay out of the long sensitivity run."""
+    blocks = replay_lines(text, edges)
+    saved = " ".join(f"v({net})" for net in replay_nets(text, edges))
+    pairs = [f"{moment:.9e}, {value:.6e}" for moment, value in zip(time, clock)]
+    points = ["+ " + ", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "\n".join([
+        "Ovesta divider and div loads replayed from the sensitivity run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {spice.stdcell_netlist()}",
+        "Vdd vdd 0 {vdd}",
+        sources(levels, used_nets(blocks)),
+        "* a behavioural source, because a PWL source's breakpoints would cut every step to a tenth",
+        f"Bclock {REPLAY_INPUT} 0 v = pwl(time,",
+        *[line + "," for line in points[:-1]],
+        points[-1],
+        "+ )",
+        *blocks,
+        ".option method=trap",
+        ".control",
+        f"save {saved}",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"wrdata replay.txt {saved}",
         ".endc",
         ".end",
         "",
@@ -633,7 +690,40 @@ def group_of(device):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def measure_isf(header, netlist, text, levels, directory, f_out, edges=None):
+def oscillator_edges(header, netlist, text, levels, directory, edges, span, step):
+    """Waveforms of every edge net over the last span of the sensitivity
+    run, the divided path from its replay, in one wrdata file."""
+    held = oscillator_nets(text, edges)
+    replayed = replay_nets(text, edges)
+    if REPLAY_INPUT not in held:
+        raise JitterError(f"the sensitivity run holds no {REPLAY_INPUT} to replay the divider from")
+    path = os.path.join(directory, "isf_edges.txt")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise JitterError(f"{path}: unreadable ({error})")
+    if data.shape[1] != 2 * len(held) or not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: {data.shape[1]} columns for {len(held)} vectors, or not finite")
+    time = data[:, 0]
+    waves = {net: data[:, 2 * index + 1] for index, net in enumerate(held)}
+
+    inside = time >= time[-1] - span
+    shift = time[inside][0]
+    run_ngspice(replay_deck(header, netlist, text, levels, edges, time[inside] - shift,
+                            waves[REPLAY_INPUT][inside], time[-1] - shift, step), "replay", directory)
+    replay_time, columns = read_columns(os.path.join(directory, "replay.txt"), len(replayed))
+    merged_time = time[inside]
+    merged = {net: waves[net][inside] for net in held}
+    merged.update({net: np.interp(merged_time, replay_time + shift, column)
+                   for net, column in zip(replayed, columns)})
+
+    path = os.path.join(directory, "oscillator_edges.txt")
+    np.savetxt(path, np.column_stack([column for net in edges.nets for column in (merged_time, merged[net])]),
+               fmt="%.15e")
+    return path
+
+
+def measure_isf(header, netlist, text, levels, directory, f_out, f_ref, edges=None):
     period = 1 / f_out
     step = period / STEPS_PER_CYCLE
     first = START_SETTLE + 3 * period
@@ -645,10 +735,10 @@ def measure_isf(header, netlist, text, levels, directory, f_out, edges=None):
     waves = dict(zip(HELD_NODES + ("tail_current",), columns))
 
     settled = times > START_SETTLE
-    edges = crossings(times, waves["outp"] - waves["outn"])
-    edges = edges[edges > START_SETTLE]
+    ring_edges = crossings(times, waves["outp"] - waves["outn"])
+    ring_edges = ring_edges[ring_edges > START_SETTLE]
     reference = crossings(times, waves["ap"] - waves["an"])
-    measured, steps, residual = edge_steps(edges, kicks)
+    measured, steps, residual = edge_steps(ring_edges, kicks)
     if abs(measured * f_out - 1) > FREQUENCY_SLACK:
         raise JitterError(f"the ring runs at {1e-6 / measured:.1f} MHz, not near "
                           f"{f_out * 1e-6:.1f} MHz, so the band and code do not fit")
@@ -667,10 +757,13 @@ def measure_isf(header, netlist, text, levels, directory, f_out, edges=None):
     cycle = (times >= start) & (times <= start + measured)
     tail = float(np.trapezoid(waves["tail"][cycle], times[cycle]) / np.ptp(times[cycle]))
     current = float(np.trapezoid(waves["tail_current"][cycle], times[cycle]) / np.ptp(times[cycle]))
+    path = None
+    if edges is not None:
+        path = oscillator_edges(header, netlist, text, levels, directory, edges, REPLAY_PERIODS / f_ref, step)
     return {
         "period": measured, "phases": phases, "sensitivity": sensitivity,
         "residual": residual, "points": points, "swing": swing, "tail": tail, "tail_current": current,
-        "drift": float(np.ptp(waves["tail"][settled])),
+        "drift": float(np.ptp(waves["tail"][settled])), "edges": path,
     }
 
 
@@ -791,7 +884,7 @@ def source_densities(params, directory, header, netlist, vdd, frequencies,
         band, code, range_code, probes = find_operating_point(header, netlist, text, directory, params)
     levels = static_levels(band, code, range_code, params["ratio"])
 
-    isf = measure_isf(header, netlist, text, levels, directory, f_out, edges)
+    isf = measure_isf(header, netlist, text, levels, directory, f_out, params["f_ref_hz"], edges)
     if isf["swing"] > 1.1 * vdd:
         raise JitterError(f"the ring node swings {isf['swing']:.2f} V on a {vdd:.2f} V supply")
     order = np.argsort(isf["phases"])
@@ -826,9 +919,9 @@ def source_densities(params, directory, header, netlist, vdd, frequencies,
         figures[f"{kind}_white_a2hz"] = level
         figures[f"{kind}_corner_hz"] = coefficient / level if level > 0 else 0.0
 
-    # buffers, divider and detectors, from the same run's edges
+    # buffers, divider and detectors, from the run's last reference periods
     if edges is not None:
-        edge_inputs, edge_figures = edges.sources(os.path.join(directory, "isf_edges.txt"), frequencies)
+        edge_inputs, edge_figures = edges.sources(isf["edges"], frequencies)
         for name, (injection, density) in edge_inputs.items():
             if injection not in (OUTPUT,) + TRANSFER_KEYS:
                 raise JitterError(f"source {name} enters at {injection}, which has no transfer")
@@ -859,10 +952,11 @@ def estimate(params, directory, header, netlist, vdd, transfers,
     sampler's gain depends on the loop's own random jitter.
 
     edges, if given, adds the timing noise of the buffers, divider and
-    detectors. Its lines and nets join the sensitivity run, whose waveforms
-    of those nets its sources() reads, returning each source as (injection
-    point, density on the grid), where the point is a transfer's key or
-    OUTPUT, with the figures of its runs.
+    detectors. Its lines join a replay of the divider, driven by the
+    sensitivity run's clk_div over its last reference periods, and its
+    sources() reads the waveforms of its nets from the two runs, returning
+    each source as (injection point, density on the grid), where the point
+    is a transfer's key or OUTPUT, with the figures of its runs.
     """
     frequencies = band_grid()
     gains = check_transfers(frequencies, transfers)

@@ -378,5 +378,43 @@ class Netlist(unittest.TestCase):
             ports("", "ring")
 
 
+DIVIDER = """.subckt divider vdd vss clk ratio1 ratio0 div
+XM1 count clk vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 div count vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+"""
+
+
+class EdgeStandIn:
+    lines = ["xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+             "* the loads on div",
+             "xpfd_load vdd 0 0 ref_idle div pfd_up pfd_upb pfd_dn pfd_dnb pfd"]
+    nets = ["outp", "outn", "clk_div", "xbufdiv.x", "ratio1", "div_raw", "xdivider.count", "div",
+            "xdivbuf.net1"]
+
+
+class Replay(unittest.TestCase):
+
+    def test_nets_split_between_the_runs(self):
+        replayed = jitter.replay_nets(DIVIDER, EdgeStandIn)
+        self.assertEqual(replayed, ["ratio1", "div_raw", "xdivider.count", "div", "xdivbuf.net1"])
+        self.assertEqual(jitter.oscillator_nets(DIVIDER, EdgeStandIn),
+                         ["outp", "outn", "clk_div", "xbufdiv.x"])
+
+    def test_clock_source_lists_every_point(self):
+        time = np.arange(20) * 5e-12
+        deck = jitter.replay_deck("header.spice", "cells.spice", DIVIDER,
+                                  {"ratio1": 1, "ratio0": 0, "band0": 1}, EdgeStandIn,
+                                  time, np.linspace(0, 1.2, 20), time[-1], 5e-12)
+        lines = deck.splitlines()
+        start = next(number for number, line in enumerate(lines) if line.startswith("Bclock clk_div 0"))
+        stop = lines.index("+ )")
+        values = " ".join(line.lstrip("+ ") for line in lines[start + 1:stop]).split(",")
+        self.assertEqual(len(values), 40)
+        self.assertAlmostEqual(float(values[-1]), 1.2)
+        self.assertIn("Vratio1 ratio1 0 {vdd}", lines)
+        self.assertNotIn("Vband0 band0 0 {vdd}", lines)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -28,24 +28,28 @@ delta-sigma's fraction is a uniform error of one DAC LSB, shaped by
 first-order noise shaping.
 
 The buffers, the divider and the PFD add timing noise to their edges. The
-same transient also carries the kit buffer on `div` and the PFD and sampler
-as its load, and a second short transient drives the kit buffer on `ref`,
-the PFD and the sampler from clock sources of 1 kOhm with 50 ps edges, with
-`div` late by the sampler's threshold, and the PFD driving the pump on the
-bias block's lines. In each block the edge is timed from the input crossing
-that starts it to its output crossing. Every net that drives a gate in that
-window is a timed node. A charge q on the node during its ramp moves its
-crossing by q / I, where I is the current that charges it. The block is then
-held with every switching gate net at its voltage at the node's crossing, and
-an operating point gives I while `.noise` gives the current noise into the
-node, fitted as a white level W and a flicker coefficient K. Over a ramp of
-length w (1.25 times its 10 to 50% time) the edge takes a white variance of
-W w / 2 / I² and a flicker density of (w / I)² K / f. Nets that drive no gate
-(the middle of a stack) are left free, so that their devices' noise reaches
-the node above them. The PFD's reset net is left out, because the reset ends
-UP and DN together and its timing moves no net charge. Every other net that
-switches in the window is counted as if it were on the edge's path, so the
-figure is an upper bound.
+output buffers' edges are timed in the same transient. The divider, with the
+kit buffer on `div` and the PFD and sampler as its load, is run again over
+the transient's last two reference periods from the recorded `clk_div`,
+because those loads would add 14% to the long transient. The divider also
+stays in the long transient as the load of its buffer. A second short
+transient drives the kit buffer on `ref`, the PFD and the sampler from clock
+sources of 1 kOhm with 50 ps edges, with `div` late by the sampler's
+threshold, and the PFD driving the pump on the bias block's lines. In each
+block the edge is timed from the input crossing that starts it to its output
+crossing. Every net that drives a gate in that window is a timed node. A
+charge q on the node during its ramp moves its crossing by q / I, where I is
+the current that charges it. The block is then held with every switching
+gate net at its voltage at the node's crossing, and an operating point gives
+I while `.noise` gives the current noise into the node, fitted as a white
+level W and a flicker coefficient K. Over a ramp of length w (1.25 times its
+10 to 50% time) the edge takes a white variance of W w / 2 / I² and a
+flicker density of (w / I)² K / f. Nets that drive no gate (the middle of a
+stack) are left free, so that their devices' noise reaches the node above
+them. The PFD's reset net is left out, because the reset ends UP and DN
+together and its timing moves no net charge. Every other net that switches
+in the window is counted as if it were on the edge's path, so the figure is
+an upper bound.
 
 The sampler's input noise is the differential current noise into its two
 integrating nodes, held at the middle of the integration window (from the
