@@ -430,7 +430,7 @@ def kick_source(kicks, charge):
     return "Ikick 0 ap pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edges=None):
+def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edges=None, gmin_stepping=True):
     blocks = tail_blocks(text) + [
         instance(text, "xring", "ring_probe", {"vss": "0", "tail": "tail_ring"}),
         "Vtail_meter tail tail_ring 0",
@@ -463,7 +463,7 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edg
         kick_source(kicks, charge) if len(kicks) else "",
         ".ic v(ap)=0.6 v(an)=0 v(bp)=0 v(bn)=0.6 v(outp)=0.6 v(outn)=0",
         f".ic v(tail)={tail:.4f} v(xpump.dump)={tail:.4f}",
-        ".option method=trap",
+        ".option method=trap" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
         f"save {saved}",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
@@ -729,8 +729,14 @@ def measure_isf(header, netlist, text, levels, directory, f_out, f_ref, edges=No
     first = START_SETTLE + 3 * period
     kicks = np.array([first + (k * KICK_SPACING + k / KICKS) * period for k in range(KICKS)])
     stop = kicks[-1] + (KICK_SPACING + 1) * period
-    run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS, edges),
-                "isf", directory)
+    # Source stepping finds the held start in a quarter of the time that gmin
+    # stepping takes, and the same point, so gmin stepping is only the fallback.
+    try:
+        run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS, edges,
+                             gmin_stepping=False), "isf", directory)
+    except JitterError:
+        run_ngspice(isf_deck(header, netlist, text, levels, kicks, KICK_CHARGE, stop, step, TAIL_GUESS, edges),
+                    "isf", directory)
     times, columns = read_columns(os.path.join(directory, "isf.txt"), len(HELD_NODES) + 1)
     waves = dict(zip(HELD_NODES + ("tail_current",), columns))
 
