@@ -92,7 +92,7 @@ other block schematic), with the design target of each group.
 | Tail, pump | 0.18 | |
 | Output buffer to `clk_out` | 0.12 | 1 (pump, PFD, divider and buffers) |
 | Output buffer to the divider | 0.11 | |
-| Divider | 0.13 | |
+| Divider | 0.14 | |
 | Kit buffers on `ref` and `div` | 0.07 | |
 | PFD | 0.08 | |
 | Sampler input | 0.02 | |
@@ -159,9 +159,9 @@ the same run, with the timed nodes.
 | Block | White noise of one edge (fs rms) | Timed nodes |
 |---|---|---|
 | Output buffer to `clk_out` | 191 | `x`, `y1`, `y2`, `clk_out` |
-| Output buffer to the divider | 190 | `x`, `y1`, `y2`, `clk_div` |
-| Divider | 276 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
-| Kit buffers on `ref` and `div` | 138 | both inner nets, `ref`, `div` |
+| Output buffer to the divider | 191 | `x`, `y1`, `y2`, `clk_div` |
+| Divider | 280 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
+| Kit buffers on `ref` and `div` | 139 | both inner nets, `ref`, `div` |
 | PFD | 188 | both flip-flops' nets but the reset, `up`, `upb`, `dn`, `dnb` |
 | Sampler input | 63 | integration window 57 ps, 530 uS from `div` slewing at 11.2 mV/ps |
 
@@ -175,6 +175,14 @@ one operating point. When band, code and range are not given it finds them
 from eight short ring runs, which brought the bench at ff to 257 s (before
 the range steps were widened). It stops if the ring's frequency there is more
 than 10% from the output frequency that the loop parameters name.
+
+The sensitivity's dc value, and with it the ring's flicker term, is not
+settled in the start or the kick spacing of its transient. Starting `tail`
+at the preset's level instead of 0.75 V gave a total of 5.93 ps, and a
+refit that keeps the edges up to three periods after each kick gave
+5.70 ps, against 6.07 ps. The runs are listed in the note "Model bench over
+its time" (section 3). The total therefore carries a method uncertainty of
+several tenths of a picosecond.
 
 The estimate is made at tt alone. The jitter rows are read there, and the
 ss and ff corners, with the pump-mirror fault's reruns, take only the block
