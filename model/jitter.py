@@ -26,9 +26,9 @@ the output's timing (s):
 
 Without decision and dac, the sampler's quantization and the delta-sigma's
 fraction are turned into DAC current and use the tail transfer. The
-reference is noiseless, and the timing noise of the PFD, divider and buffers
-is not yet estimated, so the detector and reference transfers are checked
-but carry no source.
+reference is noiseless, so its transfer is checked but carries no source.
+The edges of the buffers, divider, PFD and sampler enter at the output and
+the detector when the caller passes them (`estimate`, edges).
 """
 
 import json
