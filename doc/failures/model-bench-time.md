@@ -86,13 +86,14 @@ Because the load differs between the two runs, the estimate alone was also
 run twice side by side on the parameters of the run before. The old code
 took 219 s of CPU and the code with the first two changes 183 s, and source
 stepping saves about 5 s more. The changes take about 40 s, a fifth, off the
-estimate, which would leave the run before near 345 s. The ss and ff runs make no jitter estimate and did not change.
+estimate, which would leave the run before near 345 s. The ss and ff runs
+make no jitter estimate and did not change.
 
 The fault's rerun was tried once on the same machine, with
 `tests/faults/pump_mirror.patch` applied, `make cells` and the command of
-section 1. It took 352 s of CPU at tt against 477 s in the CI run, source
-stepping found the start of its sensitivity transient, and the bandwidth
-row failed at 13.779 MHz as the fault requires.
+section 1. It took 352 s of CPU at tt, against 477 s of wall time in the CI
+run, source stepping found the start of its sensitivity transient, and the
+bandwidth row failed at 13.779 MHz as the fault requires.
 
 ## 3. Attempts on the sensitivity transient
 
