@@ -430,7 +430,8 @@ def kick_source(kicks, charge):
     return "Ikick 0 ap pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edges=None, gmin_stepping=True):
+def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edges=None,
+             gmin_stepping=True):
     blocks = tail_blocks(text) + [
         instance(text, "xring", "ring_probe", {"vss": "0", "tail": "tail_ring"}),
         "Vtail_meter tail tail_ring 0",
@@ -717,10 +718,10 @@ def oscillator_edges(header, netlist, text, levels, directory, edges, span, step
     merged.update({net: np.interp(merged_time, replay_time + shift, column)
                    for net, column in zip(replayed, columns)})
 
-    path = os.path.join(directory, "oscillator_edges.txt")
-    np.savetxt(path, np.column_stack([column for net in edges.nets for column in (merged_time, merged[net])]),
-               fmt="%.15e")
-    return path
+    merged_path = os.path.join(directory, "oscillator_edges.txt")
+    table = [column for net in edges.nets for column in (merged_time, merged[net])]
+    np.savetxt(merged_path, np.column_stack(table), fmt="%.15e")
+    return merged_path
 
 
 def measure_isf(header, netlist, text, levels, directory, f_out, f_ref, edges=None):
