@@ -63,7 +63,9 @@ Three changes leave every row figure as it was:
 The edge sources on the divided path move by up to 0.002 ps, because their
 edges now come from the replay. The table gives the bench before and after
 the changes, both from the command of section 1. The after run shared the
-machine at a load average of 6 to 8, which slows every part.
+machine at a load average of 6 to 8, which slows every part. A second run
+of the same code at the same load gave the same figures in 314 s of CPU
+(154 s of block runs and 158 s of estimate).
 
 | Figure | Before | After |
 |---|---|---|
