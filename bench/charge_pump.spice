@@ -6,10 +6,6 @@ Ovesta charge_pump testbench
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vtail  = 0.7
-.param upon   = 0
-.param dnon   = 0
-.param rng1   = 0
-.param rng0   = 1
 .param offset = 0
 .param period = 8n
 .param start  = 2n
@@ -21,8 +17,6 @@ Ovesta charge_pump testbench
 
 vdd    vdd    0  {vdd}
 venab  enable 0  {vdd}
-vrng1  range1 0  {vdd*rng1}
-vrng0  range0 0  {vdd*rng0}
 
 * ----------------------------------------------------------------------------
 * Bias block shared by every copy, and the DC copy with tail held by a source
@@ -30,11 +24,43 @@ vrng0  range0 0  {vdd*rng0}
 
 xbias  vdd 0 enable range1 range0 pbias nbias nbuffer bias
 
-vtdc   taildc 0  dc {vtail} ac 0
-vupdc  updc   0  dc {vdd*upon}      ac 0
-vupbdc upbdc  0  dc {vdd*(1-upon)}  ac 0
-vdndc  dndc   0  dc {vdd*dnon}      ac 0
-vdnbdc dnbdc  0  dc {vdd*(1-dnon)}  ac 0
+* One DC sweep of path takes the bias through the four ranges and the DC
+* copy through its four states, so that every point starts from its
+* neighbour. Only the first point starts cold, because ngspice restarts every
+* analysis from its initial junction voltages. A state changes over 16 steps,
+* because 4 steps left Newton to fall back at every change at -40 C.
+*
+*   step   0    4    20   27    34   50   57    64   80   87    94   110  117   120  136
+*   tail   0.7  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.7  0.7
+*   UP     0    0    1    1     1    0    0     0    1    1     1    0    0     0    0
+*   DN     0    0    0    0     0    1    1     1    1    1     1    0    0     0    0
+*
+* Each range takes 136 steps of path, in the order 1, 0, 2, 3, and moves on to
+* the next range in its last 16. The readings are UP alone at steps 20 to 27,
+* DN alone at 50 to 57, both at 80 to 87, neither at 110 to 117, and the tail
+* current of the DAC at 120. The transient sees path at 0, range 1 with the
+* DC copy idle. Every level is a fixed source at that state plus a B-source
+* that is zero at path 0, so that source stepping and the transient's
+* operating point see fixed sources only.
+vpath  path   0       dc 0
+bstep  step   0       v = v(path) - 136 * floor(v(path) / 136)
+
+brng1  range1 0       v = {vdd} * pwl(v(path), 0,0, 256,0, 272,1, 544,1)
+vrng0  range0 move0   {vdd}
+brng0  move0  0       v = {vdd} * pwl(v(path), 0,0, 120,0, 136,-1, 392,-1, 408,0, 544,0)
+
+vtdc   taildc movet   dc {vtail}
+btdc   movet  0       v = pwl(v(step), 0,0, 4,{0.5-vtail}, 20,{0.5-vtail}, 27,{0.85-vtail},
++                         34,{0.5-vtail}, 50,{0.5-vtail}, 57,{0.85-vtail}, 64,{0.5-vtail},
++                         80,{0.5-vtail}, 87,{0.85-vtail}, 94,{0.5-vtail}, 110,{0.5-vtail},
++                         117,{0.85-vtail}, 120,0, 136,0)
+bupdc  updc   0       v = {vdd} * pwl(v(step), 0,0, 4,0, 20,1, 34,1, 50,0, 64,0, 80,1, 94,1, 110,0, 136,0)
+vupbdc upbdc  moveu   {vdd}
+bupbdc moveu  0       v = -v(updc)
+bdndc  dndc   0       v = {vdd} * pwl(v(step), 0,0, 34,0, 50,1, 94,1, 110,0, 136,0)
+vdnbdc dnbdc  moved   {vdd}
+bdnbdc moved  0       v = -v(dndc)
+
 vcpdc  vdddc  0  {vdd}
 xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc taildc charge_pump
 
@@ -43,6 +69,23 @@ vdac   taildac 0 {vtail}
 vhi    codehi  0 {vdd}
 xdac   vdd 0 pbias 0 0 0 0 0 0 0 codehi codehi codehi codehi codehi codehi codehi codehi
 +      0 0 0 0 0 0 taildac current_dac
+
+* Starting guesses for range 1 with every copy idle at tail 0.7 V, the state
+* at path 0 and at the transient's start, where both analyses start cold.
+* Each value lies midway between the converged points at tt and at ss, -40 C,
+* 1.14 V, within 0.06 V of both. Without them the cold starts went through
+* gmin and source stepping, and at some corners on to the transient start.
+.nodeset v(xbias.p1)=0.56  v(xbias.n1)=0.66  v(xbias.degeneration)=0.18
++        v(xbias.pranged)=0.58  v(xbias.nranged)=0.43  v(pbias)=0.58  v(nbias)=0.43
++        v(nbuffer)=0.44  v(xdac.reference)=0.41  v(xdac.gate_line)=0.59
+.nodeset v(xdc.ps)=0.72  v(xdc.nc)=0.58  v(xdc.ns)=0.15  v(xdc.g)=0.38  v(xdc.x)=0.74
++        v(xdc.w)=0.17  v(xdc.nr)=0.14  v(xdc.dump)=0.69  v(xdc.da)=0.68  v(xdc.ot)=0.32
+.nodeset v(xpa.ps)=0.71  v(xpa.nc)=0.57  v(xpa.ns)=0.15  v(xpa.g)=0.38  v(xpa.x)=0.74
++        v(xpa.w)=0.17  v(xpa.nr)=0.14  v(xpa.dump)=0.69  v(xpa.da)=0.68  v(xpa.ot)=0.31
++        v(taila)=0.70
+.nodeset v(xpb.ps)=0.71  v(xpb.nc)=0.57  v(xpb.ns)=0.15  v(xpb.g)=0.38  v(xpb.x)=0.74
++        v(xpb.w)=0.17  v(xpb.nr)=0.14  v(xpb.dump)=0.69  v(xpb.da)=0.68  v(xpb.ot)=0.31
++        v(tailb)=0.70
 
 * ----------------------------------------------------------------------------
 * Transient copy A, driven by the pfd into the ring load
@@ -113,71 +156,60 @@ let dn_sweep       = vector(8)
 let net_sweep      = vector(8)
 let dump_sweep     = vector(8)
 let follower_sweep = vector(8)
+let up_all         = vector(32)
+let dn_all         = vector(32)
+let net_all        = vector(32)
+let dump_all       = vector(32)
+let follower_all   = vector(32)
+let itail_all      = vector(4)
 
-set codes1 = ( 0 0 1 1 )
-set codes0 = ( 0 1 0 1 )
+* results are copied point by point, because a whole vector can't be
+* assigned into the const plot
+save i(vtdc) i(vdac) v(xdc.dump) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
+dc vpath 0 528 1
+let steps = length(i(vtdc))
+set segments = ( 1 0 2 3 )
 let code = 0
 while code < 4
   let index = code + 1
-  set bit1 = $codes1[$&index]
-  set bit0 = $codes0[$&index]
-  alterparam rng1 = $bit1
-  alterparam rng0 = $bit0
-
-  * results are copied point by point, because a whole vector can't be
-  * assigned into the const plot
-  alterparam upon = 1
-  alterparam dnon = 0
-  reset
-  save i(vtdc)
-  dc vtdc 0.5 0.85 0.05
+  let base = 136 * $segments[$&index]
   let point = 0
-  while point < length(i(vtdc))
-    let const.up_sweep[point] = i(vtdc)[point]
+  while point < 8
+    let slot = 8 * code + point
+    if base + point + 110 < steps
+      let const.up_all[slot]       = i(vtdc)[base + point + 20]
+      let const.dn_all[slot]       = -i(vtdc)[base + point + 50]
+      let const.net_all[slot]      = i(vtdc)[base + point + 80]
+      let const.dump_all[slot]     = v(xdc.dump)[base + point + 110] - v(taildc)[base + point + 110]
+      let const.follower_all[slot] = @n.xdc.xm19.nsg13_lv_nmos[ids][base + point + 110]
+    else
+      let const.sweep_failed = const.sweep_failed + 1
+    end
     let point = point + 1
   end
-  let const.sweep_failed = const.sweep_failed + 8 - point
-  destroy all
+  if base + 120 < steps
+    let const.itail_all[code] = i(vdac)[base + 120] * 1e6
+  else
+    let const.sweep_failed = const.sweep_failed + 1
+  end
+  let code = code + 1
+end
+destroy all
+setplot const
 
-  alterparam upon = 0
-  alterparam dnon = 1
-  reset
-  save i(vtdc)
-  dc vtdc 0.5 0.85 0.05
+let code = 0
+while code < 4
   let point = 0
-  while point < length(i(vtdc))
-    let const.dn_sweep[point] = -i(vtdc)[point]
+  while point < 8
+    let slot = 8 * code + point
+    let up_sweep[point]       = up_all[slot]
+    let dn_sweep[point]       = dn_all[slot]
+    let net_sweep[point]      = net_all[slot]
+    let dump_sweep[point]     = dump_all[slot]
+    let follower_sweep[point] = follower_all[slot]
     let point = point + 1
   end
-  let const.sweep_failed = const.sweep_failed + 8 - point
-  destroy all
-
-  alterparam upon = 1
-  reset
-  save i(vtdc)
-  dc vtdc 0.5 0.85 0.05
-  let point = 0
-  while point < length(i(vtdc))
-    let const.net_sweep[point] = i(vtdc)[point]
-    let point = point + 1
-  end
-  let const.sweep_failed = const.sweep_failed + 8 - point
-  destroy all
-
-  alterparam upon = 0
-  alterparam dnon = 0
-  reset
-  save i(vtdc) v(xdc.dump) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
-  dc vtdc 0.5 0.85 0.05
-  let point = 0
-  while point < length(i(vtdc))
-    let const.dump_sweep[point] = v(xdc.dump)[point] - v(taildc)[point]
-    let const.follower_sweep[point] = @n.xdc.xm19.nsg13_lv_nmos[ids][point]
-    let point = point + 1
-  end
-  let const.sweep_failed = const.sweep_failed + 8 - point
-  destroy all
-  setplot const
+  let itail = itail_all[code]
 
   let up_ua  = up_sweep * 1e6
   let dn_ua  = dn_sweep * 1e6
@@ -224,14 +256,7 @@ while code < 4
   echo "follower_ratio_r$&code = $&ratio_low"
   echo "dump_error_mv_r$&code = $&dump_worst"
 
-  * tail current of the DAC at code 512 and tail 0.7 V
-  alterparam vtail = 0.7
-  reset
-  save i(vdac)
-  op
-  let const.itail = i(vdac) * 1e6
-  destroy all
-  setplot const
+  * pump current against the tail current of the DAC at code 512
   let ratio_cp = (up_at + dn_at) / 2 / itail
   if code = 1
     let icp_r1 = (up_at + dn_at) / 2
@@ -251,12 +276,6 @@ let failures = failures + sweep_failed
 * ----------------------------------------------------------------------------
 * Charge per reset pulse, and around it, with the ring load, at range 1
 * ----------------------------------------------------------------------------
-
-alterparam rng1 = 0
-alterparam rng0 = 1
-alterparam upon = 0
-alterparam dnon = 0
-alterparam vtail = 0.7
 
 set offsets = ( 0 100p )
 set tags    = ( 0 p100 )
