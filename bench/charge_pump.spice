@@ -11,8 +11,8 @@ Ovesta charge_pump testbench
 .param start  = 2n
 .param kick   = 12n
 .option method=trap
-* Off stacks in the PFD leave nodes held by leakage alone, which is under
-* 1e-15 S at -40 C. A 1 TOhm shunt on every node keeps the matrix regular.
+* Nodes between off devices are held by leakage alone at -40 C. A 1 TOhm
+* shunt on every node keeps the matrix regular.
 .option rshunt=1e12
 
 vdd    vdd    0  {vdd}
@@ -97,6 +97,7 @@ vref   ref_in  0  pulse(0 {vdd} {start}        50p 50p {period/2-50p} {period})
 vdiv   div_in  0  pulse(0 {vdd} {start+offset} 50p 50p {period/2-50p} {period})
 xbref  ref     ref_in vdd 0 sg13g2_buf_2
 xbdiv  div     div_in vdd 0 sg13g2_buf_2
+
 * The DC sweeps see the PFD in reset, as pump_enable holds it in the core.
 * Enabled with both clocks low, its dynamic nodes have no DC level but a
 * leakage balance near mid-rail, at which Newton fails at -40 C. The
