@@ -24,14 +24,14 @@ Rr0    r0_src range0 1k
 
 Xbias  vdd 0 enable range1 range0 pbias nbias nbuffer bias
 
-* loads: base 40, DAC 2 and pump 14 units on pbias, pump sinks on nbias,
+* loads: base 40, DAC 2 and pump 12 units on pbias, pump sinks on nbias,
 * the two buffers' local mirrors (2 units each) on nbuffer
 Vdp    drain_p 0 {vdd-0.6}
 Vdn    drain_n 0 0.6
-XLP    drain_p pbias vload vload sg13_lv_pmos w=4u l=1u ng=1 m=56
+XLP    drain_p pbias vload vload sg13_lv_pmos w=4u l=1u ng=1 m=54
 XLB    drain_b nbuffer 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=4
 Vdb    drain_b 0 0.6
-XLN    drain_n nbias 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=14
+XLN    drain_n nbias 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=12
 
 * unit probes at |Vds| 0.6 V
 Vup    unit_p 0 {vdd-0.6}
@@ -51,8 +51,8 @@ Iacn   0 xbias.nranged dc 0 ac 1
 
 Vramp  vramp 0 dc 0 pwl(0 0 10u {vdd})
 Xramp  vramp 0 vramp 0 0 pbias_ramp nbias_ramp nbuffer_ramp bias
-XLPR   drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=4u l=1u ng=1 m=58
-XLNR   drain_n  nbias_ramp 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=14
+XLPR   drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=4u l=1u ng=1 m=56
+XLNR   drain_n  nbias_ramp 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=12
 Vdpr   drain_pr 0 {vdd-0.6}
 Vupr   unit_pr 0 {vdd-0.6}
 XUPR   unit_pr pbias_ramp vramp vramp sg13_lv_pmos w=4u l=1u ng=1 m=1

@@ -26,8 +26,8 @@ Rrange0 range0_drive range0 1k
 Xbias  vdd 0 vdd range1 range0 pbias nbias pbuffer bias
 Vdp    drain_p 0 {vdd-0.6}
 Vdn    drain_n 0 0.6
-XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=16
-XLN    drain_n nbias 0   0   sg13_lv_nmos w=2u l=1u ng=1 m=14
+XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=14
+XLN    drain_n nbias 0   0   sg13_lv_nmos w=2u l=1u ng=1 m=12
 
 * ----------------------------------------------------------------------------
 * Tail, held by a source that stands in for the ring

@@ -17,9 +17,10 @@ C {ipin.sym} -700 -160 0 0 {name=p7 lab=dn}
 C {ipin.sym} -700 -120 0 0 {name=p8 lab=dnb}
 C {iopin.sym} -700 -80 0 1 {name=p9 lab=tail}
 T {UP half} -40 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
-T {Pump mirror ratio: 14 P units, so I_cp sits near 0.3 of the
-tail current. The sink (M10, M11) copies 14 units too} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+T {Pump mirror ratio: 12 P units, so I_cp sits near 0.26 of the
+tail current and beta near lock stays under 0.42 at ff. The sink
+(M10, M11) copies 12 units too} -40 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ps}
@@ -73,14 +74,14 @@ C {lab_pin.sym} 920 270 0 1 {name=l33 lab=nc}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=dn}
 C {lab_pin.sym} 920 330 0 1 {name=l35 lab=dump}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=32u ng=4 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=32u ng=4 m=12 model=sg13_lv_nmos spiceprefix=X}
 T {cascode on nbias, wide so that ns stays near 0.15 V} 1160 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=nc}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=ns}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=1u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
-T {14 sink units, gate from the replica loop} 1460 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=1u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {12 sink units, gate from the replica loop} 1460 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 270 0 1 {name=l41 lab=ns}
 C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=vss}
