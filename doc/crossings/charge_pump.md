@@ -2,9 +2,11 @@
 
 ## 1. Design
 
-The pump steers two always-on halves of 14 units each between `tail` and a dump node. UP is 14 P units (8u/2u) on `pbias`. DN is 14 cascoded N sink units whose gate comes from a replica loop: one P unit, with its drain held at the drain voltage of the UP units, feeds one cascode unit and one sink unit, so that DN copies a P unit under the same conditions as UP, including the knee near a tail of 0.85 V. A level shift of two matched PMOS devices from `dump` holds the replica drain there. The dump node is held at `tail` by a follower of 22 N units on `nbias`, which carries at least 1.08 times the pump current at every corner and range except ss, -40 C with best-case passives, and by a 0.94 pF capacitor. Both `pbias` and `nbias` come from the `bias` block, so every current of the pump follows `range`. The cell has 23 devices against a budget of 24.
+The pump steers two always-on halves of 12 units each between `tail` and a dump node. UP is 12 P units (8u/2u) on `pbias`. DN is 12 cascoded N sink units whose gate comes from a replica loop: one P unit, with its drain held at the drain voltage of the UP units, feeds one cascode unit and one sink unit, so that DN copies a P unit under the same conditions as UP, including the knee near a tail of 0.85 V. A level shift of two matched PMOS devices from `dump` holds the replica drain there. The dump node is held at `tail` by a follower of 22 N units on `nbias`, which carries at least 1.08 times the pump current at every corner and range except ss, -40 C with best-case passives, and by a 0.94 pF capacitor. Both `pbias` and `nbias` come from the `bias` block, so every current of the pump follows `range`. The cell has 23 devices against a budget of 24.
 
 ## 2. Method
+
+The tables of section 3 come from `make crossings` on the 14-unit pump and on the bench before its operating points converged without ngspice's transient start. The 12-unit pump was run at ss_cold_bcs, -40 C (least follower ratio 1.032) and ff_hot_wcs, 125 C (mismatch 3.23%) only, by `signoff sim bench/crossings.toml charge_pump` at those points.
 
 Every figure below comes from the `charge_pump` bench on the schematic netlist with estimated wire loads. Nothing is extracted. The bench drives the pump from the `bias` block at each of the four ranges and holds `tail` at 0.5 to 0.85 V in steps of 50 mV. Mismatch is the net current into `tail` with both halves on, over the mean of UP and DN read alone. The tail current is that of the `current_dac` at code 512 on the same bias lines and a tail of 0.7 V. The reset charge is the charge into a ring-like load over one reference cycle, with the `pfd` driven by aligned clocks at range 1. The crossings are the corners of `bench/crossings.toml` (ss and ff at 1.14 V, -40 C and 125 C, with both passive corners).
 

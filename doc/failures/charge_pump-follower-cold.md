@@ -26,3 +26,7 @@ Attempt 1 meets the ratio without more current. In that run the two transients o
 Not met in the product. Attempt 1 is the candidate, and it was not adopted, because the pump is in the loop and the `loop` bench at tt, ss and ff, the `charge_pump` bench at the CI corners and the crossings could not be run on it. The cell keeps the 40u pair.
 
 Attempt 1 above and attempt 4 of the note on the pump's mismatch at ff, 125 C (section 3) were also run together, in the same kind of single run: the follower ratio is then 1.020 at ss_cold_bcs, the mismatch 2.56% at ff_hot_wcs, and at tt the mismatch is 1.43%, the follower ratio 1.27, the reset charge +0.46 fC and the power 391.6 uW. Neither the `loop` bench nor any `signoff sim` run was made on that cell.
+
+## 5. Fix
+
+The pump now has 12 units in place of 14, so that its gain near lock keeps the loop's bandwidth under 12.5 MHz at ff (note "Model: bandwidth at ff above its limit"). The follower is unchanged and carries the smaller pump current with room. At ss, -40 C, 1.14 V with best-case passives the least follower to pump ratio is 1.032 (range 3), with 1.316, 1.259 and 1.108 in ranges 0 to 2 (`signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs --at temp=-40`, schematic, on the pump bench's converged operating points). At tt it is 1.389 and the pump draws 366.6 uW (`signoff sim signoff/ovesta.toml charge_pump --corner tt`). The 40u pair stays.

@@ -29,3 +29,7 @@ Attempts 1 to 3 did not move the mismatch, so the switches are not the cause. At
 Not met in the product. Attempt 4 is the candidate fix. It was not adopted, because the pump is in the loop and the `loop` bench at tt, ss and ff, the `charge_pump` bench at the CI corners and the crossings had not been run on it. It also changes the line of M11 that the pump mirror fault patches, so that patch must be remade with it.
 
 Attempt 4 above and attempt 1 of the note on the cold dump follower (section 3) were also run together, in the same kind of single run: the follower ratio is then 1.020 at ss_cold_bcs, the mismatch 2.56% at ff_hot_wcs, and at tt the mismatch is 1.43%, the follower ratio 1.27, the reset charge +0.46 fC and the power 391.6 uW. Neither the `loop` bench nor any `signoff sim` run was made on that cell.
+
+## 5. Twelve pump units
+
+With 12 pump units in place of 14 the mismatch at ff, 125 C, 1.14 V with worst-case passives is 3.23% in range 0 (`signoff sim bench/crossings.toml charge_pump --corner ff_hot_wcs --at temp=125`, schematic, converged operating points). The same run on the 14-unit cell gave 3.24%, so the 3.12% of section 1 came from an earlier form of the bench. Attempt 4 remains the candidate, and it changes the line of M11 that the pump-mirror fault patches.

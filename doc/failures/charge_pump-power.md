@@ -24,3 +24,7 @@ Attempt 1 is the least current that keeps the follower at the pump's current at 
 ## 4. Conclusion
 
 Out of reach. The best figure with the follower at least at the pump current is 0.350 mW (attempt 1), and it fails the follower at ss, -40 C, 1.14 V with best-case passives (the note on the cold dump follower, section 3). The cell keeps 22 units.
+
+## 5. Twelve pump units
+
+With 12 pump units in place of 14 (note "Model: bandwidth at ff above its limit") the pump and its follower draw 366.6 uW at tt (`signoff sim signoff/ovesta.toml charge_pump --corner tt`, schematic), still 22% over the budget. The follower keeps its 22 units, which the cold crossing needs (note on the cold dump follower, section 5).
