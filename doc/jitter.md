@@ -28,24 +28,28 @@ delta-sigma's fraction is a uniform error of one DAC LSB, shaped by
 first-order noise shaping.
 
 The buffers, the divider and the PFD add timing noise to their edges. The
-same transient also carries the kit buffer on `div` and the PFD and sampler
-as its load, and a second short transient drives the kit buffer on `ref`,
-the PFD and the sampler from clock sources of 1 kOhm with 50 ps edges, with
-`div` late by the sampler's threshold, and the PFD driving the pump on the
-bias block's lines. In each block the edge is timed from the input crossing
-that starts it to its output crossing. Every net that drives a gate in that
-window is a timed node. A charge q on the node during its ramp moves its
-crossing by q / I, where I is the current that charges it. The block is then
-held with every switching gate net at its voltage at the node's crossing, and
-an operating point gives I while `.noise` gives the current noise into the
-node, fitted as a white level W and a flicker coefficient K. Over a ramp of
-length w (1.25 times its 10 to 50% time) the edge takes a white variance of
-W w / 2 / I² and a flicker density of (w / I)² K / f. Nets that drive no gate
-(the middle of a stack) are left free, so that their devices' noise reaches
-the node above them. The PFD's reset net is left out, because the reset ends
-UP and DN together and its timing moves no net charge. Every other net that
-switches in the window is counted as if it were on the edge's path, so the
-figure is an upper bound.
+output buffers' edges are timed in the same transient. The divider, with the
+kit buffer on `div` and the PFD and sampler as its load, is run again over
+the transient's last two reference periods from the recorded `clk_div`,
+because those loads would add 14% to the long transient. The divider also
+stays in the long transient as the load of its buffer. A second short
+transient drives the kit buffer on `ref`, the PFD and the sampler from clock
+sources of 1 kOhm with 50 ps edges, with `div` late by the sampler's
+threshold, and the PFD driving the pump on the bias block's lines. In each
+block the edge is timed from the input crossing that starts it to its output
+crossing. Every net that drives a gate in that window is a timed node. A
+charge q on the node during its ramp moves its crossing by q / I, where I is
+the current that charges it. The block is then held with every switching
+gate net at its voltage at the node's crossing, and an operating point gives
+I while `.noise` gives the current noise into the node, fitted as a white
+level W and a flicker coefficient K. Over a ramp of length w (1.25 times its
+10 to 50% time) the edge takes a white variance of W w / 2 / I² and a
+flicker density of (w / I)² K / f. Nets that drive no gate (the middle of a
+stack) are left free, so that their devices' noise reaches the node above
+them. The PFD's reset net is left out, because the reset ends UP and DN
+together and its timing moves no net charge. Every other net that switches
+in the window is counted as if it were on the edge's path, so the figure is
+an upper bound.
 
 The sampler's input noise is the differential current noise into its two
 integrating nodes, held at the middle of the integration window (from the
@@ -88,7 +92,7 @@ other block schematic), with the design target of each group.
 | Tail, pump | 0.18 | |
 | Output buffer to `clk_out` | 0.12 | 1 (pump, PFD, divider and buffers) |
 | Output buffer to the divider | 0.11 | |
-| Divider | 0.13 | |
+| Divider | 0.14 | |
 | Kit buffers on `ref` and `div` | 0.07 | |
 | PFD | 0.08 | |
 | Sampler input | 0.02 | |
@@ -155,9 +159,9 @@ the same run, with the timed nodes.
 | Block | White noise of one edge (fs rms) | Timed nodes |
 |---|---|---|
 | Output buffer to `clk_out` | 191 | `x`, `y1`, `y2`, `clk_out` |
-| Output buffer to the divider | 190 | `x`, `y1`, `y2`, `clk_div` |
-| Divider | 276 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
-| Kit buffers on `ref` and `div` | 138 | both inner nets, `ref`, `div` |
+| Output buffer to the divider | 191 | `x`, `y1`, `y2`, `clk_div` |
+| Divider | 280 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
+| Kit buffers on `ref` and `div` | 139 | both inner nets, `ref`, `div` |
 | PFD | 188 | both flip-flops' nets but the reset, `up`, `upb`, `dn`, `dnb` |
 | Sampler input | 63 | integration window 57 ps, 530 uS from `div` slewing at 11.2 mV/ps |
 
@@ -171,6 +175,14 @@ one operating point. When band, code and range are not given it finds them
 from eight short ring runs, which brought the bench at ff to 257 s (before
 the range steps were widened). It stops if the ring's frequency there is more
 than 10% from the output frequency that the loop parameters name.
+
+The sensitivity's dc value, and with it the ring's flicker term, is not
+settled in the start or the kick spacing of its transient. Starting `tail`
+at the preset's level instead of 0.75 V gave a total of 5.93 ps, and a
+refit that keeps the edges up to three periods after each kick gave
+5.70 ps, against 6.07 ps. The runs are listed in the note "Model bench over
+its time" (section 3). The total therefore carries a method uncertainty of
+several tenths of a picosecond.
 
 The estimate is made at tt alone. The jitter rows are read there, and the
 ss and ff corners, with the pump-mirror fault's reruns, take only the block

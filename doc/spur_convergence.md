@@ -44,7 +44,9 @@ cycles because nothing settles after the ring's start.
 The three benches ran at tt, ss and ff through the per-corner targets of
 `make spur-convergence` (`make build/transistor_runs/BENCH.CORNER.log`, which
 runs `signoff sim bench/transistors.toml BENCH --corner CORNER`), extracted
-ring, other blocks schematic. The floor runs were made before the preset
+ring, other blocks schematic. Every run was made with the charge pump of 14
+units, before it was cut to 12, so the figures must be taken again on the
+present pump. The floor runs were made before the preset
 took its fraction, which leaves the floor deck unchanged, because that deck
 holds the DAC at the rounded preset code and runs no logic.
 

@@ -41,7 +41,7 @@ first harmonic.
 
 The `ring_step` bench of `bench/transistors.toml` shows the first part
 (`signoff sim bench/transistors.toml ring_step --corner C`, extracted ring,
-other blocks schematic). It takes the preset as the bench took it at 20 ps,
+other blocks schematic, with the 14-unit pump). It takes the preset as the bench took it at 20 ps,
 then runs the preset's ring with the PFD resetting every cycle at several
 steps, and the whole loop deck with the pump idle and the DAC frozen. The
 table gives the frequencies in MHz at the preset code, where the DAC LSB is
@@ -96,7 +96,8 @@ floor run completed at -105.72 dBc. The figures and times are in
 Each attempt ran the `loop` and `loop_halved` benches at tt, ss and ff,
 with the extracted ring and every other block on its schematic, through
 their make targets (`make build/transistor_runs/BENCH.CORNER.log`, which
-runs `signoff sim bench/transistors.toml BENCH --corner CORNER`). The table
+runs `signoff sim bench/transistors.toml BENCH --corner CORNER`), all with
+the charge pump of 14 units that preceded the present 12. The table
 gives the spur of each pair and its change. The mean phase error is that of
 the lock window, and a lock of 1 means that both runs were locked.
 
