@@ -115,3 +115,30 @@ truncation error's 12 to 14 ps steps, and the preset's ring runs cost about
 a fifth more. The tt bench of attempt 2 in the note, which differed only in
 its integer preset, took 939 s at a load average of about 6, so the margin
 depends on the machine's load, as the CI runs have shown.
+
+## 4. The loop bench on the 12-unit pump
+
+The `loop` bench ran once more at each corner on the present charge pump of
+12 units (`signoff sim bench/transistors.toml loop --corner CORNER`,
+extracted ring, other blocks schematic, load average about 5). The table
+gives its lock window and time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code of lock from the preset | 508.14 | 541.26 | 501.44 |
+| Final code | 509 | 541 | 501 |
+| Locked | 1 | 1 | 1 |
+| Mean phase error (ps) | 0.657 | 0.858 | 0.747 |
+| Deviation (ps) | 1.408 | 2.650 | 2.714 |
+| Reversals of `early` | 28 | 12 | 8 |
+| Code move (LSB) | 0 | 0 | 0 |
+| Reference spur (dBc) | -58.89 | -56.32 | -50.83 |
+| Model against transistors (%) | 1.82 | 2.39 | 5.88 |
+| Preset CPU (s) | 178 | 193 | 188 |
+| Closed loop CPU a cycle (s) | 6.08 | 5.27 | 6.84 |
+| User and system (s) | 708 | 653 | 782 |
+| Wall (min:s) | 11:51 | 10:57 | 13:05 |
+
+The loop locks at every corner, and the spur is 2 to 14 dB higher than with
+the 14-unit pump. The spur's convergence and floor have not been taken
+again on this pump.
