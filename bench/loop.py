@@ -22,29 +22,31 @@ from waveform import (MeasurementError, average_power, frequency, read_wrdata,  
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 
-REFERENCE_HZ  = 125e6
-RATIO         = 8
-GAIN_K        = 5
-LAG           = 1e-9
-LOOP_CYCLES   = 84
-STEP          = 20e-12
-BAND_BITS     = 5
-MIDDLE_BAND   = 16
-MIDDLE_CODE   = 512
-SLOPE_SPAN    = 128
-BAND_STEP     = 0.0143
-RING_STOP     = 30e-9
-RING_SETTLE   = 12e-9
-PRESET_STOP   = 40e-9
-PRESET_SETTLE = 20e-9
-FIRST_EDGE_BY = 12e-9
-PROBE_EDGE    = 10.5e-9
-LOCK_WINDOW   = 32
-STEP_CYCLES   = 32
-PEAK_CYCLES   = 8
-FLOOR_CYCLES  = 40
+REFERENCE_HZ   = 125e6
+RATIO          = 8
+GAIN_K         = 5
+LAG            = 1e-9
+LOOP_CYCLES    = 84
+STEP           = 10e-12
+TRTOL          = 7
+BAND_BITS      = 5
+MIDDLE_BAND    = 16
+MIDDLE_CODE    = 512
+SLOPE_SPAN     = 128
+BAND_STEP      = 0.0143
+RING_STOP      = 30e-9
+RING_SETTLE    = 12e-9
+PRESET_STOP    = 40e-9
+PRESET_SETTLE  = 20e-9
+FIRST_EDGE_BY  = 12e-9
+PROBE_EDGE     = 10.5e-9
+LOCK_WINDOW    = 32
+STEP_CYCLES    = 32
+PEAK_CYCLES    = 8
+FLOOR_CYCLES   = 40
+FRACTION_STEPS = 256
 
-BAND_LINES    = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
+BAND_LINES     = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
 
 
 class BenchError(Exception):
@@ -103,7 +105,7 @@ def deck_head(place, title):
     ])
 
 
-def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop=RING_STOP):
+def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trtol=TRTOL, stop=RING_STOP):
     """The oscillator at a fixed band and code, with tail and the pump's dump
     node starting at the given running level. With detectors, the PFD is fed
     div on both inputs and drives the pump, so the pump sees the reset pulse
@@ -133,7 +135,7 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop
     lines += [
         ring_kick("xosc"),
         tail_start("xosc", tail),
-        ".option method=trap",
+        f".option method=trap trtol={trtol:g}",
         ".control",
         "save v(clk_out) v(xosc.tail)",
         f"tran {step:g} {stop:g} 0 {step:g}",
@@ -146,11 +148,15 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, stop
 
 
 class Mode:
-    """Time step of the closed-loop deck and whether the loop is closed.
-    The floor deck holds the pump idle and freezes the DAC at the preset
-    code, so only the simulation is left in the spur record."""
+    """Time step of every deck of the bench, the preset's ring runs among
+    them, and whether the loop is closed. The ring's period carries an
+    integration error that grows as the square of the step, so a preset
+    taken at one step and a loop run at another start the integral path
+    LSBs from its lock. The floor deck holds the pump idle and freezes the
+    DAC at the preset code, so only the simulation is left in the spur
+    record."""
 
-    def __init__(self, name, step=STEP, trtol=7, closed=True):
+    def __init__(self, name, step=STEP, trtol=TRTOL, closed=True):
         self.name = name
         self.step = step
         self.trtol = trtol
@@ -159,7 +165,7 @@ class Mode:
 
 MODES = {
     "normal": Mode("normal"),
-    "halved": Mode("halved", step=STEP / 2, trtol=3.5),
+    "halved": Mode("halved", step=STEP / 2, trtol=TRTOL / 2),
     "floor":  Mode("floor", closed=False),
 }
 
@@ -192,7 +198,8 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
         tail_start("xcore.xosc", tail),
         divider_start("xcore.xosc.xdivider", "xcore.div_raw"),
         pfd_start("xcore.xpfd"),
-        f".option method=trap trtol={mode.trtol:g}",
+        "* rshunt mends the floor deck's collapse of the time step at a ref edge at ss",
+        f".option method=trap trtol={mode.trtol:g} rshunt=1e12",
         ".control",
         f"save {' '.join(LOOP_VECTORS)} " + analog,
         f"tran {mode.step:g} {stop:.6e} 0 {mode.step:g}",
@@ -328,8 +335,9 @@ class RingRuns:
     because a start a few millivolts off kicks the filtered pbias line and
     moves the frequency by about an LSB for microseconds."""
 
-    def __init__(self, place):
+    def __init__(self, place, mode):
         self.place = place
+        self.mode = mode
         self.runs = {}
         self.tail = measure.TAIL_GUESS
 
@@ -338,7 +346,8 @@ class RingRuns:
         if key not in self.runs:
             tail = self.tail if start is None else start
             name = f"ring_r{setting}_b{band}_c{code}"
-            self.runs[key] = ring_frequency(self.place, name, ring_deck(self.place, setting, band, code, tail))
+            deck = ring_deck(self.place, setting, band, code, tail, step=self.mode.step, trtol=self.mode.trtol)
+            self.runs[key] = ring_frequency(self.place, name, deck)
             self.tail = self.runs[key][1]
             print(f"ring range {setting} band {band} code {code}: {self.runs[key][0] / 1e6:.3f} MHz, "
                   f"tail {self.tail:.4f} V", file=sys.stderr)
@@ -421,7 +430,7 @@ def model_parameters(place, setting, idle, code, tail, latency):
                                     (high[1] - low[1]) / codes, latency, widths)
 
 
-def preset(place):
+def preset(place, mode):
     """Range and band as calibration picks them, from idle-pump ring runs at
     mid-code, then the code of lock from a second idle run SLOPE_SPAN codes
     towards the target and one longer run with the PFD resetting every cycle
@@ -429,7 +438,7 @@ def preset(place):
     if not measure.has_range(place):
         raise BenchError("the bias has no range input")
     target = RATIO * REFERENCE_HZ
-    runs = RingRuns(place)
+    runs = RingRuns(place, mode)
 
     # range and band at mid-code
     setting = nearest_range(lambda value: runs(value, MIDDLE_BAND, MIDDLE_CODE)[0], target)
@@ -449,7 +458,9 @@ def preset(place):
     # the pump sees the reset pulse of every cycle, as in lock
     detector_hz, detector_tail = ring_frequency(
         place, "preset_detectors",
-        ring_deck(place, setting, band, code, tail, detectors=True, stop=PRESET_STOP), settle=PRESET_SETTLE)
+        ring_deck(place, setting, band, code, tail, detectors=True, step=mode.step, trtol=mode.trtol,
+                  stop=PRESET_STOP),
+        settle=PRESET_SETTLE)
     idle_hz = middle_hz + (code - MIDDLE_CODE) * lsb_hz
     _, shift = reset_corrected_code(idle_code, idle_hz, detector_hz, lsb_hz)
     lock_code = settled_code(code, detector_hz, target, lsb_hz)
@@ -472,10 +483,10 @@ def preset(place):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def compile_logic(place, setting, band, code):
+def compile_logic(place, setting, band, code, fraction=0):
     vvp = os.path.join(place["dir"], "pll_control_cosim.vvp")
     parameters = {"PRESET_RANGE": setting, "PRESET_BAND": band, "PRESET_CODE": code,
-                  "GEAR_K": GAIN_K, "RATIO": RATIO}
+                  "PRESET_FRACTION": fraction, "GEAR_K": GAIN_K, "RATIO": RATIO}
     command = ["iverilog", "-g2012", "-s", "pll_control_cosim", "-o", vvp]
     for name, value in parameters.items():
         command += ["-P", f"pll_control_cosim.{name}={value}"]
@@ -488,6 +499,17 @@ def compile_logic(place, setting, band, code):
     if build.returncode != 0:
         raise BenchError(f"pll_control's RTL did not compile: {build.stderr.strip()[-600:]}")
     return vvp
+
+
+def preset_value(lock_code):
+    """DAC code and accumulator fraction nearest the code of lock. Both the
+    normal and the halved deck then start the same distance from their own
+    lock, which an integer preset rounds differently."""
+    steps = int(round(lock_code * FRACTION_STEPS))
+    code, fraction = divmod(steps, FRACTION_STEPS)
+    if code >= 1023:
+        return 1023, 0
+    return code, fraction
 
 
 def open_loop_edges(place, setting, band, code, tail, vvp, mode):
@@ -541,6 +563,12 @@ def tail_peak(time, tail, up, ref_edges, threshold, cycles=PEAK_CYCLES):
     return float(np.max(tail[inside]))
 
 
+def edge_steps(time, edges):
+    """Mean length of the time steps that hold the given crossings."""
+    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
+    return float(np.mean(time[index] - time[index - 1]))
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -548,12 +576,12 @@ def child_seconds():
 
 def closed_loop(place, cycles, mode):
     started = time.time()
-    params, setting, band, lock_code, tail = preset(place)
-    code = int(round(lock_code))
+    params, setting, band, lock_code, tail = preset(place, mode)
+    code, preset_fraction = preset_value(lock_code) if mode.closed else (int(round(lock_code)), 0)
     preset_seconds = time.time() - started
     preset_cpu = child_seconds()
 
-    vvp = compile_logic(place, setting, band, code)
+    vvp = compile_logic(place, setting, band, code, preset_fraction)
     open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp, mode)
     ref_delay = open_div - LAG - ref_path - SOURCE_EDGE / 2
     if ref_delay < 1e-9:
@@ -587,14 +615,18 @@ def closed_loop(place, cycles, mode):
     if len(record) and record[0] < window_start - 2 / (RATIO * REFERENCE_HZ):
         raise BenchError("the spur record reaches back before the lock window")
     spur, harmonic = spur_dbc(record, RATIO, LOCK_WINDOW)
+    edge_step = edge_steps(columns["time"], record)
+    inside = columns["time"] >= window_start
+    window_step = np.mean(np.diff(columns["time"][inside]))
     half_tone = tone_level(record, RATIO, 0.5, LOCK_WINDOW)
 
     if mode.closed:
-        mismatch = step_mismatch(params, result["errors"], code - lock_code)
+        mismatch = step_mismatch(params, result["errors"], code + preset_fraction / FRACTION_STEPS - lock_code)
         fraction = dsm_fraction(result["codes"][-LOCK_WINDOW:])
         fraction_tone = tone_level(record, RATIO, fraction, LOCK_WINDOW, search=1)
         peak = tail_peak(columns["time"], columns["tail"], columns["up"], ref_edges, threshold)
         print_figures(result)
+        print(f"preset_fraction = {preset_fraction}")
         print(f"lag_ps = {(open_div - ref_edges[0]) * 1e12:.1f}")
         print(f"first_error_ps = {result['errors'][0] * 1e12:.1f}")
         print(f"final_code = {result['codes'][-1]}")
@@ -607,6 +639,8 @@ def closed_loop(place, cycles, mode):
         print(f"tone_fraction_dbc = {fraction_tone:.2f}")
         print(f"step_mismatch_pct = {mismatch:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"window_step_ps = {window_step * 1e12:.2f}")
+    print(f"edge_step_ps = {edge_step * 1e12:.2f}")
     print(f"devices = {count_devices(place)}")
     print(f"preset_seconds = {preset_seconds:.0f}")
     print(f"preset_cpu_seconds = {preset_cpu:.0f}")

@@ -3,84 +3,142 @@
 ## 1. Design
 
 The `loop` bench reads the reference spur (`spur_dbc`) from the rising edges
-of `clk_out` over the last 32 of its 64 cycles, each edge interpolated
-linearly between time points. The reference's breakpoints restart the step
-pattern every cycle, so an error of the time step can repeat each cycle and
-land in the spur's bins. `make spur-convergence` shows whether the figure has
-converged, by running the same deck from the same preset three ways at each
-corner. Each is a bench of `bench/transistors.toml`, which includes
-`signoff/ovesta.toml` and triples its time-outs.
+of `clk_out` over the last 32 of its 84 cycles, each edge interpolated
+linearly between time points. `make spur-convergence` shows whether that
+figure has converged, by running the whole bench three ways at each corner,
+each as a bench of `bench/transistors.toml`, which includes
+`signoff/ovesta.toml` and triples its time-outs. Every run uses the
+extracted ring with the other blocks on their schematics.
 
 The table lists the three benches.
 
-| Bench | Command | Deck |
+| Bench | Command | Decks |
 |---|---|---|
-| `loop` | `python3 bench/loop.py` | the loop bench, 20 ps maximum step, `trtol` 7 |
-| `loop_halved` | `python3 bench/loop.py --mode halved` | the same deck with a 10 ps maximum step and `trtol` 3.5 |
-| `loop_floor` | `python3 bench/loop.py --mode floor` | the same deck with `pump_enable` low and the DAC lines held at the preset code, 40 cycles |
+| `loop` | `python3 bench/loop.py` | the loop bench, 10 ps maximum step |
+| `loop_halved` | `python3 bench/loop.py --mode halved` | the same bench with a 5 ps maximum step in every deck, the preset's ring runs included |
+| `loop_floor` | `python3 bench/loop.py --mode floor` | the same decks at 10 ps, with `pump_enable` low and the DAC lines held at the preset code for 40 cycles |
 
-Halving both the maximum step and the truncation tolerance halves the step
-at the edges, which the truncation error and not the maximum step sets in
-this deck. The spur is taken as converged where halving moves it by less
-than 1 dB. The floor deck keeps the reference, the breakpoints, the sampler
-and the extracted ring at the lock band, but nothing acts on `tail`, so its
-spur is what the simulation and the measurement give on their own. It runs
-40 cycles because nothing settles after the ring's start.
+The closed-loop deck contains XSPICE bridges and `d_cosim`, so ngspice
+reduces its `trtol` to 1 whatever the deck sets, and the `trtol` of 7 (3.5
+when halved) acts on the ring decks and the floor deck alone. At a 10 ps
+maximum the closed loop steps at its maximum over most of the cycle, and
+exactly at it where `clk_out` crosses mid-supply at tt and ss, so halving
+the maximum halves the step at the edges. The spur is taken as converged
+where halving moves it by less than 1 dB and both runs lock.
 
-The target runs `signoff sim bench/transistors.toml BENCH --corner C` for each
-bench and corner, and prints a table of the spur, the halved spur, their
-difference and the floor.
+The ring's period carries an integration error that grows as the square of
+the step, about 0.2 MHz (0.5 LSB) at 10 ps. The preset therefore runs its
+ring decks at the bench's own step, and the integral path starts at the
+preset's code of lock with its fraction (`preset_fraction`, in 1/256 LSB),
+so that each run starts as far from its own lock as the other. The note
+"Loop equilibrium moved with the time step" gives the cause and the earlier
+attempts.
+
+The floor deck keeps the reference, the breakpoints, the sampler and the
+extracted ring at the lock band, but nothing acts on `tail`, so its spur is
+what the simulation and the measurement give on their own. It runs 40
+cycles because nothing settles after the ring's start.
 
 ## 2. Results
 
-The three benches ran at tt and ff. At tt the `loop` figure is the loop
-bench's own run (`signoff sim bench/transistors.toml loop --corner tt`). At
-ff it is read from the first 64 cycles of the 128-cycle run of the same deck
-(`signoff sim bench/transistors.toml loop_transistors --corner ff`, read with
-`python3 bench/lock_report.py --loop --vdd 1.26 --cycles 64`), because the
-deck's steps do not depend on its stop time; at tt that reading matches the
-bench's own run to the last digit printed. Every figure comes from the
-extracted ring with the other blocks on their schematics.
+The three benches ran at tt, ss and ff through the per-corner targets of
+`make spur-convergence` (`make build/transistor_runs/BENCH.CORNER.log`, which
+runs `signoff sim bench/transistors.toml BENCH --corner CORNER`), extracted
+ring, other blocks schematic. Every run was made with the charge pump of 14
+units, before it was cut to 12, so the figures must be taken again on the
+present pump. The floor runs were made before the preset
+took its fraction, which leaves the floor deck unchanged, because that deck
+holds the DAC at the rounded preset code and runs no logic.
 
-The table gives the spur and the loop's state over the lock window.
+The table gives the spur of each bench and corner, and whether the normal
+and halved runs were locked.
 
-| Figure | tt `loop` | tt `loop_halved` | tt `loop_floor` | ff `loop` | ff `loop_halved` | ff `loop_floor` |
+| Corner | Spur (dBc) | Halved (dBc) | Change (dB) | Floor (dBc) | Locked, normal and halved |
+|---|---|---|---|---|---|
+| tt | -67.62 | -67.32 | +0.30 | -103.63 | 1, 1 |
+| ss | -70.57 | -70.51 | +0.06 | -105.72 | 1, 1 |
+| ff | -52.99 | -52.57 | +0.42 | -101.55 | 1, 1 |
+
+Halving the step moves the spur by less than 1 dB at every corner, and both
+runs lock, so the figure has converged by the plan's rule. The floor lies
+35 to 49 dB below the closed-loop spur. The next table gives the lock window
+of each closed-loop run. The step is the mean time step over the lock
+window and over the steps that hold the rising edges of `clk_out` in the
+spur record.
+
+| Figure | tt | tt halved | ss | ss halved | ff | ff halved |
 |---|---|---|---|---|---|---|
-| Reference spur (dBc) | -61.84 | -49.97 | -90.56 | -53.30 | -48.52 | -78.89 |
-| Harmonic of the reference | 1 | 1 | 2 | 1 | 1 | 2 |
-| Locked | 1 | 0 | | 1 | 1 | |
-| Mean phase error over cycles 33 to 64 (ps) | -1.585 | -9.446 | | 0.329 | -2.870 | |
-| Deviation (ps) | 4.411 | 6.117 | | 3.084 | 6.728 | |
-| Reversals of `early` | 8 | 0 | | 8 | 8 | |
-| Final code | 509 | 509 | 510 (held) | 502 | 501 | 502 (held) |
-| Model against transistors (%) | 4.44 | 7.52 | | 6.82 | 9.22 | |
-| Closed-loop CPU time a cycle (s) | 9.91 | 10.65 | 6.06 | 12.16 | 11.81 | 6.65 |
+| Code of lock from the preset | 507.97 | 507.59 | 540.74 | 540.22 | 501.53 | 501.17 |
+| Final code | 509 | 508 | 541 | 541 | 501 | 500 |
+| Mean phase error (ps) | 0.554 | 0.865 | 0.719 | 0.939 | 0.488 | 0.420 |
+| Deviation (ps) | 1.744 | 3.359 | 1.647 | 0.782 | 3.577 | 2.011 |
+| Reversals of `early` | 17 | 5 | 13 | 21 | 18 | 15 |
+| Code move (LSB) | 1 | 0 | 0 | 1 | -1 | -1 |
+| Harmonic of the spur | 1 | 1 | 2 | 2 | 1 | 1 |
+| Model against transistors (%) | 2.78 | 2.80 | 1.56 | 1.60 | 6.25 | 6.14 |
+| Step over the lock window (ps) | 9.41 | 4.96 | 9.81 | 4.96 | 8.95 | 4.96 |
+| Step at the `clk_out` edges (ps) | 10.00 | 5.00 | 10.00 | 5.00 | 8.10 | 5.00 |
 
-Halving the step moved the spur by 11.87 dB at tt and 4.78 dB at ff, so
-neither figure has converged by the 1 dB rule, although all four meet the
--35 dBc row. The halved runs settle along different paths. Their phase
-error lies 3 to 8 ps below the normal runs' once the lag has decayed, and at
-tt the halved loop is not locked after 64 cycles, because `early` stays high
-over the whole window while the code walks down. The spur sits at the
-reference's first harmonic in every closed-loop run, so its change follows
-the loop's trajectory and not the timing of the edges alone. The floor lies
-29 dB (tt) and 25 dB (ff) under the closed-loop figures. The halved runs
-cost about the same CPU time a cycle as the normal ones.
+The mean phase errors of each pair lie within 0.4 ps of each other, where
+they differed by 3 to 10 ps with the 20 ps deck. At ff the truncation error
+cuts the step at the output edges to 8.10 ps in the normal run, so halving
+the maximum gives 0.62 of that step there rather than a half. The spur at ss
+is still falling at the end of the run, from -66.86 dBc over cycles 41 to 72
+to -70.57 dBc over cycles 53 to 84 (`python3 bench/lock_report.py --loop
+--vdd 1.14 --cycles 72` on the run's `loop.txt`), as the integral path
+unwinds the lag's wind-up. Both ss runs unwind alike from the fractional
+preset, so the bench keeps its 84 cycles. With the record cut at 72
+cycles the ss pair differs by 2.26 dB.
 
-The static phase error of the transistor loop therefore depends on the time
-step by several picoseconds, which is of the size of the lock rule's 10 ps,
-and the lock verdict at 64 cycles depends on it as well.
+## 3. Time
 
-## 4. ss on the 84-cycle deck
+The table gives the time of each run from GNU `time` in the make target,
+with a load average of 4 to 7 on 8 cores shared with other work. The
+closed-loop CPU time a cycle is the bench's own `cycle_cpu_seconds`.
 
-The ss corner was run later, with the bench at 84 cycles
-(`make build/transistor_runs/loop.ss.log build/transistor_runs/loop_halved.ss.log
-build/transistor_runs/loop_floor.ss.log`, the targets of
-`make spur-convergence`, extracted ring, other blocks schematic). The normal
-deck was locked with -60.45 dBc, a mean phase error of -2.31 ps and 6
-reversals of `early`, as in the CI run. The halved deck read -49.10 dBc,
-11.35 dB higher, and was not locked (mean -12.22 ps, no reversal in its lock
-window). The floor run stopped at 163.6 ns, when ngspice found its time step
-too small at the band lines' sources (`vband2#branch`), so ss has no floor.
-The spur has not converged at any of the three corners, and the list keeps
-it as `spur_convergence`.
+| Bench | Corner | Preset CPU (s) | Closed loop CPU a cycle (s) | User and system (s) | Wall (min:s) |
+|---|---|---|---|---|---|
+| `loop` | tt | 181 | 7.63 | 841 | 14:09 |
+| `loop` | ss | 191 | 6.63 | 767 | 12:55 |
+| `loop` | ff | 176 | 7.90 | 859 | 14:23 |
+| `loop_halved` | tt | 273 | 11.09 | 1232 | 20:37 |
+| `loop_halved` | ss | 330 | 11.80 | 1350 | 22:42 |
+| `loop_halved` | ff | 247 | 10.71 | 1173 | 19:37 |
+| `loop_floor` | tt | 178 | 7.61 | 500 | 8:22 |
+| `loop_floor` | ss | 204 | 6.96 | 501 | 8:27 |
+| `loop_floor` | ff | 199 | 7.01 | 494 | 8:18 |
+
+The `loop` bench fits 15 minutes a corner by 37 to 125 s on this machine.
+Its time is that of the 20 ps bench within the scatter of the load: the
+closed loop at 10 ps steps at its maximum, where the 20 ps deck took the
+truncation error's 12 to 14 ps steps, and the preset's ring runs cost about
+a fifth more. The tt bench of attempt 2 in the note, which differed only in
+its integer preset, took 939 s at a load average of about 6, so the margin
+depends on the machine's load, as the CI runs have shown.
+
+## 4. The loop bench on the 12-unit pump
+
+The `loop` bench ran once more at each corner on the present charge pump of
+12 units (`signoff sim bench/transistors.toml loop --corner CORNER`,
+extracted ring, other blocks schematic, load average about 5). The table
+gives its lock window and time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code of lock from the preset | 508.14 | 541.26 | 501.44 |
+| Final code | 509 | 541 | 501 |
+| Locked | 1 | 1 | 1 |
+| Mean phase error (ps) | 0.657 | 0.858 | 0.747 |
+| Deviation (ps) | 1.408 | 2.650 | 2.714 |
+| Reversals of `early` | 28 | 12 | 8 |
+| Code move (LSB) | 0 | 0 | 0 |
+| Reference spur (dBc) | -58.89 | -56.32 | -50.83 |
+| Model against transistors (%) | 1.82 | 2.39 | 5.88 |
+| Preset CPU (s) | 178 | 193 | 188 |
+| Closed loop CPU a cycle (s) | 6.08 | 5.27 | 6.84 |
+| User and system (s) | 708 | 653 | 782 |
+| Wall (min:s) | 11:51 | 10:57 | 13:05 |
+
+The loop locks at every corner, and the spur is 2 to 14 dB higher than with
+the 14-unit pump. The spur's convergence and floor have not been taken
+again on this pump.
