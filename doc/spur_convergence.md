@@ -140,5 +140,6 @@ gives its lock window and time.
 | Wall (min:s) | 11:51 | 10:57 | 13:05 |
 
 The loop locks at every corner, and the spur is 2 to 14 dB higher than with
-the 14-unit pump. The spur's convergence and floor have not been taken
-again on this pump.
+the 14-unit pump. The `loop_halved` bench was started at the three corners
+on this pump but stopped before its closed loop ended, so the spur's
+convergence and floor have not been taken again on it.
