@@ -170,8 +170,9 @@ step. The spur moves by less than 1 dB at ff only. At tt and ss it falls by
 1.18 and 2.46 dB on halving, so by the plan's rule the figure has not
 converged there, although both runs meet the -35 dBc row by more than
 20 dB and the floors lie 45 to 53 dB below them. With the weaker pump the
-lock window holds fewer reversals, and the spur over 32 cycles follows the
-phase of the bang-bang limit cycle and the delta-sigma's fraction in the
-window, which the two runs reach along slightly different paths. A longer
+lock window holds fewer reversals. The spur over 32 cycles probably
+follows the phase of the bang-bang limit cycle and the delta-sigma's
+fraction in the window, which the two runs reach along slightly different
+paths, but that cause has not been isolated. A longer
 record may average that out. It was not tried, because the bench has no
 time left for more cycles (`spur_convergence` in the open list).
