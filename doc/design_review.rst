@@ -469,9 +469,14 @@ and each has its line in ``signoff/pending``.
        source found.
      - ``tests/test_spur.py`` (classes ``Grid``, ``Tones`` and
        ``Fraction``, the grid case against an independent 8-point DFT);
-       ``make spur-convergence`` at tt, ss and ff, not converged (+11.87,
-       +11.35 and +4.78 dB; the ss floor run stopped on a time step too
-       small; ``doc/spur_convergence.md``, pending ``spur_convergence``);
+       ``make spur-convergence`` at tt, ss and ff on the 12-unit pump:
+       both runs lock at every corner within 0.5 ps of mean phase error,
+       the spur moves by -1.18, -2.46 and +0.95 dB and the floors are
+       -106.1, -101.1 and -103.8 dBc (pending ``spur_convergence`` for tt
+       and ss); the preset's ring runs now take the loop's own 10 ps step,
+       whose omission had moved the equilibrium by 3 to 10 ps
+       (``doc/failures/loop-spur-step.md``, ``bench/ring_step.py``,
+       ``doc/spur_convergence.md``);
        the source of the ff spur, the skew between the pump's UP and
        DN switches during each reset, in
        ``doc/failures/loop-spur-ff.md``, from copies of the ``loop`` decks at
@@ -486,9 +491,12 @@ and each has its line in ``signoff/pending``.
        sampler-to-PFD gap.
      - ``tests/test_integral.py`` (two cycles more latency reads 52.5%,
        twice the integral gain 103%); row ``integral_agreement`` at tt
-       (``settle`` bench, 23.06% in its own run, listed in
-       ``signoff/pending``); ``tests/test_model.py``
-       ``test_loop_settles_at_the_sampler_gap``.
+       (``settle`` bench, met at 8.5% in its own run on the 12-unit pump,
+       after the model took the gear step on the RTL's update and the
+       pump's measured net charge near lock,
+       ``doc/failures/settle-small-error-pull.md``); ``tests/test_model.py``
+       ``test_loop_settles_at_the_sampler_gap`` and class ``GearStep``
+       (against a register-level reference and ``pll_control`` in Icarus).
    * - 32
      - No known-answer test of the model's tail, decision and DAC noise
        transfers.
