@@ -42,19 +42,19 @@ The table gives the specification's rows.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.77 ps, deviation 1.7 ps | locked, mean -2.31 ps, deviation 4.8 ps | locked, mean 1.10 ps, deviation 2.2 ps | `loop` | schematic, extracted ring |
-| Power of the analog core (`power`) | at most 20 mW | 4.60 mW | tt only | tt only | `loop` | schematic, extracted ring; the control logic is in d_cosim and adds 1.78 mW in lock from the `flow` bench |
-| Reference spur (`reference_spur`) | at most -35 dBc | -70.3 dBc | -60.5 dBc | -54.2 dBc | `loop` | schematic, extracted ring |
-| Model agreement (`model_agreement`) | at most 20% | 4.8% | 2.1% | 6.8% | `loop` | model against schematic with extracted ring |
+| Lock on transistors (`lock_transistors`, `lock_transistors_typical`) | locked | locked, mean 0.66 ps, deviation 1.4 ps | locked, mean 0.86 ps, deviation 2.7 ps | locked, mean 0.75 ps, deviation 2.7 ps | `loop` | schematic, extracted ring |
+| Power of the analog core (`power`) | at most 20 mW | 4.56 mW | tt only | tt only | `loop` | schematic, extracted ring; the control logic is in d_cosim and adds 1.78 mW in lock from the `flow` bench |
+| Reference spur (`reference_spur`) | at most -35 dBc | -58.9 dBc | -56.3 dBc | -50.8 dBc | `loop` | schematic, extracted ring |
+| Model agreement (`model_agreement`) | at most 20% | 1.8% | 2.4% | 5.9% | `loop` | model against schematic with extracted ring |
 | Static phase error (`static_phase_error`) | at most 25 ps | 1.26 ps | 1.91 ps | 0.87 ps | `detector` | schematic |
 | Static phase error, 10 mismatch samples | at most 25 ps | 0.45 to 5.52 ps | | | `detector` | schematic |
 | Output range, low (`range_low`) | at most 750 MHz | 312 MHz | 241 MHz | 449 MHz | `ring` | extracted ring, schematic bias and DAC |
 | Output range, high (`range_high`) | at least 1000 MHz | 1662 MHz | 1251 MHz | 2281 MHz | `ring` | extracted ring, schematic bias and DAC |
 | Band overlap (`band_overlap`) | at least 5% | 33.3% | 30.0% | 37.3% | `ring` | extracted ring, schematic bias and DAC |
-| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 6.07 ps | tt only | tt only | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
-| Phase margin at the noiseless bang-bang gain (`phase_margin`) | at least 50 deg | 63.1 deg | 62.7 deg | 63.2 deg | `model` | model, extracted ring's measured gain |
-| Bandwidth at the noiseless bang-bang gain (`bandwidth`) | at most 12.5 MHz | 6.12 MHz | 5.56 MHz | 6.30 MHz | `model` | model, extracted ring's measured gain |
-| Lock time from preset codes (`lock_time`) | at most 3 us | 2.02 us | 1.88 us | 2.12 us | `model` | model, extracted ring's measured gain |
+| Integrated jitter, 10 kHz to 62.5 MHz (`jitter`) | at most 10 ps (stretch 8) | 4.60 ps | tt only | tt only | `model` | model estimate from simulated sensitivities and device noise, extracted ring |
+| Phase margin at the noiseless bang-bang gain (`phase_margin`) | at least 50 deg | 72.9 deg | 70.7 deg | 74.9 deg | `model` | model, extracted ring's measured gain and the pump's measured gain near lock |
+| Bandwidth at the noiseless bang-bang gain (`bandwidth`) | at most 12.5 MHz | 8.93 MHz | 7.74 MHz | 10.97 MHz | `model` | model, extracted ring's measured gain and the pump's measured gain near lock |
+| Lock time from preset codes (`lock_time`) | at most 3 us | 1.76 us | 1.92 us | 1.77 us | `model` | model, extracted ring's measured gain and the pump's measured gain near lock |
 | Logic bench (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown bits | 0 of 470 checks failed, 0 unknown bits over 11 output ports | | | `logic` | RTL in Icarus against a behavioural plant, with the C library's cases |
 | Routing violations (`flow_violations`) | 0 | 0 | | | `flow` | routed `pll_control` |
 | Setup slack, slow and fast corners, 5% derate (`setup_slack_slow`, `setup_slack_fast`) | at least 0 ns | | 0.216 ns (slow) | 1.441 ns (fast) | `flow` | routed `pll_control` with its extracted parasitics |
@@ -63,7 +63,7 @@ The table gives the specification's rows.
 Every row of the specification is met at tt, ss and ff. The `power` row
 judges the analog core alone, because the control logic runs in d_cosim in
 the `loop` bench. With the logic's 1.78 mW in lock from the flow's
-routed layout the whole core draws about 6.4 mW at tt.
+routed layout the whole core draws about 6.3 mW at tt.
 
 The project's own rows that are missed, each listed in `signoff/pending`
 with its note, are the following.
@@ -71,8 +71,7 @@ with its note, are the following.
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
 | `dac_min_step_mismatch` | at least 0.25 LSB in each of 10 samples | negative in 10 of 10 samples, worst -2.77 LSB | `current_dac` | schematic |
-| `integral_agreement` | at most 20%, tt | 23.06% | `settle` | model against a behavioural ring fitted to the extracted ring, other blocks schematic |
-| `lock_time_calibration` | at most 3 us | 3.19 us (tt), 3.08 us (ss), 3.08 us (ff) | `model` | model, extracted ring's measured gain |
+| `lock_time_calibration` | at most 3 us | 2.91 us (tt), 3.09 us (ss), 2.90 us (ff) | `model` | model, extracted ring's measured gain and the pump's measured gain near lock |
 
 The specification's `lock_time` is the lock from the preset codes with a
 1 ns phase error. The model takes the worst of four preset starts (1 ns lag
@@ -80,13 +79,14 @@ or lead, the code 1 LSB fast or slow) over lock codes within 0.5 LSB of the
 measured one, because the noiseless lock time swings by more than 1 us with
 the lock code's fraction, which the block runs fix to about 0.2 LSB. The
 stricter start from calibration's worst residual, which this figure used to
-include, is the own row `lock_time_calibration`, and it is missed at every
-corner (`doc/failures/model-lock-time-fraction.md`). The sampler-to-PFD gap
-(`detector_gap`) reads 4.97 ps at ss against 5 ps, met by less than the
-detector bench's resolution of about 0.2 ps. It read 5.22 ps before the
-bench's latch was started high and its searches cut, which changed the
-method and not the design, so the margin stays on the open list
-(`detector_gap_margin`). The open list also holds the design targets of the
+include, is the own row `lock_time_calibration`. It is missed at ss
+(3.09 us) and met at tt and ff by less than 0.1 us
+(`doc/failures/model-lock-time-fraction.md`). The sampler-to-PFD gap
+(`detector_gap`) reads -0.51 to +1.32 ps over the corners and -2.06 to
++1.39 ps at the temperature ends with the 12-unit pump, against 4.97 ps at
+ss before. The model bench's net-charge runs put the pump's zero at the
+lock tail 5 to 18 ps from the detector bench's zero, which that row does
+not see (`detector_zero_tail` in the open list). The open list also holds the design targets of the
 plan that are not met, each with its best figure, and the findings not yet
 covered. The four planted faults are the pump mirror, the sampler device and
 the wrapping accumulator in `signoff/ovesta.toml`, and the ring layout slip in
@@ -115,40 +115,57 @@ The closed loop starts from a preset taken from six or seven runs of the
 extracted ring at that corner (range from its neighbours, band from a guess
 and one-band steps, two runs at codes 512 and 512 ± 128, and one 40 ns run
 with the PFD resetting every cycle), with `pll_control` in d_cosim in its
-tracking state at gear 5 and the divided clock lagging by 1 ns at the
-detector inputs, and runs 84 reference cycles. It is locked when, over the
+tracking state at gear 5, its integral path at the preset's code of lock
+with its fraction, and the divided clock lagging by 1 ns at the detector
+inputs, and runs 84 reference cycles. Every deck of the bench, the preset's
+ring runs included, takes a 10 ps maximum step, because the ring's period
+carries an integration error that grows as the square of the step, and a
+preset taken at another step than the loop had started it LSBs from its
+own lock (`doc/failures/loop-spur-step.md`). The loop is locked when, over the
 last 32 cycles, the phase error deviates from its own mean by at most 10 ps,
 that mean is within 25 ps, `early` takes both values and the DAC code moves
 by at most 1 LSB net. The model agreement compares the first 32 cycles. At
-ss 64 cycles were too few, because the integral path winds up by about
-0.7 LSB during the 22 cycles of the lag and needs about 55 more to work it
-off (`doc/failures/loop-integral-slew-64-cycles.md`). At tt the loop started from range 2, band 12 and code 510 and ended on code 509, with 23 reversals of `early` in its lock window, and at ss, the slowest to settle, with 6. The
-first UP pulses raise `tail` to 0.828, 0.855 and 0.757 V at
-tt, ss and ff, and the pump and the DAC are benched up to 0.85 V, so ss is
-listed (`tail_peak_bench`). The 128-cycle form of the same deck is
-`make loop-transistors`, run once at each corner on this stage's preset
-(`doc/loop_transistors.md`). The lock transients in `doc/lock_transient.png`
-(tt) and `doc/lock_transient_ss.png` (ss) come from the 128-cycle
-`signoff sim signoff/ovesta.toml loop` of the first release at those
-corners on the extracted ring. The jitter figure is an estimate from
-simulated sensitivities and device noise with the reference taken as
-noiseless, never from a noisy transient, and it is made at tt alone, where
-its rows are read (`doc/jitter.md`).
+tt the loop started from range 2, band 12 and code 508 with a fraction of
+36/256, ended on code 509 with 28 reversals of `early` in its lock window,
+and at ff with 8, the fewest of the three corners. The first UP pulses raise `tail`
+to 0.822, 0.849 and 0.751 V at tt, ss and ff, inside the 0.85 V to which
+the pump and the DAC are benched, at ss by 1 mV. The 128-cycle form of the
+same deck is `make loop-transistors`, run once at each corner on the
+14-unit pump at a 20 ps step (`doc/loop_transistors.md`) and not yet on the
+present deck. The lock transients in `doc/lock_transient.png` (tt) and
+`doc/lock_transient_ss.png` (ss) come from the 128-cycle `signoff sim
+signoff/ovesta.toml loop` of the first release at those corners on the
+extracted ring. The jitter figure is an estimate from simulated
+sensitivities and device noise with the reference taken as noiseless,
+never from a noisy transient, and it is made at tt alone, where its rows
+are read (`doc/jitter.md`).
+
+The pump has 12 units of 8u/2u on each side, about 0.27 of the tail
+current. The model takes the pump's proportional gain near lock from
+net-charge runs of the PFD, sampler, pump and bias at the lock tail, because
+the PFD's lagging pulse shortens as the error grows, so the pump delivers
+1.5 to 2 times the charge per picosecond of error near lock that its DC
+current gives (β near lock 0.35, 0.30 and 0.42 at tt, ss and ff, against
+0.21, 0.19 and 0.21 from the DC currents). With the 14 units of the first
+release that gain put the bandwidth at 13.0 MHz at ff, over the 12.5 MHz
+row (`doc/failures/model-bandwidth-ff.md`), so the pump was cut to 12 units,
+which gives 10.97 MHz there.
 
 The spur is read from the `clk_out` edge times over the 32 locked cycles. The
-bench prints beside it the tones at f_ref / 2 (-70.2, -65.7 and
--75.7 dBc at tt, ss and ff) and at the delta-sigma's fraction
-(-54.7, -60.3 and -48.8 dBc), which at tt and ff are above the
-reference spur; no row reads them and the spur budget does not count them
-(`dsm_fraction_tone` in the open list). `make spur-convergence` runs the
-deck with the step at the edges halved (maximum step 10 ps and `trtol` 3.5)
-and with the pump idle and the DAC frozen. Halving moved the spur by
-+11.87 dB at tt and +4.78 dB at ff on the 64-cycle form of the deck and by
-+11.35 dB at ss on the 84-cycle form, against the 1 dB that a converged
-figure allows, and the halved tt and ss runs did not lock, so the spur has
-not converged. The floors were -90.56 and -78.89 dBc at tt and ff, and the
-floor run at ss stopped on a time step too small
-(`doc/spur_convergence.md`). The ff spur comes from the skew of
+bench prints beside it the tones at f_ref / 2 (-54.5, -78.9 and
+-68.7 dBc at tt, ss and ff) and at the delta-sigma's fraction
+(-54.5, -62.8 and -50.8 dBc), which at tt lies above the reference spur and
+at ff level with it. At tt the fraction is 0.53, so both tones fall on
+nearly the same frequency. No row reads them and the spur budget does not
+count them (`dsm_fraction_tone` in the open list). `make spur-convergence`
+runs the bench with the step halved in every deck (5 ps, the preset
+included) and with the pump idle and the DAC frozen. On the 12-unit pump
+both runs lock at every corner with mean phase errors within 0.5 ps of each
+other, and halving moves the spur by -1.18, -2.46 and +0.95 dB at tt, ss
+and ff, so it has converged by the plan's 1 dB rule at ff only
+(`spur_convergence` in the open list). On the 14-unit pump the same deck
+moved it by +0.30, +0.06 and +0.42 dB. The floors are -106.1, -101.1 and
+-103.8 dBc (`doc/spur_convergence.md`). The ff spur comes from the skew of
 the pump's UP and DN switches during each PFD reset, which leaves a timing
 step of 1.1 to 1.7 ps each cycle (`doc/failures/loop-spur-ff.md`). The fix
 (equal gate loads on both halves and a DN trim) is named there and not
@@ -156,60 +173,59 @@ applied.
 
 The `settle` bench runs the gear schedule on a behavioural ring and divider,
 a phase integrator fitted in the same run to eight runs of the extracted
-ring, with every other block on transistors and `pll_control` in d_cosim. From
-the preset 8 LSB low and a 1 ns lag in gear 2 it locked at cycle
-130 at tt, reached the locked gear at cycle 95, read a
-latency of 2 cycles from the code's first move, and its code
-trajectory differs from the model's by 23.06%, against the 20% of the own
-row `integral_agreement`. The code follows the model for 37 cycles, and the
-run then crosses the sampler's threshold 3 cycles early, because the pump
-pulls small errors harder than its DC current gives
+ring, with every other block on transistors and `pll_control` in d_cosim,
+through the same wrapper as the `loop` bench. From the preset 8 LSB low and
+a 1 ns lag in gear 2 it locked at cycle 130 at tt, reached the locked gear
+at cycle 120, read a latency of 2 cycles from the code's first move, and its
+code trajectory differs from the model's by 8.5% against the 20% of the own
+row `integral_agreement` (18.7% with the pump's DC gain in the model). The
+model steps its gear on the same accumulator update as `pll_control`
 (`doc/failures/settle-small-error-pull.md`).
 
 ### Sign-off time
 
-The whole of `.ci/run` on a clean clone of this head with an empty HOME,
-on this 8-core machine, with three loop runs of `make spur-convergence` at
-ss running beside it at the lowest priority, took 30 minutes
-14 seconds of wall time and 2.40 CPU-hours (8529.5 s of user and 92.8 s of
-system time from GNU `time`), against the 30 minutes and 3 CPU-hours of
-the plan. Its verdicts were `SIGNOFF PASS` for `signoff/ring.toml` and
-`SIGNOFF OPEN` for `signoff/ovesta.toml`, whose three failed items are the
-listed own rows. A first run of this stage's benches, with 88 loop cycles
-and two measured periods a ring run, took 36.9 minutes and 3.04 CPU-hours,
-so the loop was cut to 84 cycles, the ring runs to one measured period
-(`doc/failures/ring-bench-short-runs.md`) and pip's byte compilation
-dropped. The same decks took markedly less CPU time in the second run
-(the loop 6.6 to 7.3 s of CPU a cycle against 7.8 to 11.0 s), so the
-CPU figure moves by about a fifth with the state of the machine. The wall
-time is set by the loop at ff and the model bench's fault reruns, which
-follow the specification check. The loop bench keeps within 15 minutes a
-corner in this run, and the benches that still exceed their share are
-listed (`loop_bench_time`, `model_bench_time`, `deck_time_over_share`).
+The whole of `.ci/run` on a clean clone with an empty HOME, on this 8-core
+machine with no other work, took 21 minutes 51 seconds of wall time and
+1.83 CPU-hours (6563.4 s of user and 41.6 s of system time from GNU
+`time`), against the 30 minutes and 3 CPU-hours of the plan. It ran on
+commit 68df61f, and the commits after it change only documents and the
+reasons in `signoff/pending`. Its verdicts were `SIGNOFF PASS` for
+`signoff/ring.toml` and `SIGNOFF OPEN` for `signoff/ovesta.toml`, whose two
+failed items are the listed own rows, with the three planted faults caught.
+The specification check took 950 s and the faults 293 s. The wall time is
+set by the loop at ff, which started last of the three loop runs, and the
+`pump_mirror` fault's rerun of the model bench, which follows the
+specification check. Against the CI run of the stage before (30 minutes
+14 seconds, 2.40 CPU-hours) the pump bench reaches its operating points in
+one DC sweep without ngspice's transient start, and the model bench's
+jitter estimate replays the divider's loads after its long transient. Every
+bench fits 15 minutes a corner in this run. The loop's margin depends on
+the machine's load (`loop_bench_time`), and the detector bench is over the
+plan's minute at tt (`deck_time_over_share`).
 
 The table gives each bench's time in the same run, taken from the first to
 the last file written in each of its run folders under
 `build/signoff/ovesta`, which is close to its wall time. Each run has one
-ngspice thread, so that time is close to its CPU time. `signoff/ring.toml`
-took about 70 s.
+ngspice thread, so that time is close to its CPU time. The run folders of
+`signoff/ring.toml` span about 35 s.
 
 | Bench | tt (s) | ss (s) | ff (s) | Other runs (s) | All (s) |
 |---|---|---|---|---|---|
-| `loop` | 820 | 771 | 838 | | 2429 |
-| `charge_pump` | 78 | 55 | 86 | 786 at the six temperature ends | 1005 |
-| `model` | 537 | 182 | 207 | | 926 |
-| `model`, rerun by the `pump_mirror` fault | 477 | 215 | 225 | | 917 |
-| `ring_short` | | | | 770 at the six temperature ends | 770 |
-| `ring` | 160 | 183 | 294 | | 637 |
-| `flow` | 432 | | | | 432 |
-| `detector` | 20 | 21 | 20 | 326 at the ends and 10 samples | 387 |
-| `current_dac` | | | | 256 at the ends and 10 samples | 256 |
-| `logic` | 184 | | | | 184 |
-| `settle` | 180 | | | | 180 |
-| `logic`, rerun by the `wrapping_accumulator` fault | 143 | | | | 143 |
-| `detector`, rerun by the `sampler_device` fault | 34 | 32 | 23 | | 89 |
-| `pump_enable` | 28 | 25 | 33 | | 86 |
-| `output_buffer` | 25 | 22 | 25 | | 72 |
+| `loop` | 774 | 727 | 819 | | 2320 |
+| `model` | 314 | 158 | 174 | | 646 |
+| `ring_short` | | | | 577 at the six temperature ends | 577 |
+| `ring` | 131 | 151 | 195 | | 477 |
+| `flow` | 414 | | | | 414 |
+| `current_dac` | | | | 346 at the ends and 10 samples | 346 |
+| `model`, rerun by the `pump_mirror` fault | | | | 291 at the three corners | 291 |
+| `charge_pump` | 28 | 30 | 29 | 175 at the six temperature ends | 262 |
+| `detector` | 10 | 10 | 10 | 199 at the ends and 10 samples | 229 |
+| `settle` | 222 | | | | 222 |
+| `pump_enable` | 35 | 32 | 42 | | 109 |
+| `logic` | 99 | | | | 99 |
+| `output_buffer` | 31 | 28 | 33 | | 92 |
+| `logic`, rerun by the `wrapping_accumulator` fault | | | | 87 | 87 |
+| `detector`, rerun by the `sampler_device` fault | | | | 27 | 27 |
 
 The second table gives the blocks at tt, each from its own bench, with the
 documents that hold their corners and crossings. Figures marked CI come from
@@ -221,7 +237,7 @@ that their documents name.
 |---|---|---|---|
 | `bias` | 24 (24) | range steps 0.585, 0.896, 1.449 and 1.751 of the 10 uA unit, filter corner 58 kHz, settles to one DAC LSB in 24.1 us after `enable` (35.3 us at ss, -40 C, 1.14 V) | `doc/crossings/bias.md` |
 | `current_dac` | 68 (70) | span 0.48 of the tail current, LSB 4.7e-4 of it (range 1), one-LSB settling 2.87 to 3.13 ns at 1.14 V and both temperature ends (CI) | `doc/crossings/current_dac.md` |
-| `charge_pump` | 23 (24) | UP and DN within 1.34% over tail 0.5 to 0.85 V and the four ranges (CI), I_cp/I_tail 0.31 | `doc/crossings/charge_pump.md` |
+| `charge_pump` | 23 (24) | 12 units a side, UP and DN within 1.34% over tail 0.5 to 0.85 V and the four ranges (CI), I_cp/I_tail 0.27, 0.37 mW with its dump follower | `doc/crossings/charge_pump.md` |
 | `pfd` | 34 (40) | no dead zone, reset pulse 127.7 ps at tt, 172.9 ps at ss and 91.3 ps at ff, 102.8 to 173.2 ps at the four crossings | `doc/crossings/pfd.md` |
 | `sampler` | 22 (24) | offset +1.26 ps at the detector inputs, within 5.52 ps over 10 mismatch samples (`detector`, CI) | `doc/crossings/detector.md` |
 | `ring` | 64 (72) | drawn, 2486 um², 254 fF of extracted wiring; 312 to 1662 MHz over ranges, bands and codes on the real bias and DAC, least overlap 33.3% (`ring`, CI, extracted), least band span 34.3% (`make ring-sweep` at tt) | `doc/crossings/ring.md` |
@@ -247,8 +263,8 @@ of the first release and was not rerun here, and `signoff run
 signoff/ovesta.toml --release` has not finished on any head. Under
 `--release` every open item fails, so the PLL's configuration can't be
 released while `signoff/pending` holds one of its rows. In the CI run above
-the open items that failed were the own rows `dac_min_step_mismatch`,
-`integral_agreement` and `lock_time_calibration`. The other keys of the list
+the open items that failed were the own rows `dac_min_step_mismatch` and
+`lock_time_calibration`. The other keys of the list
 are design targets of the project and findings not yet covered, which
 `signoff` does not judge.
 
