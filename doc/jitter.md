@@ -162,12 +162,12 @@ the same run, with the timed nodes.
 
 | Block | White noise of one edge (fs rms) | Timed nodes |
 |---|---|---|
-| Output buffer to `clk_out` | 191 | `x`, `y1`, `y2`, `clk_out` |
-| Output buffer to the divider | 191 | `x`, `y1`, `y2`, `clk_div` |
-| Divider | 280 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
-| Kit buffers on `ref` and `div` | 139 | both inner nets, `ref`, `div` |
+| Output buffer to `clk_out` | 190 | `x`, `y1`, `y2`, `clk_out` |
+| Output buffer to the divider | 190 | `x`, `y1`, `y2`, `clk_div` |
+| Divider | 279 | `a_stage2`, `count_a`, `count_a_n`, `toggle`, `div_raw` |
+| Kit buffers on `ref` and `div` | 135 | both inner nets, `ref`, `div` |
 | PFD | 188 | both flip-flops' nets but the reset, `up`, `upb`, `dn`, `dnb` |
-| Sampler input | 63 | integration window 57 ps, 530 uS from `div` slewing at 11.2 mV/ps |
+| Sampler input | 64 | integration window 56 ps, 523 uS from `div` slewing at 11.3 mV/ps |
 
 ## 4. What the estimate leaves out
 
