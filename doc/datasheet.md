@@ -30,7 +30,7 @@ The features are the following:
 - calibration of range, band and DAC code by counting divided clocks, with a failure flag
 - lock detection from the count, the reversals of `early` and the accumulator's rails
 - APB register interface with a 16-bit data bus
-- supply of 1.14 to 1.26 V over -40 to 125 C, with about 6.4 mW in lock at tt (4.60 mW for the analog core, 1.78 mW for the control logic)
+- supply of 1.14 to 1.26 V over -40 to 125 C, with about 6.3 mW in lock at tt (4.56 mW for the analog core, 1.78 mW for the control logic)
 
 ## 2. Block diagram
 
@@ -199,16 +199,16 @@ model.
 | `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.0 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
 | `range_high` | Highest output frequency | at least 1000 MHz | 1251.2 MHz (`ring` ss, CI) | 1661.5 MHz (`ring` tt, CI) | 2281.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
 | `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.97% (`ring` ss, CI) | 33.27% (`ring` tt, CI) | 37.32% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
-| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 6.07 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
-| `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 62.7 deg (`model` ss, CI) | 63.1 deg (`model` tt, CI) | 63.2 deg (`model` ff, CI) | model, extracted ring's measured gain |
-| `bandwidth` | Closed-loop bandwidth at the noiseless bang-bang gain | at most 12.5 MHz | 5.56 MHz (`model` ss, CI) | 6.12 MHz (`model` tt, CI) | 6.30 MHz (`model` ff, CI) | model, extracted ring's measured gain |
-| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.88 us (`model` ss, CI) | 2.02 us (`model` tt, CI) | 2.12 us (`model` ff, CI) | model, extracted ring's measured gain |
+| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 4.60 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 4.60 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 70.7 deg (`model` ss, CI) | 72.9 deg (`model` tt, CI) | 74.9 deg (`model` ff, CI) | model, extracted ring's and pump's measured gains |
+| `bandwidth` | Closed-loop bandwidth at the noiseless bang-bang gain | at most 12.5 MHz | 7.74 MHz (`model` ss, CI) | 8.93 MHz (`model` tt, CI) | 10.97 MHz (`model` ff, CI) | model, extracted ring's and pump's measured gains |
+| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.76 us (`model` tt, CI) | 1.76 us (`model` tt, CI) | 1.92 us (`model` ss, CI) | model, extracted ring's and pump's measured gains |
 | `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI) | tt only | schematic, extracted ring |
 | `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss and ff, CI) | locked (`loop` tt, CI) | locked (`loop` ss and ff, CI) | schematic, extracted ring |
-| `reference_spur` | Reference spur in lock | at most -35 dBc | -70.3 dBc (`loop` tt, CI) | -70.3 dBc (`loop` tt, CI) | -54.2 dBc (`loop` ff, CI) | schematic, extracted ring, not shown to converge (section 11) |
-| `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 4.60 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.78 mW (`flow`, section 8) |
-| `model_agreement` | Model against transistors, phase step | at most 20% | 2.1% (`loop` ss, CI) | 4.8% (`loop` tt, CI) | 6.8% (`loop` ff, CI) | model against schematic with extracted ring |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -58.9 dBc (`loop` tt, CI) | -58.9 dBc (`loop` tt, CI) | -50.8 dBc (`loop` ff, CI) | schematic, extracted ring, converged at ff only (section 11) |
+| `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 4.56 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.78 mW (`flow`, section 8) |
+| `model_agreement` | Model against transistors, phase step | at most 20% | 1.8% (`loop` tt, CI) | 1.8% (`loop` tt, CI) | 5.9% (`loop` ff, CI) | model against schematic with extracted ring |
 | `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.87 ps (`detector` ff, CI) | 1.26 ps (`detector` tt, CI) | 1.91 ps (`detector` ss, CI) | schematic |
 | `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.45 ps (`detector` tt, CI) | 10 samples at tt | 5.52 ps (`detector` tt, CI) | schematic |
 | `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 470 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
@@ -273,8 +273,9 @@ corners the plan is that of the `ring` bench in the table above.
 The `loop` bench runs the whole core on transistors, with the extracted ring
 and `pll_control` in d_cosim in its tracking state at gear 5. It starts from
 a preset taken from six or seven runs of the extracted ring at that corner,
-with the divided clock lagging by 1 ns at the detector inputs, and runs 84
-reference cycles. The 128-cycle form of the same deck is `make
+with the integral path at the preset's code of lock and its fraction and the
+divided clock lagging by 1 ns at the detector inputs, and runs 84 reference
+cycles. Every deck of the bench takes a 10 ps maximum step. The 128-cycle form of the same deck is `make
 loop-transistors` (`doc/loop_transistors.md`).
 
 The next table gives the loop runs. The mean and deviation of the phase
@@ -284,14 +285,15 @@ of the 128-cycle bench that drew the figures below.
 
 | Run | Start (range, band, code) | Mean phase error (ps) | Deviation (ps) | Net code move (LSB) | Reversals of `early` | Spur (dBc) | Model agreement (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| `loop` tt, CI | 2, 12, 510 | 0.77 | 1.72 | -1 | 23 | -70.3 | 4.8 | 4.60 |
-| `loop` ss, CI | 3, 4, 543 | -2.31 | 4.77 | -1 | 6 | -60.5 | 2.1 | 3.89 |
-| `loop` ff, CI | 1, 10, 502 | 1.10 | 2.15 | 1 | 11 | -54.2 | 6.8 | 4.80 |
+| `loop` tt, CI | 2, 12, 508 + 36/256 | 0.66 | 1.41 | 0 | 28 | -58.9 | 1.8 | 4.56 |
+| `loop` ss, CI | 3, 4, 541 + 65/256 | 0.86 | 2.65 | 0 | 12 | -56.3 | 2.4 | 3.86 |
+| `loop` ff, CI | 1, 10, 501 + 112/256 | 0.75 | 2.71 | 0 | 8 | -50.8 | 5.9 | 4.77 |
 | `loop` tt, first release, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
 | `loop` ss, first release, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
 
-In the CI run the loop bench took 814, 766 and 832 s at tt, ss and ff,
-preset included. The first-release sim runs took 1093 s at tt and 1023 s at
+In the CI run the loop bench took 774, 727 and 819 s at tt, ss and ff,
+preset included. The CI rows use the charge pump of 12 units, and the
+first-release rows the pump of 14. The first-release sim runs took 1093 s at tt and 1023 s at
 ss.
 
 ![Lock transient at tt](lock_transient.png)
@@ -347,23 +349,23 @@ loop locked at ff_hot_bcs and stopped at ss_cold_bcs before its loop run
 
 ## 8. Power
 
-The analog core draws 4.60 mW from `vdd` in lock at 1000 MHz at tt, averaged
+The analog core draws 4.56 mW from `vdd` in lock at 1000 MHz at tt, averaged
 over the last 32 reference cycles of the `loop` bench with `clk_out` driving
 200 fF. The specification's `power` row judges this figure, which holds the
 analog core alone, because the control logic runs in d_cosim in the `loop`
 bench and draws nothing there. The logic's own figure comes from the flow's
 routed layout, 1.78 mW in lock (`flow` bench), so the core and its logic
-draw about 6.4 mW in lock at tt, inside the plan's 7 mW target and the
+draw about 6.3 mW in lock at tt, inside the plan's 7 mW target and the
 specification's 20 mW. The table splits the power by block. The blocks'
 figures come from their own benches, each at its own operating point, so
 they do not add up exactly to the total.
 
 | Block | Power at tt (mW) | Condition | Run | Source |
 |---|---|---|---|---|
-| Whole core in lock | 4.60 | 1000 MHz, range 2, band 12 | `loop` tt, CI and sim | schematic, extracted ring |
+| Whole core in lock | 4.56 | 1000 MHz, range 2, band 12 | `loop` tt, CI | schematic, extracted ring |
 | `ring` and its tail sources | 0.80 | tail current of 666 uA at 1000 MHz times `vdd` | `ring` tt, sim | extracted ring |
 | `current_dac` gate line and mirror | 1.20 | 1003 uA of overhead, range 1 | `current_dac` tt, in `doc/crossings/current_dac.md` | schematic |
-| `charge_pump` and dump follower | 0.39 | both halves on, range 1 | `charge_pump` tt, sim (`doc/failures/charge_pump-power.md`) | schematic |
+| `charge_pump` and dump follower | 0.37 | both halves of 12 units on, range 1 | `charge_pump` tt, CI | schematic |
 | `bias` | 0.14 | range 0, operating point | `bias` tt, sim | schematic |
 | `pfd` | 0.10 | aligned 125 MHz inputs, pump as load | `pfd` tt, sim | schematic |
 | `sampler` | 0.003 | clocked at 125 MHz, `div` near its threshold | `sampler` tt, sim | schematic |
@@ -402,26 +404,29 @@ the root sum of squares.
 
 | Source | `model` tt, CI (ps rms) | Design target (ps rms) |
 |---|---|---|
-| Ring devices, white | 2.24 | 2.5 for the ring |
-| Ring devices, flicker | 4.25 | |
-| Tail, bias | 3.12 | 2.5 for the tail |
-| Tail, DAC sources | 1.77 | |
-| Tail, pump | 0.18 | |
-| Output buffer to `clk_out` | 0.12 | |
-| Output buffer to the divider | 0.11 | |
-| Divider | 0.13 | |
-| Kit buffers on `ref` and `div` | 0.07 | |
-| PFD | 0.08 | |
+| Ring devices, white | 1.87 | 2.5 for the ring |
+| Ring devices, flicker | 3.06 | |
+| Tail, bias | 2.32 | 1.5 for the tail |
+| Tail, DAC sources | 1.41 | |
+| Tail, pump | 0.14 | |
+| Output buffer to `clk_out` | 0.12 | 1 for the pump, PFD, divider and buffers |
+| Output buffer to the divider | 0.12 | |
+| Divider | 0.16 | |
+| Kit buffers on `ref` and `div` | 0.08 | |
+| PFD | 0.10 | |
 | Sampler input | 0.03 | |
-| Bang-bang quantization | 0.27 | 2 for quantization |
-| Delta-sigma fraction | 0.85 | |
-| Total | 6.07 | 5 (limit 10, stretch 8) |
+| Bang-bang quantization | 0.19 | 1.5 for quantization |
+| Delta-sigma fraction | 0.88 | |
+| Total | 4.60 | 4 (limit 10, stretch 8) |
 
 The sign-off makes the estimate at tt alone, where its rows are read. On the
 head of the first release the same bench gave 7.42 ps at ss and 6.11 ps at
-ff (its CI run). The ring's flicker and the bias block's flicker hold the
-total above the 5 ps design target, within
-the specification's 10 ps and its 8 ps stretch. The edge sources come from
+ff (its CI run), with the pump's DC gain in the model and about 6 MHz of
+bandwidth. The model now takes the pump's gain near lock, which puts the
+bandwidth at 8.9 MHz at tt, and the total fell from 6.07 ps in the CI run
+of the stage before to 4.60 ps. The ring's flicker and the bias block's
+flicker hold it above the plan's 4 ps target at tt, within the
+specification's 10 ps and its 8 ps stretch. The edge sources come from
 each block's edge rate and its `.noise` at the crossing (`model/edges.py`),
 and the sampler offset that the model carries is the detector bench's gap at
 the same corner.
@@ -481,7 +486,7 @@ the bank on the extracted ring (`doc/failures/ring-extracted-fast-end.md`).
 
 Every row of the specification is built and met at the corners that it
 names. What is not met is listed in `signoff/pending`, with its reason, and
-CI prints it. The first three keys are the project's own rows of
+CI prints it. The first two keys are the project's own rows of
 `signoff/ovesta.toml`, the others design targets of the plan and findings not
 yet covered. A key is out of reach only where three recorded attempts aimed
 at it show so, and the list calls only `dac_glitch_corners`, `pump_power` and
@@ -490,39 +495,32 @@ attempts recorded in `doc/failures/`.
 
 | Key | Best figure | Target | Attempts recorded |
 |---|---|---|---|
-| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt) | at least 0.25 LSB | two |
-| `ovesta:spec:lock_time_calibration` | 3.19, 3.33 and 3.21 us at tt, ss and ff (model) | at most 3 us | none on the design |
-| `ovesta:spec:integral_agreement` | 23.06% at tt (`settle`) | at most 20% | none |
+| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt, CI) | at least 0.25 LSB | two |
+| `ovesta:spec:lock_time_calibration` | 2.91, 3.09 and 2.90 us at tt, ss and ff (model, CI) | at most 3 us | none on the design |
 | `dac_span_alpha` | span 0.432, LSB 5.12e-4 of the tail current (`make crossings`) | 0.455 and 4.85e-4 | two |
 | `dac_glitch_corners` | -6.1 to +7.8 fC a one-LSB step | about 1 fC | five, out of reach |
 | `dac_overhead_power` | 1.2 mW at tt | 0.3 mW | three, two with a figure |
-| `pump_power` | 0.388 mW at tt (floor 0.323 mW) | 0.3 mW | three, out of reach |
-| `pump_follower_cold` | 0.886 of the pump current at ss_cold_bcs | at least 1 | one, not run in the loop |
+| `pump_power` | 0.367 mW at tt with 12 units | 0.3 mW | three, out of reach |
 | `buffer_duty_corners` | 43.4 to 46.5% at ss | 49 to 51% | three, the best not run at the corners |
 | `pfd_reset_slow` | 172.9 ps at ss, 91.3 ps at ff | 100 to 150 ps | three, out of reach |
-| `sampler_offset_target` | 5.52 ps in the worst of 10 samples | 5 ps | three |
-| `detector_gap_mismatch` | -2.33 to +10.89 ps over 10 samples | within 5 ps | three, none on the pump |
+| `sampler_offset_target` | 5.52 ps in the worst of 10 samples (CI) | 5 ps | three |
+| `detector_gap_mismatch` | -4.77 to +8.07 ps over 10 samples (CI) | within 5 ps | three, none on the pump |
 | `buffer_skew` | up to 5.18 ps over 10 samples | 3 ps | one, not run in the loop |
-| `bias_range_ratio` | 6.7% over the ranges at tt | | three, cause not isolated |
-| `jitter_budget` | 6.07 ps at tt (model) | 5 ps | three on the bias |
-| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs | locked at every crossing | none |
-| `pump_bench_operating_point` | operating point at -40 C through the transient start | a plain operating point | four |
+| `bias_range_ratio` | 6.7% over the ranges at tt |  | three, cause not isolated |
+| `jitter_budget` | 4.60 ps at tt (model, CI) | 4 ps | three on the bias |
+| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs (14-unit pump) | locked at every crossing | none |
 | `ring_tail_cold_bcs` | 0.867 V at ss_cold_bcs | at most 0.85 V | two |
 | `pump_pull_cold_bcs` | 2.40% at ss_cold_bcs | 10 to 14% as elsewhere | none, cause not isolated |
-| `pump_mismatch_hot_wcs` | 3.12% at ff_hot_wcs | 3% | one, not run in the loop |
+| `pump_mismatch_hot_wcs` | 3.23% at ff_hot_wcs with 12 units | 3% | one, not run in the loop |
 | `logic_power` | 1.78 mW in lock at tt | 0.5 mW | three |
-| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs | | none |
-| `loop_start_dn` | DN set from the start at ss_cold_bcs | | none |
-| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V | | none, no row yet |
+| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs |  | none |
+| `loop_start_dn` | DN set from the start at ss_cold_bcs |  | none |
+| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V |  | none, no row yet |
 | `dac_line_margin_range3` | -87.2 mV in range 3 at ss_cold_bcs | at least 0 | none, no row yet |
-| `detector_gap_margin` | 4.97 ps at ss, within the bench's 0.2 ps resolution | within 5 ps with margin | none on the design |
-| `spur_convergence` | halving the step moves the spur +11.87 dB at tt | within 1 dB | none |
-| `spur_ff_fix` | -54.0 dBc at ff, source found | -45 dBc at β = 0.44 | one, not applied |
-| `dsm_fraction_tone` | -51.7 dBc at ff, above the reference spur | not budgeted | none |
-| `loop_bench_time` | 1140 s at ff (88 cycles) | 15 minutes | none |
-| `model_bench_time` | 583 s of CPU at tt, about 305 s at ss and ff | 8 and 3 minutes | one |
-| `deck_time_over_share` | pump 15, detector 8.3, `ring_short` 14.2 CPU-minutes | 6, 6 and 12 | one each |
-| `model_gear_step` | the model steps the gear one update early | as the RTL | none |
-| `model_small_error_pull` | the model's β near lock is about 0.7 of the loop's | as the loop | none |
-| `tail_peak_bench` | `tail` peaks at 0.855 V at ss | pump and DAC benched to it | none |
+| `spur_convergence` | halving the step moves the spur -1.18, -2.46 and +0.95 dB at tt, ss and ff, all runs locked | within 1 dB | three |
+| `spur_ff_fix` | -50.8 dBc at ff (CI), source found | -45 dBc at β = 0.44 | one, not applied |
+| `dsm_fraction_tone` | -54.5 dBc at tt, above the reference spur (CI) | not budgeted | none |
+| `detector_zero_tail` | the pump's zero at the lock tail 17.9 ps from the detector bench's at ss (CI) |  | none |
+| `loop_bench_time` | 819 s at ff in CI, 1129 s beside eight other loop runs | 15 minutes | none |
+| `deck_time_over_share` | detector about 150 s at tt with its samples and ends (CI) | about 1 minute | none |
 | `bandwidth_noisy_gain` | not printed | both gains printed | none |
