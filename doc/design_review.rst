@@ -456,9 +456,9 @@ and each has its line in ``signoff/pending``.
        ``bench_cpu_seconds``, ``measure_cpu_seconds`` and
        ``jitter_cpu_seconds``; ``ring``, ``ring_short`` and ``settle``:
        ``bench_seconds``); the README gives the CI run's wall and CPU time
-       from GNU ``time`` with each bench's time. Benches over their share
-       are listed (``loop_bench_time``, ``model_bench_time``,
-       ``deck_time_over_share``).
+       from GNU ``time`` with each bench's time (21 min 51 s and 1.83
+       CPU-hours in this stage's CI run). Benches over their share are
+       listed (``loop_bench_time``, ``deck_time_over_share``).
    * - 30
      - The spur was read from interpolated edge times with no check of its
        convergence, and the ff spur (-53 dBc) was not explained by the
@@ -612,14 +612,20 @@ and each has its line in ``signoff/pending``.
      - medium
      - The loop prints the peak of ``tail`` in those pulses, and the pump
        and DAC are benched up to it.
-     - ``loop`` prints ``tail_peak_v`` (0.828, 0.855 and 0.757 V at tt,
-       ss and ff in ``make loop-transistors``). The pump and DAC benches
-       are not yet extended to it (pending ``tail_peak_bench``).
+     - ``loop`` prints ``tail_peak_v``: 0.822, 0.849 and 0.751 V at tt,
+       ss and ff in the CI run with the 12-unit pump, inside the 0.85 V to
+       which the pump and DAC benches reach (at ss by 1 mV); 0.828, 0.855
+       and 0.757 V on the 14-unit pump in ``make loop-transistors``.
    * - 46
      - A 1.16 spread of beta gives 1.22 of bandwidth, and per-sign gains
        put beta = 0.38 near 8 MHz.
      - medium
      - Beta as the mean of the UP and DN gains, at most 0.42; bandwidth at
        the noiseless and the noisy bang-bang gain.
-     - None yet; the ``model`` bench prints phase margin and bandwidth at
-       the noiseless bang-bang gain only (pending ``bandwidth_noisy_gain``).
+     - The ``model`` bench takes β near lock from the pump's net-charge
+       runs (0.35, 0.30 and 0.42 at tt, ss and ff in the CI run, against
+       0.21, 0.19 and 0.21 from the DC currents), and the pump was cut to
+       12 units to keep the bandwidth under 12.5 MHz at ff
+       (``doc/failures/model-bandwidth-ff.md``). Phase margin and bandwidth
+       are printed at the noiseless bang-bang gain only (pending
+       ``bandwidth_noisy_gain``).
