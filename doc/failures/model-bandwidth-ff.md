@@ -30,8 +30,23 @@ The ratio is highest at ff, where the reset pulse is shortest (100 ps against
 
 ## 2. Fix
 
-None yet, and the row is listed. The PFD's lagging pulse could be made to
-hold its width at small errors, as the note "PFD lagging pulse shrank before
-reset" did for errors of 100 ps, or the pump current could be lowered, which
-would also lower the phase margin and lengthen the lock. Neither has been
-run.
+The pump was cut from 14 to 12 units a side (`cells/charge_pump.sch`), which
+lowers both its DC current and its charge near lock by the same ratio. The
+follower and the switches are unchanged. The table gives the model bench's
+figures in the CI run on the 12-unit pump (block schematics and the
+extracted ring's gain).
+
+| Corner | β_dn | β_dn_near | Phase margin | Bandwidth | Lock time |
+|---|---|---|---|---|---|
+| tt | 0.2053 | 0.3521 | 72.9 deg | 8.93 MHz | 1.76 us |
+| ss | 0.1855 | 0.3088 | 70.7 deg | 7.74 MHz | 1.92 us |
+| ff | 0.2117 | 0.4181 | 74.9 deg | 10.97 MHz | 1.77 us |
+
+The bandwidth now meets its row at ff by 1.5 MHz. The transistor loop locks
+at tt, ss and ff on the new pump in the same run, and the `pump_mirror`
+fault (36 units in place of 12) still fails the row. The lower proportional
+gain cost no lock: the loop bench's integral path starts at the preset's
+code of lock with its fraction (note "Loop equilibrium moved with the time
+step"). On the loop bench's earlier deck, which started the integral path at
+an integer code with a 20 ps preset step, the same pump left ss unlocked
+after 84 cycles, with `early` high over the whole lock window.
