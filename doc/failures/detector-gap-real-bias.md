@@ -128,6 +128,5 @@ above its limit"), the detector bench in the CI run reads a gap of -0.51 to
 +1.32 ps over tt, ss and ff (1.32 ps at ss, against 4.97 ps before) and
 -2.06 to +1.39 ps at both temperature ends at 1.14 V. Over the ten samples
 at tt the gap spreads from -4.77 to +8.07 ps with two samples outside 5 ps,
-and the PFD's zero from -5.87 to +6.87 ps. The pump's current sets how far a
-mismatch of its halves moves the zero, so the cut moved the zero's spread
-as well as its nominal place. No attempt has aimed at the pump's side.
+and the PFD's zero from -5.87 to +6.87 ps. Why the cut moved the gap at ss
+has not been isolated, and no attempt has aimed at the pump's side.
