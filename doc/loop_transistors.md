@@ -118,5 +118,42 @@ step and a preset of whole codes. The bench now runs every deck, the
 preset's ring runs included, at a 10 ps maximum step and starts the integral
 path at the code of lock with its fraction (see "Loop equilibrium moved with
 the time step"). Its 84-cycle figures at tt, ss and ff are given in
-"Reference spur: convergence and floor", section 2. The 128-cycle runs were
-not repeated with the new decks.
+"Reference spur: convergence and floor", sections 2, 4 and 5. Section 7
+repeats the 128-cycle runs with the new decks.
+
+## 7. The present deck and the 12-unit pump
+
+`make -j 3 loop-transistors` ran once at each corner on the present deck
+(10 ps in every deck, the integral path started at the code of lock with
+its fraction) and the charge pump of 12 units, with the extracted ring and
+the other blocks on their schematics, on an otherwise idle machine. The
+table gives each corner's run, over the last 32 of its 128 cycles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range and band | 2 and 12 | 3 and 4 | 1 and 10 |
+| Code of lock estimate | 508.14 | 541.26 | 501.44 |
+| Preset code and fraction | 508 + 36/256 | 541 + 65/256 | 501 + 112/256 |
+| Final code | 509 | 542 | 501 |
+| Locked | 1 | 1 | 1 |
+| Mean phase error (ps) | 0.647 | 1.044 | 1.035 |
+| Deviation (ps) | 0.212 | 1.952 | 1.834 |
+| Code move (LSB) | 1 | 1 | 1 |
+| Reversals of `early` | 31 | 27 | 11 |
+| First cycle of the phase rule | 20 | 24 | 17 |
+| Peak of `tail` in the first UP pulses (V) | 0.822 | 0.849 | 0.751 |
+| Reference spur (dBc) | -59.08 | -56.13 | -51.00 |
+| Tone at f_ref / 2 (dBc) | -52.34 | -65.19 | -61.24 |
+| Delta-sigma fraction and its tone (dBc) | 0.50, -52.34 | 0.47, -59.90 | 0.81, -47.24 |
+| Model against transistors (%) | 1.82 | 2.39 | 5.88 |
+| Power (mW) | 4.565 | 3.861 | 4.770 |
+| Preset CPU time (s) | 120 | 133 | 128 |
+| Closed-loop CPU time a cycle (s) | 6.05 | 5.30 | 6.63 |
+| Whole run, GNU `time` user and system (s) | 911 | 826 | 993 |
+
+The loop locks at every corner and holds lock over cycles 97 to 128, with
+its final code within 1 LSB of the preset. The spur over the last 32 of 128
+cycles lies within 0.2 dB of the 84-cycle bench's at every corner (-58.89,
+-56.32 and -50.83 dBc in the CI run). The tones at f_ref / 2 and at the
+delta-sigma's fraction lie above the reference spur at tt and at ff
+(`dsm_fraction_tone` in the open list).
