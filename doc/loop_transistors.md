@@ -154,6 +154,6 @@ table gives each corner's run, over the last 32 of its 128 cycles.
 The loop locks at every corner and holds lock over cycles 97 to 128, with
 its final code within 1 LSB of the preset. The spur over the last 32 of 128
 cycles lies within 0.2 dB of the 84-cycle bench's at every corner (-58.89,
--56.32 and -50.83 dBc in the CI run). The tones at f_ref / 2 and at the
-delta-sigma's fraction lie above the reference spur at tt and at ff
-(`dsm_fraction_tone` in the open list).
+-56.32 and -50.83 dBc in the CI run). The delta-sigma's fraction tone lies
+above the reference spur at tt and ff, and at tt, where the fraction is
+0.50, it is the tone at f_ref / 2 (`dsm_fraction_tone` in the open list).
