@@ -130,9 +130,9 @@ tt the loop started from range 2, band 12 and code 508 with a fraction of
 and at ff with 8, the fewest of the three corners. The first UP pulses raise `tail`
 to 0.822, 0.849 and 0.751 V at tt, ss and ff, inside the 0.85 V to which
 the pump and the DAC are benched, at ss by 1 mV. The 128-cycle form of the
-same deck is `make loop-transistors`, run once at each corner on the
-14-unit pump at a 20 ps step (`doc/loop_transistors.md`) and not yet on the
-present deck. The lock transients in `doc/lock_transient.png` (tt) and
+same deck is `make loop-transistors`, run once at each corner on this
+deck and pump, where it locks at every corner with the spur within 0.2 dB
+of the 84-cycle figure (`doc/loop_transistors.md`, section 7). The lock transients in `doc/lock_transient.png` (tt) and
 `doc/lock_transient_ss.png` (ss) come from the 128-cycle `signoff sim
 signoff/ovesta.toml loop` of the first release at those corners on the
 extracted ring. The jitter figure is an estimate from simulated
