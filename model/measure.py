@@ -403,27 +403,29 @@ def current_deck(place, setting, cases):
 
 
 # ----------------------------------------------------------------------------
-# PFD reset pulse, loaded by the pump
+# PFD and pump on the real bias, clocked through the kit buffers
 # ----------------------------------------------------------------------------
 
-def pfd_deck(place, setting, tail):
-    """Reference and divided clock aligned through the kit buffers; with no
-    phase error both outputs carry only the reset pulse."""
-    netlist = place["netlist"]
-    vdd = place["vdd"]
-    period = 1 / REFERENCE_HZ
-    high = period / 2 - CLOCK_EDGE
+def detector_levels(setting):
+    """Range levels and the node of every port of the bias, PFD and pump."""
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
              "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
              "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
     levels = range_levels(setting)
     nodes.update({name: name for name in levels})
-    threshold = vdd / 2
-    return "\n".join([
-        deck_head(place, "Ovesta PFD reset pulse"),
-        static_sources(levels, vdd),
-        f"Vref ref_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
-        f"Vdiv div_source 0 pulse(0 {vdd} 2n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {period:.6e})",
+    return levels, nodes
+
+
+def detector_core(place, nodes, ref_delay, div_delay):
+    """Reference and divided clock sources with the given first edges, the
+    kit buffers, and the bias, PFD and pump."""
+    netlist = place["netlist"]
+    vdd = place["vdd"]
+    period = 1 / REFERENCE_HZ
+    shape = f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6e} {period:.6e}"
+    return [
+        f"Vref ref_source 0 pulse(0 {vdd} {ref_delay} {shape})",
+        f"Vdiv div_source 0 pulse(0 {vdd} {div_delay} {shape})",
         f"Rref ref_source ref_in {SOURCE_OHMS}",
         f"Rdiv div_source div_in {SOURCE_OHMS}",
         "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
@@ -431,6 +433,23 @@ def pfd_deck(place, setting, tail):
         instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
         instance("xpfd", "pfd", subckt_ports(netlist, "pfd"), nodes),
         instance("xpump", "charge_pump", subckt_ports(netlist, "charge_pump"), nodes),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# PFD reset pulse, loaded by the pump
+# ----------------------------------------------------------------------------
+
+def pfd_deck(place, setting, tail):
+    """Reference and divided clock aligned through the kit buffers; with no
+    phase error both outputs carry only the reset pulse."""
+    vdd = place["vdd"]
+    levels, nodes = detector_levels(setting)
+    threshold = vdd / 2
+    return "\n".join([
+        deck_head(place, "Ovesta PFD reset pulse"),
+        static_sources(levels, vdd),
+        *detector_core(place, nodes, "2n", "2n"),
         "Cbuffer nbuffer 0 10f",
         f"Vtail tail 0 dc {tail:.5f}",
         "",
@@ -460,29 +479,14 @@ def charge_deck(place, setting, tail, lags):
     by each lag in turn. Each run prints the charge into tail over
     CHARGE_WINDOW less the idle current's, the lag at the PFD pins and the
     two pulse widths."""
-    netlist = place["netlist"]
     vdd = place["vdd"]
-    period = 1 / REFERENCE_HZ
-    shape = f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6e} {period:.6e}"
     threshold = vdd / 2
-    nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
-             "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
-             "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
-    levels = range_levels(setting)
-    nodes.update({name: name for name in levels})
+    levels, nodes = detector_levels(setting)
     lines = [
         deck_head(place, "Ovesta net pump charge against phase error"),
         static_sources(levels, vdd),
         ".param lag=0",
-        f"Vref ref_source 0 pulse(0 {vdd} {CHARGE_EDGE:g} {shape})",
-        f"Vdiv div_source 0 pulse(0 {vdd} {{{CHARGE_EDGE:g}+lag}} {shape})",
-        f"Rref ref_source ref_in {SOURCE_OHMS}",
-        f"Rdiv div_source div_in {SOURCE_OHMS}",
-        "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
-        "xdivbuf div div_in vdd 0 sg13g2_buf_2",
-        instance("xbias", "bias", subckt_ports(netlist, "bias"), nodes),
-        instance("xpfd", "pfd", subckt_ports(netlist, "pfd"), nodes),
-        instance("xpump", "charge_pump", subckt_ports(netlist, "charge_pump"), nodes),
+        *detector_core(place, nodes, f"{CHARGE_EDGE:g}", f"{{{CHARGE_EDGE:g}+lag}}"),
         "xsampler vdd 0 ref div early sampler",
         "Cbuffer nbuffer 0 10f",
         "",
