@@ -188,8 +188,11 @@ The whole of `.ci/run` on a clean clone with an empty HOME, on this 8-core
 machine with no other work, took 21 minutes 51 seconds of wall time and
 1.83 CPU-hours (6563.4 s of user and 41.6 s of system time from GNU
 `time`), against the 30 minutes and 3 CPU-hours of the plan. It ran on
-commit 68df61f, and the commits after it change only documents and the
-reasons in `signoff/pending`. Its verdicts were `SIGNOFF PASS` for
+commit 68df61f. The commits after it change documents, the reasons in
+`signoff/pending`, the redrawn `doc/jitter_by_source.png`, and the way
+`model/measure.py` assembles its PFD and net-charge decks, whose text is
+unchanged for every range (compared line by line against the CI run's
+code) and whose unit tests pass. Its verdicts were `SIGNOFF PASS` for
 `signoff/ring.toml` and `SIGNOFF OPEN` for `signoff/ovesta.toml`, whose two
 failed items are the listed own rows, with the three planted faults caught.
 The specification check took 950 s and the faults 293 s. The wall time is
