@@ -521,6 +521,7 @@ attempts recorded in `doc/failures/`.
 | `spur_ff_fix` | -50.8 dBc at ff (CI), source found | -45 dBc at β = 0.44 | one, not applied |
 | `dsm_fraction_tone` | -54.5 dBc at tt, above the reference spur (CI) | not budgeted | none |
 | `detector_zero_tail` | the pump's zero at the lock tail 17.9 ps from the detector bench's at ss (CI) |  | none |
+| `loop_model_pull` | the loop bench's model takes the pump's DC gain (model agreement 1.8 to 5.9%, CI) | the near-lock gain, as the model bench | none |
 | `loop_bench_time` | 819 s at ff in CI, 1129 s beside eight other loop runs | 15 minutes | none |
 | `deck_time_over_share` | detector about 150 s at tt with its samples and ends (CI) | about 1 minute | none |
 | `bandwidth_noisy_gain` | not printed | both gains printed | none |
