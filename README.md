@@ -148,7 +148,8 @@ the PFD's lagging pulse shortens as the error grows, so the pump delivers
 current gives (β near lock 0.35, 0.30 and 0.42 at tt, ss and ff, against
 0.21, 0.19 and 0.21 from the DC currents). With the 14 units of the first
 release that gain put the bandwidth at 13.0 MHz at ff, over the 12.5 MHz
-row (`doc/failures/model-bandwidth-ff.md`), so the pump was cut to 12 units,
+row (`signoff sim signoff/ovesta.toml model --corner ff` on that pump, model
+with the extracted ring's gain, `doc/failures/model-bandwidth-ff.md`), so the pump was cut to 12 units,
 which gives 10.97 MHz there.
 
 The spur is read from the `clk_out` edge times over the 32 locked cycles. The
@@ -159,7 +160,8 @@ at ff level with it. At tt the fraction is 0.53, so both tones fall on
 nearly the same frequency. No row reads them and the spur budget does not
 count them (`dsm_fraction_tone` in the open list). `make spur-convergence`
 runs the bench with the step halved in every deck (5 ps, the preset
-included) and with the pump idle and the DAC frozen. On the 12-unit pump
+included) and with the pump idle and the DAC frozen (extracted ring, other
+blocks schematic). On the 12-unit pump
 both runs lock at every corner with mean phase errors within 0.5 ps of each
 other, and halving moves the spur by -1.18, -2.46 and +0.95 dB at tt, ss
 and ff, so it has converged by the plan's 1 dB rule at ff only
