@@ -1,5 +1,5 @@
 // ============================================================================
-// integral_path.sv    Integral accumulator, delta-sigma and DAC register
+// integral_path.sv    Integral accumulator, delta-sigma, DAC lines and clock gate
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -12,14 +12,15 @@ module integral_path (
     input  logic        load,
     input  logic [9:0]  load_code,
     output logic [9:0]  code,
-    output logic [14:0] msb,
-    output logic [5:0]  lsb,
+    output logic [62:0] therm,
+    output logic [3:0]  bin,
     output logic        saturated
 );
 
     localparam logic [17:0] FULL_SCALE  = {10'd1023, 8'd0};
     localparam logic [17:0] RESET_VALUE = {10'd512, 8'd0};
     localparam logic [9:0]  RESET_CODE  = 10'd512;
+    localparam logic [62:0] RESET_THERM = 63'((64'd1 << RESET_CODE[9:4]) - 64'd1);
 
     logic        early_retimed;
     logic [17:0] accumulator;
@@ -35,7 +36,9 @@ module integral_path (
     logic [8:0]  error_sum;
     logic [10:0] code_sum;
     logic [9:0]  code_next;
-    logic [14:0] msb_next;
+    logic [62:0] therm_next;
+    logic        segment_change;
+    logic        therm_clock;
 
     // ------------------------------------------------------------------------
     // Step size
@@ -76,9 +79,27 @@ module integral_path (
 
     assign saturated = (accumulator == FULL_SCALE) || (accumulator == 18'd0);
 
-    for (genvar j = 0; j < 15; j++) begin : thermometer
-        assign msb_next[j] = (code_next[9:6] > 4'(j));
+    // ------------------------------------------------------------------------
+    // DAC lines
+    // ------------------------------------------------------------------------
+
+    for (genvar j = 0; j < 63; j++) begin : thermometer
+        assign therm_next[j] = code_next[9:4] > 6'(j);
     end
+
+    assign bin = code[3:0];
+
+    // The segment lines are clocked only when the segment count changes. In
+    // lock the delta-sigma dithers the binary bits on most edges and moves
+    // the segments rarely, and 63 flops clocked every cycle would cost more
+    // than the whole integral path.
+    assign segment_change = code_next[9:4] != code[9:4];
+
+    clock_gate therm_gate (
+        .clk    (clk),
+        .enable (segment_change),
+        .gated  (therm_clock)
+    );
 
     // ------------------------------------------------------------------------
     // Registers
@@ -92,16 +113,54 @@ module integral_path (
             accumulator   <= RESET_VALUE;
             error         <= 8'd0;
             code          <= RESET_CODE;
-            msb           <= 15'h00ff;
-            lsb           <= 6'd0;
         end else begin
             early_retimed <= early;
             accumulator   <= accumulator_next;
             error         <= load ? 8'd0 : error_sum[7:0];
             code          <= code_next;
-            msb           <= msb_next;
-            lsb           <= code_next[5:0];
         end
     end
+
+    always_ff @(posedge therm_clock or negedge rst_n) begin
+        if (!rst_n)
+            therm <= RESET_THERM;
+        else
+            therm <= therm_next;
+    end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+
+    // The platform's map names the kit's integrated gate, sg13g2_lgcp_1, but
+    // only when OPENROAD_CLKGATE is defined (flow/config.mk).
+    OPENROAD_CLKGATE gate_cell (
+        .CK  (clk),
+        .E   (enable),
+        .GCK (gated)
+    );
+
+`else
+
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk)
+            enable_latched = enable;
+    end
+
+    assign gated = clk && enable_latched;
+
+`endif
 
 endmodule

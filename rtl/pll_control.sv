@@ -22,7 +22,8 @@ module pll_control (
     output logic [1:0]  range,
     output logic [4:0]  band,
     output logic [9:0]  dac,
-    output logic [14:0] dac_msb,
+    output logic [62:0] therm,
+    output logic [3:0]  bin,
     output logic [1:0]  ratio,
     output logic        enable,
     output logic        pump_enable,
@@ -110,7 +111,7 @@ module pll_control (
 
     state_t      state;
     phase_t      phase;
-    logic [4:0]  search_value;
+    logic [5:0]  search_value;
     logic [2:0]  search_bit;
     logic        pick_step;
     logic [1:0]  window_shift;
@@ -165,8 +166,8 @@ module pll_control (
     // Calibration decisions
     // ------------------------------------------------------------------------
 
-    logic [4:0]  trial_value;
-    logic [4:0]  bit_mask;
+    logic [5:0]  trial_value;
+    logic [5:0]  bit_mask;
     logic        long_window;
     logic [11:0] window_target;
     logic [11:0] distance_first;
@@ -175,7 +176,7 @@ module pll_control (
     logic        count_fast;
 
     phase_t      next_phase;
-    logic [4:0]  next_value;
+    logic [5:0]  next_value;
     logic [2:0]  next_bit;
     logic        next_step;
     logic [1:0]  next_chosen_range;
@@ -188,7 +189,7 @@ module pll_control (
     logic [4:0]  point_band;
     logic [9:0]  point_code;
 
-    assign bit_mask       = 5'd1 << search_bit;
+    assign bit_mask       = 6'd1 << search_bit;
     assign trial_value    = search_value | bit_mask;
     assign long_window    = phase == P_BRACKET || phase == P_CODE_SEARCH;
     assign window_target  = long_window ? TARGET << window_shift : TARGET;
@@ -224,7 +225,7 @@ module pll_control (
                     next_step  = 1'b0;
                 end else begin
                     action     = A_CLOSE;
-                    close_code = {4'(next_value), 6'd32};
+                    close_code = {next_value, 4'd8};
                 end
             end
 
@@ -233,20 +234,20 @@ module pll_control (
                     next_first_count = window_count;
                     next_step        = 1'b1;
                 end
-                if (!pick_step && search_value != ((phase == P_RANGE_PICK) ? 5'd3 : 5'd31)) begin
+                if (!pick_step && search_value != ((phase == P_RANGE_PICK) ? 6'd3 : 6'd31)) begin
                     action = A_MEASURE;
                 end else begin
                     if (phase == P_RANGE_PICK) begin
                         next_chosen_range = (pick_step && distance_now < distance_first)
-                                          ? 2'(search_value + 5'd1) : 2'(search_value);
+                                          ? 2'(search_value + 6'd1) : 2'(search_value);
                         next_phase        = P_BAND_SEARCH;
                         next_bit          = 3'd4;
                     end else begin
                         next_chosen_band  = (pick_step && distance_now < distance_first)
-                                          ? search_value + 5'd1 : search_value;
+                                          ? 5'(search_value + 6'd1) : 5'(search_value);
                         next_phase        = P_BRACKET;
                     end
-                    next_value = 5'd0;
+                    next_value = 6'd0;
                     next_step  = 1'b0;
                 end
             end
@@ -258,8 +259,8 @@ module pll_control (
                         action = A_FAIL;
                     end else begin
                         next_phase = P_CODE_SEARCH;
-                        next_value = 5'd0;
-                        next_bit   = 3'd3;
+                        next_value = 6'd0;
+                        next_bit   = 3'd5;
                     end
                 end
             end
@@ -275,20 +276,20 @@ module pll_control (
         point_code  = MID_CODE;
         case (next_phase)
             P_RANGE_SEARCH: begin
-                point_range = 2'(next_value | (5'd1 << next_bit));
+                point_range = 2'(next_value | (6'd1 << next_bit));
                 point_band  = MID_BAND;
             end
             P_RANGE_PICK: begin
-                point_range = 2'(next_value + 5'(next_step));
+                point_range = 2'(next_value + 6'(next_step));
                 point_band  = MID_BAND;
             end
             P_BAND_SEARCH: begin
                 point_range = next_chosen_range;
-                point_band  = next_value | (5'd1 << next_bit);
+                point_band  = 5'(next_value | (6'd1 << next_bit));
             end
             P_BAND_PICK: begin
                 point_range = next_chosen_range;
-                point_band  = next_value + 5'(next_step);
+                point_band  = 5'(next_value + 6'(next_step));
             end
             P_BRACKET: begin
                 point_range = next_chosen_range;
@@ -296,7 +297,7 @@ module pll_control (
                 point_code  = next_step ? 10'd1023 : 10'd0;
             end
             P_CODE_SEARCH: begin
-                point_code  = {4'(next_value | (5'd1 << next_bit)), 6'd0};
+                point_code  = {next_value | (6'd1 << next_bit), 4'd0};
             end
             default: ;
         endcase
@@ -337,7 +338,7 @@ module pll_control (
         if (!rst_n) begin
             state              <= S_OFF;
             phase              <= P_RANGE_SEARCH;
-            search_value       <= 5'd0;
+            search_value       <= 6'd0;
             search_bit         <= 3'd1;
             pick_step          <= 1'b0;
             window_shift       <= WINDOW_RESET;
@@ -381,7 +382,7 @@ module pll_control (
                     window_shift       <= code_window;
                     chosen_range       <= MID_RANGE;
                     chosen_band        <= MID_BAND;
-                    search_value       <= 5'd0;
+                    search_value       <= 6'd0;
                     if (control_manual) begin
                         phase            <= P_MANUAL;
                         range            <= preset_range;
@@ -559,8 +560,8 @@ module pll_control (
         .load      (!integrating),
         .load_code (calibration_code),
         .code      (dac),
-        .msb       (dac_msb),
-        .lsb       (),
+        .therm     (therm),
+        .bin       (bin),
         .saturated (saturated)
     );
 
@@ -758,40 +759,5 @@ module pll_control (
             endcase
         end
     end
-
-endmodule
-
-// ----------------------------------------------------------------------------
-// Clock gate
-// ----------------------------------------------------------------------------
-
-module clock_gate (
-    input  logic clk,
-    input  logic enable,
-    output logic gated
-);
-
-`ifdef SYNTHESIS
-
-    // The platform's map names the kit's integrated gate, sg13g2_lgcp_1, but
-    // only when OPENROAD_CLKGATE is defined (flow/config.mk).
-    OPENROAD_CLKGATE gate_cell (
-        .CK  (clk),
-        .E   (enable),
-        .GCK (gated)
-    );
-
-`else
-
-    logic enable_latched;
-
-    always_latch begin
-        if (!clk)
-            enable_latched = enable;
-    end
-
-    assign gated = clk && enable_latched;
-
-`endif
 
 endmodule

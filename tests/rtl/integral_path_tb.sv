@@ -16,13 +16,14 @@ module integral_path_tb;
     logic        load      = 1'b0;
     logic [9:0]  load_code = 10'd0;
     logic [9:0]  code;
-    logic [14:0] msb;
-    logic [5:0]  lsb;
+    logic [62:0] therm;
+    logic [3:0]  bin;
     logic        saturated;
 
     int          failures    = 0;
     int          line_errors = 0;
     int          skew_errors = 0;
+    int          segment_edges = 0;
     realtime     last_edge   = 0.0;
 
     integral_path dut (.*);
@@ -42,8 +43,8 @@ module integral_path_tb;
         end
     endtask
 
-    function automatic logic [14:0] thermometer(input logic [3:0] value);
-        return 15'((16'd1 << value) - 16'd1);
+    function automatic logic [62:0] thermometer(input logic [5:0] value);
+        return 63'((64'd1 << value) - 64'd1);
     endfunction
 
     // Inputs change 1 ns after the edge, as the sampler's output would.
@@ -73,15 +74,17 @@ module integral_path_tb;
 
     always @(posedge clk) last_edge = $realtime;
 
+    always @(posedge dut.therm_clock) segment_edges++;
+
     always @(negedge clk) begin
-        if (rst_n && (msb !== thermometer(code[9:6]) || lsb !== code[5:0])) begin
+        if (rst_n && (therm !== thermometer(code[9:4]) || bin !== code[3:0])) begin
             if (line_errors < 5)
-                $display("      lines %h %h for code %0d at %0t", msb, lsb, code, $realtime);
+                $display("      lines %h %h for code %0d at %0t", therm, bin, code, $realtime);
             line_errors++;
         end
     end
 
-    always @(code or msb or lsb) begin
+    always @(code or therm or bin) begin
         if (rst_n && $realtime != last_edge)
             skew_errors++;
     end
@@ -99,7 +102,7 @@ module integral_path_tb;
 
         #2 rst_n = 1'b0;
         #1;
-        check(code == 10'd512 && msb == 15'h00ff && lsb == 6'd0,
+        check(code == 10'd512 && therm == 63'h0000_0000_ffff_ffff && bin == 4'd0,
               "reset: lines at mid-scale without a clock edge");
         check(dut.accumulator == {10'd512, 8'd0} && dut.error == 8'd0,
               "reset: accumulator 512 with zero fraction, error zero");
@@ -113,15 +116,45 @@ module integral_path_tb;
         logic [9:0] value;
 
         gain_k = 4'd8;
-        for (int j = 0; j < 16; j++) begin
-            value = {4'(j), 6'((j * 37 + 5) % 64)};
+        for (int j = 0; j < 64; j++) begin
+            value = {6'(j), 4'((j * 7 + 5) % 16)};
             preset(value);
-            if (code !== value || msb !== thermometer(4'(j)) || lsb !== value[5:0]) begin
-                $display("      code %0d msb %h lsb %h after loading %0d", code, msb, lsb, value);
+            if (code !== value || therm !== thermometer(6'(j)) || bin !== value[3:0]) begin
+                $display("      code %0d therm %h bin %h after loading %0d", code, therm, bin, value);
                 mismatches++;
             end
         end
-        check(mismatches == 0, "lines: thermometer and binary lines for all 16 values of code[9:6]");
+        check(mismatches == 0, "lines: thermometer and binary lines for all 64 values of code[9:4]");
+    endtask
+
+    // A code that dithers inside one segment must leave the segment lines'
+    // clock stopped, and one that dithers across a boundary must clock them.
+    task automatic case_gate(input logic [9:0] start, input bit crossing);
+        int moves = 0;
+        int first;
+        logic [9:0] previous;
+
+        gain_k = 4'd2;
+        early  = 1'b0;
+        tick();
+        preset(start);
+        previous = code;
+        first    = segment_edges;
+        for (int n = 0; n < 200; n++) begin
+            early = n[0];
+            tick();
+            if (code != previous)
+                moves++;
+            previous = code;
+        end
+        $display("      from %0d: %0d code moves, %0d segment clock edges", start, moves,
+                 segment_edges - first);
+        if (crossing)
+            check(moves > 0 && segment_edges > first,
+                  $sformatf("gate: dither across a segment boundary from %0d clocks the segment lines", start));
+        else
+            check(moves > 0 && segment_edges == first,
+                  $sformatf("gate: dither inside a segment from %0d leaves the segment clock stopped", start));
     endtask
 
     task automatic case_load();
@@ -274,6 +307,8 @@ module integral_path_tb;
 
         case_reset();
         case_lines();
+        case_gate(10'd600, 1'b0);
+        case_gate(10'd607, 1'b1);
         case_load();
         case_latency();
 
@@ -289,8 +324,8 @@ module integral_path_tb;
         case_bottom(4'd2, 10'd20, 400);
         case_bottom(4'd8, 10'd3, 1200);
 
-        check(line_errors == 0, "lines: msb and lsb follow code on every edge");
-        check(skew_errors == 0, "lines: code, msb and lsb change only on a clock edge");
+        check(line_errors == 0, "lines: therm and bin follow code on every edge");
+        check(skew_errors == 0, "lines: code, therm and bin change only on a clock edge");
 
         $display("failures = %0d", failures);
         if (failures != 0)
