@@ -5,8 +5,9 @@
 `timescale 1ns / 1ps
 
 // inputs, from bit 2 down:   clk early div
-// outputs, from bit 27 down: msb14..msb0 lsb5..lsb0 pump_enable locked
+// outputs, from bit 73 down: therm62..therm0 bin3..bin0 pump_enable locked
 //                            gear3..gear0 done
+// They leave in ports of 32 bits or fewer, as in pll_control_cosim.
 module settle_cosim #(
     parameter int PRESET_RANGE = 2,
     parameter int PRESET_BAND  = 16,
@@ -16,12 +17,14 @@ module settle_cosim #(
     parameter int AFTER_LOCK   = 64
 ) (
     input  logic [2:0]  inputs,
-    output logic [27:0] outputs
+    output logic [31:0] outputs_high,
+    output logic [31:0] outputs_middle,
+    output logic [9:0]  outputs_low
 );
 
     localparam logic [3:0] LOCKED_VALUE = 4'(LOCKED_GEAR);
 
-    logic [29:0] lines;
+    logic [75:0] lines;
     logic [7:0]  after_lock = 8'd0;
     logic        done;
 
@@ -37,8 +40,10 @@ module settle_cosim #(
         .LOCKED_GEAR  (LOCKED_GEAR),
         .PULL_IN      (2)
     ) control (
-        .inputs  (inputs),
-        .outputs (lines)
+        .inputs         (inputs),
+        .outputs_high   (lines[75:44]),
+        .outputs_middle (lines[43:12]),
+        .outputs_low    (lines[11:0])
     );
 
     // ------------------------------------------------------------------------
@@ -46,7 +51,7 @@ module settle_cosim #(
     // ------------------------------------------------------------------------
 
     assign done    = after_lock == 8'(AFTER_LOCK);
-    assign outputs = {lines[29:8], lines[0], control.core.gear_k, done};
+    assign {outputs_high, outputs_middle, outputs_low} = {lines[75:8], lines[0], control.core.gear_k, done};
 
     // ------------------------------------------------------------------------
     // End of the run

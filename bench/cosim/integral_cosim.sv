@@ -4,14 +4,17 @@
 
 `timescale 1ns / 1ps
 
+// ngspice's Icarus shim passes at most 32 bits a port, so the segment lines
+// leave in two ports. d_cosim joins them in the order they are declared.
 module integral_cosim #(
     parameter int PRESET_CODE = 512,
     parameter int GAIN_K      = 5
 ) (
     input  logic        clk,
     input  logic        early,
-    output logic [14:0] msb,
-    output logic [5:0]  lsb
+    output logic [62:31] therm_high,
+    output logic [30:0]  therm_low,
+    output logic [3:0]   bin
 );
 
     localparam logic [9:0] PRESET = 10'(PRESET_CODE);
@@ -24,8 +27,8 @@ module integral_cosim #(
         .load      (1'b0),
         .load_code (10'd0),
         .code      (),
-        .msb       (msb),
-        .lsb       (lsb)
+        .therm     ({therm_high, therm_low}),
+        .bin       (bin)
     );
 
     // ------------------------------------------------------------------------
@@ -44,15 +47,13 @@ module integral_cosim #(
         force core.accumulator   = {PRESET, 8'd0};
         force core.error         = 8'd0;
         force core.code          = PRESET;
-        force core.msb           = 15'((16'd1 << PRESET[9:6]) - 16'd1);
-        force core.lsb           = PRESET[5:0];
+        force core.therm         = 63'((64'd1 << PRESET[9:4]) - 64'd1);
         #0;
         release core.early_retimed;
         release core.accumulator;
         release core.error;
         release core.code;
-        release core.msb;
-        release core.lsb;
+        release core.therm;
     end
 
 endmodule

@@ -5,10 +5,14 @@
 `timescale 1ns / 1ps
 
 // inputs, from bit 2 down:   clk early div
-// outputs, from bit 29 down: msb14..msb0 lsb5..lsb0 pump_enable band4..band0
-//                            range1 range0 locked
-// msb and lsb are the DAC lines of integral_cosim, in the same order. The
+// outputs, from bit 75 down: therm62..therm0 bin3..bin0 pump_enable
+//                            band4..band0 range1 range0 locked
+// therm and bin are the DAC lines of integral_cosim, in the same order. The
 // deck ties div low if it has no divided clock, which only keeps locked low.
+//
+// ngspice's Icarus shim passes at most 32 bits a port: a wider port hangs
+// the run or repeats its low bits. The outputs therefore leave in three
+// ports, which d_cosim joins in the order they are declared.
 module pll_control_cosim #(
     parameter int PRESET_RANGE    = 2,
     parameter int PRESET_BAND     = 16,
@@ -21,7 +25,9 @@ module pll_control_cosim #(
     parameter int PULL_IN         = 0
 ) (
     input  logic [2:0]  inputs,
-    output logic [29:0] outputs
+    output logic [31:0] outputs_high,
+    output logic [31:0] outputs_middle,
+    output logic [11:0] outputs_low
 );
 
     localparam logic [1:0] RANGE_VALUE    = 2'(PRESET_RANGE);
@@ -37,10 +43,10 @@ module pll_control_cosim #(
     logic        entered = 1'b0;
     logic [1:0]  range;
     logic [4:0]  band;
-    logic [9:0]  dac;
     logic        pump_enable;
     logic        locked;
-    logic [14:0] msb;
+    logic [62:0] therm;
+    logic [3:0]  bin;
 
     pll_control core (
         .clk         (inputs[2]),
@@ -57,8 +63,9 @@ module pll_control_cosim #(
         .div         (inputs[0]),
         .range       (range),
         .band        (band),
-        .dac         (dac),
-        .dac_msb     (msb),
+        .dac         (),
+        .therm       (therm),
+        .bin         (bin),
         .ratio       (),
         .enable      (),
         .pump_enable (pump_enable),
@@ -69,7 +76,7 @@ module pll_control_cosim #(
     // Output lines
     // ------------------------------------------------------------------------
 
-    assign outputs = {msb, dac[5:0], pump_enable, band, range, locked};
+    assign {outputs_high, outputs_middle, outputs_low} = {therm, bin, pump_enable, band, range, locked};
 
     // ------------------------------------------------------------------------
     // Tracking-state entry at time 0
@@ -125,7 +132,7 @@ module pll_control_cosim #(
         force core.integral.accumulator   = {CODE_VALUE, FRACTION_VALUE};
         force core.integral.error         = 8'd0;
         force core.integral.code          = CODE_VALUE;
-        force core.integral.msb           = 15'((16'd1 << CODE_VALUE[9:6]) - 16'd1);
+        force core.integral.therm         = 63'((64'd1 << CODE_VALUE[9:4]) - 64'd1);
 
         rst_n = 1'b1;
         #0;
@@ -155,7 +162,7 @@ module pll_control_cosim #(
         release core.integral.accumulator;
         release core.integral.error;
         release core.integral.code;
-        release core.integral.msb;
+        release core.integral.therm;
         entered = 1'b1;
     end
 
