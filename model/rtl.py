@@ -22,8 +22,8 @@ RTL_PORTS   = """
         .load      (1'b0),
         .load_code (10'd0),
         .code      (code),
-        .msb       (),
-        .lsb       ()
+        .therm     (),
+        .bin       ()
 """
 
 FIRST_FLIP = 3

@@ -152,7 +152,9 @@ class PortListTest(unittest.TestCase):
     def test_product_ports(self):
         rtl = os.path.join(os.path.dirname(HERE), "rtl", "pll_control.sv")
         ports = dict(output_ports(rtl))
-        self.assertEqual(ports["dac_msb"], 15)
+        self.assertEqual(ports["therm"], 63)
+        self.assertEqual(ports["bin"], 4)
+        self.assertNotIn("dac_msb", ports)
         self.assertEqual(ports["prdata"], 16)
         self.assertNotIn("clk", ports)
 

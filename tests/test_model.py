@@ -279,12 +279,14 @@ module gear_probe;
     logic        clock = 1'b0;
     logic        early = 1'b0;
     logic        div   = 1'b0;
-    logic [27:0] lines;
+    logic [73:0] lines;
     logic        decisions [0:%(count)d];
 
     settle_cosim #(.PRESET_CODE(%(code)d)) logic_under_test (
-        .inputs  ({clock, early, div}),
-        .outputs (lines)
+        .inputs         ({clock, early, div}),
+        .outputs_high   (lines[73:42]),
+        .outputs_middle (lines[41:10]),
+        .outputs_low    (lines[9:0])
     );
 
     initial begin
@@ -499,9 +501,13 @@ class LockTime(unittest.TestCase):
 
     def test_calibration_residual(self):
         params = parameters(dac_lsb_hz=200e3)
-        self.assertAlmostEqual(loop.calibration_residual_lsb(params), 36.8828125)
-        self.assertAlmostEqual(loop.calibration_residual_lsb(params, 128), 71.0625)
-        self.assertAlmostEqual(loop.calibration_residual_lsb(dict(params, dac_lsb_hz=100e3)), 41.765625)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(params), 12.8828125)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(params, 128), 47.0625)
+        self.assertAlmostEqual(loop.calibration_residual_lsb(dict(params, dac_lsb_hz=100e3)), 17.765625)
+
+        # Six search bits leave half a 16-LSB segment and one count, under 1%
+        residual = loop.calibration_residual_lsb(params) * params["dac_lsb_hz"] / params["f_out_hz"]
+        self.assertLess(residual, 0.01)
         with self.assertRaises(loop.ModelError):
             loop.calibration_residual_lsb(params, 0)
 
@@ -517,7 +523,7 @@ class LockTime(unittest.TestCase):
 
         with mock.patch.object(loop, "simulate", record):
             loop.lock_cases(params, lock_code=500.0)
-        self.assertEqual(sorted(starts), [(463, 32), (499, 0), (499, 0), (501, 0), (501, 0), (537, 32)])
+        self.assertEqual(sorted(starts), [(487, 32), (499, 0), (499, 0), (501, 0), (501, 0), (513, 32)])
 
     def test_pull_in_holds_the_code(self):
         params = parameters(dac_lsb_hz=200e3)

@@ -59,7 +59,8 @@ S_FAILED = 7
 
 # The DAC stage counts over 128 << WINDOW cycles, 1024 after reset.
 CODE_WINDOW = TARGET_COUNT << RESET_VALUES[WINDOW]
-SEARCH_STEP = 64
+SEARCH_STEP = 16
+RESIDUAL_LIMIT = 0.01
 
 # The plant's bias settles to 0.2% in 29.3 us at the worst corner.
 BIAS_TAU_S = 29.3e-6 / math.log(500.0)
@@ -84,6 +85,11 @@ def read_int(handle):
     return int(value)
 
 
+def dac_lines(code):
+    """Segment and binary lines that the DAC needs for a code."""
+    return (1 << (code >> 4)) - 1, code & 0xF
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -101,6 +107,7 @@ class Bench:
         self.cycle_count = 0
         self.probes = {}
         self.open_events = None
+        self.line_errors = []
 
     def check(self, ok, name, detail=""):
         ok = bool(ok)
@@ -157,6 +164,8 @@ class Bench:
             "range":  read_int(dut.range),
             "band":   read_int(dut.band),
             "dac":    read_int(dut.dac),
+            "therm":  read_int(dut.therm),
+            "bin":    read_int(dut.bin),
             "ratio":  read_int(dut.ratio),
             "pump":   read_int(dut.pump_enable),
             "locked": read_int(dut.locked),
@@ -167,6 +176,8 @@ class Bench:
         }
         for name, handle in self.probes.items():
             sample[name] = read_int(handle)
+        if sample["dac"] is None or (sample["therm"], sample["bin"]) != dac_lines(sample["dac"]):
+            self.line_errors.append((self.cycle_count, sample["dac"], sample["therm"], sample["bin"]))
 
         ratio = (sample["ratio"] if sample["ratio"] is not None else 2) + 6
         early, error, edges = plant.cycle(
@@ -346,6 +357,17 @@ def calibration_checks(bench, plant, ratio, trace, settled=True, window=CODE_WIN
     bound = residual_bound(plant, chosen_range, chosen_band, code, ratio, window)
     bench.check(abs(residual) <= bound, "residual within half a search step and one count",
                 f"code {code}, residual {100 * residual:+.3f}%, bound {100 * bound:.3f}%")
+    if window == CODE_WINDOW:
+        bench.check(abs(residual) < RESIDUAL_LIMIT and bound < RESIDUAL_LIMIT,
+                    "residual and its bound under 1%",
+                    f"residual {100 * residual:+.3f}%, bound {100 * bound:.3f}%")
+    closing = [s for s in trace if s["state"] == 3 and s["phase"] == 5]
+    segments = sorted({s["dac"] >> 4 for s in closing})
+    bench.check(code & 0xF == 8 and len(segments) == 6,
+                "six DAC bits bisected, loop closed mid-segment",
+                f"code {code}, {len(segments)} trial segments {segments}")
+    bench.check(not bench.line_errors, "DAC lines match the code on every edge",
+                f"{len(bench.line_errors)} edges differ, first {bench.line_errors[:1]}")
     bench.check(2 <= chosen_band <= 29, "band at least two bands inside the bank",
                 f"band {chosen_band} at range {chosen_range}")
     return chosen_range, chosen_band, code
@@ -427,6 +449,9 @@ async def reset_outputs(dut):
     bench.check(outputs and not wrong, "every output port of the port list found on the DUT",
                 f"{len(outputs)} ports, {sum(widths.values())} bits"
                 + (f", widths differ: {wrong}" if wrong else ""))
+    bench.check(("therm", 63) in outputs and ("bin", 4) in outputs and ("dac", 10) in outputs,
+                "the DAC's code, segment and binary lines are among the outputs",
+                ", ".join(f"{name}[{width - 1}:0]" for name, width in outputs))
 
     unknown = {}
     await bench.run(plant, 2)
@@ -832,10 +857,35 @@ async def full_scale(dut):
         far_side = [c for c in codes if (c < code - 1 if early == 0 else c > code + 1)]
         bench.check(not far_side, f"code never falls back past its start on the way to {rail}",
                     f"{len(far_side)} codes past {code}")
+        bench.check(not bench.line_errors, f"DAC lines match the code on every edge to {rail}",
+                    f"{len(bench.line_errors)} edges differ, first {bench.line_errors[:1]}")
         status, _ = await bench.read(plant, STATUS)
         bench.check(status & 0x10, "status: accumulator saturated", f"status {status:#06x}")
         bench.check(all(s["locked"] == 0 for s in bench.trace[start + 200:]), "locked low at the rail")
         bench.sampler = None
+
+
+@cocotb.test()
+async def dac_lines_at_segment_boundary(dut):
+    """Lock at code 607.5, where the delta-sigma dithers the code across
+    the boundary between segments 37 and 38 on most edges."""
+    bench = Bench(dut, "dac_lines_at_segment_boundary")
+    ratio = 8
+    plant = make_plant("tt", seed=19)
+    range_code, band = preset_for(plant, ratio, 607.5)
+    await bench.start(plant)
+    await start_manual(bench, plant, ratio, range_code, band, 604)
+    await hold_lock(bench, plant, 3000, 512)
+    trace = bench.trace[-512:]
+    segments = sorted({s["dac"] >> 4 for s in trace})
+    moves = sum(1 for a, b in zip(trace, trace[1:]) if a["dac"] >> 4 != b["dac"] >> 4)
+    line_moves = sum(1 for a, b in zip(trace, trace[1:]) if a["therm"] != b["therm"])
+    bench.check(segments == [37, 38] and moves > 100, "code dithers across the segment boundary",
+                f"segments {segments}, {moves} segment changes in 512 cycles")
+    bench.check(line_moves == moves, "segment lines change on exactly the edges where the code's segment does",
+                f"{line_moves} line changes, {moves} segment changes")
+    bench.check(not bench.line_errors, "DAC lines match the code on every edge",
+                f"{len(bench.line_errors)} edges differ, first {bench.line_errors[:1]}")
 
 
 @cocotb.test()
