@@ -15,13 +15,13 @@ starts the full wait again. Calibration first bisects the two range bits at
 band 16 and DAC code 512, and keeps whichever of the result and its faster
 neighbour counts nearer 128. It then bisects the five band bits with the DAC at
 code 512 and compares the result with its slower neighbour. It measures the
-chosen band at DAC codes 0 and 1023, and finally bisects the top four DAC
-bits. The range and band measurements count divided clocks over 128 reference
-cycles, which gives 128 at lock for every ratio. The DAC stage (the two
-bracket counts and the four search steps) counts over a longer window of
-128 x 2^WINDOW cycles, 1024 after reset, whose target is the window length
-for every ratio. The loop is then closed at the middle of the last DAC step
-(low six bits 32). The accumulator is held at that code for a pull-in of
+chosen band at DAC codes 0 and 1023, and finally bisects the six segment
+bits of the DAC code (bits 9 to 4). The range and band measurements count
+divided clocks over 128 reference cycles, which gives 128 at lock for every
+ratio. The DAC stage (the two bracket counts and the six search steps) counts
+over a longer window of 128 x 2^WINDOW cycles, 1024 after reset, whose
+target is the window length for every ratio. The loop is then closed at the
+middle of the last segment (low four bits 8). The accumulator is held at that code for a pull-in of
 PULL_IN cycles, 32 after reset, while the PFD and pump alone pull the phase
 error in. The integral path then runs the gears k = 2, 4, 5, 6 and the
 locked gear, moving on after four sign reversals of `early` in each. The
@@ -39,11 +39,17 @@ closing of the loop, after calibration, in manual mode and after a ratio
 change. PULL_IN is read when the loop closes, and 0 starts the integral path
 at once.
 
-The residual frequency error after calibration is at most half the last
-search step (32 LSB) plus one count of the DAC-stage window, because a trial
-can be misjudged by one count. With the 1024-cycle window one count is 0.1%
-of the output frequency, against 0.78% over 128 cycles. The long window adds
-6 x 896 cycles (43 us) to calibration.
+The residual frequency error after calibration is at most half a segment
+(8 LSB) plus one count of the DAC-stage window, because a trial can be
+misjudged by one count. With the 1024-cycle window one count is 0.1% of the
+output frequency, against 0.78% over 128 cycles, so the residual stays under
+1%. The long window adds 8 x 896 cycles (57 us) to calibration.
+
+The DAC code drives the current DAC through 63 segment lines (`therm`, line i
+high when the code's bits 9 to 4 exceed i) and 4 binary lines (`bin`, the
+code's bits 3 to 0). Both change on the same clock edge as the code. The
+segment lines are registered behind their own clock gate, which opens only
+on an edge where the segment count changes.
 
 Calibration fails, and the loop stays open with the DAC at code 512, when the
 counts at codes 0 and 1023 do not bracket the DAC-stage target with one count
