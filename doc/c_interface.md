@@ -112,9 +112,9 @@ the behavioural plant at N = 8, with the bias settling as at the worst corner).
 
 | Plant corner | Bias waits | Loop closed (cycles) | Locked (cycles) |
 |---|---|---|---|
-| tt | 4 | 27731 | 27860 |
-| ss | 5 | 32732 | 32861 |
-| ff | 5 | 32732 | 32861 |
+| tt | 4 | 29799 | 29928 |
+| ss | 5 | 34800 | 34929 |
+| ff | 5 | 34800 | 34929 |
 
 Five bias waits is the most that calibration takes, so a limit of 40000
 cycles (320 us) covers a bring-up from reset. The limit must be raised with
