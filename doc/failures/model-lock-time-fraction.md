@@ -75,3 +75,29 @@ The next table gives the worst of each group at every offset. The offsets of
 The scan still samples the fraction in steps of 0.1 LSB, so a fraction
 between two steps, or one close to an exact integer, can lock more slowly
 than the figure says.
+
+## 4. Six DAC bits
+
+Calibration now bisects the six segment bits of the DAC code (bits 9 to 4)
+over the 1024-cycle window and closes the loop at the middle of the last
+segment, so the worst residual is half a 16-LSB segment plus one count. The
+model's `calibration_residual_lsb` follows with a search step of 16 LSB in
+place of 64. The table gives the model bench's figures with the six-bit
+search, from `signoff sim signoff/ovesta.toml model --corner tt --samples 0
+-j 1` and the same command at ss and ff (block schematics with the first-cut
+DAC, which sets the LSB, and the extracted ring). The residual before is the
+four-bit figure of the same LSB and window.
+
+| Corner | Lock code | DAC LSB (kHz) | Residual before (LSB) | Residual (LSB) | Residual (%) | lock_us | lock_calibration_us | Start, offset (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 508.65 | 341.9 | 34.9 | 10.9 | 0.371 | 1.760 | 2.144 | calibration fast, +0.3 |
+| ss | 540.69 | 310.95 | 35.1 | 11.1 | 0.346 | 1.920 | 2.320 | calibration slow, -0.5 |
+| ff | 500.94 | 379.51 | 34.6 | 10.6 | 0.401 | 1.768 | 2.136 | calibration slow, 0.0 |
+
+The calibration starts now meet the row's 3 us at every corner, with 0.68 us
+to spare at ss. The logic bench checks the same residual on its plant: over
+the nine calibration cases at N = 6, 7 and 8 and the three plant corners the
+worst bound is 0.267% and the worst residual 0.220% (`signoff sim
+signoff/ovesta.toml logic --samples 0 -j 1`, RTL in Icarus against the
+behavioural plant). The rebuilt DAC keeps the LSB near the first cut's, so
+these figures must be read again once it is in the model bench.
