@@ -49,3 +49,8 @@ cycles, well inside the 3.4 to 4 ns over which the sampler's sign is right.
 Lock now takes about 2.1 us at every corner. The slew of about 37 LSB in
 gear 2, at a quarter of an LSB a cycle (about 1.2 us), is still the larger
 part of it.
+
+The DAC stage now bisects six segment bits instead of four, which cuts the
+worst residual to 10.6 to 11.1 LSB (0.35 to 0.40%) and the lock from
+calibration to 2.14 to 2.32 us (`doc/failures/model-lock-time-fraction.md`,
+section 4).
