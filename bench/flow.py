@@ -29,6 +29,7 @@ TYPICAL_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 LOCK_DIV_PERIOD = 8.0
 BUS_PORTS       = "rst_n psel penable pwrite paddr* pwdata*"
 LOCK_WINDOW     = 128
+SEGMENT_GROUPS  = 8
 
 
 class FlowError(Exception):
@@ -199,7 +200,10 @@ def run_sta_script(work, name, text):
 #
 # Propagation can't see that the state register holds S_TRACK, so the clock
 # gates' enables are set to their tracking values: the sequencer and register
-# gates stay shut, and the window gate opens one cycle in 128.
+# gates stay shut, and the window gate opens one cycle in 128. The DAC's
+# segment gates are set for the worst lock code, on a segment boundary, where
+# one group of segment lines is clocked on nearly every cycle. That one open
+# group is spread over the eight gates as a duty of 1/8 each.
 POWER_SCRIPT = STA_HEAD + """\
 create_clock -name div -period {div_period} [get_ports div]
 set_propagated_clock [all_clocks]
@@ -208,14 +212,16 @@ read_spef {spef}
 set_power_activity -input -activity 0.1 -clock [get_clocks clk]
 set_power_activity -input_ports [get_ports {{{bus}}}] -activity 0 -duty 0.5
 
-set held   [get_pins -quiet {{*sequencer_gate*/GATE *register_gate*/GATE}}]
-set window [get_pins -quiet {{*window_gate*/GATE}}]
-if {{[llength $held] != 2 || [llength $window] != 1}} {{
+set held    [get_pins -quiet {{*sequencer_gate*/GATE *register_gate*/GATE}}]
+set window  [get_pins -quiet {{*window_gate*/GATE}}]
+set segment [get_pins -quiet {{*therm_gate*/GATE}}]
+if {{[llength $held] != 2 || [llength $window] != 1 || [llength $segment] != {groups}}} {{
     puts "Error: the clock gates' enable pins are not all found"
     exit 1
 }}
 set_power_activity -pins $held -activity 0 -duty 0
 set_power_activity -pins $window -activity {window_activity} -duty {window_duty} -clock [get_clocks clk]
+set_power_activity -pins $segment -activity {segment_activity} -duty {segment_duty} -clock [get_clocks clk]
 
 puts "== report_power"
 report_power -digits 6
@@ -233,7 +239,9 @@ def lock_power(work, results, platform_dir):
             raise FlowError(f"{path} is missing")
     text = POWER_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN, spef=spef, sdc=SDC,
                                div_period=LOCK_DIV_PERIOD, bus=BUS_PORTS,
-                               window_activity=2 / LOCK_WINDOW, window_duty=1 / LOCK_WINDOW)
+                               window_activity=2 / LOCK_WINDOW, window_duty=1 / LOCK_WINDOW,
+                               groups=SEGMENT_GROUPS, segment_activity=2 / SEGMENT_GROUPS,
+                               segment_duty=1 / SEGMENT_GROUPS)
     return session_power_mw(run_sta_script(work, "power_lock", text))
 
 

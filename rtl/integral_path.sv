@@ -37,8 +37,6 @@ module integral_path (
     logic [10:0] code_sum;
     logic [9:0]  code_next;
     logic [62:0] therm_next;
-    logic        segment_change;
-    logic        therm_clock;
 
     // ------------------------------------------------------------------------
     // Step size
@@ -89,17 +87,34 @@ module integral_path (
 
     assign bin = code[3:0];
 
-    // The segment lines are clocked only when the segment count changes. In
-    // lock the delta-sigma dithers the binary bits on most edges and moves
-    // the segments rarely, and 63 flops clocked every cycle would cost more
-    // than the whole integral path.
-    assign segment_change = code_next[9:4] != code[9:4];
+    // Each group of eight segment lines is clocked only on an edge where one
+    // of its lines changes. In lock the delta-sigma moves the binary bits on
+    // most edges and the segment count rarely, and at a lock code on a
+    // segment boundary the one line that toggles keeps only its own group
+    // clocked. Ungated, the 63 flops would draw more than the whole integral
+    // path.
+    for (genvar g = 0; g < 8; g++) begin : segment_group
+        localparam int LOW  = 8 * g;
+        localparam int HIGH = (g == 7) ? 62 : 8 * g + 7;
 
-    clock_gate therm_gate (
-        .clk    (clk),
-        .enable (segment_change),
-        .gated  (therm_clock)
-    );
+        logic                clock;
+        logic [HIGH - LOW:0] lines;
+
+        clock_gate therm_gate (
+            .clk    (clk),
+            .enable (therm_next[HIGH:LOW] != lines),
+            .gated  (clock)
+        );
+
+        always_ff @(posedge clock or negedge rst_n) begin
+            if (!rst_n)
+                lines <= RESET_THERM[HIGH:LOW];
+            else
+                lines <= therm_next[HIGH:LOW];
+        end
+
+        assign therm[HIGH:LOW] = lines;
+    end
 
     // ------------------------------------------------------------------------
     // Registers
@@ -119,13 +134,6 @@ module integral_path (
             error         <= load ? 8'd0 : error_sum[7:0];
             code          <= code_next;
         end
-    end
-
-    always_ff @(posedge therm_clock or negedge rst_n) begin
-        if (!rst_n)
-            therm <= RESET_THERM;
-        else
-            therm <= therm_next;
     end
 
 endmodule

@@ -30,14 +30,15 @@ module pll_control_cosim #(
     output logic [11:0] outputs_low
 );
 
-    localparam logic [1:0] RANGE_VALUE    = 2'(PRESET_RANGE);
-    localparam logic [4:0] BAND_VALUE     = 5'(PRESET_BAND);
-    localparam logic [9:0] CODE_VALUE     = 10'(PRESET_CODE);
-    localparam logic [7:0] FRACTION_VALUE = 8'(PRESET_FRACTION);
-    localparam logic [3:0] GEAR_VALUE     = 4'(GEAR_K);
-    localparam logic [3:0] LOCKED_VALUE   = 4'(LOCKED_GEAR);
-    localparam logic [1:0] RATIO_VALUE    = 2'(RATIO - 6);
-    localparam logic [7:0] PULL_VALUE     = 8'(PULL_IN);
+    localparam logic [1:0]  RANGE_VALUE    = 2'(PRESET_RANGE);
+    localparam logic [4:0]  BAND_VALUE     = 5'(PRESET_BAND);
+    localparam logic [9:0]  CODE_VALUE     = 10'(PRESET_CODE);
+    localparam logic [7:0]  FRACTION_VALUE = 8'(PRESET_FRACTION);
+    localparam logic [3:0]  GEAR_VALUE     = 4'(GEAR_K);
+    localparam logic [3:0]  LOCKED_VALUE   = 4'(LOCKED_GEAR);
+    localparam logic [1:0]  RATIO_VALUE    = 2'(RATIO - 6);
+    localparam logic [7:0]  PULL_VALUE     = 8'(PULL_IN);
+    localparam logic [62:0] THERM_VALUE    = 63'((64'd1 << CODE_VALUE[9:4]) - 64'd1);
 
     logic        rst_n   = 1'b1;
     logic        entered = 1'b0;
@@ -103,36 +104,43 @@ module pll_control_cosim #(
         #0.001;
 
         // Register fields
-        force core.control_enable         = 1'b1;
-        force core.control_ratio          = RATIO_VALUE;
-        force core.control_manual         = 1'b1;
-        force core.gear_hold              = GEAR_HOLD;
-        force core.hold_gear              = GEAR_VALUE;
-        force core.locked_gear            = LOCKED_VALUE;
-        force core.preset_code            = CODE_VALUE;
-        force core.preset_band            = BAND_VALUE;
-        force core.preset_range           = RANGE_VALUE;
+        force core.control_enable                  = 1'b1;
+        force core.control_ratio                   = RATIO_VALUE;
+        force core.control_manual                  = 1'b1;
+        force core.gear_hold                       = GEAR_HOLD;
+        force core.hold_gear                       = GEAR_VALUE;
+        force core.locked_gear                     = LOCKED_VALUE;
+        force core.preset_code                     = CODE_VALUE;
+        force core.preset_band                     = BAND_VALUE;
+        force core.preset_range                    = RANGE_VALUE;
 
         // Sequencer after closing the loop
-        force core.state                  = core.S_TRACK;
-        force core.phase                  = core.P_MANUAL;
-        force core.ratio                  = RATIO_VALUE;
-        force core.range                  = RANGE_VALUE;
-        force core.band                   = BAND_VALUE;
-        force core.chosen_range           = RANGE_VALUE;
-        force core.chosen_band            = BAND_VALUE;
-        force core.calibration_code       = CODE_VALUE;
-        force core.calibration_done       = 1'b1;
-        force core.bias_settled           = 1'b1;
-        force core.pump_enable            = 1'b1;
-        force core.pull_in_timer          = PULL_VALUE;
+        force core.state                           = core.S_TRACK;
+        force core.phase                           = core.P_MANUAL;
+        force core.ratio                           = RATIO_VALUE;
+        force core.range                           = RANGE_VALUE;
+        force core.band                            = BAND_VALUE;
+        force core.chosen_range                    = RANGE_VALUE;
+        force core.chosen_band                     = BAND_VALUE;
+        force core.calibration_code                = CODE_VALUE;
+        force core.calibration_done                = 1'b1;
+        force core.bias_settled                    = 1'b1;
+        force core.pump_enable                     = 1'b1;
+        force core.pull_in_timer                   = PULL_VALUE;
 
         // Integral path at the preset code and fraction (1/256 LSB)
-        force core.integral.early_retimed = 1'b0;
-        force core.integral.accumulator   = {CODE_VALUE, FRACTION_VALUE};
-        force core.integral.error         = 8'd0;
-        force core.integral.code          = CODE_VALUE;
-        force core.integral.therm         = 63'((64'd1 << CODE_VALUE[9:4]) - 64'd1);
+        force core.integral.early_retimed          = 1'b0;
+        force core.integral.accumulator            = {CODE_VALUE, FRACTION_VALUE};
+        force core.integral.error                  = 8'd0;
+        force core.integral.code                   = CODE_VALUE;
+        force core.integral.segment_group[0].lines = THERM_VALUE[7:0];
+        force core.integral.segment_group[1].lines = THERM_VALUE[15:8];
+        force core.integral.segment_group[2].lines = THERM_VALUE[23:16];
+        force core.integral.segment_group[3].lines = THERM_VALUE[31:24];
+        force core.integral.segment_group[4].lines = THERM_VALUE[39:32];
+        force core.integral.segment_group[5].lines = THERM_VALUE[47:40];
+        force core.integral.segment_group[6].lines = THERM_VALUE[55:48];
+        force core.integral.segment_group[7].lines = THERM_VALUE[62:56];
 
         rst_n = 1'b1;
         #0;
@@ -162,7 +170,14 @@ module pll_control_cosim #(
         release core.integral.accumulator;
         release core.integral.error;
         release core.integral.code;
-        release core.integral.therm;
+        release core.integral.segment_group[0].lines;
+        release core.integral.segment_group[1].lines;
+        release core.integral.segment_group[2].lines;
+        release core.integral.segment_group[3].lines;
+        release core.integral.segment_group[4].lines;
+        release core.integral.segment_group[5].lines;
+        release core.integral.segment_group[6].lines;
+        release core.integral.segment_group[7].lines;
         entered = 1'b1;
     end
 

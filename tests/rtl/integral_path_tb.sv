@@ -23,7 +23,7 @@ module integral_path_tb;
     int          failures    = 0;
     int          line_errors = 0;
     int          skew_errors = 0;
-    int          segment_edges = 0;
+    int          group_edges [8];
     realtime     last_edge   = 0.0;
 
     integral_path dut (.*);
@@ -74,7 +74,9 @@ module integral_path_tb;
 
     always @(posedge clk) last_edge = $realtime;
 
-    always @(posedge dut.therm_clock) segment_edges++;
+    for (genvar g = 0; g < 8; g++) begin : group_monitor
+        always @(posedge dut.segment_group[g].clock) group_edges[g]++;
+    end
 
     always @(negedge clk) begin
         if (rst_n && (therm !== thermometer(code[9:4]) || bin !== code[3:0])) begin
@@ -127,11 +129,14 @@ module integral_path_tb;
         check(mismatches == 0, "lines: thermometer and binary lines for all 64 values of code[9:4]");
     endtask
 
-    // A code that dithers inside one segment must leave the segment lines'
-    // clock stopped, and one that dithers across a boundary must clock them.
-    task automatic case_gate(input logic [9:0] start, input bit crossing);
+    // A code that dithers inside one segment must leave every group clock
+    // stopped, and one that dithers across a boundary must clock the group
+    // of the line that changes and no other.
+    task automatic case_gate(input logic [9:0] start, input int group);
         int moves = 0;
-        int first;
+        int total = 0;
+        int first [8];
+        int edges [8];
         logic [9:0] previous;
 
         gain_k = 4'd2;
@@ -139,7 +144,8 @@ module integral_path_tb;
         tick();
         preset(start);
         previous = code;
-        first    = segment_edges;
+        foreach (first[g])
+            first[g] = group_edges[g];
         for (int n = 0; n < 200; n++) begin
             early = n[0];
             tick();
@@ -147,14 +153,20 @@ module integral_path_tb;
                 moves++;
             previous = code;
         end
-        $display("      from %0d: %0d code moves, %0d segment clock edges", start, moves,
-                 segment_edges - first);
-        if (crossing)
-            check(moves > 0 && segment_edges > first,
-                  $sformatf("gate: dither across a segment boundary from %0d clocks the segment lines", start));
+        foreach (edges[g]) begin
+            edges[g] = group_edges[g] - first[g];
+            total   += edges[g];
+        end
+        $display("      from %0d: %0d code moves, group clock edges %0d %0d %0d %0d %0d %0d %0d %0d",
+                 start, moves, edges[0], edges[1], edges[2], edges[3], edges[4], edges[5], edges[6],
+                 edges[7]);
+        if (group < 0)
+            check(moves > 0 && total == 0,
+                  $sformatf("gate: dither inside a segment from %0d leaves every group clock stopped", start));
         else
-            check(moves > 0 && segment_edges == first,
-                  $sformatf("gate: dither inside a segment from %0d leaves the segment clock stopped", start));
+            check(moves > 0 && edges[group] > 0 && total == edges[group],
+                  $sformatf("gate: dither across a segment boundary from %0d clocks group %0d alone",
+                            start, group));
     endtask
 
     task automatic case_load();
@@ -302,13 +314,16 @@ module integral_path_tb;
     // ------------------------------------------------------------------------
 
     initial begin
+        foreach (group_edges[g])
+            group_edges[g] = 0;
         #3 rst_n = 1'b1;
         tick();
 
         case_reset();
         case_lines();
-        case_gate(10'd600, 1'b0);
-        case_gate(10'd607, 1'b1);
+        case_gate(10'd600, -1);
+        case_gate(10'd607, 4);
+        case_gate(10'd1007, 7);
         case_load();
         case_latency();
 
