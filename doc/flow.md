@@ -70,11 +70,12 @@ whose supplies lie outside the core's 1.14 to 1.26 V. The same derate is part of
 session also runs `check_setup`, and the bench fails on any untimed register
 or port that it lists.
 
-Three integrated clock gates (`sg13g2_lgcp_1`) clock the registers that hold
-still in tracking: the APB configuration registers, the sequencer with the
-pull-in timer, and the lock detector's window start and result. Their
-enables are timed by the Liberty's gating checks, and the clocks pass
-through them without generated clocks.
+Eleven integrated clock gates (`sg13g2_lgcp_1`) clock the registers that
+hold still in tracking: the APB configuration registers, the sequencer with
+the pull-in timer, the lock detector's window start and result, and the
+DAC's 63 segment lines in eight groups. A group's gate opens only on an edge
+where one of its lines changes. Their enables are timed by the Liberty's
+gating checks, and the clocks pass through them without generated clocks.
 
 Power is given twice, both at the typical corner
 (`sg13g2_stdcell_typ_1p20V_25C`). The flow's own report (`power_mw`) toggles
@@ -84,58 +85,56 @@ a band search. The lock figure (`power_lock_mw`) comes from a separate
 OpenSTA session of the bench on the same routed netlist and parasitics. In
 that session only, `div` is redefined at 8 ns (125 MHz), the APB inputs and
 `rst_n` are held still, and `early` keeps one toggle in ten cycles. The
-enables of the sequencer and register gates are held low and the window
-gate is open one cycle in 128, as in tracking. All other nets follow by
-propagation.
+enables of the sequencer and register gates are held low and the window gate is open one cycle in 128, as
+in tracking. The segment gates are set for the worst lock code, one on a
+segment boundary, where one group is clocked on nearly every cycle (504 of
+512 cycles in the logic bench's case `dac_lines_at_segment_boundary`). That
+open group is spread over the eight gates as a duty of 1/8 each. All other
+nets follow by propagation.
 
 ## 4. Results
 
-The table gives the figures of `python3 bench/flow.py` (the command of the
-`flow` bench) on the head that keeps the bias-settled flag and clears the
-status flags on a ratio write. They come from the routed layout of the flow
-with its extracted parasitics.
+The table gives the figures of `signoff sim signoff/ovesta.toml flow
+--samples 0 -j 1` (the `flow` bench, `python3 bench/flow.py`) on the head
+that drives the DAC's 63 segment and 4 binary lines and bisects six DAC bits.
+They come from the routed layout of the flow with its extracted parasitics.
+The column before is the same bench on the RTL before that change, run from
+a clean copy in the same session.
 
-| Figure | Value |
-|---|---|
-| Standard cells (without fill) | 3038, of which 364 flip-flops, 3 clock gates and 105 clock buffers |
-| Cell area | 44847 um² |
-| Core utilisation | 32% (core 141006 um², die 170185 um²) |
-| Detailed routing violations (`route_violations`) | 0 |
-| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.216 ns |
-| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.223 ns |
-| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.441 ns |
-| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.098 ns |
-| Power at the fastest divided clock, typical corner (`power_mw`) | 5.16 mW |
-| Power in lock, typical corner (`power_lock_mw`) | 1.78 mW |
+| Figure | Before | Now |
+|---|---|---|
+| Standard cells (without fill) | 3038 | 3505 |
+| Flip-flops, clock gates, clock buffers | 364, 3, 110 | 414, 11, 120 |
+| Cell area | 44847 um² | 51395 um² |
+| Core utilisation | 32% | 32% |
+| Detailed routing violations (`route_violations`) | 0 | 0 |
+| Setup slack, slow corner (`setup_slack_slow_ns`) | 0.216 ns | 0.234 ns |
+| Hold slack, slow corner (`hold_slack_slow_ns`) | 0.223 ns | 0.170 ns |
+| Setup slack, fast corner (`setup_slack_fast_ns`) | 1.441 ns | 1.438 ns |
+| Hold slack, fast corner (`hold_slack_fast_ns`) | 0.098 ns | 0.102 ns |
+| Power at the fastest divided clock, typical corner (`power_mw`) | 5.16 mW | 3.60 mW |
+| Power in lock, typical corner (`power_lock_mw`) | 1.775 mW | 1.708 mW |
 
-The worst setup path at the slow corner is still the binary increment of the
-`div` counter. The run took 753 s of CPU time (user and system, GNU `time`)
-and 10 min of wall time on the shared machine, at a load of 5 to 17 on its
-8 cores. Detailed routing took 526 s of it, and its four passes went from
-976 violations to none.
-
-The same bench on the RTL before these changes, run in the same session
-from a clean copy, gave that RTL's figures again (3.39 mW and 1.71 mW, 2845
-cells, 97 clock buffers) in 776 s. Synthesis now maps the block to 208 more
-cells, although a generic Yosys mapping of the new RTL is 55 cells smaller,
-so the difference is the mapper's. In lock the clock group rose from 0.72 to
-0.81 mW with the eight more tree buffers. The flow's own figure rose because
-the sequencer gate's enable now propagates with about the activity of the
-window gate's, and the switching power of its latch is 1.70 uW against
-0.74 uW before. That figure rests on propagated activity, which can't see
-the state register, so the lock figure is the one that the power budget
-reads.
-
-A run with the global router's adjustment on Metal2 raised from 0.3 to 0.5
-cut the first routing pass from 976 to 809 violations, but detailed routing
-still took 463 s of CPU time against 450 s, so the setting was not kept.
+The run took 7.4 min of wall time and 12.8 min of CPU time (user and system,
+GNU `time`) on the shared machine. The flip-flops grow by 50, of which 48 are
+segment lines (63 against the first DAC's 15 thermometer lines) and 2 the
+sixth bit of the search. In lock the clock group draws 0.74 mW and the
+flip-flops 0.95 mW. The bench's lock session, run again by hand with every
+segment gate held shut, as for a lock code away from a segment boundary,
+gives 1.56 mW. A first version with one gate for all 63 lines gave 1.44 mW
+in that session with the gate shut but 2.10 mW with it open on every cycle,
+so the lines were split into eight groups, of which a lock on a boundary
+keeps one clocked. The flow's own
+figure falls because its propagated activity keeps the segment gates almost
+shut, and it rests on propagation, so the lock figure is the one that the
+power budget reads.
 
 Both power figures are well above the 0.5 mW that the plan budgets for the
 logic. In an earlier run, in lock, the flip-flops drew 0.87 mW and the clock
-trees 0.57 mW. The 146 flip-flops that stay clocked in tracking take 21 to
-32 fJ a cycle each at their clock pins (`sg13g2_dfrbpq_1`, typical corner),
-which is 0.38 to 0.58 mW at 125 MHz before any data moves. The attempts to
-come nearer the budget are recorded in `doc/failures/flow-clock-tree-power.md`.
+trees 0.57 mW. Each flip-flop that stays clocked in tracking takes 21 to
+32 fJ a cycle at its clock pin (`sg13g2_dfrbpq_1`, typical corner), about
+3 to 4 uW at 125 MHz before any data moves. The attempts to come nearer the
+budget are recorded in `doc/failures/flow-clock-tree-power.md`.
 
 ## 5. Limits
 
