@@ -85,12 +85,12 @@ a band search. The lock figure (`power_lock_mw`) comes from a separate
 OpenSTA session of the bench on the same routed netlist and parasitics. In
 that session only, `div` is redefined at 8 ns (125 MHz), the APB inputs and
 `rst_n` are held still, and `early` keeps one toggle in ten cycles. The
-enables of the sequencer and register gates are held low and the window gate is open one cycle in 128, as
-in tracking. The segment gates are set for the worst lock code, one on a
-segment boundary, where one group is clocked on nearly every cycle (504 of
-512 cycles in the logic bench's case `dac_lines_at_segment_boundary`). That
-open group is spread over the eight gates as a duty of 1/8 each. All other
-nets follow by propagation.
+enables of the sequencer and register gates are held low and the window gate
+is open one cycle in 128, as in tracking. The segment gates are set for the
+worst lock code, one on a segment boundary, where one group is clocked on
+nearly every cycle (504 of 512 cycles in the logic bench's case
+`dac_lines_at_segment_boundary`). That open group is spread over the eight
+gates as a duty of 1/8 each. All other nets follow by propagation.
 
 ## 4. Results
 
