@@ -84,3 +84,20 @@ top must not decode them. The next run (`signoff sim signoff/ovesta.toml
 flow --corner tt`) gave 3.39 mW in the flow's report and 1.71 mW in lock,
 with 146 flip-flops clocked in tracking, every slack positive and no
 routing violation.
+
+The rebuilt DAC takes 63 segment lines and 4 binary lines. Clocked on every
+cycle as the 15 thermometer lines were, the 63 segment flip-flops would
+have raised the tracking count to 194. The binary lines are taken from the
+code register itself, and the segment lines sit behind clock gates that open
+only on an edge where a line changes. With one gate for all 63 the lock
+figure was 1.44 mW when the gate stays shut (a lock code away from a segment
+boundary) and 2.10 mW when it opens on every cycle (a lock code on a
+boundary). With the lines in eight gated groups a lock on a boundary keeps
+one group clocked, and the bench, which now sets the segment gates for that
+worst case, gives 1.708 mW in lock and 3.60 mW in the flow's report, against
+1.775 mW and 5.16 mW for the RTL before the change in the same session, with
+every slack positive and no routing violation (`signoff sim
+signoff/ovesta.toml flow --samples 0 -j 1`, and `python3 bench/flow.py` on a
+clean copy of the earlier RTL; figures in `doc/flow.md`, section 4). The
+lock figure with every segment gate shut is 1.56 mW. The budget stays out of
+reach for the reasons above.
