@@ -77,8 +77,8 @@ flow:
 behavioural: rtl-cosim
 	@mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../bench/loop_behavioural.spice > loop_behavioural.log 2>&1
-	cd bench && python3 lock_report.py ../build/behavioural/loop_behavioural.txt \
-	    --csv ../build/behavioural/loop_behavioural.csv
+	python3 -m model.lock_report build/behavioural/loop_behavioural.txt \
+	    --csv build/behavioural/loop_behavioural.csv
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet

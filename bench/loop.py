@@ -15,10 +15,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
-from netlist import device_count  # noqa: E402
-from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
-                      rising_edges)
+from model.lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
+from model.netlist import device_count  # noqa: E402
+from model.waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
+                            rising_edges)
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 

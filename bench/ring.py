@@ -12,13 +12,13 @@ import time
 import numpy as np
 
 import ring_plan as plan
-from netlist import device_count
-from waveform import MeasurementError, read_wrdata, rising_edges
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import spice  # noqa: E402
+from model.netlist import device_count  # noqa: E402
+from model.waveform import MeasurementError, read_wrdata, rising_edges  # noqa: E402
 
 # Each run settles for 3 ns and is then measured over one whole period or
 # more, to keep the sign-off within its time. The step is 20 ps, or 50 points

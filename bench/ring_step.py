@@ -9,10 +9,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lock_report import LOOP_COLUMNS  # noqa: E402
-from waveform import MeasurementError, frequency, read_wrdata, rising_edges  # noqa: E402
 import loop  # noqa: E402
+from model.lock_report import LOOP_COLUMNS  # noqa: E402
+from model.waveform import MeasurementError, frequency, read_wrdata, rising_edges  # noqa: E402
 
 # the loop bench's step before it was cut to 10 ps
 FORMER_STEP = 20e-12

@@ -14,8 +14,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lock_report import CONTROL_LINES, dac_codes  # noqa: E402
-from waveform import MeasurementError, phase_errors, read_wrdata, rising_edges, samples  # noqa: E402
+from model.lock_report import CONTROL_LINES, dac_codes  # noqa: E402
+from model.waveform import MeasurementError, phase_errors, read_wrdata, rising_edges, samples  # noqa: E402
 from model import integral, loop as model_loop, measure, rtl, spice  # noqa: E402
 
 REFERENCE_HZ   = 125e6

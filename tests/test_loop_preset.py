@@ -222,7 +222,7 @@ class Peak(unittest.TestCase):
 class FirstCycles(unittest.TestCase):
 
     def test_cut_keeps_the_first_cycles_and_their_sampling_instants(self):
-        from lock_report import first_cycles
+        from model.lock_report import first_cycles
         period = 8e-9
         time = np.arange(0, 100 * period, 0.1e-9)
         ref = np.where((time - 2e-9) % period < period / 2, 1.2, 0.0)
@@ -232,8 +232,8 @@ class FirstCycles(unittest.TestCase):
         self.assertEqual(len(cut["time"]), len(cut["ref"]))
 
     def test_short_record_fails(self):
-        from lock_report import first_cycles
-        from waveform import MeasurementError
+        from model.lock_report import first_cycles
+        from model.waveform import MeasurementError
         time = np.arange(0, 3 * 8e-9, 0.1e-9)
         with self.assertRaises(MeasurementError):
             first_cycles({"time": time, "ref": np.where(time % 8e-9 < 4e-9, 1.2, 0.0)}, 10, 8e-9, 0.6)

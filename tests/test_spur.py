@@ -10,10 +10,9 @@ import numpy as np
 from scipy.special import erf
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-sys.path.append(os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 from model.spur import SpurError, dsm_fraction, spur_dbc, spur_levels, tone_level  # noqa: E402
-from waveform import rising_edges  # noqa: E402
+from model.waveform import rising_edges  # noqa: E402
 
 PERIOD = 1e-9
 RATIO  = 8

@@ -9,13 +9,13 @@ import unittest
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from waveform import (MeasurementError, average_power, first_lock_cycle, frequency,  # noqa: E402
-                      lock_verdict, loop_lock, phase_errors, read_wrdata, reversals,
-                      rising_edges, samples)
-from lock_report import CONTROL_LINES, dac_codes  # noqa: E402
-from netlist import NetlistError, device_count  # noqa: E402
+from model.waveform import (MeasurementError, average_power, first_lock_cycle, frequency,  # noqa: E402
+                            lock_verdict, loop_lock, phase_errors, read_wrdata, reversals,
+                            rising_edges, samples)
+from model.lock_report import CONTROL_LINES, dac_codes  # noqa: E402
+from model.netlist import NetlistError, device_count  # noqa: E402
 
 PERIOD = 8e-9
 

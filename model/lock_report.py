@@ -12,9 +12,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.spur import SpurError, spur_dbc  # noqa: E402
-
-from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,  # noqa: E402
-                      read_wrdata, rising_edges, samples)
+from model.waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,  # noqa: E402
+                            read_wrdata, rising_edges, samples)
 
 CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
 LOOP_COLUMNS  = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]

@@ -68,7 +68,7 @@ deck's steps and breakpoints do not depend on its stop time. The bench's
 lock rule was applied to them with
 
 ```
-python3 bench/lock_report.py --loop --vdd VDD --cycles 64 LOOP_TXT
+python3 -m model.lock_report --loop --vdd VDD --cycles 64 LOOP_TXT
 ```
 
 on each run's `loop.txt`. The table gives the verdict.

@@ -84,7 +84,7 @@ they differed by 3 to 10 ps with the 20 ps deck. At ff the truncation error
 cuts the step at the output edges to 8.10 ps in the normal run, so halving
 the maximum gives 0.62 of that step there rather than a half. The spur at ss
 is still falling at the end of the run, from -66.86 dBc over cycles 41 to 72
-to -70.57 dBc over cycles 53 to 84 (`python3 bench/lock_report.py --loop
+to -70.57 dBc over cycles 53 to 84 (`python3 -m model.lock_report --loop
 --vdd 1.14 --cycles 72` on the run's `loop.txt`), as the integral path
 unwinds the lag's wind-up. Both ss runs unwind alike from the fractional
 preset, so the bench keeps its 84 cycles. With the record cut at 72

@@ -21,7 +21,7 @@ bench's deck, and were judged with the bench's own lock rule.
 
 ```
 signoff sim bench/transistors.toml loop_transistors --corner ss
-python3 bench/lock_report.py --loop --vdd 1.14 --cycles 64 \
+python3 -m model.lock_report --loop --vdd 1.14 --cycles 64 \
     build/transistor_runs/loop_transistors.ss/spec/loop_transistors/ss/loop.txt
 ```
 

@@ -122,8 +122,8 @@ changed by 1.07 dB. The halved ring runs 0.5 LSB faster, so its code of lock
 to 541. The two runs then started 0.22 and 0.26 LSB from their own lock on
 opposite sides, and with the lag's wind-up of about 0.7 LSB the normal run
 was still unwinding in its lock window. Its spur fell from -64.06 dBc over
-cycles 41 to 72 to -69.71 dBc over cycles 53 to 84 (read with `python3
-bench/lock_report.py --loop --cycles N`), while the halved run's had nearly
+cycles 41 to 72 to -69.71 dBc over cycles 53 to 84 (read with
+`python3 -m model.lock_report --loop --cycles N`), while the halved run's had nearly
 settled (-69.39 and -70.78 dBc). Attempt 3 therefore starts the integral
 path at the code of lock with its fraction, so that the rounding no longer
 differs between the runs.
