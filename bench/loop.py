@@ -275,16 +275,18 @@ def pfd_start(path):
     return f".ic v({path}.br)={{vdd}} v({path}.bd)={{vdd}}"
 
 
-DIVIDER_HIGH = ("count_a", "a_stage1", "b_stage2", "toggle_stage2")
-DIVIDER_LOW  = ("count_b", "count_a_n", "toggle", "a_stage2", "b_stage1", "toggle_stage1")
+DIVIDER_HIGH = ("count_a", "a_stage1", "b_stage2", "toggle")
+DIVIDER_LOW  = ("count_b", "count_a_n", "a_stage2", "b_stage1", "toggle_stage1", "toggle_stage2")
 
 
 def divider_start(path, output):
-    """The divider's state just after div rises, so that its first rising
-    edge comes N clock cycles into the run."""
+    """The divider's state just after div falls, so that its first rising
+    edge comes N/2 clock cycles into the run. A run that starts with div
+    high lets the PFD take the level for an edge: at ss, -40 C, 1.14 V with
+    best-case passives DN was set from the first nanosecond."""
     levels = [f"v({path}.{node})={{vdd}}" for node in DIVIDER_HIGH]
     levels += [f"v({path}.{node})=0" for node in DIVIDER_LOW]
-    levels.append(f"v({output})={{vdd}}")
+    levels.append(f"v({output})=0")
     return "\n".join(f".ic {level}" for level in levels)
 
 
