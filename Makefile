@@ -145,18 +145,26 @@ check: all layout sw test
 # ----------------------------------------------------------------------------
 
 CROSSINGS        := ss_cold_wcs ss_cold_bcs ff_hot_wcs ff_hot_bcs
-CROSSING_BENCHES ?= bias current_dac charge_pump pfd sampler detector divider output_buffer ring
+CROSSING_BENCHES ?= bias current_dac charge_pump pfd sampler detector divider output_buffer ring loop model
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
 
-# Each bench runs once at each crossing; its log is kept under build/crossings
-# and any bench that can't run fails the target after the rest have run.
-crossings: all
+# Each bench runs once at each crossing in its own run folder, so make -j can
+# run them side by side. A run's log ends with its exit status, and any bench
+# that can't run fails the target after the rest have run.
+crossings: $(CROSSING_LOGS)
+	@status=0; for log in $(CROSSING_LOGS); do \
+	    grep -E "^[a-z_]+ [a-z_]+:" $$log || true; \
+	    tail -n 1 $$log | grep -qx "exit 0" || { status=1; echo "$$log failed"; }; \
+	done; exit $$status
+
+build/crossings/%.log: FORCE | cells
 	@mkdir -p build/crossings
-	status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim bench/crossings.toml $$bench --corner $$corner \
-	        > build/crossings/$$bench.$$corner.log 2>&1 || { status=1; echo "$$bench at $$corner failed"; }; \
-	    grep -E "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || true; \
-	done; done; exit $$status
+	@echo "== $*"
+	bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
+
+FORCE:
 
 clean:
 	rm -rf build
