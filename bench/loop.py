@@ -407,9 +407,9 @@ def line_code(first, second, target):
 
 
 def model_parameters(place, setting, idle, code, tail, latency):
-    """The loop model's parameters from the two idle runs (code, hz, tail)
-    and the DAC and pump currents at the same tail voltages, measured as the
-    model bench measures them."""
+    """The loop model's parameters from the two idle runs (code, hz, tail),
+    the DAC and pump currents at the same tail voltages and the pump's
+    net-charge runs near lock, measured as the model bench measures them."""
     low, high = sorted(idle)
     cases = {
         "low":  (low[0], "idle", low[2]),
@@ -424,12 +424,14 @@ def model_parameters(place, setting, idle, code, tail, latency):
                          f"{currents['high']:.4e} A")
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
+    rows = measure.charge_runs(place, setting, tail)
+    pull = measure.small_error_pull(rows, *measure.pump_currents(currents))
 
     codes = high[0] - low[0]
     kvco = (high[1] - low[1]) / (currents["high"] - currents["low"])
     frequency = low[1] + (code - low[0]) * (high[1] - low[1]) / codes
     return measure.build_parameters(kvco, currents, frequency, (currents["high"] - currents["low"]) / codes,
-                                    (high[1] - low[1]) / codes, latency, widths)
+                                    (high[1] - low[1]) / codes, latency, widths, pull)
 
 
 def preset(place, mode):
@@ -478,6 +480,8 @@ def preset(place, mode):
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     print(f"ring_runs = {len(runs.runs) + 1}")
     print(f"preset_tail_v = {detector_tail:.4f}")
+    print(f"model_beta_up_near = {params['beta_up_near']:.4f}")
+    print(f"model_beta_dn_near = {params['beta_dn_near']:.4f}")
     return params, setting, band, lock_code, detector_tail
 
 
