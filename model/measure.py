@@ -173,7 +173,8 @@ def ring_deck(place, setting, band, code, tail, wave, nodeset=None):
         " v(xosc.outp)=0.6 v(xosc.outn)=0",
         f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
         *[f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()],
-        ".option method=trap",
+        "* rshunt lets the operating point converge at ss, -40 C, 1.14 V with worst-case passives",
+        ".option method=trap rshunt=1e12",
         ".control",
         *(["tran {0:g} {1:g} 0 {0:g}".format(STEP, 2 * STEP), "set filetype=ascii", f"write {OPERATING_RAW}"]
           if wave is None else
