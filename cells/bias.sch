@@ -158,7 +158,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l68 lab=vss}
 T {---- coarse range ----} -60 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=4u w=2.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Base leg, 0.58 of the 40 uA in M4. The
-range steps (0.58, 0.90, 1.45 and 1.75) are
+range steps (0.58, 0.90, 1.27 and 1.75) are
 set from the ring bench on the extracted
 ring: range 3 puts 1000 MHz at ss four bands
 inside the fast end, and range 1 keeps 750 MHz
@@ -167,14 +167,34 @@ C {lab_pin.sym} 20 470 0 0 {name=l70 lab=pranged}
 C {lab_pin.sym} -20 500 0 0 {name=l71 lab=n1}
 C {lab_pin.sym} 20 500 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 20 530 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=M22 l=4u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range 3 leg, 0.18. Range 2 would
+otherwise be 1.45 and put tail over
+0.85 V at 1000 MHz at ss, -40 C with
+best-case passives} -360 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 470 0 0 {name=l104 lab=leg3}
+C {lab_pin.sym} -220 500 0 0 {name=l105 lab=n1}
+C {lab_pin.sym} -180 500 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} -180 530 0 0 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on with range0 and range1 both high} -360 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 370 0 0 {name=l108 lab=leg3_switch}
+C {lab_pin.sym} -220 400 0 0 {name=l109 lab=range0}
+C {lab_pin.sym} -180 400 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} -180 430 0 0 {name=l111 lab=leg3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 270 0 0 {name=l112 lab=pranged}
+C {lab_pin.sym} -220 300 0 0 {name=l113 lab=range1}
+C {lab_pin.sym} -180 300 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} -180 330 0 0 {name=l115 lab=leg3_switch}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=4u w=1.39u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {range0 leg, 0.31} 240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 470 0 0 {name=l74 lab=leg0}
 C {lab_pin.sym} 180 500 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} 220 500 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 220 530 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=3.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range1 leg, 0.86} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=2.97u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range1 leg, 0.69} 440 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 470 0 0 {name=l78 lab=leg1}
 C {lab_pin.sym} 380 500 0 0 {name=l79 lab=n1}
 C {lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}

@@ -50,10 +50,33 @@ estimate was not run. Neither was taken. A third
 attempt, calibration at DAC code 256 instead of 512, was prepared but not run
 in the time available.
 
+Attempt 3 set range 2 apart from the others with a third switched leg in
+the bias: the `range1` leg falls from 0.86 to 0.69 of the base unit, and a
+leg of 0.18 (M22) conducts only when `range0` and `range1` are both high,
+through two series switches (M23, M24), so range 3 keeps 1.75 while range 2
+falls from 1.45 to 1.27 (bias bench at tt: 5.85, 8.96, 12.68 and 17.40 uA a
+unit, steps 1.53, 1.41 and 1.37). Range 0 and range 1 are untouched.
+
+| Attempt | Change | Band (N = 8) | Tail at 1000 MHz | Least distance to the ends |
+|---|---|---|---|---|
+| 3a | range 2 at 1.29 | 2/9 | 671.9 uA, 0.8500 V | 9 |
+| 3b | range 2 at 1.27 | 2/9 | 0.8499 V | 9 |
+
+(`signoff sim bench/crossings.toml ring_short --corner ss_cold_bcs`,
+extracted ring, schematic bias and DAC before the DAC's rebuild.) The tail
+current at 1000 MHz is set by the band that calibration picks, because
+calibration places the target near mid-scale in whichever band is nearest,
+so lowering range 2 helps only as far as it moves that band: 3a and 3b both
+chose band 9. Range 2 can't fall much further, because calibration would
+then take range 3 at this crossing, whose mid-scale current (849 uA) puts
+the tail well over 0.85 V. The ring bench at tt and ss kept its rows with
+attempt 3b (calibration margin 8 and 4 bands, tail 0.807 and 0.802 V at
+1000 MHz), and 3b is the design.
+
 ## 4. Conclusion
 
-The target is not met, and the best figure is 0.855 V from attempt 2. Range 2
-would have to fall by a further 3% (about 680 uA at 1000 MHz), and range 0
-with it by about 24% in all. The target can be reached only by a bias whose
-current does not rise with best-case passives, or by a third switched leg so
-that range 2 is set apart from ranges 0, 1 and 3.
+With attempt 3b the tail is 0.8499 V at 1000 MHz at this crossing, within the
+0.85 V target by 0.1 mV, and 0.843 V at 125 C. The target is met with no
+margin. More margin needs calibration to prefer the faster of two bands that
+both hold the target, which lowers the current at lock by up to one band
+step.
