@@ -23,7 +23,18 @@ nodes saved.
 
 ## 2. Fix
 
-Not fixed here, because the loop bench is not part of the model. The
-opening state should hold the DN flip-flop consistent with `div` high (set
-and already reset, as after a reset pulse), or start the divider with `div`
-low, so that no pump current flows before the probe edge at any corner.
+The bench now starts the divider in its state just after `div` falls
+(`count_a`, `a_stage1`, `b_stage2` and `toggle` high, the rest of its
+dynamic nodes and `div` low), so `div` is low from the first instant and its
+first rising edge comes N/2 clock cycles into the run. The PFD then sees a
+true edge of `div` first, and no pump current flows before it. The state was
+checked on the divider alone at ss, -40 C, 1.14 V with best-case capacitors
+and a 1 GHz clock: `div` stayed below 0.4 mV for the first nanosecond and
+rose at 3.54, 11.54 and 19.54 ns.
+
+With this start (and range 2 set apart in the bias, which put the preset at
+range 2, band 9) the loop bench ran through at the crossing
+(`signoff sim bench/crossings.toml loop --corner ss_cold_bcs`, extracted
+ring, other blocks on their schematics before the DAC's rebuild): locked,
+mean phase error 1.13 ps, deviation 4.19 ps, spur -60.44 dBc, first error
+1001.2 ps, `tail` peak 0.895 V.
