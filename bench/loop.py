@@ -15,10 +15,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
-from netlist import device_count  # noqa: E402
-from waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
-                      rising_edges)
+from model.lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
+from model.netlist import device_count  # noqa: E402
+from model.waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
+                            rising_edges)
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 
@@ -275,16 +275,18 @@ def pfd_start(path):
     return f".ic v({path}.br)={{vdd}} v({path}.bd)={{vdd}}"
 
 
-DIVIDER_HIGH = ("count_a", "a_stage1", "b_stage2", "toggle_stage2")
-DIVIDER_LOW  = ("count_b", "count_a_n", "toggle", "a_stage2", "b_stage1", "toggle_stage1")
+DIVIDER_HIGH = ("count_a", "a_stage1", "b_stage2", "toggle")
+DIVIDER_LOW  = ("count_b", "count_a_n", "a_stage2", "b_stage1", "toggle_stage1", "toggle_stage2")
 
 
 def divider_start(path, output):
-    """The divider's state just after div rises, so that its first rising
-    edge comes N clock cycles into the run."""
+    """The divider's state just after div falls, so that its first rising
+    edge comes N/2 clock cycles into the run. A run that starts with div
+    high lets the PFD take the level for an edge: at ss, -40 C, 1.14 V with
+    best-case passives DN was set from the first nanosecond."""
     levels = [f"v({path}.{node})={{vdd}}" for node in DIVIDER_HIGH]
     levels += [f"v({path}.{node})=0" for node in DIVIDER_LOW]
-    levels.append(f"v({output})={{vdd}}")
+    levels.append(f"v({output})=0")
     return "\n".join(f".ic {level}" for level in levels)
 
 
@@ -405,9 +407,9 @@ def line_code(first, second, target):
 
 
 def model_parameters(place, setting, idle, code, tail, latency):
-    """The loop model's parameters from the two idle runs (code, hz, tail)
-    and the DAC and pump currents at the same tail voltages, measured as the
-    model bench measures them."""
+    """The loop model's parameters from the two idle runs (code, hz, tail),
+    the DAC and pump currents at the same tail voltages and the pump's
+    net-charge runs near lock, measured as the model bench measures them."""
     low, high = sorted(idle)
     cases = {
         "low":  (low[0], "idle", low[2]),
@@ -422,12 +424,14 @@ def model_parameters(place, setting, idle, code, tail, latency):
                          f"{currents['high']:.4e} A")
     widths = measure.ngspice(measure.pfd_deck(place, setting, tail), "pfd", place["dir"],
                              ["up_width_s", "dn_width_s"])
+    rows = measure.charge_runs(place, setting, tail)
+    pull = measure.small_error_pull(rows, *measure.pump_currents(currents))
 
     codes = high[0] - low[0]
     kvco = (high[1] - low[1]) / (currents["high"] - currents["low"])
     frequency = low[1] + (code - low[0]) * (high[1] - low[1]) / codes
     return measure.build_parameters(kvco, currents, frequency, (currents["high"] - currents["low"]) / codes,
-                                    (high[1] - low[1]) / codes, latency, widths)
+                                    (high[1] - low[1]) / codes, latency, widths, pull)
 
 
 def preset(place, mode):
@@ -476,6 +480,8 @@ def preset(place, mode):
     print(f"dac_lsb_mhz = {lsb_hz / 1e6:.4f}")
     print(f"ring_runs = {len(runs.runs) + 1}")
     print(f"preset_tail_v = {detector_tail:.4f}")
+    print(f"model_beta_up_near = {params['beta_up_near']:.4f}")
+    print(f"model_beta_dn_near = {params['beta_dn_near']:.4f}")
     return params, setting, band, lock_code, detector_tail
 
 
