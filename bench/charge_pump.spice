@@ -10,6 +10,7 @@ Ovesta charge_pump testbench
 .param period = 8n
 .param start  = 2n
 .param kick   = 12n
+.param dumpfs = 0.3m
 .option method=trap
 * Nodes between off devices are held by leakage alone at -40 C. A 1 TOhm
 * shunt on every node keeps the matrix regular.
@@ -62,7 +63,12 @@ vdnbdc dnbdc  moved   {vdd}
 bdnbdc moved  0       v = -v(dndc)
 
 vcpdc  vdddc  0  {vdd}
-xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc taildc charge_pump
+xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc dumpdc taildc charge_pump
+
+* The DAC's off segments dump up to its full scale (0.17 to 0.28 mA over the
+* corners and ranges) into dump. The DC copy takes 0.3 mA with both halves on
+* and none in the other states.
+bdacdump vdddc dumpdc i = {dumpfs} * pwl(v(step), 0,0, 64,0, 80,1, 94,1, 110,0, 136,0)
 
 * DAC at code 512 on the same lines gives the tail current that the pump acts on
 vdac   taildac 0 {vtail}
@@ -79,12 +85,12 @@ xdac   vdd 0 pbias 0 0 0 0 0 0 0 codehi codehi codehi codehi codehi codehi codeh
 +        v(xbias.pranged)=0.58  v(xbias.nranged)=0.43  v(pbias)=0.58  v(nbias)=0.43
 +        v(nbuffer)=0.44  v(xdac.reference)=0.41  v(xdac.gate_line)=0.59
 .nodeset v(xdc.ps)=0.72  v(xdc.nc)=0.58  v(xdc.ns)=0.15  v(xdc.g)=0.38  v(xdc.x)=0.74
-+        v(xdc.w)=0.17  v(xdc.nr)=0.14  v(xdc.dump)=0.69  v(xdc.da)=0.68  v(xdc.ot)=0.32
++        v(xdc.w)=0.17  v(xdc.nr)=0.14  v(dumpdc)=0.69  v(xdc.da)=0.68  v(xdc.ot)=0.32
 .nodeset v(xpa.ps)=0.71  v(xpa.nc)=0.57  v(xpa.ns)=0.15  v(xpa.g)=0.38  v(xpa.x)=0.74
-+        v(xpa.w)=0.17  v(xpa.nr)=0.14  v(xpa.dump)=0.69  v(xpa.da)=0.68  v(xpa.ot)=0.31
++        v(xpa.w)=0.17  v(xpa.nr)=0.14  v(dumpa)=0.69  v(xpa.da)=0.68  v(xpa.ot)=0.31
 +        v(taila)=0.70
 .nodeset v(xpb.ps)=0.71  v(xpb.nc)=0.57  v(xpb.ns)=0.15  v(xpb.g)=0.38  v(xpb.x)=0.74
-+        v(xpb.w)=0.17  v(xpb.nr)=0.14  v(xpb.dump)=0.69  v(xpb.da)=0.68  v(xpb.ot)=0.31
++        v(xpb.w)=0.17  v(xpb.nr)=0.14  v(dumpb)=0.69  v(xpb.da)=0.68  v(xpb.ot)=0.31
 +        v(tailb)=0.70
 
 * ----------------------------------------------------------------------------
@@ -107,7 +113,7 @@ xpfd   vdd 0 pfden ref div up upb dn dnb pfd
 .ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}
 
 vcpa   vdda    0    {vdd}
-xpa    vdda 0 pbias nbias up upb dn dnb tpa charge_pump
+xpa    vdda 0 pbias nbias up upb dn dnb dumpa tpa charge_pump
 vma    tpa     taila  0
 rla    taila   0      1.5k
 cla    taila   0      0.3p
@@ -126,7 +132,7 @@ vdnb   dn_b    0  0
 vdnbb  dnb_b   0  {vdd}
 
 vcpb   vddb    0    {vdd}
-xpb    vddb 0 pbias nbias up_b upb_b dn_b dnb_b tpb charge_pump
+xpb    vddb 0 pbias nbias up_b upb_b dn_b dnb_b dumpb tpb charge_pump
 vmb    tpb     tailb  0
 rlb    tailb   0      1.5k
 clb    tailb   0      0.3p
@@ -142,9 +148,11 @@ let failures = 0
 * ----------------------------------------------------------------------------
 
 * Match is read with both halves on, the state of every reset pulse, in which
-* dump carries no current. UP and DN read alone set the scale. A half held on
-* alone makes the follower absorb the other half for good, which moves dump
-* and the replica with it, so its difference is not a figure of the pump.
+* dump carries none of the pump's current but the DAC's full scale. UP and DN
+* read alone set the scale. A half held on alone makes the follower absorb the
+* other half for good, which moves dump and the replica with it, so its
+* difference is not a figure of the pump. dump is read against tail with both
+* halves on and with neither, so with and without the DAC's current.
 let worst_pct    = 0
 let worst_signed = 0
 let ratio_min    = 100
@@ -156,17 +164,19 @@ let up_sweep       = vector(8)
 let dn_sweep       = vector(8)
 let net_sweep      = vector(8)
 let dump_sweep     = vector(8)
+let full_sweep     = vector(8)
 let follower_sweep = vector(8)
 let up_all         = vector(32)
 let dn_all         = vector(32)
 let net_all        = vector(32)
 let dump_all       = vector(32)
+let full_all       = vector(32)
 let follower_all   = vector(32)
 let itail_all      = vector(4)
 
 * results are copied point by point, because a whole vector can't be
 * assigned into the const plot
-save i(vtdc) i(vdac) v(xdc.dump) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
+save i(vtdc) i(vdac) v(dumpdc) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
 dc vpath 0 528 1
 let steps = length(i(vtdc))
 set segments = ( 1 0 2 3 )
@@ -181,7 +191,8 @@ while code < 4
       let const.up_all[slot]       = i(vtdc)[base + point + 20]
       let const.dn_all[slot]       = -i(vtdc)[base + point + 50]
       let const.net_all[slot]      = i(vtdc)[base + point + 80]
-      let const.dump_all[slot]     = v(xdc.dump)[base + point + 110] - v(taildc)[base + point + 110]
+      let const.dump_all[slot]     = v(dumpdc)[base + point + 110] - v(taildc)[base + point + 110]
+      let const.full_all[slot]     = v(dumpdc)[base + point + 80] - v(taildc)[base + point + 80]
       let const.follower_all[slot] = @n.xdc.xm19.nsg13_lv_nmos[ids][base + point + 110]
     else
       let const.sweep_failed = const.sweep_failed + 1
@@ -207,6 +218,7 @@ while code < 4
     let dn_sweep[point]       = dn_all[slot]
     let net_sweep[point]      = net_all[slot]
     let dump_sweep[point]     = dump_all[slot]
+    let full_sweep[point]     = full_all[slot]
     let follower_sweep[point] = follower_all[slot]
     let point = point + 1
   end
@@ -218,6 +230,7 @@ while code < 4
   let mismatch = 200 * net_ua / (up_ua + dn_ua)
   let ratio    = follower_sweep * 1e6 / dn_ua
   let dump_err = dump_sweep * 1e3
+  let full_err = full_sweep * 1e3
 
   let high = vecmax(mismatch)
   let low  = vecmin(mismatch)
@@ -241,6 +254,17 @@ while code < 4
   let dump_worst = dump_high
   if -dump_low > dump_high
     let dump_worst = -dump_low
+  end
+  let full_high = vecmax(full_err)
+  let full_low  = vecmin(full_err)
+  let full_worst = full_high
+  if -full_low > full_high
+    let full_worst = -full_low
+  end
+  echo "dump_error_idle_mv_r$&code = $&dump_worst"
+  echo "dump_error_full_mv_r$&code = $&full_worst"
+  if full_worst > dump_worst
+    let dump_worst = full_worst
   end
   if dump_worst > dump_mv
     let dump_mv = dump_worst
@@ -288,7 +312,7 @@ while count <= 2
   * A 5 ps maximum step moved the reset charge by 0.01 fC at tt against 2 ps,
   * at half the run time.
   reset
-  save i(vma) i(vmb) i(vcpa) v(taila) v(xpa.dump) v(vdd)
+  save i(vma) i(vmb) i(vcpa) v(taila) v(dumpa) v(vdd)
   tran 1p 26n 0 5p
 
   * third reference cycle, after the dump node has settled

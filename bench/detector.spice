@@ -72,7 +72,7 @@ xw_nbias nbias 0 cparasitic c=8f
 +        v(xbias.pranged)=0.55 v(xbias.nranged)=0.45 v(pbias)=0.55 v(nbias)=0.45
 +        v(nbuffer)=0.41 v(tail)=0.70
 .nodeset v(xpump.ps)=0.74 v(xpump.nc)=0.58 v(xpump.ns)=0.19 v(xpump.g)=0.39
-+        v(xpump.nr)=0.18 v(xpump.x)=0.76 v(xpump.w)=0.15 v(xpump.dump)=0.69
++        v(xpump.nr)=0.18 v(xpump.x)=0.76 v(xpump.w)=0.15 v(dump)=0.69
 +        v(xpump.da)=0.70 v(xpump.ot)=0.32
 
 * tail held near 0.7 V as the ring holds it, by a divider and a MIM capacitor
@@ -82,7 +82,7 @@ xctail       tail 0 cap_cmim w=30e-6 l=30e-6 m=1
 
 * vsense reads the pump's current into tail, which the PFD's zero balances
 vsense tail pump_tail 0
-xpump  vdd 0 pbias nbias up upb dn dnb pump_tail charge_pump
+xpump  vdd 0 pbias nbias up upb dn dnb dump pump_tail charge_pump
 
 * early goes to a logic input
 xlogic  early_n early vdd 0 sg13g2_inv_1

@@ -265,7 +265,7 @@ def tail_start(path, tail):
     tens of millivolts, and the base source's gate-drain capacitance would
     carry that step onto the filtered pbias line, which takes microseconds to
     recover."""
-    return f".ic v({path}.tail)={tail:.5f} v({path}.xpump.dump)={tail:.5f}"
+    return f".ic v({path}.tail)={tail:.5f} v({path}.dump)={tail:.5f}"
 
 
 def pfd_start(path):

@@ -45,7 +45,7 @@ xpunit  pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 inbias  vdd   nbias 10u
 xnunit  nbias nbias 0   0   sg13_lv_nmos w=2u l=1u ng=1 m=1
 vtail   tail  0     0.7
-xpump   vdd 0 pbias nbias up upb dn dnb tail charge_pump
+xpump   vdd 0 pbias nbias up upb dn dnb dump tail charge_pump
 
 .control
 

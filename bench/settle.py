@@ -116,7 +116,7 @@ def ring_deck(place, setting, band, code, tail):
         "* start in the differential mode, tail and dump at the running level",
         ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"
         " v(xosc.outp)=0.6 v(xosc.outn)=0",
-        f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
+        f".ic v(xosc.tail)={tail:.5f} v(xosc.dump)={tail:.5f}",
         ".option method=trap",
         ".control",
         "save v(clk_out) v(xosc.tail)",
@@ -368,7 +368,7 @@ def settle_deck(place, setting, code, fit, tail, ref_delay, stop, vvp, probe=Fal
         logic_lines(code, vvp, ref_delay + GATE_DELAY),
         "",
         f".ic v(xosc.dphase)={phase:.9f}",
-        f".ic v(xcore.xpump.dump)={tail:.5f}",
+        f".ic v(xcore.dump)={tail:.5f}",
         ".ic v(xcore.xpfd.br)={vdd} v(xcore.xpfd.bd)={vdd}",
         ".option method=trap",
         ".control",

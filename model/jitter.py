@@ -463,7 +463,7 @@ def isf_deck(header, netlist, text, levels, kicks, charge, stop, step, tail, edg
         "* kicks into the first stage's output, a bench stimulus only",
         kick_source(kicks, charge) if len(kicks) else "",
         ".ic v(ap)=0.6 v(an)=0 v(bp)=0 v(bn)=0.6 v(outp)=0.6 v(outn)=0",
-        f".ic v(tail)={tail:.4f} v(xpump.dump)={tail:.4f}",
+        f".ic v(tail)={tail:.4f} v(dump)={tail:.4f}",
         ".option method=trap" + ("" if gmin_stepping else " gminsteps=0"),
         ".control",
         f"save {saved}",

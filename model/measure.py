@@ -171,7 +171,7 @@ def ring_deck(place, setting, band, code, tail, wave, nodeset=None):
         "* start in the differential mode, tail and dump at the running level",
         ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"
         " v(xosc.outp)=0.6 v(xosc.outn)=0",
-        f".ic v(xosc.tail)={tail:.5f} v(xosc.xpump.dump)={tail:.5f}",
+        f".ic v(xosc.tail)={tail:.5f} v(xosc.dump)={tail:.5f}",
         *[f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()],
         ".option method=trap",
         ".control",
@@ -378,7 +378,7 @@ def current_deck(place, setting, cases):
     first_code, first_state, first_tail = next(iter(cases.values()))
     levels = {**range_levels(setting), **code_levels(first_code), **pump_levels(first_state)}
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
-             "nbuffer": "nbuffer", "tail": "tail"}
+             "nbuffer": "nbuffer", "tail": "tail", "dump": "dump"}
     nodes.update({name: name for name in levels})
     lines = [
         deck_head(place, "Ovesta tail currents of the DAC and the pump"),
@@ -409,7 +409,7 @@ def current_deck(place, setting, cases):
 def detector_levels(setting):
     """Range levels and the node of every port of the bias, PFD and pump."""
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "pbias": "pbias", "nbias": "nbias",
-             "nbuffer": "nbuffer", "tail": "tail", "ref": "ref", "div": "div",
+             "nbuffer": "nbuffer", "tail": "tail", "dump": "dump", "ref": "ref", "div": "div",
              "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
     levels = range_levels(setting)
     nodes.update({name: name for name in levels})

@@ -21,7 +21,7 @@ xbias     vdd vss enable range1 range0 pbias nbias nbuffer bias
 xdac      vdd vss pbias
 +         msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
 +         lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 tail current_dac
-xpump     vdd vss pbias nbias up upb dn dnb tail charge_pump
+xpump     vdd vss pbias nbias up upb dn dnb dump tail charge_pump
 
 xring     vdd vss tail band4 band3 band2 band1 band0 outp outn ring
 xbufout   vdd vss nbuffer outp outn clk_out output_buffer
