@@ -127,13 +127,14 @@ C {lab_pin.sym} 1480 600 0 0 {name=l66 lab=nbias}
 C {lab_pin.sym} 1520 630 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l68 lab=vss}
 T {Dump follower} -40 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide pair for inputs of 0.5 to 0.85 V} -40 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80u, so that ot stays clear of M19's triode edge at tail 0.5 V
+when cold, where 40u left the follower at 0.89 of the pump} -40 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 870 0 1 {name=l69 lab=da}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=tail}
 C {lab_pin.sym} 20 930 0 1 {name=l71 lab=ot}
 C {lab_pin.sym} 20 900 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M16 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M16 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M15} 260 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 870 0 1 {name=l73 lab=dump}
 C {lab_pin.sym} 280 900 0 0 {name=l74 lab=dump}
@@ -218,27 +219,29 @@ T {nbias inside the block 40 um} 2420 1530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2400 1470 0 0 {name=l115 lab=nbias}
 C {lab_pin.sym} 2400 1530 0 0 {name=l116 lab=vss}
 T {Dump holder} -40 1680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M23 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long pair, gain of about 40 into hx} -40 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M23 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inputs from 0.5 to 0.85 V, hs clear of M27 when cold and of hd when hot} -40 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1770 0 1 {name=lh1 lab=hd}
 C {lab_pin.sym} -20 1800 0 0 {name=lh2 lab=tail}
 C {lab_pin.sym} 20 1830 0 1 {name=lh3 lab=hs}
 C {lab_pin.sym} 20 1800 0 1 {name=lh4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M24 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M24 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M23} 260 1850 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1770 0 1 {name=lh5 lab=he}
+C {lab_pin.sym} 320 1770 0 1 {name=lh5 lab=ho}
 C {lab_pin.sym} 280 1800 0 0 {name=lh6 lab=dump}
 C {lab_pin.sym} 320 1830 0 1 {name=lh7 lab=hs}
 C {lab_pin.sym} 320 1800 0 1 {name=lh8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M25 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M25 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8u keeps hd high enough for the pair at tail 0.85 V and 125 C} 560 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1770 0 1 {name=lh9 lab=vdd}
 C {lab_pin.sym} 580 1800 0 0 {name=lh10 lab=hd}
 C {lab_pin.sym} 620 1830 0 1 {name=lh11 lab=hd}
 C {lab_pin.sym} 620 1800 0 1 {name=lh12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=M26 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as M25} 860 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1770 0 1 {name=lh13 lab=vdd}
-C {lab_pin.sym} 880 1800 0 0 {name=lh14 lab=he}
-C {lab_pin.sym} 920 1830 0 1 {name=lh15 lab=he}
+C {lab_pin.sym} 880 1800 0 0 {name=lh14 lab=hd}
+C {lab_pin.sym} 920 1830 0 1 {name=lh15 lab=ho}
 C {lab_pin.sym} 920 1800 0 1 {name=lh16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one N unit} 1160 1850 0 0 0.15 0.15 {}
@@ -246,59 +249,52 @@ C {lab_pin.sym} 1220 1770 0 1 {name=lh17 lab=hs}
 C {lab_pin.sym} 1180 1800 0 0 {name=lh18 lab=nbias}
 C {lab_pin.sym} 1220 1830 0 1 {name=lh19 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=lh20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=M28 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice M25 for twice its current, so that ho rests at hd} -40 2150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2070 0 1 {name=lh21 lab=vdd}
-C {lab_pin.sym} -20 2100 0 0 {name=lh22 lab=he}
+C {lab_pin.sym} -20 2100 0 0 {name=lh22 lab=ho}
 C {lab_pin.sym} 20 2130 0 1 {name=lh23 lab=hx}
 C {lab_pin.sym} 20 2100 0 1 {name=lh24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=M29 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2070 0 1 {name=lh25 lab=vdd}
-C {lab_pin.sym} 280 2100 0 0 {name=lh26 lab=hd}
-C {lab_pin.sym} 320 2130 0 1 {name=lh27 lab=hf}
-C {lab_pin.sym} 320 2100 0 1 {name=lh28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=M32 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 1 {name=lh29 lab=hf}
-C {lab_pin.sym} 580 2100 0 0 {name=lh30 lab=hf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=M33 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one N unit} 260 2150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2070 0 1 {name=lh25 lab=hx}
+C {lab_pin.sym} 280 2100 0 0 {name=lh26 lab=nbias}
+C {lab_pin.sym} 320 2130 0 1 {name=lh27 lab=vss}
+C {lab_pin.sym} 320 2100 0 1 {name=lh28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=M30 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks the DAC full scale and the pump at dump 0.85 V when slow} 560 2150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2070 0 1 {name=lh29 lab=dump}
+C {lab_pin.sym} 580 2100 0 0 {name=lh30 lab=hx}
 C {lab_pin.sym} 620 2130 0 1 {name=lh31 lab=vss}
 C {lab_pin.sym} 620 2100 0 1 {name=lh32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=M33 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2070 0 1 {name=lh33 lab=hx}
-C {lab_pin.sym} 880 2100 0 0 {name=lh34 lab=hf}
-C {lab_pin.sym} 920 2130 0 1 {name=lh35 lab=vss}
-C {lab_pin.sym} 920 2100 0 1 {name=lh36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=M30 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink for the DAC current, up to 0.45 mA with hx under 0.9 V when cold} 1160 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2070 0 1 {name=lh37 lab=dump}
-C {lab_pin.sym} 1180 2100 0 0 {name=lh38 lab=hx}
-C {lab_pin.sym} 1220 2130 0 1 {name=lh39 lab=vss}
-C {lab_pin.sym} 1220 2100 0 1 {name=lh40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2100 0 0 {name=M31 l=2u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-T {two P units, so that the sink never runs dry} 1460 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 2070 0 1 {name=lh41 lab=vdd}
-C {lab_pin.sym} 1480 2100 0 0 {name=lh42 lab=pbias}
-C {lab_pin.sym} 1520 2130 0 1 {name=lh43 lab=dump}
-C {lab_pin.sym} 1520 2100 0 1 {name=lh44 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C15 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {0.16 pF, so that the holder stays slower than the follower} 20 2450 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 2370 0 1 {name=lh45 lab=hx}
-C {lab_pin.sym} 0 2430 0 1 {name=lh46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-T {hd 10 um} 320 2430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 2370 0 0 {name=lh47 lab=hd}
-C {lab_pin.sym} 300 2430 0 0 {name=lh48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 2400 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-T {he 10 um} 520 2430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 2370 0 0 {name=lh49 lab=he}
-C {lab_pin.sym} 500 2430 0 0 {name=lh50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 2400 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
-T {hs 10 um} 720 2430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 2370 0 0 {name=lh51 lab=hs}
-C {lab_pin.sym} 700 2430 0 0 {name=lh52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 2400 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
-T {hf 10 um} 920 2430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 900 2370 0 0 {name=lh53 lab=hf}
-C {lab_pin.sym} 900 2430 0 0 {name=lh54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 2400 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-T {hx 20 um} 1120 2430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 2370 0 0 {name=lh55 lab=hx}
-C {lab_pin.sym} 1100 2430 0 0 {name=lh56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=M31 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {four P units, which keep M30 on when the follower and M22 draw from dump at tail 0.85 V} 860 2150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2070 0 1 {name=lh33 lab=vdd}
+C {lab_pin.sym} 880 2100 0 0 {name=lh34 lab=pbias}
+C {lab_pin.sym} 920 2130 0 1 {name=lh35 lab=dump}
+C {lab_pin.sym} 920 2100 0 1 {name=lh36 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C15 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF with R1, a zero near 25 MHz. Without the zero a step
+larger than the follower's current left dump in a limit cycle} 20 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 2370 0 1 {name=lh37 lab=ho}
+C {lab_pin.sym} 0 2430 0 1 {name=lh38 lab=hz}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=R1 w=0.5e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 6 kOhm} 420 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 2370 0 1 {name=lh39 lab=hz}
+C {lab_pin.sym} 400 2430 0 1 {name=lh40 lab=hx}
+C {sg13g2_pr/cap_cpara.sym} 800 2400 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+T {hd 10 um} 820 2430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 2370 0 0 {name=lh41 lab=hd}
+C {lab_pin.sym} 800 2430 0 0 {name=lh42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 2400 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+T {ho 10 um} 1020 2430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 2370 0 0 {name=lh43 lab=ho}
+C {lab_pin.sym} 1000 2430 0 0 {name=lh44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
+T {hs 10 um} 1220 2430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 2370 0 0 {name=lh45 lab=hs}
+C {lab_pin.sym} 1200 2430 0 0 {name=lh46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 2400 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+T {hx 20 um} 1420 2430 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 2370 0 0 {name=lh47 lab=hx}
+C {lab_pin.sym} 1400 2430 0 0 {name=lh48 lab=vss}
