@@ -81,8 +81,10 @@ C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=nc}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=ns}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=1u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-T {12 sink units, gate from the replica loop} 1460 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M11 l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {12 sink units, gate from the replica loop. 2u long, so that g
+sits high enough to keep M13 saturated at ff, 125 C, where 1u
+left DN 3.2% above UP} 1460 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 270 0 1 {name=l41 lab=ns}
 C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=vss}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 320 570 0 1 {name=l49 lab=g}
 C {lab_pin.sym} 280 600 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 320 630 0 1 {name=l51 lab=nr}
 C {lab_pin.sym} 320 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one sink unit, diode through M13} 560 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 570 0 1 {name=l53 lab=nr}
 C {lab_pin.sym} 580 600 0 0 {name=l54 lab=g}
