@@ -31,15 +31,17 @@ xbias  vdd 0 enable range1 range0 pbias nbias nbuffer bias
 * analysis from its initial junction voltages. A state changes over 16 steps,
 * because 4 steps left Newton to fall back at every change at -40 C.
 *
-*   step   0    4    20   27    34   50   57    64   80   87    94   110  117   120  136
-*   tail   0.7  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.7  0.7
-*   UP     0    0    1    1     1    0    0     0    1    1     1    0    0     0    0
-*   DN     0    0    0    0     0    1    1     1    1    1     1    0    0     0    0
+*   step   0    4    20   28   34   50   58   64   80   88   94   110  118  120  136
+*   tail   0.7  0.5  0.5  0.9  0.5  0.5  0.9  0.5  0.5  0.9  0.5  0.5  0.9  0.7  0.7
+*   UP     0    0    1    1    1    0    0    0    1    1    1    0    0    0    0
+*   DN     0    0    0    0    0    1    1    1    1    1    1    0    0    0    0
 *
 * Each range takes 136 steps of path, in the order 1, 0, 2, 3, and moves on to
-* the next range in its last 16. The readings are UP alone at steps 20 to 27,
-* DN alone at 50 to 57, both at 80 to 87, neither at 110 to 117, and the tail
-* current of the DAC at 120. The transient sees path at 0, range 1 with the
+* the next range in its last 16. The readings are UP alone at steps 20 to 28,
+* DN alone at 50 to 58, both at 80 to 88, neither at 110 to 118, and the tail
+* current of the DAC at 120. The last point of each reading, a tail of 0.9 V,
+* lies above the 0.85 V of the rows and covers the tail peaks of the loop's
+* first UP pulses. The transient sees path at 0, range 1 with the
 * DC copy idle. Every level is a fixed source at that state plus a B-source
 * that is zero at path 0, so that source stepping and the transient's
 * operating point see fixed sources only.
@@ -51,10 +53,10 @@ vrng0  range0 move0   {vdd}
 brng0  move0  0       v = {vdd} * pwl(v(path), 0,0, 120,0, 136,-1, 392,-1, 408,0, 544,0)
 
 vtdc   taildc movet   dc {vtail}
-btdc   movet  0       v = pwl(v(step), 0,0, 4,{0.5-vtail}, 20,{0.5-vtail}, 27,{0.85-vtail},
-+                         34,{0.5-vtail}, 50,{0.5-vtail}, 57,{0.85-vtail}, 64,{0.5-vtail},
-+                         80,{0.5-vtail}, 87,{0.85-vtail}, 94,{0.5-vtail}, 110,{0.5-vtail},
-+                         117,{0.85-vtail}, 120,0, 136,0)
+btdc   movet  0       v = pwl(v(step), 0,0, 4,{0.5-vtail}, 20,{0.5-vtail}, 28,{0.9-vtail},
++                         34,{0.5-vtail}, 50,{0.5-vtail}, 58,{0.9-vtail}, 64,{0.5-vtail},
++                         80,{0.5-vtail}, 88,{0.9-vtail}, 94,{0.5-vtail}, 110,{0.5-vtail},
++                         118,{0.9-vtail}, 120,0, 136,0)
 bupdc  updc   0       v = {vdd} * pwl(v(step), 0,0, 4,0, 20,1, 34,1, 50,0, 64,0, 80,1, 94,1, 110,0, 136,0)
 vupbdc upbdc  moveu   {vdd}
 bupbdc moveu  0       v = -v(updc)
@@ -166,13 +168,16 @@ let net_sweep      = vector(8)
 let dump_sweep     = vector(8)
 let full_sweep     = vector(8)
 let follower_sweep = vector(8)
-let up_all         = vector(32)
-let dn_all         = vector(32)
-let net_all        = vector(32)
-let dump_all       = vector(32)
-let full_all       = vector(32)
-let follower_all   = vector(32)
+let up_all         = vector(36)
+let dn_all         = vector(36)
+let net_all        = vector(36)
+let dump_all       = vector(36)
+let full_all       = vector(36)
+let follower_all   = vector(36)
 let itail_all      = vector(4)
+let peak_pct       = 0
+let peak_up_ratio  = 100
+let peak_dump_mv   = 0
 
 * results are copied point by point, because a whole vector can't be
 * assigned into the const plot
@@ -185,8 +190,8 @@ while code < 4
   let index = code + 1
   let base = 136 * $segments[$&index]
   let point = 0
-  while point < 8
-    let slot = 8 * code + point
+  while point < 9
+    let slot = 9 * code + point
     if base + point + 110 < steps
       let const.up_all[slot]       = i(vtdc)[base + point + 20]
       let const.dn_all[slot]       = -i(vtdc)[base + point + 50]
@@ -213,7 +218,7 @@ let code = 0
 while code < 4
   let point = 0
   while point < 8
-    let slot = 8 * code + point
+    let slot = 9 * code + point
     let up_sweep[point]       = up_all[slot]
     let dn_sweep[point]       = dn_all[slot]
     let net_sweep[point]      = net_all[slot]
@@ -223,6 +228,24 @@ while code < 4
     let point = point + 1
   end
   let itail = itail_all[code]
+
+  * tail at 0.9 V, above the rows' range
+  let slot = 9 * code + 8
+  let peak = 200 * net_all[slot] / (up_all[slot] + dn_all[slot])
+  if abs(peak) > peak_pct
+    let peak_pct = abs(peak)
+  end
+  let up_drop = up_all[slot] / up_all[9 * code + 7]
+  if up_drop < peak_up_ratio
+    let peak_up_ratio = up_drop
+  end
+  let peak_dump = 1e3 * abs(dump_all[slot])
+  if 1e3 * abs(full_all[slot]) > peak_dump
+    let peak_dump = 1e3 * abs(full_all[slot])
+  end
+  if peak_dump > peak_dump_mv
+    let peak_dump_mv = peak_dump
+  end
 
   let up_ua  = up_sweep * 1e6
   let dn_ua  = dn_sweep * 1e6
@@ -296,6 +319,9 @@ echo "mismatch_max_pct = $&worst_pct"
 echo "mismatch_worst_signed_pct = $&worst_signed"
 echo "follower_ratio_min = $&ratio_min"
 echo "dump_error_max_mv = $&dump_mv"
+echo "mismatch_peak_pct = $&peak_pct"
+echo "up_peak_ratio = $&peak_up_ratio"
+echo "dump_error_peak_mv = $&peak_dump_mv"
 let failures = failures + sweep_failed
 
 * ----------------------------------------------------------------------------

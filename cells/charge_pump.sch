@@ -90,27 +90,28 @@ C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l44 lab=vss}
 T {Replica at the tail voltage} -40 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one UP unit, drain held at x} -40 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {four UP units, drain held at x. One unit left the UP/DN
+mismatch at 3.46% in one of 10 samples, set by this leg alone} -40 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=x}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M13 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one cascode unit} 260 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M13 l=1u w=32u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {four cascode units} 260 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 570 0 1 {name=l49 lab=g}
 C {lab_pin.sym} 280 600 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 320 630 0 1 {name=l51 lab=nr}
 C {lab_pin.sym} 320 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one sink unit, diode through M13} 560 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M14 l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {four sink units, diode through M13} 560 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 570 0 1 {name=l53 lab=nr}
 C {lab_pin.sym} 580 600 0 0 {name=l54 lab=g}
 C {lab_pin.sym} 620 630 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M20 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3u against 4u in M21 puts x 20 to 30 mV above dump, where ps
-sits. The replica unit then sees the drain voltage of the UP
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M20 l=0.5u w=3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {3u a unit against 4u in M21 puts x 20 to 30 mV above dump, where ps
+sits. The replica units then see the drain voltage of the UP
 units at every tail voltage, on the knee near 0.85 V too} 860 650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 570 0 1 {name=l57 lab=x}
 C {lab_pin.sym} 880 600 0 0 {name=l58 lab=w}
