@@ -45,3 +45,36 @@ each ring output, which lowers the ring's current at 1000 MHz by 11% and moves
 every band that calibration picks. It was not run at tt, ss or ff, and it can
 only be taken together with new runs of the `ring`, `ring_short` and `loop`
 benches at every corner.
+
+## 5. Delays along the chain
+
+A scratch transient of the bench's circuit at its 1000 MHz case (band 8, the ring's tail current of that case in the bench's own run at each corner, schematic buffer on the extracted ring) splits the error by stage. The table gives, for each stage, the delay of the edge that leads to the rising output less that of the edge that leads to the falling one, for `clk_out` at tt, ss and ff (ss at 125 C and 1.14 V, ff at -40 C and 1.26 V, as in the bench).
+
+| Stage | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| Pair and mirror to `x` | -2.7 | 22.6 | -5.2 |
+| First inverter (M6, M7) | 14.1 | 32.5 | 11.5 |
+| Second inverter | 0.3 | 4.7 | -0.2 |
+| Output inverter | 2.8 | 5.7 | -0.1 |
+| Duty in that run (%) | 49.64 | 44.23 | 50.76 |
+
+At ss the falling edge of `x`, which waits for the mirror node to charge through the small mirror (M4, M5), and the rising edge of the first inverter's output, driven by its 0.8 um PMOS, are both slow. Both delay the rising edge of the output, so their errors add.
+
+## 6. Further attempts
+
+Each attempt changed the buffer's subcircuit in that scratch deck and gives the duty of `clk_out` in the 1000 MHz case. None was taken into the cell.
+
+| Attempt | Change | ss (%) | tt (%) | ff (%) |
+|---|---|---|---|---|
+| present cell | M4, M5 1.5u/0.26u, M6 0.8u, M7 1u | 44.23 | 49.64 | 50.76 |
+| 4 | first inverter M6 3u, M7 1.5u, so that its edges are short | 50.70 | 54.77 | 54.71 |
+| 5 | attempt 4 with the mirror M4, M5 at 3u/0.26u, to speed the fall of `x` | 59.73 | 61.85 | 61.40 |
+| 6 | mirror at 4u/0.26u, M6 3u, M7 1.5u | 63.36 | 64.32 | 63.54 |
+| 7 | mirror at 4u/0.26u, M6 0.6u, M7 1.5u, to bring the centre down | 44.00 | 49.99 | 52.98 |
+| 8 | mirror at 2u or 2.5u, M6 1.2u to 2u, M7 1.5u (six runs) | 47.25 to 54.48 | 52.21 to 57.86 | 53.31 to 58.06 |
+
+A stronger first inverter halves its own share of the error but leaves the mirror's share, and a wider mirror brings ss, tt and ff within 1% of each other but moves all three to 60 to 64%. Every sizing that brings the centre back to 50% does so by skewing an inverter, and that skew is itself slower at ss, so the spread over ss, tt and ff stayed at 4 to 9% in every combination that was run.
+
+## 7. Conclusion
+
+Out of reach with this circuit after eight attempts. The output is made from one edge of the mirror node and one of `x`, which do not track over process and temperature. A buffer whose two output edges each come from the same kind of edge, for example two mirror outputs of the same pair driving a latch, or a duty-cycle loop on the averaged output, is the next step. Either changes the load on the ring or adds devices beyond the budget of 16, and neither has been drawn.
