@@ -23,7 +23,7 @@ In a scratch transient of attempt 4 (the cell netlist on the `bias` block, `tail
 
 ## 4. Fix
 
-Attempt 4 is in the cell. The follower holds `dump` against the pump's pulses, and the holder beside it sinks the DAC's current and the follower's own offset current. The holder is a one-unit NMOS pair on `tail` and `dump` (M23, M24), a second stage (M28 on one N unit, M33) with a 1 pF Miller capacitor and a 6 kOhm zero resistor (C15, R1), the sink M30, and four P units (M31) into `dump`, which keep the sink conducting when the follower draws from `dump` at a high tail. The holder draws 52.5 uA at tt in range 1 (63 uW), and the pump with its follower 304.3 uA (365 uW), from an operating point of the cell at a tail of 0.7 V.
+Attempt 4 is in the cell. The follower holds `dump` against the pump's pulses, and the holder beside it sinks the DAC's current and the follower's own offset current. The holder is a one-unit NMOS pair on `tail` and `dump` (M23, M24), a second stage (M28 on one N unit, M33) with a 1 pF Miller capacitor and a 6 kOhm zero resistor (C15, R1), the sink M30, and four P units (M31) into `dump`, which keep the sink conducting when the follower draws from `dump` at a high tail. At tt in range 1 and a tail of 0.7 V the holder draws 52.5 uA (63 uW) of the pump's 384.0 uA (461 uW), from an operating point of the cell in a scratch deck on the `bias` block. The bench's `power_uw`, read in the transient with the PFD running, is 460.1 uW at tt (`signoff sim signoff/ovesta.toml charge_pump --corner tt -j 1`, schematic, with the four-unit replica of the note on the pump's mismatch samples).
 
 ## 5. Open points
 

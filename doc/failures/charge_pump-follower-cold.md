@@ -30,3 +30,7 @@ Attempt 1 above and attempt 4 of the note on the pump's mismatch at ff, 125 C (s
 ## 5. Fix
 
 The pump now has 12 units in place of 14, so that its gain near lock keeps the loop's bandwidth under 12.5 MHz at ff (note "Model: bandwidth at ff above its limit"). The follower is unchanged and carries the smaller pump current with room. At ss, -40 C, 1.14 V with best-case passives the least follower to pump ratio is 1.032 (range 3), with 1.316, 1.259 and 1.108 in ranges 0 to 2 (`signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs --at temp=-40`, schematic, on the pump bench's converged operating points). At tt it is 1.389 and the pump draws 366.6 uW (`signoff sim signoff/ovesta.toml charge_pump --corner tt`). The 40u pair stays.
+
+## 6. Pair of 80u
+
+The follower's pair M15, M16 is now 80u/0.5u in 8 fingers, attempt 1 of section 3. With the dump holder and the four-unit replica of the present cell, the least follower to pump ratio at ss, -40 C, 1.14 V with best-case passives is 1.197 (`signoff sim bench/crossings.toml charge_pump --corner ss_cold_bcs --at temp=-40 --samples 0 -j 1`, schematic, head e483f41), and 1.48 at tt.

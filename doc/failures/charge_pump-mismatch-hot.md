@@ -33,3 +33,7 @@ Attempt 4 above and attempt 1 of the note on the cold dump follower (section 3) 
 ## 5. Twelve pump units
 
 With 12 pump units in place of 14 the mismatch at ff, 125 C, 1.14 V with worst-case passives is 3.23% in range 0 (`signoff sim bench/crossings.toml charge_pump --corner ff_hot_wcs --at temp=125`, schematic, converged operating points). The same run on the 14-unit cell gave 3.24%, so the 3.12% of section 1 came from an earlier form of the bench. Attempt 4 remains the candidate, and it changes the line of M11 that the pump-mirror fault patches.
+
+## 6. Sink units of 4u/2u
+
+Attempt 4 is now in the cell: the sink units M11 and M14 are 2 um long. With the dump holder, the 80u follower pair and the four-unit replica, the worst mismatch at ff, 125 C, 1.14 V with worst-case passives is 2.48% (`signoff sim bench/crossings.toml charge_pump --corner ff_hot_wcs --at temp=125 --samples 0 -j 1`, schematic, head e483f41), and 1.33% at tt. The pump-mirror fault was remade on the new lines of M11 and of the pins.

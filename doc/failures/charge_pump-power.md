@@ -28,3 +28,7 @@ Out of reach. The best figure with the follower at least at the pump current is 
 ## 5. Twelve pump units
 
 With 12 pump units in place of 14 (note "Model: bandwidth at ff above its limit") the pump and its follower draw 366.6 uW at tt (`signoff sim signoff/ovesta.toml charge_pump --corner tt`, schematic), still 22% over the budget. The follower keeps its 22 units, which the cold crossing needs (note on the cold dump follower, section 5).
+
+## 6. Dump holder and four-unit replica
+
+The bench's power at tt is now 460.1 uW (`signoff sim signoff/ovesta.toml charge_pump --corner tt -j 1`, schematic, head e483f41). From an operating point of the cell at range 1 and a tail of 0.7 V, the dump holder that sinks the DAC's current draws 52.5 uA of the 384.0 uA, and the replica's three added P units about 27 uA. The pump and follower of section 5 are unchanged in current. Without the holder, which serves the DAC's dump, the pump draws about 0.40 mW, still over the budget for the reason of section 2.
