@@ -58,9 +58,9 @@ xstatic  vdd 0 nbuffer common_in common_in static_out output_buffer
 
 .option method=trap
 
-* Gmin stepping is skipped. It gave the same operating points at tt and took
-* a quarter of the run's CPU time.
-.option gminsteps=0
+* Gmin stepping stays on. Skipped, it left the operating point at tt, -40 C,
+* 1.14 V to source stepping, which failed, and then to a transient start that
+* had not finished after 13 minutes.
 
 * The static copy's operating point failed at ss, -40 C without a shunt.
 .option rshunt=1e12
