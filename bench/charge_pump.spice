@@ -10,6 +10,7 @@ Ovesta charge_pump testbench
 .param period = 8n
 .param start  = 2n
 .param kick   = 12n
+.param dumpfs = 0.3m
 .option method=trap
 * Nodes between off devices are held by leakage alone at -40 C. A 1 TOhm
 * shunt on every node keeps the matrix regular.
@@ -30,15 +31,17 @@ xbias  vdd 0 enable range1 range0 pbias nbias nbuffer bias
 * analysis from its initial junction voltages. A state changes over 16 steps,
 * because 4 steps left Newton to fall back at every change at -40 C.
 *
-*   step   0    4    20   27    34   50   57    64   80   87    94   110  117   120  136
-*   tail   0.7  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.5  0.5  0.85  0.7  0.7
-*   UP     0    0    1    1     1    0    0     0    1    1     1    0    0     0    0
-*   DN     0    0    0    0     0    1    1     1    1    1     1    0    0     0    0
+*   step   0    4    20   28   34   50   58   64   80   88   94   110  118  120  136
+*   tail   0.7  0.5  0.5  0.9  0.5  0.5  0.9  0.5  0.5  0.9  0.5  0.5  0.9  0.7  0.7
+*   UP     0    0    1    1    1    0    0    0    1    1    1    0    0    0    0
+*   DN     0    0    0    0    0    1    1    1    1    1    1    0    0    0    0
 *
 * Each range takes 136 steps of path, in the order 1, 0, 2, 3, and moves on to
-* the next range in its last 16. The readings are UP alone at steps 20 to 27,
-* DN alone at 50 to 57, both at 80 to 87, neither at 110 to 117, and the tail
-* current of the DAC at 120. The transient sees path at 0, range 1 with the
+* the next range in its last 16. The readings are UP alone at steps 20 to 28,
+* DN alone at 50 to 58, both at 80 to 88, neither at 110 to 118, and the tail
+* current of the DAC at 120. The last point of each reading, a tail of 0.9 V,
+* lies above the 0.85 V of the rows and covers the tail peaks of the loop's
+* first UP pulses. The transient sees path at 0, range 1 with the
 * DC copy idle. Every level is a fixed source at that state plus a B-source
 * that is zero at path 0, so that source stepping and the transient's
 * operating point see fixed sources only.
@@ -50,10 +53,10 @@ vrng0  range0 move0   {vdd}
 brng0  move0  0       v = {vdd} * pwl(v(path), 0,0, 120,0, 136,-1, 392,-1, 408,0, 544,0)
 
 vtdc   taildc movet   dc {vtail}
-btdc   movet  0       v = pwl(v(step), 0,0, 4,{0.5-vtail}, 20,{0.5-vtail}, 27,{0.85-vtail},
-+                         34,{0.5-vtail}, 50,{0.5-vtail}, 57,{0.85-vtail}, 64,{0.5-vtail},
-+                         80,{0.5-vtail}, 87,{0.85-vtail}, 94,{0.5-vtail}, 110,{0.5-vtail},
-+                         117,{0.85-vtail}, 120,0, 136,0)
+btdc   movet  0       v = pwl(v(step), 0,0, 4,{0.5-vtail}, 20,{0.5-vtail}, 28,{0.9-vtail},
++                         34,{0.5-vtail}, 50,{0.5-vtail}, 58,{0.9-vtail}, 64,{0.5-vtail},
++                         80,{0.5-vtail}, 88,{0.9-vtail}, 94,{0.5-vtail}, 110,{0.5-vtail},
++                         118,{0.9-vtail}, 120,0, 136,0)
 bupdc  updc   0       v = {vdd} * pwl(v(step), 0,0, 4,0, 20,1, 34,1, 50,0, 64,0, 80,1, 94,1, 110,0, 136,0)
 vupbdc upbdc  moveu   {vdd}
 bupbdc moveu  0       v = -v(updc)
@@ -62,7 +65,12 @@ vdnbdc dnbdc  moved   {vdd}
 bdnbdc moved  0       v = -v(dndc)
 
 vcpdc  vdddc  0  {vdd}
-xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc taildc charge_pump
+xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc dumpdc taildc charge_pump
+
+* The DAC's off segments dump up to its full scale (0.17 to 0.28 mA over the
+* corners and ranges) into dump. The DC copy takes 0.3 mA with both halves on
+* and none in the other states.
+bdacdump vdddc dumpdc i = {dumpfs} * pwl(v(step), 0,0, 64,0, 80,1, 94,1, 110,0, 136,0)
 
 * DAC at code 512 on the same lines gives the tail current that the pump acts on
 vdac   taildac 0 {vtail}
@@ -79,12 +87,12 @@ xdac   vdd 0 pbias 0 0 0 0 0 0 0 codehi codehi codehi codehi codehi codehi codeh
 +        v(xbias.pranged)=0.58  v(xbias.nranged)=0.43  v(pbias)=0.58  v(nbias)=0.43
 +        v(nbuffer)=0.44  v(xdac.reference)=0.41  v(xdac.gate_line)=0.59
 .nodeset v(xdc.ps)=0.72  v(xdc.nc)=0.58  v(xdc.ns)=0.15  v(xdc.g)=0.38  v(xdc.x)=0.74
-+        v(xdc.w)=0.17  v(xdc.nr)=0.14  v(xdc.dump)=0.69  v(xdc.da)=0.68  v(xdc.ot)=0.32
++        v(xdc.w)=0.17  v(xdc.nr)=0.14  v(dumpdc)=0.69  v(xdc.da)=0.68  v(xdc.ot)=0.32
 .nodeset v(xpa.ps)=0.71  v(xpa.nc)=0.57  v(xpa.ns)=0.15  v(xpa.g)=0.38  v(xpa.x)=0.74
-+        v(xpa.w)=0.17  v(xpa.nr)=0.14  v(xpa.dump)=0.69  v(xpa.da)=0.68  v(xpa.ot)=0.31
++        v(xpa.w)=0.17  v(xpa.nr)=0.14  v(dumpa)=0.69  v(xpa.da)=0.68  v(xpa.ot)=0.31
 +        v(taila)=0.70
 .nodeset v(xpb.ps)=0.71  v(xpb.nc)=0.57  v(xpb.ns)=0.15  v(xpb.g)=0.38  v(xpb.x)=0.74
-+        v(xpb.w)=0.17  v(xpb.nr)=0.14  v(xpb.dump)=0.69  v(xpb.da)=0.68  v(xpb.ot)=0.31
++        v(xpb.w)=0.17  v(xpb.nr)=0.14  v(dumpb)=0.69  v(xpb.da)=0.68  v(xpb.ot)=0.31
 +        v(tailb)=0.70
 
 * ----------------------------------------------------------------------------
@@ -107,7 +115,7 @@ xpfd   vdd 0 pfden ref div up upb dn dnb pfd
 .ic v(xpfd.br)={vdd} v(xpfd.bd)={vdd}
 
 vcpa   vdda    0    {vdd}
-xpa    vdda 0 pbias nbias up upb dn dnb tpa charge_pump
+xpa    vdda 0 pbias nbias up upb dn dnb dumpa tpa charge_pump
 vma    tpa     taila  0
 rla    taila   0      1.5k
 cla    taila   0      0.3p
@@ -126,7 +134,7 @@ vdnb   dn_b    0  0
 vdnbb  dnb_b   0  {vdd}
 
 vcpb   vddb    0    {vdd}
-xpb    vddb 0 pbias nbias up_b upb_b dn_b dnb_b tpb charge_pump
+xpb    vddb 0 pbias nbias up_b upb_b dn_b dnb_b dumpb tpb charge_pump
 vmb    tpb     tailb  0
 rlb    tailb   0      1.5k
 clb    tailb   0      0.3p
@@ -142,9 +150,11 @@ let failures = 0
 * ----------------------------------------------------------------------------
 
 * Match is read with both halves on, the state of every reset pulse, in which
-* dump carries no current. UP and DN read alone set the scale. A half held on
-* alone makes the follower absorb the other half for good, which moves dump
-* and the replica with it, so its difference is not a figure of the pump.
+* dump carries none of the pump's current but the DAC's full scale. UP and DN
+* read alone set the scale. A half held on alone makes the follower absorb the
+* other half for good, which moves dump and the replica with it, so its
+* difference is not a figure of the pump. dump is read against tail with both
+* halves on and with neither, so with and without the DAC's current.
 let worst_pct    = 0
 let worst_signed = 0
 let ratio_min    = 100
@@ -156,17 +166,22 @@ let up_sweep       = vector(8)
 let dn_sweep       = vector(8)
 let net_sweep      = vector(8)
 let dump_sweep     = vector(8)
+let full_sweep     = vector(8)
 let follower_sweep = vector(8)
-let up_all         = vector(32)
-let dn_all         = vector(32)
-let net_all        = vector(32)
-let dump_all       = vector(32)
-let follower_all   = vector(32)
+let up_all         = vector(36)
+let dn_all         = vector(36)
+let net_all        = vector(36)
+let dump_all       = vector(36)
+let full_all       = vector(36)
+let follower_all   = vector(36)
 let itail_all      = vector(4)
+let peak_pct       = 0
+let peak_up_ratio  = 100
+let peak_dump_mv   = 0
 
 * results are copied point by point, because a whole vector can't be
 * assigned into the const plot
-save i(vtdc) i(vdac) v(xdc.dump) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
+save i(vtdc) i(vdac) v(dumpdc) v(taildc) @n.xdc.xm19.nsg13_lv_nmos[ids]
 dc vpath 0 528 1
 let steps = length(i(vtdc))
 set segments = ( 1 0 2 3 )
@@ -175,13 +190,14 @@ while code < 4
   let index = code + 1
   let base = 136 * $segments[$&index]
   let point = 0
-  while point < 8
-    let slot = 8 * code + point
+  while point < 9
+    let slot = 9 * code + point
     if base + point + 110 < steps
       let const.up_all[slot]       = i(vtdc)[base + point + 20]
       let const.dn_all[slot]       = -i(vtdc)[base + point + 50]
       let const.net_all[slot]      = i(vtdc)[base + point + 80]
-      let const.dump_all[slot]     = v(xdc.dump)[base + point + 110] - v(taildc)[base + point + 110]
+      let const.dump_all[slot]     = v(dumpdc)[base + point + 110] - v(taildc)[base + point + 110]
+      let const.full_all[slot]     = v(dumpdc)[base + point + 80] - v(taildc)[base + point + 80]
       let const.follower_all[slot] = @n.xdc.xm19.nsg13_lv_nmos[ids][base + point + 110]
     else
       let const.sweep_failed = const.sweep_failed + 1
@@ -202,15 +218,34 @@ let code = 0
 while code < 4
   let point = 0
   while point < 8
-    let slot = 8 * code + point
+    let slot = 9 * code + point
     let up_sweep[point]       = up_all[slot]
     let dn_sweep[point]       = dn_all[slot]
     let net_sweep[point]      = net_all[slot]
     let dump_sweep[point]     = dump_all[slot]
+    let full_sweep[point]     = full_all[slot]
     let follower_sweep[point] = follower_all[slot]
     let point = point + 1
   end
   let itail = itail_all[code]
+
+  * tail at 0.9 V, above the rows' range
+  let slot = 9 * code + 8
+  let peak = 200 * net_all[slot] / (up_all[slot] + dn_all[slot])
+  if abs(peak) > peak_pct
+    let peak_pct = abs(peak)
+  end
+  let up_drop = up_all[slot] / up_all[9 * code + 7]
+  if up_drop < peak_up_ratio
+    let peak_up_ratio = up_drop
+  end
+  let peak_dump = 1e3 * abs(dump_all[slot])
+  if 1e3 * abs(full_all[slot]) > peak_dump
+    let peak_dump = 1e3 * abs(full_all[slot])
+  end
+  if peak_dump > peak_dump_mv
+    let peak_dump_mv = peak_dump
+  end
 
   let up_ua  = up_sweep * 1e6
   let dn_ua  = dn_sweep * 1e6
@@ -218,6 +253,7 @@ while code < 4
   let mismatch = 200 * net_ua / (up_ua + dn_ua)
   let ratio    = follower_sweep * 1e6 / dn_ua
   let dump_err = dump_sweep * 1e3
+  let full_err = full_sweep * 1e3
 
   let high = vecmax(mismatch)
   let low  = vecmin(mismatch)
@@ -241,6 +277,17 @@ while code < 4
   let dump_worst = dump_high
   if -dump_low > dump_high
     let dump_worst = -dump_low
+  end
+  let full_high = vecmax(full_err)
+  let full_low  = vecmin(full_err)
+  let full_worst = full_high
+  if -full_low > full_high
+    let full_worst = -full_low
+  end
+  echo "dump_error_idle_mv_r$&code = $&dump_worst"
+  echo "dump_error_full_mv_r$&code = $&full_worst"
+  if full_worst > dump_worst
+    let dump_worst = full_worst
   end
   if dump_worst > dump_mv
     let dump_mv = dump_worst
@@ -272,6 +319,9 @@ echo "mismatch_max_pct = $&worst_pct"
 echo "mismatch_worst_signed_pct = $&worst_signed"
 echo "follower_ratio_min = $&ratio_min"
 echo "dump_error_max_mv = $&dump_mv"
+echo "mismatch_peak_pct = $&peak_pct"
+echo "up_peak_ratio = $&peak_up_ratio"
+echo "dump_error_peak_mv = $&peak_dump_mv"
 let failures = failures + sweep_failed
 
 * ----------------------------------------------------------------------------
@@ -288,7 +338,7 @@ while count <= 2
   * A 5 ps maximum step moved the reset charge by 0.01 fC at tt against 2 ps,
   * at half the run time.
   reset
-  save i(vma) i(vmb) i(vcpa) v(taila) v(xpa.dump) v(vdd)
+  save i(vma) i(vmb) i(vcpa) v(taila) v(dumpa) v(vdd)
   tran 1p 26n 0 5p
 
   * third reference cycle, after the dump node has settled
