@@ -1,6 +1,6 @@
 current_dac testbench
 * ============================================================================
-* current_dac.spice    Transfer, settling and glitch charge of the DAC
+* current_dac.spice    Transfer, settling, glitch and power of the DAC
 * ============================================================================
 
 .option method=trap reltol=1e-4
@@ -30,275 +30,293 @@ XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=14
 XLN    drain_n nbias 0   0   sg13_lv_nmos w=2u l=1u ng=1 m=12
 
 * ----------------------------------------------------------------------------
-* Tail, held by a source that stands in for the ring
+* Tail and dump
 * ----------------------------------------------------------------------------
 
+* Vtail stands in for the ring. Vdump is an ideal holder of the dump at the
+* tail voltage, and every alter of Vtail is repeated on it.
 Vtail  tail 0 dc 0.7 ac 1
+Vdump  dump 0 dc 0.7
 
 * ----------------------------------------------------------------------------
 * Control lines
 * ----------------------------------------------------------------------------
 
-* Every line follows the code on Vcode in op, dc and ac. In the transient,
-* Vramp moves each line that differs from Vcode to Vnext at 2 ns and back at
-* 12 ns, with the 50 ps edges of the dac_bridges in the loop. Vramp is 0 at
+* Every line follows the code on Vcode in op and dc. In the transient, Vramp
+* moves each line that differs from Vcode to Vnext at 1 ns and back at
+* 7 ns, with the 50 ps edges of the dac_bridges in the loop. Vramp is 0 at
 * the operating point, so the transient starts settled at Vcode.
 Vcode  code 0 dc 0
 Vnext  next 0 dc 0
-Vramp  ramp 0 dc 0 pwl(0 0 2n 0 2.05n 1 12n 1 12.05n 0)
+Vramp  ramp 0 dc 0 pwl(0 0 1n 0 1.05n 1 7n 1 7.05n 0)
 
 .func on(x, t)  {x > t - 0.5 ? 1 : 0}
 .func bit(x, k) {floor((x + 0.5)/pow(2, k)) - 2*floor((x + 0.5)/pow(2, k + 1))}
-.func seg(t)    {on(v(code), t) + (on(v(next), t) - on(v(code), t))*v(ramp)}
-.func lsb(k)    {bit(v(code), k) + (bit(v(next), k) - bit(v(code), k))*v(ramp)}
 
-Bm14   m14 0 V={vdd}*seg(960)
-Bm13   m13 0 V={vdd}*seg(896)
-Bm12   m12 0 V={vdd}*seg(832)
-Bm11   m11 0 V={vdd}*seg(768)
-Bm10   m10 0 V={vdd}*seg(704)
-Bm9    m9  0 V={vdd}*seg(640)
-Bm8    m8  0 V={vdd}*seg(576)
-Bm7    m7  0 V={vdd}*seg(512)
-Bm6    m6  0 V={vdd}*seg(448)
-Bm5    m5  0 V={vdd}*seg(384)
-Bm4    m4  0 V={vdd}*seg(320)
-Bm3    m3  0 V={vdd}*seg(256)
-Bm2    m2  0 V={vdd}*seg(192)
-Bm1    m1  0 V={vdd}*seg(128)
-Bm0    m0  0 V={vdd}*seg(64)
-Bl5    l5  0 V={vdd}*lsb(5)
-Bl4    l4  0 V={vdd}*lsb(4)
-Bl3    l3  0 V={vdd}*lsb(3)
-Bl2    l2  0 V={vdd}*lsb(2)
-Bl1    l1  0 V={vdd}*lsb(1)
-Bl0    l0  0 V={vdd}*lsb(0)
+* source impedance of a bridge, and 100 um of line from the logic (10 fF)
+.subckt thermometer out code next ramp threshold=16
+Bline  drive 0 V={vdd}*(on(v(code), {threshold})
++      + (on(v(next), {threshold}) - on(v(code), {threshold}))*v(ramp))
+Rline  drive out 1k
+Cline  out 0 10f
+.ends
 
-* source impedance of the bridges, and 100 um of line from the logic (10 fF)
-Rm14   m14 msb14 1k
-Rm13   m13 msb13 1k
-Rm12   m12 msb12 1k
-Rm11   m11 msb11 1k
-Rm10   m10 msb10 1k
-Rm9    m9  msb9  1k
-Rm8    m8  msb8  1k
-Rm7    m7  msb7  1k
-Rm6    m6  msb6  1k
-Rm5    m5  msb5  1k
-Rm4    m4  msb4  1k
-Rm3    m3  msb3  1k
-Rm2    m2  msb2  1k
-Rm1    m1  msb1  1k
-Rm0    m0  msb0  1k
-Rl5    l5  lsb5  1k
-Rl4    l4  lsb4  1k
-Rl3    l3  lsb3  1k
-Rl2    l2  lsb2  1k
-Rl1    l1  lsb1  1k
-Rl0    l0  lsb0  1k
+.subckt binary out code next ramp position=0
+Bline  drive 0 V={vdd}*(bit(v(code), {position})
++      + (bit(v(next), {position}) - bit(v(code), {position}))*v(ramp))
+Rline  drive out 1k
+Cline  out 0 10f
+.ends
 
-Cm14   msb14 0 10f
-Cm13   msb13 0 10f
-Cm12   msb12 0 10f
-Cm11   msb11 0 10f
-Cm10   msb10 0 10f
-Cm9    msb9  0 10f
-Cm8    msb8  0 10f
-Cm7    msb7  0 10f
-Cm6    msb6  0 10f
-Cm5    msb5  0 10f
-Cm4    msb4  0 10f
-Cm3    msb3  0 10f
-Cm2    msb2  0 10f
-Cm1    msb1  0 10f
-Cm0    msb0  0 10f
-Cl5    lsb5  0 10f
-Cl4    lsb4  0 10f
-Cl3    lsb3  0 10f
-Cl2    lsb2  0 10f
-Cl1    lsb1  0 10f
-Cl0    lsb0  0 10f
+Xt62  therm62  code next ramp thermometer threshold=1008
+Xt61  therm61  code next ramp thermometer threshold=992
+Xt60  therm60  code next ramp thermometer threshold=976
+Xt59  therm59  code next ramp thermometer threshold=960
+Xt58  therm58  code next ramp thermometer threshold=944
+Xt57  therm57  code next ramp thermometer threshold=928
+Xt56  therm56  code next ramp thermometer threshold=912
+Xt55  therm55  code next ramp thermometer threshold=896
+Xt54  therm54  code next ramp thermometer threshold=880
+Xt53  therm53  code next ramp thermometer threshold=864
+Xt52  therm52  code next ramp thermometer threshold=848
+Xt51  therm51  code next ramp thermometer threshold=832
+Xt50  therm50  code next ramp thermometer threshold=816
+Xt49  therm49  code next ramp thermometer threshold=800
+Xt48  therm48  code next ramp thermometer threshold=784
+Xt47  therm47  code next ramp thermometer threshold=768
+Xt46  therm46  code next ramp thermometer threshold=752
+Xt45  therm45  code next ramp thermometer threshold=736
+Xt44  therm44  code next ramp thermometer threshold=720
+Xt43  therm43  code next ramp thermometer threshold=704
+Xt42  therm42  code next ramp thermometer threshold=688
+Xt41  therm41  code next ramp thermometer threshold=672
+Xt40  therm40  code next ramp thermometer threshold=656
+Xt39  therm39  code next ramp thermometer threshold=640
+Xt38  therm38  code next ramp thermometer threshold=624
+Xt37  therm37  code next ramp thermometer threshold=608
+Xt36  therm36  code next ramp thermometer threshold=592
+Xt35  therm35  code next ramp thermometer threshold=576
+Xt34  therm34  code next ramp thermometer threshold=560
+Xt33  therm33  code next ramp thermometer threshold=544
+Xt32  therm32  code next ramp thermometer threshold=528
+Xt31  therm31  code next ramp thermometer threshold=512
+Xt30  therm30  code next ramp thermometer threshold=496
+Xt29  therm29  code next ramp thermometer threshold=480
+Xt28  therm28  code next ramp thermometer threshold=464
+Xt27  therm27  code next ramp thermometer threshold=448
+Xt26  therm26  code next ramp thermometer threshold=432
+Xt25  therm25  code next ramp thermometer threshold=416
+Xt24  therm24  code next ramp thermometer threshold=400
+Xt23  therm23  code next ramp thermometer threshold=384
+Xt22  therm22  code next ramp thermometer threshold=368
+Xt21  therm21  code next ramp thermometer threshold=352
+Xt20  therm20  code next ramp thermometer threshold=336
+Xt19  therm19  code next ramp thermometer threshold=320
+Xt18  therm18  code next ramp thermometer threshold=304
+Xt17  therm17  code next ramp thermometer threshold=288
+Xt16  therm16  code next ramp thermometer threshold=272
+Xt15  therm15  code next ramp thermometer threshold=256
+Xt14  therm14  code next ramp thermometer threshold=240
+Xt13  therm13  code next ramp thermometer threshold=224
+Xt12  therm12  code next ramp thermometer threshold=208
+Xt11  therm11  code next ramp thermometer threshold=192
+Xt10  therm10  code next ramp thermometer threshold=176
+Xt9   therm9   code next ramp thermometer threshold=160
+Xt8   therm8   code next ramp thermometer threshold=144
+Xt7   therm7   code next ramp thermometer threshold=128
+Xt6   therm6   code next ramp thermometer threshold=112
+Xt5   therm5   code next ramp thermometer threshold=96
+Xt4   therm4   code next ramp thermometer threshold=80
+Xt3   therm3   code next ramp thermometer threshold=64
+Xt2   therm2   code next ramp thermometer threshold=48
+Xt1   therm1   code next ramp thermometer threshold=32
+Xt0   therm0   code next ramp thermometer threshold=16
+Xb3   bin3     code next ramp binary position=3
+Xb2   bin2     code next ramp binary position=2
+Xb1   bin1     code next ramp binary position=1
+Xb0   bin0     code next ramp binary position=0
 
 * ----------------------------------------------------------------------------
 * Block under test
 * ----------------------------------------------------------------------------
 
 Xdac   vdac 0 pbias
-+      msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
-+      lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 tail current_dac
++      therm62 therm61 therm60 therm59 therm58 therm57 therm56 therm55
++      therm54 therm53 therm52 therm51 therm50 therm49 therm48 therm47
++      therm46 therm45 therm44 therm43 therm42 therm41 therm40 therm39
++      therm38 therm37 therm36 therm35 therm34 therm33 therm32 therm31
++      therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23
++      therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
++      therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6
++      therm5 therm4 therm3 therm2 therm1 therm0
++      bin3 bin2 bin1 bin0 dump tail current_dac
 
 .control
 
 * ----------------------------------------------------------------------------
-* Transfer at three tail voltages
+* Transfer
 * ----------------------------------------------------------------------------
 
-* With tail held by a source, a binary step draws on the binary sources alone,
-* so at DC it is the same in every segment. Each transfer is therefore read
-* from codes 0 to 127 (both segments' binary steps and the first two
-* carries) and the codes on either side of every later carry, 157 points in
-* place of 1024.
+* The span and the LSB are taken as fractions of the tail current at code
+* 512, in range 1 at three tail voltages and in ranges 0 and 3 at the top of
+* the tail. The steps are read at 0.85 V in all three ranges, where the
+* sources have the least headroom. With tail and dump held by sources, every
+* cell's current is independent of the others, so each binary step is the
+* same in every segment. The steps are therefore read from codes 0 to 31 and
+* from both sides of all 63 segment carries, 158 points in place of 1024.
 set min_step_lsb = 1000
-foreach tag 050 085 070
-  let vt = $tag/100
-  alter vtail dc = $&vt
-  dc vcode 0 127 1
-  set low_plot = "$curplot"
-  let low = i(vtail)*1e6
-  dc vcode 127 1023 64
-  set before_plot = "$curplot"
-  let before = i(vtail)*1e6
-  dc vcode 128 960 64
-  let after = i(vtail)*1e6
-  let low = {$low_plot}.low
-  let before = {$before_plot}.before
-  let binary = low[1,126] - low[0,125]
-  let carries = after - before[0,13]
-  let firsts = low[1,63] - low[0,62]
-  let lsb_ua_$tag       = (before[14] - low[0])/1023
-  let code0_ua_$tag     = low[0]
-  let code512_ua_$tag   = after[6]
-  let code1023_ua_$tag  = before[14]
-  let span_frac_$tag    = (before[14] - low[0])/after[6]
-  let lsb_frac_$tag     = lsb_ua_$tag/after[6]
-  let carry7_lsb_$tag   = binary[7]/lsb_ua_$tag
-  let carry31_lsb_$tag  = binary[31]/lsb_ua_$tag
-  let carry63_lsb_$tag  = binary[63]/lsb_ua_$tag
-  let carry511_lsb_$tag = carries[6]/lsb_ua_$tag
-  let min_step_lsb_$tag = min(vecmin(binary), vecmin(carries))/lsb_ua_$tag
-  let max_step_lsb_$tag = max(vecmax(binary), vecmax(carries))/lsb_ua_$tag
-  let negative_steps_$tag = 16*mean(firsts lt 0)*63 + (binary[63] lt 0) + mean(carries lt 0)*14
-  print code0_ua_$tag code512_ua_$tag code1023_ua_$tag lsb_ua_$tag
-  print span_frac_$tag lsb_frac_$tag
-  print carry7_lsb_$tag carry31_lsb_$tag carry63_lsb_$tag carry511_lsb_$tag
-  print min_step_lsb_$tag max_step_lsb_$tag negative_steps_$tag
-  let smallest = min_step_lsb_$tag
-  if smallest < $min_step_lsb
-    set min_step_lsb = "$&smallest"
+set span_frac_min = 1
+set lsb_frac_max = 0
+foreach run 1 2 3 4 5
+  if $run = 1
+    set tag = r1_050
+    alter vtail dc = 0.5
+    alter vdump dc = 0.5
   end
-end
-
-* the last pass was at 0.7 V, whose LSB sets the settling band
-set lsb_reference = "$&lsb_ua_070"
-
-* ----------------------------------------------------------------------------
-* Lowest and highest range, at tail 0.85 V
-* ----------------------------------------------------------------------------
-
-* The DAC scales with the range, and range 3 leaves its sources the least
-* headroom at the top of the tail.
-alter vtail dc = 0.85
-foreach range 0 3
-  if $range = 0
+  if $run = 2
+    set tag = r1_085
+    alter vtail dc = 0.85
+    alter vdump dc = 0.85
+  end
+  if $run = 3
+    set tag = r0_085
     alter vselect0 dc = 0
-  else
+  end
+  if $run = 4
+    set tag = r3_085
     alter vselect1 dc = 1
     alter vselect0 dc = 1
   end
-  dc vcode 0 127 1
-  set low_plot = "$curplot"
-  let low = i(vtail)*1e6
-  dc vcode 127 1023 64
-  set before_plot = "$curplot"
-  let before = i(vtail)*1e6
-  dc vcode 128 960 64
-  let after = i(vtail)*1e6
-  let low = {$low_plot}.low
-  let before = {$before_plot}.before
-  let binary = low[1,126] - low[0,125]
-  let carries = after - before[0,13]
-  let lsb_ua_r$range       = (before[14] - low[0])/1023
-  let code0_ua_r$range     = low[0]
-  let code1023_ua_r$range  = before[14]
-  let span_frac_r$range    = (before[14] - low[0])/after[6]
-  let lsb_frac_r$range     = lsb_ua_r$range/after[6]
-  let min_step_lsb_r$range = min(vecmin(binary), vecmin(carries))/lsb_ua_r$range
-  print code0_ua_r$range code1023_ua_r$range lsb_ua_r$range
-  print span_frac_r$range lsb_frac_r$range min_step_lsb_r$range
-  let smallest = min_step_lsb_r$range
-  if smallest < $min_step_lsb
-    set min_step_lsb = "$&smallest"
+  if $run = 5
+    set tag = r1_070
+    alter vselect1 dc = 0
+    alter vselect0 dc = 1
+    alter vtail dc = 0.7
+    alter vdump dc = 0.7
+  end
+
+  foreach code 0 512 1023
+    alter vcode dc = $code
+    op
+    let now = i(vtail)*1e6
+    set code{$code} = "$&now"
+  end
+  alter vcode dc = 0
+  let lsb_ua_$tag      = ($code1023 - $code0)/1023
+  let code0_ua_$tag    = $code0
+  let code1023_ua_$tag = $code1023
+  let span_frac_$tag   = ($code1023 - $code0)/$code512
+  let lsb_frac_$tag    = lsb_ua_$tag/$code512
+  print code0_ua_$tag code1023_ua_$tag lsb_ua_$tag span_frac_$tag lsb_frac_$tag
+  let span_now = span_frac_$tag
+  if span_now < $span_frac_min
+    set span_frac_min = "$&span_now"
+  end
+  let lsb_now = lsb_frac_$tag
+  if lsb_now > $lsb_frac_max
+    set lsb_frac_max = "$&lsb_now"
+  end
+  let lsb_now = lsb_ua_$tag
+  set lsb_now = "$&lsb_now"
+
+  if $run > 1
+    if $run < 5
+      dc vcode 0 31 1
+      set low_plot = "$curplot"
+      let low = i(vtail)*1e6
+      dc vcode 15 1007 16
+      set before_plot = "$curplot"
+      let before = i(vtail)*1e6
+      dc vcode 16 1008 16
+      let after = i(vtail)*1e6
+      let low = {$low_plot}.low
+      let before = {$before_plot}.before
+      let binary = low[1,31] - low[0,30]
+      let carries = after - before
+      let min_step_lsb_$tag = min(vecmin(binary), vecmin(carries))/$lsb_now
+      let max_step_lsb_$tag = max(vecmax(binary), vecmax(carries))/$lsb_now
+      let min_carry_$tag    = vecmax((carries eq vecmin(carries))*vector(63))
+      print min_step_lsb_$tag max_step_lsb_$tag min_carry_$tag
+      let smallest = min_step_lsb_$tag
+      if smallest < $min_step_lsb
+        set min_step_lsb = "$&smallest"
+      end
+    end
   end
 end
-alter vselect1 dc = 0
-alter vselect0 dc = 1
 
-* smallest step over every tail voltage and range above
+* the last pass was range 1 at 0.7 V, whose LSB sets the settling band
+set lsb_reference = "$lsb_now"
+
+* smallest step over every code, tail voltage and range above
 echo "min_step_lsb = $min_step_lsb"
 
+* The proportional gain spreads from 0.15 to 0.35 only through the ring's
+* alpha (d ln f / d ln I), so alpha is taken as 0.44 to 1.03.
+let span_pct_alpha_low = $span_frac_min*0.44*100
+let lsb_ppm_alpha_high = $lsb_frac_max*1.03*1e6
+print span_pct_alpha_low lsb_ppm_alpha_high
+
 * ----------------------------------------------------------------------------
-* Supply current and capacitance on tail, at tail 0.7 V
+* Supply current, at tail 0.7 V
 * ----------------------------------------------------------------------------
 
+* Overhead is all the block draws besides its current into tail. At code 0
+* the whole span runs into the dump, which is the worst case.
 alter vtail dc = 0.7
-
-* M4 is saturated while its drain, the gate line, sits above its gate
-alter vcode dc = 1023
-op
-let line_margin_mv = (v(xdac.gate_line) - v(xdac.reference))*1e3
-print line_margin_mv
-
-foreach code 0 512 1023
+alter vdump dc = 0.7
+foreach code 1023 0
   alter vcode dc = $code
   op
-  let overhead_ua_$code = (-i(vdac) - i(vtail))*1e6
   let supply_ua_$code   = -i(vdac)*1e6
-  print supply_ua_$code overhead_ua_$code
-  ac lin 1 100meg 100meg
-  let tail_cap_ff_$code = abs(imag(i(vtail)))/(2*pi*100e6)*1e15
-  print tail_cap_ff_$code
+  let dump_ua_$code     = i(vdump)*1e6
+  let overhead_mw_$code = v(vdac)*(-i(vdac) - i(vtail))*1e3
+  print supply_ua_$code dump_ua_$code overhead_mw_$code
 end
+let overhead_mw = overhead_mw_0
+print overhead_mw
 
 * ----------------------------------------------------------------------------
-* Settling and glitch charge of single steps
+* Settling and glitch charge of one-LSB steps
 * ----------------------------------------------------------------------------
 
-* Each pair steps from the code to the next one at 2 ns and back at 12 ns.
+* Each pair steps from the code to the next one at 1 ns and back at 7 ns.
 * The ideal current steps at mid-edge from the settled value before the edge
-* to the value 9.5 ns after it. The glitch charge is the area between the
-* output and that ideal step over the 8 ns after the edge. Settling ends at
+* to the value 5.5 ns after it. The glitch charge is the area between the
+* output and that ideal step over the 5 ns after the edge. Settling ends at
 * the last sample more than 1/2 LSB from the final value, counted from
 * mid-edge. Every pair runs in its own plot, so a failed meas leaves its
 * figure undefined rather than stale.
 let half_lsb = $lsb_reference/2
 set half_lsb = "$&half_lsb"
 set pbias_kick_uv = 0
-set line_kick_mv = 0
 set settle_max_ns = 0
 set glitch_min_fc = 0
 set glitch_max_fc = 0
 
-* the 64-LSB segment step first, then the one-LSB steps at every carry type
-foreach from 448 0 1 3 7 15 31 63 487 511 959
-  if $from = 448
-    let to = 512
-  else
-    let to = $from + 1
-  end
+* bit carries, and the first and last segment carries
+foreach from 0 1 3 7 15 1007
+  let to = $from + 1
   set to = "$&to"
   alter vcode dc = $from
   alter vnext dc = $to
-  tran 2p 22n 0 20p
+  tran 2p 13n 0 20p
   let it = i(vtail)*1e6
 
   let pbias_kick = vecmax(abs(v(pbias) - v(pbias)[0]))*1e6
-  let line_kick = vecmax(abs(v(xdac.gate_line) - v(xdac.gate_line)[0]))*1e3
   if pbias_kick > $pbias_kick_uv
     set pbias_kick_uv = "$&pbias_kick"
   end
-  if line_kick > $line_kick_mv
-    set line_kick_mv = "$&line_kick"
-  end
 
-  foreach edge 2 12
-    if $edge = 2
+  foreach edge 1 7
+    if $edge = 1
       set name = "{$from}_{$to}"
     else
       set name = "{$to}_{$from}"
     end
     let t0 = $edge*1e-9
-    let t1 = t0 + 8e-9
-    let t2 = t0 + 9.5e-9
+    let t1 = t0 + 5e-9
+    let t2 = t0 + 5.5e-9
     meas tran start_ua find it at=$&t0
     meas tran final_ua find it at=$&t2
     meas tran area integ it from=$&t0 to=$&t1
@@ -310,27 +328,29 @@ foreach from 448 0 1 3 7 15 31 63 487 511 959
     print step_lsb_$name settle_ns_$name glitch_fc_$name
     let settle_now = settle_ns_$name
     let glitch_now = glitch_fc_$name
-    if $from <> 448
-      if settle_now > $settle_max_ns
-        set settle_max_ns = "$&settle_now"
-      end
-      if glitch_now < $glitch_min_fc
-        set glitch_min_fc = "$&glitch_now"
-      end
-      if glitch_now > $glitch_max_fc
-        set glitch_max_fc = "$&glitch_now"
-      end
+    if settle_now > $settle_max_ns
+      set settle_max_ns = "$&settle_now"
+    end
+    if glitch_now < $glitch_min_fc
+      set glitch_min_fc = "$&glitch_now"
+    end
+    if glitch_now > $glitch_max_fc
+      set glitch_max_fc = "$&glitch_now"
     end
   end
 end
 
 echo "pbias_kick_uv = $pbias_kick_uv"
-echo "line_kick_mv = $line_kick_mv"
 
-* worst settling and glitch extremes over the one-LSB steps
+* worst settling and glitch over the one-LSB steps, both directions
 echo "settle_max_ns = $settle_max_ns"
 echo "glitch_min_fc = $glitch_min_fc"
 echo "glitch_max_fc = $glitch_max_fc"
+let glitch_abs_fc = max(abs($glitch_min_fc), abs($glitch_max_fc))
+print glitch_abs_fc
+
+* read by the post script as the run time
+rusage time
 
 .endc
 
