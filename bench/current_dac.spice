@@ -15,8 +15,7 @@ current_dac testbench
 Vdd    vdd    0 {vdd}
 Vdac   vdac   0 {vdd}
 
-* the bias cell, enabled in range 1, with the other pbias and nbias loads
-* (pump, buffers)
+* the bias cell, enabled in range 1
 Vselect1 select1 0 0
 Vselect0 select0 0 1
 Brange1 range1_drive 0 V=v(vdd)*v(select1)
@@ -24,19 +23,25 @@ Brange0 range0_drive 0 V=v(vdd)*v(select0)
 Rrange1 range1_drive range1 1k
 Rrange0 range0_drive range0 1k
 Xbias  vdd 0 vdd range1 range0 pbias nbias pbuffer bias
-Vdp    drain_p 0 {vdd-0.6}
-Vdn    drain_n 0 0.6
-XLP    drain_p pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=14
-XLN    drain_n nbias 0   0   sg13_lv_nmos w=2u l=1u ng=1 m=12
 
 * ----------------------------------------------------------------------------
 * Tail and dump
 * ----------------------------------------------------------------------------
 
-* Vtail stands in for the ring. Vdump is an ideal holder of the dump at the
-* tail voltage, and every alter of Vtail is repeated on it.
+* Vtail stands in for the ring. The pump, idle on its own supply, holds the
+* dump with its follower and holder, as in the core.
 Vtail  tail 0 dc 0.7 ac 1
-Vdump  dump 0 dc 0.7
+Vpump  vpump 0 {vdd}
+Vidle  idleb 0 {vdd}
+Xpump  vpump 0 pbias nbias 0 idleb 0 idleb dump tail charge_pump
+
+* The transfer sweeps tie dump to a copy of the tail voltage through Rforce,
+* because the holder's loop sent every sweep point into gmin stepping (about
+* 570 iterations a point at tt, -40 C). A cell that feeds tail has its dump
+* switch off, so its current does not depend on how dump is held. Rforce is
+* open for the operating points and the transients.
+Vforce force 0 dc 0.7
+Rforce dump force 1e12
 
 * ----------------------------------------------------------------------------
 * Control lines
@@ -164,6 +169,7 @@ Xdac   vdac 0 pbias
 * cell's current is independent of the others, so each binary step is the
 * same in every segment. The steps are therefore read from codes 0 to 31 and
 * from both sides of all 63 segment carries, 158 points in place of 1024.
+alter rforce = 1e-3
 set min_step_lsb = 1000
 set span_frac_min = 1
 set lsb_frac_max = 0
@@ -171,12 +177,12 @@ foreach run 1 2 3 4 5
   if $run = 1
     set tag = r1_050
     alter vtail dc = 0.5
-    alter vdump dc = 0.5
+    alter vforce dc = 0.5
   end
   if $run = 2
     set tag = r1_085
     alter vtail dc = 0.85
-    alter vdump dc = 0.85
+    alter vforce dc = 0.85
   end
   if $run = 3
     set tag = r0_085
@@ -192,7 +198,7 @@ foreach run 1 2 3 4 5
     alter vselect1 dc = 0
     alter vselect0 dc = 1
     alter vtail dc = 0.7
-    alter vdump dc = 0.7
+    alter vforce dc = 0.7
   end
 
   foreach code 0 512 1023
@@ -247,6 +253,7 @@ end
 
 * the last pass was range 1 at 0.7 V, whose LSB sets the settling band
 set lsb_reference = "$lsb_now"
+alter rforce = 1e12
 
 * smallest step over every code, tail voltage and range above
 echo "min_step_lsb = $min_step_lsb"
@@ -261,17 +268,21 @@ print span_pct_alpha_low lsb_ppm_alpha_high
 * Supply current, at tail 0.7 V
 * ----------------------------------------------------------------------------
 
-* Overhead is all the block draws besides its current into tail. At code 0
-* the whole span runs into the dump, which is the worst case.
+* Overhead is all the block draws besides its current into tail, with the
+* dump holder, whose every branch serves the DAC alone. At code 0 the whole
+* span runs into the dump, which is the worst case.
 alter vtail dc = 0.7
-alter vdump dc = 0.7
+alter vforce dc = 0.7
 foreach code 1023 0
   alter vcode dc = $code
   op
-  let supply_ua_$code   = -i(vdac)*1e6
-  let dump_ua_$code     = i(vdump)*1e6
-  let overhead_mw_$code = v(vdac)*(-i(vdac) - i(vtail))*1e3
-  print supply_ua_$code dump_ua_$code overhead_mw_$code
+  let supply_ua_$code = -i(vdac)*1e6
+  let holder = abs(@n.xpump.xm25.nsg13_lv_pmos[ids]) + abs(@n.xpump.xm26.nsg13_lv_pmos[ids])
+  let holder = holder + abs(@n.xpump.xm28.nsg13_lv_pmos[ids]) + abs(@n.xpump.xm29.nsg13_lv_pmos[ids])
+  let holder_ua_$code = (holder + abs(@n.xpump.xm31.nsg13_lv_pmos[ids]))*1e6
+  let dump_offset_mv_$code = (v(dump) - v(tail))*1e3
+  let overhead_mw_$code = v(vdac)*(supply_ua_$code - i(vtail)*1e6 + holder_ua_$code)*1e-3
+  print supply_ua_$code holder_ua_$code dump_offset_mv_$code overhead_mw_$code
 end
 let overhead_mw = overhead_mw_0
 print overhead_mw

@@ -15,12 +15,16 @@ C {ipin.sym} -400 -340 0 0 {name=p5 lab=bin[3:0]}
 C {iopin.sym} -400 -300 0 1 {name=p6 lab=dump}
 C {opin.sym} -350 -260 0 0 {name=p7 lab=tail}
 T {---- base current ----} -60 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1 l=1u w=4u ng=1 m=35 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1 l=2u w=196.2u ng=654 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -470 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=vdd}
-T {35 pbias units, 350 uA} 40 -490 0 0 0.2 0.2 {}
+T {0.3u fingers like the DAC units, so that
+the two share the narrow-width shift of the
+threshold and their ratio holds over corners.
+With 4u x 1u units the span fraction fell by
+13% from tt, -40 C to ss, 125 C.} 40 -490 0 0 0.2 0.2 {}
 T {---- sources ----} 240 -800 0 0 0.3 0.3 {}
 T {Unit 0.3u x 5.2u, one finger per LSB, gates static on pbias.
 A carry from 16k+15 to 16k+16 sets 16 units against 15. With
