@@ -70,11 +70,17 @@ xdc    vdddc 0 pbias nbias updc upbdc dndc dnbdc dumpdc taildc charge_pump
 * and none in the other states.
 bdacdump vdddc dumpdc i = {dumpfs} * pwl(v(step), 0,0, 64,0, 80,1, 94,1, 110,0, 136,0)
 
-* DAC at code 512 on the same lines gives the tail current that the pump acts on
+* DAC at code 512 on the same lines gives the tail current that the pump acts
+* on. Its dump sits on the tail source.
 vdac   taildac 0 {vtail}
 vhi    codehi  0 {vdd}
-xdac   vdd 0 pbias 0 0 0 0 0 0 0 codehi codehi codehi codehi codehi codehi codehi codehi
-+      0 0 0 0 0 0 taildac current_dac
+xdac   vdd 0 pbias
++      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      codehi codehi codehi codehi codehi codehi codehi codehi
++      codehi codehi codehi codehi codehi codehi codehi codehi
++      codehi codehi codehi codehi codehi codehi codehi codehi
++      codehi codehi codehi codehi codehi codehi codehi codehi
++      0 0 0 0 taildac taildac current_dac
 
 * Starting guesses for range 1 with every copy idle at tail 0.7 V, the state
 * at path 0 and at the transient's start, where both analyses start cold.

@@ -16,7 +16,7 @@ from model.spur import SpurError, spur_dbc  # noqa: E402
 from waveform import (MeasurementError, first_lock_cycle, lock_verdict, loop_lock, phase_errors,  # noqa: E402
                       read_wrdata, rising_edges, samples)
 
-CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+CONTROL_LINES = [f"therm{line}" for line in range(62, -1, -1)] + [f"bin{bit}" for bit in range(3, -1, -1)]
 LOOP_COLUMNS  = ["ref", "div", "idd", "tail", "early", "clk", "source", "up"]
 SOURCE_EDGE   = 50e-12
 
@@ -24,13 +24,13 @@ SOURCE_EDGE   = 50e-12
 def dac_codes(lines, instants, threshold):
     """DAC code at each instant, from the thermometer and binary control lines."""
     bits = {name: samples(lines["time"], lines[name], instants, threshold) for name in CONTROL_LINES}
-    thermometer = np.array([bits[f"msb{bit}"] for bit in range(15)])
+    thermometer = np.array([bits[f"therm{line}"] for line in range(63)])
     top = thermometer.sum(axis=0)
     for index, count in enumerate(top):
         if not np.all(thermometer[:count, index] == 1):
             raise MeasurementError(f"control lines at {instants[index]:.4e} s are not a thermometer code")
-    low = sum(bits[f"lsb{bit}"] << bit for bit in range(6))
-    return 64 * top + low
+    low = sum(bits[f"bin{bit}"] << bit for bit in range(4))
+    return 16 * top + low
 
 
 def analyse(columns, period, threshold, lines=None):

@@ -33,33 +33,85 @@ Vb3 band3 0 0
 Vb2 band2 0 0
 Vb1 band1 0 0
 Vb0 band0 0 0
-Vm14 msb14 0 0
-Vm13 msb13 0 0
-Vm12 msb12 0 0
-Vm11 msb11 0 0
-Vm10 msb10 0 0
-Vm9  msb9  0 0
-Vm8  msb8  0 0
-Vm7  msb7  0 {vdd}
-Vm6  msb6  0 {vdd}
-Vm5  msb5  0 {vdd}
-Vm4  msb4  0 {vdd}
-Vm3  msb3  0 {vdd}
-Vm2  msb2  0 {vdd}
-Vm1  msb1  0 {vdd}
-Vm0  msb0  0 {vdd}
-Vl5  lsb5  0 0
-Vl4  lsb4  0 0
-Vl3  lsb3  0 0
-Vl2  lsb2  0 0
-Vl1  lsb1  0 0
-Vl0  lsb0  0 0
+Vt62  therm62  0 0
+Vt61  therm61  0 0
+Vt60  therm60  0 0
+Vt59  therm59  0 0
+Vt58  therm58  0 0
+Vt57  therm57  0 0
+Vt56  therm56  0 0
+Vt55  therm55  0 0
+Vt54  therm54  0 0
+Vt53  therm53  0 0
+Vt52  therm52  0 0
+Vt51  therm51  0 0
+Vt50  therm50  0 0
+Vt49  therm49  0 0
+Vt48  therm48  0 0
+Vt47  therm47  0 0
+Vt46  therm46  0 0
+Vt45  therm45  0 0
+Vt44  therm44  0 0
+Vt43  therm43  0 0
+Vt42  therm42  0 0
+Vt41  therm41  0 0
+Vt40  therm40  0 0
+Vt39  therm39  0 0
+Vt38  therm38  0 0
+Vt37  therm37  0 0
+Vt36  therm36  0 0
+Vt35  therm35  0 0
+Vt34  therm34  0 0
+Vt33  therm33  0 0
+Vt32  therm32  0 0
+Vt31  therm31  0 {vdd}
+Vt30  therm30  0 {vdd}
+Vt29  therm29  0 {vdd}
+Vt28  therm28  0 {vdd}
+Vt27  therm27  0 {vdd}
+Vt26  therm26  0 {vdd}
+Vt25  therm25  0 {vdd}
+Vt24  therm24  0 {vdd}
+Vt23  therm23  0 {vdd}
+Vt22  therm22  0 {vdd}
+Vt21  therm21  0 {vdd}
+Vt20  therm20  0 {vdd}
+Vt19  therm19  0 {vdd}
+Vt18  therm18  0 {vdd}
+Vt17  therm17  0 {vdd}
+Vt16  therm16  0 {vdd}
+Vt15  therm15  0 {vdd}
+Vt14  therm14  0 {vdd}
+Vt13  therm13  0 {vdd}
+Vt12  therm12  0 {vdd}
+Vt11  therm11  0 {vdd}
+Vt10  therm10  0 {vdd}
+Vt9   therm9   0 {vdd}
+Vt8   therm8   0 {vdd}
+Vt7   therm7   0 {vdd}
+Vt6   therm6   0 {vdd}
+Vt5   therm5   0 {vdd}
+Vt4   therm4   0 {vdd}
+Vt3   therm3   0 {vdd}
+Vt2   therm2   0 {vdd}
+Vt1   therm1   0 {vdd}
+Vt0   therm0   0 {vdd}
+Vbin3 bin3   0 0
+Vbin2 bin2   0 0
+Vbin1 bin1   0 0
+Vbin0 bin0   0 0
 Vr1  ratio1 0 {vdd}
 Vr0  ratio0 0 0
 
 xcore vdd 0 ref_in enable pump_enable range1 range0 band4 band3 band2 band1 band0
-+ msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
-+ lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 ratio1 ratio0 clk_out early pll_core
++ therm62 therm61 therm60 therm59 therm58 therm57 therm56 therm55 therm54
++ therm53 therm52 therm51 therm50 therm49 therm48 therm47 therm46 therm45
++ therm44 therm43 therm42 therm41 therm40 therm39 therm38 therm37 therm36
++ therm35 therm34 therm33 therm32 therm31 therm30 therm29 therm28 therm27
++ therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18
++ therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9
++ therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ bin3 bin2 bin1 bin0 ratio1 ratio0 clk_out early pll_core
 Cload clk_out 0 200f
 
 * differential start of the ring, both PFD flip-flops clear

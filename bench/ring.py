@@ -41,7 +41,7 @@ MARGIN     = 1.25
 NOMINAL    = {(1, plan.MIDDLE_BAND, plan.CODE_MID): 700e6}
 
 BAND_LINES    = [f"band{bit}" for bit in range(4, -1, -1)]
-CONTROL_LINES = [f"msb{bit}" for bit in range(14, -1, -1)] + [f"lsb{bit}" for bit in range(5, -1, -1)]
+CONTROL_LINES = [f"therm{line}" for line in range(62, -1, -1)] + [f"bin{bit}" for bit in range(3, -1, -1)]
 CELLS         = ("bias", "current_dac", "ring", "output_buffer", "divider")
 
 
@@ -104,8 +104,10 @@ def deck(place, runs, title):
     lines += [
         "",
         "xbias    vdd 0 enable range1 range0 pbias nbias nbuffer bias",
-        "xdac     vdd 0 pbias " + " ".join(CONTROL_LINES) + " dac_out current_dac",
+        "xdac     vdd 0 pbias " + " ".join(CONTROL_LINES) + " dump dac_out current_dac",
         "Vsense   dac_out tail 0",
+        "* the pump's holder, taken as ideal, keeps dump at the tail voltage",
+        "Edump    dump 0 tail 0 1",
         "xring    vdd 0 tail " + " ".join(BAND_LINES) + " outp outn ring",
         "xbufout  vdd 0 nbuffer outp outn clk_out output_buffer",
         "xbufdiv  vdd 0 nbuffer outp outn clk_div output_buffer",

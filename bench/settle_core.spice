@@ -53,14 +53,27 @@ Bdiv div_raw vss v = {vdd} / 2 * (1 + tanh({sharp}
 * Wire loads are those of pll_core. The ring outputs, the divider's clock and
 * the output buffers are inside the behavioural oscillator.
 .subckt settle_core vdd vss ref_in enable pump_enable range1 range0
-+ msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
-+ lsb5 lsb4 lsb3 lsb2 lsb1 lsb0
++ therm62 therm61 therm60 therm59 therm58 therm57 therm56 therm55 therm54
++ therm53 therm52 therm51 therm50 therm49 therm48 therm47 therm46 therm45
++ therm44 therm43 therm42 therm41 therm40 therm39 therm38 therm37 therm36
++ therm35 therm34 therm33 therm32 therm31 therm30 therm29 therm28 therm27
++ therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18
++ therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9
++ therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ bin3 bin2 bin1 bin0
 + early tail div_raw div
 
 xbias     vdd vss enable range1 range0 pbias nbias nbuffer bias
 xdac      vdd vss pbias
-+         msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0
-+         lsb5 lsb4 lsb3 lsb2 lsb1 lsb0 tail current_dac
++         therm62 therm61 therm60 therm59 therm58 therm57 therm56 therm55
++         therm54 therm53 therm52 therm51 therm50 therm49 therm48 therm47
++         therm46 therm45 therm44 therm43 therm42 therm41 therm40 therm39
++         therm38 therm37 therm36 therm35 therm34 therm33 therm32 therm31
++         therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23
++         therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
++         therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
++         therm6 therm5 therm4 therm3 therm2 therm1 therm0
++         bin3 bin2 bin1 bin0 dump tail current_dac
 xpump     vdd vss pbias nbias up upb dn dnb dump tail charge_pump
 
 xrefbuf   ref ref_in vdd vss sg13g2_buf_2
@@ -76,27 +89,73 @@ xw_nbias   nbias   vss cparasitic c=8f
 xw_nbuffer nbuffer vss cparasitic c=6f
 
 * DAC lines from the logic
-xw_msb14   msb14   vss cparasitic c=10f
-xw_msb13   msb13   vss cparasitic c=10f
-xw_msb12   msb12   vss cparasitic c=10f
-xw_msb11   msb11   vss cparasitic c=10f
-xw_msb10   msb10   vss cparasitic c=10f
-xw_msb9    msb9    vss cparasitic c=10f
-xw_msb8    msb8    vss cparasitic c=10f
-xw_msb7    msb7    vss cparasitic c=10f
-xw_msb6    msb6    vss cparasitic c=10f
-xw_msb5    msb5    vss cparasitic c=10f
-xw_msb4    msb4    vss cparasitic c=10f
-xw_msb3    msb3    vss cparasitic c=10f
-xw_msb2    msb2    vss cparasitic c=10f
-xw_msb1    msb1    vss cparasitic c=10f
-xw_msb0    msb0    vss cparasitic c=10f
-xw_lsb5    lsb5    vss cparasitic c=10f
-xw_lsb4    lsb4    vss cparasitic c=10f
-xw_lsb3    lsb3    vss cparasitic c=10f
-xw_lsb2    lsb2    vss cparasitic c=10f
-xw_lsb1    lsb1    vss cparasitic c=10f
-xw_lsb0    lsb0    vss cparasitic c=10f
+xw_therm62   therm62  vss cparasitic c=10f
+xw_therm61   therm61  vss cparasitic c=10f
+xw_therm60   therm60  vss cparasitic c=10f
+xw_therm59   therm59  vss cparasitic c=10f
+xw_therm58   therm58  vss cparasitic c=10f
+xw_therm57   therm57  vss cparasitic c=10f
+xw_therm56   therm56  vss cparasitic c=10f
+xw_therm55   therm55  vss cparasitic c=10f
+xw_therm54   therm54  vss cparasitic c=10f
+xw_therm53   therm53  vss cparasitic c=10f
+xw_therm52   therm52  vss cparasitic c=10f
+xw_therm51   therm51  vss cparasitic c=10f
+xw_therm50   therm50  vss cparasitic c=10f
+xw_therm49   therm49  vss cparasitic c=10f
+xw_therm48   therm48  vss cparasitic c=10f
+xw_therm47   therm47  vss cparasitic c=10f
+xw_therm46   therm46  vss cparasitic c=10f
+xw_therm45   therm45  vss cparasitic c=10f
+xw_therm44   therm44  vss cparasitic c=10f
+xw_therm43   therm43  vss cparasitic c=10f
+xw_therm42   therm42  vss cparasitic c=10f
+xw_therm41   therm41  vss cparasitic c=10f
+xw_therm40   therm40  vss cparasitic c=10f
+xw_therm39   therm39  vss cparasitic c=10f
+xw_therm38   therm38  vss cparasitic c=10f
+xw_therm37   therm37  vss cparasitic c=10f
+xw_therm36   therm36  vss cparasitic c=10f
+xw_therm35   therm35  vss cparasitic c=10f
+xw_therm34   therm34  vss cparasitic c=10f
+xw_therm33   therm33  vss cparasitic c=10f
+xw_therm32   therm32  vss cparasitic c=10f
+xw_therm31   therm31  vss cparasitic c=10f
+xw_therm30   therm30  vss cparasitic c=10f
+xw_therm29   therm29  vss cparasitic c=10f
+xw_therm28   therm28  vss cparasitic c=10f
+xw_therm27   therm27  vss cparasitic c=10f
+xw_therm26   therm26  vss cparasitic c=10f
+xw_therm25   therm25  vss cparasitic c=10f
+xw_therm24   therm24  vss cparasitic c=10f
+xw_therm23   therm23  vss cparasitic c=10f
+xw_therm22   therm22  vss cparasitic c=10f
+xw_therm21   therm21  vss cparasitic c=10f
+xw_therm20   therm20  vss cparasitic c=10f
+xw_therm19   therm19  vss cparasitic c=10f
+xw_therm18   therm18  vss cparasitic c=10f
+xw_therm17   therm17  vss cparasitic c=10f
+xw_therm16   therm16  vss cparasitic c=10f
+xw_therm15   therm15  vss cparasitic c=10f
+xw_therm14   therm14  vss cparasitic c=10f
+xw_therm13   therm13  vss cparasitic c=10f
+xw_therm12   therm12  vss cparasitic c=10f
+xw_therm11   therm11  vss cparasitic c=10f
+xw_therm10   therm10  vss cparasitic c=10f
+xw_therm9    therm9   vss cparasitic c=10f
+xw_therm8    therm8   vss cparasitic c=10f
+xw_therm7    therm7   vss cparasitic c=10f
+xw_therm6    therm6   vss cparasitic c=10f
+xw_therm5    therm5   vss cparasitic c=10f
+xw_therm4    therm4   vss cparasitic c=10f
+xw_therm3    therm3   vss cparasitic c=10f
+xw_therm2    therm2   vss cparasitic c=10f
+xw_therm1    therm1   vss cparasitic c=10f
+xw_therm0    therm0   vss cparasitic c=10f
+xw_bin3      bin3     vss cparasitic c=10f
+xw_bin2      bin2     vss cparasitic c=10f
+xw_bin1      bin1     vss cparasitic c=10f
+xw_bin0      bin0     vss cparasitic c=10f
 
 * detector inputs, pump lines and the logic's lines
 xw_ref     ref     vss cparasitic c=6f

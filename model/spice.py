@@ -33,12 +33,12 @@ def corner(error):
 
 def code_levels(code, error):
     """The DAC lines for a code, as the logic's register drives them: a
-    thermometer of the top four bits and the six low bits."""
+    thermometer of the top six bits and the four low bits."""
     if not 0 <= code <= 1023:
         raise error(f"DAC code {code} is out of range")
-    top = code >> 6
-    levels = {f"msb{bit}": int(top > bit) for bit in range(15)}
-    levels.update({f"lsb{bit}": (code >> bit) & 1 for bit in range(6)})
+    top = code >> 4
+    levels = {f"therm{line}": int(top > line) for line in range(63)}
+    levels.update({f"bin{bit}": (code >> bit) & 1 for bit in range(4)})
     return levels
 
 

@@ -50,12 +50,12 @@ class Lines(unittest.TestCase):
 
     def test_thermometer_and_binary(self):
         levels = control_levels(0b1011_100101)
-        self.assertEqual([levels[f"msb{bit}"] for bit in range(15)], [1] * 11 + [0] * 4)
-        self.assertEqual([levels[f"lsb{bit}"] for bit in range(6)], [1, 0, 1, 0, 0, 1])
+        self.assertEqual([levels[f"therm{line}"] for line in range(63)], [1] * 46 + [0] * 17)
+        self.assertEqual([levels[f"bin{bit}"] for bit in range(4)], [1, 0, 1, 0])
 
     def test_ends_of_the_range(self):
         self.assertEqual(sum(control_levels(0).values()), 0)
-        self.assertEqual(sum(control_levels(1023).values()), 21)
+        self.assertEqual(sum(control_levels(1023).values()), 67)
         with self.assertRaises(BenchError):
             control_levels(1024)
 

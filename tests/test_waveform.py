@@ -161,20 +161,20 @@ class Codes(unittest.TestCase):
 
     def lines(self, code):
         time = np.array([0.0, 1e-9])
-        top = code >> 6
-        levels = {f"msb{bit}": 1.2 * (top > bit) for bit in range(15)}
-        levels.update({f"lsb{bit}": 1.2 * ((code >> bit) & 1) for bit in range(6)})
+        top = code >> 4
+        levels = {f"therm{line}": 1.2 * (top > line) for line in range(63)}
+        levels.update({f"bin{bit}": 1.2 * ((code >> bit) & 1) for bit in range(4)})
         columns = {name: np.full(2, levels[name]) for name in CONTROL_LINES}
         columns["time"] = time
         return columns
 
     def test_known_codes(self):
-        for code in (0, 63, 64, 481, 1023):
+        for code in (0, 15, 16, 481, 1023):
             self.assertEqual(dac_codes(self.lines(code), [0.5e-9], 0.6)[0], code)
 
     def test_broken_thermometer_fails(self):
-        columns = self.lines(7 * 64)
-        columns["msb2"][:] = 0
+        columns = self.lines(7 * 16)
+        columns["therm2"][:] = 0
         with self.assertRaises(MeasurementError):
             dac_codes(columns, [0.5e-9], 0.6)
 
