@@ -35,9 +35,9 @@ gm/I = 7.46 /V and the kit's mismatch parameters:
   width       4 nm / 0.3 um on each of 5 devices      = 0.030 LSB
   length      2 nm / 5.2 um on 16, 8, 4, 2 and 1 LSB  = 0.007 LSB
   carry sigma                                         = 0.081 LSB
-100 kit mismatch samples of a segment against bits 3 to 0 at tt
-gave 0.080 LSB, against the 0.18 LSB allowed. The length sets
-the LSB at the density of the pbias unit.} 240 -760 0 0 0.2 0.2 {}
+100 kit mismatch samples of a segment against bits 3 to 0 give
+0.078 LSB at tt (bench/dac_mismatch.py), against the 0.18 LSB
+allowed. The length sets the LSB at the density of the pbias unit.} 240 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2[62:0] l=5.2u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -270 0 0 {name=l6 lab=segment[62:0]}
