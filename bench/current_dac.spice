@@ -281,8 +281,11 @@ foreach code 1023 0
   let holder = holder + abs(@n.xpump.xm28.nsg13_lv_pmos[ids]) + abs(@n.xpump.xm29.nsg13_lv_pmos[ids])
   let holder_ua_$code = (holder + abs(@n.xpump.xm31.nsg13_lv_pmos[ids]))*1e6
   let dump_offset_mv_$code = (v(dump) - v(tail))*1e3
-  let overhead_mw_$code = v(vdac)*(supply_ua_$code - i(vtail)*1e6 + holder_ua_$code)*1e-3
-  print supply_ua_$code holder_ua_$code dump_offset_mv_$code overhead_mw_$code
+  let block_mw_$code    = v(vdac)*(supply_ua_$code - i(vtail)*1e6)*1e-3
+  let holder_mw_$code   = v(vdac)*holder_ua_$code*1e-3
+  let overhead_mw_$code = block_mw_$code + holder_mw_$code
+  print supply_ua_$code holder_ua_$code dump_offset_mv_$code
+  print block_mw_$code holder_mw_$code overhead_mw_$code
 end
 let overhead_mw = overhead_mw_0
 print overhead_mw

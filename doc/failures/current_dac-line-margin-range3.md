@@ -27,3 +27,7 @@ follows the reference.
 None yet. The row checks range 1 only. The DAC is rebuilt with static gates
 on the filtered `pbias`, which removes the gate line, so the margin is to be
 read at every range on the rebuilt block.
+
+## 4. Closed
+
+The rebuilt DAC holds every source gate on `pbias` and has no gate line, no M4 and no `reference`, so there is no margin left to read. The row `dac_line_margin` is removed. The headroom that remains is that of the sources and their switches above `tail`, which the rows `dac_min_step`, `dac_span_alpha` and `dac_lsb_alpha` read at tail 0.85 V in ranges 0, 1 and 3 (crossings document of the DAC).
