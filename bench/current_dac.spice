@@ -168,7 +168,8 @@ Xdac   vdac 0 pbias
 * sources have the least headroom. With tail and dump held by sources, every
 * cell's current is independent of the others, so each binary step is the
 * same in every segment. The steps are therefore read from codes 0 to 31 and
-* from both sides of all 63 segment carries, 158 points in place of 1024.
+* from both sides of all 63 segment carries, 159 points in place of 1024.
+* Range 1 at 0.5 and 0.7 V takes codes 0, 512 and 1023 alone.
 alter rforce = 1e-3
 set min_step_lsb = 1000
 set span_frac_min = 1
@@ -201,13 +202,39 @@ foreach run 1 2 3 4 5
     alter vforce dc = 0.7
   end
 
-  foreach code 0 512 1023
-    alter vcode dc = $code
-    op
-    let now = i(vtail)*1e6
-    set code{$code} = "$&now"
+  set steps = 0
+  if $run > 1
+    if $run < 5
+      set steps = 1
+    end
   end
-  alter vcode dc = 0
+
+  if $steps = 1
+    dc vcode 0 31 1
+    set low_plot = "$curplot"
+    let low = i(vtail)*1e6
+    dc vcode 15 1023 16
+    set before_plot = "$curplot"
+    let before = i(vtail)*1e6
+    dc vcode 16 1008 16
+    let after = i(vtail)*1e6
+    let low = {$low_plot}.low
+    let before = {$before_plot}.before
+    let code0 = low[0]
+    let code512 = after[31]
+    let code1023 = before[63]
+    set code0 = "$&code0"
+    set code512 = "$&code512"
+    set code1023 = "$&code1023"
+  else
+    foreach code 0 512 1023
+      alter vcode dc = $code
+      op
+      let now = i(vtail)*1e6
+      set code{$code} = "$&now"
+    end
+    alter vcode dc = 0
+  end
   let lsb_ua_$tag      = ($code1023 - $code0)/1023
   let code0_ua_$tag    = $code0
   let code1023_ua_$tag = $code1023
@@ -225,28 +252,16 @@ foreach run 1 2 3 4 5
   let lsb_now = lsb_ua_$tag
   set lsb_now = "$&lsb_now"
 
-  if $run > 1
-    if $run < 5
-      dc vcode 0 31 1
-      set low_plot = "$curplot"
-      let low = i(vtail)*1e6
-      dc vcode 15 1007 16
-      set before_plot = "$curplot"
-      let before = i(vtail)*1e6
-      dc vcode 16 1008 16
-      let after = i(vtail)*1e6
-      let low = {$low_plot}.low
-      let before = {$before_plot}.before
-      let binary = low[1,31] - low[0,30]
-      let carries = after - before
-      let min_step_lsb_$tag = min(vecmin(binary), vecmin(carries))/$lsb_now
-      let max_step_lsb_$tag = max(vecmax(binary), vecmax(carries))/$lsb_now
-      let min_carry_$tag    = vecmax((carries eq vecmin(carries))*vector(63))
-      print min_step_lsb_$tag max_step_lsb_$tag min_carry_$tag
-      let smallest = min_step_lsb_$tag
-      if smallest < $min_step_lsb
-        set min_step_lsb = "$&smallest"
-      end
+  if $steps = 1
+    let binary = low[1,31] - low[0,30]
+    let carries = after - before[0,62]
+    let min_step_lsb_$tag = min(vecmin(binary), vecmin(carries))/$lsb_now
+    let max_step_lsb_$tag = max(vecmax(binary), vecmax(carries))/$lsb_now
+    let min_carry_$tag    = vecmax((carries eq vecmin(carries))*vector(63))
+    print min_step_lsb_$tag max_step_lsb_$tag min_carry_$tag
+    let smallest = min_step_lsb_$tag
+    if smallest < $min_step_lsb
+      set min_step_lsb = "$&smallest"
     end
   end
 end

@@ -21,3 +21,22 @@ The table gives the designs that were run with the `current_dac` testbench on th
 ## 4. Conclusion
 
 Not met. Attempt 2 did not record its overhead, so two of the three attempts carry a figure for this row. Within the gate-switched design, an overhead of 250 uA leaves the settling over the 4 ns of the row `dac_settling`, and a regulated line at that current has no headroom at ss, -40 C, 1.14 V. The best figure that also meets the settling row is 1003 uA at tt (1.2 mW).
+
+## 5. Rebuild
+
+The rebuilt DAC steers each source's current between `tail` and `dump` and has no gate line or mirror, so its own overhead is the current it dumps and the leakage of its 67 inverters. The current dumped is largest at code 0, where the whole span runs into `dump` and through the pump's holder to `vss`. The holder serves the DAC alone, so its supply current (M25, M26, M28, M29 and M31 of the pump) is counted as well. The testbench reads both at code 0 with `tail` at 0.7 V in range 1.
+
+The table gives the figures of `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1` on the schematic, at -40 and 125 C and at each corner's own supply. The overhead is the sum of the DAC's share and the holder's.
+
+| Corner | Supply | Span into dump at code 0 (uA) | Holder (uA) | Overhead (mW) |
+|---|---|---|---|---|
+| tt, -40 C | 1.2 V | 195 | 35.4 | 0.276 |
+| tt, 125 C | 1.2 V | 174 | 35.6 | 0.252 |
+| ss, -40 C | 1.14 V | 132 | 25.9 | 0.180 |
+| ss, 125 C | 1.14 V | 125 | 27.1 | 0.173 |
+| ff, -40 C | 1.26 V | 295 | 49.1 | 0.433 |
+| ff, 125 C | 1.26 V | 249 | 47.3 | 0.373 |
+
+## 6. Conclusion
+
+Not met at ff, -40 C, 1.26 V, where the overhead is 0.433 mW against 0.4 mW. The span alone takes 0.372 mW there, because its size is fixed by the frequency plan (a span fraction of at least 0.455 of the tail current), so the holder would have to draw less than 22 uA at that corner, against the 49 uA it draws. The other corners are met with at least 0.027 mW to spare. The row reads range 1. In range 3 the same run gives a span of 544 uA (code 0 to 1023 at tail 0.85 V), 1.85 times that of range 1, so a loop that locks in range 3 at ff, -40 C would dump about 0.69 mW at code 0, which no holder can bring under 0.4 mW. Calibration picks the low ranges where the ring is fast, but no run yet shows which range ff, -40 C takes. Only one design of the steered DAC was run against this row.
