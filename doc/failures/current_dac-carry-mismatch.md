@@ -53,3 +53,26 @@ The second run is the command of section 5.
 ## 7. Conclusion
 
 Not met. A step of at least 0.25 LSB in each of 10 samples needs a carry spread near 0.23 LSB, since every sample holds 15 segment carries and the carries of bit 5. From attempt 2 that is about five times less spread, so about 25 times its area, and by the terms of section 2 at least eleven times. The line diode must grow with the sources so that it tracks them, and the gate charge that every switching dumps into the line grows with the area. At eleven times the area the line diode alone would hold about 20 pF of gate, and the line kick and its recovery, which already set the settling and the glitch, would scale with it unless the line current grew by the same factor, against an overhead that is already four times the power budget.
+
+## 8. Rebuild
+
+The DAC was rebuilt from one unit finger of 0.3 x 5.2 um on `pbias`. Each of the 63 segments is one device of 16 fingers, and bits 3 to 0 are devices of 8, 4, 2 and 1 fingers, so a carry sets 16 fingers against 15. The width error of section 2 then acts on each of the five devices once, and the threshold and mobility terms act on 31 fingers of 1.56 um2. By the kit's parameters and a gm/I of 7.45 per volt the carry spread is 0.075 LSB from threshold and mobility, 0.030 LSB from width and 0.007 LSB from length, 0.081 LSB in all. `python3 bench/dac_mismatch.py` draws 100 kit mismatch samples of one segment against bits 3 to 0 and gives 0.078 LSB at tt, 0.081 LSB at ss and 0.073 LSB at ff (`--corner ss`, `--corner ff`), against the 0.18 LSB allowed.
+
+## 9. Results
+
+The table gives the smallest step of each of 10 fixed-seed samples over every code at tail 0.85 V in ranges 0, 1 and 3, and the carry where it falls. It comes from `signoff sim signoff/ovesta.toml current_dac --corner tt --samples 10 -j 1` on the schematic, with the dump held by the pump's holder. Carry k is the step from code 16k+15 to 16k+16.
+
+| Sample | Smallest step (LSB) | Carry, range 1 | Carry, range 0 | Carry, range 3 |
+|---|---|---|---|---|
+| 1 | 0.918 | 55 | 56 | 55 |
+| 2 | 0.860 | 1 | 22 | 1 |
+| 3 | 0.798 | 21 | 21 | 28 |
+| 4 | 0.751 | 14 | 14 | 14 |
+| 5 | 0.828 | 33 | 12 | 33 |
+| 6 | 0.917 | 62 | 62 | 62 |
+| 7 | 0.824 | 51 | 51 | 51 |
+| 8 | 0.747 | 28 | 28 | 55 |
+| 9 | 0.795 | 55 | 55 | 55 |
+| 10 | 0.907 | 57 | 57 | 57 |
+
+Every sample keeps every step above 0.74 LSB, so the row `dac_min_step_mismatch` (at least 0.25 LSB in each sample) is met. Without mismatch the smallest step over tt, ss and ff at both temperature ends and 1.14 V is 0.923 LSB (ff, 125 C), and it is 0.945 LSB at ff, -40 C, where the earlier design fell to 0.08 LSB.
