@@ -2,75 +2,95 @@
 
 ## 1. Design
 
-The DAC adds a base current and a 10-bit code to the ring's `tail`. The base is 35 units of `pbias` (M1). The code drives 15 thermometer segments of 64 LSB and six binary bits, each a PMOS source switched at its gate between `vdd` and a shared gate line. The line is a diode of 513 source fingers, fed 800 uA from `pbias` through an NMOS mirror, so the span follows the range and the corner as the base does. The block has 68 devices against a budget of 70.
+The DAC adds a base current and a 10-bit segmented code to the ring's `tail`. The code is split into 63 thermometer segments of 16 LSB and four binary bits of 8, 4, 2 and 1 LSB, and the code is 16 times the number of thermometer lines high plus the binary value. Every source is built from one unit finger of 0.3 x 5.2 um whose gate sits static on the bias block's filtered `pbias`, so a segment is one device of 16 fingers and bit 3 one of 8. The base is one device of 654 fingers of 0.3 x 2 um on the same line. It shares the narrow-width shift of the threshold with the DAC fingers, so the span stays a fixed share of the tail current over process and temperature.
 
-Every element is one device made of 0.5 x 0.73 um fingers (eight for a segment), so that the width error of the kit's mismatch model acts on the whole width. Bits 0 to 2 are single devices of 0.2 to 0.5 um by 1.66 to 2.8 um.
+Each segment and bit steers its drain current between `tail` and `dump` through two PMOS switches in deep triode, because both nodes sit near the tail voltage. A local inverter drives the tail switch from the control line, and the control line drives the dump switch, so no gate line is charged at a code change and only the inverter's edge couples into `tail`. The switch width follows the weight (1 um for a segment, 0.5 um for bits 3 and 2, 0.15 um for bits 1 and 0), so at a carry the charge of the segment that turns on about cancels that of the bits that turn off. The dump is held at the tail voltage by the holder of the charge pump, which sinks the DAC's off current to `vss`.
+
+The block has 336 devices (printed by the testbench as `devices`). Its sources hold 1988 um2 of gate on `pbias`, against 220 um2 in the earlier design, which a scratch AC run of the schematic alone, with `pbias` driven by a source, reads as 15.8 pF at tt and code 512.
+
+The table lists the ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V supply and ground |
+| `pbias` | input | gate line of every source, from the bias block's filter |
+| `therm[62:0]` | input | thermometer lines, `therm[i]` high steers segment i into `tail` |
+| `bin[3:0]` | input | binary lines, `bin[k]` high steers 2^k LSB into `tail` |
+| `dump` | inout | takes the current of every cell that is off, held at the tail voltage by the pump |
+| `tail` | output | base current and the steered current, to the ring |
 
 ## 2. Figures for the loop
 
-The span and the LSB are printed as fractions of the tail current at code 512, so that their share of the output frequency is that fraction times the ring's alpha (d ln f / d ln I). The ring gives an alpha of 0.736 at tt. The proportional gain spreads from 0.15 to 0.35 around 0.25 only through alpha, so alpha is taken to range from 0.44 to 1.03. A span of 20% of the output frequency at the lowest alpha then needs a span fraction of at least 0.455, and an LSB of at most 5e-4 at the highest alpha needs an LSB fraction of at most 4.85e-4.
+The span and the LSB are printed as fractions of the tail current at code 512, so that their share of the output frequency is that fraction times the ring's alpha (d ln f / d ln I). The proportional gain spreads from 0.15 to 0.35 only through alpha, so alpha is taken to range from 0.44 to 1.03. A span of 20% of the output frequency at the lowest alpha then needs a span fraction of at least 0.455, and an LSB of at most 5e-4 at the highest alpha needs an LSB fraction of at most 4.85e-4. The testbench prints the span fraction times 0.44 (`span_pct_alpha_low`) and the LSB fraction times 1.03 (`lsb_ppm_alpha_high`) for the rows `dac_span_alpha` and `dac_lsb_alpha`.
 
-The table gives the extremes over the runs of section 3.
+## 3. Testbench
 
-| Quantity | Limit | Least or most over the runs below | Where |
+The DAC runs on the bias block's own `pbias` in range 1, with `tail` held by a source that stands in for the ring and the charge pump idle on its own supply holding `dump`. The testbench reads the following.
+
+- The span and LSB fractions in range 1 at tail 0.5, 0.7 and 0.85 V and in ranges 0 and 3 at 0.85 V.
+- Every step at tail 0.85 V in ranges 0, 1 and 3. With `tail` and `dump` held, each cell's current does not depend on the others, so the steps come from codes 0 to 31 and from both sides of the 63 segment carries.
+- The settling to half an LSB and the glitch charge of the steps 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 1007 to 1008 and back, with 50 ps edges through 1 kOhm and 10 fF on each line.
+- The overhead at code 0 and tail 0.7 V, where the whole span runs into `dump`. It is the block's supply power less its power into `tail`, plus the supply of the pump's holder (M25, M26, M28, M29 and M31), which serves the DAC alone.
+
+The transfer sweeps tie `dump` to a copy of the tail voltage through a resistor, because the holder's loop sent every sweep point into gmin stepping (about 570 Newton iterations a point at tt, -40 C). A cell that feeds `tail` has its dump switch off, so its current does not depend on how `dump` is held. The operating points of the overhead and the transients run on the holder alone, which keeps `dump` within 7.5 mV of `tail` in every run below.
+
+A run takes 32 to 100 s of analysis (`run_seconds`), 34 to 42 s on a lightly loaded machine. The tt corner with its 10 mismatch samples and four temperature runs took 919 s of wall time beside a second run and other work, so its margin to 15 minutes depends on the load.
+
+## 4. Results at the corners
+
+Every figure comes from the schematic netlists with their estimated wire loads. The table gives the rows at the CI corners, each at both temperature ends at 1.14 V. The CI corners ss and ff carry worst-case and best-case passives, so ss at -40 C is the crossing `ss_cold_wcs` and ff at 125 C is `ff_hot_bcs`.
+
+| Run | Span fraction | LSB fraction (1e-4) | Smallest step (LSB) | Settling (ns) | One-LSB glitch (fC) | Code 0 to 1023 at 0.7 V (uA) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.477 to 0.484 | 4.73 | 0.976 | 1.37 | -0.26 to 0.07 | 295 to 481 |
+| tt, 125 C | 0.466 to 0.475 | 4.64 | 0.943 | 1.40 | -0.34 to 0.08 | 269 to 436 |
+| ss, -40 C | 0.477 to 0.484 | 4.74 | 0.984 | 1.62 | -0.23 to 0.08 | 210 to 342 |
+| ss, 125 C | 0.468 to 0.475 | 4.64 | 0.962 | 1.23 | -0.30 to 0.07 | 202 to 327 |
+| ff, -40 C | 0.473 to 0.483 | 4.72 | 0.945 | 1.32 | -0.28 to 0.09 | 433 to 704 |
+| ff, 125 C | 0.463 to 0.474 | 4.63 | 0.923 | 1.28 | -0.38 to 0.09 | 367 to 593 |
+
+The overhead row runs at both temperature ends at the corner's own supply. The table gives its parts at code 0.
+
+| Run | Span into dump (uA) | Holder (uA) | Overhead (mW) |
 |---|---|---|---|
-| Span fraction | at least 0.455 | 0.432 (not met) | `ss_cold_bcs`, range 3, tail 0.85 V |
-| LSB fraction | at most 4.85e-4 | 5.12e-4 (not met) | `ff_hot_wcs`, range 0, tail 0.85 V |
-| Span at alpha 0.44 | at least 20% | 19.0% | as above |
-| LSB at alpha 1.03 | at most 5e-4 | 5.27e-4 | as above |
+| tt, -40 C, 1.2 V | 195 | 35.4 | 0.276 |
+| tt, 125 C, 1.2 V | 174 | 35.6 | 0.252 |
+| ss, -40 C, 1.14 V | 132 | 25.9 | 0.180 |
+| ss, 125 C, 1.14 V | 125 | 27.1 | 0.173 |
+| ff, -40 C, 1.26 V | 295 | 49.1 | 0.433 (not met) |
+| ff, 125 C, 1.26 V | 249 | 47.3 | 0.373 |
 
-## 3. Results
+## 5. Results at the crossings
 
-Every figure comes from the schematic netlist with estimated wire loads, in the `current_dac` testbench: the DAC on the bias block's own `pbias` in range 1, `tail` held at 0.5, 0.7 and 0.85 V, and ranges 0 and 3 at 0.85 V. Every run is at 1.14 V, the supply of the rows `dac_settling` and `dac_line_margin`. The CI corners ss and ff carry worst-case and best-case passives, so ss at -40 C is the crossing `ss_cold_wcs` and ff at 125 C is `ff_hot_bcs`, and each of those is listed once. The first table gives the static transfer.
+The table gives the crossings of `bench/crossings.toml` that the CI corners do not reach, at 1.14 V.
 
-| Run | Conditions | Span fraction, ranges 0, 1, 3 | LSB fraction (1e-4), ranges 0, 1, 3 | Smallest step (LSB) | Code 0 to 1023 at 0.7 V (uA) |
-|---|---|---|---|---|---|
-| `tt`, cold | tt, -40 C | 0.491, 0.473, 0.450 | 4.80, 4.63, 4.40 | 0.37 | 304 to 492 |
-| `tt`, hot | tt, 125 C | 0.499, 0.479, 0.457 | 4.88, 4.69, 4.47 | 0.86 | 302 to 492 |
-| `ss`, hot | ss, 125 C, wcs | 0.494, 0.475, 0.452 | 4.83, 4.64, 4.42 | 0.87 | 242 to 393 |
-| `ff`, cold | ff, -40 C, bcs | 0.498, 0.479, 0.456 | 4.87, 4.69, 4.45 | 0.08 | 401 to 653 |
-| `ss_cold_wcs` | ss, -40 C, wcs | 0.480, 0.465, 0.443 | 4.70, 4.54, 4.33 | 0.65 | 237 to 380 |
-| `ss_cold_bcs` | ss, -40 C, bcs | 0.464, 0.450, 0.432 | 4.53, 4.40, 4.23 | 0.74 | 373 to 590 |
-| `ff_hot_wcs` | ff, 125 C, wcs | 0.524, 0.500, 0.472 | 5.12, 4.89, 4.62 | 0.66 | 261 to 436 |
-| `ff_hot_bcs` | ff, 125 C, bcs | 0.503, 0.483, 0.462 | 4.92, 4.72, 4.52 | 0.68 | 379 to 621 |
+| Run | Span fraction | LSB fraction (1e-4) | Smallest step (LSB) | Settling (ns) | One-LSB glitch (fC) | Overhead (mW) |
+|---|---|---|---|---|---|---|
+| `ss_cold_bcs` (ss, -40 C, best-case passives) | 0.473 to 0.481 | 4.71 | 0.952 | 1.24 | -0.18 to 0.09 | 0.284 |
+| `ff_hot_wcs` (ff, 125 C, worst-case passives) | 0.468 to 0.475 | 4.65 | 0.964 | 1.52 | -0.42 to 0.08 | 0.215 |
 
-The second table gives the gate line and the one-LSB steps of the transient section (11 pairs of steps at every carry type). The overhead is the supply current of the block less its output current, in range 1 at code 512.
+Every row is met at both crossings, and `ss_cold_wcs` and `ff_hot_bcs` repeat the figures of the CI corners in section 4.
 
-| Run | Line margin (mV) | Worst one-LSB settling (ns) | One-LSB glitch, least to most (fC) | Overhead (uA) |
-|---|---|---|---|---|
-| `tt`, cold | 168 | 2.88 | -6.0 to 3.6 | 944 |
-| `tt`, hot | 261 | 3.14 | -4.4 to 4.6 | 947 |
-| `ss`, hot | 213 | 3.76 | -4.5 to 4.6 | 753 |
-| `ff`, cold | 217 | 2.32 | -6.0 to 3.8 | 1259 |
-| `ss_cold_wcs` | 114 | 3.61 | -6.1 to 2.9 | 724 |
-| `ss_cold_bcs` | 43 | 2.56 | -5.0 to 7.8 | 1103 |
-| `ff_hot_wcs` | 391 | 3.29 | -4.8 to 2.3 | 854 |
-| `ff_hot_bcs` | 305 | 2.63 | -4.5 to 4.2 | 1197 |
+## 6. Mismatch
 
-The overhead at tt, 27 C, 1.2 V was 1003 uA on the previous schematic, whose DC path is the same. That condition and ff at 1.26 V were not rerun on this schematic.
+In 10 fixed-seed mismatch samples at tt the smallest step over every code, tail 0.85 V and ranges 0, 1 and 3 lies between 0.747 and 0.918 LSB, so the row `dac_min_step_mismatch` is met. The samples and the arithmetic of the unit area are in the note "current_dac: negative carries under kit mismatch", sections 8 and 9.
 
-## 4. Runs
+## 7. Runs
 
-The table names the command of each row.
+The table names the command of each set of figures.
 
-| Run | Command |
+| Figures | Command |
 |---|---|
-| `tt`, `ss` and `ff` | `signoff sim -j 1 --samples 0 signoff/ovesta.toml current_dac --corner C`, which runs -40 and 125 C at 1.14 V |
-| crossings | `signoff sim -j 1 --samples 0 --at temp=T --at vdd=1.14 bench/crossings.toml current_dac --corner C`, with T at -40 for the ss crossings and 125 for the ff crossings |
+| sections 1 and 4 | `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1`, with C at tt, ss and ff |
+| section 5 | `signoff sim bench/crossings.toml current_dac --corner C --at temp=T --at vdd=1.14 --samples 0 -j 1`, with T at -40 for the ss crossings and 125 for the ff crossings |
+| section 6 | `signoff sim signoff/ovesta.toml current_dac --corner tt --samples 10 -j 1` |
+| carry spread of one segment | `python3 bench/dac_mismatch.py`, with `--corner ss` and `--corner ff` |
 
-## 5. Mismatch
-
-The smallest step was also taken in 10 fixed-seed mismatch samples at tt, by `signoff sim -j 1 --samples 10 --corner tt --out build/signoff/dac_mm signoff/ovesta.toml current_dac`.
-
-10 of the 10 samples have a negative step, the smallest at -2.48 LSB, so the row `dac_min_step_mismatch` is not met. The samples and the reasons are in the note "current_dac: negative carries under kit mismatch", sections 4 and 5.
-
-## 6. Open points
+## 8. Open points
 
 The following points are not met or were not run.
 
-- Under mismatch a step goes negative in 10 of 10 samples (section 5).
-- The span fraction falls to 0.432 at `ss_cold_bcs` (range 3), under the 0.455 needed at the lowest alpha, and the LSB fraction reaches 5.12e-4 at `ff_hot_wcs` (range 0), over the 4.85e-4 allowed at the highest alpha. The fractions fall by 8 to 10% from range 0 to range 3 at every run. The causes are in the note "current_dac: span fraction outside the alpha window".
-- A one-LSB step moves -6.1 to 7.8 fC across the runs, against 0.35 fC at tt for the first design. The glitch grows with the number of segments on, because every gate that turns on draws its charge from the shared line (note "current_dac: one-LSB glitch of several fC at every corner").
-- The overhead is 1003 uA at tt (about 1.2 mW), where the plan allows 0.3 mW for the block. Most of it is the 800 uA of the gate line and the 200 uA of its mirror, which set the settling (note "current_dac: overhead four times the power budget").
-- Without mismatch the smallest step at ff, -40 C, 1.14 V is 0.08 LSB in range 0 and 0.26 to 0.43 LSB in range 1. It falls at every step that clears bits 0 to 2 (7 to 8, 31 to 32 and so on), so bits 0 to 2 together run high against bit 3 there.
+- The overhead is 0.433 mW at ff, -40 C, 1.26 V against 0.4 mW. The span dumped at code 0 takes 0.372 mW of it and the holder 0.062 mW. The row reads range 1, and in range 3 the span is 1.85 times as large, so a loop that sits in range 3 near code 0 dumps more still (note "current_dac: overhead four times the power budget", sections 5 and 6).
 - The alpha range of section 2 is inferred from the spread of the proportional gain, not measured on the ring at each corner.
+- The gate that the sources put on `pbias` slows the bias filter's settling after enable and after a range change. No bias or loop run has measured that yet.
+- The closed-loop and settling decks were not run with this DAC, because the logic's RTL still drives the earlier 15 thermometer and 6 binary lines.
