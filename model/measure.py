@@ -81,7 +81,7 @@ def ngspice(deck, name, directory, wanted):
 # ----------------------------------------------------------------------------
 
 def subckt_ports(path, name):
-    """Port names of a subcircuit, brackets dropped (msb[3] becomes msb3)."""
+    """Port names of a subcircuit, brackets dropped (therm[3] becomes therm3)."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     for index, line in enumerate(lines):

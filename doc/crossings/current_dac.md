@@ -6,7 +6,7 @@ The DAC adds a base current and a 10-bit segmented code to the ring's `tail`. Th
 
 Each segment and bit steers its drain current between `tail` and `dump` through two PMOS switches in deep triode, because both nodes sit near the tail voltage. A local inverter drives the tail switch from the control line, and the control line drives the dump switch, so no gate line is charged at a code change and only the inverter's edge couples into `tail`. The switch width follows the weight (1 um for a segment, 0.5 um for bits 3 and 2, 0.15 um for bits 1 and 0), so at a carry the charge of the segment that turns on about cancels that of the bits that turn off. The dump is held at the tail voltage by the holder of the charge pump, which sinks the DAC's off current to `vss`.
 
-The block has 336 devices (printed by the testbench as `devices`). Its sources hold 1988 um2 of gate on `pbias`, against 220 um2 in the earlier design, which a scratch AC run of the schematic alone, with `pbias` driven by a source, reads as 15.8 pF at tt and code 512.
+The block has 336 devices (printed by the testbench as `devices`). Its sources and base hold 1988 um2 of gate on `pbias`, against 220 um2 in the earlier design.
 
 The table lists the ports.
 
