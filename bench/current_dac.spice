@@ -30,7 +30,7 @@ Xbias  vdd 0 vdd range1 range0 pbias nbias pbuffer bias
 
 * Vtail stands in for the ring. The pump, idle on its own supply, holds the
 * dump with its follower and holder, as in the core.
-Vtail  tail 0 dc 0.7 ac 1
+Vtail  tail 0 dc 0.7
 Vpump  vpump 0 {vdd}
 Vidle  idleb 0 {vdd}
 Xpump  vpump 0 pbias nbias 0 idleb 0 idleb dump tail charge_pump
