@@ -83,8 +83,9 @@ xosc      vdd vss enable range1 range0 up upb dn dnb
 +         lsb5 lsb4 lsb3 lsb2 lsb1 lsb0
 +         ratio1 ratio0 clk_out div_raw pll_oscillator
 
-xrefbuf   ref ref_in vdd vss sg13g2_buf_2
-xdivbuf   div div_raw vdd vss sg13g2_buf_2
+* buf_8 on both, whose larger first stage holds the skew under 3 ps with mismatch
+xrefbuf   ref ref_in vdd vss sg13g2_buf_8
+xdivbuf   div div_raw vdd vss sg13g2_buf_8
 xpfd      vdd vss pump_enable ref div up upb dn dnb pfd
 xsampler  vdd vss ref div early sampler
 
