@@ -53,13 +53,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l30 lab=set_n}
 C {lab_pin.sym} 320 0 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 30 0 1 {name=l32 lab=set_drain}
 T {regeneration pair at half the input width} 360 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 200 0 0 {name=l33 lab=div}
 C {lab_pin.sym} 320 170 0 1 {name=l34 lab=set_drain}
 C {lab_pin.sym} 320 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 230 0 1 {name=l36 lab=tail}
 T {input pair 2u for a fast first phase} 360 260 0 0 0.2 0.2 {}
-T {div device 1.8u against 2u on ref. The narrower side lowers the threshold by about 2 ps and centres it on the pump's zero} 360 290 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l37 lab=ref}
