@@ -71,12 +71,12 @@ xmixed   vdd_rest  0 clk_mixed   high low  div_mixed   divider
 * Loads
 * ----------------------------------------------------------------------------
 
-* clk: 30 um from the output buffer. div: 15 um to one sg13g2_buf_2, whose
+* clk: 30 um from the output buffer. div: 15 um to one sg13g2_buf_8, whose
 * output carries the ref-side wire, PFD and sampler (10 fF, estimate).
 .subckt divider_load clk div vbuf
 xw_clk  clk  0 cparasitic c=3f
 xw_div  div  0 cparasitic c=1.5f
-xbuf    out  div vbuf 0 sg13g2_buf_2
+xbuf    out  div vbuf 0 sg13g2_buf_8
 cout    out  0 10f
 .ends
 

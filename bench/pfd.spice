@@ -23,8 +23,8 @@ vpfd  vddp  0  {vdd}
 
 vref  ref_in  0  pulse(0 {vdd} {start}        50p 50p {period/2-50p} {period})
 vdiv  div_in  0  pulse(0 {vdd} {start+offset} 50p 50p {period/2-50p} {period})
-xbref ref ref_in vdd 0 sg13g2_buf_2
-xbdiv div div_in vdd 0 sg13g2_buf_2
+xbref ref ref_in vdd 0 sg13g2_buf_8
+xbdiv div div_in vdd 0 sg13g2_buf_8
 
 * ----------------------------------------------------------------------------
 * Detector

@@ -35,10 +35,10 @@ rdiv_up    div_up_src    div_up_in    1k
 rref_down  ref_down_src  ref_down_in  1k
 rdiv_down  div_down_src  div_down_in  1k
 
-xbuf_ref_up    ref_up    ref_up_in    vbuf 0 sg13g2_buf_2
-xbuf_div_up    div_up    div_up_in    vbuf 0 sg13g2_buf_2
-xbuf_ref_down  ref_down  ref_down_in  vbuf 0 sg13g2_buf_2
-xbuf_div_down  div_down  div_down_in  vbuf 0 sg13g2_buf_2
+xbuf_ref_up    ref_up    ref_up_in    vbuf 0 sg13g2_buf_8
+xbuf_div_up    div_up    div_up_in    vbuf 0 sg13g2_buf_8
+xbuf_ref_down  ref_down  ref_down_in  vbuf 0 sg13g2_buf_8
+xbuf_div_down  div_down  div_down_in  vbuf 0 sg13g2_buf_8
 
 * ----------------------------------------------------------------------------
 * Devices under test
