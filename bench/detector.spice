@@ -148,7 +148,7 @@ let race_zero = 0
 
 * Six halvings of the first window, +-8 ps, leave a bracket of 0.25 ps. An
 * end of the bracket that no trial has decided is then run on its own, and
-* if it decides the wrong way the window opens by four, up to 0.5 ns, with
+* if it decides the wrong way the window opens by four, up to 512 ps, with
 * two more halvings, so the bracket stays at that width.
 let span  = 8e-12
 let steps = 6
@@ -268,7 +268,7 @@ while phase < 3
         let count = 0
         let phase = 0
       end
-      if span > 0.5e-9
+      if span > 0.6e-9
         let failures = failures + 1
         echo "detector_failures = $&failures"
         quit 1
