@@ -186,12 +186,17 @@ while phase < 3
     let ref_edge = -1
     let div_edge = -1
 
+    * A lead is made by delaying ref, so that neither edge comes before the
+    * start.
+    *
     * Each run stops once one side of the latch has fallen to 0.15 V with
     * both clocks past 0.9 V, and the lower side is the decision. Near the
     * threshold the latch at ss, -40 C took 1 ns to resolve, so the run is
     * allowed 2.2 ns after the later edge.
     let stop = begin + 2.2e-9 + abs(trial)
-    let delay = begin + trial
+    let delay = begin + (abs(trial) - trial) / 2
+    alter @vref[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
+    let delay = begin + (abs(trial) + trial) / 2
     alter @vdiv[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
     delete all
     stop when v(xsampler.set_n) < 0.15 when v(ref) > 0.9 when v(div) > 0.9
@@ -312,7 +317,6 @@ echo "buffer_skew_ps = $&buffer_skew"
 * points would divide time-step noise by a tiny lag.
 
 setplot const
-let window = begin + settle
 let tail_ends[0] = 0.5
 let tail_ends[1] = 0.85
 let trials[0] = threshold - 10e-12
@@ -339,8 +343,11 @@ while end < 2
     let div_pin = -1
     let pump_charge = 1
 
-    let delay = begin + pfd_trial
+    let delay = begin + (abs(pfd_trial) - pfd_trial) / 2
+    alter @vref[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
+    let delay = begin + (abs(pfd_trial) + pfd_trial) / 2
     alter @vdiv[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
+    let window = begin + abs(pfd_trial) + settle
     tran 1p $&window 0 5p
     let idle = i(vsense)[0]
 
