@@ -52,3 +52,23 @@ does not. Neither was adopted, because the buffers are placed in
 larger one needs the divider's bench and the loop bench at tt, ss and ff,
 and neither was run with it. The row `buffer_skew` stays listed with
 5.18 ps.
+
+## 5. sg13g2_buf_8 in the core
+
+`sg13g2_buf_8` now drives `ref` and `div` in `spice/pll_core.spice`, and
+the detector, PFD, sampler and divider benches carry it. The table gives
+the skew from `signoff sim signoff/ovesta.toml detector --corner C
+--samples 0 -j 1` at tt, ss and ff with their temperature ends, and from
+`signoff sim signoff/ovesta.toml detector --corner tt --samples 10 -j 2`
+(schematic).
+
+| Runs | Skew (ps) |
+|---|---|
+| tt, ss, ff and their temperature ends at 1.14 V, no mismatch | -0.22 to -0.05 |
+| ten mismatch samples at tt | -1.12 to +1.39, standard deviation 0.94 |
+
+Every sample holds the 3 ps budget, so the row `buffer_skew` is met at tt.
+The divider bench divides by 6, 7 and 8 at 400, 1000 and 2500 MHz with the
+larger load at tt (`signoff sim signoff/ovesta.toml divider --corner tt
+--samples 0 -j 1`). The loop bench and the model bench still place
+`sg13g2_buf_2` in their own decks and were not run with the change.

@@ -130,3 +130,152 @@ above its limit"), the detector bench in the CI run reads a gap of -0.51 to
 at tt the gap spreads from -4.77 to +8.07 ps with two samples outside 5 ps,
 and the PFD's zero from -5.87 to +6.87 ps. Why the cut moved the gap at ss
 has not been isolated, and no attempt has aimed at the pump's side.
+
+## 8. Kit buffers and the sampler's div device
+
+The kit buffers on `ref` and `div` are now `sg13g2_buf_8` in
+`spice/pll_core.spice` and in the detector, PFD, sampler and divider
+benches. Narrowing the sampler's `div` device (M6) to 1.8 um, which section 4
+found to help with the smaller buffers, was run on the present bench with
+the larger ones. The table gives the offset from the detector bench's own
+sampler search, run outside `signoff` on scratch copies of the deck with the
+corner's model sections as `signoff` writes them (schematic). The last row
+is sample 1 of `signoff sim signoff/ovesta.toml detector --corner tt
+--samples 10 -j 2` with each width.
+
+| Run | Offset, M6 at 2 um (ps) | Offset, M6 at 1.8 um (ps) |
+|---|---|---|
+| tt | +0.18 | -1.11 |
+| ss | +0.40 | -1.69 |
+| ff | +0.20 | -1.10 |
+| tt, -40 C, 1.14 V | +0.35 | -1.50 |
+| tt, 125 C, 1.14 V | +0.22 | -1.58 |
+| ss, -40 C, 1.14 V | +0.59 | -1.88 |
+| ss, 125 C, 1.14 V | +0.47 | -1.77 |
+| ff, -40 C, 1.14 V | +0.12 | -1.16 |
+| ff, 125 C, 1.14 V | +0.21 | -1.31 |
+| tt, sample 1 | -5.93 | -8.83 |
+
+With `sg13g2_buf_8` the sampler at 2 um sits within 0.6 ps of the inputs'
+zero at every corner and temperature end, and 1.8 um moves it 1.3 to 2.5 ps
+to the leading side, away from the PFD's zero of section 9. M6 stays at
+2 um.
+
+## 9. The PFD's zero at the ends of the tail range
+
+The bench held `tail` near 0.70 V by a resistor divider and a capacitor,
+while the model bench's net-charge runs place the lock tail at 0.77 V (tt)
+and 0.80 V (ss), where the zero lies 5 to 18 ps further on the lagging side.
+The bench now holds `tail` by a source and finds the zero at both ends of
+the pump's tail range, 0.5 and 0.85 V, so that every lock tail lies between
+them, and it prints the gap at each end under `gap_ps`, where the rows read
+both. Scratch runs of the deck at tt gave the zero against the tail voltage
+below (schematic). The capacitor-held bench read +0.30 ps at the same
+revision.
+
+| Tail (V) | 0.50 | 0.60 | 0.70 | 0.85 |
+|---|---|---|---|---|
+| PFD zero (ps) | +11.85 | +8.33 | +1.99 | +16.23 |
+
+The zero is least near 0.7 V and grows towards both ends. The table gives
+the corners and their temperature ends from `signoff sim signoff/ovesta.toml detector --corner C --samples 0 -j 1`
+for C = tt, ss and ff, and the crossings from `signoff sim
+bench/crossings.toml detector --corner C -j 2` (schematic), which also takes
+each crossing's process and passives to the other end of the temperature
+range at 1.14 V. The race is the lag at which `up` and `dn` cross
+mid-supply together, read at the last run of each end.
+
+| Run | Offset (ps) | Zero at 0.5 V (ps) | Zero at 0.85 V (ps) | Gap at 0.5 V (ps) | Gap at 0.85 V (ps) | Race at 0.5 V (ps) | Race at 0.85 V (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.18 | +11.74 | +16.46 | -11.56 | -16.28 | +16.50 | +19.97 |
+| ss | +0.47 | +14.05 | +42.42 | -13.58 | -41.95 | +22.28 | +27.42 |
+| ff | -0.08 | +8.56 | +6.46 | -8.64 | -6.54 | +12.43 | +14.76 |
+| tt, -40 C, 1.14 V | +0.35 | +16.55 | +18.84 | -16.20 | -18.49 | +16.47 | +20.37 |
+| tt, 125 C, 1.14 V | +0.22 | +9.46 | +39.10 | -9.24 | -38.88 | +19.47 | +23.78 |
+| ss, -40 C, 1.14 V | +0.59 | +26.09 | +19.51 | -25.50 | -18.92 | +19.01 | +22.87 |
+| ff, -40 C, 1.14 V | +0.12 | +11.01 | +17.25 | -10.89 | -17.13 | +14.29 | +17.78 |
+| ff, 125 C, 1.14 V | +0.21 | +7.74 | +34.18 | -7.53 | -33.97 | +16.88 | +20.33 |
+| ss_cold_wcs | +0.59 | +26.09 | +19.51 | -25.50 | -18.92 | +19.01 | +22.87 |
+| ss_cold_bcs | +0.37 | +17.72 | +17.56 | -17.35 | -17.19 | +18.50 | +22.67 |
+| ff_hot_wcs | +0.24 | +7.74 | +37.72 | -7.49 | -37.48 | +17.19 | +20.38 |
+| ff_hot_bcs | +0.21 | +7.74 | +34.18 | -7.53 | -33.97 | +16.88 | +20.33 |
+| ss_cold_bcs, 125 C, 1.14 V | +0.25 | +14.43 | +36.83 | -14.18 | -36.58 | +21.90 | +27.41 |
+| ff_hot_wcs, -40 C, 1.14 V | +0.11 | +10.87 | +24.53 | -10.76 | -24.42 | +14.66 | +17.86 |
+
+The sampler holds its threshold within 0.6 ps, while the pump's zero lies
+6.5 to 42.4 ps on the lagging side, highest at 0.85 V and 125 C, 1.14 V,
+where the pump's gain falls to 168 to 249 uA against 237 to 370 uA at
+0.5 V. A threshold moved to the lagging side could hold both ends at ff and
+at ss_cold_bcs, but not in the hot runs, where the zero moves by up to
+31 ps between the ends, nor one threshold at every corner, since the zeros
+span 36 ps. The rows `detector_gap` and `detector_gap_temperature_ends`
+therefore fail at every corner, and the cause lies in the charge pump. At tt the `dump` node sits
+8.4 mV above `tail` at 0.5 V and 16.0 mV below it at 0.85 V (operating
+point, both halves idle), which alone does not explain a zero that grows at
+both ends, so the cause within the pump is not isolated.
+
+## 10. Which block carries the spread
+
+The pump's mismatch was separated from the rest by drawing the PDK's
+mismatch in some blocks alone, with `mm_ok=0` on every other device, in
+scratch copies of the netlists (ten seeds at tt, schematic, on the deck
+before its integration window was cut from 1.6 to 1.2 ns after the edge,
+which moved the zero by under 0.1 ps). Turning a
+block's draws off changes the draws of the others, so the table compares
+standard deviations over the ten seeds and not sample by sample. The first
+row is the full run of `signoff sim signoff/ovesta.toml detector --corner tt
+--samples 10 -j 2`.
+
+| Mismatch drawn in | Offset (ps) | Zero at 0.5 V (ps) | Zero at 0.85 V (ps) | Race at 0.5 V (ps) |
+|---|---|---|---|---|
+| every block | 2.46 | 3.96 | 3.92 | 1.90 |
+| pump | 0 | 4.19 | 3.47 | 0.19 |
+| pump sources, sink and replica (M1, M10 to M14, M20 to M22) | 0 | 3.71 | 3.76 | 0.02 |
+| pump replica sink M14 alone | 0 | 2.71 | 2.82 | 0.01 |
+| pump sink M10, M11 | 0 | 1.28 | 1.33 | 0.01 |
+| pump source M1 and the rest of the replica (M12, M13, M20 to M22) | 0 | 0.88 | 0.83 | 0.01 |
+| pump switches (M2 to M9) | 0 | 0.72 | 2.33 | 0.21 |
+| PFD and kit buffers | 0.54 | 2.39 | 2.73 | 1.99 |
+| sampler and kit buffers | 1.68 | 0.24 | 0.25 | 0.24 |
+| bias | 0 | 0.09 | 0.54 | 0.02 |
+
+The pump carries the largest part of the zero's spread, and within it the
+single replica sink M14 (4u/1u), whose current every sink unit copies. The
+PFD carries the second part through its own timing, as the race shows. The
+sampler's threshold spreads by 1.68 ps, and the kit buffers move the
+threshold and the zero together, so their skew leaves the gap.
+
+## 11. Attempts on the pump's side
+
+Each attempt changed a scratch copy of the pump netlist, ran the detector
+deck at tt on seeds 1 to 10 with every block's mismatch, and was not kept,
+because the pump belongs to its own block. The draws of the other blocks
+stay the same, so the offsets equal those of the full run.
+
+| Attempt | Change | Zero at 0.5 V (ps) | Zero at 0.85 V (ps) | Gap over both ends (ps) |
+|---|---|---|---|---|
+| 0 | none | +5.70 to +19.09, sd 3.96 | +11.53 to +24.51, sd 3.92 | -24.15 to -4.71 |
+| 4 | replica M12, M13, M14 and M20 at m=4, same unit current | +6.24 to +16.94, sd 3.40 | +12.09 to +22.04, sd 3.46 | -21.67 to -5.25 |
+| 5 | attempt 4, with the sink M11 and replica M14 at 8u/2u | +6.51 to +16.45, sd 3.22 | +12.19 to +22.11, sd 3.59 | -21.64 to -5.52 |
+
+Halving the replica's threshold spread cut the zero's spread by 0.5 ps
+only, and quadrupling the sink's area as well cut it by 0.7 ps at 0.5 V
+and by 0.3 ps at 0.85 V. What remains comes from the PFD's timing and the
+pump's switches, which section 10 gives at 2.4 and 0.7 to 2.3 ps. None of
+the three attempts on the detector's side (section 6) nor the two on the
+pump's side brought a sample within 5 ps, because the mean gap of -12.3 and
+-17.0 ps at the two ends is three to four times the spread, so the row
+`detector_gap_mismatch` fails with every sample until the pump's zero at
+the tail ends is mended.
+
+## 12. Decision from the PFD's flip-flops
+
+Taking `early` from the order in which the PFD's flip-flops fire would put
+the loop's threshold at the race of section 9. The race lies +12.4 to
++27.4 ps from the inputs' zero over the corners and temperature ends, so
+the static phase error would reach 27.4 ps at ss against the
+specification's 25 ps. Its gap to the pump's zero would be -15.3 to
++10.0 ps against -41.9 to -6.5 ps for the sampler, and over the ten
+samples the race spreads by 1.90 ps against the sampler's 2.46 ps. It
+would need a new output on the PFD and was not built, because it fails the
+static phase error and does not hold the gap either.

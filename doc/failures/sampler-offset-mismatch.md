@@ -56,3 +56,30 @@ samples run, over five samples and not ten. They are placed in
 `spice/pll_core.spice`, where the divider drives the `div` buffer, so they
 need the divider's bench and the loop bench at tt, ss and ff before they
 land, and neither was run with them.
+
+## 5. With sg13g2_buf_8
+
+The buffers of attempt 4 are now placed in the core, and the sampler keeps
+M6 at 2 um. Without mismatch the offset is +0.12 to +0.59 ps over tt, ss, ff
+and their temperature ends at 1.14 V (`signoff sim signoff/ovesta.toml
+detector --corner C --samples 0 -j 1`, schematic). Over the ten samples at
+tt it spreads from -5.93 to +3.54 ps (mean +0.25 ps, standard deviation
+2.46 ps), and sample 1 is outside 5 ps (`signoff sim signoff/ovesta.toml
+detector --corner tt --samples 10 -j 2`). The same bench with the ten
+samples drawn at the crossing ss_cold_wcs (`signoff sim bench/crossings.toml
+detector --corner ss_cold_wcs -j 2`) gave -9.05 to +5.53 ps, and the
+other three crossings -8.57 to +5.29 ps (ss_cold_bcs), -6.39 to +3.07 ps
+(ff_hot_wcs) and -6.03 to +3.06 ps (ff_hot_bcs), sample 1 being the worst
+at each.
+
+| Attempt | Change | Offset without mismatch (ps) | Sample 1 (ps) | Largest magnitude over the samples run (ps) | Samples run |
+|---|---|---|---|---|---|
+| 5 | `sg13g2_buf_8` in the core, sampler unchanged | +0.18 | -5.93 | 5.93 | 10 |
+| 6 | attempt 5 with M6 at 1.8 um | -1.11 | -8.83 | 8.83 | 10 |
+
+Attempt 6 moved every corner 1.3 to 2.5 ps to the leading side and sample 1
+further out, so it was not kept. Attempt 4 gave at most 4.32 ps over
+samples 1 to 5. The earlier form of the bench, run in a scratch copy on the
+present netlists with the same buffers, gives -6.12 ps for sample 1, so the
+difference does not come from the bench's new search, and its cause is not
+isolated. The row `sampler_offset_target` stays listed.
