@@ -139,15 +139,16 @@ benches. Narrowing the sampler's `div` device (M6) to 1.8 um, which section 4
 found to help with the smaller buffers, was run on the present bench with
 the larger ones. The table gives the offset from the detector bench's own
 sampler search, run outside `signoff` on scratch copies of the deck with the
-corner's model sections as `signoff` writes them (schematic). The last row
-is sample 1 of `signoff sim signoff/ovesta.toml detector --corner tt
---samples 10 -j 2` with each width.
+corner's model sections as `signoff` writes them (schematic). The tt row at
+1.8 um comes from `signoff sim signoff/ovesta.toml detector --corner tt
+--samples 0 -j 1`, and the last row is sample 1 of the same command with
+`--samples 10 -j 2`, at each width.
 
 | Run | Offset, M6 at 2 um (ps) | Offset, M6 at 1.8 um (ps) |
 |---|---|---|
 | tt | +0.18 | -1.11 |
-| ss | +0.40 | -1.69 |
-| ff | +0.20 | -1.10 |
+| ss, 27 C, 1.2 V | +0.40 | -1.69 |
+| ff, 27 C, 1.2 V | +0.20 | -1.10 |
 | tt, -40 C, 1.14 V | +0.35 | -1.50 |
 | tt, 125 C, 1.14 V | +0.22 | -1.58 |
 | ss, -40 C, 1.14 V | +0.59 | -1.88 |
@@ -157,7 +158,7 @@ is sample 1 of `signoff sim signoff/ovesta.toml detector --corner tt
 | tt, sample 1 | -5.93 | -8.83 |
 
 With `sg13g2_buf_8` the sampler at 2 um sits within 0.6 ps of the inputs'
-zero at every corner and temperature end, and 1.8 um moves it 1.3 to 2.5 ps
+zero in every run of the table, and 1.8 um moves it 1.3 to 2.5 ps
 to the leading side, away from the PFD's zero of section 9. M6 stays at
 2 um.
 
@@ -178,8 +179,9 @@ revision.
 | PFD zero (ps) | +11.85 | +8.33 | +1.99 | +16.23 |
 
 The zero is least near 0.7 V and grows towards both ends. The table gives
-the corners and their temperature ends from `signoff sim signoff/ovesta.toml detector --corner C --samples 0 -j 1`
-for C = tt, ss and ff, and the crossings from `signoff sim
+the corners and their temperature ends from `signoff sim
+signoff/ovesta.toml detector --corner C --samples 0 -j 1` for C = tt, ss
+and ff, and the crossings from `signoff sim
 bench/crossings.toml detector --corner C -j 2` (schematic), which also takes
 each crossing's process and passives to the other end of the temperature
 range at 1.14 V. The race is the lag at which `up` and `dn` cross
