@@ -109,8 +109,8 @@ xdac   vdd 0 pbias
 * fed with 464 uA.
 vref   ref_in  0  pulse(0 {vdd} {start}        50p 50p {period/2-50p} {period})
 vdiv   div_in  0  pulse(0 {vdd} {start+offset} 50p 50p {period/2-50p} {period})
-xbref  ref     ref_in vdd 0 sg13g2_buf_2
-xbdiv  div     div_in vdd 0 sg13g2_buf_2
+xbref  ref     ref_in vdd 0 sg13g2_buf_8
+xbdiv  div     div_in vdd 0 sg13g2_buf_8
 
 * The DC sweeps see the PFD in reset, as pump_enable holds it in the core.
 * Enabled with both clocks low, its dynamic nodes have no DC level but a

@@ -120,7 +120,7 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trto
         static_sources(control_levels(code)),
         static_sources(ratio_levels()),
         "xosc " + " ".join(nodes) + " pll_oscillator",
-        "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+        "xdivbuf div div_raw vdd 0 sg13g2_buf_8",
         "Cload clk_out 0 200f",
     ]
     if detectors:

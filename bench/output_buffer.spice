@@ -42,7 +42,7 @@ cclk_out clk_out 0 200f
 vratio1  ratio1 0 {vdd}
 vratio0  ratio0 0 0
 xdivider vdd 0 clk_div ratio1 ratio0 div_raw divider
-xdivbuf  div div_raw vdd 0 sg13g2_buf_2
+xdivbuf  div div_raw vdd 0 sg13g2_buf_8
 
 xw_outp   outp    0 cparasitic c=3f
 xw_outn   outn    0 cparasitic c=3f

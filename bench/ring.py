@@ -112,7 +112,7 @@ def deck(place, runs, title):
         "xbufout  vdd 0 nbuffer outp outn clk_out output_buffer",
         "xbufdiv  vdd 0 nbuffer outp outn clk_div output_buffer",
         "xdivider vdd 0 clk_div ratio1 ratio0 div_raw divider",
-        "xdivbuf  div div_raw vdd 0 sg13g2_buf_2",
+        "xdivbuf  div div_raw vdd 0 sg13g2_buf_8",
         "Cload    clk_out 0 200f",
         "",
         "xw_tail    tail    0 cparasitic c=8f",

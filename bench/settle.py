@@ -111,7 +111,7 @@ def ring_deck(place, setting, band, code, tail):
         static_sources(spice.code_levels(code, BenchError)),
         static_sources(ratio_levels()),
         "xosc " + " ".join(nodes) + " pll_oscillator",
-        "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+        "xdivbuf div div_raw vdd 0 sg13g2_buf_8",
         "Cload clk_out 0 200f",
         "* start in the differential mode, tail and dump at the running level",
         ".ic v(xosc.xring.ap)=0.6 v(xosc.xring.an)=0 v(xosc.xring.bp)=0 v(xosc.xring.bn)=0.6"

@@ -76,8 +76,8 @@ xdac      vdd vss pbias
 +         bin3 bin2 bin1 bin0 dump tail current_dac
 xpump     vdd vss pbias nbias up upb dn dnb dump tail charge_pump
 
-xrefbuf   ref ref_in vdd vss sg13g2_buf_2
-xdivbuf   div div_raw vdd vss sg13g2_buf_2
+xrefbuf   ref ref_in vdd vss sg13g2_buf_8
+xdivbuf   div div_raw vdd vss sg13g2_buf_8
 xpfd      vdd vss pump_enable ref div up upb dn dnb pfd
 xsampler  vdd vss ref div early sampler
 

@@ -41,7 +41,7 @@ SILENT_DENSITY     = 1e-40
 AC_HZ              = 1e8
 TRANSADMITTANCE_HZ = 1e6
 
-KIT_BUFFER = "sg13g2_buf_2"
+KIT_BUFFER = "sg13g2_buf_8"
 SUPPLIES   = ("vdd", "0")
 
 
@@ -442,7 +442,7 @@ def timed_nets(instance):
 
 
 OSCILLATOR_LINES = [
-    "xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+    "xdivbuf div div_raw vdd 0 sg13g2_buf_8",
     "xw_div div 0 cparasitic c=6f",
     "* the PFD and sampler load div, held idle by a low ref",
     "Vref_idle ref_idle 0 0",
@@ -499,7 +499,7 @@ def detector_deck_body(text, levels, instances, tail, lag, vdd, f_ref):
         "xw_nbias   nbias   0 cparasitic c=8f",
         "xw_nbuffer nbuffer 0 cparasitic c=6f",
     ] + [instance.line() for instance in instances.values()] + [
-        "xdivbuf div div_in vdd 0 sg13g2_buf_2",
+        "xdivbuf div div_in vdd 0 sg13g2_buf_8",
         "xlogic early_n early vdd 0 sg13g2_inv_1",
         "xw_ref    ref    0 cparasitic c=6f",
         "xw_div    div    0 cparasitic c=6f",

@@ -386,7 +386,7 @@ XM2 div count vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 
 class EdgeStandIn:
-    lines = ["xdivbuf div div_raw vdd 0 sg13g2_buf_2",
+    lines = ["xdivbuf div div_raw vdd 0 sg13g2_buf_8",
              "* the loads on div",
              "xpfd_load vdd 0 0 ref_idle div pfd_up pfd_upb pfd_dn pfd_dnb pfd"]
     nets = ["outp", "outn", "clk_div", "xbufdiv.x", "ratio1", "div_raw", "xdivider.count", "div",
