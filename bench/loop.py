@@ -91,11 +91,11 @@ def static_sources(levels):
                      for name, level in levels.items())
 
 
-def deck_head(place, title):
+def deck_head(place, title, netlist=None):
     return "\n".join([
         title,
         f".include {place['header']}",
-        f".include {place['netlist']}",
+        f".include {netlist or place['netlist']}",
         f".include {spice.stdcell_netlist()}",
         f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
         "",
@@ -114,7 +114,8 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trto
     nodes = ["vdd", "0", "enable", "range1", "range0"] + pump + BAND_LINES + CONTROL_LINES \
         + ["ratio1", "ratio0", "clk_out", "div_raw"]
     lines = [
-        deck_head(place, f"Ovesta ring at range {setting}, band {band} and code {code}"),
+        deck_head(place, f"Ovesta ring at range {setting}, band {band} and code {code}",
+                  spice.lumped_netlist(place, code, error=BenchError)),
         static_sources(range_levels(setting)),
         static_sources(band_levels(band)),
         static_sources(control_levels(code)),
@@ -182,7 +183,8 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
         control = static_sources({**control_levels(code), **band_levels(band),
                                   **range_levels(setting), "pump_enable": 0})
     return "\n".join([
-        deck_head(place, f"Ovesta closed loop at range {setting}, band {band} and preset code {code}"),
+        deck_head(place, f"Ovesta closed loop at range {setting}, band {band} and preset code {code}",
+                  spice.lumped_netlist(place, code, spice.free_segments(code), BenchError)),
         static_sources(ratio_levels()),
         "* reference through a 100 Ohm source with 50 ps edges",
         f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g}"
@@ -609,6 +611,7 @@ def closed_loop(place, cycles, mode):
         lines = read_wrdata(os.path.join(place["dir"], "code.txt"), CONTROL_LINES)
         result = analyse(columns, period, threshold, lines)
         write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
+        spice.check_window(result["codes"], code, BenchError)
         window_start = result["times"][-LOCK_WINDOW]
     elif len(ref_edges) < LOCK_WINDOW:
         raise BenchError(f"{len(ref_edges)} reference edges, fewer than the lock window")

@@ -92,7 +92,7 @@ def deck(place, runs, title):
     lines = [
         f"Ovesta ring bench, {title}",
         f".include {place['header']}",
-        f".include {place['netlist']}",
+        f".include {spice.lumped_netlist(place, [run[2] for run, _, _ in runs], error=BenchError)}",
         f".include {spice.stdcell_netlist()}",
         "",
         "Vdd     vdd    0 {vdd}",

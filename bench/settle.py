@@ -80,11 +80,11 @@ def ratio_levels():
     return {"ratio1": (ratio >> 1) & 1, "ratio0": ratio & 1}
 
 
-def deck_head(place, title, core):
+def deck_head(place, title, core, netlist=None):
     return "\n".join([
         title,
         f".include {place['header']}",
-        f".include {place['netlist']}",
+        f".include {netlist or place['netlist']}",
         f".include {spice.stdcell_netlist()}",
         f".include {os.path.join(ROOT, core)}",
         "",
@@ -105,7 +105,7 @@ def ring_deck(place, setting, band, code, tail):
         + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "div_raw"]
     return "\n".join([
         deck_head(place, f"Ovesta ring at range {setting}, band {band} and code {code}",
-                  os.path.join("spice", "pll_core.spice")),
+                  os.path.join("spice", "pll_core.spice"), spice.lumped_netlist(place, code, error=BenchError)),
         static_sources(spice.range_levels(setting, BenchError)),
         static_sources(spice.band_levels(band, BenchError)),
         static_sources(spice.code_levels(code, BenchError)),
@@ -356,7 +356,8 @@ def settle_deck(place, setting, code, fit, tail, ref_delay, stop, vvp, probe=Fal
     analog = " ".join(CONTROL_LINES)
     return "\n".join([
         deck_head(place, f"Ovesta settling run at range {setting} and preset code {code}",
-                  os.path.join("bench", "settle_core.spice")),
+                  os.path.join("bench", "settle_core.spice"),
+                  spice.lumped_netlist(place, code, spice.free_segments(code), BenchError)),
         static_sources(spice.range_levels(setting, BenchError)),
         "* reference through a 100 Ohm source with 50 ps edges",
         reference,
@@ -465,6 +466,7 @@ def settling_run(place):
     stop = ref_delay + MAX_CYCLES * period
     ngspice(settle_deck(place, setting, code, fit, start_tail, ref_delay, stop, vvp), "settle", place["dir"])
     record = cycle_records(place, period)
+    spice.check_window(record["codes"], code, BenchError)
     ran = time.time()
 
     # lock and gear schedule

@@ -130,11 +130,11 @@ def instance(name, subckt, ports, nodes):
     return f"{name} " + " ".join(nodes[port] for port in ports) + f" {subckt}"
 
 
-def deck_head(place, title):
+def deck_head(place, title, netlist=None):
     return "\n".join([
         title,
         f".include {place['header']}",
-        f".include {place['netlist']}",
+        f".include {netlist or place['netlist']}",
         f".include {spice.stdcell_netlist()}",
         f".include {os.path.join(ROOT, 'spice', 'pll_core.spice')}",
         "",
@@ -162,7 +162,8 @@ def ring_deck(place, setting, band, code, tail, wave, nodeset=None):
     nodes = {"vdd": "vdd", "vss": "0", "enable": "enable", "clk_out": "clk_out", "div_raw": "div_raw"}
     nodes.update({name: name for name in levels})
     return "\n".join([
-        deck_head(place, f"Ovesta ring at band {band} and code {code}"),
+        deck_head(place, f"Ovesta ring at band {band} and code {code}",
+                  spice.lumped_netlist(place, code, error=MeasureError)),
         static_sources(levels, place["vdd"]),
         instance("xosc", "pll_oscillator", ports, nodes),
         "xdivbuf div div_raw vdd 0 sg13g2_buf_8",

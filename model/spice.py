@@ -2,7 +2,9 @@
 # spice.py    Corner, kit, control levels and ngspice runs of benches
 # ============================================================================
 
+import hashlib
 import os
+import re
 import subprocess
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -40,6 +42,95 @@ def code_levels(code, error):
     levels = {f"therm{line}": int(top > line) for line in range(63)}
     levels.update({f"bin{bit}": (code >> bit) & 1 for bit in range(4)})
     return levels
+
+
+# ----------------------------------------------------------------------------
+# DAC segments that hold their level in a run
+# ----------------------------------------------------------------------------
+
+SEGMENT_NETS    = ("therm[", "thermb[", "segment[")
+INDEXED         = re.compile(r"^(X\S+?)\[(\d+)\]\s")
+MULTIPLIER      = re.compile(r"(?<=\s)m=\d+(?=\s|$)")
+CAPACITANCE     = re.compile(r"(?<=\s)C=([0-9.]+)f(?=\s|$)")
+FREE_WINDOW     = 48
+
+
+def segment_groups(codes, free=()):
+    """Segments that hold one level through every code of codes, grouped by
+    that level at each code, less the segments in free, which a run may
+    switch."""
+    codes = [codes] if isinstance(codes, int) else list(codes)
+    patterns = {}
+    for line in range(63):
+        if line not in free:
+            patterns.setdefault(tuple((code >> 4) > line for code in codes), []).append(line)
+    return [group for _, group in sorted(patterns.items())]
+
+
+def free_segments(code, window=FREE_WINDOW):
+    """The segments whose line can change while a closed loop keeps its code
+    within window LSB of code."""
+    return [line for line in range(63) if abs(16 * (line + 1) - code) <= window]
+
+
+def check_window(codes, code, error, window=FREE_WINDOW):
+    """A closed-loop run whose code left the window has lumped a segment that
+    switched, so its figures do not hold."""
+    codes = [int(value) for value in codes]
+    if any(abs(value - code) > window for value in codes):
+        raise error(f"the DAC code left {window} LSB about {code} ({min(codes)} to {max(codes)}), "
+                    "beyond the segments simulated one by one")
+
+
+def lump_segments(text, groups):
+    """The netlist text with each group of DAC segments drawn as its first
+    segment at the group's multiplicity. Segments of one group see the same
+    nodes and, without mismatch, carry the same currents, so the lumped deck
+    solves the same circuit with a fraction of the devices."""
+    start = text.index(".subckt current_dac")
+    end = text.index(".ends current_dac", start)
+    member = {line: group for group in groups for line in group}
+    lines = []
+    for line in text[start:end].split("\n"):
+        found = INDEXED.match(line)
+        if not found or not any(f"{net}{found.group(2)}]" in line for net in SEGMENT_NETS):
+            lines.append(line)
+            continue
+        group = member.get(int(found.group(2)))
+        if group is None:
+            lines.append(line)
+        elif int(found.group(2)) == group[0]:
+            count = len(group)
+            if MULTIPLIER.search(line):
+                lines.append(MULTIPLIER.sub(f"m={count}", line))
+            elif CAPACITANCE.search(line):
+                lines.append(CAPACITANCE.sub(lambda value: f"C={float(value.group(1)) * count:g}f", line))
+            else:
+                raise ValueError(f"a DAC segment line has neither m= nor C=: {line}")
+    return text[:start] + "\n".join(lines) + text[end:]
+
+
+def lumped_netlist(place, codes, free=(), error=RuntimeError):
+    """A copy of the corner's netlist for runs at the DAC codes given, with
+    the segments that hold their level lumped; the segments in free stay
+    apart. A run with mismatch keeps every segment, because each then has
+    its own devices."""
+    with open(place["header"]) as handle:
+        if "_mismatch" in handle.read():
+            return place["netlist"]
+    groups = segment_groups(codes, set(free))
+    key = hashlib.sha1(repr((os.path.abspath(place["netlist"]), groups)).encode()).hexdigest()[:10]
+    path = os.path.join(place["dir"], f"cells_lumped_{key}.spice")
+    if not os.path.isfile(path):
+        with open(place["netlist"]) as handle:
+            text = handle.read()
+        try:
+            text = lump_segments(text, groups)
+        except ValueError as problem:
+            raise error(f"lumping the DAC's segments: {problem}")
+        with open(path, "w") as handle:
+            handle.write(text)
+    return path
 
 
 def band_levels(band, error):

@@ -134,7 +134,15 @@ class Runs(unittest.TestCase):
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
-        self.place = {"dir": self.folder.name, "vdd": 1.2, "header": "h", "netlist": "n"}
+        header = os.path.join(self.folder.name, "header.spice")
+        netlist = os.path.join(self.folder.name, "cells.spice")
+        with open(header, "w") as handle:
+            handle.write("* tt\n")
+        with open(netlist, "w") as handle:
+            handle.write(".subckt current_dac vdd pbias therm[0] dump tail\n"
+                         "XM2[0] segment[0] pbias vdd vdd sg13_lv_pmos w=4.8u l=5.2u ng=16 m=1\n"
+                         ".ends current_dac\n")
+        self.place = {"dir": self.folder.name, "vdd": 1.2, "header": header, "netlist": netlist}
         self.saved = ring.ngspice
         self.decks = []
 
