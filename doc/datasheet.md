@@ -45,7 +45,7 @@ ref_in ──► buf ──► ref ──┬────────────
        │                                 ▼
     divider ◄── ratio               charge_pump
        ▲                                 │
-       │   msb, lsb ──► current_dac ──► tail
+       │ therm, bin ──► current_dac ──► tail
        │                                 ▼
  output_buffer ◄──── outp, outn ◄────── ring ◄── band
                          │
@@ -56,8 +56,8 @@ enable, range ──► bias ──► pbias, nbias (ranged) and nbuffer, to eve
 
 The control logic `pll_control` runs on the reference clock. It takes
 `early` and the divided clock, and drives `enable`, `pump_enable`, `range`,
-`band`, the DAC code (`msb`, `lsb`) and `ratio`. The buffers on `ref` and
-`div` are kit cells (`sg13g2_buf_2`).
+`band`, the DAC code (`therm`, `bin`) and `ratio`. The buffers on `ref` and
+`div` are kit cells (`sg13g2_buf_8`).
 
 ## 3. Pins
 
@@ -68,13 +68,13 @@ marked static change only while the loop is open.
 |---|---|---|---|
 | `vdd` | supply | | Core supply, 1.2 V nominal |
 | `vss` | supply | | Ground |
-| `ref_in` | input | reference | 125 MHz reference clock, full-swing CMOS, into a kit buffer (`sg13g2_buf_2`) |
+| `ref_in` | input | reference | 125 MHz reference clock, full-swing CMOS, into a kit buffer (`sg13g2_buf_8`) |
 | `enable` | input | static | Bias enable |
 | `pump_enable` | input | reference | PFD enable, low holds both PFD flip-flops reset and the pump idle |
 | `range1`, `range0` | input | static | Coarse range of the bias, 0 to 3 |
 | `band4` to `band0` | input | static | Capacitor band of the ring, 0 (slowest) to 31 |
-| `msb14` to `msb0` | input | reference | DAC code bits 9:6, thermometer coded (`msb[j]` is high when code[9:6] > j) |
-| `lsb5` to `lsb0` | input | reference | DAC code bits 5:0, binary |
+| `therm62` to `therm0` | input | reference | DAC segment lines, 16 LSB each (`therm[i]` is high when code[9:4] > i) |
+| `bin3` to `bin0` | input | reference | DAC code bits 3:0, binary |
 | `ratio1`, `ratio0` | input | static | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8) |
 | `clk_out` | output | output clock | 750, 875 or 1000 MHz, drives 200 fF |
 | `early` | output | reference | Sampler decision, high when the divided clock led the reference |
@@ -95,7 +95,8 @@ reference clock. Its ports are given in the next table.
 | `early` | input | 1 | From the sampler |
 | `div` | input | 1 | Divided clock, counted through a Gray-coded counter and a two-flop synchroniser |
 | `range`, `band`, `dac`, `ratio` | output | 2, 5, 10, 2 | Range, band, DAC code and ratio |
-| `dac_msb` | output | 15 | DAC code bits 9:6 as the thermometer lines `msb14` to `msb0` of `current_dac`, registered with the code (`dac[5:0]` drives `lsb5` to `lsb0`) |
+| `therm` | output | 63 | DAC code bits 9:4 as the segment lines `therm62` to `therm0` of `current_dac`, registered with the code in eight clock-gated groups |
+| `bin` | output | 4 | DAC code bits 3:0, the lines `bin3` to `bin0` of `current_dac`, from the code register |
 | `enable`, `pump_enable` | output | 1 each | Bias and pump enables |
 | `locked` | output | 1 | Lock indicator |
 
@@ -232,8 +233,8 @@ and those not met are in section 11.
 ### 6.1 Frequency plan
 
 Calibration picks a range at band 16 and mid-scale, bisects the band at
-mid-scale and then bisects the top four bits of the DAC, counting divided
-clocks against the reference. The next table gives the plan of the extracted
+mid-scale and then bisects the six segment bits of the DAC (code[9:4]),
+counting divided clocks against the reference. The next table gives the plan of the extracted
 ring from the `ring` bench, with the range and band that calibration picks
 for N = 6, 7 and 8, the least distance of those bands to the ends of the
 bank and the mean tail voltage at 1000 MHz.
