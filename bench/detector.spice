@@ -141,6 +141,7 @@ let pump_gain = 0
 let width_difference = 0
 let race = 0
 let race_zero = 0
+let converged = 0
 
 * ============================================================================
 * Sampler threshold: bisection on lag, decision at the first ref edge
@@ -328,6 +329,7 @@ while end < 2
   let tail_level = tail_ends[end]
   alter vtail dc = $&tail_level
   let count = 0
+  let converged = 0
 
   while count < 5
     if end = 0 and count < 2
@@ -400,11 +402,13 @@ while end < 2
     * the second end less than 1 ps once its own slope is known.
     if end = 1 or count > 2
       if abs(charge / slope) < 0.5e-12
+        let converged = 1
         break
       end
     end
     if end = 1 and count > 1
       if abs(charge / slope) < 1e-12
+        let converged = 1
         break
       end
     end
@@ -412,8 +416,10 @@ while end < 2
 
   * a zero not reached in five runs fails the bench
   let residual = 1e12 * charge / slope
-  if abs(residual) > 0.5
+  if converged = 0
     let failures = failures + 1
+    echo "detector_failures = $&failures"
+    quit 1
   end
 
   * pin lag at the last point, moved by the remaining charge

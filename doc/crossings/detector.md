@@ -12,7 +12,7 @@ The bench `detector` (`bench/detector.spice`) feeds both buffers from sources of
 
 Within one run, and so with one draw of mismatch, the lag of `div` is bisected to a bracket of 0.25 ps. A lead of `div` is made by delaying `ref`, so that no edge comes before the start. Each trial stops once one side of the latch (`set_n` or `reset_n`) has fallen to 0.15 V with both clocks past 0.9 V, and the lower side is the decision, or 2.2 ns after the later edge. The latch is started high. The window starts at 8 ps either side, and an end of the final bracket that no trial has decided is run on its own. If it decides the wrong way the window opens by four, up to 512 ps, and the run fails beyond that.
 
-The PFD's zero is the lag at which the pump's net charge into `tail` over the run, less the idle current of the operating point, is zero. Each run integrates to 1.2 ns after the later edge. The zero moves with the tail voltage, so it is found at both ends of the pump's tail range, 0.5 and 0.85 V, and every lock tail lies between them. At the first end two runs 10 ps either side of the threshold give the charge's slope against lag, which must be positive, and Newton steps follow until the remaining charge is worth less than 0.5 ps, which the last run's charge corrects. The second end starts from the first end's zero and slope, and takes its own slope once its runs lie more than 2 ps apart. The race is the lag at which `up` and `dn` cross mid-supply together, at the last run of each end. A run that loses a measure, whose window never brackets a threshold, whose pump does not follow the PFD, or whose zero is left more than 0.5 ps away exits with an error. The searches are tested by `tests/test_detector_deck.py` on stand-ins with a known threshold and zero.
+The PFD's zero is the lag at which the pump's net charge into `tail` over the run, less the idle current of the operating point, is zero. Each run integrates to 1.2 ns after the later edge. The zero moves with the tail voltage, so it is found at both ends of the pump's tail range, 0.5 and 0.85 V, and every lock tail lies between them. At the first end two runs 10 ps either side of the threshold give the charge's slope against lag, which must be positive, and Newton steps follow until the remaining charge is worth less than 0.5 ps, which the last run's charge corrects. The second end starts from the first end's zero and slope, and takes its own slope once its runs lie more than 2 ps apart. The race is the lag at which `up` and `dn` cross mid-supply together, at the last run of each end. A run that loses a measure, whose window never brackets a threshold, whose pump does not follow the PFD, or whose zero search at either end has not settled after five runs exits with an error. The searches are tested by `tests/test_detector_deck.py` on stand-ins with a known threshold and zero.
 
 The bench prints the figures below. The rows with a lone maximum read the magnitude of the offset, and the gap is printed once at each tail end under `gap_ps`, so the rows on the gap hold both ends.
 
