@@ -216,6 +216,14 @@ therefore fail at every corner, and the cause lies in the charge pump. At tt the
 point, both halves idle), which alone does not explain a zero that grows at
 both ends, so the cause within the pump is not isolated.
 
+The model bench reads the detector deck and keeps the last gap printed, at
+0.85 V, as its sampler offset. At tt that is -16.28 ps, while its own
+net-charge runs at the lock tail (0.7704 V) put the zero at +6.62 ps, so
+the offset at the lock tail would be about -6.4 ps. With -16.28 ps the
+model still meets its rows at tt: jitter 4.597 ps, phase margin 72.9
+degrees, bandwidth 8.925 MHz, lock 1.448 us and 2.568 us from calibration
+(`signoff sim signoff/ovesta.toml model --corner tt --samples 0 -j 1`).
+
 ## 10. Which block carries the spread
 
 The pump's mismatch was separated from the rest by drawing the PDK's
