@@ -72,7 +72,7 @@ Over the samples the offset has a mean of +0.25 ps and a standard deviation of 2
 
 With `sg13g2_buf_8` the sampler's own bench gives a threshold with `div` lagging by 0.03 ps, hysteresis of 0.45 ps, within one 0.5 ps step, 254 ps from the `ref` edge to `early` at 20 ps of lead and 470 ps at the threshold, and 2.8 uA from the supply (`signoff sim signoff/ovesta.toml sampler --corner tt --samples 0 -j 1`). The PFD's own bench gives a reset pulse of 126.7 ps at tt against 127.7 ps with `sg13g2_buf_2` (`signoff sim signoff/ovesta.toml pfd --corner tt --samples 0 -j 1`).
 
-The bench took 12.0, 14.6 and 13.8 s at tt, ss and ff for its three runs each, and 68.3 s of CPU time at tt with the ten samples (34.9 s on two cores), about 5 s a run against 9 to 20 s a run before, with other runs sharing the machine. The earlier bench integrated 3.8 ns past the edge, started 1.2 ns in and read every trial to 2.1 ns past the later edge, and each of its trials reloaded the circuit.
+The bench took 13.1, 17.1 and 13.8 s at tt, ss and ff for its three runs each, and 63.0 s at tt with the ten samples on one core (`signoff sim signoff/ovesta.toml detector --corner tt --samples 10 -j 1`), about 5 s a run against 9 to 20 s a run before, with other runs sharing the machine. The earlier bench integrated 3.8 ns past the edge, started 1.2 ns in and read every trial to 2.1 ns past the later edge, and each of its trials reloaded the circuit.
 
 ## 4. Corners and crossings, earlier bench
 
