@@ -71,9 +71,15 @@ Every sample holds the 3 ps budget, so the row `buffer_skew` is met at tt.
 The divider bench divides by 6, 7 and 8 at 400, 1000 and 2500 MHz with the
 larger load at tt (`signoff sim signoff/ovesta.toml divider --corner tt
 --samples 0 -j 1`). The closed loop takes the buffers from
-`spice/pll_core.spice`, and at tt it locks with them (`signoff sim
-signoff/ovesta.toml loop --corner tt --samples 0 -j 1`, extracted ring,
-other blocks schematic): mean phase error -0.63 ps, 17 reversals of `early`
-in the lock window, reference spur -64.61 dBc, model agreement 2.31%. The
-loop bench's preset ring runs and the model bench's own decks still load
-`div_raw` with `sg13g2_buf_2`. The loop was not run at ss or ff.
+`spice/pll_core.spice`, and the loop locks with them at every corner. The
+table gives `signoff sim signoff/ovesta.toml loop --corner C --samples 0
+-j 1` (extracted ring, other blocks schematic).
+
+| Corner | Mean phase error (ps) | Reversals of `early` | Reference spur (dBc) | Model agreement (%) |
+|---|---|---|---|---|
+| tt | -0.63 | 17 | -64.61 | 2.31 |
+| ss | -1.09 | 16 | -56.39 | 1.99 |
+| ff | -0.80 | 8 | -50.73 | 6.16 |
+
+The loop bench's preset ring runs and the model bench's own decks still
+load `div_raw` with `sg13g2_buf_2`.
