@@ -71,3 +71,24 @@ The tail was then rebuilt as 28 units of 16u/0.3u from a diode of four, with the
 | ss_cold_bcs | 5 | 43.8 to 46.4 | 143.7 |
 
 The margin is now met at ss_cold_bcs. The duty at ss fell by about 1.5%, because the doubled tail drain loads `src`, and stays outside 49 to 51% (`doc/failures/output_buffer-duty-corners.md`).
+
+## 7. Duty rows at every corner and temperature end
+
+The cell of section 6 is unchanged. The bench now keeps gmin stepping, without which its operating point at tt, -40 C, 1.14 V fell to a transient start that had not finished after 13 minutes, and the duty is held by four rows, least and most at each corner and at both temperature ends at 1.14 V. The runs were made at head 0a56903 with `signoff sim signoff/ovesta.toml output_buffer --corner C --samples 0 -j 1` for tt, ss and ff, and `signoff sim bench/crossings.toml output_buffer --corner X --at temp=T --samples 0 -j 1` for the crossings, on the extracted ring. At 1.14 V, ss at 125 C is the ss corner itself, ss at -40 C is ss_cold_wcs, ff at 125 C is ff_hot_bcs, and ff at -40 C and 1.26 V is the ff corner.
+
+The following table gives the duty of `clk_out` and of the divider's input, least to most over the three cases, with the tail margin and current.
+
+| Point | Duty (%) | Least margin (mV) | Buffer tail (uA) | Power out / div at 1 GHz (mW) |
+|---|---|---|---|---|
+| tt | 49.30 to 50.00 | 183 | 145.6 | 0.65 / 0.38 |
+| tt, -40 C, 1.14 V | 50.13 to 50.50 | 112 | 133.9 | 0.58 / 0.34 |
+| tt, 125 C, 1.14 V | 45.16 to 45.83 | 159 | 146.2 | 0.59 / 0.35 |
+| ss (125 C, 1.14 V) | 43.35 to 46.49 | 74 | 112.7 | 0.55 / 0.30 |
+| ss_cold_wcs | 47.20 to 49.31 | 34 | 97.4 | 0.54 / 0.29 |
+| ss_cold_bcs | 43.81 to 46.42 | 6 | 143.8 | 0.60 / 0.35 |
+| ff (-40 C, 1.26 V) | 49.73 to 51.32 | 287 | 211.5 | 0.80 / 0.51 |
+| ff, -40 C, 1.14 V | 49.00 to 50.29 | 181 | 185.4 | 0.65 / 0.40 |
+| ff_hot_bcs | 43.91 to 44.19 | 224 | 191.1 | 0.66 / 0.43 |
+| ff_hot_wcs | 49.20 to 50.70 | 272 | 133.3 | 0.59 / 0.36 |
+
+The duty stays within 49 to 51% at tt, at tt and ff at -40 C and 1.14 V and at ff_hot_wcs. It falls to 43 to 46% at 125 C with typical or best-case passives and at ss_cold_bcs, and it reaches 51.32% at ff at 1.26 V. With best-case passives the tail current is 48% (ss_cold_bcs) and 43% (ff_hot_bcs) above that of the same process and temperature with worst-case passives, and the least duty is 3.4 and 5.3% lower, so the duty falls as the pair current rises, as section 2 of `doc/failures/output_buffer-duty-corners.md` found at ss. Sections 5 to 7 of that note split the error by stage and record the attempts. The ring bench at tt on this cell met every row (`signoff sim signoff/ovesta.toml ring --corner tt --samples 0 -j 1`).

@@ -72,9 +72,10 @@ Each attempt changed the buffer's subcircuit in that scratch deck and gives the 
 | 6 | mirror at 4u/0.26u, M6 3u, M7 1.5u | 63.36 | 64.32 | 63.54 |
 | 7 | mirror at 4u/0.26u, M6 0.6u, M7 1.5u, to bring the centre down | 44.00 | 49.99 | 52.98 |
 | 8 | mirror at 2u or 2.5u, M6 1.2u to 2u, M7 1.5u (six runs) | 47.25 to 54.48 | 52.21 to 57.86 | 53.31 to 58.06 |
+| 9 | one or two N units on `nbias` bleeding both `x` and the mirror node, so that the mirror turns off faster | 44.07, 44.12 | 49.99, 50.12 | 51.65, 52.49 |
 
-A stronger first inverter halves its own share of the error but leaves the mirror's share, and a wider mirror brings ss, tt and ff within 1% of each other but moves all three to 60 to 64%. Every sizing that brings the centre back to 50% does so by skewing an inverter, and that skew is itself slower at ss, so the spread over ss, tt and ff stayed at 4 to 9% in every combination that was run.
+A stronger first inverter halves its own share of the error but leaves the mirror's share, and a wider mirror brings ss, tt and ff within 1% of each other but moves all three to 60 to 64%. Every sizing that brings the centre back to 50% does so by skewing an inverter, and that skew is itself slower at ss, so the spread over ss, tt and ff stayed at 4 to 9% in every combination that was run. Bleeding both sides of the mirror changed nothing at ss.
 
 ## 7. Conclusion
 
-Out of reach with this circuit after eight attempts. The output is made from one edge of the mirror node and one of `x`, which do not track over process and temperature. A buffer whose two output edges each come from the same kind of edge, for example two mirror outputs of the same pair driving a latch, or a duty-cycle loop on the averaged output, is the next step. Either changes the load on the ring or adds devices beyond the budget of 16, and neither has been drawn.
+Out of reach with this circuit after nine attempts. The output is made from one edge of the mirror node and one of `x`, which do not track over process and temperature. A buffer whose two output edges each come from the same kind of edge, for example two mirror outputs of the same pair driving a latch, or a duty-cycle loop on the averaged output, is the next step. Either changes the load on the ring or adds devices beyond the budget of 16, and neither has been drawn.
