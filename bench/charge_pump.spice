@@ -146,7 +146,7 @@ set noaskquit
 let failures = 0
 
 * ----------------------------------------------------------------------------
-* Match over tail 0.5 to 0.85 V at every range
+* Match over tail 0.5 to 0.9 V at every range
 * ----------------------------------------------------------------------------
 
 * Match is read with both halves on, the state of every reset pulse, in which
