@@ -168,7 +168,7 @@ T {0.94 pF, a 200 ps pulse moves dump 30 mV} 20 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1170 0 1 {name=l89 lab=dump}
 C {lab_pin.sym} 0 1230 0 1 {name=l90 lab=vss}
 T {Wire loads} -40 1380 0 0 0.3 0.3 {}
-T {Floorplan of 70 x 50 um with sources on top, switches in the middle, sink and cascode arrays below, follower and 25 um capacitor at the right} -40 1420 0 0 0.15 0.15 {}
+T {Floorplan of 100 x 50 um with sources on top, switches in the middle, sink and cascode arrays below, follower, holder and the 25 um and 26 um capacitors at the right} -40 1420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 T {ps 30 um} 20 1530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1470 0 0 {name=l91 lab=ps}
