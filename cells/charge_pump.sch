@@ -38,13 +38,14 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=ps}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=up}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=dump}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=ps}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20u puts the reset charge near zero} 860 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26u puts the PFD's zero within 2 ps of the sampler's. Each mV of dump
+against tail moves it about 1.8 ps, so this width holds only with dump held} 860 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=up}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=ps}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M4} 1160 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=dump}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=upb}
