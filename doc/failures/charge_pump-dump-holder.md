@@ -28,3 +28,5 @@ Attempt 4 is in the cell. The follower holds `dump` against the pump's pulses, a
 ## 5. Open points
 
 With only UP on and nothing dumped by the DAC, the holder cannot source current, and the follower alone carries DN's current out of `dump`. In the scratch DC sweeps of attempt 4 over the corners, crossings and ranges 0, 1 and 3, `dump` then sits 42 to 84 mV below `tail`. The state lasts for one UP pulse, and the dump capacitor carries it. The bench does not read it, because a half held on alone for good is not a state of the loop.
+
+Any offset of the holder reaches the PFD's zero at about 1.8 ps per mV (`doc/failures/charge_pump-reset-charge.md`). In the 10 mismatch samples of the pump bench at tt the largest distance of `dump` from `tail` ranged from 0.67 to 3.59 mV, against 1.01 mV without mismatch, so the holder's pair (M23, M24 of 4u/2u) can move the PFD's zero by several ps from sample to sample. The detector bench's mismatch samples were not run on this cell.
