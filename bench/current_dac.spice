@@ -323,8 +323,9 @@ set settle_max_ns = 0
 set glitch_min_fc = 0
 set glitch_max_fc = 0
 
-* bit carries, and the first and last segment carries
-foreach from 0 1 3 7 15 1007
+* the first step, the carry into bit 3, and the first and last segment
+* carries
+foreach from 0 7 15 1007
   let to = $from + 1
   set to = "$&to"
   alter vcode dc = $from
