@@ -48,8 +48,8 @@ output frequency, against 0.78% over 128 cycles, so the residual stays under
 The DAC code drives the current DAC through 63 segment lines (`therm`, line i
 high when the code's bits 9 to 4 exceed i) and 4 binary lines (`bin`, the
 code's bits 3 to 0). Both change on the same clock edge as the code. The
-segment lines are registered behind their own clock gate, which opens only
-on an edge where the segment count changes.
+segment lines are registered in eight groups, each behind its own clock
+gate, which opens only on an edge where one of the group's lines changes.
 
 Calibration fails, and the loop stays open with the DAC at code 512, when the
 counts at codes 0 and 1023 do not bracket the DAC-stage target with one count
