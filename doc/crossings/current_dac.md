@@ -29,12 +29,12 @@ The DAC runs on the bias block's own `pbias` in range 1, with `tail` held by a s
 
 - The span and LSB fractions in range 1 at tail 0.5, 0.7 and 0.85 V and in ranges 0 and 3 at 0.85 V.
 - Every step at tail 0.85 V in ranges 0, 1 and 3. With `tail` and `dump` held, each cell's current does not depend on the others, so the steps come from codes 0 to 31 and from both sides of the 63 segment carries.
-- The settling to half an LSB and the glitch charge of the steps 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 1007 to 1008 and back, with 50 ps edges through 1 kOhm and 10 fF on each line.
+- The settling to half an LSB and the glitch charge of the steps 0 to 1, 7 to 8, 15 to 16 and 1007 to 1008 and back, with 50 ps edges through 1 kOhm and 10 fF on each line.
 - The overhead at code 0 and tail 0.7 V, where the whole span runs into `dump`. It is the block's supply power less its power into `tail`, plus the supply of the pump's holder (M25, M26, M28, M29 and M31), which serves the DAC alone.
 
 The transfer sweeps tie `dump` to a copy of the tail voltage through a resistor, because the holder's loop sent every sweep point into gmin stepping (about 570 Newton iterations a point at tt, -40 C). A cell that feeds `tail` has its dump switch off, so its current does not depend on how `dump` is held. The operating points of the overhead and the transients run on the holder alone, which keeps `dump` within 7.5 mV of `tail` in every run below.
 
-A run takes 32 to 100 s of analysis (`run_seconds`), 34 to 42 s on a lightly loaded machine. The tt corner with its 10 mismatch samples and four temperature runs took 919 s of wall time beside a second run and other work, so its margin to 15 minutes depends on the load.
+A run takes 32 to 105 s of analysis (`run_seconds`) on a machine shared with other work. The tt corner with its 10 mismatch samples and four temperature runs took 892 s of wall time, so its margin to 15 minutes depends on the load.
 
 ## 4. Results at the corners
 
@@ -44,9 +44,9 @@ Every figure comes from the schematic netlists with their estimated wire loads. 
 |---|---|---|---|---|---|---|
 | tt, -40 C | 0.477 to 0.484 | 4.73 | 0.976 | 1.37 | -0.26 to 0.07 | 295 to 481 |
 | tt, 125 C | 0.466 to 0.475 | 4.64 | 0.943 | 1.40 | -0.34 to 0.08 | 269 to 436 |
-| ss, -40 C | 0.477 to 0.484 | 4.74 | 0.984 | 1.62 | -0.23 to 0.08 | 210 to 342 |
+| ss, -40 C | 0.477 to 0.484 | 4.74 | 0.984 | 1.62 | -0.23 to 0.07 | 210 to 342 |
 | ss, 125 C | 0.468 to 0.475 | 4.64 | 0.962 | 1.23 | -0.30 to 0.07 | 202 to 327 |
-| ff, -40 C | 0.473 to 0.483 | 4.72 | 0.945 | 1.32 | -0.28 to 0.09 | 433 to 704 |
+| ff, -40 C | 0.473 to 0.483 | 4.72 | 0.945 | 1.31 | -0.28 to 0.09 | 433 to 704 |
 | ff, 125 C | 0.463 to 0.474 | 4.63 | 0.923 | 1.28 | -0.38 to 0.09 | 367 to 593 |
 
 The overhead row runs at both temperature ends at the corner's own supply. The table gives its parts at code 0.
@@ -66,8 +66,8 @@ The table gives the crossings of `bench/crossings.toml` that the CI corners do n
 
 | Run | Span fraction | LSB fraction (1e-4) | Smallest step (LSB) | Settling (ns) | One-LSB glitch (fC) | Overhead (mW) |
 |---|---|---|---|---|---|---|
-| `ss_cold_bcs` (ss, -40 C, best-case passives) | 0.473 to 0.481 | 4.71 | 0.952 | 1.24 | -0.18 to 0.09 | 0.284 |
-| `ff_hot_wcs` (ff, 125 C, worst-case passives) | 0.468 to 0.475 | 4.65 | 0.964 | 1.52 | -0.42 to 0.08 | 0.215 |
+| `ss_cold_bcs` (ss, -40 C, best-case passives) | 0.473 to 0.481 | 4.71 | 0.952 | 1.22 | -0.18 to 0.09 | 0.284 |
+| `ff_hot_wcs` (ff, 125 C, worst-case passives) | 0.468 to 0.475 | 4.65 | 0.964 | 1.42 | -0.42 to 0.08 | 0.215 |
 
 Every row is met at both crossings, and `ss_cold_wcs` and `ff_hot_bcs` repeat the figures of the CI corners in section 4.
 
