@@ -81,7 +81,7 @@ The table names the command of each set of figures.
 
 | Figures | Command |
 |---|---|
-| sections 1 and 4 | `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1`, with C at tt, ss and ff |
+| sections 1 and 4 | `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1`, with C at ss and ff, and the run of section 6 for tt, which holds the four temperature runs |
 | section 5 | `signoff sim bench/crossings.toml current_dac --corner C --at temp=T --at vdd=1.14 --samples 0 -j 1`, with T at -40 for the ss crossings and 125 for the ff crossings |
 | section 6 | `signoff sim signoff/ovesta.toml current_dac --corner tt --samples 10 -j 1` |
 | carry spread of one segment | `python3 bench/dac_mismatch.py`, with `--corner ss` and `--corner ff` |

@@ -30,7 +30,7 @@ Not met. The switch sizes move charge between the two directions of a step but d
 
 The DAC was rebuilt so that no gate is charged at a code change. Every source gate sits static on `pbias`, and each segment and bit steers its drain current between `tail` and `dump` through two PMOS switches in deep triode. A local inverter drives the tail switch, and the control line drives the dump switch, so only the inverter's edge couples into `tail`. The switch widths follow the weight (1 um for a segment, 0.5 um for bits 3 and 2, 0.15 um for bits 1 and 0), so the charge of the segment that turns on at a carry about cancels that of the bits that turn off. The dump is held at the tail voltage by the holder of the charge pump.
 
-The table gives the one-LSB glitch of the rebuilt schematic over the steps 0 to 1, 7 to 8, 15 to 16 and 1007 to 1008 and back. It comes from `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1` with C at tt, ss and ff, each at -40 and 125 C at 1.14 V and at the corner's own supply.
+The table gives the one-LSB glitch of the rebuilt schematic over the steps 0 to 1, 7 to 8, 15 to 16 and 1007 to 1008 and back. It comes from `signoff sim signoff/ovesta.toml current_dac --corner C --samples 0 -j 1` with C at ss and ff, and from the same command with `--samples 10` at tt, each at -40 and 125 C at 1.14 V and at the corner's own supply.
 
 | Corner | One-LSB glitch, least to most (fC) |
 |---|---|
