@@ -24,11 +24,14 @@ Rr0    r0_src range0 1k
 
 Xbias  vdd 0 enable range1 range0 pbias nbias nbuffer bias
 
-* loads: base 40, DAC 2 and pump 12 units on pbias, pump sinks on nbias,
-* the two buffers' local mirrors (2 units each) on nbuffer
+* loads: the pump's 12 units and its replica's 4 on pbias, and the gates of
+* the DAC in its own fingers (654 of the base, 1023 of the segments and bits),
+* pump sinks on nbias, the two buffers' local mirrors (2 units each) on nbuffer
 Vdp    drain_p 0 {vdd-0.6}
 Vdn    drain_n 0 0.6
-XLP    drain_p pbias vload vload sg13_lv_pmos w=4u l=1u ng=1 m=54
+XLP    drain_p pbias vload vload sg13_lv_pmos w=4u l=1u ng=1 m=16
+XLDB   drain_p pbias vload vload sg13_lv_pmos w=0.3u l=2u ng=1 m=654
+XLDS   drain_p pbias vload vload sg13_lv_pmos w=0.3u l=5.2u ng=1 m=1023
 XLB    drain_b nbuffer 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=4
 Vdb    drain_b 0 0.6
 XLN    drain_n nbias 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=12
@@ -51,7 +54,9 @@ Iacn   0 xbias.nranged dc 0 ac 1
 
 Vramp  vramp 0 dc 0 pwl(0 0 10u {vdd})
 Xramp  vramp 0 vramp 0 0 pbias_ramp nbias_ramp nbuffer_ramp bias
-XLPR   drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=4u l=1u ng=1 m=56
+XLPR   drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=4u l=1u ng=1 m=18
+XLDBR  drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=0.3u l=2u ng=1 m=654
+XLDSR  drain_pr pbias_ramp vramp vramp sg13_lv_pmos w=0.3u l=5.2u ng=1 m=1023
 XLNR   drain_n  nbias_ramp 0     0     sg13_lv_nmos w=2u l=1u ng=1 m=12
 Vdpr   drain_pr 0 {vdd-0.6}
 Vupr   unit_pr 0 {vdd-0.6}

@@ -7,7 +7,9 @@ import os
 import re
 import sys
 
-from netlist import device_count
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.netlist import device_count  # noqa: E402
 
 
 def main():

@@ -377,7 +377,7 @@ def main():
         print(f"calibration_range_n{ratio} = {pick['range']}")
         print(f"calibration_band_n{ratio} = {pick['band']}")
         print(f"band_edge_distance_n{ratio} = {pick['edge_distance']}")
-        if (pick["range"], pick["band"], plan.CODE_LOW) in table:
+        if all((pick["range"], pick["band"], code) in table for code in (plan.CODE_LOW, plan.CODE_HIGH)):
             low = table[(pick["range"], pick["band"], plan.CODE_LOW)]
             high = table[(pick["range"], pick["band"], plan.CODE_HIGH)]
             print(f"calibration_bracketed_n{ratio} = {int(plan.bracketed(table, pick))}")

@@ -78,10 +78,13 @@ C {lab_pin.sym} 380 -100 0 0 {name=l28 lab=nbuffer}
 C {lab_pin.sym} 420 -100 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 420 -70 0 0 {name=l30 lab=vss}
 T {---- gate line filters ----} 560 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R2 w=0.5e-6 l=78e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {231 kOhm, long enough for the
-corner to stay under 100 kHz at
-ff, 125 C with best-case rhigh} 620 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -300 0 0 {name=R2 w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {110 kOhm. The DAC's 16 pF of
+source gates sit on pbias, so the
+corner stays near 60 kHz, under
+100 kHz at ff, 125 C with best-case
+rhigh, and the line settles as fast
+as the sequencer's wait allows} 620 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=pranged}
 C {lab_pin.sym} 600 -270 0 0 {name=l32 lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M8 l=10u w=10u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
@@ -158,7 +161,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l68 lab=vss}
 T {---- coarse range ----} -60 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=4u w=2.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Base leg, 0.58 of the 40 uA in M4. The
-range steps (0.58, 0.90, 1.27 and 1.75) are
+range steps (0.58, 0.90, 1.45 and 1.92) are
 set from the ring bench on the extracted
 ring: range 3 puts 1000 MHz at ss four bands
 inside the fast end, and range 1 keeps 750 MHz
@@ -167,11 +170,12 @@ C {lab_pin.sym} 20 470 0 0 {name=l70 lab=pranged}
 C {lab_pin.sym} -20 500 0 0 {name=l71 lab=n1}
 C {lab_pin.sym} 20 500 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 20 530 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=M22 l=4u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range 3 leg, 0.18. Range 2 would
-otherwise be 1.45 and put tail over
-0.85 V at 1000 MHz at ss, -40 C with
-best-case passives} -360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=M22 l=4u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range 3 leg, 0.17. The steered
+DAC's sources and base give 7% less
+current at mid-scale than the first
+DAC, which put 1000 MHz at ss off
+the fast end of range 3's bank} -360 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 470 0 0 {name=l104 lab=leg3}
 C {lab_pin.sym} -220 500 0 0 {name=l105 lab=n1}
 C {lab_pin.sym} -180 500 0 0 {name=l106 lab=vss}
@@ -193,8 +197,8 @@ C {lab_pin.sym} 220 470 0 0 {name=l74 lab=leg0}
 C {lab_pin.sym} 180 500 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} 220 500 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 220 530 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=2.97u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range1 leg, 0.69} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M16 l=4u w=3.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range1 leg, 0.86} 440 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 470 0 0 {name=l78 lab=leg1}
 C {lab_pin.sym} 380 500 0 0 {name=l79 lab=n1}
 C {lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}

@@ -512,14 +512,20 @@ and each has its line in ``signoff/pending``.
        hold a negative step.
      - high
      - 63 segments of 16 LSB and 4 binary bits, sigma at most 0.18 LSB.
-     - None yet; row ``dac_min_step_mismatch`` (pending).
+     - Rows ``dac_min_step_mismatch`` (0.747 LSB worst of 10 samples at
+       tt) and ``dac_min_step`` (at least 0.923 LSB at the corners, both
+       temperature ends at 1.14 V and the crossings); ``bench/dac_mismatch.py``
+       gives a carry sigma of 0.078 LSB from 100 kit mismatch samples of
+       one segment.
    * - 34
      - Gate-switched DAC sources give -6.1 to +7.8 fC a step and 1.2 mW
        of overhead.
      - high
      - Static gates on ``pbias``, current steered to ``tail`` or a dump.
-     - None yet; pending ``dac_glitch_corners`` and
-       ``dac_overhead_power``.
+     - Rows ``dac_glitch`` (at most 0.42 fC), ``dac_settling`` (1.22 to
+       1.62 ns) and ``dac_overhead_power`` (0.433 mW at ff, -40 C, 1.26 V,
+       pending) of the ``current_dac`` bench at every corner, both
+       temperature ends and, once, the crossings.
    * - 35
      - Ring flicker and bias noise at 6 MHz of bandwidth hold the jitter at
        6 ps.
@@ -533,15 +539,23 @@ and each has its line in ``signoff/pending``.
      - medium
      - The sampler's pair and the kit buffers run in the loop, or the
        decision taken from the PFD's flip-flops.
-     - None yet; rows ``detector_gap`` and
-       ``detector_gap_temperature_ends`` and pending
-       ``detector_gap_mismatch``.
+     - ``sg13g2_buf_8`` on ``ref`` and ``div`` in ``spice/pll_core.spice``,
+       run in the ``loop`` bench at tt, ss and ff; the sampler's M6 kept
+       at 2 um, because 1.8 um moved the offset the wrong way on the new
+       buffers; the decision from the PFD's flip-flops rejected (27.4 ps of
+       static error at ss). The rows ``detector_gap``,
+       ``detector_gap_temperature_ends`` and ``detector_gap_mismatch`` now
+       read the gap at both ends of the pump's tail range and miss on the
+       pump's zero (pending).
    * - 37
      - ``tail`` sits at 0.867 V at 1000 MHz at ss, -40 C with best-case
        passives.
      - medium
      - Calibration and the bank keep it at or below 0.85 V.
-     - None yet; pending ``ring_tail_cold_bcs``.
+     - ``make crossings`` (``ring_short`` at ``ss_cold_bcs``): a third bias
+       leg held it at 0.8499 V with the first DAC, but not with the rebuilt
+       one, and is not kept; pending ``ring_tail_cold_bcs``
+       (``doc/failures/ring-tail-headroom-cold.md``).
    * - 38
      - A ratio write during the bias wait skipped the rest of the wait.
      - high
@@ -605,7 +619,10 @@ and each has its line in ``signoff/pending``.
        which the device budget did not hold.
      - high
      - Local drivers, the dump held by the pump's follower, 0.4 mW.
-     - None yet; pending ``dac_overhead_power``.
+     - 336 devices, one inverter a cell; the dump held by the pump's
+       follower and a two-stage holder that sinks the DAC's full scale
+       (within 1.01 mV of ``tail`` at tt, ``charge_pump`` bench); row
+       ``dac_overhead_power`` (pending at ff).
    * - 45
      - The 1 ns lag's first UP pulses raise ``tail`` beyond the pump's
        benched 0.85 V.

@@ -73,10 +73,22 @@ the tail well over 0.85 V. The ring bench at tt and ss kept its rows with
 attempt 3b (calibration margin 8 and 4 bands, tail 0.807 and 0.802 V at
 1000 MHz), and 3b is the design.
 
+The rebuilt DAC (63 steered segments, its base in the DAC's own fingers)
+gives about 7% less current at mid-scale than the first DAC. With range 2 at
+1.27, calibration then took range 3 at this crossing, whose mid-scale current
+put the tail at 0.884 V (`ring_short` at ss_cold_bcs, rebuilt DAC). At the
+CI corner ss the same loss put 1000 MHz off the fast end of range 3's bank
+(951 MHz at band 1 and mid-scale at 125 C), so the ring bench could not
+finish there. Attempt 3 was therefore not kept. The bias now leaves range 2 at
+1.45 and adds the third leg (M22, 0.17 of the unit, through M23 and M24) to
+range 3 alone, which gives range 3 1.92 of the unit (bias bench at tt:
+5.85, 8.97, 14.50 and 19.14 uA a unit). That leg serves the reach at ss, not
+this target.
+
 ## 4. Conclusion
 
-With attempt 3b the tail is 0.8499 V at 1000 MHz at this crossing, within the
-0.85 V target by 0.1 mV, and 0.843 V at 125 C. The target is met with no
-margin. More margin needs calibration to prefer the faster of two bands that
-both hold the target, which lowers the current at lock by up to one band
-step.
+The target is not met with the rebuilt DAC. The best figure of the three
+attempts is 0.8499 V (attempt 3b on the first DAC). The fix left is
+calibration preferring the faster of two bands that both hold the target,
+or a range choice that takes the lowest range able to reach the target two
+bands inside the bank, either of which lowers the current at lock.
