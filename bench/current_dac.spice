@@ -293,7 +293,7 @@ foreach code 1023 0
   op
   let supply_ua_$code = -i(vdac)*1e6
   let holder = abs(@n.xpump.xm25.nsg13_lv_pmos[ids]) + abs(@n.xpump.xm26.nsg13_lv_pmos[ids])
-  let holder = holder + abs(@n.xpump.xm28.nsg13_lv_pmos[ids]) + abs(@n.xpump.xm29.nsg13_lv_pmos[ids])
+  let holder = holder + abs(@n.xpump.xm28.nsg13_lv_pmos[ids])
   let holder_ua_$code = (holder + abs(@n.xpump.xm31.nsg13_lv_pmos[ids]))*1e6
   let dump_offset_mv_$code = (v(dump) - v(tail))*1e3
   let block_mw_$code    = v(vdac)*(supply_ua_$code - i(vtail)*1e6)*1e-3

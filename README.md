@@ -140,6 +140,23 @@ sensitivities and device noise with the reference taken as noiseless,
 never from a noisy transient, and it is made at tt alone, where its rows
 are read (`doc/jitter.md`).
 
+The rebuilt DAC's 63 segments with their drivers are 336 devices, which made
+every deck that holds the DAC about 1.6 times slower. Each deck whose code
+holds still (the ring runs of the `ring` and `ring_short` benches, of the
+loop's preset and of the `model` and `settle` benches) therefore simulates
+the segments that share a level as one segment at that multiplicity
+(`model/spice.py`), which without mismatch is the same circuit. A ring run
+at code 512 at tt read 1000.4653 MHz lumped against 1000.4627 MHz with every
+segment, 2.6 ppm against a DAC LSB of about 330 ppm. The closed-loop decks of
+the `loop` and `settle` benches keep apart every segment whose boundary lies
+within 48 LSB of the preset code, and the bench fails if the code leaves that
+window. On the rebuilt DAC at tt the loop bench gave the same preset (code
+506 with a fraction of 70/256 and 69/256) and locked in both forms, with a
+mean phase error of -1.11 and -0.59 ps, a spur of -54.11 and -53.52 dBc and
+a model agreement of 4.14 and 3.85% (every segment, then lumped), in 1643
+and 952 s on a shared machine. The DAC's own bench, the jitter estimate and
+every run with mismatch keep every segment.
+
 The pump has 12 units of 8u/2u on each side, about 0.27 of the tail
 current. The model takes the pump's proportional gain near lock from
 net-charge runs of the PFD, sampler, pump and bias at the lock tail, because
