@@ -320,8 +320,10 @@ echo "buffer_skew_ps = $&buffer_skew"
 setplot const
 let tail_ends[0] = 0.5
 let tail_ends[1] = 0.85
-let trials[0] = threshold - 10e-12
-let trials[1] = threshold + 10e-12
+* The search starts from aligned edges, not from the sampler's threshold,
+* so that a sampler far from its zero leaves the PFD's zero to be found.
+let trials[0] = -10e-12
+let trials[1] = 10e-12
 let pfd_trial = trials[0]
 let end = 0
 
