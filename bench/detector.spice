@@ -320,10 +320,18 @@ echo "buffer_skew_ps = $&buffer_skew"
 setplot const
 let tail_ends[0] = 0.5
 let tail_ends[1] = 0.85
-* The search starts from aligned edges, not from the sampler's threshold,
-* so that a sampler far from its zero leaves the PFD's zero to be found.
-let trials[0] = -10e-12
-let trials[1] = 10e-12
+* The search starts at the sampler's threshold, held within 20 ps of
+* aligned edges, so that a sampler far from its zero leaves the PFD's zero
+* to be found within the search's five runs.
+let start = threshold
+if start > 20e-12
+  let start = 20e-12
+end
+if start < -20e-12
+  let start = -20e-12
+end
+let trials[0] = start - 10e-12
+let trials[1] = start + 10e-12
 let pfd_trial = trials[0]
 let end = 0
 
