@@ -176,8 +176,9 @@ plan.
        samples.
      - high
      - Unit area for matching; every step positive in each of 10 samples.
-     - Row ``dac_min_step_mismatch``. Not met: 3.65 times the unit area still
-       leaves a negative step in 10 of 10 samples (pending).
+     - Row ``dac_min_step_mismatch`` on the rebuilt DAC: 0.804 LSB in the
+       worst of 10 samples at tt (met, CI); ``bench/dac_mismatch.py`` gives a
+       carry sigma of 0.078 LSB from 100 kit mismatch samples.
    * - 18
      - At ss, -40 C, 1.14 V the DAC's gate-line loop saturated and a one-LSB
        step took 10 ns.
@@ -185,9 +186,9 @@ plan.
      - A diode gate line fed by a mirror, in regulation at every corner and
        crossing, and bit switches at 0.7 of their width so that the step
        from 960 to 959 settles in 3.76 ns at ss, 125 C.
-     - Rows ``dac_line_margin`` and ``dac_settling`` at -40 and 125 C at
-       1.14 V, with the passives of ss (worst case) and ff (best case). The
-       other two crossings are reached only by ``make crossings``
+     - The rebuilt DAC has no gate line, so ``dac_line_margin`` was removed;
+       ``dac_settling`` reads 1.1 to 1.6 ns at -40 and 125 C at 1.14 V at
+       tt, ss and ff, and 1.22 to 1.42 ns at the crossings
        (``doc/crossings/current_dac.md``).
    * - 19
      - The output buffer's tail source was in triode at the ring's common
@@ -228,11 +229,12 @@ plan.
      - From calibration's residual the gear schedule needs about 3 us.
      - high
      - The DAC stage of calibration counts over 1024 cycles, so the residual
-       is at most half an MSB step plus 0.1%; the model runs the whole
-       schedule from it.
+       is at most half a 16-LSB segment plus 0.1% with the six DAC bits;
+       the model runs the whole schedule from it.
      - Own row ``lock_time_calibration`` (``model`` bench, calibration's
-       worst residual, worst over lock codes within 0.5 LSB of the measured
-       one; missed and listed in ``signoff/pending``), beside the
+       worst residual of 10.6 to 10.7 LSB, worst over lock codes within
+       0.5 LSB of the measured one; 1.77, 2.09 and 1.74 us at tt, ss and
+       ff, met), beside the
        specification's ``lock_time`` from the preset starts; logic
        calibration cases check the residual;
        ``doc/failures/loop-calibration-lock-time.md``.
@@ -512,8 +514,8 @@ and each has its line in ``signoff/pending``.
        hold a negative step.
      - high
      - 63 segments of 16 LSB and 4 binary bits, sigma at most 0.18 LSB.
-     - Rows ``dac_min_step_mismatch`` (0.747 LSB worst of 10 samples at
-       tt) and ``dac_min_step`` (at least 0.923 LSB at the corners, both
+     - Rows ``dac_min_step_mismatch`` (0.804 LSB worst of 10 samples at
+       tt, CI) and ``dac_min_step`` (at least 0.906 LSB at the corners, both
        temperature ends at 1.14 V and the crossings); ``bench/dac_mismatch.py``
        gives a carry sigma of 0.078 LSB from 100 kit mismatch samples of
        one segment.
@@ -522,8 +524,8 @@ and each has its line in ``signoff/pending``.
        of overhead.
      - high
      - Static gates on ``pbias``, current steered to ``tail`` or a dump.
-     - Rows ``dac_glitch`` (at most 0.42 fC), ``dac_settling`` (1.22 to
-       1.62 ns) and ``dac_overhead_power`` (0.433 mW at ff, -40 C, 1.26 V,
+     - Rows ``dac_glitch`` (at most 0.33 fC in CI, 0.42 fC at the crossings),
+       ``dac_settling`` (1.09 to 1.62 ns) and ``dac_overhead_power`` (0.433 mW at ff, -40 C, 1.26 V,
        pending) of the ``current_dac`` bench at every corner, both
        temperature ends and, once, the crossings.
    * - 35
@@ -552,9 +554,11 @@ and each has its line in ``signoff/pending``.
        passives.
      - medium
      - Calibration and the bank keep it at or below 0.85 V.
-     - ``make crossings`` (``ring_short`` at ``ss_cold_bcs``): a third bias
-       leg held it at 0.8499 V with the first DAC, but not with the rebuilt
-       one, and is not kept; pending ``ring_tail_cold_bcs``
+     - ``ring_short`` at ``ss_cold_bcs`` (``bench/crossings.toml``):
+       0.857 V at 1000 MHz on the rebuilt DAC. Range 2 lowered by a third
+       bias leg held 0.8499 V with the first DAC, but with the rebuilt one
+       calibration then took range 3 (0.884 V), so the leg now serves range
+       3's reach at ss instead; pending ``ring_tail_cold_bcs``
        (``doc/failures/ring-tail-headroom-cold.md``).
    * - 38
      - A ratio write during the bias wait skipped the rest of the wait.
@@ -575,8 +579,8 @@ and each has its line in ``signoff/pending``.
      - The reset test's output list left out ``dac_msb``.
      - medium
      - The list is read from the module's own port list.
-     - ``logic`` reset test over 11 ports and 55 bits
-       (``tests/logic/port_list.py``, tested in
+     - ``logic`` reset test over 12 ports and 107 bits, ``dac``, ``therm``
+       and ``bin`` among them (``tests/logic/port_list.py``, tested in
        ``tests/test_logic_plant.py``); row ``logic_reset``.
    * - 41
      - Lines of ``signoff/pending`` and the datasheet claimed more than
@@ -611,9 +615,10 @@ and each has its line in ``signoff/pending``.
      - One ``loop`` run of 84 cycles, because 64 left ss unlocked
        (``doc/failures/loop-integral-slew-64-cycles.md``); the ``settle``
        bench from the preset 8 LSB low in gear 2, 64 cycles past lock
-       (``locked`` at cycle 130 at tt); the model's calibration start as
-       the own row ``lock_time_calibration`` (pending). The six-bit DAC
-       stage of calibration is not built yet.
+       at tt; the model's calibration start as the own row
+       ``lock_time_calibration`` (met); the six-bit DAC stage of
+       calibration, whose residual the logic calibration cases hold under
+       1% (worst bound 0.267%).
    * - 44
      - The DAC's steering needs drivers of both phases and a dump holder,
        which the device budget did not hold.
@@ -629,10 +634,14 @@ and each has its line in ``signoff/pending``.
      - medium
      - The loop prints the peak of ``tail`` in those pulses, and the pump
        and DAC are benched up to it.
-     - ``loop`` prints ``tail_peak_v``: 0.822, 0.849 and 0.751 V at tt,
-       ss and ff in the CI run with the 12-unit pump, inside the 0.85 V to
-       which the pump and DAC benches reach (at ss by 1 mV); 0.828, 0.855
-       and 0.757 V on the 14-unit pump in ``make loop-transistors``.
+     - ``loop`` prints ``tail_peak_v``: 0.810, 0.831 and 0.755 V at tt,
+       ss and ff in the CI run on the rebuilt DAC, and 0.877 and 0.901 V
+       at ss_cold_wcs and ss_cold_bcs (``make crossings``,
+       ``doc/crossings/loop.md``). The ``charge_pump`` bench reads its
+       mismatch to a tail of 0.9 V (3.33% there at ss_cold_bcs, printed
+       apart from the row's 0.5 to 0.85 V); the ``current_dac`` bench
+       reads its steps, span and LSB at 0.85 V, so the crossings' peaks
+       above it are not benched for the DAC.
    * - 46
      - A 1.16 spread of beta gives 1.22 of bandwidth, and per-sign gains
        put beta = 0.38 near 8 MHz.

@@ -8,7 +8,8 @@ SG13G2 at 1.2 V. It multiplies a 125 MHz reference by N = 6, 7 or 8 to give
 
 The oscillator is a three-stage pseudo-differential current-starved ring,
 whose supply node `tail` is fed by three currents: a fixed base current, a
-10-bit current DAC and a differential charge pump. The loop has two paths
+10-bit current DAC of 63 steered segments and 4 binary bits, and a
+differential charge pump. The loop has two paths
 into `tail`. A bang-bang sampler clocked by the reference drives a digital
 integral path in the control logic `pll_control`, which steers the DAC. A
 tri-state PFD drives the charge pump, which acts on the tail current during
@@ -26,11 +27,11 @@ runs the integral gain through a gear schedule to lock.
 The features are the following:
 
 - analog proportional path (PFD and charge pump) beside a digital integral path with a first-order delta-sigma DAC modulator
-- output range of 240 to 2281 MHz over four ranges, 32 bands and the DAC at the corners, on the extracted ring
+- output range of 207 to 2503 MHz over four ranges, 32 bands and the DAC at the corners, on the extracted ring
 - calibration of range, band and DAC code by counting divided clocks, with a failure flag
 - lock detection from the count, the reversals of `early` and the accumulator's rails
 - APB register interface with a 16-bit data bus
-- supply of 1.14 to 1.26 V over -40 to 125 C, with about 6.3 mW in lock at tt (4.56 mW for the analog core, 1.78 mW for the control logic)
+- supply of 1.14 to 1.26 V over -40 to 125 C, with about 4.7 mW in lock at tt (3.02 mW for the analog core, 1.71 mW for the control logic)
 
 ## 2. Block diagram
 
@@ -177,9 +178,10 @@ and a bring-up example.
 The `logic` bench loads the library with ctypes and drives the APB of
 `pll_control` in Icarus against the behavioural plant: bring-up to lock at
 N = 6, 7 and 8, a calibration that can't succeed, a loss of lock, bad
-arguments and writes that answer `pslverr`. With the reset bias wait, lock
-came 17792 to 32863 reference cycles after `ovesta_start` at N = 8 over the
-plant's tt, ss and ff tables, so a limit of 40000 cycles is used.
+arguments and writes that answer `pslverr`. With the reset bias wait and the
+six-bit DAC search, lock came 29928 to 34929 reference cycles after
+`ovesta_start` at N = 8 over the plant's tt, ss and ff tables
+(`doc/c_interface.md`), so a limit of 40000 cycles is used.
 
 ## 6. Electrical characteristics
 
@@ -189,39 +191,41 @@ The table holds every row of the specification: those of
 over tt, ss and ff. A figure marked CI comes from the CI run of the committed
 head, the `signoff run` of `.ci/run` whose figures `README.md` gives. A figure
 marked sim comes from one `signoff sim signoff/ovesta.toml BENCH --corner C`
-run made for this sheet on the head before the last changes to the DAC's bit
-switches, the output buffer's tail and the detector bench's PFD zero (for the `ring` bench, the sweep of
-section 6.1, and for `ring_start`, `signoff/ring.toml`). The Source column
+run made for this sheet on an earlier head, which the figure's text names
+(for the `ring` bench, the sweep of section 6.1, and for `ring_start`,
+`signoff/ring.toml`). The Source column
 says whether the figure comes from the extracted layout, the schematic or the
 model.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|---|
-| `range_low` | Lowest output frequency | at most 750 MHz | 240.6 MHz (`ring` ss, CI) | 312.0 MHz (`ring` tt, CI) | 449.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `range_high` | Highest output frequency | at least 1000 MHz | 1251.2 MHz (`ring` ss, CI) | 1661.5 MHz (`ring` tt, CI) | 2281.0 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `band_overlap` | Least overlap of adjacent bands | at least 5% | 29.97% (`ring` ss, CI) | 33.27% (`ring` tt, CI) | 37.32% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
-| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 4.60 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
-| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 4.60 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
-| `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 70.7 deg (`model` ss, CI) | 72.9 deg (`model` tt, CI) | 74.9 deg (`model` ff, CI) | model, extracted ring's and pump's measured gains |
-| `bandwidth` | Closed-loop bandwidth at the noiseless bang-bang gain | at most 12.5 MHz | 7.74 MHz (`model` ss, CI) | 8.93 MHz (`model` tt, CI) | 10.97 MHz (`model` ff, CI) | model, extracted ring's and pump's measured gains |
-| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.76 us (`model` tt, CI) | 1.76 us (`model` tt, CI) | 1.92 us (`model` ss, CI) | model, extracted ring's and pump's measured gains |
+| `range_low` | Lowest output frequency | at most 750 MHz | 207.0 MHz (`ring` ss, CI) | 297.2 MHz (`ring` tt, CI) | 486.4 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `range_high` | Highest output frequency | at least 1000 MHz | 1193.1 MHz (`ring` ss, CI) | 1701.4 MHz (`ring` tt, CI) | 2503.4 MHz (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `band_overlap` | Least overlap of adjacent bands | at least 5% | 31.21% (`ring` ss, CI) | 34.62% (`ring` tt, CI) | 36.18% (`ring` ff, CI) | extracted ring, schematic bias and DAC |
+| `jitter` | Integrated jitter, 10 kHz to 62.5 MHz | at most 10 ps rms at tt | tt only | 5.31 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 8 ps rms at tt | tt only | 5.31 ps (`model` tt, CI) | tt only | model estimate, extracted ring |
+| `phase_margin` | Phase margin with the integral latency, at the noiseless bang-bang gain | at least 50 deg | 73.86 deg (`model` tt, CI) | 73.86 deg (`model` tt, CI) | 75.26 deg (`model` ss, CI) | model, extracted ring's and pump's measured gains |
+| `bandwidth` | Closed-loop bandwidth at the noiseless bang-bang gain | at most 12.5 MHz | 9.22 MHz (`model` tt, CI) | 9.22 MHz (`model` tt, CI) | 10.74 MHz (`model` ff, CI) | model, extracted ring's and pump's measured gains |
+| `lock_time` | Lock from preset codes, 1 ns phase error | at most 3 us | 1.37 us (`model` ff, CI) | 1.46 us (`model` tt, CI) | 1.65 us (`model` ss, CI) | model, extracted ring's and pump's measured gains |
 | `lock_transistors_typical` | Closed loop reaches and holds lock, tt | locked | tt only | locked (`loop` tt, CI) | tt only | schematic, extracted ring |
-| `lock_transistors` | Closed loop reaches and holds lock | locked | locked (`loop` ss and ff, CI) | locked (`loop` tt, CI) | locked (`loop` ss and ff, CI) | schematic, extracted ring |
-| `reference_spur` | Reference spur in lock | at most -35 dBc | -58.9 dBc (`loop` tt, CI) | -58.9 dBc (`loop` tt, CI) | -50.8 dBc (`loop` ff, CI) | schematic, extracted ring, converged at ff only (section 11) |
-| `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 4.56 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.78 mW (`flow`, section 8) |
-| `model_agreement` | Model against transistors, phase step | at most 20% | 1.8% (`loop` tt, CI) | 1.8% (`loop` tt, CI) | 5.9% (`loop` ff, CI) | model against schematic with extracted ring |
-| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.87 ps (`detector` ff, CI) | 1.26 ps (`detector` tt, CI) | 1.91 ps (`detector` ss, CI) | schematic |
-| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.45 ps (`detector` tt, CI) | 10 samples at tt | 5.52 ps (`detector` tt, CI) | schematic |
-| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 470 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
-| `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 over 11 output ports (`logic`, CI) | no corners | RTL in Icarus |
+| `lock_transistors` | Closed loop reaches and holds lock | locked | not locked (`loop` ss, CI, listed) | locked (`loop` tt, CI) | locked (`loop` ff, CI) | schematic, extracted ring |
+| `reference_spur` | Reference spur in lock | at most -35 dBc | -69.9 dBc (`loop` tt, CI) | -69.9 dBc (`loop` tt, CI) | -36.7 dBc (`loop` ss, CI, not locked); -48.0 dBc (`loop` ff, CI) | schematic, extracted ring, convergence last shown on the first DAC (section 11) |
+| `power` | Supply power of the analog core in lock | at most 20 mW at tt | tt only | 3.02 mW (`loop` tt, CI) | tt only | schematic, extracted ring; the control logic adds 1.71 mW (`flow`, section 8) |
+| `model_agreement` | Model against transistors, phase step | at most 20% | 2.95% (`loop` tt, CI) | 2.95% (`loop` tt, CI) | 21.28% (`loop` ss, CI, not locked, listed) | model against schematic with extracted ring |
+| `static_phase_error` | Static phase error, no trim | at most 25 ps | 0.08 ps (`detector` ff, CI) | 0.18 ps (`detector` tt, CI) | 0.47 ps (`detector` ss, CI) | schematic |
+| `static_phase_error_mismatch` | Static phase error, 10 mismatch samples | at most 25 ps | 0.04 ps (`detector` tt, CI) | 10 samples at tt | 5.93 ps (`detector` tt, CI) | schematic |
+| `logic_bench` | Failed checks of the logic bench | 0 | no corners | 0 of 519 (`logic`, CI) | no corners | RTL in Icarus against a behavioural plant, with the C library's cases |
+| `logic_reset` | Output bits unknown after reset | 0 | no corners | 0 over 12 output ports (`logic`, CI) | no corners | RTL in Icarus |
 | `flow_violations` | Violations after detailed routing | 0 | no corners | 0 (`flow`, CI) | no corners | routed `pll_control` |
-| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.216 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.223 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
-| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.441 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
-| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.098 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_slow` | Setup slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.234 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_slow` | Hold slack, slow corner, 5% derate | at least 0 ns | slow corner | 0.170 ns (`flow`, CI) | slow corner | routed `pll_control`, its extracted parasitics |
+| `setup_slack_fast` | Setup slack, fast corner, 5% derate | at least 0 ns | fast corner | 1.438 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
+| `hold_slack_fast` | Hold slack, fast corner, 5% derate | at least 0 ns | fast corner | 0.102 ns (`flow`, CI) | fast corner | routed `pll_control`, its extracted parasitics |
 | `ring_differential_start` | Bands of 0, 15 and 31 that start differential, ring alone | at least 3 | 3 (`ring_start` ss and ff, CI) | 3 (`ring_start` tt, CI) | 3 (`ring_start` ss and ff, CI) | extracted ring |
 
-Every row that has a figure is met at every corner it names. The integrated
+Every row that has a figure is met at every corner it names, but for the
+transistor loop at ss, which does not lock within its 84 cycles and whose
+model agreement is read on that unlocked run (section 6.2). The integrated
 jitter is an estimate (section 9). The lock rows hold the transistor loop to
 the following rule over the last 32 of 84 reference cycles: the phase error
 deviates from its own mean by at most 10 ps, that mean is within 25 ps,
@@ -234,20 +238,28 @@ and those not met are in section 11.
 
 Calibration picks a range at band 16 and mid-scale, bisects the band at
 mid-scale and then bisects the six segment bits of the DAC (code[9:4]),
-counting divided clocks against the reference. The next table gives the plan of the extracted
-ring from the `ring` bench, with the range and band that calibration picks
-for N = 6, 7 and 8, the least distance of those bands to the ends of the
-bank and the mean tail voltage at 1000 MHz.
+counting divided clocks against the reference. The next table gives the
+plan of the extracted ring from the `ring` bench, with the range and band
+that calibration picks for N = 6, 7 and 8, the least distance of those bands
+to the ends of the bank and the mean tail voltage at 1000 MHz. The span is
+that of the band picked for N = 8 in the CI rows and the least over every
+band in the sweep's row. The CI rows come from the rebuilt DAC with range 3
+on its own bias leg, and the sweep's row from the head before the DAC's
+rebuild.
 
 | Run | fmin (MHz) | fmax (MHz) | Least overlap (%) | Least span (%) | Calibration for N = 6, 7, 8 (range/band) | Least distance to the bank's ends | Tail at 1000 MHz (V) |
 |---|---|---|---|---|---|---|---|
-| `ring` tt, CI | 312.1 | 1656.0 | 33.2 | 35.8 | 1/8, 2/22, 2/12 | 8 | 0.769 |
-| `ring` ss, CI | 240.6 | 1247.8 | 30.0 | 32.6 | 2/12, 3/11, 3/4 | 4 | 0.800 |
-| `ring` ff, CI | 449.0 | 2274.3 | 37.3 | 39.4 | 0/8, 1/21, 1/11 | 8 | 0.701 |
+| `ring` tt, CI | 297.2 | 1701.4 | 34.6 | 37.2 | 1/5, 2/19, 2/9 | 5 | 0.761 |
+| `ring` ss, CI | 207.0 | 1193.1 | 31.2 | 34.0 | 3/18, 3/8, 3/2 | 2 | 0.790 |
+| `ring` ff, CI | 486.4 | 2503.4 | 36.2 | 38.5 | 0/13, 1/26, 1/15 | 5 | 0.714 |
 | Ring sweep tt, sim | 311.2 | 1655.1 | 32.0 | 34.6 | 1/7, 2/21, 2/12 | 7 | 0.771 |
 
-The `ring` bench runs every band of the ranges that calibration picks and
-bands 0, 16 and 31 of the others. The ring sweep (`make ring-sweep`, which
+The `ring` bench runs band 16 of every range, calibration's own bisection
+for N = 6, 7 and 8, the plan's two ends and the band pairs with the least
+overlap. At ss, 125 C the band picked for N = 8 lies two bands from the
+fast end, the least of every corner and end, because the rebuilt DAC gives
+about 7% less current at mid-scale than the first, which range 3's own bias
+leg makes up. The ring sweep (`make ring-sweep`, which
 sets `RING_SWEEP=1`) runs every band of every range at codes 0 and 1023, 260
 runs in 2225 s at tt. Its least overlap and span fall in range 3, which
 calibration does not pick at tt. The next table gives them by range.
@@ -286,15 +298,19 @@ of the 128-cycle bench that drew the figures below.
 
 | Run | Start (range, band, code) | Mean phase error (ps) | Deviation (ps) | Net code move (LSB) | Reversals of `early` | Spur (dBc) | Model agreement (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| `loop` tt, CI | 2, 12, 508 + 36/256 | 0.66 | 1.41 | 0 | 28 | -58.9 | 1.8 | 4.56 |
-| `loop` ss, CI | 3, 4, 541 + 65/256 | 0.86 | 2.65 | 0 | 12 | -56.3 | 2.4 | 3.86 |
-| `loop` ff, CI | 1, 10, 501 + 112/256 | 0.75 | 2.71 | 0 | 8 | -50.8 | 5.9 | 4.77 |
+| `loop` tt, CI | 2, 9, 505 + 7/256 | -0.56 | 1.32 | 0 | 16 | -69.9 | 2.95 | 3.02 |
+| `loop` ss, CI | 3, 1, 483 + 205/256 | -77.46, not locked | 5.59 | -1 | 0 | -36.7 | 21.28 | 2.58 |
+| `loop` ff, CI | 1, 14, 499 + 114/256 | -0.46 | 2.60 | 0 | 11 | -48.0 | 4.55 | 3.40 |
 | `loop` tt, first release, sim | 2, 12, 517 | 0.65 | 1.34 | 0 | 19 | -71.5 | 6.7 | 4.60 |
 | `loop` ss, first release, sim | 3, 4, 541 | 1.45 | 1.85 | 0 | 10 | -66.1 | 5.8 | 3.88 |
 
-In the CI run the loop bench took 774, 727 and 819 s at tt, ss and ff,
-preset included. The CI rows use the charge pump of 12 units, and the
-first-release rows the pump of 14. The first-release sim runs took 1093 s at tt and 1023 s at
+The CI rows use the rebuilt DAC, the charge pump of 12 units with its dump
+holder and `sg13g2_buf_8` on `ref` and `div`, and the first-release rows the
+first DAC and the pump of 14. At ss the loop does not lock within its 84
+cycles: the preset's code of lock lies about 9 LSB above the closed loop's,
+and the integral path at gear 5 moves the code by 2 LSB in that time
+(section 11, `doc/failures/loop-ss-preset-offset.md`). The loop and the
+model at the four crossings are in `doc/crossings/loop.md`. The first-release sim runs took 1093 s at tt and 1023 s at
 ss.
 
 ![Lock transient at tt](lock_transient.png)
@@ -350,23 +366,23 @@ loop locked at ff_hot_bcs and stopped at ss_cold_bcs before its loop run
 
 ## 8. Power
 
-The analog core draws 4.56 mW from `vdd` in lock at 1000 MHz at tt, averaged
+The analog core draws 3.02 mW from `vdd` in lock at 1000 MHz at tt, averaged
 over the last 32 reference cycles of the `loop` bench with `clk_out` driving
 200 fF. The specification's `power` row judges this figure, which holds the
 analog core alone, because the control logic runs in d_cosim in the `loop`
 bench and draws nothing there. The logic's own figure comes from the flow's
-routed layout, 1.78 mW in lock (`flow` bench), so the core and its logic
-draw about 6.3 mW in lock at tt, inside the plan's 7 mW target and the
-specification's 20 mW. The table splits the power by block. The blocks'
+routed layout, 1.71 mW in lock at the worst lock code (`flow` bench), so
+the core and its logic draw about 4.7 mW in lock at tt, inside the plan's
+7 mW target and the specification's 20 mW. The table splits the power by block. The blocks'
 figures come from their own benches, each at its own operating point, so
 they do not add up exactly to the total.
 
 | Block | Power at tt (mW) | Condition | Run | Source |
 |---|---|---|---|---|
-| Whole core in lock | 4.56 | 1000 MHz, range 2, band 12 | `loop` tt, CI | schematic, extracted ring |
-| `ring` and its tail sources | 0.80 | tail current of 666 uA at 1000 MHz times `vdd` | `ring` tt, sim | extracted ring |
-| `current_dac` gate line and mirror | 1.20 | 1003 uA of overhead, range 1 | `current_dac` tt, in `doc/crossings/current_dac.md` | schematic |
-| `charge_pump` and dump follower | 0.37 | both halves of 12 units on, range 1 | `charge_pump` tt, CI | schematic |
+| Whole core in lock | 3.02 | 1000 MHz, range 2, band 9 | `loop` tt, CI | schematic, extracted ring |
+| `ring` and its tail sources | 0.75 | tail current of 625 uA at 1000 MHz times `vdd` | `ring` tt, CI | extracted ring |
+| `current_dac` overhead | 0.28 to 0.30 | span dumped at code 0 with the holder's bias, range 1, both temperature ends | `current_dac` tt, CI | schematic |
+| `charge_pump`, dump follower and holder | 0.46 | both halves of 12 units on, range 1, nothing dumped | `charge_pump` tt, in `doc/crossings/charge_pump.md` | schematic |
 | `bias` | 0.14 | range 0, operating point | `bias` tt, sim | schematic |
 | `pfd` | 0.10 | aligned 125 MHz inputs, pump as load | `pfd` tt, sim | schematic |
 | `sampler` | 0.003 | clocked at 125 MHz, `div` near its threshold | `sampler` tt, sim | schematic |
@@ -374,10 +390,10 @@ they do not add up exactly to the total.
 | `output_buffer` to `clk_out` | 0.65 | 1 GHz into 200 fF | `output_buffer` tt, in `README.md` | schematic, extracted ring as driver |
 | `output_buffer` to the divider | 0.38 | 1 GHz into the divider | `output_buffer` tt, in `doc/crossings/output_buffer.md` | schematic |
 | Kit buffers on `ref` and `div` | | not measured alone | | |
-| `pll_control` | 1.78 in lock (5.16 with `div` at its 417 MHz timing limit) | 125 MHz reference, `div` at 125 MHz, bus idle, `early` toggling one cycle in ten | `flow`, sim | routed `pll_control`, its extracted parasitics |
+| `pll_control` | 1.71 in lock at the worst lock code (3.60 with `div` at its 417 MHz timing limit) | 125 MHz reference, `div` at 125 MHz, bus idle, `early` toggling one cycle in ten | `flow`, sim | routed `pll_control`, its extracted parasitics |
 
-The DAC's gate line and the pump's follower take more than the plan's
-0.3 mW each, and both are listed in section 11. The total stays well inside
+The DAC's overhead at ff and the pump with its holder take more than the
+plan's 0.4 and 0.3 mW, and both are listed in section 11. The total stays well inside
 the specification's 20 mW.
 
 ## 9. Jitter and phase noise
@@ -405,32 +421,34 @@ the root sum of squares.
 
 | Source | `model` tt, CI (ps rms) | Design target (ps rms) |
 |---|---|---|
-| Ring devices, white | 1.87 | 2.5 for the ring |
-| Ring devices, flicker | 3.06 | |
-| Tail, bias | 2.32 | 1.5 for the tail |
-| Tail, DAC sources | 1.41 | |
-| Tail, pump | 0.14 | |
+| Ring devices, white | 2.54 | 2.5 for the ring |
+| Ring devices, flicker | 3.96 | |
+| Tail, bias | 1.97 | 1.5 for the tail |
+| Tail, DAC sources | 1.10 | |
+| Tail, pump | 0.10 | |
 | Output buffer to `clk_out` | 0.12 | 1 for the pump, PFD, divider and buffers |
-| Output buffer to the divider | 0.12 | |
+| Output buffer to the divider | 0.13 | |
 | Divider | 0.16 | |
-| Kit buffers on `ref` and `div` | 0.08 | |
-| PFD | 0.10 | |
-| Sampler input | 0.03 | |
-| Bang-bang quantization | 0.19 | 1.5 for quantization |
-| Delta-sigma fraction | 0.88 | |
-| Total | 4.60 | 4 (limit 10, stretch 8) |
+| Kit buffers on `ref` and `div` | 0.04 | |
+| PFD | 0.08 | |
+| Sampler input | 0.01 | |
+| Bang-bang quantization | 0.20 | 1.5 for quantization |
+| Delta-sigma fraction | 0.92 | |
+| Total | 5.31 | 4 (limit 10, stretch 8) |
 
 The sign-off makes the estimate at tt alone, where its rows are read. On the
 head of the first release the same bench gave 7.42 ps at ss and 6.11 ps at
 ff (its CI run), with the pump's DC gain in the model and about 6 MHz of
-bandwidth. The model now takes the pump's gain near lock, which puts the
-bandwidth at 8.9 MHz at tt, and the total fell from 6.07 ps in the CI run
-of the stage before to 4.60 ps. The ring's flicker and the bias block's
-flicker hold it above the plan's 4 ps target at tt, within the
-specification's 10 ps and its 8 ps stretch. The edge sources come from
-each block's edge rate and its `.noise` at the crossing (`model/edges.py`),
-and the sampler offset that the model carries is the detector bench's gap at
-the same corner.
+bandwidth. The stage before this one gave 4.60 ps at tt at 8.9 MHz. With the
+rebuilt DAC and range 3's own bias leg calibration puts 1000 MHz at tt in
+band 9 of range 2 instead of band 12, where the ring runs on 625 uA and its
+impulse sensitivity has a dc value of 0.44 against an rms of 0.81, and its
+two terms rose to 2.54 and 3.96 ps. The bias term fell from 2.32 to
+1.97 ps with the DAC's gates on `pbias`. The total of 5.31 ps is within the
+specification's 10 ps and its 8 ps stretch, above the plan's 4 ps target at
+tt. The edge sources come from each block's edge rate and its `.noise` at
+the crossing (`model/edges.py`), and the sampler offset that the model
+carries is the detector bench's gap at the same corner, at its 0.85 V tail.
 
 ![Output phase noise by source](jitter_by_source.png)
 
@@ -485,44 +503,39 @@ the bank on the extracted ring (`doc/failures/ring-extracted-fast-end.md`).
 
 ## 11. Open items
 
-Every row of the specification is built and met at the corners that it
-names. What is not met is listed in `signoff/pending`, with its reason, and
-CI prints it. The first two keys are the project's own rows of
-`signoff/ovesta.toml`, the others design targets of the plan and findings not
-yet covered. A key is out of reach only where three recorded attempts aimed
-at it show so, and the list calls only `dac_glitch_corners`, `pump_power` and
+Every row of the specification is built. Two of them miss at ss, the
+transistor loop's lock and its model agreement, and the other misses are
+the project's own rows and design targets. What is not met is listed in
+`signoff/pending`, with its reason, and CI prints it. Keys with a colon are
+rows that `signoff` judges, the others design targets of the plan and
+findings not yet covered. A key is out of reach only where three recorded
+attempts aimed at it show so, and the list calls only `pump_power` and
 `pfd_reset_slow` that. The table gives each key with its best figure and the
 attempts recorded in `doc/failures/`.
 
 | Key | Best figure | Target | Attempts recorded |
 |---|---|---|---|
-| `ovesta:spec:dac_min_step_mismatch` | negative step in 10 of 10 samples, worst -2.77 LSB (tt, CI) | at least 0.25 LSB | two |
-| `ovesta:spec:lock_time_calibration` | 2.91, 3.09 and 2.90 us at tt, ss and ff (model, CI) | at most 3 us | none on the design |
-| `dac_span_alpha` | span 0.432, LSB 5.12e-4 of the tail current (`make crossings`) | 0.455 and 4.85e-4 | two |
-| `dac_glitch_corners` | -6.1 to +7.8 fC a one-LSB step | about 1 fC | five, out of reach |
-| `dac_overhead_power` | 1.2 mW at tt | 0.3 mW | three, two with a figure |
-| `pump_power` | 0.367 mW at tt with 12 units | 0.3 mW | three, out of reach |
-| `buffer_duty_corners` | 43.4 to 46.5% at ss | 49 to 51% | three, the best not run at the corners |
+| `ovesta:spec:lock_transistors` | not locked at ss, error held at -72 to -86 ps (CI) and at ss_cold_bcs | locked | two, neither locked |
+| `ovesta:spec:model_agreement` | 21.28% at ss on the unlocked run (CI) | at most 20% | two, with the loop |
+| `ovesta:spec:dac_overhead_power` | 0.47 mW at ff, -40 C, 1.26 V | at most 0.4 mW | one on the steered DAC |
+| `ovesta:spec:detector_gap` | -28.9 to -2.0 ps over the corners at tail 0.5 and 0.85 V (CI) | within 5 ps | five, two on the pump |
+| `ovesta:spec:detector_gap_temperature_ends` | -38.4 to +7.0 ps (CI) | within 5 ps | same as above |
+| `ovesta:spec:detector_gap_mismatch` | -31.2 to +7.8 ps over 10 samples at tt (CI) | within 5 ps | five, two on the pump |
+| `ovesta:spec:buffer_duty_low` | 43.4% at ss | at least 49% | nine |
+| `ovesta:spec:buffer_duty_low_ends` | 43.4% at ss, 125 C | at least 49% | nine |
+| `ovesta:spec:buffer_duty_high` | 51.3% at ff | at most 51% | nine |
+| `pump_power` | 0.46 mW at tt with the holder, 0.365 mW without | 0.3 mW | three, out of reach |
 | `pfd_reset_slow` | 172.9 ps at ss, 91.3 ps at ff | 100 to 150 ps | three, out of reach |
-| `sampler_offset_target` | 5.52 ps in the worst of 10 samples (CI) | 5 ps | three |
-| `detector_gap_mismatch` | -4.77 to +8.07 ps over 10 samples (CI) | within 5 ps | three, none on the pump |
-| `buffer_skew` | up to 5.18 ps over 10 samples | 3 ps | one, not run in the loop |
-| `bias_range_ratio` | 6.7% over the ranges at tt |  | three, cause not isolated |
-| `jitter_budget` | 4.60 ps at tt (model, CI) | 4 ps | three on the bias |
-| `crossings_loop` | loop locked at ff_hot_bcs, stopped at ss_cold_bcs (14-unit pump) | locked at every crossing | none |
-| `ring_tail_cold_bcs` | 0.867 V at ss_cold_bcs | at most 0.85 V | two |
-| `pump_pull_cold_bcs` | 2.40% at ss_cold_bcs | 10 to 14% as elsewhere | none, cause not isolated |
-| `pump_mismatch_hot_wcs` | 3.23% at ff_hot_wcs with 12 units | 3% | one, not run in the loop |
-| `logic_power` | 1.78 mW in lock at tt | 0.5 mW | three |
-| `model_ring_op_cold_wcs` | no operating point at ss_cold_wcs |  | none |
-| `loop_start_dn` | DN set from the start at ss_cold_bcs |  | none |
-| `dac_min_step_ff_cold` | 0.08 LSB in range 0 at ff, -40 C, 1.14 V |  | none, no row yet |
-| `dac_line_margin_range3` | -87.2 mV in range 3 at ss_cold_bcs | at least 0 | none, no row yet |
-| `spur_convergence` | halving the step moves the spur -1.18, -2.46 and +0.95 dB at tt, ss and ff, all runs locked | within 1 dB | three |
-| `spur_ff_fix` | -50.8 dBc at ff (CI), source found | -45 dBc at β = 0.44 | one, not applied |
-| `dsm_fraction_tone` | -54.5 dBc at tt, above the reference spur (CI) | not budgeted | none |
-| `detector_zero_tail` | the pump's zero at the lock tail 17.9 ps from the detector bench's at ss (CI) |  | none |
-| `loop_model_pull` | the loop bench's model takes the pump's DC gain (model agreement 1.8 to 5.9%, CI) | the near-lock gain, as the model bench | none |
-| `loop_bench_time` | 819 s at ff in CI, 1129 s beside eight other loop runs | 15 minutes | none |
-| `deck_time_over_share` | detector about 150 s at tt with its samples and ends (CI) | about 1 minute | none |
+| `sampler_offset_target` | 5.93 ps in the worst of 10 samples (CI) | 5 ps | six |
+| `bias_range_ratio` | 7.2% over the ranges at tt |  | three, cause not isolated |
+| `jitter_budget` | 5.31 ps at tt (model, CI) | 4 ps | three on the bias |
+| `crossings_loop` | the loop locks at three of the four crossings, not at ss_cold_bcs | locked at every crossing | as `lock_transistors` |
+| `ring_tail_cold_bcs` | 0.857 V at ss_cold_bcs (0.8499 V on the first DAC) | at most 0.85 V | three |
+| `pump_pull_cold_bcs` | 10.1% at ss_cold_bcs, away from 1000 MHz |  | none, cause not isolated |
+| `logic_power` | 1.71 mW in lock at tt | 0.5 mW | three |
+| `spur_convergence` | -1.18, -2.46 and +0.95 dB at tt, ss and ff, on the first DAC | within 1 dB | three |
+| `spur_ff_fix` | -48.0 dBc at ff (CI) | -45 dBc at β = 0.44 | one, not applied |
+| `dsm_fraction_tone` | -52.5 dBc at tt and -47.6 dBc at ff, above the reference spur (CI) | not budgeted | none |
+| `detector_zero_tail` | the model's charge zero and the detector bench's disagree by about 11 ps near the lock tail |  | none |
+| `loop_bench_time` | the loop bench over 15 minutes a corner on a loaded machine | 15 minutes | none |
 | `bandwidth_noisy_gain` | not printed | both gains printed | none |

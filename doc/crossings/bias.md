@@ -51,3 +51,30 @@ The extracted ring calibrated 1000 MHz one band from the fast end of the bank at
 | ff_hot_bcs | 7.19 | 10.98 | 16.63 | 19.93 | 7.3 | 147.7 |
 
 The steps are now 1.53, 1.62 and 1.21 at tt. At ss_cold_wcs a tail unit settles to 5e-4 of its final current 35.3 us after `enable` and 32.6 us after a range step, so the 40 us that the sequencer waits still covers the worst case. The runs are `signoff sim signoff/ovesta.toml bias --corner tt` and `signoff sim bench/crossings.toml bias --corner C`.
+
+## 5. Range 3's own leg and the DAC's gates on pbias
+
+The steered DAC keeps every source gate on `pbias`, 1988 um² of gate (about
+16 pF) against 220 um² before, and its base, made of the DAC's own source
+fingers, gives about 7% less current at mid-scale. Two changes follow. The
+filter resistor R2 is 110 kOhm instead of 231 kOhm, so that the larger
+capacitance keeps the corner near its former place, and a third leg (M22,
+0.17 of the unit, switched by M23 and M24 in series) conducts only in
+range 3, so that 1000 MHz at ss stays inside range 3's bank. Range 0 to 2
+are untouched. The bench now loads `pbias` with the DAC's gates in their
+own fingers, 654 of the base and 1023 of the segments and bits, and with the
+pump's 12 units and its replica's 4.
+
+The table gives the final head's bias bench (`signoff sim
+signoff/ovesta.toml bias --corner tt` and `signoff sim bench/crossings.toml
+bias --corner ss_cold_wcs`, schematic).
+
+| Run | Unit current, ranges 0 to 3 (uA) | pbias corner (kHz) | Settled to one DAC LSB after `enable` (us) | After a range step (us) |
+|---|---|---|---|---|
+| tt | 5.85, 8.97, 14.50, 19.14 | 53.2 | 25.3 | 25.0 |
+| ss_cold_wcs | 4.53, 6.87, 11.37, 14.85 | 37.6 | 35.7 | 35.0 |
+
+With the first bias filter and the DAC's gates on `pbias` the corner fell to
+25 kHz and the line settled in 46.5 us at tt, over the 40 us that the
+sequencer waits. The steps are now 1.53, 1.62 and 1.32 at tt, and the NMOS
+to PMOS unit ratio moves by 7.2% over the ranges.

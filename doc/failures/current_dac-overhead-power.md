@@ -40,3 +40,13 @@ The table gives the figures of `signoff sim signoff/ovesta.toml current_dac --co
 ## 6. Conclusion
 
 Not met at ff, -40 C, 1.26 V, where the overhead is 0.433 mW against 0.4 mW. The span alone takes 0.372 mW there, because its size is fixed by the frequency plan (a span fraction of at least 0.455 of the tail current), so the holder would have to draw less than 22 uA at that corner, against the 49 uA it draws. The other corners are met with at least 0.027 mW to spare. The row reads range 1. In range 3 the same run gives a span of 544 uA (code 0 to 1023 at tail 0.85 V), 1.85 times that of range 1, so a loop that locks in range 3 at ff, -40 C would dump about 0.69 mW at code 0, which no holder can bring under 0.4 mW. Calibration picks the low ranges where the ring is fast, but no run yet shows which range ff, -40 C takes. Only one design of the steered DAC was run against this row.
+
+## 7. With the final holder
+
+The pump's holder was finished after the figures above: a second stage
+(M28 into M33) and four P units (M31) into `dump`, which draw 79 uW at ff,
+-40 C, 1.26 V against the 49 uA of the first holder. The CI run of the head
+with both gives 0.470 mW at ff, -40 C, 1.26 V and 0.408 mW at ff, 125 C,
+1.26 V, 0.275 to 0.301 mW at tt and 0.190 to 0.197 mW at ss (`current_dac`
+bench, schematic). The row stays open at ff, still with one attempt on the
+steered design.
