@@ -40,20 +40,30 @@ head (`signoff sim signoff/ovesta.toml loop --corner ss --samples 0 -j 1`).
 | CI run | none | 489.46 | 6.66 | 483 | -77.46 | 0 | 21.28 |
 | 1 | the pump's UP switches M4 and M5 back from 26 um to 20 um | 489.28 | 6.96 | 482 | -81.87 | 0 | 22.09 |
 | 2 | the bias filter's R2 back from 110 kOhm to 231 kOhm | 497.93 | 6.30 | 492 | -71.27 | 0 | 19.70 |
+| 3 | `pbias` held by 10 nF to `vdd` in `pll_oscillator`, preset and loop alike | 476.62 | 5.38 | 471 | +17.57 | 0 | 12.39 |
 
-Neither locks. Attempt 2 moved the idle line's code of lock by 8.5 LSB with
+None locks. Attempt 2 moved the idle line's code of lock by 8.5 LSB with
 the filter resistor alone, which no static circuit does, so the ring's
-frequency depends on how `pbias` rides the ring's cycle. The rebuilt DAC
-hangs 16 pF of source gates on `pbias` (1988 um2, against 220 um2 before),
-whose drains follow `tail` through the switches in triode, so each step of
-`tail` couples into `pbias`. The pump's pulses in the closed loop, wider
-than the reset pulse of the preset's run, would then move every tail source
-by more than the preset allows for. That reading is not yet shown by a run
-that holds `pbias` fixed.
+frequency depends on how `pbias` rides the ring's cycle. Attempt 3 holds
+`pbias` still with a 10 nF capacitor (a diagnostic, not a design): the idle
+code of lock moves by 12.8 LSB, and the closed loop's error falls from
+-77 ps to +17.6 ps, with the code walking up from 471 to 473 and the model
+agreement at 12.39%. So most of the preset's error comes from `pbias`
+riding the ring's cycle. The rebuilt DAC hangs 16 pF of source gates on
+`pbias` (1988 um2, against 220 um2 before), whose drains follow `tail`
+through the switches in triode, so each step of `tail` couples into `pbias`,
+and the pump's pulses in the closed loop, wider than the reset pulse of the
+preset's run, move every tail source by more than the preset allows for.
+What is left in attempt 3 (2 LSB, and no reversal of `early` within the 84
+cycles) lies within the gap between the sampler and the pump's zero at ss
+(`detector_gap`).
 
 ## 4. Status
 
 Open, listed as `lock_transistors` and `model_agreement` in
-`signoff/pending`. The next step is a run with `pbias` held by a source in
-the loop deck, and, if it locks, a cascode between each DAC source and its
-switches.
+`signoff/pending`. The fix belongs in the DAC: a cascode between each source
+and its switches, or the sources' gates on a line of their own, would keep
+`tail` off `pbias`, within the 0.29 V that the source and switch have above
+a 0.85 V tail. The runs are `signoff sim signoff/ovesta.toml loop --corner
+ss --samples 0 -j 1` on scratch copies of the head with the one change
+each.
