@@ -515,8 +515,8 @@ attempts recorded in `doc/failures/`.
 
 | Key | Best figure | Target | Attempts recorded |
 |---|---|---|---|
-| `ovesta:spec:lock_transistors` | not locked at ss, error held at -72 to -86 ps (CI) and at ss_cold_bcs | locked | two, neither locked |
-| `ovesta:spec:model_agreement` | 21.28% at ss on the unlocked run (CI) | at most 20% | two, with the loop |
+| `ovesta:spec:lock_transistors` | not locked at ss, error held at -72 to -86 ps (CI) and at ss_cold_bcs; +17.6 ps with `pbias` held still | locked | three, none locked |
+| `ovesta:spec:model_agreement` | 21.28% at ss on the unlocked run (CI), 12.39% with `pbias` held still | at most 20% | three, with the loop |
 | `ovesta:spec:dac_overhead_power` | 0.47 mW at ff, -40 C, 1.26 V | at most 0.4 mW | one on the steered DAC |
 | `ovesta:spec:detector_gap` | -28.9 to -2.0 ps over the corners at tail 0.5 and 0.85 V (CI) | within 5 ps | five, two on the pump |
 | `ovesta:spec:detector_gap_temperature_ends` | -38.4 to +7.0 ps (CI) | within 5 ps | same as above |
