@@ -187,6 +187,7 @@ C {lab_pin.sym} -220 400 0 0 {name=l109 lab=range0}
 C {lab_pin.sym} -180 400 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} -180 430 0 0 {name=l111 lab=leg3}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M23, in series with it} -360 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 270 0 0 {name=l112 lab=pranged}
 C {lab_pin.sym} -220 300 0 0 {name=l113 lab=range1}
 C {lab_pin.sym} -180 300 0 0 {name=l114 lab=vss}

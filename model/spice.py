@@ -102,7 +102,7 @@ def lump_segments(text, groups):
         elif int(found.group(2)) == group[0]:
             count = len(group)
             if MULTIPLIER.search(line):
-                lines.append(MULTIPLIER.sub(f"m={count}", line))
+                lines.append(MULTIPLIER.sub(lambda value: f"m={int(value.group(0)[2:]) * count}", line))
             elif CAPACITANCE.search(line):
                 lines.append(CAPACITANCE.sub(lambda value: f"C={float(value.group(1)) * count:g}f", line))
             else:

@@ -66,6 +66,10 @@ class LumpSegments(unittest.TestCase):
         self.assertIn("XM11[0] tail binb[0] bit[0] vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1", text)
         self.assertIn("XM2[3] a b b b nmos m=1", text)
 
+    def test_a_multiplier_other_than_one_is_scaled(self):
+        text = spice.lump_segments(netlist().replace("ng=16 m=1", "ng=16 m=2"), spice.segment_groups(495))
+        self.assertIn("XM2[0] segment[0] pbias vdd vdd sg13_lv_pmos w=4.8u l=5.2u ng=16 m=60", text)
+
     def test_a_line_without_a_multiplier_fails(self):
         with self.assertRaises(ValueError):
             spice.lump_segments(netlist().replace("C=0.5f", "0.5f"), spice.segment_groups(495))

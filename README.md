@@ -123,7 +123,10 @@ both range bits are high, now gives range 3 1.92 of the unit (0.585, 0.897,
 1.450 and 1.914 at tt), so 1000 MHz calibrates in band 2 of range 3 at ss,
 125 C and band 4 at ss, -40 C, two and four bands inside the bank, the
 least of every corner and end at 1.14 V. The bias filter's resistor is
-110 kOhm, because the DAC's 16 pF of source gates now sit on `pbias`. That
+110 kOhm, because the DAC's 16 pF of source gates now sit on `pbias`. The
+`ring` and `ring_short` benches hold the DAC's `dump` at `tail` with an ideal
+source in place of the pump's holder; the loop, model and settle benches use
+the holder itself. That
 keeps the corner at 53 kHz at tt and the settling after `enable` at 25.3 us at
 tt and 35.7 us at ss, -40 C, 1.14 V with worst-case passives, inside the
 40 us that the sequencer waits (bias bench with the DAC's gate area as its
@@ -239,7 +242,12 @@ machine with no other work, took 26 minutes 44 seconds of wall time and
 2.35 CPU-hours (8402.7 s of user and 52.2 s of system time from GNU
 `time`), against the 30 minutes and 3 CPU-hours of the plan. It ran on
 commit aaee451. The commits after it change documents, the reasons in
-`signoff/pending` and the redrawn `doc/jitter_by_source.png`. Its verdicts
+`signoff/pending`, the redrawn `doc/jitter_by_source.png`, a comment in
+`cells/bias.sch` (its netlist is unchanged), and the lumping of DAC segments
+in `model/spice.py`, which now scales a segment's own multiplier instead of
+replacing it. Every segment of the netlist has m=1, and the lumped netlists
+of seven code sets built from the CI run's netlist are identical before and
+after that change; the unit tests pass. Its verdicts
 were `SIGNOFF PASS` for `signoff/ring.toml` and `SIGNOFF OPEN` for
 `signoff/ovesta.toml`, whose nine failed items are all listed, with the
 three planted faults caught. The specification check took 1068 s and the
