@@ -175,7 +175,7 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
     """The whole core on transistors with pll_control in d_cosim."""
     period = 1 / REFERENCE_HZ
     nodes = ["vdd", "0", "ref_in", "enable", "pump_enable", "range1", "range0"] + BAND_LINES \
-        + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "early"]
+        + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "early", "div"]
     analog = " ".join(CONTROL_LINES)
     if mode.closed:
         control = logic_lines(setting, band, code, vvp)
@@ -213,7 +213,7 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
     ])
 
 
-LOOP_VECTORS = ["v(xcore.ref)", "v(xcore.div)", "i(vdd)", "v(xcore.xosc.tail)", "v(early)",
+LOOP_VECTORS = ["v(xcore.ref)", "v(div)", "i(vdd)", "v(xcore.xosc.tail)", "v(early)",
                 "v(clk_out)", "v(ref_source)", "v(xcore.up)"]
 
 
@@ -222,8 +222,8 @@ LOGIC_LINES = CONTROL_LINES + ["pump_enable"] + BAND_LINES + ["range1", "range0"
 
 def logic_lines(setting, band, code, vvp):
     """pll_control in d_cosim, clocked by the reference, with its lines
-    through the bridges into the core. div is tied low, which only keeps the
-    logic's own locked output low.
+    through the bridges into the core. The logic counts the core's divided
+    clock div, as calibration and lock detection do on the chip.
 
     d_cosim drives its outputs low at the operating point and runs Icarus only
     after the first step, so each line passes a latch that holds the preset
@@ -242,9 +242,7 @@ def logic_lines(setting, band, code, vvp):
         ".model hold1 d_dlatch(ic=1 data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
         " rise_delay=1p fall_delay=1p)",
         "Vhold hold 0 pwl(0 0 40p 0 50p {vdd})",
-        "Alogic_in [ref_in early hold] [dclock dearly dhold] tobit",
-        "Adiv_low ddiv dzero",
-        ".model dzero d_pulldown(load=1p)",
+        "Alogic_in [ref_in early div hold] [dclock dearly ddiv dhold] tobit",
         f"Alogic [dclock dearly ddiv] [{raw}] control",
     ]
     lines += [f"Ahold_{name} r{name} dhold null null d{name} null hold{levels[name]}"

@@ -111,7 +111,7 @@ xcore vdd 0 ref_in enable pump_enable range1 range0 band4 band3 band2 band1 band
 + therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18
 + therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9
 + therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 ratio1 ratio0 clk_out early pll_core
++ bin3 bin2 bin1 bin0 ratio1 ratio0 clk_out early div pll_core
 Cload clk_out 0 200f
 
 * differential start of the ring, both PFD flip-flops clear

@@ -444,6 +444,7 @@ def timed_nets(instance):
 OSCILLATOR_LINES = [
     "xdivbuf div div_raw vdd 0 sg13g2_buf_8",
     "xw_div div 0 cparasitic c=6f",
+    "xw_divlog div 0 cparasitic c=10f",
     "* the PFD and sampler load div, held idle by a low ref",
     "Vref_idle ref_idle 0 0",
     "xpfd_load vdd 0 0 ref_idle div pfd_up pfd_upb pfd_dn pfd_dnb pfd",
@@ -509,6 +510,7 @@ def detector_deck_body(text, levels, instances, tail, lag, vdd, f_ref):
         "xw_dn     dn     0 cparasitic c=3f",
         "xw_dnb    dnb    0 cparasitic c=3f",
         "xw_early  early  0 cparasitic c=10f",
+        "xw_divlog div    0 cparasitic c=10f",
     ]
     levels = {name: level for name, level in levels.items() if name not in ("up", "upb", "dn", "dnb")}
     body = [

@@ -140,7 +140,7 @@ xw_bin0      bin0     vss cparasitic c=10f
 + therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9
 + therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + bin3 bin2 bin1 bin0
-+ ratio1 ratio0 clk_out early
++ ratio1 ratio0 clk_out early div
 
 xosc      vdd vss enable range1 range0 up upb dn dnb
 +         band4 band3 band2 band1 band0
@@ -172,8 +172,9 @@ xw_upb     upb     vss cparasitic c=3f
 xw_dn      dn      vss cparasitic c=3f
 xw_dnb     dnb     vss cparasitic c=3f
 
-* the logic sits 100 um away
+* the logic sits 100 um away, and takes early and the buffered div
 xw_early   early   vss cparasitic c=10f
+xw_divlog  div     vss cparasitic c=10f
 xw_pumpen  pump_enable vss cparasitic c=10f
 
 .ends pll_core
