@@ -655,3 +655,11 @@ and each has its line in ``signoff/pending``.
        (``doc/failures/model-bandwidth-ff.md``). Phase margin and bandwidth
        are printed at the noiseless bang-bang gain only (pending
        ``bandwidth_noisy_gain``).
+   * - 47
+     - ``pll_core`` kept the buffered ``div`` inside, so ``pll_control``'s
+       ``div`` input had no net and calibration and lock detection counted
+       nothing.
+     - high
+     - ``div`` is a port of ``pll_core``, with 10 fF to the logic.
+     - ``interface`` bench, row ``core_interface``; the ``loop`` bench
+       wires the logic's ``div`` to it.

@@ -15,13 +15,16 @@ range, band and DAC with the pump idle before it closes the loop.
 The figure shows the blocks of the core and the signals between them.
 
 ```
-ref_in ─► buf ─► ref ──┬─────────────► pfd ─ up, dn ─► charge_pump ──┐
-                       │                ▲                            ▼
-                       ├─► sampler ─ early ─► pll_control ─ dac ─► current_dac ─► tail ─► ring ─┬─► output_buffer ─► clk_out
-                       │      ▲          (calibration,  band ─────────────────────────► ring     │
-                       │      │           integral path, range ─► bias                           └─► output_buffer ─► divider ─┐
-                       └──────┴──── div ◄─ buf ◄── lock, APB)  ◄── div ◄──────────────────────────────────────────────────────┘
-bias ─► pbias, nbias (ranged), nbuffer: RC-filtered gate lines of every tail source
+ref_in ─► buf ─► ref ─┬──────────────► pfd ─ up, dn ─► charge_pump ─┐
+                      │                 ▲                           ▼
+                      └─► sampler ◄─────┤          current_dac ─► tail ─► ring ─┬─► output_buffer ─► clk_out
+                             │          │               ▲                  ▲    │
+                           early        │           therm, bin           band   └─► output_buffer ─► divider ─┐
+                             ▼          │               │                  │                                  │
+                        pll_control ────┼───────────────┴──────────────────┘                                  │
+                       (calibration, ◄──┤   range ─► bias ─► pbias, nbias (ranged), nbuffer:                  │
+                        integral path,  │                    RC-filtered gate lines of every tail source      │
+                        lock, APB)      └──── div ◄── buf ◄── div_raw ◄───────────────────────────────────────┘
 ```
 
 ## 2. Results

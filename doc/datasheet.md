@@ -42,7 +42,7 @@ ref_in ──► buf ──► ref ──┬────────────
                          ▼                         ▼
           pump_enable ─► pfd ──► up, dn ─┐      sampler ──► early
                          ▲               │         ▲
-       ┌──► buf ──► div ─┴───────────────┼─────────┘
+       ┌──► buf ──► div ─┴───────────────┼─────────┴──► div
        │                                 ▼
     divider ◄── ratio               charge_pump
        ▲                                 │
@@ -56,9 +56,9 @@ enable, range ──► bias ──► pbias, nbias (ranged) and nbuffer, to eve
 ```
 
 The control logic `pll_control` runs on the reference clock. It takes
-`early` and the divided clock, and drives `enable`, `pump_enable`, `range`,
-`band`, the DAC code (`therm`, `bin`) and `ratio`. The buffers on `ref` and
-`div` are kit cells (`sg13g2_buf_8`).
+`early` and the buffered divided clock `div` from the core, and drives
+`enable`, `pump_enable`, `range`, `band`, the DAC code (`therm`, `bin`) and
+`ratio`. The buffers on `ref` and `div` are kit cells (`sg13g2_buf_8`).
 
 ## 3. Pins
 
@@ -79,6 +79,7 @@ marked static change only while the loop is open.
 | `ratio1`, `ratio0` | input | static | Divider ratio N - 6 (0, 1, 2 for N = 6, 7, 8) |
 | `clk_out` | output | output clock | 750, 875 or 1000 MHz, drives 200 fF |
 | `early` | output | reference | Sampler decision, high when the divided clock led the reference |
+| `div` | output | divided clock | Buffered divided clock, the same net as the PFD's and the sampler's input, for the logic's counter (10 fF of wire on it) |
 
 The control logic `pll_control` (`rtl/pll_control.sv`) runs on the
 reference clock. Its ports are given in the next table.

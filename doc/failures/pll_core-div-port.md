@@ -1,0 +1,32 @@
+# pll_core without the divided clock for the logic
+
+## 1. Observation
+
+`pll_control` counts the divided clock on its `div` input for every step of
+the range, band and DAC searches and for the 128-cycle lock window. The
+analog core `pll_core` kept the divider's output (`div_raw`) and the buffered
+`div` that feeds the PFD and the sampler inside, so an integrator had no net
+for the logic's `div`. Calibration would count nothing and `locked` could
+never rise, at every corner and every N.
+
+## 2. Why the benches passed
+
+The `loop` bench tied the logic's `div` low, which only kept `locked` low,
+and read the phase error and the code but never the logic's own lock flag.
+The `settle` bench builds its own copy of the core (`settle_core`), which
+exports `div`, and the `logic` bench runs against a behavioural plant, so no
+bench joined `pll_core` to `pll_control`.
+
+## 3. Fix
+
+`pll_core` exports the buffered `div` as a port, with 10 fF of wire for the
+100 um to the logic, as `early` has. The decks that copy the core's wire
+loads carry the same load. The `interface` bench reads the port list of
+`pll_control` and the subcircuit line of `pll_core` and counts the bits of
+the logic's core-side ports that the core lacks (row `core_interface`). It
+counted `div` before the fix and counts none after it. The `loop` bench
+now connects the logic's `div` to the core's port.
+
+At tt the extra load moves the detector bench's buffer skew to 4.0 ps and
+its gap to -26.2 and -4.2 ps at the two tail ends, from -24.7 and -2.8 ps
+(schematic, `signoff sim signoff/ovesta.toml detector --corner tt`).
