@@ -11,7 +11,7 @@ CELLS    := bias current_dac charge_pump pfd sampler ring divider output_buffer
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells behavioural test check crossings plots lock-plots jitter-plot tuning-plots clean \
-        ring-sweep layout layout-plot sw flow loop-transistors spur-convergence
+        ring-sweep layout layout-plot sw flow loop-transistors spur-convergence loop-hold
 
 all: cells
 
@@ -219,6 +219,23 @@ spur-convergence: $(foreach bench,$(SPUR_BENCHES),$(LOOP_CORNERS:%=$(LOOP_RUNS_D
 	        -v locked=$$locked -v halved_locked=$$halved_locked \
 	        'BEGIN { printf "%-8s %12s %12s %10.2f %12s %8s %8s\n", corner, normal, halved, halved - normal, floor, locked, halved_locked }'; \
 	done
+
+# A run whose spec rows fail leaves its log as .part, so the table reads the
+# signoff folder's command log and make -k lets the other corners finish.
+HOLD_FIGURES := locked_first_us locked_end locked_drops reversals_last128 mean_error_last64_ps \
+                error_drift_ps_per_48 code_min_last128 code_max_last128 pbias_drift_mv_per_us
+
+loop-hold:
+	@status=0; $(MAKE) -k $(LOOP_CORNERS:%=$(LOOP_RUNS_DIR)/loop_hold.%.log) || status=1; \
+	for corner in $(LOOP_CORNERS); do \
+	    log=$(call bench_log,loop_hold,$$corner); \
+	    [ -f $$log ] || { echo "$$corner: no run"; continue; }; \
+	    echo "== $$corner"; \
+	    for figure in $(HOLD_FIGURES); do \
+	        printf '  %-24s %s\n' $$figure "$$(sed -n "s/^$$figure = //p" $$log)"; \
+	    done; \
+	done; \
+	exit $$status
 
 $(LOOP_RUNS_DIR)/%.log: | cells layout
 	@mkdir -p $(LOOP_RUNS_DIR)

@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 from model.lock_report import CONTROL_LINES, LOOP_COLUMNS, SOURCE_EDGE, analyse, print_figures, write_cycles  # noqa: E402
 from model.netlist import device_count  # noqa: E402
 from model.waveform import (MeasurementError, average_power, frequency, read_wrdata,  # noqa: E402
-                            rising_edges)
+                            reversals, rising_edges)
 from model import loop as model_loop, measure, rtl, spice  # noqa: E402
 from model.spur import SpurError, dsm_fraction, spur_dbc, tone_level  # noqa: E402
 
@@ -105,7 +105,8 @@ def deck_head(place, title, netlist=None):
     ])
 
 
-def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trtol=TRTOL, stop=RING_STOP):
+def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trtol=TRTOL, stop=RING_STOP,
+              extra="", records=()):
     """The oscillator at a fixed band and code, with tail and the pump's dump
     node starting at the given running level. With detectors, the PFD is fed
     div on both inputs and drives the pump, so the pump sees the reset pulse
@@ -136,11 +137,13 @@ def ring_deck(place, setting, band, code, tail, detectors=False, step=STEP, trto
     lines += [
         ring_kick("xosc"),
         tail_start("xosc", tail),
+        extra,
         f".option method=trap trtol={trtol:g}",
         ".control",
-        "save v(clk_out) v(xosc.tail)",
+        "save v(clk_out) v(xosc.tail)" + "".join(f" {' '.join(vectors)}" for _, vectors in records),
         f"tran {step:g} {stop:g} 0 {step:g}",
         "wrdata ring.txt v(clk_out) v(xosc.tail)",
+        *[f"wrdata {name} {' '.join(vectors)}" for name, vectors in records],
         ".endc",
         ".end",
         "",
@@ -168,11 +171,15 @@ MODES = {
     "normal": Mode("normal"),
     "halved": Mode("halved", step=STEP / 2, trtol=TRTOL / 2),
     "floor":  Mode("floor", closed=False),
+    "hold":   Mode("hold"),
 }
 
 
-def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES["normal"]):
-    """The whole core on transistors with pll_control in d_cosim."""
+def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES["normal"], starts="",
+              records=()):
+    """The whole core on transistors with pll_control in d_cosim. starts
+    adds initial conditions, and records adds wrdata files as (file,
+    vectors) pairs."""
     period = 1 / REFERENCE_HZ
     nodes = ["vdd", "0", "ref_in", "enable", "pump_enable", "range1", "range0"] + BAND_LINES \
         + CONTROL_LINES + ["ratio1", "ratio0", "clk_out", "early", "div"]
@@ -200,13 +207,15 @@ def loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode=MODES
         tail_start("xcore.xosc", tail),
         divider_start("xcore.xosc.xdivider", "xcore.div_raw"),
         pfd_start("xcore.xpfd"),
+        starts,
         "* rshunt mends the floor deck's collapse of the time step at a ref edge at ss",
         f".option method=trap trtol={mode.trtol:g} rshunt=1e12",
         ".control",
-        f"save {' '.join(LOOP_VECTORS)} " + analog,
+        f"save {' '.join(LOOP_VECTORS)} " + analog + "".join(f" {' '.join(vectors)}" for _, vectors in records),
         f"tran {mode.step:g} {stop:.6e} 0 {mode.step:g}",
         f"wrdata loop.txt {' '.join(LOOP_VECTORS)}",
         "wrdata code.txt " + analog,
+        *[f"wrdata {name} {' '.join(vectors)}" for name, vectors in records],
         ".endc",
         ".end",
         "",
@@ -434,11 +443,10 @@ def model_parameters(place, setting, idle, code, tail, latency):
                                     (high[1] - low[1]) / codes, latency, widths, pull)
 
 
-def preset(place, mode):
+def idle_line(place, mode):
     """Range and band as calibration picks them, from idle-pump ring runs at
-    mid-code, then the code of lock from a second idle run SLOPE_SPAN codes
-    towards the target and one longer run with the PFD resetting every cycle
-    at the code that the idle line gives."""
+    mid-code, and the idle line through mid-code and a second run
+    SLOPE_SPAN codes towards the target."""
     if not measure.has_range(place):
         raise BenchError("the bias has no range input")
     target = RATIO * REFERENCE_HZ
@@ -454,10 +462,24 @@ def preset(place, mode):
     second_hz, second_tail = runs(setting, band, second, start=middle_tail)
     idle = [(MIDDLE_CODE, middle_hz, middle_tail), (second, second_hz, second_tail)]
     idle_code, lsb_hz = line_code((MIDDLE_CODE, middle_hz), (second, second_hz), target)
-    code = int(round(idle_code))
-    if not 0 <= code <= 1023:
+    if not 0 <= int(round(idle_code)) <= 1023:
         raise BenchError(f"the idle line puts the lock at code {idle_code:.1f}, outside the DAC")
-    tail = middle_tail + (code - MIDDLE_CODE) * (second_tail - middle_tail) / (second - MIDDLE_CODE)
+
+    def tail_at(code):
+        return middle_tail + (code - MIDDLE_CODE) * (second_tail - middle_tail) / (second - MIDDLE_CODE)
+
+    return runs, setting, band, idle, idle_code, lsb_hz, tail_at
+
+
+def preset(place, mode):
+    """The idle line's range, band and code, then the code of lock from one
+    longer run with the PFD resetting every cycle at the code that the idle
+    line gives."""
+    target = RATIO * REFERENCE_HZ
+    runs, setting, band, idle, idle_code, lsb_hz, tail_at = idle_line(place, mode)
+    middle_hz = idle[0][1]
+    code = int(round(idle_code))
+    tail = tail_at(code)
 
     # the pump sees the reset pulse of every cycle, as in lock
     detector_hz, detector_tail = ring_frequency(
@@ -489,10 +511,10 @@ def preset(place, mode):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def compile_logic(place, setting, band, code, fraction=0):
+def compile_logic(place, setting, band, code, fraction=0, **schedule):
     vvp = os.path.join(place["dir"], "pll_control_cosim.vvp")
     parameters = {"PRESET_RANGE": setting, "PRESET_BAND": band, "PRESET_CODE": code,
-                  "PRESET_FRACTION": fraction, "GEAR_K": GAIN_K, "RATIO": RATIO}
+                  "PRESET_FRACTION": fraction, "GEAR_K": GAIN_K, "RATIO": RATIO, **schedule}
     command = ["iverilog", "-g2012", "-s", "pll_control_cosim", "-o", vvp]
     for name, value in parameters.items():
         command += ["-P", f"pll_control_cosim.{name}={value}"]
@@ -518,15 +540,15 @@ def preset_value(lock_code):
     return code, fraction
 
 
-def open_loop_edges(place, setting, band, code, tail, vvp, mode):
+def open_loop_edges(place, setting, band, code, tail, vvp, mode, starts=""):
     """First rising edge of div with the loop still open, and the delay of
     the reference path from the source to the detectors.
 
     A single probe edge of the reference comes after the divided edge, so
     the pump has not yet acted on the ring when div rises.
     """
-    ngspice(loop_deck(place, setting, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp, mode), "first_edge",
-            place["dir"])
+    ngspice(loop_deck(place, setting, band, code, tail, PROBE_EDGE, FIRST_EDGE_BY, vvp, mode, starts),
+            "first_edge", place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
     threshold = place["vdd"] / 2
     div = rising_edges(columns["time"], columns["div"], threshold)
@@ -656,15 +678,241 @@ def closed_loop(place, cycles, mode):
     print(f"cycle_cpu_seconds = {loop_cpu / cycles:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
+# ----------------------------------------------------------------------------
+# Lock held through the bias lines' settling
+# ----------------------------------------------------------------------------
+
+HOLD_CYCLES    = 400
+HOLD_SCHEDULE  = {"GEAR_HOLD": 0, "LOCKED_GEAR": 8, "PULL_IN": 32}
+GEARS          = (2, 4, 5, 6, 8)
+GEAR_REVERSALS = 4
+BIAS_LINES     = ("pbias", "nbias")
+LEVEL_STEP     = 5e-3
+LEVEL_STOP     = 200e-9
+LEVEL_SETTLE   = 100e-9
+DRIFT_STOP     = 300e-9
+DRIFT_FROM     = 100e-9
+HOLD_TAIL      = 128
+HOLD_MEAN      = 64
+DRIFT_CYCLES   = 48
+BIAS_WINDOW    = 1e-6
+
+
+def calibration_code(idle_code):
+    """Calibration's code: the middle of the 16-LSB segment that holds the
+    idle line's code of lock."""
+    return 16 * int(np.floor(idle_code / 16)) + 8
+
+
+def bias_start(path, levels):
+    return ".ic " + " ".join(f"v({path}.{line})={levels[line]:.6f}" for line in BIAS_LINES)
+
+
+def bias_sources(levels):
+    return "\n".join(f"Vheld_{line} xosc.{line} 0 {levels[line]:.6f}" for line in BIAS_LINES)
+
+
+def bias_currents(place, name, setting, band, code, tail, levels, mode):
+    """Mean current that each held bias line carries over whole periods of
+    the running ring, pump idle, once tail has settled from its start."""
+    records = [("bias.txt", [f"i(vheld_{line})" for line in BIAS_LINES])]
+    deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=LEVEL_STOP,
+                     extra=bias_sources(levels), records=records)
+    ngspice(deck, name, place["dir"])
+    ring = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
+    edges = rising_edges(ring["time"], ring["clk"], place["vdd"] / 2)
+    edges = edges[edges > LEVEL_SETTLE]
+    if len(edges) < 3:
+        raise BenchError(f"{name}: the ring did not run")
+    columns = read_wrdata(os.path.join(place["dir"], "bias.txt"), list(BIAS_LINES))
+    inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
+    span = edges[-1] - edges[0]
+    return np.array([np.trapezoid(columns[line][inside], columns["time"][inside]) / span
+                     for line in BIAS_LINES])
+
+
+def operating_levels(place, setting, band, code, tail, mode):
+    records = [("levels.txt", [f"v(xosc.{line})" for line in BIAS_LINES])]
+    deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=1e-9,
+                     records=records)
+    ngspice(deck, "bias_operating_point", place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "levels.txt"), list(BIAS_LINES))
+    return {line: float(columns[line][0]) for line in BIAS_LINES}
+
+
+def settled_levels(place, setting, band, code, tail, mode):
+    """Levels of pbias and nbias at which the running ring draws no mean
+    current from a source on either line, from a line fitted through runs
+    at the operating point and LEVEL_STEP either side of it. Each line
+    hangs on its own diode through its own filter resistor, so both are
+    stepped together and each source's current is fitted against its own
+    line alone."""
+    start = operating_levels(place, setting, band, code, tail, mode)
+    offsets = (-LEVEL_STEP, 0.0, LEVEL_STEP)
+    currents = np.array([
+        bias_currents(place, f"bias_{index}", setting, band, code, tail,
+                      {line: start[line] + offset for line in BIAS_LINES}, mode)
+        for index, offset in enumerate(offsets)])
+    levels = {}
+    for index, line in enumerate(BIAS_LINES):
+        slope, at_start = np.polyfit(offsets, currents[:, index], 1)
+        if slope >= 0:
+            raise BenchError(f"the current held on {line} does not fall as the line rises ({slope:.3e} A/V)")
+        misfit = currents[:, index] - (at_start + slope * np.asarray(offsets))
+        levels[line] = start[line] - at_start / slope
+        print(f"{line}_operating_v = {start[line]:.6f}")
+        print(f"{line}_settled_v = {levels[line]:.6f}")
+        print(f"{line}_offset_mv = {(levels[line] - start[line]) * 1e3:.3f}")
+        print(f"{line}_slope_na_per_mv = {slope * 1e6:.3f}")
+        print(f"{line}_misfit_na = {np.max(np.abs(misfit)) * 1e9:.3f}")
+    return start, levels
+
+
+def open_loop_drift(place, name, setting, band, code, tail, levels, mode):
+    """Drift of both lines, started at the given levels, with the ring
+    running open-loop and nothing holding them."""
+    records = [("drift.txt", [f"v(xosc.{line})" for line in BIAS_LINES])]
+    deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=DRIFT_STOP,
+                     extra=bias_start("xosc", levels), records=records)
+    ngspice(deck, f"drift_{name}", place["dir"])
+    columns = read_wrdata(os.path.join(place["dir"], "drift.txt"), list(BIAS_LINES))
+    inside = columns["time"] >= DRIFT_FROM
+    for line in BIAS_LINES:
+        slope = np.polyfit(columns["time"][inside], columns[line][inside], 1)[0]
+        print(f"{line}_{name}_drift_mv_per_us = {slope * 1e-3:.4f}")
+
+
+def replayed_gear(early, pull_in=HOLD_SCHEDULE["PULL_IN"]):
+    """Gear of the schedule at the end of the record and the cycle at which
+    the locked gear was reached, replayed from the per-cycle samples of
+    early. The logic steps a gear at every GEAR_REVERSALS reversals after the
+    pull-in, and the cosim wrapper does not bring the gear out."""
+    index, count, reached = 0, 0, None
+    for cycle in range(pull_in + 1, len(early)):
+        if early[cycle] != early[cycle - 1]:
+            count += 1
+            if count == GEAR_REVERSALS and index < len(GEARS) - 1:
+                index, count = index + 1, 0
+                if index == len(GEARS) - 1:
+                    reached = cycle
+            count %= GEAR_REVERSALS
+    return GEARS[index], reached
+
+
+def line_edges(time, voltage, threshold):
+    rises = rising_edges(time, voltage, threshold)
+    falls = rising_edges(time, -np.asarray(voltage, dtype=float), -threshold)
+    return rises, falls
+
+
+def hold_loop(place, cycles, mode):
+    started = time.time()
+    _, setting, band, _, idle_code, _, tail_at = idle_line(place, mode)
+    code = calibration_code(idle_code)
+    tail = tail_at(code)
+    print(f"preset_range = {setting}")
+    print(f"preset_band = {band}")
+    print(f"idle_code = {idle_code:.2f}")
+    print(f"calibration_code = {code}")
+
+    operating, levels = settled_levels(place, setting, band, code, tail, mode)
+    open_loop_drift(place, "operating", setting, band, code, tail, operating, mode)
+    open_loop_drift(place, "settled", setting, band, code, tail, levels, mode)
+    starts = bias_start("xcore.xosc", levels)
+
+    # the divided clock leads by LAG at the detector inputs
+    vvp = compile_logic(place, setting, band, code, 0, **HOLD_SCHEDULE)
+    open_div, ref_path = open_loop_edges(place, setting, band, code, tail, vvp, mode, starts)
+    ref_delay = open_div + LAG - ref_path - SOURCE_EDGE / 2
+    print(f"ref_path_ps = {ref_path * 1e12:.1f}")
+
+    stop = ref_delay + cycles / REFERENCE_HZ
+    records = [("hold.txt", ["v(logic_locked)", "v(pump_enable)"]
+                + [f"v(xcore.xosc.{line})" for line in BIAS_LINES])]
+    loop_cpu = child_seconds()
+    ngspice(loop_deck(place, setting, band, code, tail, ref_delay, stop, vvp, mode, starts, records),
+            "loop", place["dir"])
+    loop_cpu = child_seconds() - loop_cpu
+
+    period = 1 / REFERENCE_HZ
+    threshold = place["vdd"] / 2
+    columns = read_wrdata(os.path.join(place["dir"], "loop.txt"), LOOP_COLUMNS)
+    lines = read_wrdata(os.path.join(place["dir"], "code.txt"), CONTROL_LINES)
+    result = analyse(columns, period, threshold, lines)
+    write_cycles(os.path.join(place["dir"], "cycles.csv"), result)
+    spice.check_window(result["codes"], code, BenchError)
+    if len(result["errors"]) < HOLD_TAIL:
+        raise BenchError(f"{len(result['errors'])} cycles, fewer than the {HOLD_TAIL} that are judged")
+    ref_edges = rising_edges(columns["time"], columns["ref"], threshold)
+    div_edges = rising_edges(columns["time"], columns["div"], threshold)
+
+    # locked against pump_enable
+    held = read_wrdata(os.path.join(place["dir"], "hold.txt"), ["locked", "pump_enable"] + list(BIAS_LINES))
+    moment = held["time"]
+    if held["pump_enable"][0] > threshold:
+        pump_on = float(moment[0])
+    else:
+        pump_rises = rising_edges(moment, held["pump_enable"], threshold)
+        if len(pump_rises) == 0:
+            raise BenchError("pump_enable never rose")
+        pump_on = float(pump_rises[0])
+    rises, falls = line_edges(moment, held["locked"], threshold)
+    rises = rises[rises > pump_on]
+    if len(rises):
+        print(f"locked_first_us = {(rises[0] - pump_on) * 1e6:.3f}")
+        drops = int(np.count_nonzero(falls > rises[0]))
+    else:
+        print("locked_first_us = miss")
+        drops = 0
+    print(f"locked_end = {int(held['locked'][-1] > threshold)}")
+    print(f"locked_drops = {drops}")
+
+    # last cycles
+    errors = np.asarray(result["errors"][-HOLD_TAIL:], dtype=float)
+    codes = np.asarray(result["codes"][-HOLD_TAIL:])
+    slope = np.polyfit(np.arange(HOLD_TAIL), errors, 1)[0]
+    print(f"lead_ps = {(ref_edges[0] - div_edges[0]) * 1e12:.1f}")
+    print(f"first_error_ps = {result['errors'][0] * 1e12:.2f}")
+    print(f"reversals_last128 = {reversals(result['early'][-HOLD_TAIL:])}")
+    print(f"mean_error_last64_ps = {np.mean(result['errors'][-HOLD_MEAN:]) * 1e12:.3f}")
+    print(f"error_drift_ps_per_48 = {slope * DRIFT_CYCLES * 1e12:.3f}")
+    print(f"code_min_last128 = {codes.min()}")
+    print(f"code_max_last128 = {codes.max()}")
+    print(f"final_code = {result['codes'][-1]}")
+    gear, reached = replayed_gear(result["early"])
+    print(f"gear_replayed = {gear}")
+    print(f"locked_gear_cycle = {reached if reached is not None else -1}")
+    print_figures(result)
+
+    # bias lines over the run
+    late = moment >= moment[-1] - BIAS_WINDOW
+    for line in BIAS_LINES:
+        drift = np.polyfit(moment[late], held[line][late], 1)[0]
+        print(f"{line}_start_v = {held[line][0]:.6f}")
+        print(f"{line}_end_v = {held[line][-1]:.6f}")
+        print(f"{line}_drift_mv_per_us = {drift * 1e-3:.4f}")
+    print(f"loop_cpu_seconds = {loop_cpu:.0f}")
+    print(f"cycle_cpu_seconds = {loop_cpu / cycles:.2f}")
+    print(f"bench_seconds = {time.time() - started:.0f}")
+
 
 def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop at one corner")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--mode", choices=sorted(MODES), default="normal",
                         help="halved: half the time step and truncation tolerance; "
-                             "floor: pump idle and DAC frozen")
+                             "floor: pump idle and DAC frozen; "
+                             "hold: calibration's code, gear schedule free and bias lines started settled")
     args = parser.parse_args()
     mode = MODES[args.mode]
+    if mode.name == "hold":
+        cycles = args.cycles or HOLD_CYCLES
+        if cycles < HOLD_TAIL:
+            raise BenchError(f"{cycles} cycles, fewer than the {HOLD_TAIL} that are judged")
+        place = corner()
+        spice.write_spiceinit(place["dir"])
+        hold_loop(place, cycles, mode)
+        return
     cycles = args.cycles or (LOOP_CYCLES if mode.closed else FLOOR_CYCLES)
     if cycles < (LOCK_WINDOW + STEP_CYCLES if mode.closed else FLOOR_CYCLES):
         raise BenchError(f"{cycles} cycles leave no room for the settling and the lock window")

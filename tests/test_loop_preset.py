@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
-from loop import (BenchError, GAIN_K, MODES, STEP, STEP_CYCLES, band_guess, control_levels,  # noqa: E402
-                  line_code, nearest_band, nearest_range, preset_value, range_levels,
-                  reset_corrected_code, settled_code, step_mismatch, tail_peak)
+from loop import (BenchError, GAIN_K, MODES, STEP, STEP_CYCLES, band_guess, calibration_code,  # noqa: E402
+                  control_levels, line_code, nearest_band, nearest_range, preset_value, range_levels,
+                  replayed_gear, reset_corrected_code, settled_code, step_mismatch, tail_peak)
 
 
 class Code(unittest.TestCase):
@@ -259,6 +259,22 @@ class Fraction(unittest.TestCase):
 
     def test_top_code_has_no_fraction(self):
         self.assertEqual(preset_value(1022.999), (1023, 0))
+
+
+class Hold(unittest.TestCase):
+
+    def test_calibration_code_is_the_segment_middle(self):
+        self.assertEqual(calibration_code(500.74), 504)
+        self.assertEqual(calibration_code(496.0), 504)
+        self.assertEqual(calibration_code(511.99), 504)
+        self.assertEqual(calibration_code(489.46), 488)
+
+    def test_gear_steps_every_four_reversals_after_the_pull_in(self):
+        self.assertEqual(replayed_gear([0] * 33 + [0, 1] * 8), (6, None))
+        self.assertEqual(replayed_gear([0] * 33 + [0, 1] * 20), (8, 49))
+
+    def test_reversals_in_the_pull_in_do_not_count(self):
+        self.assertEqual(replayed_gear([0, 1] * 16 + [1] * 40), (2, None))
 
 
 if __name__ == "__main__":
