@@ -688,8 +688,6 @@ GEARS          = (2, 4, 5, 6, 8)
 GEAR_REVERSALS = 4
 BIAS_LINES     = ("pbias", "nbias")
 LEVEL_STEP     = 5e-3
-LEVEL_STOP     = 200e-9
-LEVEL_SETTLE   = 100e-9
 DRIFT_STOP     = 300e-9
 DRIFT_FROM     = 100e-9
 HOLD_TAIL      = 128
@@ -708,29 +706,6 @@ def bias_start(path, levels):
     return ".ic " + " ".join(f"v({path}.{line})={levels[line]:.6f}" for line in BIAS_LINES)
 
 
-def bias_sources(levels):
-    return "\n".join(f"Vheld_{line} xosc.{line} 0 {levels[line]:.6f}" for line in BIAS_LINES)
-
-
-def bias_currents(place, name, setting, band, code, tail, levels, mode):
-    """Mean current that each held bias line carries over whole periods of
-    the running ring, pump idle, once tail has settled from its start."""
-    records = [("bias.txt", [f"i(vheld_{line})" for line in BIAS_LINES])]
-    deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=LEVEL_STOP,
-                     extra=bias_sources(levels), records=records)
-    ngspice(deck, name, place["dir"])
-    ring = read_wrdata(os.path.join(place["dir"], "ring.txt"), ["clk", "tail"])
-    edges = rising_edges(ring["time"], ring["clk"], place["vdd"] / 2)
-    edges = edges[edges > LEVEL_SETTLE]
-    if len(edges) < 3:
-        raise BenchError(f"{name}: the ring did not run")
-    columns = read_wrdata(os.path.join(place["dir"], "bias.txt"), list(BIAS_LINES))
-    inside = (columns["time"] >= edges[0]) & (columns["time"] <= edges[-1])
-    span = edges[-1] - edges[0]
-    return np.array([np.trapezoid(columns[line][inside], columns["time"][inside]) / span
-                     for line in BIAS_LINES])
-
-
 def operating_levels(place, setting, band, code, tail, mode):
     records = [("levels.txt", [f"v(xosc.{line})" for line in BIAS_LINES])]
     deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=1e-9,
@@ -740,46 +715,48 @@ def operating_levels(place, setting, band, code, tail, mode):
     return {line: float(columns[line][0]) for line in BIAS_LINES}
 
 
-def settled_levels(place, setting, band, code, tail, mode):
-    """Levels of pbias and nbias at which the running ring draws no mean
-    current from a source on either line, from a line fitted through runs
-    at the operating point and LEVEL_STEP either side of it. Each line
-    hangs on its own diode through its own filter resistor, so both are
-    stepped together and each source's current is fitted against its own
-    line alone."""
-    start = operating_levels(place, setting, band, code, tail, mode)
-    offsets = (-LEVEL_STEP, 0.0, LEVEL_STEP)
-    currents = np.array([
-        bias_currents(place, f"bias_{index}", setting, band, code, tail,
-                      {line: start[line] + offset for line in BIAS_LINES}, mode)
-        for index, offset in enumerate(offsets)])
-    levels = {}
-    for index, line in enumerate(BIAS_LINES):
-        slope, at_start = np.polyfit(offsets, currents[:, index], 1)
-        if slope >= 0:
-            raise BenchError(f"the current held on {line} does not fall as the line rises ({slope:.3e} A/V)")
-        misfit = currents[:, index] - (at_start + slope * np.asarray(offsets))
-        levels[line] = start[line] - at_start / slope
-        print(f"{line}_operating_v = {start[line]:.6f}")
-        print(f"{line}_settled_v = {levels[line]:.6f}")
-        print(f"{line}_offset_mv = {(levels[line] - start[line]) * 1e3:.3f}")
-        print(f"{line}_slope_na_per_mv = {slope * 1e6:.3f}")
-        print(f"{line}_misfit_na = {np.max(np.abs(misfit)) * 1e9:.3f}")
-    return start, levels
-
-
 def open_loop_drift(place, name, setting, band, code, tail, levels, mode):
     """Drift of both lines, started at the given levels, with the ring
-    running open-loop and nothing holding them."""
+    running open-loop, pump idle and nothing holding them. tail's start
+    kicks both lines, as it does in the loop deck, so the fit starts after
+    DRIFT_FROM."""
     records = [("drift.txt", [f"v(xosc.{line})" for line in BIAS_LINES])]
     deck = ring_deck(place, setting, band, code, tail, step=mode.step, trtol=mode.trtol, stop=DRIFT_STOP,
                      extra=bias_start("xosc", levels), records=records)
     ngspice(deck, f"drift_{name}", place["dir"])
     columns = read_wrdata(os.path.join(place["dir"], "drift.txt"), list(BIAS_LINES))
     inside = columns["time"] >= DRIFT_FROM
-    for line in BIAS_LINES:
-        slope = np.polyfit(columns["time"][inside], columns[line][inside], 1)[0]
-        print(f"{line}_{name}_drift_mv_per_us = {slope * 1e-3:.4f}")
+    drifts = np.array([np.polyfit(columns["time"][inside], columns[line][inside], 1)[0] for line in BIAS_LINES])
+    for line, drift in zip(BIAS_LINES, drifts):
+        print(f"{line}_{name}_drift_mv_per_us = {drift * 1e-3:.4f}")
+    return drifts
+
+
+def settled_levels(place, setting, band, code, tail, mode):
+    """Levels of pbias and nbias at which neither line drifts with the ring
+    running open-loop, from free runs started LEVEL_STEP either side of the
+    bias block's operating point. A source holding a line would be simpler,
+    but it also takes away the ripple that the ring couples onto the line,
+    and at ss its zero-current level lay 2.5 times further from the
+    operating point than the zero-drift level. Each line hangs on its own
+    diode through its own filter resistor, so both are stepped together and
+    each line's drift is fitted against its own level."""
+    start = operating_levels(place, setting, band, code, tail, mode)
+    below = open_loop_drift(place, "below", setting, band, code, tail,
+                            {line: start[line] - LEVEL_STEP for line in BIAS_LINES}, mode)
+    above = open_loop_drift(place, "above", setting, band, code, tail,
+                            {line: start[line] + LEVEL_STEP for line in BIAS_LINES}, mode)
+    levels = {}
+    for index, line in enumerate(BIAS_LINES):
+        slope = (above[index] - below[index]) / (2 * LEVEL_STEP)
+        if slope >= 0:
+            raise BenchError(f"{line} does not drift back towards its settled level")
+        levels[line] = start[line] - LEVEL_STEP - below[index] / slope
+        print(f"{line}_operating_v = {start[line]:.6f}")
+        print(f"{line}_settled_v = {levels[line]:.6f}")
+        print(f"{line}_offset_mv = {(levels[line] - start[line]) * 1e3:.3f}")
+        print(f"{line}_time_constant_us = {-1e6 / slope:.2f}")
+    return start, levels
 
 
 def replayed_gear(early, pull_in=HOLD_SCHEDULE["PULL_IN"]):
