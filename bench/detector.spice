@@ -62,6 +62,7 @@ xw_dn     dn     0 cparasitic c=3f
 xw_dnb    dnb    0 cparasitic c=3f
 xw_early  early  0 cparasitic c=10f
 xw_divlog div    0 cparasitic c=10f
+xw_refdum ref    0 cparasitic c=10f
 
 * ----------------------------------------------------------------------------
 * Next stages: charge pump and a logic input

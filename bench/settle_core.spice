@@ -167,6 +167,7 @@ xw_dn      dn      vss cparasitic c=3f
 xw_dnb     dnb     vss cparasitic c=3f
 xw_early   early   vss cparasitic c=10f
 xw_divlog  div     vss cparasitic c=10f
+xw_refdum  ref     vss cparasitic c=10f
 xw_pumpen  pump_enable vss cparasitic c=10f
 
 .ends settle_core

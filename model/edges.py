@@ -511,6 +511,7 @@ def detector_deck_body(text, levels, instances, tail, lag, vdd, f_ref):
         "xw_dnb    dnb    0 cparasitic c=3f",
         "xw_early  early  0 cparasitic c=10f",
         "xw_divlog div    0 cparasitic c=10f",
+        "xw_refdum ref    0 cparasitic c=10f",
     ]
     levels = {name: level for name, level in levels.items() if name not in ("up", "upb", "dn", "dnb")}
     body = [

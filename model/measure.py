@@ -497,6 +497,7 @@ def charge_deck(place, setting, tail, lags):
         "xw_ref ref 0 cparasitic c=6f",
         "xw_div div 0 cparasitic c=6f",
         "xw_divlog div 0 cparasitic c=10f",
+        "xw_refdum ref 0 cparasitic c=10f",
         "xw_up up 0 cparasitic c=3f",
         "xw_upb upb 0 cparasitic c=3f",
         "xw_dn dn 0 cparasitic c=3f",

@@ -163,33 +163,30 @@ above the reference spur at tt and ff, and at tt, where the fraction is
 The `loop_hold` bench of `bench/transistors.toml` (`python3 bench/loop.py
 --mode hold`) closes the loop at calibration's code with the gear schedule
 free to gear 8, a pull-in of 32 edges and `div` leading the reference by
-1 ns at the detector inputs. pbias and nbias start with `.ic` at their
-settled open-loop level, and the run lasts 400 reference cycles. The runs
-below come from `make -j3 loop-hold` at commit e6dda26, on the schematic
-with the extracted ring, where the level was taken from sources holding
-each line. The table gives each corner's figures, over the last 128 cycles
-where not stated.
+1 ns at the detector inputs. pbias and nbias start with `.ic` at the level
+where neither drifts with the ring running open-loop, found from two free
+300 ns runs 5 mV either side of the bias block's operating point, and the
+run lasts 400 reference cycles. The table gives the figures of `make -j3
+loop-hold` at commit ed22695, on the schematic with the extracted ring,
+over the last 128 cycles where not stated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Range, band and calibration's code | 2, 9, 504 | 3, 1, 488 | 1, 14, 504 |
-| Idle-line code of lock | 500.74 | 489.46 | 500.34 |
-| pbias and nbias start from operating point (mV) | -0.04, -0.04 | -4.57, -5.87 | -0.12, -0.04 |
-| Open-loop drift from the operating point (mV/us) | 0.000, -0.004 | -0.44, -0.64 | -0.001, -0.005 |
-| Open-loop drift from the start level (mV/us) | 0.011, 0.009 | 0.71, 1.09 | 0.033, 0.007 |
 | First rise of `locked` after pump_enable (us) | 2.054 | 2.054 | 2.053 |
-| `locked` at the end, and its drops | 1, 0 | 1, 0 | 1, 0 |
-| Reversals of `early` | 108 | 4 | 38 |
-| Mean phase error, last 64 cycles (ps) | -3.81 | -1.65 | -1.79 |
-| Error drift (ps per 48 cycles) | 0.095 | -0.035 | 0.001 |
-| Code span | 505 to 506 | 447 to 454 | 498 to 499 |
-| pbias and nbias drift over the last 1 us (mV/us) | 0.004, 0.009 | 0.60, 0.80 | 0.015, 0.006 |
-| Closed-loop CPU time (s) | 1497 | 1314 | 1676 |
+| `locked` at the end, and its drops | 1, 0 | 0, 1 | 1, 0 |
+| Reversals of `early` | 119 | 0 | 43 |
+| Mean phase error, last 64 cycles (ps) | -3.06 | +5.03 | -1.66 |
+| Error drift (ps per 48 cycles) | -0.01 | +2.20 | +0.04 |
+| Code span | 505 to 506 | 463 to 466 | 498 to 499 |
+| pbias drift over the last 1 us (mV/us) | 0.0004 | 0.232 | 0.0012 |
 
-Every corner meets `lock_hold`, `lock_hold_drops` and `lock_hold_reversals`.
-At tt and ff the start level lies within 0.12 mV of the operating point and
-neither line drifts. At ss the held-source level lay about 2.5 times further
-from the operating point than the zero-drift level, so both lines rose by
-about 3 mV over the run and the code walked 40 LSB down. The ss run is
-therefore not a valid start, and the bench now takes the level from free
-drift runs, a form that has not yet run.
+At ss the start level lay 1.80 mV (pbias) and 2.20 mV (nbias) below the
+operating point, where the open-loop lines drifted by 0.017 and 0.007
+mV/us. Closed, pbias rose by 1.09 mV and nbias by 1.48 mV over the run and
+were still rising, the code walked 22 to 25 LSB down from 488, and `early`
+stopped reversing, so `locked` fell after its first rise and the rows
+`lock_hold`, `lock_hold_drops` and `lock_hold_reversals` miss at ss. At tt
+and ff the lines stayed within 0.002 mV/us and lock held for 2 us after it
+first rose. An earlier run (commit e6dda26) that took the start level from
+sources holding each line started ss about 3 mV off and is not counted.
