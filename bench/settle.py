@@ -29,11 +29,11 @@ FIRST_RANGE    = 2
 BAND_BITS      = 5
 PRESET_OFFSET  = -8
 LAG            = 1e-9
-AFTER_LOCK     = 65
-MAX_CYCLES     = 640
 
 # The comparison reads each cycle's gear one cycle late, so the run goes on
 # one cycle past the 64 that it needs after both lock and the locked gear.
+AFTER_LOCK     = 65
+MAX_CYCLES     = 640
 SOURCE_EDGE    = 50e-12
 FIRST_DIV_EDGE = 6e-9
 PROBE_EDGE     = 10.5e-9

@@ -175,9 +175,9 @@ xw_dnb     dnb     vss cparasitic c=3f
 * the logic sits 100 um away, and takes early and the buffered div
 xw_early   early   vss cparasitic c=10f
 xw_divlog  div     vss cparasitic c=10f
+xw_pumpen  pump_enable vss cparasitic c=10f
 
 * dummy run on ref, so that both kit buffers keep equal loads
 xw_refdum  ref     vss cparasitic c=10f
-xw_pumpen  pump_enable vss cparasitic c=10f
 
 .ends pll_core

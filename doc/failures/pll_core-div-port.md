@@ -27,6 +27,9 @@ the logic's core-side ports that the core lacks (row `core_interface`). It
 counted `div` before the fix and counts none after it. The `loop` bench
 now connects the logic's `div` to the core's port.
 
-At tt the extra load moves the detector bench's buffer skew to 4.0 ps and
-its gap to -26.2 and -4.2 ps at the two tail ends, from -24.7 and -2.8 ps
-(schematic, `signoff sim signoff/ovesta.toml detector --corner tt`).
+The 10 fF on `div` alone raised the detector offset to 5.23 ps at ss,
+125 C, 1.14 V against 5 ps (CI run of the schematic at commit ed22695), so
+`ref` carries a 10 fF dummy run that keeps both kit buffers equally loaded.
+With it the offset is 0.15 and 0.30 ps at tt and its temperature ends and
+0.18 and 0.29 ps at ss, and the gap -24.75 and -2.59 ps at tt (schematic,
+`signoff sim signoff/ovesta.toml detector --corner tt` and `--corner ss`).
